@@ -1,0 +1,64 @@
+# Ambraq build: leaf netlists from xschem, benches through signoff
+
+XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := ring_stage cml2cmos duty_det vctrl_window pfd cp lpf bias div2 div456
+CONFIG   := signoff/ambraq.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup netlists symbols test sim loop power cp-bench pfd-bench loop-swaps plots clean
+
+all: netlists
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+netlists: $(NETLISTS)
+
+# Symbols are committed next to their schematics; this target only remakes them.
+symbols:
+	mkdir -p $(HOME)/.xschem
+	cd xschem && for cell in $(CELLS); do \
+	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    --command 'xschem make_symbol; xschem exit closewindow force' $$cell.sch; done
+
+build/netlist/%.spice: xschem/%.sch
+	mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	test -s $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# One bench at one corner, as signoff runs it: make sim BENCH=ring CORNER=tt
+sim: setup netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)-$(CORNER)
+
+loop:
+	$(MAKE) sim BENCH=loop
+
+power:
+	$(MAKE) sim BENCH=power
+
+cp-bench: netlists
+	for corner in tt ss ff; do $(MAKE) sim BENCH=cp CORNER=$$corner || exit 1; done
+
+pfd-bench: netlists
+	for corner in tt ss ff; do $(MAKE) sim BENCH=pfd CORNER=$$corner || exit 1; done
+
+clean:
+	rm -rf build
+
+# Bring-up runs: behavioural blocks swapped for transistors one at a time (doc/loop.rst)
+loop-swaps: setup netlists
+	for swap in 0 1 2 3; do \
+	  signoff sim $(CONFIG) swap --corner tt --at swap=$$swap -j 1 --out build/sim/swap-$$swap || exit 1; done
+
+# Plots for the documents, from a ring run at tt and 27 C and a loop run at tt
+plots: setup netlists
+	signoff sim $(CONFIG) ring --corner tt --at temp=27 -j 1 --out build/sim/ring-tt27
+	$(MAKE) loop
+	$(PYTHON) scripts/plot_tuning.py build/sim/ring-tt27/spec/ring/tt_temp_27/ring_bands.txt doc/plots/tuning_tt.png
+	$(PYTHON) scripts/plot_lock.py build/sim/loop-tt/spec/loop/tt/loop.dat doc/plots/lock_tt.png

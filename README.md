@@ -1,0 +1,95 @@
+# Ambraq
+
+Ambraq is a quadrature clock PLL for the DQS and DQ timing of a DDR PHY on IHP SG13G2 at 1.2 V. It
+locks a ring oscillator to a 50 MHz reference at 400, 500 or 600 MHz (N = 8, 10 or 12, for 800,
+1000 or 1200 MT/s) and delivers four CMOS phases 90 degrees apart (ph0, ph90, ph180, ph270).
+
+The oscillator is a four-stage differential ring of common-source pairs with rppd loads and NMOS
+tails, closed with one inversion. With the single-pole stage -A0/(1+s/wp), the loop phase condition
+gives 45 degrees a stage, so the ring runs at wp and needs A0 of at least root 2 in every stage
+(Phase-Locked Loops, Lecture 36: Introduction to Oscillators, on the Barkhausen criterion and the
+ring of single-pole stages). Stages 1 and 3 give I and Q directly. MOS capacitors on every ring node
+tune within a band from the filter voltage, and a 16-band binary cap_cmim bank covers process and
+temperature.
+
+```
+ ref ──► pfd ──up/dn──► cp ──► lpf ──vctrl──┬──► ring (4 x ring_stage, bank, varactors)
+          ▲              ▲ icp[5:0]         │      │ stage 1: ph0, ph180   stage 3: ph90, ph270
+          │              │                  │      │ stage 2: divider feed + dummy   stage 4: 2 dummies
+          │      vctrl_window (vhi, vlo,    │      ▼
+          │      preset to vmid)  ◄─────────┘   8 x cml2cmos (4 phases, 1 divider feed, 3 dummies)
+          │                                        │ ph0..ph270 ──► DDR PHY
+ div ◄── div456 (/4 /5 /6) ◄── div2 (TSPC) ◄──────┘ 4 x duty_det ──► logic
+ bias: replica swing loop for ring and buffers, vdd/R reference for the cp, beta multiplier start-up
+```
+
+## Results
+
+Every figure below is from the schematic (xschem leaf cells with the kit's junction areas and
+estimated wire loads), none from a layout or the model yet. Each names the signoff run that made it.
+CI runs `signoff run signoff/ambraq.toml` on every landing.
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+## Blocks
+
+| Cell | Function |
+|---|---|
+| ring_stage | NMOS pair, rppd loads, NMOS tail, MOS capacitor on vctrl, 4-bit cmim bank and one tracking unit per output |
+| cml2cmos | differential input stage, then inverters; 6-bit signed current trim of the duty cycle |
+| duty_det | two-pole rppd and cmim average of one phase, clocked comparator against vdd/2 or a tap 1.5% above or below |
+| vctrl_window | two clocked comparators on vctrl (vlo, vhi) and the preset switch to vmid |
+| pfd | two sg13g2_dfrbp_1 with D high, AND reset through a delay |
+| cp | cascoded source and sink, 6-bit current DAC (1.25 uA LSB), gate-switched cascodes |
+| lpf | R 20 kOhm (rppd), C1 32 pF and drawn C2 0.3 pF (cap_cmim) |
+| bias | replica swing loop (vbn), vdd/R cp reference (vbcp), beta multiplier start-up |
+| div2 | TSPC divide-by-2 |
+| div456 | self-starting synchronous divide-by-4, 5 or 6 of kit flip-flops |
+
+The ring (`spice/ring.spice`) and the analog top (`spice/ambraq_top.spice`) are hand-written SPICE
+above the leaf cells. The logic, the real-number model, the ring layout and the self-test monitor
+come later and stand in `signoff/pending`.
+
+## Ports of the analog top
+
+| Port | Dir | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +/-5% |
+| ref | in | 50 MHz CMOS reference, also clocks every comparator |
+| ph0, ph90, ph180, ph270 | out | CMOS phases to the PHY, 50 fF each |
+| div | out | divided clock |
+| band0..band3 | in | bank code, band 0 fastest |
+| track, fast | in | tracking unit ramp, and the fast drivers for a band step |
+| r0, r1 | in | ratio: 00 N=8, 01 N=10, 10 N=12 |
+| i0..i5, cp_en | in | charge-pump current code (1.25 uA LSB) and enable |
+| vc_preset | in | presets vctrl to vdd/2 |
+| t0_0..t3_5 | in | duty trims of ph0, ph90, ph180, ph270 (bit 5 is the sign, 0 raises the duty) |
+| bias_en | in | bias enable |
+| vhi, vlo | out | vctrl above 0.7083 vdd, below 0.2917 vdd |
+| dsel_hi, dsel_lo | in | duty detector reference: 51.5% or 48.5% of vdd, else vdd/2 |
+| duty_hi0..duty_hi3 | out | phase duty above the selected reference |
+
+## Using it
+
+The project needs the tools of this machine's image on PATH: xschem, ngspice, and `signoff`, the
+project's sign-off command. The IHP SG13G2 kit must be in `$PDK_ROOT`. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
+
+Two commands do all the set-up on a fresh machine. The first runs the closed loop at the typical
+corner (about 30 CPU minutes), the second passes the tests:
+
+    make loop
+    make test
+
+Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make cp-bench` and
+`make pfd-bench` sweep those benches over the corners, `make loop-swaps` repeats the bring-up of the
+loop, and `make plots` remakes the plots in `doc/plots`. CI is `.ci/run`.
+
+## Documents
+
+- `doc/loop.rst`: the closed loop, its bring-up and its run times
+- `doc/design_review.rst`: the review of the plan, with the test that covers each finding
+- `doc/failures.rst`: design failures met so far, with cause and fix
