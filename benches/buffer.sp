@@ -5,20 +5,9 @@
 .param fmax = 720e6
 .param tedge = 30p
 
-* replica bias for vbn: four RL units, one input device on, one tail unit
+* supply and bias
 vsup vdd 0 {vdd}
-vsub sub! 0 0
-xrep1 vdd r1 sub! rppd w=1u l=5.5u b=0 m=1
-xrep2 r1 r2 sub! rppd w=1u l=5.5u b=0 m=1
-xrep3 r2 r3 sub! rppd w=1u l=5.5u b=0 m=1
-xrep4 r3 rep sub! rppd w=1u l=5.5u b=0 m=1
-xrepin rep vdd reps 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xreptail reps vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 m=1
-
-* Bench stand-in for the bias cell amplifier. It holds the replica load drop at 0.5/1.2 of vdd.
-bamp vamp 0 v = 0.55 + 20*(0.41667*v(vdd) - (v(vdd) - v(rep)))
-ramp vamp vbn 1k
-cbias vbn 0 100p
+xbias vdd vbn vbcp vdd 0 bias
 
 * ring node pair: RL loads, four tail units, node capacitance for a 45 degree stage at the drive frequency
 .subckt ringnode inp inn outp outn vbn vdd vss cside=11u

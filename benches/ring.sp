@@ -14,10 +14,8 @@ Ambraq ring tuning bands and vctrl load
 .param b0=0 b1=0 b2=0 b3=0
 .param t1=10n t2=20n t3=30n t4=40n t5=50n tramp=100p
 
-* supply and bias, substrate at ground
+* supply and bias
 vsup vdd 0 {vdd}
-.global sub!
-vsub sub! 0 0
 xbias vdd vbn vbcp vdd 0 bias
 
 * band code, tracking held off

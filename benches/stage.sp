@@ -1,9 +1,7 @@
 Ambraq ring_stage gain, swing and tail bias
 
-* supply and bias, substrate at ground
+* supply and bias
 vsup vdd 0 {vdd}
-.global sub!
-vsub sub! 0 0
 vdut vddut vdd 0
 xbias vdd vbn vbcp vdd 0 bias
 

@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, each hunting one kind of
 fault by working numbers through it without simulation. Every finding below was fixed in the plan
 before design started, and no requirement was eased. A second reading of the plan, also without
-simulation, added R11 to R15. R16 was met while closing the first loop. The last column names the
+simulation, added R11 to R15. R16 and R17 were met while closing the first loop. The last column names the
 bench, run or part that covers each finding; a part that is not built yet stands in
 ``signoff/pending``.
 
@@ -104,14 +104,15 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - medium
      - The detector's rppd divider has taps above and below vdd/2 (sel_hi, sel_lo). The monitor
        reads the two limits and the trim loop the centre.
-     - duty_det cell and buffer bench; monitor (pending)
+     - row ``duty_taps`` (buffer bench, every corner); monitor (pending)
    * - R14
      - One track bit can't give both a slow ramp and a fast switch-back on each edge, so a band step
        either jumps the frequency by 4 to 9% or every ramp is a jump.
      - medium
      - A fast input from the logic selects the matched fast drivers, asserted with the band step.
        The ring netlist and the model use the same signal.
-     - ring_stage ports (track, fast); logic and model (pending, ``track_fast``)
+     - row ``track_fast`` (stage bench, every corner at -40 and 125 C); logic and model (pending,
+       ``fast_select``)
    * - R15
      - Icp follows band and ratio only, while vctrl rests anywhere in the window. If the local Kvco
        at the window edges is half the mid-window slope, the bandwidth falls under 1 MHz.
@@ -127,3 +128,11 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - medium
      - Loop runs last 2 us, timed against the 30-minute bound per corner (doc/loop.rst).
      - loop bench at tt, ss and ff; bring-up runs in doc/loop.rst
+   * - R17
+     - With the switches at the cascode sources, the off cascode's source floats, so each cp pulse
+       rises slowly and leaves a subthreshold tail. At tt the pulse averaged 14.9 uA instead of
+       20 uA and the lock offset was -46 to +111 ps.
+     - high
+     - The cp steers its current by switching the cascode gates, so no mirror node floats. At ss
+       and -40 C the gate pass is nearly off and the offset is -166 ps, which stays open.
+     - pfd bench (``make pfd-bench``); loop bench phase error; ``cp_cold_offset`` in pending

@@ -64,6 +64,59 @@ Slow PMOS cascode gate drive (pfd, tt)
    The lock offset was -233 ps. A transmission-gate pass to vcp, inv_2 outputs on the PFD and larger
    sink drivers bring it to -4.8 ps.
 
+Ring
+----
+
+Band 0 at 2.6 GHz (ring, tt)
+   The first sizing left about 41 fF on each node against about 120 fF needed for the plan's band 0.
+   A fixed 92 fF cap_cmim on each output brought band 0 to about 960 MHz at tt.
+
+Overlap 4.92% at ss and -40 C (ring, ss)
+   The bank is not quite binary. Bit 0 counts for about 0.8 of a unit, because the pull-up that holds
+   the off plate is comparable to the unit capacitor's impedance at the ring frequency, so some code
+   steps are 1.3 to 1.6 units. A wider varactor (5 um instead of 4.5 um) gives 6.13%. A weaker pull-up
+   cost band 0 too much frequency and was dropped. Evening out the bank weights is the lasting fix.
+
+Tracking ramp from 4 to 42 us over corners (stage, ss and ff)
+   A 0.15/20 um reference on vbn with a 1/13 mirror starved the driver too unevenly. A 1/8 um reference
+   with a 1/140 mirror, and the fast-path transmission gate at L 0.3 um (its leakage sped the ramp at
+   ff and 125 C), give 13 to 23 us.
+
+Ring start from .ic (ring, tt at 125 C)
+   Releasing the rf varactors from a forced start stopped the run with a time step too small on vctrl.
+   The bench now starts the ring with a kick from a kit NMOS on s1p, with a twin idle device on s1n,
+   and feeds vctrl through a 90 Ohm rppd.
+
+Flat Kvco at the window edges (ring, every corner)
+   The MOS capacitor's C-V step is narrower than the tracking window. The local Kvco at vlo and vhi is
+   0.09 of the mid-window slope at tt and 27 C and 0.005 at ss and -40 C, and the vctrl load runs from
+   63 fF at vhi to 664 fF at vlo. This is not fixed yet. It stands in ``signoff/pending`` as
+   ``kvco_window``, since the bandwidth rows will miss at the window edges until the varactor is
+   linearised (for example by slices on offset biases).
+
+Buffers and detectors
+---------------------
+
+Trim too strong (buffer, tt)
+   Trim units of 0.3/2 um gave a range of +/-11% with a 0.36% LSB. Units of 6.5 um length give 45.5 to
+   54.2% with a 0.14% LSB.
+
+Symbol pin order (buffer, tt)
+   xschem orders the pins of a made symbol by side and height and writes the .subckt line in that
+   order, not in the order of the schematic's pins. The buffer supply landed on the wrong port and the
+   cell drew no current. The symbol's pins are now in port order, and every netlist was checked.
+
+Comparator latch offset (buffer, tt)
+   A NAND latch fed straight from the StrongARM outputs loaded them unequally, and the decision came
+   out wrong at +2.7 mV. The outputs are now buffered into a NOR latch.
+
+Trim-0 duty off centre (buffer, tt)
+   It was 50.49%. The first inverter's PMOS went from 1.25 to 1.5 um, and trim 0 gives 49.8%.
+
+Bias stand-in in the buffer bench (buffer, tt)
+   The first buffer bench made vbn with a replica and an ideal amplifier, which is no way to drive an
+   IP block. It now uses the bias cell.
+
 Closed loop
 -----------
 
@@ -71,3 +124,11 @@ PFD state at the start (loop, tt)
    The operating point left the dn flop set, so the cp sank 20 uA from the preset filter before the
    first reference edge, and vctrl fell from 0.71 V to 0.54 V in 15 ns. The bench now enables the cp
    after the first reference and divider edges have cleared the PFD.
+
+Preset frequency 4% off (loop, tt, ss and ff)
+   The first presets came from the ring bench and put the ring 4% off in frequency at the start. The
+   loop then integrated several nanoseconds of phase error, and 2 us was not enough to settle
+   (170 ps at tt, 253 ps at ss; at ff band 11 could not come down to 400 MHz and vctrl ran to 0 V).
+   The presets are now the locked vctrl of an earlier loop run at the same corner, and ff uses band 12.
+   The free-running frequency at a given vctrl is not repeatable between runs of the top yet
+   (``lock_point`` in ``signoff/pending``).

@@ -19,6 +19,14 @@ that divider edge and clears the PFD, and the cp is enabled 2 ns later. The phas
 first edge is ``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench,
 which starts in lock at 600 MHz and averages the supply power from 100 to 300 ns.
 
+The presets are the average vctrl of an earlier loop run at the same corner, once locked. A start
+from the ring bench's figures was 4% off in frequency and had not settled after 2 us. The start run
+prints the frequency at the preset as ``loop.preset_mhz``. The free-running frequency at a given
+vctrl has not been repeatable between runs of the top: at tt in band 6 we saw 478 MHz at 0.600 V,
+498 MHz at 0.611 V and 521.5 MHz at 0.668 V, and two tt runs from different starts locked at
+500 MHz with average vctrl of 0.611 V and 0.670 V. The ring holds some state that we have not found
+yet, and it stands open in ``signoff/pending`` (``lock_point``).
+
 Settling
 --------
 
@@ -48,27 +56,27 @@ start error 2 ns unless noted).
      - filter
      - 26.8 ps
      - 23.3 ps
-     - build/run/lead/swap0
+     - swap 0 at tt
    * - 1
      - filter, bias, cp
      - 71.6 ps
      - 68.9 ps
-     - build/run/lead/swap1
+     - swap 1 at tt
    * - 2
      - filter, bias, cp, PFD
      - 38.4 ps
      - 35.1 ps
-     - build/run/lead/swap2
+     - swap 2 at tt
    * - 3
      - filter, bias, cp, PFD, dividers
      - 244.6 ps (start error 5.1 ns)
      - -203.4 ps
-     - build/run/lead/swap3
+     - swap 3 at tt
    * - 4
      - every block (the loop bench)
      - see below
      - 
-     - build/run/lead/loop3-tt
+     - loop at tt
 
 Swap 1 shows the cp behind an ideal 100 ps reset overlap, which is shorter than the transistor PFD
 gives and leaves the cp current unsettled. Swap 3 started 5.1 ns off, because the transistor
@@ -78,9 +86,51 @@ after 2 us. These runs are not repeated in CI.
 Run time
 --------
 
-A 100 ns piece of the ss loop (600 MHz, ratio 12) took 70 s of CPU, about 160 time points a ring
-cycle (build/run/lead/loop100-ss). The whole 2 us run at tt took 27 minutes (build/run/lead/loop2-tt),
-inside the 30-minute bound per corner, so the closed loop is simulated whole at every corner and the
-two-run substitute is not needed.
+A 100 ns piece of the ss loop (600 MHz, ratio 12, the loop deck cut to 100 ns and run through
+``signoff sim`` at ss) took 70 s of CPU, about 160 time points a ring cycle. A whole 2 us run at tt
+took 27 minutes alone on the machine and 32 minutes with three corners side by side. That is at the
+30-minute bound per corner, so for now the closed loop is simulated whole at every corner. A longer
+run or a slower corner would need the two-run substitute (behavioural ring and dividers for the
+settling, ten reference cycles on transistors).
 
-LOOP_RESULTS
+Results
+-------
+
+With the presets in ``benches/loop_presets.toml`` (runs of the loop bench through ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, Icp code, vc0
+     - Preset frequency
+     - Start error
+     - Phase error, last ten cycles
+     - Mean offset
+     - Spur
+   * - tt, 500 MHz
+     - 6, 16, 0.611 V
+     - 497.9 MHz
+     - 1201.6 ps
+     - 4.0 ps
+     - 2.7 ps
+     - -55.5 dBc
+   * - ss, 600 MHz
+     - 1, 12, 0.508 V
+     - 598.0 MHz
+     - 1201.4 ps
+     - 15.8 ps
+     - 12.6 ps
+     - -53.8 dBc
+   * - ff, 400 MHz
+     - 12, 16, 0.600 V
+     - 396.3 MHz
+     - 1201.7 ps
+     - 16.8 ps
+     - -13.5 ps
+     - -59.1 dBc
+
+The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
+last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
+tt run (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
+bench at tt and 27 C (``scripts/plot_tuning.py``), both made by ``make plots``.

@@ -2,7 +2,6 @@
 """Closed-loop figures from $SIGNOFF_DIR/loop.dat (wrdata of ref, div, ph0, vctrl)."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -59,7 +58,7 @@ def loop_figures(time, values):
     ]
 
 
-def main():
+def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
@@ -68,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"loop_measure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.command_line("loop_measure", main)

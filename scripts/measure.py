@@ -1,6 +1,7 @@
 """Edge, phase, spur and tuning-band measurements on ngspice output."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -313,3 +314,12 @@ def print_figures(figures):
             raise MeasureError(f"{name} is not a finite number")
     for name, value in figures:
         print(f"{name} = {value:.8g}")
+
+
+def command_line(program, main, errors=(MeasureError,)):
+    """Run main(arguments) as a script. A measurement error is printed and exits 1, never a figure."""
+    try:
+        main(sys.argv[1:])
+    except errors as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Lock transient: phase error per reference cycle and vctrl against time."""
 
-import sys
 
 import matplotlib
 
@@ -44,8 +43,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except measure.MeasureError as error:
-        print(f"plot_lock: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.command_line("plot_lock", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ring tuning curves: frequency against vctrl for every band."""
 
-import sys
 
 import matplotlib
 
@@ -45,8 +44,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except measure.MeasureError as error:
-        print(f"plot_tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.command_line("plot_tuning", main)

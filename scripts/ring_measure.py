@@ -2,7 +2,6 @@
 """Ring bench figures from $SIGNOFF_DIR/ring_bands.txt."""
 
 import os
-import sys
 from pathlib import Path
 
 import measure
@@ -13,7 +12,7 @@ VHI_SHARE = 0.7083
 WINDOW_TOLERANCE = 0.005
 
 
-def main():
+def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
@@ -41,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, ValueError) as error:
-        print(f"ring_measure: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.command_line("ring_measure", main, (measure.MeasureError, ValueError))

@@ -29,7 +29,27 @@ Every figure below is from the schematic (xschem leaf cells with the kit's junct
 estimated wire loads), none from a layout or the model yet. Each names the signoff run that made it.
 CI runs `signoff run signoff/ambraq.toml` on every landing.
 
-RESULTS_TABLE
+| Row | Limit | Result (worst of the corners) | From | Run |
+|---|---|---|---|---|
+| stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C); 2.201 ss, 2.149 ff | schematic | stage bench, every corner at -40 and 125 C |
+| range_low, band 15 at the slow window edge | 400 MHz or less | 342.7 MHz (ff, 125 C) | schematic | ring bench, every corner at -40 and 125 C |
+| range_high, band 0 at the fast window edge | 600 MHz or more | 796.5 MHz (ss, 125 C) | schematic | ring bench, every corner at -40 and 125 C |
+| band_overlap | 5% or more | 6.13% (ss, -40 C) | schematic | ring bench, every corner at -40 and 125 C |
+| power, whole top in lock at 600 MHz | 14 mW or less | 3.72 mW (analog top; the logic is not built) | schematic | power bench, tt, ratio 12 |
+| lock_start, phase error at the start | 1000 ps or more | 1201 ps | schematic | loop bench, tt, ss, ff |
+| lock_typical, phase error over the last ten cycles | 50 ps or less | 4.0 ps | schematic | loop bench, tt |
+| lock_corners | 50 ps or less | 16.8 ps (ff); 15.8 ps ss, 4.0 ps tt | schematic | loop bench, tt, ss, ff |
+| spur (stretch) | -40 dBc or less | -53.8 dBc (ss); -55.5 tt, -59.1 ff | schematic | loop bench, tt, ss, ff |
+| duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
+| track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench, every corner at -40 and 125 C |
+| quadrature, duty, jitter, model, agreement, logic and flow rows | | not built yet | | `signoff/pending` |
+
+The figures were made with `signoff sim` of each bench at each corner, the same benches that
+`signoff run` runs in CI. Two ring figures that no row holds: at tt and 27 C band 0 spans 694 to
+955 MHz and band 15 290 to 332 MHz, and the vctrl load of the eight varactors is 619 fF at vlo,
+350 fF at vmid and 66 fF at vhi. The cp bench gives 20.2 uA at code 16 and an up/down mismatch of
+0.98% over 0.3 to 0.9 V at tt, and the PFD reset overlap is 0.38 ns at tt, 0.54 ns at ss and
+0.28 ns at ff (`make cp-bench`, `make pfd-bench`).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
