@@ -96,7 +96,8 @@ settling, ten reference cycles on transistors).
 Results
 -------
 
-With the presets in ``benches/loop_presets.toml`` (runs of the loop bench through ``signoff sim``):
+With the presets in ``benches/loop_presets.toml`` (the loop bench through ``signoff sim``, and the same
+figures again from CI's ``signoff run`` on a clean clone):
 
 .. list-table::
    :header-rows: 1

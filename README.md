@@ -44,8 +44,9 @@ CI runs `signoff run signoff/ambraq.toml` on every landing.
 | track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench, every corner at -40 and 125 C |
 | quadrature, duty, jitter, model, agreement, logic and flow rows | | not built yet | | `signoff/pending` |
 
-The figures were made with `signoff sim` of each bench at each corner, the same benches that
-`signoff run` runs in CI. Two ring figures that no row holds: at tt and 27 C band 0 spans 694 to
+The figures come from `signoff run signoff/ambraq.toml` in CI on a clean clone (verdict SIGNOFF
+OPEN, 37 minutes on 8 cores), which gave exactly the figures of the `signoff sim` runs made while
+designing. Two ring figures that no row holds: at tt and 27 C band 0 spans 694 to
 955 MHz and band 15 290 to 332 MHz, and the vctrl load of the eight varactors is 619 fF at vlo,
 350 fF at vmid and 66 fF at vhi. The cp bench gives 20.2 uA at code 16 and an up/down mismatch of
 0.98% over 0.3 to 0.9 V at tt, and the PFD reset overlap is 0.38 ns at tt, 0.54 ns at ss and
