@@ -74,6 +74,8 @@ def main():
         sys.exit(f"loop_bench: no divider edge after {FIRST_EDGE_AFTER * 1e9:g} ns in the start run")
     phase = measure.rising_edges(time, found["ph0"])
     phase = phase[phase > FIRST_EDGE_AFTER]
+    if phase.size < 2:
+        sys.exit(f"loop_bench: fewer than two ph0 edges after {FIRST_EDGE_AFTER * 1e9:g} ns in the start run")
     print(f"preset_mhz = {(phase.size - 1) / (phase[-1] - phase[0]) * 1e-6:.4f}")
 
     # The first reference edge clears the PFD; the cp comes on 2 ns later.
