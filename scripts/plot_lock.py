@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Lock transient: phase error per reference cycle and vctrl against time."""
 
-
 import matplotlib
 
 matplotlib.use("Agg")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ring tuning curves: frequency against vctrl for every band."""
 
-
 import matplotlib
 
 matplotlib.use("Agg")
