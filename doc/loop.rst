@@ -88,9 +88,24 @@ Run time
 
 A 100 ns piece of the ss loop (600 MHz, ratio 12, the loop deck cut to 100 ns and run through
 ``signoff sim`` at ss) took 70 s of CPU, about 160 time points a ring cycle. A whole 2 us run at tt
-took 27 minutes alone on the machine and 32 minutes with three corners side by side. That is at the
-30-minute bound per corner, so for now the closed loop is simulated whole at every corner. A longer
-run or a slower corner would need the two-run substitute (behavioural ring and dividers for the
+took 27 minutes alone on the machine and 32 minutes with three corners side by side. The 60 ns start
+run costs more than its length suggests, because the operating point needs source stepping and the
+ring starts up from its kick.
+
+A larger time step does not help. With the deck's maximum step at 40 ps instead of 10 ps (the loop
+bench through ``signoff sim`` at tt and ss, with four runs side by side on the machine), a tt run
+took 2520 s for 51,367 time points at 4.5 Newton iterations a point, and the phase error over the
+last ten cycles read 14.6 ps against 4.0 ps. The step stays at 10 ps.
+
+A first CI run on the CI machine stopped each loop run at the 50-minute bound, while the benches of
+a few minutes passed. Its three loop runs alone held a core for 150 minutes within 67 minutes of
+wall time, so signoff ran more than two runs at once. We read that as more one-thread runs than
+cores: signoff starts one for every CPU that a machine shows, and the CI machine has two cores.
+``.ci/run`` now gives ``signoff run`` as many cores as the CPU quota of its cgroup allows
+(``scripts/ci_cores.py``), and the long benches have time bounds of at least four times their CPU
+time alone (ring 60 minutes, loop 150, power 60). On two cores the whole run takes at least half
+its CPU time, about 67 minutes for the 134 CPU minutes of the last run on eight cores. A longer run
+or a slower corner would need the two-run substitute (behavioural ring and dividers for the
 settling, ten reference cycles on transistors).
 
 Results

@@ -44,3 +44,30 @@ def test_run_without_end_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     result = times(tmp_path / "nowhere")
     assert result.returncode != 0 and "missing" in result.stderr
+
+
+def test_counts_from_the_birth_of_the_log(tmp_path):
+    # The command file is written 300 s before the run starts; the log is born now and last
+    # written 100 s later, so the run took 100 s where the file system keeps birth times.
+    folder = tmp_path / "spec" / "ring" / "tt_temp_27"
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("cd x && ngspice -b run.sp\n")
+    (folder / "run.log").write_text("done\n")
+    now = int(os.stat(folder / "run.log").st_mtime)
+    os.utime(folder / "run.log.cmd", (now - 300, now - 300))
+    os.utime(folder / "run.log", (now + 100, now + 100))
+    born = subprocess.run(["stat", "-c", "%W", str(folder / "run.log")], capture_output=True, text=True).stdout.strip()
+    result = times(tmp_path)
+    seconds = int(rows(result)["ring"][1])
+    if born.isdigit() and int(born) > 0:
+        assert 95 <= seconds <= 102 and "note:" not in result.stdout
+    else:
+        assert seconds == 400 and "may include a wait" in result.stdout
+
+
+def test_birth_outside_the_run_is_not_its_start(tmp_path):
+    # utime moves both marks to 2023, long before the log's birth now: the command file counts.
+    make_run(tmp_path / "spec" / "stage" / "tt_temp_-40", "run.log", 50)
+    result = times(tmp_path)
+    assert rows(result)["stage"] == ["1", "50"]
+    assert "note: 1 of the runs are timed from their command file" in result.stdout

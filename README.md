@@ -107,7 +107,10 @@ corner (about 30 CPU minutes), the second passes the tests:
 
 Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make cp-bench` and
 `make pfd-bench` sweep those benches over the corners, `make loop-swaps` repeats the bring-up of the
-loop, and `make plots` remakes the plots in `doc/plots`. CI is `.ci/run`.
+loop, and `make plots` remakes the plots in `doc/plots`. CI is `.ci/run`. It gives `signoff run` as
+many cores as the CPU quota of its cgroup allows (`scripts/ci_cores.py`), one for each one-thread
+ngspice run, and prints the time of each bench (`scripts/bench_times.py`). On two cores it takes at
+least half the 134 CPU minutes of the whole run (doc/loop.rst, Run time).
 
 ## Documents
 
