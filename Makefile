@@ -8,7 +8,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists symbols test sim loop power cp-bench pfd-bench loop-swaps plots clean
+.PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ sim: setup netlists
 loop:
 	$(MAKE) sim BENCH=loop
 
+# The whole transistor loop for 2 us, over an hour a corner here: make loop-full CORNER=tt
+loop-full:
+	$(MAKE) sim BENCH=full
+
 power:
 	$(MAKE) sim BENCH=power
 
@@ -56,9 +60,9 @@ loop-swaps: setup netlists
 	for swap in 0 1 2 3; do \
 	  signoff sim $(CONFIG) swap --corner tt --at swap=$$swap -j 1 --out build/sim/swap-$$swap || exit 1; done
 
-# Plots for the documents, from a ring run at tt and 27 C and a loop run at tt
+# Plots for the documents, from a ring run at tt and 27 C and the whole transistor loop at tt
 plots: setup netlists
 	signoff sim $(CONFIG) ring --corner tt --at temp=27 -j 1 --out build/sim/ring-tt27
-	$(MAKE) loop
+	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring-tt27/spec/ring/tt_temp_27/ring_bands.txt doc/plots/tuning_tt.png
-	$(PYTHON) scripts/plot_lock.py build/sim/loop-tt/spec/loop/tt/loop.dat doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png

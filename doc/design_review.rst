@@ -74,8 +74,12 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - The closed loop has about 430 devices and 100 steps a cycle, so a 3 us run at ss takes 33
        minutes.
      - medium
-     - A 100 ns piece of the ss loop is timed first. See R16 for the run length.
-     - the timing run in doc/loop.rst; CPU time of each bench in the CI log
+     - A 100 ns piece of the ss loop is timed first. The whole loop takes over 30 minutes a corner
+       on the slower machine, so two runs serve in its place: ten reference cycles of the whole top
+       on transistors, started in lock, and the settling run with the oscillator and dividers
+       behavioural and fitted at the corner.
+     - loop bench (lock run and settling run, row ``lock_count``, ``lock_correction`` pending); run
+       times in doc/loop.rst; CPU time of each bench in the CI log
    * - R10
      - An abrupt drift step of one band moves 600 MHz by 8.5 to 9.3% at ss, and the phases wander
        by up to 8.8 ns while no loss of lock is flagged.
@@ -126,8 +130,9 @@ bench, run or part that covers each finding; a part that is not built yet stands
        with its zero at 250 kHz and crossover at 1.25 MHz overshoots and then creeps back with a
        time constant of about 0.6 us, so 50 ps needs about 1.8 us.
      - medium
-     - Loop runs last 2 us, timed against the 30-minute bound per corner (doc/loop.rst).
-     - loop bench at tt, ss and ff; bring-up runs in doc/loop.rst
+     - The whole transistor run lasts 2 us. The settling run of the loop bench creeps back with a
+       time constant of 1.0 to 1.1 us and lasts 3 us (doc/loop.rst).
+     - loop bench at tt, ss and ff; ``make loop-full``; bring-up runs in doc/loop.rst
    * - R17
      - With the switches at the cascode sources, the off cascode's source floats, so each cp pulse
        rises slowly and leaves a subthreshold tail. At tt the pulse averaged 14.9 uA instead of

@@ -132,3 +132,14 @@ Preset frequency 4% off (loop, tt, ss and ff)
    The presets are now the locked vctrl of an earlier loop run at the same corner, and ff uses band 12.
    The free-running frequency at a given vctrl is not repeatable between runs of the top yet
    (``lock_point`` in ``signoff/pending``).
+
+Whole loop over its time bound (CI, every corner)
+   Each run of the whole transistor loop was stopped at its 50-minute bound in CI. On the slower
+   machine a 2 us run takes over an hour a corner. Two runs now serve in its place (doc/loop.rst),
+   CI gives signoff one core for each one-thread run, and the long benches have bounds of at least
+   four times their CPU time alone.
+
+Negative frequency in the fitted oscillator (loop, tt)
+   The XSPICE oscillator interpolated its frequency over a control range of -1 to 2 V. With the
+   fitted slope of 416 MHz/V the low end came out at -172 MHz, and the oscillator ran at 577 MHz
+   where 498 MHz was asked. The range is now 0 V to vdd, where both ends stay positive.

@@ -1,11 +1,50 @@
 Closed loop
 ===========
 
-The loop bench runs the whole analog top on transistors: the bias cell, the ring with its eight
-buffers, both dividers, the PFD, the charge pump, the filter, the window comparators and the four
-duty detectors. The logic is not built yet, so the codes that it would leave after band search
-(band, Icp code, ratio) are static inputs driven through 1 kOhm, and the trims sit at code 0. The
-reference is a 50 MHz pulse with 100 ps edges through 50 Ohm, and each phase drives 50 fF.
+The whole analog top on transistors is the bias cell, the ring with its eight buffers, both
+dividers, the PFD, the charge pump, the filter, the window comparators and the four duty detectors.
+The logic is not built yet, so the codes that it would leave after band search (band, Icp code,
+ratio) are static inputs driven through 1 kOhm, and the trims sit at code 0. The reference is a
+50 MHz pulse with 100 ps edges through 50 Ohm, and each phase drives 50 fF.
+
+A run of the whole top from a 1.2 ns phase error until it has settled takes over 30 minutes a
+corner here (see Run time), so the loop bench makes two runs in its place at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Blocks
+     - Length
+     - Figures
+   * - lock run
+     - the whole top on transistors, started in lock 300 ps off
+     - ten reference cycles
+     - ``loop.count_errors`` (and ``loop.correction_errors``, open)
+   * - settling run
+     - bias, PFD, cp, filter and window on transistors, oscillator and dividers behavioural
+     - 4 us from a 1.2 ns error
+     - ``loop.start_error_ps``, ``loop.phase_error_ps``, ``loop.spur_dbc``
+
+The lock run shows that the transistor loop divides by the ratio: ``loop.count_errors`` counts the
+divider cycles whose ph0 count differs from the ratio (row ``lock_count``). It should also show a
+correction of the right sign, and it does not yet. The charge of each PFD event ends on C1, so C1
+should step with the sign of the phase error (up when div lags), and ``loop.correction_errors``
+counts the cycles with an error of 100 ps or more whose C1 step, times the sign of the fitted Kvco,
+has the other sign. The cp, however, delivers little charge for the first four to five cycles after
+its enable, since its mirror and cascode gates start from their clamps. At tt C1 stepped by -85,
+-64, -47, -4 and +87 uV over the first five cycles both when the run started 200 ps off and when it
+started 300 ps off, so the steps follow the enable and not the error. The figure reads 1 at tt, 6 at
+ss and 0 at ff, and the case stands open in ``signoff/pending`` (``lock_correction``).
+
+The settling run keeps every block on vctrl and on the PFD inputs as transistors and replaces the
+ring, its buffers and the dividers by an XSPICE oscillator that drives a divider by the ratio
+(``spice/behavioural.spice``, ``vco_div_behav``). The oscillator is fitted at the corner within the
+same bench. Its frequency at the preset vctrl is the top's own free-running frequency from the start
+run below, and its slope and vctrl load come from the ring alone in the preset band, 20 mV below and
+above the preset (``benches/loop_fit.sp``, printed as ``loop.fit_kvco_mhz_per_v`` and
+``loop.fit_cvctrl_ff``). The load enters as a capacitor on vctrl, since the varactors are a large part
+of C2. The whole transistor run stays as ``make loop-full`` (bench ``full``), which no row uses.
 
 Start
 -----
@@ -14,27 +53,39 @@ Every run starts from the corner's preset in ``benches/loop_presets.toml``: band
 filter voltage (both filter nodes are set by ``.ic``). The flip-flops of the dividers and the PFD
 settle from the operating point in a state that depends on tiny disturbances, so the bench first
 runs 60 ns with the reference silent and the cp off, and finds the first divider edge after 30 ns.
-The main run is the same deck up to that point. Its first reference edge comes ``start_ps`` after
-that divider edge and clears the PFD, and the cp is enabled 2 ns later. The phase error at that
-first edge is ``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench,
-which starts in lock at 600 MHz and averages the supply power from 100 to 300 ns.
+The next run is the same deck up to that point. Its first reference edge comes a set time after
+that divider edge and clears the PFD, and the cp is enabled 2 ns later. That time is 300 ps for the
+lock run and ``start_ps`` (1150 ps) for the settling run, which makes its own start run on the
+behavioural divider. The phase error at the first edge is ``loop.lock_start_ps`` and
+``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench, which starts in
+lock at 600 MHz and averages the supply power from 100 to 300 ns.
 
-The presets are the average vctrl of an earlier loop run at the same corner, once locked. A start
-from the ring bench's figures was 4% off in frequency and had not settled after 2 us. The start run
-prints the frequency at the preset as ``loop.preset_mhz``. The free-running frequency at a given
-vctrl has not been repeatable between runs of the top: at tt in band 6 we saw 478 MHz at 0.600 V,
-498 MHz at 0.611 V and 521.5 MHz at 0.668 V, and two tt runs from different starts locked at
-500 MHz with average vctrl of 0.611 V and 0.670 V. The ring holds some state that we have not found
-yet, and it stands open in ``signoff/pending`` (``lock_point``).
+The presets are the average vctrl of an earlier whole loop run at the same corner, once locked. A
+start from the ring bench's figures was 4% off in frequency and had not settled after 2 us. The
+start run prints the frequency at the preset as ``loop.preset_mhz``. The free-running frequency at a
+given vctrl has not been repeatable between runs of the top: at tt in band 6 we saw 478 MHz at
+0.600 V, 498 MHz at 0.611 V and 521.5 MHz at 0.668 V, and two tt runs from different starts locked at
+500 MHz with average vctrl of 0.611 V and 0.670 V. The ring alone in band 6 at tt runs at about
+500 MHz at 0.611 V, where the top's start run gives 497.9 MHz. The top holds some slow state that we have not
+found yet, and it stands open in ``signoff/pending`` (``lock_point``).
 
 Settling
 --------
 
 We first expected a 1 ns error to settle to 50 ps in 0.9 us. It does not. With the zero at 250 kHz
-and the crossover near 1.25 MHz, the type-II loop overshoots and then creeps back with a time
-constant of about 0.6 us, because the charge that the first error put on C1 must be taken off again.
-The behavioural loop in the bring-up (swap 0 below) shows the same tail. The loop runs therefore
-last 2 us. The largest phase error over the last ten reference cycles is ``loop.phase_error_ps``.
+and the crossover near 1.25 MHz, the type-II loop overshoots and then creeps back, because the
+charge that the first error put on C1 must be taken off again. The whole transistor loop at tt
+creeps back with a time constant of about 0.6 us, and the settling run with about 1.0 us at tt and
+1.1 us at ss. At 3 us it still read 43.1 ps at ss (27.8 ps at tt, 11.1 ps at ff), so the settling
+run lasts 4 us, where it reads 35.4 ps at ss. What is left by then is mostly a static offset of 24 ps
+at tt, 35 ps at ss and -12 ps at ff, against 2.7, 12.6 and -13.5 ps for the whole loop. The divider
+output of the settling run is a 30 ps bridge edge with no drive resistance, while the PFD of the whole
+loop sees div456's own edge, and the PFD's delay follows its input slew. Fitting that edge to the
+divider bench is the next step for the settling run. The largest phase error over its last ten reference cycles is
+``loop.phase_error_ps``. Its maximum time step is 50 ps, since every edge that
+the PFD sees comes from a source or an XSPICE bridge, whose breakpoints set the steps at the edges.
+At tt, with the divider counting the oscillator's own digital edges, it stayed within 5 ps of a run
+with a 10 ps step and a bridged divider over the 2 us that the latter lasted.
 
 Bring-up
 --------
@@ -86,33 +137,35 @@ after 2 us. These runs are not repeated in CI.
 Run time
 --------
 
-A 100 ns piece of the ss loop (600 MHz, ratio 12, the loop deck cut to 100 ns and run through
-``signoff sim`` at ss) took 70 s of CPU, about 160 time points a ring cycle. A whole 2 us run at tt
-took 27 minutes alone on the machine and 32 minutes with three corners side by side. The 60 ns start
-run costs more than its length suggests, because the operating point needs source stepping and the
-ring starts up from its kick.
+In the first session that closed the loop, a 100 ns piece of the ss loop (the loop deck cut to
+100 ns and run through ``signoff sim`` at ss) took 70 s of CPU, about 160 time points a ring cycle,
+and a whole 2 us run at tt took 27 minutes alone. The machine of later sessions is slower, and so, by
+its bench times, is the CI machine. Here one ring run at tt and -40 C takes 15.5 minutes alone (``signoff sim`` of the ring
+bench), and the 60 ns start run of the top takes about 4 minutes, because the operating point needs
+source stepping and the ring starts up from its kick. A first CI run stopped each whole loop run at
+its 50-minute bound. Its three loop runs held a core for 150 minutes within 67 minutes of wall time,
+so signoff ran more than two runs at once. Here a 2 us run of the whole loop at tt (``signoff sim`` of
+bench ``full``) had used 77 CPU minutes and not ended when these lines were written.
 
-A larger time step does not help. With the deck's maximum step at 40 ps instead of 10 ps (the loop
-bench through ``signoff sim`` at tt and ss, with four runs side by side on the machine), a tt run
-took 2520 s for 51,367 time points at 4.5 Newton iterations a point, and the phase error over the
-last ten cycles read 14.6 ps against 4.0 ps. The step stays at 10 ps.
+A larger time step does not help the transistor runs. With the deck's maximum step at 40 ps instead
+of 10 ps (the loop bench through ``signoff sim`` at tt and ss, four runs side by side), a tt run took
+2520 s for 51,367 time points at 4.5 Newton iterations a point, and the phase error over the last ten
+cycles read 14.6 ps against 4.0 ps. The transistor runs keep the 10 ps step.
 
-A first CI run on the CI machine stopped each loop run at the 50-minute bound, while the benches of
-a few minutes passed. Its three loop runs alone held a core for 150 minutes within 67 minutes of
-wall time, so signoff ran more than two runs at once. We read that as more one-thread runs than
-cores: signoff starts one for every CPU that a machine shows, and the CI machine has two cores.
-``.ci/run`` now gives ``signoff run`` as many cores as the CPU quota of its cgroup allows
-(``scripts/ci_cores.py``), and the long benches have time bounds of at least four times their CPU
-time alone (ring 60 minutes, loop 150, power 60). On two cores the whole run takes at least half
-its CPU time, about 67 minutes for the 134 CPU minutes of the last run on eight cores. A longer run
-or a slower corner would need the two-run substitute (behavioural ring and dividers for the
-settling, ten reference cycles on transistors).
+The two runs in place of the whole one take about 34 minutes a corner here, with four to seven runs
+side by side on the machine: 4 minutes for the start run, 16 for the lock run, a minute for the
+fit and 13 for the 4 us settling run with its own start run. ``.ci/run`` gives ``signoff run`` as many cores as the CPU quota of
+its cgroup allows (``scripts/ci_cores.py``), so that each one-thread run has a core of its own, and
+the long benches have time bounds of at least four times their CPU time alone (ring 90 minutes,
+loop 150, power 120).
 
 Results
 -------
 
-With the presets in ``benches/loop_presets.toml`` (the loop bench through ``signoff sim``, and the same
-figures again from CI's ``signoff run`` on a clean clone):
+The loop bench through ``signoff sim`` at each corner, with the presets in
+``benches/loop_presets.toml``. Those runs lasted 3 us in the settling run, so the settling columns
+come from its 4 us run made by the same functions of ``scripts/loop_bench.py``, with the fitted
+oscillator of those runs:
 
 .. list-table::
    :header-rows: 1
@@ -120,33 +173,47 @@ figures again from CI's ``signoff run`` on a clean clone):
    * - Corner
      - Band, Icp code, vc0
      - Preset frequency
-     - Start error
+     - Fitted Kvco, vctrl load
+     - Lock run: start, count errors
+     - Settling run: start error
      - Phase error, last ten cycles
      - Mean offset
      - Spur
    * - tt, 500 MHz
      - 6, 16, 0.611 V
      - 497.9 MHz
-     - 1201.6 ps
-     - 4.0 ps
-     - 2.7 ps
-     - -55.5 dBc
+     - 415.8 MHz/V, 331 fF
+     - -351.6 ps, 0
+     - 1200.3 ps
+     - 24.5 ps
+     - 24.3 ps
+     - -60.6 dBc
    * - ss, 600 MHz
      - 1, 12, 0.508 V
      - 598.0 MHz
-     - 1201.4 ps
-     - 15.8 ps
-     - 12.6 ps
-     - -53.8 dBc
+     - 431.9 MHz/V, 438 fF
+     - -351.4 ps, 0
+     - 1200.3 ps
+     - 35.4 ps
+     - 34.7 ps
+     - -51.7 dBc
    * - ff, 400 MHz
      - 12, 16, 0.600 V
      - 396.3 MHz
-     - 1201.7 ps
-     - 16.8 ps
-     - -13.5 ps
-     - -59.1 dBc
+     - 238.2 MHz/V, 433 fF
+     - -351.7 ps, 0
+     - 1200.3 ps
+     - 12.3 ps
+     - -12.3 ps
+     - -63.9 dBc
+
+The whole transistor loop, run for 2 us in the first session (then the loop bench, now ``make
+loop-full``), gave 4.0 ps at tt, 15.8 ps at ss and 16.8 ps at ff over its last ten cycles, with
+mean offsets of 2.7, 12.6 and -13.5 ps and spurs of -55.5, -53.8 and -59.1 dBc. It settles faster
+than the settling run, and its offsets are smaller. We have not found why yet. The slow state of
+``lock_point`` and the slow cp start are the first places to look.
 
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
 last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
-tt run (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
+whole transistor loop at tt from the first session (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
 bench at tt and 27 C (``scripts/plot_tuning.py``), both made by ``make plots``.

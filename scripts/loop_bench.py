@@ -1,6 +1,13 @@
 #!/usr/bin/env python3
-"""Closed-loop and power benches: the corner's preset codes into benches/BENCH.sp, and the first reference
-edge placed a set time after a divider edge, found by a short run with the charge pump off."""
+"""Closed-loop and power benches: the corner's preset codes into the decks, and each first reference
+edge placed a set time after a divider edge, found by a short run with the charge pump off.
+
+loop   two runs in place of one: ten reference cycles of the whole top on transistors, started in
+       lock (lock.dat), and the settling run with the oscillator and dividers behavioural, fitted at
+       the corner to the top's own free-running frequency and to the ring in the preset band (loop.dat)
+full   the whole top on transistors for 2 us (loop.dat), a make target
+power  the whole top in lock at 600 MHz
+"""
 
 import os
 import re
@@ -14,7 +21,15 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_EDGE_AFTER = 30e-9
-PRE_RUN = ".control\nset num_threads=1\nsave v(div) v(ph0)\ntran 10p 60n\nwrdata start.dat v(div) v(ph0)\n.endc"
+REFERENCE_PERIOD = 20e-9
+LOCK_START = 300e-12
+LOCK_CYCLES = 10
+FIT_PERIODS = 24
+
+
+def control(vectors, stop, data):
+    return (f".control\nset num_threads=1\nsave {vectors}\ntran 10p {stop * 1e9:.4f}n\n"
+            f"wrdata {data} {vectors}\nrusage totaltime\n.endc")
 
 
 def preset(bench, corner, ratio):
@@ -25,18 +40,19 @@ def preset(bench, corner, ratio):
     return dict(table[bench][key])
 
 
-def deck(bench, values, control=None):
-    """The bench's deck with the project's includes made absolute and the preset appended as .param lines."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    if control is not None:
-        text, count = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", control, text)
+def deck(name, values, control_block=None):
+    """benches/NAME.sp with its includes made absolute, the preset appended as .param lines and,
+    where given, its control block replaced."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    if control_block is not None:
+        text, count = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", control_block, text)
         if count != 1:
-            sys.exit(f"loop_bench: benches/{bench}.sp needs exactly one .control block")
+            sys.exit(f"loop_bench: benches/{name}.sp needs exactly one .control block")
     lines = text.split("\n")[1:]
     body = "\n".join(re.sub(r"^\.include\s+(\S+)", lambda m: f".include {(ROOT / 'benches' / m[1]).resolve()}", line)
                      for line in lines if line.strip().lower() != ".end")
-    params = "\n".join(f".param {name}={value}" for name, value in values.items())
-    return (f"* {bench} at {os.environ['SIGNOFF_CORNER']}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+    params = "\n".join(f".param {key}={value}" for key, value in values.items())
+    return (f"* {name} at {os.environ['SIGNOFF_CORNER']}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n{params}\n.end\n")
 
 
@@ -53,38 +69,77 @@ def simulate(folder, name, text):
     return output
 
 
+def start_run(folder, name, values, clock):
+    """First divider edge after FIRST_EDGE_AFTER and the free-running frequency of the clock, from
+    60 ns with the reference silent and the cp off."""
+    simulate(folder, f"{name}_start", deck(name, values | {"tref": "1u", "tcp": "1u"},
+                                            control(f"v(div) v({clock})", 60e-9, "start.dat")))
+    time, found = measure.read_wrdata(folder / "start.dat", ("div", clock))
+    edges = measure.rising_edges(time, found["div"])
+    edges = edges[edges > FIRST_EDGE_AFTER]
+    if edges.size == 0:
+        sys.exit(f"loop_bench: no divider edge after {FIRST_EDGE_AFTER * 1e9:g} ns in the {name} start run")
+    phase = measure.rising_edges(time, found[clock])
+    phase = phase[phase > FIRST_EDGE_AFTER]
+    if phase.size < 2:
+        sys.exit(f"loop_bench: fewer than two {clock} edges after {FIRST_EDGE_AFTER * 1e9:g} ns in the {name} start run")
+    return edges[0], (phase.size - 1) / (phase[-1] - phase[0])
+
+
+def reference_at(first):
+    """The first reference edge clears the PFD, and the cp comes on 2 ns later."""
+    return {"tref": f"{first * 1e9:.4f}n", "tcp": f"{(first + 2e-9) * 1e9:.4f}n"}
+
+
+def fit(folder, values, freq):
+    """The ring alone in the preset band at vc0 - 20 mV and vc0 + 20 mV."""
+    period = 1 / freq
+    fit_values = {"band": values["band"], "vc0": values["vc0"], "period": f"{period * 1e9:.5f}n"}
+    simulate(folder, "loop_fit", deck("loop_fit", fit_values,
+                                      control("v(s1p) v(s1n) v(vcsrc) i(vctl)", FIT_PERIODS * period, "fit.dat")))
+    time, found = measure.read_wrdata(folder / "fit.dat", ("s1p", "s1n", "vcsrc", "vctl"))
+    # The step starts at 12 periods and is ramped over two, as in benches/loop_fit.sp.
+    return measure.oscillator_fit(time, found["s1p"] - found["s1n"], found["vcsrc"], found["vctl"],
+                                  level_a_end=12 * period, level_b_start=16 * period)
+
+
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else ""
-    if bench not in ("loop", "power"):
-        sys.exit("usage: loop_bench.py loop|power")
+    if bench not in ("loop", "full", "power"):
+        sys.exit("usage: loop_bench.py loop|full|power")
     for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_RATIO", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             sys.exit(f"loop_bench: {name} is not set; run it through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
     ratio = int(float(os.environ["SIGNOFF_RATIO"]))
-    values = preset(bench, os.environ["SIGNOFF_CORNER"], ratio) | {"ratio": ratio}
+    values = preset("power" if bench == "power" else "loop", os.environ["SIGNOFF_CORNER"], ratio) | {"ratio": ratio}
     start = float(values.pop("start_ps")) * 1e-12
 
-    # divider edges with the reference silent and the cp off
-    simulate(folder, f"{bench}_start", deck(bench, values | {"tref": "1u", "tcp": "1u"}, PRE_RUN))
-    time, found = measure.read_wrdata(folder / "start.dat", ("div", "ph0"))
-    edges = measure.rising_edges(time, found["div"])
-    edges = edges[edges > FIRST_EDGE_AFTER]
-    if edges.size == 0:
-        sys.exit(f"loop_bench: no divider edge after {FIRST_EDGE_AFTER * 1e9:g} ns in the start run")
-    phase = measure.rising_edges(time, found["ph0"])
-    phase = phase[phase > FIRST_EDGE_AFTER]
-    if phase.size < 2:
-        sys.exit(f"loop_bench: fewer than two ph0 edges after {FIRST_EDGE_AFTER * 1e9:g} ns in the start run")
-    print(f"preset_mhz = {(phase.size - 1) / (phase[-1] - phase[0]) * 1e-6:.4f}")
+    top = "power" if bench == "power" else "loop"
+    edge, freq = start_run(folder, top, values, "ph0")
+    print(f"preset_mhz = {freq * 1e-6:.4f}")
 
-    # The first reference edge clears the PFD; the cp comes on 2 ns later.
-    first = edges[0] + start
-    values |= {"tref": f"{first * 1e9:.4f}n", "tcp": f"{(first + 2e-9) * 1e9:.4f}n"}
-    output = simulate(folder, f"{bench}_run", deck(bench, values))
-    for line in output.split("\n"):
-        if match := re.match(r"^(total_mw)\s*=\s*(\S+)", line.strip()):
-            print(f"{match[1]} = {match[2]}")
+    if bench in ("full", "power"):
+        output = simulate(folder, f"{bench}_run", deck(top, values | reference_at(edge + start)))
+        for line in output.split("\n"):
+            if match := re.match(r"^(total_mw)\s*=\s*(\S+)", line.strip()):
+                print(f"{match[1]} = {match[2]}")
+        return
+
+    # ten reference cycles on transistors, started in lock
+    first = edge + LOCK_START
+    vectors = "v(ref) v(div) v(ph0) v(xtop.xlpf.zero)"
+    simulate(folder, "lock_run", deck("loop", values | reference_at(first),
+                                      control(vectors, first + (LOCK_CYCLES + 1.5) * REFERENCE_PERIOD, "lock.dat")))
+
+    # settling run, oscillator fitted at the corner
+    ring = fit(folder, values, freq)
+    print(f"fit_kvco_mhz_per_v = {ring['kvco'] * 1e-6:.4f}")
+    print(f"fit_cvctrl_ff = {ring['cvctrl'] * 1e15:.2f}")
+    (folder / "fit.txt").write_text(f"kvco = {ring['kvco']:.6e}\ncvctrl = {ring['cvctrl']:.6e}\n")
+    oscillator = values | {"f0": f"{freq:.6e}", "kvco": f"{ring['kvco']:.6e}", "cvctrl": f"{ring['cvctrl']:.4e}"}
+    edge, _ = start_run(folder, "loop_settle", oscillator, "ph0")
+    simulate(folder, "settle_run", deck("loop_settle", oscillator | reference_at(edge + start)))
 
 
 if __name__ == "__main__":

@@ -308,6 +308,60 @@ def band_figures(bands):
     return figures
 
 
+# Oscillator fit
+
+def average(time, value, start, end):
+    """Time average of a sampled signal over [start, end], interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"average from {start:.4g} to {end:.4g} s lies outside the record")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (end - start))
+
+
+def _whole_periods(edges, start, end, periods, first):
+    kept = edges[(edges >= start) & (edges <= end)]
+    if kept.size < periods + 1:
+        raise MeasureError(f"{kept.size} oscillator edges from {start * 1e9:.3f} to {end * 1e9:.3f} ns,"
+                           f" at least {periods + 1} needed")
+    return kept[:periods + 1] if first else kept[-periods - 1:]
+
+
+def oscillator_fit(time, vd, vctrl, current, level_a_end, level_b_start, periods=4):
+    """Frequency at two vctrl levels, its slope and the capacitance that vctrl drives.
+
+    Level a is the last `periods` whole periods of the differential output vd before level_a_end,
+    level b the first ones after level_b_start. The capacitance is the charge that the vctrl
+    source delivers (current is the ngspice branch current of that source, so its negative)
+    between the two windows, less the DC current of window a, over the vctrl step.
+    Returns {freq_a, freq_b, vctrl_a, vctrl_b, kvco, cvctrl} in Hz, V, Hz/V and F.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = rising_edges(time, vd, threshold=0.0, settle=0.25)
+    a = _whole_periods(edges, time[0], level_a_end, periods, first=False)
+    b = _whole_periods(edges, level_b_start, time[-1], periods, first=True)
+    freq_a = periods / (a[-1] - a[0])
+    freq_b = periods / (b[-1] - b[0])
+    vctrl_a = average(time, vctrl, a[0], a[-1])
+    vctrl_b = average(time, vctrl, b[0], b[-1])
+    if abs(vctrl_b - vctrl_a) < 1e-3:
+        raise MeasureError(f"vctrl moved {abs(vctrl_b - vctrl_a) * 1e3:.2f} mV between the levels")
+
+    delivered = -np.asarray(current, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(time))))
+    leak = average(time, delivered, a[0], a[-1])
+    step_charge = (average(time, charge, b[0], b[-1]) - average(time, charge, a[0], a[-1])
+                   - leak * 0.5 * (b[0] + b[-1] - a[0] - a[-1]))
+    cvctrl = step_charge / (vctrl_b - vctrl_a)
+    if cvctrl <= 0:
+        raise MeasureError(f"vctrl load of {cvctrl * 1e15:.1f} fF, not a capacitance")
+    return {"freq_a": freq_a, "freq_b": freq_b, "vctrl_a": vctrl_a, "vctrl_b": vctrl_b,
+            "kvco": (freq_b - freq_a) / (vctrl_b - vctrl_a), "cvctrl": cvctrl}
+
+
 def print_figures(figures):
     for name, value in figures:
         if not math.isfinite(value):

@@ -1,14 +1,28 @@
-* Behavioural oscillator, divider and PFD/cp for bring-up and the two-run substitute
-* These never sit inside a signed-off transistor run.
+* Behavioural oscillator, divider and PFD/cp for bring-up and the settling run of the loop bench
+* None of them sits inside a transistor run.
 
-* oscillator: frequency linear in vctrl, rail-to-rail output
-.subckt vco_behav vctrl out vdd vss params: f0=500e6 kvco=200e6 vc0=0.6
+* oscillator: frequency linear in vctrl, rail-to-rail output, the ring's vctrl load as cin
+.subckt vco_behav vctrl out vdd vss params: f0=500e6 kvco=200e6 vc0=0.6 cin=1f
+cin vctrl vss {cin}
 avco vctrl clock osc
-.model osc d_osc(cntl_array=[-1 2] freq_array=[{f0-kvco*(vc0+1)} {f0+kvco*(2-vc0)}]
+.model osc d_osc(cntl_array=[0 {vdd}] freq_array=[{f0-kvco*vc0} {f0+kvco*(vdd-vc0)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aout [clock] [out] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .ends vco_behav
+
+* oscillator and divider by n in one: the divider counts the oscillator's own digital edges, so no
+* bridge samples the analog clock, and out carries the clock for the spur
+.subckt vco_div_behav vctrl out div vdd vss params: f0=500e6 kvco=200e6 vc0=0.6 cin=1f n=10
+cin vctrl vss {cin}
+avco vctrl clock osc
+.model osc d_osc(cntl_array=[0 {vdd}] freq_array=[{f0-kvco*vc0} {f0+kvco*(vdd-vc0)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+adiv clock divided divide
+.model divide d_fdiv(div_factor={n} rise_delay=1e-12 fall_delay=1e-12)
+aout [clock divided] [out div] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+.ends vco_div_behav
 
 * divider by n
 .subckt div_behav clk out vdd vss params: n=10

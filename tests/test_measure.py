@@ -355,3 +355,46 @@ def test_read_bands_missing_or_empty_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("# nothing\n")
     with pytest.raises(MeasureError, match="no band"):
         measure.read_bands(tmp_path / "empty.txt")
+
+
+# Oscillator fit
+
+def test_average_of_a_ramp_and_outside_record():
+    time = np.linspace(0, 10e-9, 101)
+    assert measure.average(time, 2 * time / 10e-9, 2.55e-9, 7.55e-9) == pytest.approx(1.01, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.average(time, time, 5e-9, 11e-9)
+
+
+def fit_record(freq_a=500e6, freq_b=510e6, v_a=0.58, v_b=0.62, cload=400e-15, leak=2e-9):
+    """Ring output at freq_a, a vctrl ramp from v_a to v_b over 12 to 14 periods with the frequency
+    following it, then freq_b; the source current charges cload and feeds a leak."""
+    period = 1 / freq_a
+    time = np.arange(0, 24 * period, 5e-12)
+    ramp = np.clip((time - 12 * period) / (2 * period), 0, 1)
+    vctrl = v_a + (v_b - v_a) * ramp
+    freq = freq_a + (freq_b - freq_a) * ramp
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))))
+    vd = 0.4 * np.sin(phase)
+    current = -(cload * np.gradient(vctrl, time) + leak)
+    return time, vd, vctrl, current, period
+
+
+@pytest.mark.parametrize("freq_b, kvco", [(510e6, 250e6), (490e6, -250e6)])
+def test_oscillator_fit_known_answers_either_slope(freq_b, kvco):
+    time, vd, vctrl, current, period = fit_record(freq_b=freq_b)
+    found = measure.oscillator_fit(time, vd, vctrl, current, 12 * period, 16 * period)
+    assert found["freq_a"] == pytest.approx(500e6, rel=1e-5)
+    assert found["freq_b"] == pytest.approx(freq_b, rel=1e-5)
+    assert found["kvco"] == pytest.approx(kvco, rel=1e-3)
+    assert found["cvctrl"] == pytest.approx(400e-15, rel=1e-3)
+
+
+def test_oscillator_fit_needs_periods_a_step_and_a_capacitance():
+    time, vd, vctrl, current, period = fit_record()
+    with pytest.raises(MeasureError):
+        measure.oscillator_fit(time, vd, vctrl, current, 12 * period, 21 * period)
+    with pytest.raises(MeasureError):
+        measure.oscillator_fit(time, vd, np.full_like(vctrl, 0.6), current, 12 * period, 16 * period)
+    with pytest.raises(MeasureError):
+        measure.oscillator_fit(time, vd, vctrl, -current, 12 * period, 16 * period)

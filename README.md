@@ -36,17 +36,22 @@ CI runs `signoff run signoff/ambraq.toml` on every landing.
 | range_high, band 0 at the fast window edge | 600 MHz or more | 796.5 MHz (ss, 125 C) | schematic | ring bench, every corner at -40 and 125 C |
 | band_overlap | 5% or more | 6.13% (ss, -40 C) | schematic | ring bench, every corner at -40 and 125 C |
 | power, whole top in lock at 600 MHz | 14 mW or less | 3.72 mW (analog top; the logic is not built) | schematic | power bench, tt, ratio 12 |
-| lock_start, phase error at the start | 1000 ps or more | 1201 ps | schematic | loop bench, tt, ss, ff |
-| lock_typical, phase error over the last ten cycles | 50 ps or less | 4.0 ps | schematic | loop bench, tt |
-| lock_corners | 50 ps or less | 16.8 ps (ff); 15.8 ps ss, 4.0 ps tt | schematic | loop bench, tt, ss, ff |
-| spur (stretch) | -40 dBc or less | -53.8 dBc (ss); -55.5 tt, -59.1 ff | schematic | loop bench, tt, ss, ff |
+| lock_start, phase error at the start | 1000 ps or more | 1200.3 ps at every corner | schematic, settling run | loop bench, tt, ss, ff |
+| lock_typical, phase error over the last ten cycles | 50 ps or less | 24.5 ps | schematic, settling run | loop bench, tt |
+| lock_corners | 50 ps or less | 35.4 ps (ss); 24.5 ps tt, 12.3 ps ff | schematic, settling run | loop bench, tt, ss, ff |
+| spur (stretch) | -40 dBc or less | -51.7 dBc (ss); -60.6 tt, -63.9 ff | schematic, settling run | loop bench, tt, ss, ff |
+| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, lock run | loop bench, tt, ss, ff |
 | duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
 | track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench, every corner at -40 and 125 C |
 | quadrature, duty, jitter, model, agreement, logic and flow rows | | not built yet | | `signoff/pending` |
 
-The figures come from `signoff run signoff/ambraq.toml` in CI on a clean clone (verdict SIGNOFF
-OPEN, 37 minutes on 8 cores), which gave exactly the figures of the `signoff sim` runs made while
-designing. Two ring figures that no row holds: at tt and 27 C band 0 spans 694 to
+The figures come from `signoff sim` of each bench at each corner, the runs that `signoff run
+signoff/ambraq.toml` makes in CI (the settling figures from the 4 us run of doc/loop.rst, Results). The loop rows come from two runs in place of the whole transistor
+loop, which takes over an hour a corner on the slower machine (doc/loop.rst). The lock run takes ten
+reference cycles of the whole top on transistors, started in lock. The settling run keeps the bias,
+PFD, cp, filter and window on transistors, with the oscillator and dividers behavioural and fitted at
+the corner. The whole transistor loop, run for 2 us in the first session, gave 4.0, 15.8 and 16.8 ps at tt, ss and ff
+(`make loop-full`). Two ring figures that no row holds: at tt and 27 C band 0 spans 694 to
 955 MHz and band 15 290 to 332 MHz, and the vctrl load of the eight varactors is 619 fF at vlo,
 350 fF at vmid and 66 fF at vhi. The cp bench gives 20.2 uA at code 16 and an up/down mismatch of
 0.98% over 0.3 to 0.9 V at tt, and the PFD reset overlap is 0.38 ns at tt, 0.54 ns at ss and
@@ -99,18 +104,18 @@ project's sign-off command. The IHP SG13G2 kit must be in `$PDK_ROOT`. Only a ru
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
-Two commands do all the set-up on a fresh machine. The first runs the closed loop at the typical
-corner (about 30 CPU minutes), the second passes the tests:
+Two commands do all the set-up on a fresh machine. The first runs the loop bench at the typical
+corner (its lock run and settling run, about 34 minutes), the second passes the tests:
 
     make loop
     make test
 
-Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make cp-bench` and
+Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make loop-full
+CORNER=tt` runs the whole transistor loop for 2 us (over an hour), `make cp-bench` and
 `make pfd-bench` sweep those benches over the corners, `make loop-swaps` repeats the bring-up of the
 loop, and `make plots` remakes the plots in `doc/plots`. CI is `.ci/run`. It gives `signoff run` as
 many cores as the CPU quota of its cgroup allows (`scripts/ci_cores.py`), one for each one-thread
-ngspice run, and prints the time of each bench (`scripts/bench_times.py`). On two cores it takes at
-least half the 134 CPU minutes of the whole run (doc/loop.rst, Run time).
+ngspice run, and prints the time of each bench (`scripts/bench_times.py`).
 
 ## Documents
 
