@@ -8,7 +8,7 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean
+.PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean crossings
 
 all: netlists
 
@@ -66,3 +66,14 @@ plots: setup netlists
 	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring-tt27/spec/ring/tt_temp_27/ring_bands.txt doc/plots/tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png
+
+# Each block's short bench once at the crossings of crossings/ambraq_crossings.toml, outside CI.
+# Every run goes on after a failure, and the target fails if any run did.
+CROSSINGS        ?= ss_cold ff_hot_low ss_passive_fast ff_passive_slow
+CROSSING_BENCHES ?= stage pfd cp div bias window buffer
+crossings: setup netlists
+	mkdir -p build/crossings
+	failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/ambraq_crossings.toml $$bench --corner $$corner -j 1 \
+	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+	    || { echo "crossings: $$bench at $$corner failed"; failed=1; }; done; done; exit $$failed
