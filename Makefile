@@ -8,7 +8,8 @@ PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean
+.PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
+        logic logic-reset logic-bench logic-synth
 
 all: netlists
 
@@ -66,3 +67,34 @@ plots: setup netlists
 	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring-tt27/spec/ring/tt_temp_27/ring_bands.txt doc/plots/tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png
+
+# Logic: the reset test in Icarus, the closed-loop bench in Verilator, synthesis in Yosys.
+# LOGIC_OUT takes the build, so that signoff runs each in its own folder.
+LOGIC_OUT   ?= build/logic
+LOGIC_RTL   := $(wildcard rtl/*.sv)
+LOGIC_BENCH := model/ambraq_model.sv model/ambraq_checks.sv tests/logic/logic_case.sv tests/logic/logic_tb.sv
+
+logic: logic-reset logic-bench
+
+# Icarus takes no array parameter, so its copy of the Icp table is a variable with the same
+# values. A table in any other form fails to compile.
+logic-reset:
+	mkdir -p $(LOGIC_OUT)/iverilog
+	sed 's/^localparam logic \[5:0\] ICP_TABLE \[0:47\]/logic [5:0] ICP_TABLE [0:47]/' rtl/icp_table.svh \
+	  > $(LOGIC_OUT)/iverilog/icp_table.svh
+	iverilog -g2012 -I$(LOGIC_OUT)/iverilog -o $(LOGIC_OUT)/reset.vvp $(LOGIC_RTL) tests/logic/reset_tb.sv
+	vvp -n $(LOGIC_OUT)/reset.vvp
+
+logic-bench:
+	mkdir -p $(LOGIC_OUT)/verilator
+	verilator --binary --timing --build-jobs 1 -Wno-fatal -Wno-lint -Wno-style -Irtl \
+	  --top-module logic_tb -Mdir $(LOGIC_OUT)/verilator -o logic_tb $(LOGIC_RTL) $(LOGIC_BENCH) \
+	  > $(LOGIC_OUT)/verilator.log 2>&1 || { tail -n 40 $(LOGIC_OUT)/verilator.log; exit 1; }
+	$(LOGIC_OUT)/verilator/logic_tb
+
+logic-synth:
+	mkdir -p $(LOGIC_OUT)
+	yosys -p "read_slang rtl/*.sv; synth -top ambraq_logic; stat" > $(LOGIC_OUT)/yosys.log 2>&1 \
+	  || { tail -n 40 $(LOGIC_OUT)/yosys.log; exit 1; }
+	! grep -E '^[^A].*[Ww]arning:|\$$_DLATCH' $(LOGIC_OUT)/yosys.log
+	sed -n '/^3. Printing statistics/,$$p' $(LOGIC_OUT)/yosys.log | grep -E " cells$$"

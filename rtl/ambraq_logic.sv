@@ -40,7 +40,8 @@ module ambraq_logic (
   output logic        mon_flag
 );
 
-  localparam int WIDTH = 10;
+  localparam int         WIDTH          = 10;
+  localparam logic [7:0] ACQUIRE_CYCLES = 8'd250;
 
   logic [WIDTH-1:0] gray, count;
   logic             vhi_q, vlo_q;
@@ -51,7 +52,8 @@ module ambraq_logic (
   logic             search_start, search_done;
   logic [3:0]       search_band, drift_band;
   logic [WIDTH-1:0] count_chosen, count_other;
-  logic             refused, drift_failed;
+  logic             refused, drift_failed, drift_enable;
+  logic [7:0]       acquire_left;
   logic [7:0]       slips;
 
   logic             restart, lol_clear, band_force, trim_force, drift_hold;
@@ -87,9 +89,18 @@ module ambraq_logic (
     .done(search_done), .count_chosen, .count_other
   );
 
+  // Drift tracking waits for lock, or for the acquisition time if lock never comes, so that
+  // it does not chase vctrl while the loop pulls in from vmid.
+  always_ff @(posedge refclk or negedge presetn)
+    if (!presetn)        acquire_left <= ACQUIRE_CYCLES;
+    else if (!cp_en)     acquire_left <= ACQUIRE_CYCLES;
+    else if (acquire_left != 0) acquire_left <= acquire_left - 1'b1;
+
+  assign drift_enable = cp_en && (locked || acquire_left == 0) && !drift_hold && !band_force;
+
   ambraq_drift drift (
     .refclk, .presetn, .clear(restart), .load(search_done), .load_band(search_band),
-    .enable(cp_en && !drift_hold && !band_force), .vhi(vhi_q), .vlo(vlo_q), .track_time,
+    .enable(drift_enable), .vhi(vhi_q), .vlo(vlo_q), .track_time,
     .band(drift_band), .track, .fast(fast_drift), .refused
   );
 

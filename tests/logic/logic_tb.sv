@@ -1,0 +1,69 @@
+`timescale 1ps/1fs
+
+// Logic bench: every case runs in parallel on the same reference, each with its own model
+module logic_tb;
+
+  localparam real PI     = 3.14159265358979;
+  localparam real C0_F   = 108.0e-15;
+  localparam real CU_F   = 14.0e-15;
+  localparam real CV_F   = 20.0e-15;  // at vmid
+  localparam real LIMIT_US = 1200.0;
+
+  // plants: band 0 at most 0.7% short of 600 MHz at the top of vctrl (no varactor C left);
+  // band 0 at 600 MHz at vmid; 500 MHz half-way between bands 6 and 7 at vmid
+  localparam real RL_SHORT = 1.0 / (2.0 * PI * 600.0e6 * C0_F);
+  localparam real RL_BAND0 = 1.0 / (2.0 * PI * 600.0e6 * (C0_F + CV_F));
+  localparam real RL_HALF  = (1.0 / (C0_F + 6 * CU_F + CV_F) + 1.0 / (C0_F + 7 * CU_F + CV_F))
+                             / (4.0 * PI * 500.0e6);
+
+  localparam int SEARCH = 0, DRIFT = 1, TRIM = 2, SHORT = 3, VHI_BAND0 = 4, RATIO_WRITE = 5,
+                 JITTER = 6, TRIM_RANGE = 7;
+  localparam int CASES = 11;
+
+  logic refclk = 1'b0;
+  always #10000 refclk = !refclk;
+
+  int   failures [CASES];
+  logic finished [CASES];
+
+  logic_case #(.NAME("search_n8"),  .KIND(SEARCH), .RATIO_PIN(2'b00)) search_n8  (refclk, failures[0], finished[0]);
+  logic_case #(.NAME("search_n10"), .KIND(SEARCH), .RATIO_PIN(2'b01)) search_n10 (refclk, failures[1], finished[1]);
+  logic_case #(.NAME("search_n12"), .KIND(SEARCH), .RATIO_PIN(2'b10)) search_n12 (refclk, failures[2], finished[2]);
+  logic_case #(.NAME("drift_ramp"), .KIND(DRIFT),  .RATIO_PIN(2'b01), .TC_R(8.0e-4)) drift_ramp (refclk, failures[3], finished[3]);
+  logic_case #(.NAME("duty_trim"),  .KIND(TRIM),   .RATIO_PIN(2'b01), .DUTY0_PCT(1.3),
+               .DUTY90_PCT(-2.0), .DUTY180_PCT(0.5), .DUTY270_PCT(-0.25)) duty_trim (refclk, failures[4], finished[4]);
+  logic_case #(.NAME("trim_range"), .KIND(TRIM_RANGE), .RATIO_PIN(2'b01), .DUTY0_PCT(5.0))
+               trim_range (refclk, failures[5], finished[5]);
+  logic_case #(.NAME("band0_short"), .KIND(SHORT), .RATIO_PIN(2'b10), .RL_OHM(RL_SHORT),
+               .BAND0_SCALE(0.993)) band0_short (refclk, failures[6], finished[6]);
+  logic_case #(.NAME("vhi_band0"), .KIND(VHI_BAND0), .RATIO_PIN(2'b10), .RL_OHM(RL_BAND0),
+               .FORCE_VHI(1'b1)) vhi_band0 (refclk, failures[7], finished[7]);
+  logic_case #(.NAME("half_step"), .KIND(SEARCH), .RATIO_PIN(2'b01), .RL_OHM(RL_HALF))
+               half_step (refclk, failures[8], finished[8]);
+  logic_case #(.NAME("ratio_write"), .KIND(RATIO_WRITE), .RATIO_PIN(2'b01))
+               ratio_write (refclk, failures[9], finished[9]);
+  logic_case #(.NAME("jitter"), .KIND(JITTER), .RATIO_PIN(2'b01), .JITTER_PS(30.0))
+               jitter (refclk, failures[10], finished[10]);
+
+  initial begin
+    int total, done;
+    forever begin
+      #1000000;
+      done = 0;
+      foreach (finished[i]) if (finished[i] === 1'b1) done++;
+      if (done == CASES || $realtime > LIMIT_US * 1.0e6) break;
+    end
+
+    total = 0;
+    foreach (finished[i]) begin
+      if (finished[i] !== 1'b1) begin
+        total++;
+        $display("logic: FAIL case %0d did not finish within %.0f us", i, LIMIT_US);
+      end
+      total += failures[i];
+    end
+    $display("logic.failures = %0d", total);
+    $finish;
+  end
+
+endmodule
