@@ -297,6 +297,17 @@ module logic_case #(
       RATIO_WRITE: begin
         search_and_lock(RATIO_PIN, released, "first lock");
         cycles(200);
+
+        // status and an Icp entry written in lock
+        apb_read(6'h08, word);
+        check(word[0] && word[7:4] == band, $sformatf("STATUS reads %h in lock, band %0d", word, band));
+        apb_write(6'h0C, 32'(band * 3 + ratio));
+        apb_write(6'h10, 32'd34);
+        cycles(2);
+        check(icp == 6'd34, $sformatf("icp %0d after writing 34 to its table entry", icp));
+        apb_read(6'h10, word);
+        check(word[5:0] == 6'd34, "Icp table entry does not read back 34");
+        hold_lock(200, "after the Icp write");
         apb_write(6'h04, 32'd2);
         cycles(4);
         check(!locked, "lock held after a ratio write");

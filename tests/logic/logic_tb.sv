@@ -62,7 +62,7 @@ module logic_tb;
       end
       total += failures[i];
     end
-    $display("logic.failures = %0d", total);
+    $display("failures = %0d", total);
     $finish;
   end
 

@@ -63,7 +63,7 @@ module reset_tb;
     for (int address = 0; address < 64; address += 4) apb_read(6'(address));
 
     if (samples < 1000) $fatal(1, "reset_tb: only %0d samples", samples);
-    $display("logic.reset_unknowns = %0d", $countones(unknown));
+    $display("reset_unknowns = %0d", $countones(unknown));
     for (int i = 0; i < $bits(outputs); i++)
       if (unknown[i]) $display("reset_tb: output bit %0d was unknown", i);
     $finish;
