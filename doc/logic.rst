@@ -1,0 +1,350 @@
+Logic
+=====
+
+The logic runs entirely on the 50 MHz reference, which is also the APB clock. It starts the bias,
+finds the bank code, closes the loop, watches it for lock and slips, keeps vctrl inside its window
+as the die drifts, and trims the duty cycle of the four phases. Only one piece lives in another
+clock domain: a Gray counter clocked by the divided clock ``div``. The RTL is in ``rtl/``, one
+module a file, under the top ``ambraq_logic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - Function
+   * - ``ambraq_sequencer``
+     - bias wait, band search, then the closed loop; restarts
+   * - ``ambraq_gray_counter``
+     - free-running 10-bit Gray count of ``div``, in the ``div`` domain
+   * - ``ambraq_gray_sync``
+     - that count captured on the falling edge of ref and decoded to binary
+   * - ``ambraq_band_search``
+     - binary search over the 16 bands and the nearer-band count
+   * - ``ambraq_lock_detect``
+     - slip count, lock and sticky loss of lock
+   * - ``ambraq_drift``
+     - drift tracking with the tracking unit and band steps
+   * - ``ambraq_duty_trim``
+     - successive approximation, then tracking, of one duty trim (four instances)
+   * - ``ambraq_regs``
+     - APB registers and the Icp table
+
+Start-up and band search
+------------------------
+
+After reset the sequencer raises ``bias_en`` and waits 50 reference cycles (1 us). During that wait
+it holds ``fast`` high with ``track`` low, so the tracking unit settles at its off end before any
+frequency is counted.
+
+Band search then raises ``vc_preset``, which holds vctrl at vmid with the cp off, and gives the
+preset another 50 cycles. Each step of the search counts the divided clock over 64 reference
+cycles. The divided clock runs at f/N, so a ring exactly on target gives a count of 64 at every
+ratio. We start at band 8 and keep each trial bit while the count is above 64 (the ring is still
+too fast, so a slower band is wanted). After the four steps, the result and its neighbour one band
+slower bracket the target. One of them was counted in the search, and one more count is taken on
+the other. The band whose count lies nearer 64 is chosen (DR25), so the target lies within half a
+band step of vmid. For example, with band 6 at 516 MHz and band 7 at 484 MHz at vmid and a target
+of 500 MHz, the search ends on band 6, counts band 7, and keeps whichever is nearer. Ties go to the
+faster band. A count resolves 1/64 of the target (1.6%), which is well under the 8 to 9% of a band
+step. Every band change is followed by 8 cycles before the next count, for the ring and the
+synchroniser.
+
+The whole search takes about 410 cycles (8.2 us). When it is done the band is handed to drift
+tracking, ``vc_preset`` falls and ``cp_en`` rises, and ``icp`` follows the Icp table entry of the
+band and ratio.
+
+Crossing from the divided clock
+-------------------------------
+
+The counter in the ``div`` domain increments a binary register and keeps a registered Gray copy,
+so nothing decoded crosses. Two flops on the falling edge of ref capture it, and the reference
+side decodes it to binary. Gray code moves one bit per ``div`` edge, and at 150 MHz at most three
+edges fall in one reference cycle, so a capture that meets a moving bit reads one of two
+neighbouring counts. The search's counts and the slip counter both use this one synchroniser.
+
+Lock and loss of lock
+---------------------
+
+From cp enable the lock detector keeps the difference between the captured divided-clock count
+and the number of reference cycles. In lock the loop aligns the rising edges of ``div`` with the
+rising edges of ref, so the capture on the falling edge of ref sits half a period (10 ns) away from
+any edge that moves, and jitter can't make the count alternate. The detector runs in 32-cycle
+windows. A window is clean when the difference held exactly and neither ``vhi`` nor ``vlo`` was
+set. ``locked`` rises at the end of the second clean window in a row. After that, any change of
+the difference (a single slip) sets ``lol`` and drops ``locked``, and the windows start again.
+``lol`` stays set until it is cleared through CONTROL or by a restart. STATUS shows the slip count
+since cp enable.
+
+A ratio write, or a write of the restart bit, clears ``locked`` and ``lol``, keeps the bias on and
+goes back to band search. The ratio register takes the value of the ``ratio_pin`` input on the
+first clock after reset, so the pin gives it its reset value without a pin-dependent reset.
+
+Drift tracking
+--------------
+
+Drift tracking waits for lock, or for 250 cycles (5 us) after cp enable if lock never comes, so it
+does not chase vctrl while the loop pulls in from vmid. Then it acts when ``vhi`` or ``vlo`` has
+been set for 16 consecutive cycles. ``vhi`` asks for a faster ring, ``vlo`` for a slower one.
+
+If the tracking unit is on the wrong side (``track`` high while a faster ring is wanted, or low
+while a slower one is wanted), we flip ``track``. The unit ramps over about 20 us through its
+starved driver, and the loop follows. We then give it ``track_time`` cycles (1000 by default) to
+reach its end. If the need is still there after that, the unit is at its end and the band steps
+by one toward the need: down for ``vhi``, up for ``vlo``. In that same cycle ``track`` flips and
+``fast`` is high, so the unit jumps to its other end through its fast drivers (a few ns) while the
+bank changes by one LSB, and the total capacitance holds. The ramp then repeats.
+
+A step asked for past band 0 or 15 is refused, the band stays where it is, and ``cal_fail`` is set
+until the next search. That is the case of a ring that can't reach the target at all (DR6).
+
+Duty trim
+---------
+
+Once locked, four successive approximations run in parallel, one a phase, with the detectors at
+vdd/2 (``dsel_hi`` and ``dsel_lo`` low). The trims are 6-bit sign and magnitude codes, where bit 5
+set lowers the duty and clear raises it. We search an offset-binary value from 1 to 63 (32 is
+code 0), starting at 32 and keeping each trial bit while ``duty_hi`` reads low. Each decision
+waits ``duty_settle`` reference cycles (32 by default, 640 ns) for the detector's two 25 ns poles
+and its clocked comparator. After the sixth decision the trims track by one LSB a decision, so they
+dither by one LSB about the detector's threshold. A trim that ends the search at its range limit
+(magnitude 31) or asks past it while tracking sets ``cal_fail``.
+
+``ready`` is ``locked`` with every trim past its search (or the trims forced through APB).
+``mon_flag`` is held low, and the registers from 0x24 up are kept for the self-test monitor.
+
+Registers
+---------
+
+The APB slave has a 6-bit byte address and 32-bit registers at multiples of 4. ``pready`` is tied
+high, so an access takes its setup and access cycles. Bits not listed read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 8 68
+
+   * - Address
+     - Name
+     - Access
+     - Fields (reset value)
+   * - 0x00
+     - CONTROL
+     - RW
+     - [0] restart, [1] clear lol (both act on a write of 1 and read 0); [2] band_force (0), drive
+       the bank from band_value and hold drift tracking; [3] trim_force (0), drive the trims from
+       TRIM_FORCE; [4] drift_hold (0), hold drift tracking; [11:8] band_value (0). A write sets
+       every field, so a restart must repeat the overrides.
+   * - 0x04
+     - RATIO
+     - RW
+     - [1:0] ratio (``ratio_pin``): 0 N=8, 1 N=10, 2 N=12; 3 is stored as 2. Every write restarts
+       band search.
+   * - 0x08
+     - STATUS
+     - RO
+     - [0] locked, [1] lol, [2] ready, [3] cal_fail, [7:4] band, [8] track, [9] cp_en, [10] trims
+       done, [13:12] sequencer phase (0 reset, 1 bias, 2 search, 3 loop), [23:16] slip count since
+       cp enable, two's complement
+   * - 0x0C
+     - ICP_INDEX
+     - RW
+     - [5:0] entry of the Icp table, band x 3 + ratio (0)
+   * - 0x10
+     - ICP_DATA
+     - RW
+     - [5:0] Icp code of that entry (from ``rtl/icp_table.svh``); an index of 48 or more reads 0
+       and ignores writes
+   * - 0x14
+     - TRIM
+     - RO
+     - trims driven now: [5:0] trim0, [13:8] trim1, [21:16] trim2, [29:24] trim3
+   * - 0x18
+     - TRIM_FORCE
+     - RW
+     - trims driven while trim_force is set, same layout (0)
+   * - 0x1C
+     - TIMING
+     - RW
+     - [7:0] duty_settle, reference cycles a duty decision (32); [19:8] track_time, reference
+       cycles given to a tracking ramp (1000)
+   * - 0x20
+     - SEARCH
+     - RO
+     - [9:0] count of the chosen band, [25:16] count of the other candidate (0)
+   * - 0x24 to 0x3C
+     - reserved
+     - RO
+     - self-test monitor windows, read 0
+
+The Icp table is reset from ``rtl/icp_table.svh``, which ``scripts/icp_table.py`` writes from a
+table of 16 lines (bands 0 to 15) of three codes (N = 8, 10, 12). The committed table holds code
+16, the first loop's, in every entry, and no Kvco measurement has set it yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 62
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - refclk
+     - in
+     - 1
+     - 50 MHz reference (``ref`` of the IP), also pclk
+   * - presetn
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ratio_pin
+     - in
+     - 2
+     - reset value of RATIO
+   * - psel, penable, pwrite, paddr, pwdata
+     - in
+     - 1, 1, 1, 6, 32
+     - APB
+   * - prdata, pready
+     - out
+     - 32, 1
+     - APB
+   * - div
+     - in
+     - 1
+     - divided clock, asynchronous, up to 150 MHz
+   * - vhi, vlo
+     - in
+     - 1 each
+     - window comparators (clocked by ref in the analog top)
+   * - duty_hi
+     - in
+     - 4
+     - duty detectors of ph0, ph90, ph180, ph270, high when the duty is above the tap
+   * - band
+     - out
+     - 4
+     - bank code, 0 fastest
+   * - track, fast
+     - out
+     - 1 each
+     - tracking unit ramp (high adds capacitance) and its fast drivers
+   * - ratio
+     - out
+     - 2
+     - divider ratio
+   * - icp
+     - out
+     - 6
+     - cp code, 1.25 uA LSB
+   * - cp_en, vc_preset, bias_en
+     - out
+     - 1 each
+     - cp enable, vctrl preset to vmid, bias enable
+   * - trim0 to trim3
+     - out
+     - 6 each
+     - duty trims, bit 5 sign (0 raises the duty), bits 4:0 magnitude
+   * - dsel_hi, dsel_lo
+     - out
+     - 1 each
+     - duty detector taps, held low (vdd/2) until the monitor exists
+   * - locked, lol, ready, cal_fail, mon_flag
+     - out
+     - 1 each
+     - lock, sticky loss of lock, calibration done, calibration failed, self-test flag (held low)
+
+Verification
+------------
+
+Two benches run as one signoff bench, ``logic``, with no process corner. Both print their
+figures, and ``make logic`` runs them by hand.
+
+The reset test (``tests/logic/reset_tb.sv``, Icarus) resets the logic, runs the sequencer for
+about 600 cycles with a divided clock, reads every address, resets it again in the middle of a run
+and reads every address once more. It counts each output bit that is X or Z at any edge of ref
+from the first reset on, and prints ``reset_unknowns``. Icarus takes no array parameter, so
+``make logic-reset`` compiles a copy of ``rtl/icp_table.svh`` in which the table is a variable with
+the same values; a table in any other form fails to compile.
+
+The closed-loop bench (``tests/logic/logic_tb.sv`` and ``logic_case.sv``, Verilator) runs eleven
+cases in parallel, each with its own logic and its own ``ambraq_model`` at the model's tt
+parameters, and prints ``failures``, the count of failed checks, with a line for each. Every case
+also checks the model's assertions and the lock checks of ``ambraq_checks`` (a slip while locked
+must drop lock or raise lol within three cycles).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Case
+     - What is checked
+   * - search_n8, search_n10, search_n12
+     - lock within 20 us of reset, the band nearest the target at vmid (within one count), vctrl
+       inside the window at lock, ready within 30 us, no cal_fail, lock held, every duty within one
+       trim LSB of 50%
+   * - half_step
+     - as above with 500 MHz half-way between the vmid frequencies of bands 6 and 7
+   * - drift_ramp
+     - lock at -40 C, then -40 to 125 C and back in 1 ms without a drop of lock, with at least one
+       tracking ramp and one band step, fast with every band step, no cal_fail. The ring's
+       resistor temperature coefficient is raised to 8e-4/K in this case, so the ramp needs band
+       steps in both directions.
+   * - duty_trim
+     - duty offsets of +1.3, -2.0, +0.5 and -0.25% trimmed to within one LSB after the search and
+       while tracking, TRIM reads the trims
+   * - trim_range
+     - an offset of +5% (past the 31 x 0.14% range) sets cal_fail with trim0 at its limit
+   * - band0_short
+     - band 0 at most 0.993 of 600 MHz with vctrl at the rail: lock must not assert, or lol must
+       follow within 10 us; the band never wraps to 15
+   * - vhi_band0
+     - band 0 at 600 MHz at vmid and vhi held in band 0: cal_fail set, band held at 0, never 15
+   * - ratio_write
+     - lock at N=10, STATUS, an Icp entry written in lock reaches ``icp`` and lock holds, then a
+       ratio write clears lock within 4 cycles, restarts the search and locks again at N=12 in the
+       nearest band
+   * - jitter
+     - 30 ps rms on the reference edges that the PFD sees: lock held for 5000 cycles with no slip
+
+The model delays the reference edges that its PFD sees by four times the rms jitter, so that no
+edge comes early. The bench gives the logic's reference the same delay, so that the loop aligns
+the divided clock to the very edges that the logic samples, as it does on the chip.
+
+The planted fault ``tests/faults/logic_slip_rising_edge.patch`` captures the count on the rising
+edge of ref. Run by hand on a patched copy, with the model's tracking factor corrected as described
+under Results, the bench printed 14 failed checks: the jitter case lost lock in 4974 of 5000
+cycles, and the other cases lost lock soon after declaring it. The same copy without the patch
+printed none.
+
+``make logic-synth`` runs ``read_slang`` and ``synth`` in Yosys and fails on a warning or a latch.
+The generic netlist has 3566 cells, 646 of them flip-flops.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 25 40
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - logic.reset_unknowns
+     - 0
+     - 0
+     - ``signoff sim signoff/ambraq.toml logic --corner tt -j 1 --out build/sim/logic-tt``
+   * - logic.failures
+     - 0
+     - 1 (drift_ramp)
+     - same run
+
+The one failure is in the drift case. At the first band step, 166 us into the run, lock is lost
+because the model's tracking unit does not follow ``fast``: it moves at 1e3/TRACK_FAST_NS per
+second where 1e9/TRACK_FAST_NS is meant, so the band step lands without the unit's switch-back and
+the ring jumps by one band step. With that one factor changed in a copy of the model, run by hand,
+the bench printed no failure, with three band steps and seven tracking ramps over the ramp. The
+figures are from the logic and the model, not from transistors.
