@@ -1,0 +1,484 @@
+"""Block runs of the model bench at the corner, and the fits that turn them into model parameters.
+
+Each run is a short ngspice deck that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The fits take
+arrays, so that the tests can feed them signals with known answers.
+"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# window as fractions of vdd, as the ladder of vctrl_window
+WINDOW = {"vlo": 0.2917, "vmid": 0.5, "vhi": 0.7083}
+RAMP_MARGIN = 0.02
+RING_BANDS = (0, 7, 15)
+TRIM_TEST_CODE = 16
+EXTREME_TEMPS = (-40.0, 125.0)
+
+
+# Decks
+
+def header(folder, temp=None):
+    """The corner's header, with its temperature replaced where asked."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if temp is None:
+        return os.environ["SIGNOFF_HEADER"]
+    text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text)
+    if count != 1:
+        raise MeasureError("the corner header has no single .temp line")
+    path = Path(folder) / f"header_{temp:g}.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def deck(title, fixture, body, header_path):
+    """Title, header, netlist, the fixture with its includes made absolute, then body."""
+    lines = []
+    if fixture:
+        text = (ROOT / "benches" / fixture).read_text().split("\n")[1:]
+        for line in text:
+            line = re.sub(r"^\.include\s+(\S+)",
+                          lambda m: f".include {(ROOT / 'benches' / m[1]).resolve()}", line)
+            if line.strip().lower() != ".end":
+                lines.append(line)
+    return (f"{title}\n.include {header_path}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            + "\n".join(lines) + "\n" + body + "\n.end\n")
+
+
+def simulate(folder, name, text):
+    """Run one deck; any ngspice error fails the bench. Returns the log and the CPU seconds."""
+    folder = Path(folder)
+    run = folder / f"{name}.sp"
+    run.write_text(text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = log.read_text(errors="replace")
+    errors = [line for line in output.split("\n")
+              if re.match(r"\s*(Error|ERROR)\b|.*(aborted|Timestep too small)", line)]
+    if done.returncode or errors:
+        raise MeasureError(f"ngspice failed on {name} ({done.returncode}): {errors[:3]}; see {log}")
+    return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def printed(output, name):
+    """Value of a `name = number` line that the deck printed; a missing or garbled one fails."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", output)
+    if not found:
+        raise MeasureError(f"the deck printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[-1]} is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {v:.5g}" for t, v in points) + ")"
+
+
+# Ring schedule
+
+class Schedule:
+    """Piecewise-linear sources of band, vctrl, track and fast, built segment by segment."""
+
+    def __init__(self, vdd, band, vctrl):
+        self.vdd = vdd
+        self.time = 0.0
+        self.band = [(0.0, band)]
+        self.vctrl = [(0.0, vctrl)]
+        self.track = [(0.0, 0.0)]
+        self.fast = [(0.0, 0.0)]
+        self.ramps = []
+        self.holds = []
+
+    def _step(self, series, value, edge=50e-12):
+        if series[-1][1] != value:
+            series.append((self.time, series[-1][1]))
+            series.append((self.time + edge, value))
+
+    def hold(self, duration, label=None):
+        start = self.time
+        self.time += duration
+        if label:
+            self.holds.append((label, start, self.time))
+
+    def set_band(self, band):
+        self._step(self.band, band)
+
+    def set_track(self, track, fast):
+        self._step(self.track, track * self.vdd)
+        self._step(self.fast, fast * self.vdd)
+
+    def ramp(self, band, end, duration):
+        start = self.time
+        if self.vctrl[-1][0] < self.time:
+            self.vctrl.append((self.time, self.vctrl[-1][1]))
+        self.time += duration
+        self.vctrl.append((self.time, end))
+        self.ramps.append((band, start, self.time))
+
+    def sources(self):
+        lines = []
+        end = self.time + 1e-9
+        for bit in range(4):
+            points = [(t, ((int(b) >> bit) & 1) * self.vdd) for t, b in self.band]
+            lines.append(f"vb{bit} band{bit} 0 {pwl(points + [(end, points[-1][1])])}")
+        lines.append(f"vctl vcsrc 0 {pwl(self.vctrl + [(end, self.vctrl[-1][1])])}")
+        lines.append(f"vtrack track 0 {pwl(self.track + [(end, self.track[-1][1])])}")
+        lines.append(f"vfast fast 0 {pwl(self.fast + [(end, self.fast[-1][1])])}")
+        return "\n".join(lines)
+
+
+def ring_schedule(vdd, full=True):
+    """Full: bands 0, 7 and 15 each swept over the window with 20 mV to spare, and the tracking
+    unit switched on at vmid in band 7. Reduced (the other temperatures): band 0 swept, band 15
+    held at vmid. Durations give about 16 periods a sweep at the slowest corner."""
+    lo = WINDOW["vlo"] * vdd - RAMP_MARGIN
+    hi = WINDOW["vhi"] * vdd + RAMP_MARGIN
+    mid = WINDOW["vmid"] * vdd
+    plan = Schedule(vdd, 0, lo)
+    plan.hold(6e-9)
+    plan.ramp(0, hi, 18e-9)
+    if full:
+        plan.set_band(7)
+        plan.hold(5e-9)
+        plan.ramp(7, lo, 36e-9)
+        plan.ramp(None, mid, 1e-9)
+        plan.hold(10e-9, "track_off")
+        plan.set_track(1, 1)
+        plan.hold(12e-9, "track_on")
+        plan.set_track(0, 1)
+        plan.ramp(None, lo, 1e-9)
+        plan.set_band(15)
+        plan.hold(6e-9)
+        plan.ramp(15, hi, 44e-9)
+    else:
+        plan.ramp(None, mid, 1e-9)
+        plan.set_band(15)
+        plan.hold(6e-9)
+        plan.hold(24e-9, "band15_mid")
+    return plan
+
+
+# Ring fits
+
+def periods(time, vd, vctrl, current):
+    """Each whole period of vd (rising zero crossings): mid time, frequency, average vctrl, and
+    the vctrl load from the charge delivered over it, where vctrl moved."""
+    time = np.asarray(time, dtype=float)
+    edges = measure.rising_edges(time, vd, threshold=0.0, settle=0.02)
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} ring edges, the ring did not run")
+    delivered = -np.asarray(current, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(time))))
+    rows = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        v_avg = measure.average(time, vctrl, a, b)
+        dv = float(np.interp(b, time, vctrl) - np.interp(a, time, vctrl))
+        dq = float(np.interp(b, time, charge) - np.interp(a, time, charge))
+        rows.append((0.5 * (a + b), 1.0 / (b - a), v_avg, dq / dv if abs(dv) > 2e-3 else math.nan))
+    return np.array(rows)
+
+
+def in_window(rows, start, end, skip=2):
+    """Periods wholly inside [start, end], less the first `skip` after a change."""
+    kept = rows[(rows[:, 0] > start) & (rows[:, 0] < end)]
+    return kept[skip:]
+
+
+def capacitance(freq, resistance):
+    return 1.0 / (2 * math.pi * resistance * np.asarray(freq, dtype=float))
+
+
+def fit_varactor(sweeps, resistance, vmid):
+    """Capacitance model from swept bands: {band: (vctrl, freq)}.
+
+    C(band, v) = C0 + band Cu + Cv(v), Cv a cubic in v - vmid with Cv(vmid) = 0. C0 and Cu come
+    from the bands' values at vmid, Cv from every band with its own offset taken off.
+    """
+    if len(sweeps) < 2:
+        raise MeasureError("the capacitance fit needs two or more bands")
+    at_mid = {}
+    shapes_x, shapes_c = [], []
+    for band, (vctrl, freq) in sweeps.items():
+        vctrl = np.asarray(vctrl, dtype=float)
+        c = capacitance(freq, resistance)
+        if vctrl.size < 6 or vctrl.max() - vctrl.min() < 0.2:
+            raise MeasureError(f"band {band}: {vctrl.size} points over {vctrl.max() - vctrl.min():.3f} V, too few")
+        x = vctrl - vmid
+        coeffs = np.polyfit(x, c, 3)
+        at_mid[band] = float(np.polyval(coeffs, 0.0))
+        shapes_x.append(x)
+        shapes_c.append(c - at_mid[band])
+    bands = np.array(sorted(at_mid), dtype=float)
+    values = np.array([at_mid[b] for b in sorted(at_mid)])
+    cu, c0 = np.polyfit(bands, values, 1)
+    if cu <= 0:
+        raise MeasureError(f"bank unit of {cu * 1e15:.2f} fF: frequency does not fall with band")
+    cubic = np.polyfit(np.concatenate(shapes_x), np.concatenate(shapes_c), 3)
+    residual = np.concatenate(shapes_c) - np.polyval(cubic, np.concatenate(shapes_x))
+    return {"c0": float(c0), "cu": float(cu), "cv3": float(cubic[0]), "cv2": float(cubic[1]),
+            "cv1": float(cubic[2]), "cv_rms": float(np.sqrt(np.mean(residual**2))),
+            "band_mid": {int(b): float(v) for b, v in zip(bands, values)}}
+
+
+def model_frequency(params, band, vctrl):
+    """Ring frequency of the capacitance model at the corner temperature (the SV model's ring_hz)."""
+    x = vctrl - params["vmid"]
+    cv = params["cv1"] * x + params["cv2"] * x * x + params["cv3"] * x ** 3
+    c = params["c0"] + band * params["cu"] + cv
+    return params["ring_factor"] / (2 * math.pi * params["rl"] * c)
+
+
+def local_kvco(params, band, vctrl, dv=1e-3):
+    return (model_frequency(params, band, vctrl + dv) - model_frequency(params, band, vctrl - dv)) / (2 * dv)
+
+
+def duty(time, value, threshold):
+    """Average duty in percent over whole periods."""
+    rising = measure.rising_edges(time, value, threshold=threshold, settle=0.0)
+    falling = measure.falling_edges(time, value, threshold=threshold, settle=0.0)
+    if rising.size < 3:
+        raise MeasureError(f"{rising.size} rising edges, too few for a duty")
+    first, last = rising[0], rising[-1]
+    highs = []
+    for a, b in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > a) & (falling < b)]
+        if fall.size != 1:
+            raise MeasureError("a period without exactly one falling edge")
+        highs.append(fall[0] - a)
+    return 100.0 * sum(highs) / (last - first)
+
+
+def trim_lsb(duty_plain_sum, duty_trimmed_sum, code=TRIM_TEST_CODE):
+    """Each pair of complementary buffers sums to 100% plus twice the buffer's own offset, so the
+    trimmed pair's sum less the plain pair's is twice code LSB."""
+    lsb = (duty_trimmed_sum - duty_plain_sum) / (2 * code)
+    if lsb <= 0:
+        raise MeasureError(f"trim LSB of {lsb:.4f}%: a positive code must raise the duty")
+    return lsb
+
+
+# Runs
+
+RING_VECTORS = ("s1p", "s1n", "vctrl", "i(vctl)", "ph0", "ph180", "dummy4p", "dummy4n")
+
+
+def ring_run(folder, vdd, temp, full):
+    """Tuning sweeps of the ring at one temperature. Returns the periods and, for the full run,
+    the duty sums of the plain and trimmed buffer pairs."""
+    plan = ring_schedule(vdd, full)
+    name = f"ring_{temp:g}"
+    vectors = " ".join(f"v({v})" if not v.startswith("i(") else v for v in RING_VECTORS)
+    # 50 steps a period at the fastest band-0 frequency any corner reaches
+    body = plan.sources() + (f"\n.control\nset num_threads=1\nsave {vectors}\n"
+                             f"tran 20p {plan.time * 1e9:.3f}n 0 20p\nwrdata {name}.dat {vectors}\n.endc")
+    output, cpu = simulate(folder, name, deck(f"Ambraq model bench: ring sweeps at {temp:g} C",
+                                               "model_ring.sp", body, header(folder, temp)))
+    time, data = measure.read_wrdata(Path(folder) / f"{name}.dat", RING_VECTORS)
+    rows = periods(time, data["s1p"] - data["s1n"], data["vctrl"], data["i(vctl)"])
+    result = {"plan": plan, "rows": rows, "cpu": cpu}
+    if full:
+        # the last band-15 sweep: buffers at trim 0 on s1, +16 on s4
+        band, start, end = plan.ramps[-1]
+        inside = (time > start + 0.3 * (end - start)) & (time < end)
+        half = 0.5 * vdd
+        plain = duty(time[inside], data["ph0"][inside], half) + duty(time[inside], data["ph180"][inside], half)
+        trimmed = duty(time[inside], data["dummy4p"][inside], half) + duty(time[inside], data["dummy4n"][inside], half)
+        result["duty_ph0"] = duty(time[inside], data["ph0"][inside], half)
+        result["duty_plain_sum"] = plain
+        result["duty_trimmed_sum"] = trimmed
+    return result
+
+
+def sweeps_of(result):
+    """{band: (vctrl, freq)} of each sweep, the first periods after each change left out."""
+    sweeps = {}
+    for band, start, end in result["plan"].ramps:
+        if band is None:
+            continue
+        rows = in_window(result["rows"], start, end + 0.5e-9, skip=1)
+        sweeps[band] = (rows[:, 2], rows[:, 1])
+    return sweeps
+
+
+def loads_of(result, vdd):
+    """vctrl load of the ring at vlo, vmid and vhi, from the band-7 sweep (the middle band)."""
+    for band, start, end in result["plan"].ramps:
+        if band == 7:
+            rows = in_window(result["rows"], start, end, skip=1)
+            rows = rows[np.isfinite(rows[:, 3])]
+            if rows.shape[0] < 6:
+                raise MeasureError("too few periods with a vctrl step for the vctrl load")
+            coeffs = np.polyfit(rows[:, 2], rows[:, 3], 2)
+            return {point: float(np.polyval(coeffs, WINDOW[point] * vdd)) for point in ("vlo", "vmid", "vhi")}
+    raise MeasureError("no band-7 sweep for the vctrl load")
+
+
+def hold_frequency(result, label):
+    for name, start, end in result["plan"].holds:
+        if name == label:
+            rows = in_window(result["rows"], start, end, skip=2)
+            if rows.shape[0] < 2:
+                raise MeasureError(f"{rows.shape[0]} periods in the {label} hold")
+            return float(np.mean(rows[:, 1]))
+    raise MeasureError(f"no {label} hold in the ring run")
+
+
+def stage_run(folder, vdd, track_hz, temps):
+    """Load resistance (swing over tail current) at each temperature, gain and 45-degree frequency
+    in bands 0, 7 and 15 at vmid, the tracking unit's node capacitance against its gate, and the
+    gate's starved ramp."""
+    bands = "".join(
+        f"alter vb0 dc = {(b & 1) * vdd}\nalter vb1 dc = {(b >> 1 & 1) * vdd}\n"
+        f"alter vb2 dc = {(b >> 2 & 1) * vdd}\nalter vb3 dc = {(b >> 3 & 1) * vdd}\n"
+        "op\nac dec 40 10meg 20g\nlet gain = (v(outp) - v(outn)) / (v(inp) - v(inn))\n"
+        "let ph = 180 / pi * cph(gain)\nlet mg = mag(gain)\n"
+        "meas ac a0_now find mg at=10meg\nmeas ac f45_now when ph=-45\nmeas ac g45_now find mg when ph=-45\n"
+        f"echo band{b}_a0 = $&a0_now\necho band{b}_f45 = $&f45_now\necho band{b}_gain45 = $&g45_now\n"
+        for b in RING_BANDS)
+    temps_text = "".join(
+        f"option temp = {t:g}\nop\nlet itail = -i(vdut)\necho itail_{k} = $&itail\n"
+        "dc vdif -0.4 0.4 0.8\nlet swing = abs(v(outp)[1] - v(outp)[0])\n"
+        f"echo swing_{k} = $&swing\n"
+        for k, t in enumerate(temps))
+    targets = [0.30 + 0.025 * k for k in range(21)]
+    track_points = "".join(
+        f"setplot $dcplot\nmeas dc tk when tgv={level:.3f}\nalter vtrack dc = $&tk\nop\nlet tgop = v(xdut.tg)\n"
+        "echo track_gate = $&tgop\n"
+        f"ac lin 1 {track_hz:.6g} {track_hz:.6g}\nlet cnode = imag(1 / v(outn)) / (2 * pi * {track_hz:.6g})\n"
+        "echo track_cap = $&cnode\n"
+        for level in targets)
+    body = (
+        ".control\nset num_threads=1\n"
+        + temps_text + f"option temp = {temps[0]:g}\n"
+        + bands
+        # tracking unit: tg follows track while fast is held, so a DC sweep of track sets tg
+        + "alter vb0 dc = {0}\nalter vb1 dc = {0}\nalter vb2 dc = {0}\nalter vb3 dc = 0\n".format(vdd)
+        + "alter @vdif[acmag] = 0\nalter @iprobe[acmag] = 1\n"
+        + "alter vtrack dc = 0\nop\nac lin 1 {0:.6g} {0:.6g}\nlet coff = imag(1 / v(outn)) / (2 * pi * {0:.6g})\n".format(track_hz)
+        + "echo track_off = $&coff\n"
+        + "dc vtrack 0 {0} 0.001\nlet tgv = v(xdut.tg)\nset dcplot = $curplot\n".format(vdd)
+        + track_points
+        # starved ramp of the gate
+        + "alter vfast dc = 0\ntran 50n 40u 0 50n\nwrdata track_ramp.dat v(xdut.tg)\n"
+        ".endc")
+    output, cpu = simulate(folder, "stage", deck("Ambraq model bench: ring stage", "model_stage.sp", body,
+                                                 header(folder, temps[0])))
+    result = {"cpu": cpu}
+    for b in RING_BANDS:
+        result[f"a0_{b}"] = printed(output, f"band{b}_a0")
+        result[f"f45_{b}"] = printed(output, f"band{b}_f45")
+        result[f"gain45_{b}"] = printed(output, f"band{b}_gain45")
+    result["rl"] = []
+    for k, t in enumerate(temps):
+        swing = printed(output, f"swing_{k}")
+        itail = printed(output, f"itail_{k}")
+        if itail <= 0 or swing <= 0:
+            raise MeasureError(f"stage at {t:g} C: swing {swing} V, tail {itail} A")
+        result["rl"].append((t, swing / itail))
+    result["track_off"] = printed(output, "track_off")
+    gates = re.findall(r"(?m)^track_gate = (\S+)", output)
+    caps = re.findall(r"(?m)^track_cap = (\S+)", output)
+    if len(gates) != len(caps):
+        raise MeasureError("tracking-unit gate and capacitance lines do not pair up")
+    points = [(float(g), float(c)) for g, c in zip(gates, caps)]
+    if len(points) < 10:
+        raise MeasureError(f"{len(points)} tracking-unit points, the sweep failed")
+    result["track_points"] = sorted(points)
+    time, data = measure.read_wrdata(Path(folder) / "track_ramp.dat", ("xdut.tg",))
+    result["track_ramp"] = (time, data["xdut.tg"])
+    return result
+
+
+def track_curve(points, c_off, ramp_time, ramp_gate, track_edge, fractions=11):
+    """Capacitance of the tracking unit against ramp time, as a fraction of its full value, at
+    `fractions` equal steps of the ramp. The ramp ends where the gate reaches 90% of its final
+    value. Returns (ramp seconds, [fraction at k/(fractions-1) of the ramp])."""
+    gate = np.array([p[0] for p in points])
+    cap = np.array([p[1] for p in points]) - c_off
+    order = np.argsort(gate)
+    gate, cap = gate[order], cap[order]
+    full = cap[-1]
+    if full <= 0:
+        raise MeasureError(f"tracking unit adds {full * 1e15:.2f} fF when on")
+    time = np.asarray(ramp_time, dtype=float)
+    tg = np.asarray(ramp_gate, dtype=float)
+    final = tg[-1]
+    after = time >= track_edge
+    crossing = np.nonzero(after & (tg >= 0.9 * final))[0]
+    if crossing.size == 0:
+        raise MeasureError("the tracking gate did not reach 90% in the ramp run")
+    ramp = time[crossing[0]] - track_edge
+    curve = []
+    for k in range(fractions):
+        t = track_edge + ramp * k / (fractions - 1)
+        g = float(np.interp(t, time, tg))
+        curve.append(float(np.clip(np.interp(g, gate, cap) / full, 0.0, 1.0)))
+    return ramp, curve
+
+
+def cp_run(folder, vdd):
+    """Up and down current at code 32 at vlo, vmid and vhi, the off current, the filter's R, C1 and
+    drawn C2, and the vctrl load of the window comparators and a cp output."""
+    sweeps = "".join(
+        f"alter vout dc = {WINDOW[p] * vdd:.4f}\nop\n"
+        "let iup = i(vm1)\nlet idn = i(vm2)\nlet ioff = i(vm3)\n"
+        f"echo cp_{p} = $&iup $&idn $&ioff\n" for p in ("vlo", "vmid", "vhi"))
+    body = (".control\nset num_threads=1\n" + sweeps
+            + "ac dec 20 1k 1g\nlet yfilter = -i(vfilter)\nlet zfilter = mag(1 / yfilter)\n"
+            "meas ac zhigh find zfilter at=500meg\nmeas ac zlow find zfilter at=10k\n"
+            "let c2 = 1 / (2 * pi * 500e6 * zhigh)\nlet c1 = 1 / (2 * pi * 10e3 * zlow) - c2\n"
+            "let zseries = 1 / (yfilter - 2 * pi * frequency * j(1) * c2)\nlet rseries = real(zseries)\n"
+            "meas ac rzero find rseries at=5meg\n"
+            "echo lpf_r = $&rzero\necho lpf_c1 = $&c1\necho lpf_c2 = $&c2\n"
+            "alter @vfilter[acmag] = 0\nalter @vwin[acmag] = 1\n"
+            "ac lin 1 10meg 10meg\nlet cwin = imag(-i(vwin)) / (2 * pi * 10e6)\n"
+            "echo window_load = $&cwin\n"
+            "alter @vwin[acmag] = 0\nalter @vcpl[acmag] = 1\n"
+            "ac lin 1 10meg 10meg\nlet ccp = imag(-i(vcpl)) / (2 * pi * 10e6)\n"
+            "echo cp_load = $&ccp\n.endc")
+    output, cpu = simulate(folder, "cp", deck("Ambraq model bench: cp and filter", "model_cp.sp", body, header(folder)))
+    result = {"cpu": cpu}
+    for p in ("vlo", "vmid", "vhi"):
+        found = re.findall(rf"(?m)^cp_{p} = (\S+) (\S+) (\S+)", output)
+        if not found:
+            raise MeasureError(f"the cp run printed no currents at {p}")
+        up, down, off = (float(v) for v in found[-1])
+        # branch currents flow into the 0 V sources: up pushes into out, down pulls
+        result[p] = {"up": up, "down": -down, "off": off}
+    for key in ("lpf_r", "lpf_c1", "lpf_c2", "window_load", "cp_load"):
+        result[key] = printed(output, key)
+    return result
+
+
+def pfd_run(folder, vdd):
+    """Reset overlap (the shorter of the up and down pulses) and the charge into the filter over one
+    reference cycle with ref and div aligned."""
+    body = (".control\nset num_threads=1\ntran 5p 50n 0 50p\n"
+            "let upx = v(up) - v(half)\nlet dnx = v(dn) - v(half)\n"
+            "meas tran ur when upx=0 rise=1 td=24n\nmeas tran uf when upx=0 fall=1 td=24n\n"
+            "meas tran dr when dnx=0 rise=1 td=24n\nmeas tran df when dnx=0 fall=1 td=24n\n"
+            "meas tran charge integ i(vcharge) from=24n to=44n\n"
+            "let up_ps = (uf - ur) * 1e12\nlet dn_ps = (df - dr) * 1e12\n"
+            "echo up_ps = $&up_ps\necho dn_ps = $&dn_ps\necho charge = $&charge\n.endc")
+    output, cpu = simulate(folder, "pfd", deck("Ambraq model bench: pfd and cp", "model_pfd.sp", body, header(folder)))
+    return {"cpu": cpu, "up_ps": printed(output, "up_ps"), "dn_ps": printed(output, "dn_ps"),
+            "charge": printed(output, "charge")}
