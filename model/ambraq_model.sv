@@ -189,7 +189,7 @@ module ambraq_model #(
     if (dt <= 0.0) return;
 
     // tracking gate
-    gate_rate = fast ? 1.0e3 / TRACK_FAST_NS : 1.0e6 / TRACK_RAMP_US;
+    gate_rate = fast ? 1.0e9 / TRACK_FAST_NS : 1.0e6 / TRACK_RAMP_US;
     if (!bias_ok) gate_rate = 0.0;
     if (track) gate = gate + dt * gate_rate;
     else gate = gate - dt * gate_rate;
