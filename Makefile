@@ -76,13 +76,9 @@ LOGIC_BENCH := model/ambraq_model.sv model/ambraq_checks.sv tests/logic/logic_ca
 
 logic: logic-reset logic-bench
 
-# Icarus takes no array parameter, so its copy of the Icp table is a variable with the same
-# values. A table in any other form fails to compile.
 logic-reset:
-	mkdir -p $(LOGIC_OUT)/iverilog
-	sed 's/^localparam logic \[5:0\] ICP_TABLE \[0:47\]/logic [5:0] ICP_TABLE [0:47]/' rtl/icp_table.svh \
-	  > $(LOGIC_OUT)/iverilog/icp_table.svh
-	iverilog -g2012 -I$(LOGIC_OUT)/iverilog -o $(LOGIC_OUT)/reset.vvp $(LOGIC_RTL) tests/logic/reset_tb.sv
+	mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -Irtl -o $(LOGIC_OUT)/reset.vvp $(LOGIC_RTL) tests/logic/reset_tb.sv
 	vvp -n $(LOGIC_OUT)/reset.vvp
 
 logic-bench:

@@ -178,7 +178,8 @@ high, so an access takes its setup and access cycles. Bits not listed read as 0.
 
 The Icp table is reset from ``rtl/icp_table.svh``, which ``scripts/icp_table.py`` writes from a
 table of 16 lines (bands 0 to 15) of three codes (N = 8, 10, 12). The committed table holds code
-16, the first loop's, in every entry, and no Kvco measurement has set it yet.
+16, the first loop's, in every entry, and no Kvco measurement has set it yet. Icarus takes no
+array parameter, so the registers read the table's packed copy through ``icp_table()``.
 
 Ports
 -----
@@ -265,9 +266,7 @@ figures, and ``make logic`` runs them by hand.
 The reset test (``tests/logic/reset_tb.sv``, Icarus) resets the logic, runs the sequencer for
 about 600 cycles with a divided clock, reads every address, resets it again in the middle of a run
 and reads every address once more. It counts each output bit that is X or Z at any edge of ref
-from the first reset on, and prints ``reset_unknowns``. Icarus takes no array parameter, so
-``make logic-reset`` compiles a copy of ``rtl/icp_table.svh`` in which the table is a variable with
-the same values; a table in any other form fails to compile.
+from the first reset on, and prints ``reset_unknowns``.
 
 The closed-loop bench (``tests/logic/logic_tb.sv`` and ``logic_case.sv``, Verilator) runs eleven
 cases in parallel, each with its own logic and its own ``ambraq_model`` at the model's tt

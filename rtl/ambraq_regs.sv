@@ -128,7 +128,7 @@ module ambraq_regs (
   // Icp table, band * 3 + ratio
   always_ff @(posedge refclk or negedge presetn)
     if (!presetn) begin
-      for (int i = 0; i < 48; i++) icp_entries[i] <= ICP_TABLE[i];
+      for (int i = 0; i < 48; i++) icp_entries[i] <= icp_table(i);
     end else if (write && paddr == ICP_DATA && icp_index < 6'd48)
       icp_entries[icp_index] <= pwdata[5:0];
 

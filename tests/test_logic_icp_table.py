@@ -18,10 +18,18 @@ def generate(tmp_path, lines=None):
     return result, output
 
 
+def block(text, opening):
+    start = text.index(opening) + len(opening)
+    return [int(value) for value in re.findall(r"6'd(\d+)", text[start:text.index("};", start)])]
+
+
 def entries(path):
+    """Entries of the array, checked against the packed copy that Icarus reads (entry 0 last)."""
     text = path.read_text()
-    body = text[text.index("'{"):text.index("};")]
-    return [int(value) for value in re.findall(r"6'd(\d+)", body)]
+    table = block(text, "localparam logic [5:0] ICP_TABLE [0:47] = '{")
+    packed = block(text, "localparam logic [287:0] ICP_TABLE_BITS = {")
+    assert packed[::-1] == table
+    return table
 
 
 def test_default_is_code_16_everywhere(tmp_path):
