@@ -313,10 +313,9 @@ edge comes early. The bench gives the logic's reference the same delay, so that 
 the divided clock to the very edges that the logic samples, as it does on the chip.
 
 The planted fault ``tests/faults/logic_slip_rising_edge.patch`` captures the count on the rising
-edge of ref. Run by hand on a patched copy, with the model's tracking factor corrected as described
-under Results, the bench printed 14 failed checks: the jitter case lost lock in 4974 of 5000
-cycles, and the other cases lost lock soon after declaring it. The same copy without the patch
-printed none.
+edge of ref. In ``signoff run signoff/ambraq.toml --only faults`` the patched copy printed 14
+failed checks (the jitter case lost lock in 4974 of 5000 cycles, and the other cases lost lock
+soon after declaring it) and the clean copy none.
 
 ``make logic-synth`` runs ``read_slang`` and ``synth`` in Yosys and fails on a warning or a latch.
 The generic netlist has 3566 cells, 646 of them flip-flops.
@@ -324,9 +323,11 @@ The generic netlist has 3566 cells, 646 of them flip-flops.
 Results
 -------
 
+The figures come from the logic and the model at its tt parameters, not from transistors.
+
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 25 40
+   :widths: 22 10 14 54
 
    * - Figure
      - Limit
@@ -338,12 +339,11 @@ Results
      - ``signoff sim signoff/ambraq.toml logic --corner tt -j 1 --out build/sim/logic-tt``
    * - logic.failures
      - 0
-     - 1 (drift_ramp)
-     - same run
+     - 0
+     - same run, 55 s of CPU for both benches (28 s of it the Verilator build, 25 s its simulation)
 
-The one failure is in the drift case. At the first band step, 166 us into the run, lock is lost
-because the model's tracking unit does not follow ``fast``: it moves at 1e3/TRACK_FAST_NS per
-second where 1e9/TRACK_FAST_NS is meant, so the band step lands without the unit's switch-back and
-the ring jumps by one band step. With that one factor changed in a copy of the model, run by hand,
-the bench printed no failure, with three band steps and seven tracking ramps over the ramp. The
-figures are from the logic and the model, not from transistors.
+In that run every search case locked 10.5 to 11.8 us after reset (ratio_write 10.7 us after its
+write), and the drift case made three band steps and seven tracking ramps over the 1 ms ramp.
+An earlier model moved its tracking unit far too slowly under ``fast``, and the drift case caught
+it: lock was lost at the first band step, because the bank stepped without the unit's
+switch-back.
