@@ -30,11 +30,10 @@ module ambraq_band_search #(
   logic [1:0]       bit_index;
   logic             final_count;
   logic [WIDTH-1:0] count_start, measured;
-  logic [3:0]       fast_band;                       // nearer-band candidates: fast_band, fast_band + 1
+  logic [3:0]       fast_band;  // nearer-band candidates: fast_band and fast_band + 1
   logic [WIDTH-1:0] fast_count, slow_count;
   logic             fast_known;
   logic [WIDTH-1:0] faster, slower;
-
 
   assign faster = fast_known ? fast_count : measured;
   assign slower = fast_known ? measured : slow_count;
