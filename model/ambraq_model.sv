@@ -6,25 +6,37 @@
 // events. Defaults are design-point values at tt, 27 C, 1.2 V; the model bench overrides every
 // corner parameter from its own block runs.
 module ambraq_model #(
-  // ring: f = RING_FACTOR / (2 pi R (C0 + band CU + Cv(vctrl) + Ctrack))
-  parameter real RL_OHM       = 1500.0,
-  parameter real C0_F         = 108.0e-15,
+  // ring: f = RING_FACTOR / (2 pi RL (C0 + band CU + Cv(vctrl) + Ctrack))
+  parameter real RL_OHM       = 1556.0,
+  parameter real C0_F         = 120.0e-15,
   parameter real CU_F         = 14.0e-15,
-  parameter real CV_LO_F      = 30.0e-15,   // varactor C at VLO, VMID and VHI
-  parameter real CV_MID_F     = 20.0e-15,
-  parameter real CV_HI_F      = 10.0e-15,
-  parameter real RING_FACTOR  = 1.0,        // ring frequency over the stage's 45-degree frequency
-  parameter real TC_R         = 3.0e-4,     // 1/K about 27 C
-  parameter real TC_C0        = 2.0e-4,
-  parameter real TC_CU        = 0.3e-4,
-  parameter real TC_CV        = 0.0,
+  // Cv at 13 vctrl points from CV_START_V in steps of CV_STEP_V, zero at VMID
+  parameter real CV_START_V   = 0.33,
+  parameter real CV_STEP_V    = 0.045,
+  parameter real CV_AT_0  =  13.5e-15, parameter real CV_AT_1  =  11.25e-15,
+  parameter real CV_AT_2  =   9.0e-15, parameter real CV_AT_3  =   6.75e-15,
+  parameter real CV_AT_4  =   4.5e-15, parameter real CV_AT_5  =   2.25e-15,
+  parameter real CV_AT_6  =   0.0,     parameter real CV_AT_7  =  -2.25e-15,
+  parameter real CV_AT_8  =  -4.5e-15, parameter real CV_AT_9  =  -6.75e-15,
+  parameter real CV_AT_10 =  -9.0e-15, parameter real CV_AT_11 = -11.25e-15,
+  parameter real CV_AT_12 = -13.5e-15,
+  parameter real RING_FACTOR  = 1.0,
+  parameter real T_NOM_C      = 27.0,       // temperature of the values above
+  parameter real TC_R         = 0.0,        // 1/K
+  parameter real TC_C0        = 2.5e-4,     // 1/K
+  parameter real TC_CU        = 0.0,        // 1/K
+  parameter real CV_SHIFT_V_PER_K = 0.0,    // varactor curve moves along vctrl with temperature
 
-  // tracking unit: C against ramp time (linear between the gate's 0.45 V and 0.65 V times)
+  // tracking unit: full capacitance, and its fraction at each tenth of the ramp
   parameter real TRACK_C_F       = 14.0e-15,
   parameter real TRACK_RAMP_US   = 20.0,
-  parameter real TRACK_ON_US     = 7.5,       // gate reaches 0.45 V
-  parameter real TRACK_FULL_US   = 10.8,      // gate reaches 0.65 V
-  parameter real TRACK_FAST_NS   = 5.0,
+  parameter real TRACK_AT_0  = 0.0,  parameter real TRACK_AT_1  = 0.0,
+  parameter real TRACK_AT_2  = 0.0,  parameter real TRACK_AT_3  = 0.0,
+  parameter real TRACK_AT_4  = 0.0,  parameter real TRACK_AT_5  = 0.37,
+  parameter real TRACK_AT_6  = 0.95, parameter real TRACK_AT_7  = 1.0,
+  parameter real TRACK_AT_8  = 1.0,  parameter real TRACK_AT_9  = 1.0,
+  parameter real TRACK_AT_10 = 1.0,
+  parameter real TRACK_FAST_NS   = 2.0,
 
   // window and supply
   parameter real VDD    = 1.2,
@@ -38,15 +50,15 @@ module ambraq_model #(
   parameter real ICP_MISMATCH = 0.0,        // (up - down) / mean
   parameter real ICP_LEAK_A   = 0.0,        // into vctrl while the cp is enabled
   parameter real ICP_VSAT     = 0.15,       // compliance: current falls to zero this close to a rail
-  parameter real TC_ICP       = 0.0,
   parameter real PFD_RESET_PS = 400.0,
 
   // filter
   parameter real R_OHM     = 20.0e3,
   parameter real C1_F      = 32.0e-12,
   parameter real C2_F      = 0.3e-12,       // drawn
-  parameter real CLOAD_F   = 0.34e-12,      // vctrl load of varactors, comparators and preset switch
-  parameter real TC_RF     = 0.0,
+  parameter real CLOAD_LO_F  = 0.95e-12,    // vctrl load of varactors, comparators and cp at VLO, VMID, VHI
+  parameter real CLOAD_MID_F = 0.85e-12,
+  parameter real CLOAD_HI_F  = 0.75e-12,
 
   // buffers and duty detectors, duty in percent
   parameter real TRIM_LSB_PCT  = 0.14,
@@ -119,41 +131,61 @@ module ambraq_model #(
   assign vc1 = v1;
 
   function automatic real dtemp();
-    return temperature - 27.0;
+    return temperature - T_NOM_C;
   endfunction
 
-  // varactor: quadratic through the three window points, straight beyond them
+  // varactor: straight lines between the table points, the end segments carried on beyond
+  function automatic real cv_at(input int k);
+    case (k)
+      0: return CV_AT_0;    1: return CV_AT_1;    2: return CV_AT_2;    3: return CV_AT_3;
+      4: return CV_AT_4;    5: return CV_AT_5;    6: return CV_AT_6;    7: return CV_AT_7;
+      8: return CV_AT_8;    9: return CV_AT_9;    10: return CV_AT_10;  11: return CV_AT_11;
+      default: return CV_AT_12;
+    endcase
+  endfunction
+
   function automatic real cv_of(input real v);
-    real a, b, c, h, x;
-    h = 0.5 * (VHI - VLO);
-    c = CV_MID_F;
-    b = (CV_HI_F - CV_LO_F) / (2.0 * h);
-    a = (CV_HI_F + CV_LO_F - 2.0 * CV_MID_F) / (2.0 * h * h);
-    x = v - VMID;
-    if (x > h)
-      return CV_HI_F + (b + 2.0 * a * h) * (x - h);
-    else if (x < -h)
-      return CV_LO_F + (b - 2.0 * a * h) * (x + h);
-    else
-      return c + b * x + a * x * x;
+    real position;
+    int k;
+    position = (v - CV_SHIFT_V_PER_K * dtemp() - CV_START_V) / CV_STEP_V;
+    k = $rtoi(position);
+    if (position < 0.0) k = 0;
+    if (k > 11) k = 11;
+    return cv_at(k) + (cv_at(k + 1) - cv_at(k)) * (position - k);
   endfunction
 
-  // tracking unit: capacitance against ramp position
+  // tracking unit: capacitance against ramp position, a straight line between tenths
+  function automatic real track_at(input int k);
+    case (k)
+      0: return TRACK_AT_0;   1: return TRACK_AT_1;   2: return TRACK_AT_2;
+      3: return TRACK_AT_3;   4: return TRACK_AT_4;   5: return TRACK_AT_5;
+      6: return TRACK_AT_6;   7: return TRACK_AT_7;   8: return TRACK_AT_8;
+      9: return TRACK_AT_9;   default: return TRACK_AT_10;
+    endcase
+  endfunction
+
   function automatic real ctrack_of(input real g);
-    real t_us, frac;
-    t_us = g * TRACK_RAMP_US;
-    frac = (t_us - TRACK_ON_US) / (TRACK_FULL_US - TRACK_ON_US);
-    if (frac < 0.0) frac = 0.0;
-    if (frac > 1.0) frac = 1.0;
-    return TRACK_C_F * frac;
+    int k;
+    real frac;
+    k = $rtoi(g * 10.0);
+    if (k > 9) k = 9;
+    if (k < 0) k = 0;
+    frac = g * 10.0 - k;
+    return TRACK_C_F * (track_at(k) + (track_at(k + 1) - track_at(k)) * frac);
+  endfunction
+
+  // vctrl load, a straight line between the window points
+  function automatic real cload_of(input real v);
+    if (v < VMID)
+      return CLOAD_MID_F + (CLOAD_LO_F - CLOAD_MID_F) * (VMID - v) / (VMID - VLO);
+    return CLOAD_MID_F + (CLOAD_HI_F - CLOAD_MID_F) * (v - VMID) / (VHI - VMID);
   endfunction
 
   // ring frequency, Hz
   function automatic real ring_hz(input real v);
     real r, c, cv, f;
     r = RL_OHM * (1.0 + TC_R * dtemp());
-    cv = cv_of(v) * (1.0 + TC_CV * dtemp());
-    if (cv < 0.0) cv = 0.0;
+    cv = cv_of(v);
     c = C0_F * (1.0 + TC_C0 * dtemp()) + band * CU_F * (1.0 + TC_CU * dtemp()) + cv + ctrack_of(gate);
     f = RING_FACTOR / (2.0 * PI * r * c);
     if (band == 4'd0) f = f * BAND0_SCALE;
@@ -161,7 +193,7 @@ module ambraq_model #(
   endfunction
 
   function automatic real icp_amps();
-    return icp * ICP_LSB_A * (1.0 + TC_ICP * dtemp());
+    return icp * ICP_LSB_A;
   endfunction
 
   // cp current into vctrl, with the output's compliance near each rail
@@ -182,7 +214,7 @@ module ambraq_model #(
   // Filter: C2 on vctrl, R to C1. With a constant current the difference of the two nodes
   // relaxes with tau = R C1 C2 / (C1 + C2) while the total charge ramps, so each step is exact.
   task automatic advance();
-    real dt, i, c2, r, tau, q, d, dinf, tnow, e, gate_rate;
+    real dt, i, c2, tau, q, d, dinf, tnow, e, gate_rate;
     tnow = $realtime;
     dt = (tnow - t_last) * 1.0e-12;
     t_last = tnow;
@@ -204,11 +236,10 @@ module ambraq_model #(
     end
 
     i = cp_current(v2);
-    c2 = C2_F + CLOAD_F;
-    r = R_OHM * (1.0 + TC_RF * dtemp());
-    tau = r * C1_F * c2 / (C1_F + c2);
+    c2 = C2_F + cload_of(v2);
+    tau = R_OHM * C1_F * c2 / (C1_F + c2);
     q = C1_F * v1 + c2 * v2 + i * dt;
-    dinf = i * r * C1_F / (C1_F + c2);
+    dinf = i * R_OHM * C1_F / (C1_F + c2);
     d = dinf + (v2 - v1 - dinf) * $exp(-dt / tau);
     v1 = (q - c2 * d) / (C1_F + c2);
     v2 = v1 + d;

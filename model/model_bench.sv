@@ -4,7 +4,8 @@
 // model bench). One scenario a run, chosen by plusargs:
 //   +scenario=lock   from reset at +temp, until locked
 //   +scenario=ramp   from reset at -40 C, then -40 to 125 C in 1 ms and back
-//   +scenario=track  from reset at +temp, then vlo held until the logic has stepped the band
+//   +scenario=track  from reset at +temp, then vhi (unit off) or vlo (unit on) held until the
+//                    logic has stepped the band with the unit's fast switch-back
 // Each prints `name = value` lines for scripts/model_bench.py.
 `ifndef MODEL_PARAMETERS
 `define MODEL_PARAMETERS
@@ -19,20 +20,21 @@ module model_bench;
   logic [31:0] prdata;
   logic        pready;
 
-  logic        div, vhi, vlo, vlo_seen, ph0;
+  logic        div, vhi, vlo, vhi_seen, vlo_seen, ph0;
   logic [3:0]  duty_hi, band;
   logic        track, fast, cp_en, vc_preset, bias_en, dsel_hi, dsel_lo;
   logic [1:0]  ratio;
   logic [5:0]  icp, trim0, trim1, trim2, trim3;
   logic        locked, lol, ready, cal_fail, mon_flag;
   real         temperature, vctrl, vc1, phase_error_ps;
-  logic        hold_vlo = 1'b0;
+  logic        hold_vhi = 1'b0, hold_vlo = 1'b0;
 
+  assign vhi_seen = vhi | hold_vhi;
   assign vlo_seen = vlo | hold_vlo;
 
   ambraq_logic logic_top (
     .refclk, .presetn, .ratio_pin, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .div, .vhi, .vlo(vlo_seen), .duty_hi, .band, .track, .fast, .ratio, .icp, .cp_en, .vc_preset,
+    .div, .vhi(vhi_seen), .vlo(vlo_seen), .duty_hi, .band, .track, .fast, .ratio, .icp, .cp_en, .vc_preset,
     .bias_en, .trim0, .trim1, .trim2, .trim3, .dsel_hi, .dsel_lo, .locked, .lol, .ready, .cal_fail,
     .mon_flag);
 
@@ -67,10 +69,11 @@ module model_bench;
   // state changes, with +trace
   bit trace = 1'b0;
   initial trace = $test$plusargs("trace");
-  always @(band or track or fast or locked or lol or hold_vlo or cp_en or cal_fail)
+  always @(band or track or fast or locked or lol or hold_vhi or hold_vlo or cp_en or cal_fail)
     if (trace)
-      $display("trace %0.3f us: band %0d track %b fast %b locked %b lol %b hold_vlo %b cp_en %b vctrl %0.3f error %0.1f ps",
-               $realtime * 1.0e-6, band, track, fast, locked, lol, hold_vlo, cp_en, vctrl, phase_error_ps);
+      $display("trace %0.3f us: band %0d track %b fast %b locked %b lol %b held %b%b cp_en %b vctrl %0.3f error %0.1f ps",
+               $realtime * 1.0e-6, band, track, fast, locked, lol, hold_vhi, hold_vlo, cp_en, vctrl,
+               phase_error_ps);
 
   // lol rises
   int lol_rises = 0;
@@ -120,6 +123,7 @@ module model_bench;
       slips_before = checks.slip_events;
       lol_before = lol_rises;
       start = $realtime;
+      watch = 1'b1;
       while ($realtime - start < 2.0e9) begin
         #10000;
         if ($realtime - start < 1.0e9)
@@ -129,6 +133,9 @@ module model_bench;
       end
       temperature = -40.0;
       #2.0e6;
+      watch = 1'b0;
+      $display("ramp_error_ps = %0.3f", error_peak);
+      $display("ramp_period_ps = %0.4f", period_step);
       $display("ramp_lol = %0d", lol_rises - lol_before);
       $display("ramp_slips = %0d", checks.slip_events - slips_before);
       $display("ramp_locked = %0d", locked);
@@ -136,12 +143,14 @@ module model_bench;
 
     if (scenario == "track") begin
       #5.0e6;
+      // the side whose first action is the band step: unit on steps up, unit off steps down
       band_before = band;
       watch = 1'b1;
-      hold_vlo = 1'b1;
-      while (band == band_before && $realtime - released < 200.0e6) @(band or refclk);
+      if (track) hold_vlo = 1'b1;
+      else hold_vhi = 1'b1;
+      while (band == band_before && $realtime - released < 100.0e6) @(band or refclk);
       band_after = band;
-      #100000;
+      hold_vhi = 1'b0;
       hold_vlo = 1'b0;
       #5.0e6;
       watch = 1'b0;

@@ -2,18 +2,31 @@
 """Write rtl/icp_table.svh, the charge-pump code for each band and ratio.
 
 Usage: icp_table.py [CODES] [-o OUTPUT]
+       icp_table.py --runs PARAMETERS.json ... [-o OUTPUT]
 
 CODES holds 16 lines, one a band from 0 to 15, of three codes each (N = 8, 10, 12), separated by
-spaces or commas; lines starting with # are skipped. Without CODES every entry is code 16, the
-code of the first loop, which no Kvco measurement has set yet.
+spaces or commas; lines starting with # are skipped. With --runs the codes come from the model
+bench's parameter files (model_parameters.json of its runs at the corners): at each corner and at
+-40 C, the corner's own temperature and 125 C, the band that the search selects at the ratio's
+frequency and the local Kvco at vmid there give the code for the design bandwidth; bands that no
+case selects take the code interpolated along the band. Without either every entry is code 16,
+the code of the first loop.
 """
 import argparse
+import json
+import math
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 BANDS = 16
 RATIOS = (8, 10, 12)
 FIRST_LOOP_CODE = 16
+LEAST_CODE = 5
+GREATEST_CODE = 62
+REFERENCE_HZ = 50e6
+TEMPERATURES = (-40.0, 125.0)
 
 
 def read_codes(path):
@@ -36,6 +49,59 @@ def read_codes(path):
     if len(rows) != BANDS:
         raise ValueError(f"{path}: {len(rows)} bands, expected {BANDS}")
     return rows
+
+
+def selected_band(params, target, temp):
+    """The band that search leaves: of the bands whose window holds the target, the one whose
+    vmid frequency is nearest; the band nearest the target where none holds it."""
+    import model_bench
+    candidates = model_bench.covering_bands(params, target, temp)
+    return min(candidates, key=lambda band: abs(model_bench.frequency(params, band, params["vmid"], temp) - target))
+
+
+def code_points(params_list):
+    """{ratio: [(band, code)]}: the code for the design bandwidth at each corner and temperature."""
+    import model_bench
+    import model_loop
+    design = model_loop.design_gain()
+    points = {ratio: [] for ratio in RATIOS}
+    for params in params_list:
+        for temp in sorted({params["t_nom"], *TEMPERATURES}):
+            for ratio in RATIOS:
+                target = REFERENCE_HZ * ratio
+                band = selected_band(params, target, temp)
+                vmid = params["vmid"]
+                kvco = (model_bench.kvco_at(params, band, vmid, temp)
+                        * (target / model_bench.frequency(params, band, vmid, temp)) ** 2)
+                if kvco <= 0:
+                    raise ValueError(f"Kvco of {kvco:.3g} Hz/V at N = {ratio}, band {band}, {temp:g} C")
+                points[ratio].append((band, design * ratio / (kvco * params["icp_lsb"])))
+    return points
+
+
+def codes_from_points(points):
+    """16 rows of codes: the mean code of the cases in a band, straight lines between such bands,
+    held beyond the ends, each rounded and kept within the table's range."""
+    columns = []
+    for ratio in RATIOS:
+        by_band = {}
+        for band, code in points[ratio]:
+            by_band.setdefault(band, []).append(code)
+        if not by_band:
+            raise ValueError(f"no case for N = {ratio}")
+        known = sorted((band, sum(codes) / len(codes)) for band, codes in by_band.items())
+        column = []
+        for band in range(BANDS):
+            if band <= known[0][0]:
+                value = known[0][1]
+            elif band >= known[-1][0]:
+                value = known[-1][1]
+            else:
+                (b0, c0), (b1, c1) = next((a, b) for a, b in zip(known, known[1:]) if a[0] <= band <= b[0])
+                value = c0 + (c1 - c0) * (band - b0) / (b1 - b0)
+            column.append(min(max(int(round(value)), LEAST_CODE), GREATEST_CODE))
+        columns.append(column)
+    return [[columns[k][band] for k in range(len(RATIOS))] for band in range(BANDS)]
 
 
 def render(rows, source):
@@ -75,10 +141,20 @@ def render(rows, source):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("codes", nargs="?", help="16 lines of three codes")
+    parser.add_argument("--runs", nargs="+", help="model_parameters.json of the model bench at each corner")
     parser.add_argument("-o", "--output", default="rtl/icp_table.svh")
     options = parser.parse_args(arguments)
 
-    if options.codes:
+    if options.runs:
+        try:
+            params_list = [json.loads(Path(path).read_text()) for path in options.runs]
+            rows = codes_from_points(code_points(params_list))
+        except (OSError, ValueError, KeyError) as error:
+            print(f"icp_table: {error}", file=sys.stderr)
+            return 1
+        corners = ", ".join(f"{params.get('corner', '?')} at {params['t_nom']:g} C" for params in params_list)
+        source = f"local Kvco at vmid from the model bench at {corners}"
+    elif options.codes:
         try:
             rows = read_codes(options.codes)
         except (OSError, ValueError) as error:

@@ -20,12 +20,12 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# window as fractions of vdd, as the ladder of vctrl_window
-WINDOW = {"vlo": 0.2917, "vmid": 0.5, "vhi": 0.7083}
-RAMP_MARGIN = 0.02
+RAMP_MARGIN = 0.04
 RING_BANDS = (0, 7, 15)
 TRIM_TEST_CODE = 16
 EXTREME_TEMPS = (-40.0, 125.0)
+TRACK_EDGE = 1.0001e-6
+FAST_EDGE = 30.0001e-6
 
 
 # Decks
@@ -146,20 +146,22 @@ class Schedule:
         return "\n".join(lines)
 
 
-def ring_schedule(vdd, full=True):
+def ring_schedule(vdd, fractions, full=True):
     """Full: bands 0, 7 and 15 each swept over the window with 20 mV to spare, and the tracking
     unit switched on at vmid in band 7. Reduced (the other temperatures): band 0 swept, band 15
     held at vmid. Durations give about 16 periods a sweep at the slowest corner."""
-    lo = WINDOW["vlo"] * vdd - RAMP_MARGIN
-    hi = WINDOW["vhi"] * vdd + RAMP_MARGIN
-    mid = WINDOW["vmid"] * vdd
+    lo = fractions["vlo"] * vdd - RAMP_MARGIN
+    hi = fractions["vhi"] * vdd + RAMP_MARGIN
+    mid = fractions["vmid"] * vdd
     plan = Schedule(vdd, 0, lo)
     plan.hold(6e-9)
-    plan.ramp(0, hi, 18e-9)
+    plan.ramp(0, hi, 20e-9)
+    plan.hold(1e-9)
     if full:
         plan.set_band(7)
         plan.hold(5e-9)
         plan.ramp(7, lo, 36e-9)
+        plan.hold(1.5e-9)
         plan.ramp(None, mid, 1e-9)
         plan.hold(10e-9, "track_off")
         plan.set_track(1, 1)
@@ -169,6 +171,7 @@ def ring_schedule(vdd, full=True):
         plan.set_band(15)
         plan.hold(6e-9)
         plan.ramp(15, hi, 44e-9)
+        plan.hold(2e-9)
     else:
         plan.ramp(None, mid, 1e-9)
         plan.set_band(15)
@@ -180,16 +183,20 @@ def ring_schedule(vdd, full=True):
 # Ring fits
 
 def periods(time, vd, vctrl, current):
-    """Each whole period of vd (rising zero crossings): mid time, frequency, average vctrl, and
-    the vctrl load from the charge delivered over it, where vctrl moved."""
+    """A period from every zero crossing of vd to the next crossing of the same sense, so two a
+    cycle: mid time, frequency, average vctrl, and the vctrl load from the charge delivered over
+    it, where vctrl moved."""
     time = np.asarray(time, dtype=float)
-    edges = measure.rising_edges(time, vd, threshold=0.0, settle=0.02)
-    if edges.size < 3:
-        raise MeasureError(f"{edges.size} ring edges, the ring did not run")
+    rising = measure.rising_edges(time, vd, threshold=0.0, settle=0.02)
+    falling = measure.falling_edges(time, vd, threshold=0.0, settle=0.02)
+    if rising.size < 3 or falling.size < 3:
+        raise MeasureError(f"{rising.size} rising ring edges, the ring did not run")
     delivered = -np.asarray(current, dtype=float)
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(time))))
+    spans = [(a, b) for edges in (rising, falling) for a, b in zip(edges[:-1], edges[1:])]
+    spans.sort()
     rows = []
-    for a, b in zip(edges[:-1], edges[1:]):
+    for a, b in spans:
         v_avg = measure.average(time, vctrl, a, b)
         dv = float(np.interp(b, time, vctrl) - np.interp(a, time, vctrl))
         dq = float(np.interp(b, time, charge) - np.interp(a, time, charge))
@@ -197,8 +204,8 @@ def periods(time, vd, vctrl, current):
     return np.array(rows)
 
 
-def in_window(rows, start, end, skip=2):
-    """Periods wholly inside [start, end], less the first `skip` after a change."""
+def in_window(rows, start, end, skip=4):
+    """Periods centred inside [start, end], less the first `skip` (two a cycle) after a change."""
     kept = rows[(rows[:, 0] > start) & (rows[:, 0] < end)]
     return kept[skip:]
 
@@ -207,48 +214,52 @@ def capacitance(freq, resistance):
     return 1.0 / (2 * math.pi * resistance * np.asarray(freq, dtype=float))
 
 
-def fit_varactor(sweeps, resistance, vmid):
-    """Capacitance model from swept bands: {band: (vctrl, freq)}.
+def local_line(x, y, at, half_width, least=5):
+    """Value and slope at `at` of a parabola through the points within half_width of it."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    near = np.abs(x - at) <= half_width
+    if np.count_nonzero(near) < least or np.ptp(x[near]) < half_width:
+        raise MeasureError(f"{np.count_nonzero(near)} points within {half_width * 1e3:.0f} mV of {at:.3f} V")
+    _, slope, value = np.polyfit(x[near] - at, y[near], 2)
+    return float(value), float(slope)
 
-    C(band, v) = C0 + band Cu + Cv(v), Cv a cubic in v - vmid with Cv(vmid) = 0. C0 and Cu come
-    from the bands' values at vmid, Cv from every band with its own offset taken off.
+
+CV_POINTS = 13
+LOCAL_WIDTH = 0.05
+
+
+def varactor_table(sweeps, resistance, vmid, start, stop):
+    """Capacitance model from swept bands, {band: (vctrl, freq)}.
+
+    C(band, v) = C0 + band Cu + Cv(v), Cv a table of CV_POINTS values from start to stop with
+    Cv(vmid) = 0. Each band's value at vmid gives C0 and Cu; Cv comes from every band with its own
+    value at vmid taken off, a local straight line at each table point.
     """
     if len(sweeps) < 2:
         raise MeasureError("the capacitance fit needs two or more bands")
-    at_mid = {}
-    shapes_x, shapes_c = [], []
+    at_mid, xs, cs = {}, [], []
     for band, (vctrl, freq) in sweeps.items():
         vctrl = np.asarray(vctrl, dtype=float)
+        if vctrl.size < 8:
+            raise MeasureError(f"band {band}: {vctrl.size} periods in its sweep, too few")
         c = capacitance(freq, resistance)
-        if vctrl.size < 6 or vctrl.max() - vctrl.min() < 0.2:
-            raise MeasureError(f"band {band}: {vctrl.size} points over {vctrl.max() - vctrl.min():.3f} V, too few")
-        x = vctrl - vmid
-        coeffs = np.polyfit(x, c, 3)
-        at_mid[band] = float(np.polyval(coeffs, 0.0))
-        shapes_x.append(x)
-        shapes_c.append(c - at_mid[band])
+        at_mid[band] = local_line(vctrl, c, vmid, LOCAL_WIDTH)[0]
+        xs.append(vctrl)
+        cs.append(c - at_mid[band])
     bands = np.array(sorted(at_mid), dtype=float)
-    values = np.array([at_mid[b] for b in sorted(at_mid)])
+    values = np.array([at_mid[int(b)] for b in bands])
     cu, c0 = np.polyfit(bands, values, 1)
     if cu <= 0:
         raise MeasureError(f"bank unit of {cu * 1e15:.2f} fF: frequency does not fall with band")
-    cubic = np.polyfit(np.concatenate(shapes_x), np.concatenate(shapes_c), 3)
-    residual = np.concatenate(shapes_c) - np.polyval(cubic, np.concatenate(shapes_x))
-    return {"c0": float(c0), "cu": float(cu), "cv3": float(cubic[0]), "cv2": float(cubic[1]),
-            "cv1": float(cubic[2]), "cv_rms": float(np.sqrt(np.mean(residual**2))),
+    x, c = np.concatenate(xs), np.concatenate(cs)
+    grid = np.linspace(start, stop, CV_POINTS)
+    table = np.array([local_line(x, c, g, LOCAL_WIDTH)[0] for g in grid])
+    table -= np.interp(vmid, grid, table)
+    residual = c - np.interp(x, grid, table)
+    return {"c0": float(c0), "cu": float(cu), "cv_start": float(start), "cv_step": float(grid[1] - grid[0]),
+            "cv_table": [float(v) for v in table], "cv_rms": float(np.sqrt(np.mean(residual ** 2))),
             "band_mid": {int(b): float(v) for b, v in zip(bands, values)}}
-
-
-def model_frequency(params, band, vctrl):
-    """Ring frequency of the capacitance model at the corner temperature (the SV model's ring_hz)."""
-    x = vctrl - params["vmid"]
-    cv = params["cv1"] * x + params["cv2"] * x * x + params["cv3"] * x ** 3
-    c = params["c0"] + band * params["cu"] + cv
-    return params["ring_factor"] / (2 * math.pi * params["rl"] * c)
-
-
-def local_kvco(params, band, vctrl, dv=1e-3):
-    return (model_frequency(params, band, vctrl + dv) - model_frequency(params, band, vctrl - dv)) / (2 * dv)
 
 
 def duty(time, value, threshold):
@@ -278,13 +289,13 @@ def trim_lsb(duty_plain_sum, duty_trimmed_sum, code=TRIM_TEST_CODE):
 
 # Runs
 
-RING_VECTORS = ("s1p", "s1n", "vctrl", "i(vctl)", "ph0", "ph180", "dummy4p", "dummy4n")
+RING_VECTORS = ("s1p", "s1n", "vctrl", "i(vctl)", "ph0", "ph90", "ph180", "ph270", "dummy4p", "dummy4n")
 
 
-def ring_run(folder, vdd, temp, full):
+def ring_run(folder, vdd, temp, full, fractions):
     """Tuning sweeps of the ring at one temperature. Returns the periods and, for the full run,
     the duty sums of the plain and trimmed buffer pairs."""
-    plan = ring_schedule(vdd, full)
+    plan = ring_schedule(vdd, fractions, full)
     name = f"ring_{temp:g}"
     vectors = " ".join(f"v({v})" if not v.startswith("i(") else v for v in RING_VECTORS)
     # 50 steps a period at the fastest band-0 frequency any corner reaches
@@ -302,40 +313,42 @@ def ring_run(folder, vdd, temp, full):
         half = 0.5 * vdd
         plain = duty(time[inside], data["ph0"][inside], half) + duty(time[inside], data["ph180"][inside], half)
         trimmed = duty(time[inside], data["dummy4p"][inside], half) + duty(time[inside], data["dummy4n"][inside], half)
-        result["duty_ph0"] = duty(time[inside], data["ph0"][inside], half)
+        for phase in ("0", "90", "180", "270"):
+            result[f"duty_ph{phase}"] = duty(time[inside], data[f"ph{phase}"][inside], half)
         result["duty_plain_sum"] = plain
         result["duty_trimmed_sum"] = trimmed
     return result
 
 
 def sweeps_of(result):
-    """{band: (vctrl, freq)} of each sweep, the first periods after each change left out."""
+    """{band: (vctrl, freq)} of each sweep with the last 3 ns of the hold before it, the first
+    periods after each change left out."""
     sweeps = {}
     for band, start, end in result["plan"].ramps:
         if band is None:
             continue
-        rows = in_window(result["rows"], start, end + 0.5e-9, skip=1)
+        rows = in_window(result["rows"], start - 3e-9, end + 0.5e-9, skip=2)
         sweeps[band] = (rows[:, 2], rows[:, 1])
     return sweeps
 
 
-def loads_of(result, vdd):
+def loads_of(result, vdd, fractions):
     """vctrl load of the ring at vlo, vmid and vhi, from the band-7 sweep (the middle band)."""
     for band, start, end in result["plan"].ramps:
         if band == 7:
-            rows = in_window(result["rows"], start, end, skip=1)
+            rows = in_window(result["rows"], start, end, skip=2)
             rows = rows[np.isfinite(rows[:, 3])]
             if rows.shape[0] < 6:
                 raise MeasureError("too few periods with a vctrl step for the vctrl load")
             coeffs = np.polyfit(rows[:, 2], rows[:, 3], 2)
-            return {point: float(np.polyval(coeffs, WINDOW[point] * vdd)) for point in ("vlo", "vmid", "vhi")}
+            return {point: float(np.polyval(coeffs, fractions[point] * vdd)) for point in ("vlo", "vmid", "vhi")}
     raise MeasureError("no band-7 sweep for the vctrl load")
 
 
 def hold_frequency(result, label):
     for name, start, end in result["plan"].holds:
         if name == label:
-            rows = in_window(result["rows"], start, end, skip=2)
+            rows = in_window(result["rows"], start, end)
             if rows.shape[0] < 2:
                 raise MeasureError(f"{rows.shape[0]} periods in the {label} hold")
             return float(np.mean(rows[:, 1]))
@@ -359,7 +372,7 @@ def stage_run(folder, vdd, track_hz, temps):
         "dc vdif -0.4 0.4 0.8\nlet swing = abs(v(outp)[1] - v(outp)[0])\n"
         f"echo swing_{k} = $&swing\n"
         for k, t in enumerate(temps))
-    targets = [0.30 + 0.025 * k for k in range(21)]
+    targets = [0.30 + 0.04 * k for k in range(13)]
     track_points = "".join(
         f"setplot $dcplot\nmeas dc tk when tgv={level:.3f}\nalter vtrack dc = $&tk\nop\nlet tgop = v(xdut.tg)\n"
         "echo track_gate = $&tgop\n"
@@ -377,8 +390,11 @@ def stage_run(folder, vdd, track_hz, temps):
         + "echo track_off = $&coff\n"
         + "dc vtrack 0 {0} 0.001\nlet tgv = v(xdut.tg)\nset dcplot = $curplot\n".format(vdd)
         + track_points
-        # starved ramp of the gate
-        + "alter vfast dc = 0\ntran 50n 40u 0 50n\nwrdata track_ramp.dat v(xdut.tg)\n"
+        # starved ramp of the gate, then the fast switch-back
+        + "tran 50n 32u 0 50n\nwrdata track_ramp.dat v(xdut.tg)\nlet tgt = v(xdut.tg)\n"
+        f"meas tran fall_start when tgt={0.9 * vdd:.4f} fall=last\n"
+        f"meas tran fall_end when tgt={0.1 * vdd:.4f} fall=last\n"
+        "let fast_ns = (fall_end - fall_start) * 1e9\necho track_fast_ns = $&fast_ns\n"
         ".endc")
     output, cpu = simulate(folder, "stage", deck("Ambraq model bench: ring stage", "model_stage.sp", body,
                                                  header(folder, temps[0])))
@@ -395,6 +411,7 @@ def stage_run(folder, vdd, track_hz, temps):
             raise MeasureError(f"stage at {t:g} C: swing {swing} V, tail {itail} A")
         result["rl"].append((t, swing / itail))
     result["track_off"] = printed(output, "track_off")
+    result["track_fast_ns"] = printed(output, "track_fast_ns")
     gates = re.findall(r"(?m)^track_gate = (\S+)", output)
     caps = re.findall(r"(?m)^track_cap = (\S+)", output)
     if len(gates) != len(caps):
@@ -408,7 +425,7 @@ def stage_run(folder, vdd, track_hz, temps):
     return result
 
 
-def track_curve(points, c_off, ramp_time, ramp_gate, track_edge, fractions=11):
+def track_curve(points, c_off, ramp_time, ramp_gate, track_edge, fractions=11, stop=None):
     """Capacitance of the tracking unit against ramp time, as a fraction of its full value, at
     `fractions` equal steps of the ramp. The ramp ends where the gate reaches 90% of its final
     value. Returns (ramp seconds, [fraction at k/(fractions-1) of the ramp])."""
@@ -421,8 +438,10 @@ def track_curve(points, c_off, ramp_time, ramp_gate, track_edge, fractions=11):
         raise MeasureError(f"tracking unit adds {full * 1e15:.2f} fF when on")
     time = np.asarray(ramp_time, dtype=float)
     tg = np.asarray(ramp_gate, dtype=float)
-    final = tg[-1]
-    after = time >= track_edge
+    after = (time >= track_edge) & (time < (stop if stop is not None else time[-1] + 1))
+    if not np.any(after):
+        raise MeasureError("the ramp run ends before the track edge")
+    final = tg[after].max()
     crossing = np.nonzero(after & (tg >= 0.9 * final))[0]
     if crossing.size == 0:
         raise MeasureError("the tracking gate did not reach 90% in the ramp run")
@@ -435,11 +454,11 @@ def track_curve(points, c_off, ramp_time, ramp_gate, track_edge, fractions=11):
     return ramp, curve
 
 
-def cp_run(folder, vdd):
+def cp_run(folder, vdd, fractions):
     """Up and down current at code 32 at vlo, vmid and vhi, the off current, the filter's R, C1 and
     drawn C2, and the vctrl load of the window comparators and a cp output."""
     sweeps = "".join(
-        f"alter vout dc = {WINDOW[p] * vdd:.4f}\nop\n"
+        f"alter vout dc = {fractions[p] * vdd:.4f}\nop\n"
         "let iup = i(vm1)\nlet idn = i(vm2)\nlet ioff = i(vm3)\n"
         f"echo cp_{p} = $&iup $&idn $&ioff\n" for p in ("vlo", "vmid", "vhi"))
     body = (".control\nset num_threads=1\n" + sweeps
@@ -450,10 +469,10 @@ def cp_run(folder, vdd):
             "meas ac rzero find rseries at=5meg\n"
             "echo lpf_r = $&rzero\necho lpf_c1 = $&c1\necho lpf_c2 = $&c2\n"
             "alter @vfilter[acmag] = 0\nalter @vwin[acmag] = 1\n"
-            "ac lin 1 10meg 10meg\nlet cwin = imag(-i(vwin)) / (2 * pi * 10e6)\n"
+            "ac lin 1 2meg 2meg\nlet cwin = imag(-i(vwin)) / (2 * pi * 2e6)\n"
             "echo window_load = $&cwin\n"
             "alter @vwin[acmag] = 0\nalter @vcpl[acmag] = 1\n"
-            "ac lin 1 10meg 10meg\nlet ccp = imag(-i(vcpl)) / (2 * pi * 10e6)\n"
+            "ac lin 1 2meg 2meg\nlet ccp = imag(-i(vcpl)) / (2 * pi * 2e6)\n"
             "echo cp_load = $&ccp\n.endc")
     output, cpu = simulate(folder, "cp", deck("Ambraq model bench: cp and filter", "model_cp.sp", body, header(folder)))
     result = {"cpu": cpu}
