@@ -5,14 +5,8 @@ module logic_case #(
   parameter string      NAME        = "case",
   parameter int         KIND        = 0,
   parameter logic [1:0] RATIO_PIN   = 2'b01,
-  parameter real        RL_OHM      = 1500.0,
-  parameter real        C0_F        = 108.0e-15,
-  parameter real        CU_F        = 14.0e-15,
-  parameter real        CV_LO_F     = 30.0e-15,
-  parameter real        CV_MID_F    = 20.0e-15,
-  parameter real        CV_HI_F     = 10.0e-15,
-  parameter real        TC_R        = 3.0e-4,
-  parameter real        BAND0_SCALE = 1.0,
+  parameter int         PLANT       = 0,
+  parameter real        TC_R        = 0.0,
   parameter bit         FORCE_VHI   = 1'b0,
   parameter real        JITTER_PS   = 0.0,
   parameter real        DUTY0_PCT   = 0.0,
@@ -28,6 +22,24 @@ module logic_case #(
   localparam int SEARCH = 0, DRIFT = 1, TRIM = 2, SHORT = 3, VHI_BAND0 = 4, RATIO_WRITE = 5,
                  JITTER = 6, TRIM_RANGE = 7;
   localparam real PI = 3.14159265358979;
+
+  // Plant at vmid and 27 C: the model's tt values of RL, C0 and CU, and its varactor slope,
+  // with RL moved for the special cases. TT: the model's own. SHORT: band 0 at most 0.7% short
+  // of 600 MHz with vctrl at the supply. BAND0: band 0 at 600 MHz at vmid. HALF: 500 MHz
+  // half-way between bands 6 and 7 at vmid.
+  localparam int  TT = 0, SHORT_PLANT = 1, BAND0 = 2, HALF = 3;
+  localparam real C0_F     = 120.0e-15;
+  localparam real CU_F     = 14.0e-15;
+  localparam real CV_SLOPE = -50.0e-15;  // F/V
+  localparam real VDD      = 1.2;
+  localparam real VMID     = 0.6;
+  localparam real CV_STEP  = 0.045;
+  localparam real RL_OHM   =
+      PLANT == SHORT_PLANT ? 1.0 / (2.0 * PI * 600.0e6 * (C0_F + CV_SLOPE * (VDD - VMID))) :
+      PLANT == BAND0       ? 1.0 / (2.0 * PI * 600.0e6 * C0_F) :
+      PLANT == HALF        ? (1.0 / (C0_F + 6 * CU_F) + 1.0 / (C0_F + 7 * CU_F)) / (4.0 * PI * 500.0e6) :
+                             1556.0;
+  localparam real BAND0_SCALE = PLANT == SHORT_PLANT ? 0.993 : 1.0;
 
   // The model delays the reference edges that its PFD sees by four times the jitter, so that
   // no edge comes early. The logic gets the same delay, so that the loop aligns the divided
@@ -58,9 +70,18 @@ module logic_case #(
     .ready, .cal_fail, .mon_flag
   );
 
+  // the varactor as a straight line through the model's 13 points
+  function automatic real cv_point(input int k);
+    return CV_SLOPE * (k - 6) * CV_STEP;
+  endfunction
+
   ambraq_model #(
-    .RL_OHM(RL_OHM), .C0_F(C0_F), .CU_F(CU_F), .CV_LO_F(CV_LO_F), .CV_MID_F(CV_MID_F),
-    .CV_HI_F(CV_HI_F), .TC_R(TC_R), .BAND0_SCALE(BAND0_SCALE), .FORCE_VHI(FORCE_VHI),
+    .RL_OHM(RL_OHM), .C0_F(C0_F), .CU_F(CU_F), .VMID(VMID), .CV_START_V(VMID - 6 * CV_STEP),
+    .CV_STEP_V(CV_STEP), .CV_AT_0(cv_point(0)), .CV_AT_1(cv_point(1)), .CV_AT_2(cv_point(2)),
+    .CV_AT_3(cv_point(3)), .CV_AT_4(cv_point(4)), .CV_AT_5(cv_point(5)), .CV_AT_6(cv_point(6)),
+    .CV_AT_7(cv_point(7)), .CV_AT_8(cv_point(8)), .CV_AT_9(cv_point(9)),
+    .CV_AT_10(cv_point(10)), .CV_AT_11(cv_point(11)), .CV_AT_12(cv_point(12)),
+    .TC_R(TC_R), .BAND0_SCALE(BAND0_SCALE), .FORCE_VHI(FORCE_VHI),
     .REF_JITTER_PS(JITTER_PS), .DUTY0_PCT(DUTY0_PCT), .DUTY90_PCT(DUTY90_PCT),
     .DUTY180_PCT(DUTY180_PCT), .DUTY270_PCT(DUTY270_PCT)
   ) model (
@@ -105,7 +126,7 @@ module logic_case #(
   // ring at vmid and 27 C, as the model has it
   function automatic real ring_hz(input int code);
     real hz;
-    hz = 1.0 / (2.0 * PI * RL_OHM * (C0_F + code * CU_F + CV_MID_F));
+    hz = 1.0 / (2.0 * PI * RL_OHM * (C0_F + code * CU_F));
     return (code == 0) ? hz * BAND0_SCALE : hz;
   endfunction
 
