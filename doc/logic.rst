@@ -269,8 +269,11 @@ and reads every address once more. It counts each output bit that is X or Z at a
 from the first reset on, and prints ``reset_unknowns``.
 
 The closed-loop bench (``tests/logic/logic_tb.sv`` and ``logic_case.sv``, Verilator) runs eleven
-cases in parallel, each with its own logic and its own ``ambraq_model`` at the model's tt
-parameters, and prints ``failures``, the count of failed checks, with a line for each. Every case
+cases in parallel, each with its own logic and its own ``ambraq_model``, and prints ``failures``,
+the count of failed checks, with a line for each. The model runs at its tt parameters, except that
+the bench sets the ring itself: RL 1556 Ohm, C0 120 fF, CU 14 fF and a straight varactor of
+-50 fF/V that is zero at vmid (the model's tt values). The special plants below move RL from
+these, so every target is known without running the ring. Every case
 also checks the model's assertions and the lock checks of ``ambraq_checks`` (a slip while locked
 must drop lock or raise lol within three cycles).
 
@@ -297,8 +300,8 @@ must drop lock or raise lol within three cycles).
    * - trim_range
      - an offset of +5% (past the 31 x 0.14% range) sets cal_fail with trim0 at its limit
    * - band0_short
-     - band 0 at most 0.993 of 600 MHz with vctrl at the rail: lock must not assert, or lol must
-       follow within 10 us; the band never wraps to 15
+     - band 0 at most 0.993 of 600 MHz with vctrl at the supply: lock must not assert, or lol
+       must follow within 10 us; the band never wraps to 15
    * - vhi_band0
      - band 0 at 600 MHz at vmid and vhi held in band 0: cal_fail set, band held at 0, never 15
    * - ratio_write
@@ -313,9 +316,9 @@ edge comes early. The bench gives the logic's reference the same delay, so that 
 the divided clock to the very edges that the logic samples, as it does on the chip.
 
 The planted fault ``tests/faults/logic_slip_rising_edge.patch`` captures the count on the rising
-edge of ref. In ``signoff run signoff/ambraq.toml --only faults`` the patched copy printed 14
-failed checks (the jitter case lost lock in 4974 of 5000 cycles, and the other cases lost lock
-soon after declaring it) and the clean copy none.
+edge of ref. In ``signoff run signoff/ambraq.toml --only faults`` the patched copy printed 15
+failed checks (the jitter case never locked, and the other cases lost lock soon after declaring
+it) and the clean copy none.
 
 ``make logic-synth`` runs ``read_slang`` and ``synth`` in Yosys and fails on a warning or a latch.
 The generic netlist has 3566 cells, 646 of them flip-flops.
@@ -340,10 +343,11 @@ The figures come from the logic and the model at its tt parameters, not from tra
    * - logic.failures
      - 0
      - 0
-     - same run, 55 s of CPU for both benches (28 s of it the Verilator build, 25 s its simulation)
+     - same run, 49 s of CPU for both benches (24 s of it the Verilator build, 24 s its
+       simulation)
 
-In that run every search case locked 10.5 to 11.8 us after reset (ratio_write 10.7 us after its
-write), and the drift case made three band steps and seven tracking ramps over the 1 ms ramp.
-An earlier model moved its tracking unit far too slowly under ``fast``, and the drift case caught
-it: lock was lost at the first band step, because the bank stepped without the unit's
-switch-back.
+In that run every search case locked 10.5 to 11.2 us after reset (ratio_write 10.1 us after its
+write), in bands 10, 6 and 4 at N = 8, 10 and 12. The drift case made three band steps and seven
+tracking ramps over the 1 ms ramp. An earlier model moved its tracking unit far too slowly under
+``fast``, and the drift case caught it: lock was lost at the first band step, because the bank
+stepped without the unit's switch-back.
