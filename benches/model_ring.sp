@@ -2,6 +2,10 @@ Ambraq ring for the model's capacitance fit: band code, vctrl, track and fast fr
 * scripts/model_bench.py writes the sources (vb0..vb3, vctl, vtrack, vfast) and the analysis.
 .include ../spice/ring.spice
 
+* Gear integration: with the trapezoidal rule the tt run at 27 C stopped at 92.5 ns, where the
+* track step and the vctrl ramp share a breakpoint, on a timestep too small at the bias ladder
+.option method=gear
+
 * supply and bias
 vsup vdd 0 {vdd}
 xbias vdd vbn vbcp vdd 0 bias
