@@ -28,6 +28,7 @@ vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0
 vb3 band3 0 0
+* vctrl at vmid; the model bench sets it again from the ring bench's window
 vctl vctl 0 {vdd/2}
 vtrack track 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 30u {vdd} 30.0002u 0)
 vfast fast 0 dc {vdd} pwl(0 0 30u 0 30.0002u {vdd})

@@ -28,13 +28,23 @@ POINTS = ("vlo", "vmid", "vhi")
 
 def window_fractions(path=ROOT / "benches" / "ring.sp"):
     """vlo, vmid and vhi as fractions of vdd, from the window parameters of the ring bench."""
-    text = Path(path).read_text()
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not found; the window points vlo, vmid and vhi are read from it")
+    text = path.read_text(errors="replace")
     fractions = {}
     for point in POINTS:
-        found = re.search(rf"\b{point}=\{{([0-9.]+)\*vdd\}}", text)
+        found = re.findall(rf"\b{point}\s*=\s*\{{\s*([^*{{}}]*?)\s*\*\s*vdd\s*\}}", text)
         if not found:
-            raise MeasureError(f"{path}: no {point}={{X*vdd}} parameter")
-        fractions[point] = float(found[1])
+            raise MeasureError(f"{path}: no {point}={{X*vdd}} parameter, from which the model takes its window")
+        if len(set(found)) > 1:
+            raise MeasureError(f"{path}: {point} is set {len(found)} times, to {', '.join(sorted(set(found)))}")
+        try:
+            fractions[point] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {point}={{{found[0]}*vdd}} is not a plain fraction of vdd")
+        if not 0 < fractions[point] < 1:
+            raise MeasureError(f"{path}: {point} at {fractions[point]:g} of vdd, outside the rails")
     if not fractions["vlo"] < fractions["vmid"] < fractions["vhi"]:
         raise MeasureError(f"{path}: window points out of order: {fractions}")
     return fractions
@@ -326,7 +336,7 @@ def main():
         others[other] = blocks.ring_run(folder, vdd, other, False, fractions)
         cpu[f"ring_{other:g}"] = others[other]["cpu"]
     track_hz = blocks.hold_frequency(ring, "track_off")
-    stage = blocks.stage_run(folder, vdd, track_hz, temperatures(temp))
+    stage = blocks.stage_run(folder, vdd, fractions["vmid"] * vdd, track_hz, temperatures(temp))
     cp = blocks.cp_run(folder, vdd, fractions)
     pfd = blocks.pfd_run(folder, vdd)
     cpu.update(stage=stage["cpu"], cp=cp["cpu"], pfd=pfd["cpu"])
@@ -365,6 +375,9 @@ def main():
     track = run_model(binary, folder, "track", 2, temp)
     if track["no_lock"] or "track_step_error_ps" not in track:
         raise MeasureError("the tracking-step run did not lock or finish; see model_track_12.log")
+    if abs(track.get("track_band_step", 0)) != 1:
+        raise MeasureError(f"the tracking-step run stepped the band by {track.get('track_band_step')}, "
+                           "not by one; see model_track_12.log")
     errors += track["errors"] + track["assert_errors"]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu["model"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

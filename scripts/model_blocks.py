@@ -107,6 +107,7 @@ class Schedule:
         self.fast = [(0.0, 0.0)]
         self.ramps = []
         self.holds = []
+        self.sweeps = []
 
     def _step(self, series, value, edge=50e-12):
         if series[-1][1] != value:
@@ -134,6 +135,18 @@ class Schedule:
         self.vctrl.append((self.time, end))
         self.ramps.append((band, start, self.time))
 
+    def sweep(self, band, end, settle=0.0):
+        """Band set, `settle` for the ring to follow, a lead at the start level, the ramp to `end`
+        and a tail there. Periods wholly between the end of the settle and the end of the tail
+        belong to the sweep."""
+        self.set_band(band)
+        self.hold(settle)
+        valid = self.time
+        self.hold(SWEEP_LEAD_CYCLES / SLOWEST_HZ[band])
+        self.ramp(band, end, SWEEP_CYCLES / SLOWEST_HZ[band])
+        self.hold(SWEEP_TAIL)
+        self.sweeps.append((band, valid, self.time))
+
     def sources(self):
         lines = []
         end = self.time + 1e-9
@@ -146,32 +159,36 @@ class Schedule:
         return "\n".join(lines)
 
 
+# Each sweep's ramp lasts SWEEP_CYCLES periods of its band at the slowest frequency any corner
+# gives over the window (ss at 125 C: 603, 362 and 245 MHz in bands 0, 7 and 15, less 10%), so
+# that a 50 mV span of vctrl holds about eight periods.
+SLOWEST_HZ = {0: 540e6, 7: 330e6, 15: 220e6}
+SWEEP_CYCLES = 24
+SWEEP_LEAD_CYCLES = 2
+SWEEP_SETTLE = 3e-9
+SWEEP_TAIL = 1e-9
+START_UP = 4e-9
+
+
 def ring_schedule(vdd, fractions, full=True):
-    """Full: bands 0, 7 and 15 each swept over the window with 20 mV to spare, and the tracking
-    unit switched on at vmid in band 7. Reduced (the other temperatures): band 0 swept, band 15
-    held at vmid. Durations give about 16 periods a sweep at the slowest corner."""
+    """Full: bands 0, 7 and 15 each swept over the window with RAMP_MARGIN to spare, and the
+    tracking unit switched on at vmid in band 7. Reduced (the other temperatures): band 0 swept,
+    band 15 held at vmid."""
     lo = fractions["vlo"] * vdd - RAMP_MARGIN
     hi = fractions["vhi"] * vdd + RAMP_MARGIN
     mid = fractions["vmid"] * vdd
     plan = Schedule(vdd, 0, lo)
-    plan.hold(6e-9)
-    plan.ramp(0, hi, 20e-9)
-    plan.hold(1e-9)
+    plan.hold(START_UP)
+    plan.sweep(0, hi)
     if full:
-        plan.set_band(7)
-        plan.hold(5e-9)
-        plan.ramp(7, lo, 36e-9)
-        plan.hold(1.5e-9)
+        plan.sweep(7, lo, SWEEP_SETTLE)
         plan.ramp(None, mid, 1e-9)
         plan.hold(10e-9, "track_off")
         plan.set_track(1, 1)
         plan.hold(12e-9, "track_on")
         plan.set_track(0, 1)
         plan.ramp(None, lo, 1e-9)
-        plan.set_band(15)
-        plan.hold(6e-9)
-        plan.ramp(15, hi, 44e-9)
-        plan.hold(2e-9)
+        plan.sweep(15, hi, SWEEP_SETTLE)
     else:
         plan.ramp(None, mid, 1e-9)
         plan.set_band(15)
@@ -214,19 +231,39 @@ def capacitance(freq, resistance):
     return 1.0 / (2 * math.pi * resistance * np.asarray(freq, dtype=float))
 
 
-def local_line(x, y, at, half_width, least=5):
-    """Value and slope at `at` of a parabola through the points within half_width of it."""
+def local_line(x, y, at, half_width, least=None, widest=None):
+    """Value and slope at `at` of a parabola through the points within half_width of it. Where
+    the sweep is sparse the span widens to take in the `least` nearest points, up to `widest`;
+    the points must lie on both sides of `at`."""
+    least = LOCAL_POINTS if least is None else least
+    widest = LOCAL_WIDEST if widest is None else widest
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    near = np.abs(x - at) <= half_width
-    if np.count_nonzero(near) < least or np.ptp(x[near]) < half_width:
-        raise MeasureError(f"{np.count_nonzero(near)} points within {half_width * 1e3:.0f} mV of {at:.3f} V")
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"sweep of {x.shape} vctrl and {y.shape} values")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("sweep with a value that is not a finite number")
+    distance = np.abs(x - at)
+    if x.size < least:
+        raise MeasureError(f"{x.size} points in the sweep, {least} needed for a fit at {at:.3f} V")
+    width = max(half_width, float(np.sort(distance)[least - 1]))
+    if width > widest:
+        inside = np.count_nonzero(distance <= widest)
+        raise MeasureError(f"{inside} points within {widest * 1e3:.0f} mV of {at:.3f} V, {least} needed")
+    near = distance <= width
+    below = np.count_nonzero(near & (x < at - 0.2 * width))
+    above = np.count_nonzero(near & (x > at + 0.2 * width))
+    if below < 2 or above < 2:
+        raise MeasureError(f"{below} points below and {above} above {at:.3f} V within "
+                           f"{width * 1e3:.0f} mV; the sweep does not straddle it")
     _, slope, value = np.polyfit(x[near] - at, y[near], 2)
     return float(value), float(slope)
 
 
 CV_POINTS = 13
 LOCAL_WIDTH = 0.05
+LOCAL_POINTS = 7
+LOCAL_WIDEST = 0.08
 
 
 def varactor_table(sweeps, resistance, vmid, start, stop):
@@ -320,15 +357,17 @@ def ring_run(folder, vdd, temp, full, fractions):
     return result
 
 
-def sweeps_of(result):
-    """{band: (vctrl, freq)} of each sweep with the last 3 ns of the hold before it, the first
-    periods after each change left out."""
+def sweeps_of(result, least=None):
+    """{band: (vctrl, freq)} of each sweep, from the periods that lie wholly inside it."""
+    least = 2 * SWEEP_CYCLES if least is None else least
+    rows = result["rows"]
     sweeps = {}
-    for band, start, end in result["plan"].ramps:
-        if band is None:
-            continue
-        rows = in_window(result["rows"], start - 3e-9, end + 0.5e-9, skip=2)
-        sweeps[band] = (rows[:, 2], rows[:, 1])
+    for band, start, end in result["plan"].sweeps:
+        half = 0.5 / rows[:, 1]
+        kept = rows[(rows[:, 0] - half >= start) & (rows[:, 0] + half <= end)]
+        if kept.shape[0] < least:
+            raise MeasureError(f"band {band}: {kept.shape[0]} periods in its sweep, {least} needed")
+        sweeps[band] = (kept[:, 2], kept[:, 1])
     return sweeps
 
 
@@ -355,7 +394,7 @@ def hold_frequency(result, label):
     raise MeasureError(f"no {label} hold in the ring run")
 
 
-def stage_run(folder, vdd, track_hz, temps):
+def stage_run(folder, vdd, vmid, track_hz, temps):
     """Load resistance (swing over tail current) at each temperature, gain and 45-degree frequency
     in bands 0, 7 and 15 at vmid, the tracking unit's node capacitance against its gate, and the
     gate's starved ramp."""
@@ -380,7 +419,7 @@ def stage_run(folder, vdd, track_hz, temps):
         "echo track_cap = $&cnode\n"
         for level in targets)
     body = (
-        ".control\nset num_threads=1\n"
+        f".control\nset num_threads=1\nalter vctl dc = {vmid:.4f}\n"
         + temps_text + f"option temp = {temps[0]:g}\n"
         + bands
         # tracking unit: tg follows track while fast is held, so a DC sweep of track sets tg

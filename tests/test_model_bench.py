@@ -48,6 +48,81 @@ def test_periods_fail_without_a_ring():
         blocks.periods(time, np.zeros_like(time) + 0.01 * time / 1e-8, time, time)
 
 
+def test_local_line_recovers_a_parabola():
+    x = np.linspace(0.31, 0.89, 60)
+    y = 3.0 + 2.0 * (x - 0.5) - 7.0 * (x - 0.5) ** 2
+    value, slope = blocks.local_line(x, y, 0.55, 0.05)
+    assert value == pytest.approx(3.0 + 0.1 - 7.0 * 0.0025, rel=1e-9)
+    assert slope == pytest.approx(2.0 - 14.0 * 0.05, rel=1e-9)
+
+
+def test_local_line_widens_on_a_sparse_sweep():
+    # 25 mV apart: five points within 50 mV, seven within 75 mV
+    x = np.arange(0.3, 0.9, 0.025)
+    y = 1.0 + 4.0 * (x - 0.6) + 9.0 * (x - 0.6) ** 2
+    value, slope = blocks.local_line(x, y, 0.6, 0.05)
+    assert value == pytest.approx(1.0, rel=1e-9)
+    assert slope == pytest.approx(4.0, rel=1e-9)
+
+
+def test_local_line_fails_on_a_short_one_sided_or_garbled_sweep():
+    x = np.arange(0.3, 0.9, 0.04)
+    y = 2.0 * x
+    # 40 mV apart: five points within the widest 80 mV
+    with pytest.raises(MeasureError):
+        blocks.local_line(x, y, 0.6, 0.05)
+    dense = np.linspace(0.31, 0.89, 60)
+    with pytest.raises(MeasureError):
+        blocks.local_line(dense[:5], dense[:5], 0.32, 0.05)
+    with pytest.raises(MeasureError):
+        blocks.local_line(dense, dense, 0.91, 0.05)
+    garbled = dense.copy()
+    garbled[30] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.local_line(dense, garbled, 0.6, 0.05)
+    with pytest.raises(MeasureError):
+        blocks.local_line(dense, dense[:-1], 0.6, 0.05)
+
+
+def ring_result(plan, f_of_time):
+    """Period rows of a ring whose frequency follows f_of_time, over the whole plan."""
+    rows, time = [], 0.5e-9
+    while time < plan.time:
+        period = 1 / f_of_time(time)
+        rows.append((time + 0.5 * period, 1 / period, 0.6, math.nan))
+        rows.append((time + period, 1 / period, 0.6, math.nan))
+        time += period
+    return {"plan": plan, "rows": np.array(rows)}
+
+
+def test_sweeps_keep_whole_periods_and_need_enough_of_them():
+    plan = blocks.ring_schedule(1.2, FRACTIONS)
+    result = ring_result(plan, lambda t: 600e6)
+    sweeps = blocks.sweeps_of(result)
+    assert sorted(sweeps) == [0, 7, 15]
+    for band, start, end in plan.sweeps:
+        vctrl, freq = sweeps[band]
+        # whole periods only: two a cycle, less the two that straddle each end
+        assert 2 * 600e6 * (end - start) - 3 <= vctrl.size <= 2 * 600e6 * (end - start) - 1
+    # a ring that runs at a tenth of the speed leaves too few periods in every sweep
+    with pytest.raises(MeasureError):
+        blocks.sweeps_of(ring_result(plan, lambda t: 60e6))
+
+
+def test_sweep_ramps_give_enough_periods_near_every_point():
+    """At the slowest frequency of each band, a 100 mV span of the ramp holds LOCAL_POINTS."""
+    plan = blocks.ring_schedule(1.2, FRACTIONS)
+    span = (FRACTIONS["vhi"] - FRACTIONS["vlo"]) * 1.2 + 2 * blocks.RAMP_MARGIN
+    for band, start, end in plan.ramps:
+        if band is None:
+            continue
+        rate = span / (end - start)
+        assert 2 * blocks.SLOWEST_HZ[band] * 2 * blocks.LOCAL_WIDTH / rate >= blocks.LOCAL_POINTS
+    # cost: the full run simulates under 300 ns, a reduced one under 100 ns
+    assert plan.time < 300e-9
+    assert blocks.ring_schedule(1.2, FRACTIONS, full=False).time < 100e-9
+
+
 def test_varactor_table_recovers_c0_cu_and_slope():
     sweeps = {band: sweep(band) for band in (0, 7, 15)}
     fit = blocks.varactor_table(sweeps, RL, VMID, 0.34, 0.86)
@@ -131,14 +206,28 @@ def test_printed_value_must_be_there_and_a_number():
 
 def test_window_fractions_from_the_ring_deck(tmp_path):
     deck = tmp_path / "ring.sp"
-    deck.write_text(".param vlo={0.3*vdd} vhi={0.7*vdd} vmid={0.5*vdd}\n")
+    deck.write_text(".param vlo={0.3*vdd} vhi={0.7 * vdd} vmid={0.5*vdd}\n.param vc1={load ? vlo-dv : vlo}\n")
     assert model_bench.window_fractions(deck) == {"vlo": 0.3, "vmid": 0.5, "vhi": 0.7}
-    deck.write_text(".param vlo={0.3*vdd} vmid={0.5*vdd}\n")
+
+
+@pytest.mark.parametrize("text", [
+    ".param vlo={0.3*vdd} vmid={0.5*vdd}\n",
+    ".param vlo={0.7*vdd} vhi={0.3*vdd} vmid={0.5*vdd}\n",
+    ".param vlo={0.3.1*vdd} vhi={0.7*vdd} vmid={0.5*vdd}\n",
+    ".param vlo={0.3*vdd} vhi={0.7*vdd} vmid={0.5*vdd}\n.param vlo={0.25*vdd}\n",
+    ".param vlo={0.3*vdd} vhi={1.7*vdd} vmid={0.5*vdd}\n",
+    ".param vlo=0.35 vhi=0.85 vmid=0.6\n",
+])
+def test_window_fractions_fail_clearly(tmp_path, text):
+    deck = tmp_path / "ring.sp"
+    deck.write_text(text)
     with pytest.raises(MeasureError):
         model_bench.window_fractions(deck)
-    deck.write_text(".param vlo={0.7*vdd} vhi={0.3*vdd} vmid={0.5*vdd}\n")
+
+
+def test_window_fractions_without_the_deck(tmp_path):
     with pytest.raises(MeasureError):
-        model_bench.window_fractions(deck)
+        model_bench.window_fractions(tmp_path / "ring.sp")
 
 
 def test_icp_table_round_trip(tmp_path):
