@@ -304,7 +304,10 @@ def run_model(binary, folder, scenario, ratio_code, temp):
         raise MeasureError(f"model run {name} failed ({done.returncode}); see {name}.log")
     values = {}
     for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", output):
-        values[key] = float(value)
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"model run {name}: {key} = {value} is not a number")
     values["no_lock"] = "no lock within" in output
     values["errors"] = len(re.findall(r"(?m)^%Error|^ERROR|\$error|ambraq_(model|checks):", output))
     return values
@@ -419,6 +422,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, loop.LoopError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)
