@@ -143,3 +143,17 @@ Negative frequency in the fitted oscillator (loop, tt)
    The XSPICE oscillator interpolated its frequency over a control range of -1 to 2 V. With the
    fitted slope of 416 MHz/V the low end came out at -172 MHz, and the oscillator ran at 577 MHz
    where 498 MHz was asked. The range is now 0 V to vdd, where both ends stay positive.
+
+Model
+-----
+
+Timestep too small in the ring sweeps (model, tt)
+   The ring sweep deck stopped at 92.5 ns at 27 C with a timestep too small at the bias ladder,
+   where the track step and a vctrl ramp shared a breakpoint. The deck now integrates with Gear.
+
+Too few periods for the local fit (model, tt and ss)
+   Each sweep ramped over the window in 20 to 44 ns, which gave 28 periods in band 15 at tt and
+   22 at ss, and the fit stopped with four points within 50 mV of vmid at tt (three within 50 mV
+   of vlo at ss). Each ramp now lasts 24 periods of its band at the slowest corner, only periods
+   wholly inside a sweep are kept, and the fit widens to its seven nearest points up to 80 mV.
+   The tt run now has 9 to 17 periods within 50 mV of every point.
