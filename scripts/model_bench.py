@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_blocks as blocks  # noqa: E402
 import model_loop as loop  # noqa: E402
@@ -82,7 +84,7 @@ def varactor_shift(sweep, resistance, c0_at_temp, params, vmid):
     best = None
     for k in range(-300, 301):
         shift = k * 1e-3
-        model = blocks.np.array([varactor(params, v - shift) for v in vctrl])
+        model = np.array([varactor(params, v - shift) for v in vctrl])
         error = float(((measured - model) ** 2).mean())
         if best is None or error < best[0]:
             best = (error, shift)
@@ -166,6 +168,7 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
         f_ring = 1 / (2 * math.pi * rl * fit["band_mid"][band])
         worst = max(worst, 100 * abs(stage[f"f45_{band}"] - f_ring) / f_ring)
     params["ring_from_stage_pct"] = worst
+    params["cv_slope"] = varactor_slopes(sweeps, rl, window)
     params["fit_rms_ff"] = fit["cv_rms"] * 1e15
     params["bias_settle_ns"] = 1000.0
     return params, sweeps
@@ -211,20 +214,38 @@ def covering_bands(params, target, temp=None):
     return found or [nearest[1]]
 
 
-def loop_cases(params, table, temp=None):
-    """Every ratio, every band that holds its frequency, at vlo, vmid and vhi. At a fixed output
-    frequency Kvco is 2 pi RL f^2 dCv/dvctrl, so the local slope of a point is taken at the
-    ratio's frequency."""
+def varactor_slopes(sweeps, resistance, points):
+    """dC/dvctrl (F/V) of each swept band at each window point {name: vctrl}, from a local line
+    through the band's own sweep."""
+    slopes = {}
+    for band, (vctrl, freq) in sweeps.items():
+        c = blocks.capacitance(freq, resistance)
+        slopes[band] = {name: blocks.local_line(vctrl, c, v, blocks.LOCAL_WIDTH)[1] for name, v in points.items()}
+    return slopes
+
+
+def local_kvco(params, band, point, target):
+    """Kvco (Hz/V) at the target frequency in a band at a window point. At a fixed frequency
+    Kvco is -2 pi RL f^2 dC/dvctrl; dC/dvctrl is the measured one of the swept bands, straight
+    between them along the band code, since the varactor's slope differs from band to band by
+    more than the 13-point table shows at the window edges."""
+    slopes = params["cv_slope"]
+    bands = sorted(slopes)
+    slope = float(np.interp(band, bands, [slopes[b][point] for b in bands]))
+    return -2 * math.pi * params["rl"] * target ** 2 * slope
+
+
+def loop_cases(params, table):
+    """Every ratio, every band that holds its frequency, at vlo, vmid and vhi."""
     cases = []
     design = loop.design_gain()
     for ratio in RATIOS:
         target = REFERENCE_HZ * ratio
-        for band in covering_bands(params, target, temp):
+        for band in covering_bands(params, target):
             code = table[(band, ratio)]
             icp = code * params["icp_lsb"]
             for point in POINTS:
-                v = params[point]
-                kvco = kvco_at(params, band, v, temp) * (target / frequency(params, band, v, temp)) ** 2
+                kvco = local_kvco(params, band, point, target)
                 c2 = params["c2"] + params["cload"][point]
                 case = loop.analyse(icp, kvco, ratio, params["r"], params["c1"], c2)
                 case.update({"ratio": ratio, "band": band, "point": point, "code": code,

@@ -154,6 +154,27 @@ def test_model_frequency_and_kvco_follow_the_table():
     assert kvco == pytest.approx(expected, rel=2e-3)
 
 
+def test_local_kvco_from_the_slopes_of_the_swept_bands():
+    # dC/dvctrl of -40 fF/V in band 0 and -20 fF/V in band 15, a parabola in vctrl in band 7
+    sweeps = {0: sweep(0, points=60), 15: sweep(15, points=60, slope=-20e-15)}
+    vctrl = np.linspace(0.31, 0.89, 60)
+    c7 = ring_capacitance(7, vctrl, slope=-30e-15) + 50e-15 * (vctrl - VMID) ** 2
+    sweeps[7] = (vctrl, 1 / (2 * math.pi * RL * c7))
+    points = {"vlo": 0.35, "vmid": VMID, "vhi": 0.85}
+    slopes = model_bench.varactor_slopes(sweeps, RL, points)
+    assert slopes[0]["vhi"] == pytest.approx(-40e-15, rel=1e-3)
+    assert slopes[15]["vlo"] == pytest.approx(-20e-15, rel=1e-3)
+    assert slopes[7]["vlo"] == pytest.approx(-30e-15 + 100e-15 * (0.35 - VMID), rel=1e-3)
+    assert slopes[7]["vhi"] == pytest.approx(-30e-15 + 100e-15 * (0.85 - VMID), rel=1e-3)
+    params = {"rl": RL, "cv_slope": slopes}
+    target = 500e6
+    scale = 2 * math.pi * RL * target ** 2
+    assert model_bench.local_kvco(params, 0, "vmid", target) == pytest.approx(scale * 40e-15, rel=1e-3)
+    # band 11 lies 4/8 of the way from band 7 to band 15
+    expected = scale * (0.5 * (30e-15 + 100e-15 * (VMID - 0.85)) + 0.5 * 20e-15)
+    assert model_bench.local_kvco(params, 11, "vhi", target) == pytest.approx(expected, rel=1e-3)
+
+
 def test_kvco_edge_ratio_picks_the_flattest_edge_in_either_order():
     vctrl = np.linspace(0.31, 0.89, 60)
     # slope 1 at vmid, 0.8 at vlo and 0.5 at vhi (quadratic in vctrl)
