@@ -59,8 +59,11 @@ does the following in its run folder.
 
 The C2 of the loop is the drawn C2 plus the measured vctrl load at the point: the ring's varactors,
 the window comparators and the cp output. At a fixed output frequency Kvco is
-2 pi RL f^2 dCv/dvctrl, so each case takes the local slope at its point and scales it to the
-ratio's frequency.
+2 pi RL f^2 dC/dvctrl, so each case takes dC/dvctrl at its point from the swept bands (a local
+line through each band's own sweep, straight between bands 0, 7 and 15 along the band code) at the
+ratio's frequency. The model runs use the 13-point table instead, which averages the curve over
+48 mV and serves every band: at tt it gives 54.6 MHz/V at vhi in band 0 where the sweep gives
+28.2.
 
 Ring sweeps
 ~~~~~~~~~~~
@@ -96,8 +99,8 @@ Results
 -------
 
 Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner tt`` (27 C, 1.2 V),
-``--corner ss`` (125 C, 1.14 V) and ``--corner ff`` (-40 C, 1.26 V). A run takes 114 to 145 s of
-CPU, 90 to 111 s of it in the ring runs.
+``--corner ss`` (125 C, 1.14 V) and ``--corner ff`` (-40 C, 1.26 V). A run takes 113 to 138 s of
+CPU, 90 to 109 s of it in the ring runs.
 
 .. list-table::
    :header-rows: 1
@@ -123,21 +126,21 @@ CPU, 90 to 111 s of it in the ring runs.
      - temperature_ramp, met
    * - model.bandwidth_min_mhz
      - at least 1
-     - 0.213
-     - 0.239
-     - 0.228
+     - 0.229
+     - 0.321
+     - 0.270
      - bandwidth_low, missed
    * - model.bandwidth_max_mhz
      - at most 3
-     - 4.03
-     - 3.55
-     - 4.40
+     - 4.08
+     - 3.53
+     - 4.48
      - bandwidth_high, missed
    * - model.phase_margin_min_deg
      - at least 55
-     - 26.5
-     - 34.3
-     - 23.2
+     - 28.1
+     - 41.6
+     - 26.7
      - phase_margin, missed
    * - model.kvco_edge_ratio
      - at least 0.7
@@ -177,12 +180,13 @@ CPU, 90 to 111 s of it in the ring runs.
      - DR10
 
 Every case of the linearised loop uses code 16, since the Icp table of the logic is not yet set
-from measured Kvco. The least bandwidth and margin are at N = 8 at vhi, where local Kvco is 8 to
-14 MHz/V, and the greatest bandwidth at N = 12 at vmid with 536 to 566 MHz/V. The varactor of
-the first loop is flat at the window edges: its edge Kvco is 0.02 to 0.07 of mid-window in bands 0
-and 15, so the loop gain spans more than 20 to 1 over the window and no Icp table can hold both
-bandwidth rows. The margin at vmid is 41 to 42 degrees, with the window comparators' input filters
-adding 1.75 to 1.98 pF to the 0.27 to 0.33 pF of drawn C2.
+from measured Kvco. The least bandwidth and margin are at N = 12 at vhi, where local Kvco is 15.5
+to 32.3 MHz/V, and the greatest bandwidth at N = 12 at vmid with 532 to 577 MHz/V. The varactor
+of the first loop is flat at the window edges: its edge Kvco is 0.02 to 0.07 of mid-window in
+bands 0 and 15, so at one code the loop gain spans 37 to 1 over the window at tt and 16.5 to 1 at
+ss (the ``loop_gain_*`` figures, relative to the design point), where the two bandwidth rows allow
+2.85 to 1. The least margin at vmid is 40.8 to 41.7 degrees, with the window
+comparators' input filters adding 1.75 to 1.98 pF to the 0.27 to 0.33 pF of drawn C2.
 
 At ff and -40 C the ring runs 5.6 to 6.8% faster than the stage's 45-degree frequency in bands 0,
 7 and 15, against 2.5 to 3.8% at tt and within 1% at ss. The stage bench is a small-signal run
