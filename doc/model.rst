@@ -190,8 +190,9 @@ comparators' input filters adding 1.75 to 1.98 pF to the 0.27 to 0.33 pF of draw
 
 At ff and -40 C the ring runs 5.6 to 6.8% faster than the stage's 45-degree frequency in bands 0,
 7 and 15, against 2.5 to 3.8% at tt and within 1% at ss. The stage bench is a small-signal run
-at the balanced operating point and the ring is not, but why the two part most at ff is not yet
-known.
+at the balanced operating point and the ring is not. The gap grows with the stage's low-frequency
+gain (``stage_a0``: 2.19 at ss, 2.45 at tt, 2.67 at ff), which fits a ring that limits harder
+than the linear 45-degree condition assumes, but no run has tested that yet.
 
 In the tracking step, the bank steps by one unit (13.6 fF at tt) while the unit (11.0 fF) jumps
 back within 1.44 ns. The period jumps for the one cycle in which the gate is still moving, and
