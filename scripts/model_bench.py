@@ -192,6 +192,19 @@ def frequency(params, band, vctrl, temp=None, track=0.0):
     return params["ring_factor"] / (2 * math.pi * r * c)
 
 
+def model_error_pct(params, sweeps):
+    """Largest difference, in percent, between the model's ring frequency and a swept band's own
+    over the window."""
+    worst = 0.0
+    for band, (vctrl, freq) in sweeps.items():
+        inside = (vctrl >= params["vlo"]) & (vctrl <= params["vhi"])
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"band {band}: no sweep inside the window")
+        model = np.array([frequency(params, band, v) for v in vctrl[inside]])
+        worst = max(worst, float(np.max(np.abs(model / freq[inside] - 1))) * 100)
+    return worst
+
+
 def kvco_at(params, band, vctrl, temp=None, dv=0.01):
     return (frequency(params, band, vctrl + dv, temp) - frequency(params, band, vctrl - dv, temp)) / (2 * dv)
 
@@ -367,6 +380,7 @@ def main():
 
     params, sweeps = fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd)
     params["kvco_edge_ratio"] = kvco_edge_ratio(sweeps, vdd, fractions)
+    params["model_error_pct"] = model_error_pct(params, sweeps)
     stored = {key: value for key, value in params.items()}
     stored["stage"] = {key: value for key, value in stage.items() if key not in ("track_ramp",)}
     stored["temp"] = temp
@@ -420,6 +434,8 @@ def main():
         ("phase_margin_min_deg", margin["margin_deg"]),
         ("kvco_edge_ratio", params["kvco_edge_ratio"]),
         ("ring_from_stage_pct", params["ring_from_stage_pct"]),
+        ("ring_model_error_pct", params["model_error_pct"]),
+        ("cv_fit_rms_ff", params["fit_rms_ff"]),
         ("track_step_error_ps", track["track_step_error_ps"]),
         ("track_step_period_ps", track["track_step_period_ps"]),
         ("ramp_error_ps", ramp_error),

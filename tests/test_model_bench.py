@@ -175,6 +175,19 @@ def test_local_kvco_from_the_slopes_of_the_swept_bands():
     assert model_bench.local_kvco(params, 11, "vhi", target) == pytest.approx(expected, rel=1e-3)
 
 
+def test_model_error_against_the_sweeps():
+    sweeps = {band: sweep(band) for band in (0, 7, 15)}
+    fit = blocks.varactor_table(sweeps, RL, VMID, 0.34, 0.86)
+    params = {"rl": RL, "ring_factor": 1.0, "t_nom": 27.0, "vlo": 0.35, "vmid": VMID, "vhi": 0.85, **fit}
+    assert model_bench.model_error_pct(params, sweeps) < 0.01
+    # band 15 measured 2% faster than the model
+    vctrl, freq = sweeps[15]
+    sweeps[15] = (vctrl, freq * 1.02)
+    assert model_bench.model_error_pct(params, sweeps) == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-3)
+    with pytest.raises(MeasureError):
+        model_bench.model_error_pct(params, {0: (vctrl[:3], freq[:3])})
+
+
 def test_kvco_edge_ratio_picks_the_flattest_edge_in_either_order():
     vctrl = np.linspace(0.31, 0.89, 60)
     # slope 1 at vmid, 0.8 at vlo and 0.5 at vhi (quadratic in vctrl)
