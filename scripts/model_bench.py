@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_blocks as blocks  # noqa: E402
 import model_loop as loop  # noqa: E402
@@ -28,13 +30,23 @@ POINTS = ("vlo", "vmid", "vhi")
 
 def window_fractions(path=ROOT / "benches" / "ring.sp"):
     """vlo, vmid and vhi as fractions of vdd, from the window parameters of the ring bench."""
-    text = Path(path).read_text()
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: not found; the window points vlo, vmid and vhi are read from it")
+    text = path.read_text(errors="replace")
     fractions = {}
     for point in POINTS:
-        found = re.search(rf"\b{point}=\{{([0-9.]+)\*vdd\}}", text)
+        found = re.findall(rf"\b{point}\s*=\s*\{{\s*([^*{{}}]*?)\s*\*\s*vdd\s*\}}", text)
         if not found:
-            raise MeasureError(f"{path}: no {point}={{X*vdd}} parameter")
-        fractions[point] = float(found[1])
+            raise MeasureError(f"{path}: no {point}={{X*vdd}} parameter, from which the model takes its window")
+        if len(set(found)) > 1:
+            raise MeasureError(f"{path}: {point} is set {len(found)} times, to {', '.join(sorted(set(found)))}")
+        try:
+            fractions[point] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {point}={{{found[0]}*vdd}} is not a plain fraction of vdd")
+        if not 0 < fractions[point] < 1:
+            raise MeasureError(f"{path}: {point} at {fractions[point]:g} of vdd, outside the rails")
     if not fractions["vlo"] < fractions["vmid"] < fractions["vhi"]:
         raise MeasureError(f"{path}: window points out of order: {fractions}")
     return fractions
@@ -72,7 +84,7 @@ def varactor_shift(sweep, resistance, c0_at_temp, params, vmid):
     best = None
     for k in range(-300, 301):
         shift = k * 1e-3
-        model = blocks.np.array([varactor(params, v - shift) for v in vctrl])
+        model = np.array([varactor(params, v - shift) for v in vctrl])
         error = float(((measured - model) ** 2).mean())
         if best is None or error < best[0]:
             best = (error, shift)
@@ -156,6 +168,7 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
         f_ring = 1 / (2 * math.pi * rl * fit["band_mid"][band])
         worst = max(worst, 100 * abs(stage[f"f45_{band}"] - f_ring) / f_ring)
     params["ring_from_stage_pct"] = worst
+    params["cv_slope"] = varactor_slopes(sweeps, rl, window)
     params["fit_rms_ff"] = fit["cv_rms"] * 1e15
     params["bias_settle_ns"] = 1000.0
     return params, sweeps
@@ -177,6 +190,19 @@ def frequency(params, band, vctrl, temp=None, track=0.0):
     c = (params["c0"] * (1 + params.get("tc_c0", 0.0) * dtemp)
          + band * params["cu"] * (1 + params.get("tc_cu", 0.0) * dtemp) + cv + track * params.get("track_c", 0.0))
     return params["ring_factor"] / (2 * math.pi * r * c)
+
+
+def model_error_pct(params, sweeps):
+    """Largest difference, in percent, between the model's ring frequency and a swept band's own
+    over the window."""
+    worst = 0.0
+    for band, (vctrl, freq) in sweeps.items():
+        inside = (vctrl >= params["vlo"]) & (vctrl <= params["vhi"])
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"band {band}: no sweep inside the window")
+        model = np.array([frequency(params, band, v) for v in vctrl[inside]])
+        worst = max(worst, float(np.max(np.abs(model / freq[inside] - 1))) * 100)
+    return worst
 
 
 def kvco_at(params, band, vctrl, temp=None, dv=0.01):
@@ -201,20 +227,38 @@ def covering_bands(params, target, temp=None):
     return found or [nearest[1]]
 
 
-def loop_cases(params, table, temp=None):
-    """Every ratio, every band that holds its frequency, at vlo, vmid and vhi. At a fixed output
-    frequency Kvco is 2 pi RL f^2 dCv/dvctrl, so the local slope of a point is taken at the
-    ratio's frequency."""
+def varactor_slopes(sweeps, resistance, points):
+    """dC/dvctrl (F/V) of each swept band at each window point {name: vctrl}, from a local line
+    through the band's own sweep."""
+    slopes = {}
+    for band, (vctrl, freq) in sweeps.items():
+        c = blocks.capacitance(freq, resistance)
+        slopes[band] = {name: blocks.local_line(vctrl, c, v, blocks.LOCAL_WIDTH)[1] for name, v in points.items()}
+    return slopes
+
+
+def local_kvco(params, band, point, target):
+    """Kvco (Hz/V) at the target frequency in a band at a window point. At a fixed frequency
+    Kvco is -2 pi RL f^2 dC/dvctrl; dC/dvctrl is the measured one of the swept bands, straight
+    between them along the band code, since the varactor's slope differs from band to band by
+    more than the 13-point table shows at the window edges."""
+    slopes = params["cv_slope"]
+    bands = sorted(slopes)
+    slope = float(np.interp(band, bands, [slopes[b][point] for b in bands]))
+    return -2 * math.pi * params["rl"] * target ** 2 * slope
+
+
+def loop_cases(params, table):
+    """Every ratio, every band that holds its frequency, at vlo, vmid and vhi."""
     cases = []
     design = loop.design_gain()
     for ratio in RATIOS:
         target = REFERENCE_HZ * ratio
-        for band in covering_bands(params, target, temp):
+        for band in covering_bands(params, target):
             code = table[(band, ratio)]
             icp = code * params["icp_lsb"]
             for point in POINTS:
-                v = params[point]
-                kvco = kvco_at(params, band, v, temp) * (target / frequency(params, band, v, temp)) ** 2
+                kvco = local_kvco(params, band, point, target)
                 c2 = params["c2"] + params["cload"][point]
                 case = loop.analyse(icp, kvco, ratio, params["r"], params["c1"], c2)
                 case.update({"ratio": ratio, "band": band, "point": point, "code": code,
@@ -294,7 +338,10 @@ def run_model(binary, folder, scenario, ratio_code, temp):
         raise MeasureError(f"model run {name} failed ({done.returncode}); see {name}.log")
     values = {}
     for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", output):
-        values[key] = float(value)
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"model run {name}: {key} = {value} is not a number")
     values["no_lock"] = "no lock within" in output
     values["errors"] = len(re.findall(r"(?m)^%Error|^ERROR|\$error|ambraq_(model|checks):", output))
     return values
@@ -326,13 +373,14 @@ def main():
         others[other] = blocks.ring_run(folder, vdd, other, False, fractions)
         cpu[f"ring_{other:g}"] = others[other]["cpu"]
     track_hz = blocks.hold_frequency(ring, "track_off")
-    stage = blocks.stage_run(folder, vdd, track_hz, temperatures(temp))
+    stage = blocks.stage_run(folder, vdd, fractions["vmid"] * vdd, track_hz, temperatures(temp))
     cp = blocks.cp_run(folder, vdd, fractions)
     pfd = blocks.pfd_run(folder, vdd)
     cpu.update(stage=stage["cpu"], cp=cp["cpu"], pfd=pfd["cpu"])
 
     params, sweeps = fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd)
     params["kvco_edge_ratio"] = kvco_edge_ratio(sweeps, vdd, fractions)
+    params["model_error_pct"] = model_error_pct(params, sweeps)
     stored = {key: value for key, value in params.items()}
     stored["stage"] = {key: value for key, value in stage.items() if key not in ("track_ramp",)}
     stored["temp"] = temp
@@ -365,6 +413,9 @@ def main():
     track = run_model(binary, folder, "track", 2, temp)
     if track["no_lock"] or "track_step_error_ps" not in track:
         raise MeasureError("the tracking-step run did not lock or finish; see model_track_12.log")
+    if abs(track.get("track_band_step", 0)) != 1:
+        raise MeasureError(f"the tracking-step run stepped the band by {track.get('track_band_step')}, "
+                           "not by one; see model_track_12.log")
     errors += track["errors"] + track["assert_errors"]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu["model"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
@@ -383,6 +434,8 @@ def main():
         ("phase_margin_min_deg", margin["margin_deg"]),
         ("kvco_edge_ratio", params["kvco_edge_ratio"]),
         ("ring_from_stage_pct", params["ring_from_stage_pct"]),
+        ("ring_model_error_pct", params["model_error_pct"]),
+        ("cv_fit_rms_ff", params["fit_rms_ff"]),
         ("track_step_error_ps", track["track_step_error_ps"]),
         ("track_step_period_ps", track["track_step_period_ps"]),
         ("ramp_error_ps", ramp_error),
@@ -406,6 +459,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, loop.LoopError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)
