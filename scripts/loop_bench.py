@@ -27,8 +27,8 @@ LOCK_CYCLES = 10
 FIT_PERIODS = 24
 
 
-def control(vectors, stop, data):
-    return (f".control\nset num_threads=1\nsave {vectors}\ntran 10p {stop * 1e9:.4f}n\n"
+def control(vectors, stop, data, step=40e-12):
+    return (f".control\nset num_threads=1\nsave {vectors}\ntran {step * 1e12:g}p {stop * 1e9:.4f}n\n"
             f"wrdata {data} {vectors}\nrusage totaltime\n.endc")
 
 
@@ -96,7 +96,7 @@ def fit(folder, values, freq):
     period = 1 / freq
     fit_values = {"band": values["band"], "vc0": values["vc0"], "period": f"{period * 1e9:.5f}n"}
     simulate(folder, "loop_fit", deck("loop_fit", fit_values,
-                                      control("v(s1p) v(s1n) v(vcsrc) i(vctl)", FIT_PERIODS * period, "fit.dat")))
+                                      control("v(s1p) v(s1n) v(vcsrc) i(vctl)", FIT_PERIODS * period, "fit.dat", 10e-12)))
     time, found = measure.read_wrdata(folder / "fit.dat", ("s1p", "s1n", "vcsrc", "vctl"))
     # The step starts at 12 periods and is ramped over two, as in benches/loop_fit.sp.
     return measure.oscillator_fit(time, found["s1p"] - found["s1n"], found["vcsrc"], found["vctl"],
