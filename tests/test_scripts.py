@@ -236,12 +236,14 @@ def test_plot_bad_input_fails(tmp_path, script):
 
 # Ten cycles started in lock
 
-def write_lock(folder, ratio=10, start=-200e-12, shrink=0.8, slope=-1e5, skip=None, kvco=250e6):
-    """ref at 50 MHz, div leading by 200 ps and closing in, ratio ph0 edges a divider cycle, C1
-    moving at slope V/s. skip drops one ph0 edge; kvco goes to fit.txt."""
+def write_lock(folder, ratio=10, start=-200e-12, shrink=0.8, slope=-1e5, skip=None, kvco=250e6,
+               errors=None, ph0_offset=0.3e-9):
+    """ref at 50 MHz, div leading by 200 ps and closing in (or off by errors), ratio ph0 edges a
+    divider cycle from ph0_offset after div, C1 moving at slope V/s. skip drops one ph0 edge; kvco
+    goes to fit.txt."""
     ref = 15e-9 + T_REF * np.arange(13)
-    div = ref + start * shrink ** np.arange(13)
-    ph0 = np.concatenate([a + 0.3e-9 + (b - a) * np.arange(ratio) / ratio for a, b in zip(div[:-1], div[1:])])
+    div = ref + (start * shrink ** np.arange(13) if errors is None else np.asarray(errors))
+    ph0 = np.concatenate([a + ph0_offset + (b - a) * np.arange(ratio) / ratio for a, b in zip(div[:-1], div[1:])])
     if skip is not None:
         ph0 = np.delete(ph0, skip)
     time = np.arange(0, ref[-1] + 1e-9, STEP)
@@ -277,6 +279,24 @@ def test_lock_known_answers(tmp_path):
 def test_lock_correction_follows_c1_and_kvco(tmp_path, slope, kvco, wrong):
     write_lock(tmp_path, slope=slope, kvco=kvco)
     assert figures(lock_run(tmp_path))["correction_errors"] == wrong
+
+
+@pytest.mark.parametrize("slope, wrong", [(1e5, 0), (-1e5, 4)])
+def test_lock_div_lagging(tmp_path, slope, wrong):
+    # div lags, so the error is positive and C1 must rise
+    write_lock(tmp_path, start=200e-12, slope=slope)
+    values = figures(lock_run(tmp_path))
+    assert values["lock_start_ps"] == pytest.approx(200, abs=0.5)
+    assert values["correction_cycles"] == 4
+    assert values["correction_errors"] == wrong
+
+
+def test_lock_counts_ph0_from_div_edges(tmp_path):
+    # div swings from 200 ps early to 200 ps late with the first ph0 edge 50 ps after it, so a count
+    # between ref edges gains or loses an edge where the error changes sign
+    errors = np.array([-200, -150, -100, -50, 100, 150, 200, 150, 100, -100, -150, -200, -150]) * 1e-12
+    write_lock(tmp_path, errors=errors, ph0_offset=50e-12)
+    assert figures(lock_run(tmp_path))["count_errors"] == 0
 
 
 def test_lock_count_errors(tmp_path):
