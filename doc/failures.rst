@@ -156,4 +156,4 @@ Too few periods for the local fit (model, tt and ss)
    22 at ss, and the fit stopped with four points within 50 mV of vmid at tt (three within 50 mV
    of vlo at ss). Each ramp now lasts 24 periods of its band at the slowest corner, only periods
    wholly inside a sweep are kept, and the fit widens to its seven nearest points up to 80 mV.
-   The tt run now has 9 to 17 periods within 50 mV of every point.
+   The sweeps of the tt run now hold 9 to 17 periods within 50 mV of every window point.

@@ -37,7 +37,7 @@ does the following in its run folder.
      - ``benches/model_ring.sp``: the ring with its eight buffers. vctrl is ramped over the window
        in bands 0, 7 and 15, the tracking unit is switched on at vmid in band 7, and the last sweep
        carries trim 0 and trim +16 buffers for the trim LSB and the duty offsets
-   * - ring, the other temperatures of -40 and 125 C
+   * - ring, at -40 and 125 C where the corner is not
      - band 0 swept and band 15 at vmid, for the temperature coefficients of C0 and Cu and the
        varactor's shift along vctrl
    * - stage
@@ -62,8 +62,9 @@ the window comparators and the cp output. At a fixed output frequency Kvco is
 2 pi RL f^2 dC/dvctrl, so each case takes dC/dvctrl at its point from the swept bands (a local
 line through each band's own sweep, straight between bands 0, 7 and 15 along the band code) at the
 ratio's frequency. The model runs use the 13-point table instead, which averages the curve over
-48 mV and serves every band: at tt it gives 54.6 MHz/V at vhi in band 0 where the sweep gives
-28.2.
+48 mV and serves every band, so its slope is coarse near the window edges. The bench prints how
+far the model's ring frequency strays from the sweeps over the window (``ring_model_error_pct``)
+and the table's rms error (``cv_fit_rms_ff``).
 
 Ring sweeps
 ~~~~~~~~~~~
@@ -99,8 +100,8 @@ Results
 -------
 
 Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner tt`` (27 C, 1.2 V),
-``--corner ss`` (125 C, 1.14 V) and ``--corner ff`` (-40 C, 1.26 V). A run takes 113 to 138 s of
-CPU, 90 to 109 s of it in the ring runs.
+``--corner ss`` (125 C, 1.14 V) and ``--corner ff`` (-40 C, 1.26 V). A run takes 117 to 145 s of
+CPU, 95 to 115 s of it in the ring runs.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +155,18 @@ CPU, 90 to 109 s of it in the ring runs.
      - 0.90
      - 6.88
      - ring_from_stage, missed at ff
+   * - model.ring_model_error_pct
+     -
+     - 3.08
+     - 3.09
+     - 2.79
+     -
+   * - model.cv_fit_rms_ff
+     -
+     - 0.82
+     - 0.94
+     - 0.63
+     -
    * - model.track_step_error_ps
      -
      - 1056
@@ -183,17 +196,22 @@ Every case of the linearised loop uses code 16, since the Icp table of the logic
 from measured Kvco. The least bandwidth and margin are at N = 12 at vhi, where local Kvco is 15.5
 to 32.3 MHz/V, and the greatest bandwidth at N = 12 at vmid with 532 to 577 MHz/V. The varactor
 of the first loop is flat at the window edges: its edge Kvco is 0.02 to 0.07 of mid-window in
-bands 0 and 15, so at one code the loop gain spans 37 to 1 over the window at tt and 16.5 to 1 at
-ss (the ``loop_gain_*`` figures, relative to the design point), where the two bandwidth rows allow
-2.85 to 1. The least margin at vmid is 40.8 to 41.7 degrees, with the window
-comparators' input filters adding 1.75 to 1.98 pF to the 0.27 to 0.33 pF of drawn C2.
+bands 0 and 15, so at one code the loop gain spans 37 to 1 over the window at tt, 34.7 to 1 at
+ff and 16.5 to 1 at ss (the ``loop_gain_*`` figures, relative to the design point), where the two
+bandwidth rows allow 2.85 to 1. The widest-bandwidth case, at vmid, has 40.8 to 41.7 degrees of
+margin, with the window comparators' input filters adding 1.75 to 1.98 pF to the 0.27 to 0.33 pF
+of drawn C2.
 
-At ff and -40 C the ring runs 5.6 to 6.8% faster than the stage's 45-degree frequency in bands 0,
-7 and 15, against 2.5 to 3.8% at tt and within 1% at ss. The stage bench is a small-signal run
+At ff and -40 C the ring at vmid runs up to 6.9% away from the stage's 45-degree frequency over
+bands 0, 7 and 15, against 3.6% at tt and 0.9% at ss. The stage bench is a small-signal run
 at the balanced operating point and the ring is not. The gap grows with the stage's low-frequency
 gain (``stage_a0``: 2.19 at ss, 2.45 at tt, 2.67 at ff), which fits a ring that limits harder
 than the linear 45-degree condition assumes, but no run has tested that yet.
 
-In the tracking step, the bank steps by one unit (13.6 fF at tt) while the unit (11.0 fF) jumps
-back within 1.44 ns. The period jumps for the one cycle in which the gate is still moving, and
+The model's ring frequency strays from the sweeps by up to 3.1% over the window, since one
+straight line in the band code and one varactor curve serve every band. That is about a third
+of a band step.
+
+In the tracking step, the bank steps by one unit (13.6 fF at tt, in the run's
+``model_parameters.json``) while the unit (11.0 fF) jumps back within 1.44 ns. The period jumps for the one cycle in which the gate is still moving, and
 the 2.6 fF that the unit lacks leaves a frequency step of about 1.5%, which the loop takes up.
