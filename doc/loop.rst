@@ -147,17 +147,57 @@ its 50-minute bound. Its three loop runs held a core for 150 minutes within 67 m
 so signoff ran more than two runs at once. Here a 2 us run of the whole loop at tt (``signoff sim`` of
 bench ``full``) had used 77 CPU minutes and not ended when these lines were written.
 
-A larger time step does not help the transistor runs. With the deck's maximum step at 40 ps instead
-of 10 ps (the loop bench through ``signoff sim`` at tt and ss, four runs side by side), a tt run took
-2520 s for 51,367 time points at 4.5 Newton iterations a point, and the phase error over the last ten
-cycles read 14.6 ps against 4.0 ps. The transistor runs keep the 10 ps step.
+The step of the top's start and lock runs was checked once at tt against the 10 ps runs that the
+bench used before (``signoff sim signoff/ambraq.toml loop --corner tt`` at each step, one run alone
+on this machine):
 
-The two runs in place of the whole one take about 34 minutes a corner here, with four to seven runs
-side by side on the machine: 4 minutes for the start run, 16 for the lock run, a minute for the
-fit and 13 for the 4 us settling run with its own start run. ``.ci/run`` gives ``signoff run`` as many cores as the CPU quota of
-its cgroup allows (``scripts/ci_cores.py``), so that each one-thread run has a core of its own, and
-the long benches have time bounds of at least four times their CPU time alone (ring 90 minutes,
-loop 150, power 120).
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Start run
+     - Lock run
+     - Free-running ph0
+     - Phase error, cycles 1 to 6
+     - C1 steps, cycles 1 to 5
+     - Correction errors
+   * - 10 ps
+     - 3.2 min
+     - 5.2 min
+     - 497.86 MHz
+     - -352, -270, -207, -156, -132, -160 ps
+     - -85.0, -63.4, -47.0, -3.3, +87.5 uV
+     - 1
+   * - 20 ps
+     - 0.8 min
+     - 3.2 min
+     - 497.70 MHz
+     - -352, -262, -193, -136, -107, -129 ps
+     - -84.9, -63.4, -47.0, -3.2, +88.3 uV
+     - 1
+   * - 40 ps
+     - 0.5 min
+     - 1.9 min
+     - 497.07 MHz
+     - -352, -235, -144, -59, -1, -5 ps
+     - -84.9, -63.4, -47.0, -2.8, +97.6 uV
+     - 0
+
+At 40 ps the ring runs 0.16% slow, which over ten reference cycles moves the phase error by up to
+130 ps, so that step changes the correction figure. At 20 ps the error stays within 31 ps of the
+10 ps run and every count and correction figure is the same, so the start and lock runs use 20 ps.
+The settling run is unchanged (24.45, 24.58 and 24.70 ps at 10, 20 and 40 ps). The power bench
+runs at 40 ps and averages over four reference cycles in lock from 100 ns (3.729 mW at tt against
+3.72 mW over 200 ns at 10 ps), in 1.8 minutes.
+
+An earlier attempt with the whole 2 us loop at 40 ps gave no saving: a tt run took 2520 s for
+51,367 time points at 4.5 Newton iterations a point, and the phase error over the last ten cycles
+read 14.6 ps against 4.0 ps.
+
+The two runs in place of the whole one take 8.3 minutes at tt at the 20 ps step, one run alone on
+this machine: 0.8 minutes for the start run, 3.2 for the lock run, 0.3 for the fit and 3.9 for the
+4 us settling run with its own start run (11.2 minutes at 10 ps). ``.ci/run`` gives ``signoff run`` as many cores as the CPU quota of
+its cgroup allows (``scripts/ci_cores.py``), so that each one-thread run has a core of its own.
 
 Results
 -------

@@ -27,7 +27,7 @@ LOCK_CYCLES = 10
 FIT_PERIODS = 24
 
 
-def control(vectors, stop, data, step=40e-12):
+def control(vectors, stop, data, step=20e-12):
     return (f".control\nset num_threads=1\nsave {vectors}\ntran {step * 1e12:g}p {stop * 1e9:.4f}n\n"
             f"wrdata {data} {vectors}\nrusage totaltime\n.endc")
 

@@ -40,8 +40,8 @@ def test_deck_appends_preset_and_replaces_control(corner):
     assert ".include ../" not in text
 
 
-def test_control_step_default_is_40_ps():
-    assert "tran 40p 60.0000n\n" in loop_bench.control("v(div)", 60e-9, "start.dat")
+def test_control_step_default_is_20_ps():
+    assert "tran 20p 60.0000n\n" in loop_bench.control("v(div)", 60e-9, "start.dat")
 
 
 def test_deck_without_one_control_block_fails(corner, monkeypatch, tmp_path):
@@ -61,7 +61,7 @@ def test_start_run_known_answers(corner, monkeypatch):
     time = np.arange(0, 60e-9, STEP)
 
     def simulate(folder, name, text):
-        assert name == "loop_start" and "tran 40p 60.0000n" in text
+        assert name == "loop_start" and "tran 20p 60.0000n" in text
         write_pairs(folder / "start.dat", time, [clock_wave(time, div, T_REF), clock_wave(time, ph0, 1 / 497e6)])
 
     monkeypatch.setattr(loop_bench, "deck", lambda name, values, control_block=None: control_block)
