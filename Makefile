@@ -9,7 +9,7 @@ PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
-        logic logic-reset logic-bench logic-synth crossings
+        logic logic-reset logic-bench logic-synth crossings buffer-trim
 
 all: netlists
 
@@ -55,6 +55,10 @@ pfd-bench: netlists
 
 clean:
 	rm -rf build
+
+# Buffer duty, trim range, power and input load at every corner, read by no row
+buffer-trim: netlists
+	for corner in tt ss ff; do $(MAKE) sim BENCH=buffer_trim CORNER=$$corner || exit 1; done
 
 # Bring-up runs: behavioural blocks swapped for transistors one at a time (doc/loop.rst)
 loop-swaps: setup netlists

@@ -1,162 +1,68 @@
-* cml2cmos and duty_det bench
+* duty_det taps against sources of known duty
 
 .param fin = {50e6*ratio}
 .param period = {1/fin}
-.param fmax = 720e6
 .param tedge = 30p
 
-* supply and bias
+* supply
 vsup vdd 0 {vdd}
-xbias vdd vbn vbcp vdd 0 bias
-
-* ring node pair: RL loads, four tail units, node capacitance for a 45 degree stage at the drive frequency
-.subckt ringnode inp inn outp outn vbn vdd vss cside=11u
-xla vdd outn vss rppd w=1u l=5.5u b=0 m=1
-xlb vdd outp vss rppd w=1u l=5.5u b=0 m=1
-xca outn vss cap_cmim w={cside} l={cside} m=1
-xcb outp vss cap_cmim w={cside} l={cside} m=1
-xpa outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xpb outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xtail tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16 m=1
-.ends
-
-* drive at the corner frequency (50 MHz times ratio) and at 720 MHz
-vinp sp 0 sin({vdd-0.25} 0.25 {fin} 0 0 0)
-vinn sn 0 sin({vdd-0.25} -0.25 {fin} 0 0 0)
-xda sp sn ap an vbn vdd 0 ringnode cside={11u*sqrt(500e6/fin)}
-xdb sp sn bp bn vbn vdd 0 ringnode cside={11u*sqrt(500e6/fin)}
-xde sp sn ep en vbn vdd 0 ringnode cside={11u*sqrt(500e6/fin)}
-vfp fp 0 sin({vdd-0.25} 0.25 {fmax} 0 0 0)
-vfn fn 0 sin({vdd-0.25} -0.25 {fmax} 0 0 0)
-xdc fp fn cp cn vbn vdd 0 ringnode cside=9u
-
-* buffers, two on each node pair as in the ring, trim code t5 (sign) t4..t0
 vhi hi 0 {vdd}
-vdut vdd0 0 {vdd}
-vdut720 vdd4 0 {vdd}
-vcin ap ap0 0
-x0 ap0 an o0 0 0 0 0 0 0 vbn vdd0 0 cml2cmos
-x3 ap an o3 hi 0 0 0 0 0 vbn vdd 0 cml2cmos
-x1 bp bn o1 hi hi hi hi hi 0 vbn vdd 0 cml2cmos
-x2 bp bn o2 hi hi hi hi hi hi vbn vdd 0 cml2cmos
-x6 ep en o6 0 hi hi hi hi 0 vbn vdd 0 cml2cmos
-x7 ep en o7 0 hi hi hi hi hi vbn vdd 0 cml2cmos
-x4 cp cn o4 0 0 0 0 0 0 vbn vdd4 0 cml2cmos
-x5 cp cn o5 0 0 0 0 0 0 vbn vdd 0 cml2cmos
-
-* PHY load estimate, 50 fF a phase, and a detector on the trim-0 phase
-c0 o0 0 50f
-c1 o1 0 50f
-c2 o2 0 50f
-c3 o3 0 50f
-c4 o4 0 50f
-c5 o5 0 50f
-c6 o6 0 50f
-c7 o7 0 50f
 
 * reference clock, 50 MHz, through a driver resistance
-vclk clks 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vclk clks 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 rclk clks clk 500
-xdet0 o0 clk 0 0 dh0 vdd 0 duty_det
 
-* detector check: sources of known duty through 400 Ohm into the PHY load
+* sources of known duty through 400 Ohm into the PHY load
 * Their edges are staggered, because coincident pulse breakpoints stall the time step.
 .subckt knownduty out vdd duty=0.5 delay=0
 vp s 0 pulse(0 {vdd} {delay} {tedge} {tedge} {duty*period-tedge} {period})
 rs s out 400
 cl out 0 50f
 .ends
-xk1 k1 vdd knownduty duty=0.5025 delay=0.11n
-xk2 k2 vdd knownduty duty=0.4975 delay=0.23n
-xk3 k3 vdd knownduty duty=0.518 delay=0.37n
-xk4 k4 vdd knownduty duty=0.482 delay=0.51n
-xdet1 k1 clk 0 0 dh1 vdd 0 duty_det
-xdet2 k2 clk 0 0 dh2 vdd 0 duty_det
-xdet3 k3 clk hi 0 dh3 vdd 0 duty_det
-xdet4 k4 clk 0 hi dh4 vdd 0 duty_det
+
+* Two cases a tap, 0.3% either side of it on the taps at 51.5% and 48.5% of vdd, and 0.25% either
+* side of vdd/2. A tap stuck at vdd/2, or the two select lines swapped, fails at least one case.
+xkhi1 khi1 vdd knownduty duty=0.518 delay=0.11n
+xkhi2 khi2 vdd knownduty duty=0.512 delay=0.23n
+xklo1 klo1 vdd knownduty duty=0.482 delay=0.37n
+xklo2 klo2 vdd knownduty duty=0.488 delay=0.51n
+xkmid1 kmid1 vdd knownduty duty=0.5025 delay=0.65n
+xkmid2 kmid2 vdd knownduty duty=0.4975 delay=0.79n
+
+xdhi1 khi1 clk hi 0 dhi1 vdd 0 duty_det
+xdhi2 khi2 clk hi 0 dhi2 vdd 0 duty_det
+xdlo1 klo1 clk 0 hi dlo1 vdd 0 duty_det
+xdlo2 klo2 clk 0 hi dlo2 vdd 0 duty_det
+xdmid1 kmid1 clk 0 0 dmid1 vdd 0 duty_det
+xdmid2 kmid2 clk 0 0 dmid2 vdd 0 duty_det
 
 * The averagers start at their final values, so their settling (about 0.6 us by hand) is not part of this check.
-.ic v(xdet0.a1)={vdd/2} v(xdet0.avg)={vdd/2}
-.ic v(xdet1.a1)={0.5025*vdd} v(xdet1.avg)={0.5025*vdd} v(xdet2.a1)={0.4975*vdd} v(xdet2.avg)={0.4975*vdd}
-.ic v(xdet3.a1)={0.518*vdd} v(xdet3.avg)={0.518*vdd}
-.ic v(xdet4.a1)={0.482*vdd} v(xdet4.avg)={0.482*vdd}
+.ic v(xdhi1.a1)={0.518*vdd} v(xdhi1.avg)={0.518*vdd} v(xdhi2.a1)={0.512*vdd} v(xdhi2.avg)={0.512*vdd}
+.ic v(xdlo1.a1)={0.482*vdd} v(xdlo1.avg)={0.482*vdd} v(xdlo2.a1)={0.488*vdd} v(xdlo2.avg)={0.488*vdd}
+.ic v(xdmid1.a1)={0.5025*vdd} v(xdmid1.avg)={0.5025*vdd}
+.ic v(xdmid2.a1)={0.4975*vdd} v(xdmid2.avg)={0.4975*vdd}
 
-.save v(o0) v(o1) v(o2) v(o3) v(o4) v(o6) v(o7) v(ap) v(cp) v(vbn) i(vdut) i(vdut720) i(vcin)
-+ v(dh0) v(dh1) v(dh2) v(dh3) v(dh4)
-.tran 4p 100n
+.save v(dhi1) v(dhi2) v(dlo1) v(dlo2) v(dmid1) v(dmid2)
+.tran 20p 42n 0 20p
 
-* duty from the vdd/2 crossings over eight cycles after 20 cycles
-.meas tran d0_r when v(o0)={vdd/2} rise=1 td={20*period}
-.meas tran d0_f when v(o0)={vdd/2} fall=1 td={20*period}
-.meas tran d0_r8 when v(o0)={vdd/2} rise=9 td={20*period}
-.meas tran d0_f8 when v(o0)={vdd/2} fall=9 td={20*period}
-.meas tran d0_t param='(d0_r8 - d0_r)/8'
-.meas tran duty_pct param='d0_f > d0_r ? 50*(d0_f - d0_r + d0_f8 - d0_r8)/d0_t : 50*(d0_f - d0_r + d0_f8 - d0_r8)/d0_t + 100'
-.meas tran d3_r when v(o3)={vdd/2} rise=1 td={20*period}
-.meas tran d3_f when v(o3)={vdd/2} fall=1 td={20*period}
-.meas tran d3_r8 when v(o3)={vdd/2} rise=9 td={20*period}
-.meas tran d3_f8 when v(o3)={vdd/2} fall=9 td={20*period}
-.meas tran duty_plus1_pct param='d3_f > d3_r ? 50*(d3_f - d3_r + d3_f8 - d3_r8)/d0_t : 50*(d3_f - d3_r + d3_f8 - d3_r8)/d0_t + 100'
-.meas tran d1_r when v(o1)={vdd/2} rise=1 td={20*period}
-.meas tran d1_f when v(o1)={vdd/2} fall=1 td={20*period}
-.meas tran d1_r8 when v(o1)={vdd/2} rise=9 td={20*period}
-.meas tran d1_f8 when v(o1)={vdd/2} fall=9 td={20*period}
-.meas tran duty_max_pct param='d1_f > d1_r ? 50*(d1_f - d1_r + d1_f8 - d1_r8)/d0_t : 50*(d1_f - d1_r + d1_f8 - d1_r8)/d0_t + 100'
-.meas tran d2_r when v(o2)={vdd/2} rise=1 td={20*period}
-.meas tran d2_f when v(o2)={vdd/2} fall=1 td={20*period}
-.meas tran d2_r8 when v(o2)={vdd/2} rise=9 td={20*period}
-.meas tran d2_f8 when v(o2)={vdd/2} fall=9 td={20*period}
-.meas tran duty_min_pct param='d2_f > d2_r ? 50*(d2_f - d2_r + d2_f8 - d2_r8)/d0_t : 50*(d2_f - d2_r + d2_f8 - d2_r8)/d0_t + 100'
-.meas tran lsb_pct param='(duty_max_pct - duty_min_pct)/62'
-.meas tran lsb_centre_pct param='duty_plus1_pct - duty_pct'
-.meas tran d6_r when v(o6)={vdd/2} rise=1 td={20*period}
-.meas tran d6_f when v(o6)={vdd/2} fall=1 td={20*period}
-.meas tran d6_r8 when v(o6)={vdd/2} rise=9 td={20*period}
-.meas tran d6_f8 when v(o6)={vdd/2} fall=9 td={20*period}
-.meas tran duty_plus30_pct param='d6_f > d6_r ? 50*(d6_f - d6_r + d6_f8 - d6_r8)/d0_t : 50*(d6_f - d6_r + d6_f8 - d6_r8)/d0_t + 100'
-.meas tran d7_r when v(o7)={vdd/2} rise=1 td={20*period}
-.meas tran d7_f when v(o7)={vdd/2} fall=1 td={20*period}
-.meas tran d7_r8 when v(o7)={vdd/2} rise=9 td={20*period}
-.meas tran d7_f8 when v(o7)={vdd/2} fall=9 td={20*period}
-.meas tran duty_minus30_pct param='d7_f > d7_r ? 50*(d7_f - d7_r + d7_f8 - d7_r8)/d0_t : 50*(d7_f - d7_r + d7_f8 - d7_r8)/d0_t + 100'
-.meas tran lsb_end_pct param='max(duty_max_pct - duty_plus30_pct, duty_minus30_pct - duty_min_pct)'
+* decisions after the clock edges at 2 and 22 ns
+.meas tran hi1a find v(dhi1) at=21n
+.meas tran hi1b find v(dhi1) at=41n
+.meas tran hi2a find v(dhi2) at=21n
+.meas tran hi2b find v(dhi2) at=41n
+.meas tran lo1a find v(dlo1) at=21n
+.meas tran lo1b find v(dlo1) at=41n
+.meas tran lo2a find v(dlo2) at=21n
+.meas tran lo2b find v(dlo2) at=41n
+.meas tran mid1a find v(dmid1) at=21n
+.meas tran mid1b find v(dmid1) at=41n
+.meas tran mid2a find v(dmid2) at=21n
+.meas tran mid2b find v(dmid2) at=41n
+.meas tran tap_hi_ok param='(hi1a > 0.8*vdd && hi1b > 0.8*vdd && hi2a < 0.2*vdd && hi2b < 0.2*vdd) ? 1 : 0'
+.meas tran tap_lo_ok param='(lo1a < 0.2*vdd && lo1b < 0.2*vdd && lo2a > 0.8*vdd && lo2b > 0.8*vdd) ? 1 : 0'
+.meas tran tap_mid_ok param='(mid1a > 0.8*vdd && mid1b > 0.8*vdd && mid2a < 0.2*vdd && mid2b < 0.2*vdd) ? 1 : 0'
+.meas tran det_window_ok param='tap_hi_ok*tap_lo_ok*tap_mid_ok'
 
-* 720 MHz phase
-.meas tran d4_r when v(o4)={vdd/2} rise=1 td=40n
-.meas tran d4_f when v(o4)={vdd/2} fall=1 td=40n
-.meas tran d4_r8 when v(o4)={vdd/2} rise=9 td=40n
-.meas tran d4_f8 when v(o4)={vdd/2} fall=9 td=40n
-.meas tran d4_t param='(d4_r8 - d4_r)/8'
-.meas tran duty_720_pct param='d4_f > d4_r ? 50*(d4_f - d4_r + d4_f8 - d4_r8)/d4_t : 50*(d4_f - d4_r + d4_f8 - d4_r8)/d4_t + 100'
-.meas tran f720_mhz param='1e-6/d4_t'
-.meas tran o4_min min v(o4) from=40n to=100n
-.meas tran o4_max max v(o4) from=40n to=100n
-.meas tran swing_720_pct param='100*(o4_max - o4_min)/vdd'
-
-* input swing and supply power
-.meas tran in_max max v(ap) from={20*period} to={28*period}
-.meas tran in_min min v(ap) from={20*period} to={28*period}
-.meas tran in_swing_v param='in_max - in_min'
-.meas tran i0 avg i(vdut) from={20*period} to={28*period}
-.meas tran power_uw param='-1e6*i0*vdd'
-.meas tran i4 avg i(vdut720) from=40n to={40n + 36/fmax}
-.meas tran power_720_uw param='-1e6*i4*vdd'
-
-* detector decisions after the clock edges at 65 and 85 ns
-.meas tran h1 find v(dh1) at=99n
-.meas tran h2 find v(dh2) at=99n
-.meas tran h3 find v(dh3) at=99n
-.meas tran h4 find v(dh4) at=99n
-.meas tran g1 find v(dh1) at=79n
-.meas tran g2 find v(dh2) at=79n
-.meas tran det_ok param='(h1 > 0.8*vdd && g1 > 0.8*vdd && h2 < 0.2*vdd && g2 < 0.2*vdd) ? 1 : 0'
-.meas tran det_window_ok param='(h3 > 0.8*vdd && h4 < 0.2*vdd) ? 1 : 0'
-
-
-* Input capacitance from the charge that one input draws over eight cycles, both edges, so it
-* includes the Miller part that the ring node sees.
-.meas tran qin integ par('abs(i(vcin))') from={20*period} to={28*period}
-.meas tran cin_ff param='1e15*qin/(16*in_swing_v)'
 .control
 set num_threads=1
 .endc
