@@ -1,0 +1,27 @@
+* Ambraq quadrature of the four phases without trim
+
+.include $ROOT/spice/ring.spice
+
+* Band and vctrl where the loop locks at the corner's divide ratio (benches/loop_presets.toml)
+.param band={ratio == 12 ? 1 : ratio == 8 ? 12 : 6}
+.param vc0={ratio == 12 ? 0.508 : ratio == 8 ? 0.6 : 0.611}
+.param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)}
+.param b2={floor(band/4) - 2*floor(band/8)} b3={floor(band/8)}
+.param period={1/(50e6*ratio)}
+
+* trim code 0 on every phase
+.param value0=32 value1=32 value2=32 value3=32
+
+.include $ROOT/benches/quad_fixture.sp
+
+* Twelve periods at period/100. The script reads the rising edges after the first 40% of the run.
+.save v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n)
+.tran {period/100} {12*period} 0 {period/100}
+
+.control
+set num_threads=1
+run
+set wr_vecnames
+wrdata quad.dat v(ph0) v(ph90) v(ph180) v(ph270)
+.endc
+.end

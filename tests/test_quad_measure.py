@@ -1,0 +1,140 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+
+import measure  # noqa: E402
+import quad_measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+PERIOD = 2e-9
+CYCLES = 12
+
+
+def phase_wave(time, offset_deg, period=PERIOD, rise=60e-12):
+    """Clock with 50% duty whose rising vdd/2 crossings lag t = 0 by offset_deg."""
+    shift = offset_deg / 360.0 * period
+    where = np.mod(time - shift + period / 4, period) - period / 4
+    value = np.clip((where + rise / 2) / rise, 0, 1) - np.clip((where - period / 2 + rise / 2) / rise, 0, 1)
+    return VDD * value
+
+
+def waves_at(offsets, period=PERIOD):
+    time = np.linspace(0, CYCLES * period, CYCLES * 400 + 1)
+    return time, {name: phase_wave(time, offset, period) for name, offset in zip(quad_measure.PHASES, offsets)}
+
+
+def test_known_offsets():
+    time, waves = waves_at((0, 92, 180, 268))
+    period, pairs, error = quad_measure.quadrature(time, waves, VDD)
+    assert period == pytest.approx(PERIOD, rel=1e-3)
+    assert pairs["0_90"] == pytest.approx(92, abs=0.05)
+    assert pairs["90_180"] == pytest.approx(88, abs=0.05)
+    assert pairs["180_270"] == pytest.approx(88, abs=0.05)
+    assert pairs["270_0"] == pytest.approx(92, abs=0.05)
+    assert error == pytest.approx(2, abs=0.05)
+
+
+def test_ideal_quadrature_reads_zero():
+    time, waves = waves_at((30, 120, 210, 300))
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("offsets", [(0, 92.5, 181, 270), (0, 89, 180, 267.5)])
+def test_worst_pair_in_either_place(offsets):
+    time, waves = waves_at(offsets)
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(2.5, abs=0.05)
+
+
+def test_swapped_phases_read_large():
+    time, waves = waves_at((0, 270, 180, 90))
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(180, abs=0.1)
+
+
+def test_period_follows_the_wave():
+    time, waves = waves_at((0, 90, 180, 270), period=2.5e-9)
+    period, _, error = quad_measure.quadrature(time, waves, VDD)
+    assert period == pytest.approx(2.5e-9, rel=1e-3)
+    assert error == pytest.approx(0, abs=0.05)
+
+
+def test_start_up_edges_left_out():
+    time, waves = waves_at((0, 90, 180, 270))
+    early = time < 3 * PERIOD
+    waves["ph90"] = np.where(early, phase_wave(time, 130), waves["ph90"])
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(0, abs=0.05)
+
+
+def test_threshold_is_half_the_supply():
+    # A phase that tops out at 0.9 V crosses 0.6 V a sixth of its 60 ps edge late.
+    time, waves = waves_at((0, 90, 180, 270))
+    waves["ph180"] = 0.75 * waves["ph180"]
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(360 * 10e-12 / PERIOD, abs=0.05)
+
+
+def test_flat_phase_fails():
+    time, waves = waves_at((0, 90, 180, 270))
+    waves["ph270"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        quad_measure.quadrature(time, waves, VDD)
+
+
+def test_short_record_fails():
+    time, waves = waves_at((0, 90, 180, 270))
+    kept = time < 4 * PERIOD
+    with pytest.raises(MeasureError):
+        quad_measure.quadrature(time[kept], {name: wave[kept] for name, wave in waves.items()}, VDD)
+
+
+def write_wrdata(path, time, waves):
+    with path.open("w") as handle:
+        for row in range(time.size):
+            handle.write(" ".join(f"{time[row]:.9e} {waves[name][row]:.9e}" for name in quad_measure.PHASES))
+            handle.write("\n")
+
+
+def run_script(folder, vdd="1.2"):
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder)}
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(SCRIPTS / "quad_measure.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    time, waves = waves_at((0, 93, 180, 270))
+    write_wrdata(tmp_path / "quad.dat", time, waves)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["error_deg"]) == pytest.approx(3, abs=0.05)
+    assert float(figures["freq_mhz"]) == pytest.approx(500, rel=1e-3)
+
+
+def test_script_missing_file_fails(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "error_deg" not in result.stdout
+
+
+def test_script_garbled_file_fails(tmp_path):
+    time, waves = waves_at((0, 90, 180, 270))
+    write_wrdata(tmp_path / "quad.dat", time, waves)
+    text = (tmp_path / "quad.dat").read_text().splitlines()
+    text[100] = text[100].replace("e-", "x-", 1)
+    (tmp_path / "quad.dat").write_text("\n".join(text) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "error_deg" not in result.stdout
+
+
+def test_script_without_supply_fails(tmp_path):
+    time, waves = waves_at((0, 90, 180, 270))
+    write_wrdata(tmp_path / "quad.dat", time, waves)
+    assert run_script(tmp_path, vdd=None).returncode != 0
