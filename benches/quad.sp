@@ -9,14 +9,17 @@
 .param b2={floor(band/4) - 2*floor(band/8)} b3={floor(band/8)}
 .param period={1/(50e6*ratio)}
 
-* trim code 0 on every phase
+* bias on, trim code 0 on every phase
+.param bias_on=1
 .param value0=32 value1=32 value2=32 value3=32
 
 .include $ROOT/benches/quad_fixture.sp
 
-* Twelve periods at period/100. The script reads the rising edges after the first 40% of the run.
-.save v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n)
-.tran {period/100} {12*period} 0 {period/100}
+* Thirty periods at period/100, of which the script reads the last twelve. The uneven start of the
+* ring leaves an offset on its nodes that decays over three to four periods at ss, and moves the
+* pairs by 0.5 deg after twelve periods and by under 0.05 deg after eighteen.
+.save v(ph0) v(ph90) v(ph180) v(ph270)
+.tran {period/100} {30*period} 0 {period/100}
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 * Ambraq ring with its bias, eight buffers and their loads as in the analog top
 
-* supply and bias
+* supply and bias, enabled by bias_on
 vsup vdd 0 {vdd}
-xbias vdd vbn vbcp vdd 0 bias
+ven bias_en 0 {bias_on*vdd}
+xbias bias_en vbn vbcp vdd 0 bias
 cw_vbn vbn 0 30f
 
 * band code and vctrl held at the loop's preset for the corner, tracking off

@@ -9,7 +9,7 @@ import numpy as np
 import measure
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
-SETTLE_SHARE = 0.4
+SETTLE_SHARE = 0.6
 LEAST_CYCLES = 4
 PERIODIC_TOLERANCE = 0.02
 

@@ -14,7 +14,7 @@ from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
 PERIOD = 2e-9
-CYCLES = 12
+CYCLES = 30
 
 
 def phase_wave(time, offset_deg, period=PERIOD, rise=60e-12):
@@ -87,7 +87,7 @@ def test_flat_phase_fails():
 
 def test_short_record_fails():
     time, waves = waves_at((0, 90, 180, 270))
-    kept = time < 4 * PERIOD
+    kept = time < 8 * PERIOD
     with pytest.raises(MeasureError):
         quad_measure.quadrature(time[kept], {name: wave[kept] for name, wave in waves.items()}, VDD)
 

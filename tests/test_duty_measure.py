@@ -1,0 +1,196 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+
+import duty_measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+PERIOD = 2e-9
+
+
+# Search, against the rule of ambraq_duty_trim
+
+def search(offset_lsb, threshold=0.5):
+    """Run the search on a buffer whose mean is threshold + (value - 32 + offset_lsb) LSB."""
+    lsb = 0.002 * VDD
+    value = duty_measure.MIDDLE
+    steps = []
+    for index in range(duty_measure.BITS + 1):
+        mean = threshold * VDD + (value - duty_measure.MIDDLE + offset_lsb) * lsb
+        hi = mean > threshold * VDD
+        steps.append({"index": index, "value": [value] * 4, "mean": [mean] * 4, "supply": VDD, "hi": [hi] * 4})
+        if index < duty_measure.BITS:
+            bit = duty_measure.BITS - 1 - index
+            value = duty_measure.next_value(value, bit, hi)
+            if bit == 0:
+                value = duty_measure.final_value(value)[0]
+    return steps
+
+
+@pytest.mark.parametrize("offset, expected", [(0.5, 31), (-0.5, 32), (-10.5, 42), (7.5, 24), (-20.3, 52)])
+def test_search_ends_below_the_turn(offset, expected):
+    # The search keeps every bit that leaves the duty low, so it ends one value under the turn.
+    values, limits = duty_measure.replay(search(offset), [0.5] * 4)
+    assert values == [expected] * 4
+    assert limits == [False] * 4
+
+
+@pytest.mark.parametrize("offset, expected", [(40, 1), (-40, 63)])
+def test_search_at_either_limit(offset, expected):
+    values, limits = duty_measure.replay(search(offset), [0.5] * 4)
+    assert values == [expected] * 4
+    assert limits == [True] * 4
+
+
+def test_first_decisions_by_hand():
+    assert duty_measure.next_value(32, 5, True) == 16
+    assert duty_measure.next_value(32, 5, False) == 48
+    assert duty_measure.next_value(48, 4, True) == 40
+    assert duty_measure.next_value(33, 0, True) == 32
+    assert duty_measure.final_value(0) == (1, True)
+    assert duty_measure.final_value(2) == (2, False)
+
+
+def test_trim_code_sign_and_magnitude():
+    assert duty_measure.trim_code(32) == 0
+    assert duty_measure.trim_code(40) == 8
+    assert duty_measure.trim_code(24) == 32 + 8
+    assert duty_measure.trim_code(1) == 32 + 31
+
+
+def test_wrong_decision_fails():
+    steps = search(-3.5)
+    steps[2]["hi"] = [not flag for flag in steps[2]["hi"]]
+    with pytest.raises(MeasureError):
+        duty_measure.replay(steps, [0.5] * 4)
+
+
+def test_wrong_value_fails():
+    steps = search(-3.5)
+    steps[4]["value"][2] += 1
+    with pytest.raises(MeasureError, match="ph180"):
+        duty_measure.replay(steps, [0.5] * 4)
+
+
+def test_decision_against_each_own_threshold():
+    # The same means read high against a low threshold and low against a high one.
+    steps = search(0.5, threshold=0.5)
+    with pytest.raises(MeasureError):
+        duty_measure.replay(steps, [0.5, 0.5, 0.52, 0.5])
+
+
+# Duty from crossings
+
+def duty_wave(time, duty, period=PERIOD, rise=60e-12):
+    where = np.mod(time + period / 4, period) - period / 4
+    up = np.clip((where + rise / 2) / rise, 0, 1)
+    down = np.clip((where - duty * period + rise / 2) / rise, 0, 1)
+    return VDD * (up - down)
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.487, 0.515])
+def test_duty_known(duty):
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    assert duty_measure.duty_pct(time, duty_wave(time, duty), VDD) == pytest.approx(100 * duty, abs=0.02)
+
+
+def test_duty_start_up_left_out():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    wave = np.where(time < 4 * PERIOD, duty_wave(time, 0.3), duty_wave(time, 0.52))
+    assert duty_measure.duty_pct(time, wave, VDD) == pytest.approx(52, abs=0.02)
+
+
+def test_duty_inverted_phase_reads_the_other_side():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    assert duty_measure.duty_pct(time, VDD - duty_wave(time, 0.48), VDD) == pytest.approx(52, abs=0.02)
+
+
+def test_duty_flat_fails():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    with pytest.raises(MeasureError):
+        duty_measure.duty_pct(time, np.full_like(time, VDD), VDD)
+
+
+# Files and the command line
+
+def search_text(steps, thresholds):
+    lines = ["threshold " + " ".join(f"{share:g}" for share in thresholds)]
+    for step in steps:
+        lines.append(" ".join(
+            ["step", str(step["index"]), "value"] + [str(value) for value in step["value"]]
+            + ["mean"] + [f"{mean:.6g}" for mean in step["mean"]] + ["supply", f"{step['supply']:g}", "hi"]
+            + [str(int(flag)) for flag in step["hi"]]))
+    return "\n".join(lines) + "\n"
+
+
+def write_waves(path, duties):
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    waves = [duty_wave(time, duty) for duty in duties]
+    with path.open("w") as handle:
+        handle.write(" ".join(f"time v({name})" for name in duty_measure.PHASES) + "\n")
+        for row in range(time.size):
+            handle.write(" ".join(f"{time[row]:.9e} {wave[row]:.9e}" for wave in waves) + "\n")
+
+
+def bench_folder(folder, before=(0.49, 0.505, 0.51, 0.5), after=(0.499, 0.5015, 0.497, 0.5)):
+    (folder / "duty_search.txt").write_text(search_text(search(-3.5), [0.5] * 4))
+    write_waves(folder / "duty_code0.dat", before)
+    write_waves(folder / "duty_final.dat", after)
+
+
+def run_script(folder):
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"}
+    result = subprocess.run([sys.executable, str(SCRIPTS / "duty_measure.py")], env=environment,
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def test_script_worst_phase_in_either_place(tmp_path):
+    bench_folder(tmp_path)
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(0.3, abs=0.02)
+    assert figures["error_untrimmed_pct"] == pytest.approx(1.0, abs=0.02)
+    assert figures["ph90_value"] == 35
+    assert figures["ph90_code"] == 3
+
+    bench_folder(tmp_path, before=(0.5, 0.51, 0.505, 0.49), after=(0.497, 0.5, 0.5015, 0.499))
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(0.3, abs=0.02)
+    assert figures["error_untrimmed_pct"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["duty_search.txt", "duty_code0.dat", "duty_final.dat"])
+def test_script_missing_file_fails(tmp_path, name):
+    bench_folder(tmp_path)
+    (tmp_path / name).unlink()
+    code, figures = run_script(tmp_path)
+    assert code != 0
+    assert "error_pct" not in figures
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("threshold", "thresh"),
+    lambda text: text.replace("step 3", "step 3 extra"),
+    lambda text: text.replace("hi 0 0 0 0", "hi 0 0 2 0", 1),
+    lambda text: "\n".join(text.splitlines()[:-1]) + "\n",
+    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.5 0.5 1.2"),
+    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.559883 0.5 0.5"),
+    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.5 0.440117 0.5"),
+])
+def test_script_garbled_search_fails(tmp_path, change):
+    bench_folder(tmp_path)
+    path = tmp_path / "duty_search.txt"
+    path.write_text(change(path.read_text()))
+    code, figures = run_script(tmp_path)
+    assert code != 0
+    assert "error_pct" not in figures
