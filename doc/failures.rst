@@ -143,3 +143,35 @@ Negative frequency in the fitted oscillator (loop, tt)
    The XSPICE oscillator interpolated its frequency over a control range of -1 to 2 V. With the
    fitted slope of 416 MHz/V the low end came out at -172 MHz, and the oscillator ran at 577 MHz
    where 498 MHz was asked. The range is now 0 V to vdd, where both ends stay positive.
+
+Phases and duty
+---------------
+
+Taps that a stuck select passes (buffer, every corner)
+   Row ``duty_taps`` fed only 51.8% to the ``sel_hi`` tap and 48.2% to the ``sel_lo`` tap. A tap stuck
+   at vdd/2 decides both right, and so do swapped select lines. The bench now adds 51.2% on
+   ``sel_hi`` (must read low), 48.8% on ``sel_lo`` (must read high) and both sides of vdd/2.
+
+Comparison read as a redirection (duty, tt)
+   In the ngspice control language ``let a = b > c`` writes ``b`` to a file named ``c``, so every
+   decision held a mean voltage and the search ran off. Comparisons in ``let`` now use ``gt`` and
+   ``eq``.
+
+Ring start offset (quad and duty, ss)
+   The ring's ``.ic`` start leaves an offset on its nodes that decays over three to four periods at
+   ss. After twelve periods the quadrature pairs were still 0.5 degrees off and the duty 0.3% low.
+   The quad bench now reads the last twelve of thirty periods and the duty bench the four periods
+   after ten.
+
+Threshold search stopped on a timestep too small (duty, tt and ss)
+   The detector's latch, released from its operating point with a nearly even input, stopped trap
+   with a 200 ps maximum step in two of ten samples at ss, and the thresholds moved by up to 5 mV
+   between trap and Gear. At a 20 ps maximum step both give the same thresholds, and the search runs
+   Gear. The 50 MHz clock's breakpoints among the ring's edges stopped a ring run at tt in the same
+   way, so the clock's first edge now lies past the end of those runs.
+
+Quadrature 16.7 degrees under mismatch (quad, ss)
+   Over 20 fixed-seed samples at ss the quadrature error reaches 16.7 degrees, against 0.003 degrees
+   without mismatch. The ring's own phases stay within about 2.3 degrees, and the four buffers'
+   delays of about 66 degrees differ by up to 10 degrees. This is not fixed. The buffer's delay
+   spread must come down about five times, and the row stays in ``signoff/pending``.

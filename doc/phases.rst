@@ -1,0 +1,223 @@
+Phases and duty
+===============
+
+The four phases come straight off the ring. Stage 1 gives ph0 and ph180 and stage 3 gives ph90
+and ph270, and each of the four nodes pairs feeds one ``cml2cmos`` buffer per phase. Stages 2 and 4
+carry the divider feed and three dummies, so all eight ring nodes see two buffer inputs. Each buffer
+drives 50 fF of PHY load and about 10 fF of wire, and a ``duty_det`` averages its output and
+compares it with a tap of an rppd divider, once a reference cycle. The logic reads the four
+``duty_hi`` bits and trims each buffer with a 6-bit sign and magnitude code
+(``rtl/ambraq_duty_trim.sv``).
+
+Quadrature is left untrimmed. It depends on the ring's own 45 degrees a stage and on how evenly the
+four buffers delay their edges, and nothing in the design corrects it later.
+
+Benches
+-------
+
+Three benches hold the rows of this part, and a fourth keeps the buffer's own figures outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 26 20
+
+   * - Bench
+     - What it simulates
+     - Rows
+     - CPU a run
+   * - ``buffer``
+     - six ``duty_det`` cells fed by sources of known duty through 400 Ohm into 50 fF, with their
+       averagers started at the final value, two clock edges
+     - ``duty_taps``
+     - 8 s
+   * - ``quad``
+     - ring with bias, eight buffers and their loads at the loop's preset band and vctrl, trim code
+       0, 30 periods at period/100
+     - ``quadrature``, ``quadrature_corners``, ``quadrature_stretch``
+     - 15 s
+   * - ``duty``
+     - the ``quad`` circuit with a ``duty_det`` on every phase, the threshold search of each
+       detector, then the logic's search on all four trims
+     - ``duty``, ``duty_corners``
+     - 100 to 110 s
+   * - ``buffer_trim``
+     - the former buffer bench: duty, trim range and LSB, power and input capacitance at the corner
+       frequency and at 720 MHz (``make buffer-trim``)
+     - none
+     - about 20 min
+
+The ring runs at the band and vctrl that ``benches/loop_presets.toml`` gives for the corner's
+divide ratio (band 6 at 0.611 V at tt, band 1 at 0.508 V at ss, band 12 at 0.6 V at ff). It starts
+from one instant of its oscillation set by ``.ic``, so it needs no kick. That start leaves an offset
+on the ring nodes that decays over three to four periods at ss, and it moved the quadrature pairs by
+0.5 degrees after twelve periods. The ``quad`` bench therefore reads only the last twelve of its
+thirty periods, and the ``duty`` bench the four periods after ten.
+
+Detector taps
+~~~~~~~~~~~~~
+
+Row ``duty_taps`` reads ``buffer.det_window_ok``, which is 1 only when all six cases decide right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap select
+     - Tap
+     - Duty fed
+     - Must read
+   * - ``sel_hi``
+     - 51.5% of vdd
+     - 51.8% and 51.2%
+     - high, low
+   * - ``sel_lo``
+     - 48.5% of vdd
+     - 48.2% and 48.8%
+     - low, high
+   * - neither
+     - vdd/2
+     - 50.25% and 49.75%
+     - high, low
+
+A tap stuck at vdd/2 reads 51.2% high, and the two outer taps swapped read 51.2% high and 48.8%
+low, so either fails the row. The planted fault ``tests/faults/duty_taps_swapped.patch`` wires the
+outer tap switches of ``xschem/duty_det.sch`` to each other's tap, and the row reads 0 at tt on the
+patched copy (``signoff sim signoff/ambraq.toml buffer --corner tt`` after ``patch -p1`` and
+``make netlists``).
+
+Quadrature
+~~~~~~~~~~
+
+``scripts/quad_measure.py`` takes the rising vdd/2 crossings of the four phases and, for each pair
+(0 to 90, 90 to 180, 180 to 270, 270 to 0), the mean delay from an edge of the first phase to the
+next edge of the second, in degrees of the ph0 period. ``quad.error_deg`` is the largest deviation
+of the four from 90 degrees. A phase that is missing, flat or not periodic fails the run.
+
+Duty trim
+~~~~~~~~~
+
+A search through the detector's averaging filter takes about 35 minutes a sample, so the bench
+splits each decision in two measurements made in the same sample, and in the same circuit so that
+every device keeps its mismatch:
+
+1. With the bias and ring off, each detector reads a DC level through its own filter, and nine
+   halvings between 44% and 56% of vdd find the level where it turns, from one clock edge each.
+2. With the ring running and the detector clock held low, each decision of the search is
+   ``duty_hi`` = the phase's mean voltage over four whole periods is above that level. The mean is
+   what the detector's filter settles to.
+
+The search follows ``ambraq_duty_trim`` exactly: offset binary from 32, each trial bit kept while
+``duty_hi`` is low, 0 never kept, and an end at 1, 0 or 63 flagged as at the limit. Six runs make
+the six decisions and a seventh measures the trimmed duty. ``scripts/duty_measure.py`` replays
+every decision against the logged means and thresholds and fails the run if one differs from the
+logic's rule. It prints the duty of every phase at code 0 and after trim (from vdd/2 crossings),
+the value and code chosen, and each detector's threshold. ``duty.error_pct`` is the largest
+distance from 50% after trim.
+
+Two things are not simulated. The tracking by one LSB that follows the search is left out, so the
+figure is that of the search's end, which lies up to one LSB under the detector's threshold. The
+detector's decision within about 1.5 mV of its threshold is not repeatable in simulation, because a
+weakly resolved StrongARM does not always flip the output latch, and the measured thresholds hold to
+about 0.1% of duty.
+
+Results
+-------
+
+All figures are from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 36
+
+   * - Row
+     - Limit
+     - Result
+     - Run
+   * - ``duty_taps``
+     - 1
+     - 1 at tt, ss and ff (all six cases)
+     - ``signoff sim signoff/ambraq.toml buffer --corner tt`` (and ``ss``, ``ff``)
+   * - ``quadrature_corners``
+     - 3 deg
+     - 0.0007 deg tt, 0.0022 deg ss, 0.0034 deg ff
+     - ``signoff sim signoff/ambraq.toml quad --corner tt --samples 0`` (and ``ss``, ``ff``)
+   * - ``quadrature``
+     - 3 deg
+     - missed: 16.7 deg, 20 samples from 2.7 to 16.7 deg, 18 over 3 deg
+     - ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``
+   * - ``quadrature_stretch``
+     - 1.5 deg
+     - missed: 16.7 deg, all 20 samples over
+     - same run
+   * - ``duty_corners``
+     - 1.5%
+     - 0.29% tt, 0.36% ss, 0.32% ff
+     - ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and ``ss``, ``ff``)
+   * - ``duty``
+     - 1.5%
+     - 1.43% (sample 7), 10 samples from 0.49 to 1.43%
+     - ``signoff sim signoff/ambraq.toml duty --corner ss -j 2``
+
+The duty codes before and after trim, without mismatch. Code 0 is value 32. A value under 32 is
+sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cml2cmos``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase
+     - Duty at code 0
+     - Value, code
+     - Duty after trim
+   * - tt
+     - ph0, ph90, ph180, ph270
+     - 49.63, 49.48, 49.48, 49.47%
+     - 33, 33, 35, 33 (codes 1, 1, 3, 1)
+     - 49.87, 49.72, 50.15, 49.71%
+   * - ss
+     - ph0, ph90, ph180, ph270
+     - 50.18, 50.22, 49.85, 50.10%
+     - 30, 31, 33, 31 (codes 34, 33, 1, 33)
+     - 49.80, 49.76, 50.13, 49.64%
+   * - ff
+     - ph0, ph90, ph180, ph270
+     - 49.08, 49.01, 49.01, 49.01%
+     - 35, 36, 37, 36 (codes 3, 4, 5, 4)
+     - 49.68, 49.80, 49.98, 49.80%
+
+Without mismatch every detector turns at 50.01% of vdd, the middle of the last step of its search,
+at every corner. Under mismatch at ss the thresholds spread from 48.9% to 51.5% of vdd, so the
+detector's own offset, far above the 3 mV of its plan, takes most of the margin after trim. The
+untrimmed duty under mismatch reaches 7.0% off 50% (sample 9). In samples 2 and 9 the ph90 trim
+ends at value 1, the end of its range, where the logic sets ``cal_fail``, although the duty there
+ends within 0.6% of 50%.
+
+A ``duty`` run takes 100 to 110 s of CPU at ss, of which about 20 s is the threshold search, and a
+``quad`` run 14.5 s. With the fault's three reruns of the ``buffer`` bench, the rows of this part
+take about 23 CPU minutes in CI (13 ``duty``, 23 ``quad`` and 6 ``buffer`` runs).
+
+Quadrature under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss every sample misses. Without mismatch the pairs agree with 90 degrees to 0.003 degrees, so
+the error is all mismatch, and most of it lies in the buffers. In sample 16 at tt (14.6 deg with
+the twelve-period read of the first version of the bench), the differential zero crossings of
+the ring nodes stood at 0, 88.8, 177.8 and 269.2 degrees, while the four buffers delayed their
+phases by 75.8, 62.1, 65.9 and 66.7 degrees. A buffer delay of about 66 degrees (370 ps at
+500 MHz) that moves by up to 10 degrees from buffer to buffer sets the error. An input offset
+would have to reach about 55 mV to move an edge by 10 degrees at the measured differential slope
+of 0.98 V/ns at the crossings, so the spread most likely arises in the single-ended stages after
+the input pair. That was not isolated here. ``cml2cmos`` is outside this part, so the row stays in
+``signoff/pending`` with its best figure.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - Caught by
+   * - ``tests/faults/duty_taps_swapped.patch``
+     - outer tap switches of ``duty_det`` wired to each other's tap
+     - ``duty_taps`` on the ``buffer`` bench, every corner
