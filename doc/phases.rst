@@ -2,7 +2,8 @@ Phases and duty
 ===============
 
 The four phases come straight off the ring. Stage 1 gives ph0 and ph180 and stage 3 gives ph90
-and ph270, and each of the four nodes pairs feeds one ``cml2cmos`` buffer per phase. Stages 2 and 4
+and ph270, each through its own ``cml2cmos`` on the stage's node pair (ph180 and ph270 with the
+inputs swapped). Stages 2 and 4
 carry the divider feed and three dummies, so all eight ring nodes see two buffer inputs. Each buffer
 drives 50 fF of PHY load and about 10 fF of wire, and a ``duty_det`` averages its output and
 compares it with a tap of an rppd divider, once a reference cycle. The logic reads the four
@@ -39,7 +40,7 @@ Three benches hold the rows of this part, and a fourth keeps the buffer's own fi
      - the ``quad`` circuit with a ``duty_det`` on every phase, the threshold search of each
        detector, then the logic's search on all four trims
      - ``duty``, ``duty_corners``
-     - 100 to 110 s
+     - 100 to 108 s
    * - ``buffer_trim``
      - the former buffer bench: duty, trim range and LSB, power and input capacitance at the corner
        frequency and at 720 MHz (``make buffer-trim``)
@@ -80,8 +81,8 @@ Row ``duty_taps`` reads ``buffer.det_window_ok``, which is 1 only when all six c
 
 A tap stuck at vdd/2 reads 51.2% high, and the two outer taps swapped read 51.2% high and 48.8%
 low, so either fails the row. The planted fault ``tests/faults/duty_taps_swapped.patch`` wires the
-outer tap switches of ``xschem/duty_det.sch`` to each other's tap, and the row reads 0 at tt on the
-patched copy (``signoff sim signoff/ambraq.toml buffer --corner tt`` after ``patch -p1`` and
+outer tap switches of ``xschem/duty_det.sch`` to each other's tap, and the row reads 0 at tt, ss
+and ff on the patched copy (``signoff sim signoff/ambraq.toml buffer --corner tt`` after ``patch -p1`` and
 ``make netlists``).
 
 Quadrature
@@ -106,7 +107,7 @@ every device keeps its mismatch:
    what the detector's filter settles to.
 
 The search follows ``ambraq_duty_trim`` exactly: offset binary from 32, each trial bit kept while
-``duty_hi`` is low, 0 never kept, and an end at 1, 0 or 63 flagged as at the limit. Six runs make
+``duty_hi`` is low, an end at 0 moved to 1, and an end at 0, 1 or 63 flagged as at the limit. Six runs make
 the six decisions and a seventh measures the trimmed duty. ``scripts/duty_measure.py`` replays
 every decision against the logged means and thresholds and fails the run if one differs from the
 logic's rule. It prints the duty of every phase at code 0 and after trim (from vdd/2 crossings),
@@ -115,9 +116,11 @@ distance from 50% after trim.
 
 Two things are not simulated. The tracking by one LSB that follows the search is left out, so the
 figure is that of the search's end, which lies up to one LSB under the detector's threshold. The
-detector's decision within about 1.5 mV of its threshold is not repeatable in simulation, because a
-weakly resolved StrongARM does not always flip the output latch, and the measured thresholds hold to
-about 0.1% of duty.
+threshold comes from the first clock edge, while in the top the comparator has been clocked for a
+long time. In a 20-cycle run of one detector at tt the kickback raised both comparator inputs by
+about 3 mV together, and their difference moved by 0.2 mV, so we take the first edge as
+representative. With a 200 ps maximum step the first-edge decision was not repeatable within about
+1.5 mV of the threshold, which is why the search runs at 20 ps.
 
 Results
 -------
@@ -186,22 +189,23 @@ sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cm
 
 Without mismatch every detector turns at 50.01% of vdd, the middle of the last step of its search,
 at every corner. Under mismatch at ss the thresholds spread from 48.9% to 51.5% of vdd, so the
-detector's own offset, far above the 3 mV of its plan, takes most of the margin after trim. The
+detector's own offset, far above the 3 mV it was sized for, takes most of the margin after trim. The
 untrimmed duty under mismatch reaches 7.0% off 50% (sample 9). In samples 2 and 9 the ph90 trim
 ends at value 1, the end of its range, where the logic sets ``cal_fail``, although the duty there
 ends within 0.6% of 50%.
 
-A ``duty`` run takes 100 to 110 s of CPU at ss, of which about 20 s is the threshold search, and a
-``quad`` run 14.5 s. With the fault's three reruns of the ``buffer`` bench, the rows of this part
-take about 23 CPU minutes in CI (13 ``duty``, 23 ``quad`` and 6 ``buffer`` runs).
+A ``duty`` run takes 100 to 108 s of CPU at ss, of which about 20 s is the threshold search, a
+``quad`` run 14.5 s and a ``buffer`` run 8 s. With the fault's three reruns of the ``buffer``
+bench, the rows of this part take about 29 CPU minutes in CI: 23 for 13 ``duty`` runs, 5.6 for 23
+``quad`` runs and 0.8 for 6 ``buffer`` runs.
 
 Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss every sample misses. Without mismatch the pairs agree with 90 degrees to 0.003 degrees, so
-the error is all mismatch, and most of it lies in the buffers. In sample 16 at tt (14.6 deg with
-the twelve-period read of the first version of the bench), the differential zero crossings of
-the ring nodes stood at 0, 88.8, 177.8 and 269.2 degrees, while the four buffers delayed their
+At ss 18 of the 20 samples miss. Without mismatch the pairs agree with 90 degrees to 0.003 degrees,
+so the error is all mismatch, and most of it lies in the buffers. We ran the deck of sample 16 at tt
+by hand for twelve periods with the ring nodes saved. The differential zero crossings of the ring
+nodes stood at 0, 88.8, 177.8 and 269.2 degrees, while the four buffers delayed their
 phases by 75.8, 62.1, 65.9 and 66.7 degrees. A buffer delay of about 66 degrees (370 ps at
 500 MHz) that moves by up to 10 degrees from buffer to buffer sets the error. An input offset
 would have to reach about 55 mV to move an edge by 10 degrees at the measured differential slope
