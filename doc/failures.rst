@@ -172,6 +172,7 @@ Threshold search stopped on a timestep too small (duty, tt and ss)
 
 Quadrature 16.7 degrees under mismatch (quad, ss)
    Over 20 fixed-seed samples at ss the quadrature error reaches 16.7 degrees, against 0.003 degrees
-   without mismatch. The ring's own phases stay within about 2.3 degrees, and the four buffers'
-   delays of about 66 degrees differ by up to 10 degrees. This is not fixed. The buffer's delay
+   without mismatch. The four buffers' delays of about 66 degrees differ by up to 10 degrees, and
+   in the worst sample the mismatch of the buffers' input pairs alone gives 13.9 degrees, that of
+   their single-ended stages 5.6 and that of the ring 1.9. This is not fixed. The buffer's delay
    spread must come down about five times, and the row stays in ``signoff/pending``.

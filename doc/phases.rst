@@ -203,15 +203,33 @@ Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss 18 of the 20 samples miss. Without mismatch the pairs agree with 90 degrees to 0.003 degrees,
-so the error is all mismatch, and most of it lies in the buffers. We ran the deck of sample 16 at tt
-by hand for twelve periods with the ring nodes saved. The differential zero crossings of the ring
-nodes stood at 0, 88.8, 177.8 and 269.2 degrees, while the four buffers delayed their
-phases by 75.8, 62.1, 65.9 and 66.7 degrees. A buffer delay of about 66 degrees (370 ps at
-500 MHz) that moves by up to 10 degrees from buffer to buffer sets the error. An input offset
-would have to reach about 55 mV to move an edge by 10 degrees at the measured differential slope
-of 0.98 V/ns at the crossings, so the spread most likely arises in the single-ended stages after
-the input pair. That was not isolated here. ``cml2cmos`` is outside this part, so the row stays in
-``signoff/pending`` with its best figure.
+so the error is all mismatch, and most of it comes from the buffers' input pairs. We ran the deck of
+sample 16 at ss (16.7 degrees) by hand four times, each time with the kit's mismatch switched off
+(``mm_ok=0``) on every device but one group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices keeping their mismatch
+     - Quadrature error
+   * - ring stages and bias
+     - 1.9 deg
+   * - input pair and tail of each ``cml2cmos`` (XM0 to XM2)
+     - 13.9 deg
+   * - single-ended stages of each ``cml2cmos`` (XM3 to XM12)
+     - 5.6 deg
+   * - trim DAC of each ``cml2cmos``
+     - 1.1 deg
+
+Their root sum of squares is 15.2 degrees, close to the 16.7 of the whole sample. The input
+pair's offset does not act through the input slope alone, which at 0.98 V/ns (tt) would need about
+55 mV to move an edge by 10 degrees. It unbalances the currents into the diode loads and the
+mirror, and the slow single-ended node turns that into a delay. In a hand run of sample 16 at tt
+the ring's differential crossings stood within 2.3 degrees of quadrature, while the four buffers
+delayed their phases by 75.8, 62.1, 65.9 and 66.7 degrees, so a buffer delay of about 66 degrees
+(370 ps at 500 MHz) that moves by up to 10 degrees sets the error. ``cml2cmos`` is outside this
+part, so the row stays in ``signoff/pending`` with its best figure. A larger input pair and a
+shorter buffer delay are where the repair should start.
 
 Faults
 ------
