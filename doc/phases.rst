@@ -45,7 +45,7 @@ Three benches hold the rows of this part, and a fourth keeps the buffer's own fi
      - the former buffer bench: duty, trim range and LSB, power and input capacitance at the corner
        frequency and at 720 MHz (``make buffer-trim``)
      - none
-     - about 20 min
+     - 72 s
 
 The ring runs at the band and vctrl that ``benches/loop_presets.toml`` gives for the corner's
 divide ratio (band 6 at 0.611 V at tt, band 1 at 0.508 V at ss, band 12 at 0.6 V at ff). It starts
@@ -198,6 +198,45 @@ A ``duty`` run takes 100 to 108 s of CPU at ss, of which about 20 s is the thres
 ``quad`` run 14.5 s and a ``buffer`` run 8 s. With the fault's three reruns of the ``buffer``
 bench, the rows of this part take about 29 CPU minutes in CI: 23 for 13 ``duty`` runs, 5.6 for 23
 ``quad`` runs and 0.8 for 6 ``buffer`` runs.
+
+The ``buffer_trim`` bench, which no row reads, gives the buffer's own figures without mismatch. It
+drives each buffer from a copy of the ring stage's core fed by sine sources, at the corner's
+frequency (``signoff sim signoff/ambraq.toml buffer_trim --corner tt``, also ``ss`` and ``ff``, or
+``make buffer-trim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty at code 0
+     - Trim range
+     - LSB (at the ends)
+     - Duty at 720 MHz
+     - Power
+     - Input capacitance
+   * - tt
+     - 49.76%
+     - 45.49 to 54.24%
+     - 0.141% (0.150%)
+     - 49.95%
+     - 209 uW
+     - 3.39 fF
+   * - ss
+     - 49.87%
+     - 44.66 to 55.63%
+     - 0.177% (0.194%)
+     - 49.94%
+     - 186 uW
+     - 3.31 fF
+   * - ff
+     - 49.49%
+     - 45.89 to 53.08%
+     - 0.116% (0.120%)
+     - 49.57%
+     - 238 uW
+     - 3.48 fF
+
+The CPU times above were measured on the machine that made these runs.
 
 Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
