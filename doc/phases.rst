@@ -188,8 +188,10 @@ sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cm
      - 49.68, 49.80, 49.98, 49.80%
 
 Without mismatch every detector turns at 50.01% of vdd, the middle of the last step of its search,
-at every corner. Under mismatch at ss the thresholds spread from 48.9% to 51.5% of vdd, so the
-detector's own offset, far above the 3 mV it was sized for, takes most of the margin after trim. The
+at every corner. Under mismatch at ss the 40 thresholds spread from 48.9% to 51.5% of vdd, with a
+standard deviation of 0.59% (6.8 mV). The detector's own offset, well above the 3 mV it was sized
+for, takes most of the margin after trim, and it would move the monitor's 48.5% and 51.5% windows
+by as much. The
 untrimmed duty under mismatch reaches 7.0% off 50% (sample 9). In samples 2 and 9 the ph90 trim
 ends at value 1, the end of its range, where the logic sets ``cal_fail``, although the duty there
 ends within 0.6% of 50%.
