@@ -157,3 +157,28 @@ Too few periods for the local fit (model, tt and ss)
    of vlo at ss). Each ramp now lasts 24 periods of its band at the slowest corner, only periods
    wholly inside a sweep are kept, and the fit widens to its seven nearest points up to 80 mV.
    The tt run now has 9 to 17 periods within 50 mV of every point.
+
+Agreement
+---------
+
+Wrong-sign C1 step on an ideal loop (agree, the model at its defaults)
+   The first version judged each correction on the step of C1 alone, as the loop bench's lock run
+   does. R times the vctrl node's capacitance is two to three reference periods, so C1 still
+   follows the earlier events for a cycle or two. The model at its default parameters, whose cp
+   always pumps the right way, gave one wrong sign: the first event after the phase step (div
+   lagging by 140 ps) still moved C1 down by 62 uV. Each correction is now judged on the settled
+   level (C1 v1 + C2 vctrl) / (C1 + C2).
+
+Stop condition armed after resume (agree control block, a small deck run by hand)
+   ngspice keeps a ``stop when`` condition after it has fired, so the first ``resume`` stopped
+   again at once and the run ended at 45 ns. The control block deletes each condition before it
+   sets the next.
+
+Model started from the preset, not from the top's state (agree, tt and ss)
+   The first version started the model with both filter nodes at vc0 and its ring scaled to the
+   top's free-running frequency at vc0. The top's vctrl, however, sits about 2.5 mV below C1 at
+   the first div edge, and its free-running frequency belongs to that lower vctrl, so the two loops
+   began with different filter states. ``agree.step_error_pct`` read 94.7% at tt and 79.9% at ss.
+   The model now takes C1 and vctrl from the transistor record at its first div edge, and its ring
+   is scaled at the average vctrl of the free run. The runs with this start read 36.5% at tt and
+   65.6% at ss, on transistor runs that repeat the earlier ones to the picosecond.

@@ -37,6 +37,11 @@ its enable, since its mirror and cascode gates start from their clamps. At tt C1
 started 300 ps off, so the steps follow the enable and not the error. The figure reads 1 at tt, 6 at
 ss and 0 at ff, and the case stands open in ``signoff/pending`` (``lock_correction``).
 
+Rows ``lock_count`` and ``lock_correction`` now read the agreement bench instead (doc/model.rst,
+Agreement). Its transistor run starts the same way, runs 16 reference cycles with a reference phase
+step after the fifth, so the error takes both signs, and judges each correction on the filter's
+settled level rather than on C1 alone. No row reads this lock run any more.
+
 The settling run keeps every block on vctrl and on the PFD inputs as transistors and replaces the
 ring, its buffers and the dividers by an XSPICE oscillator that drives a divider by the ratio
 (``spice/behavioural.spice``, ``vco_div_behav``). The oscillator is fitted at the corner within the

@@ -197,3 +197,308 @@ than the linear 45-degree condition assumes, but no run has tested that yet.
 In the tracking step, the bank steps by one unit (13.6 fF at tt) while the unit (11.0 fF) jumps
 back within 1.44 ns. The period jumps for the one cycle in which the gate is still moving, and
 the 2.6 fF that the unit lacks leaves a frequency step of about 1.5%, which the loop takes up.
+
+Agreement
+---------
+
+The agreement bench compares the model with the whole transistor top on one run of 16 reference
+cycles, both started in lock, with a reference phase step part-way so that the error takes both
+signs. ``signoff sim signoff/ambraq.toml agree --corner CORNER`` runs ``scripts/agree_bench.py``,
+which makes the model bench's block runs at the corner (``model_bench.measure_blocks``), then the
+transistor run, then the model run, and compares them cycle by cycle. The same transistor run is the
+lock run of the two-run substitute of doc/loop.rst, so rows ``lock_count`` and ``lock_correction``
+read it.
+
+Transistor run
+~~~~~~~~~~~~~~
+
+The deck is ``benches/loop.sp`` with the corner's preset from ``benches/loop_presets.toml``
+(``loop_bench.deck`` and ``loop_bench.preset``), at a 40 ps maximum step. Its control block drives
+the run with ngspice's ``stop`` and ``resume``, so one run does what the loop bench needs a start
+run for:
+
+#. With the reference silent and the cp off, the top runs from its operating point until the first
+   rising div edge after 45 ns.
+#. The reference pulse is moved (``alter``) so that its first edge comes 300 ps after that div edge,
+   and the cp enable 2 ns after the reference edge, once the PFD has been cleared.
+#. While ref is low after edge 5, the pulse is moved again, so every edge from edge 6 on comes
+   600 ps early. That adds 600 ps of div lagging to an error of -59 ps at tt, +35 ps at ss and
+   +360 ps at ff (the top's ring starts 0.5 to 1% slow), so every run has decided errors of both
+   signs.
+#. The run stops 2 ns after reference edge 16.
+
+Each stop condition stays armed across a ``resume``, so the block deletes it before the next one.
+The ph0 frequency between 30 ns and the first reference edge, with the cp still off, is the top's
+free-running frequency at the preset (``agree.free_run_mhz``).
+
+Model run
+~~~~~~~~~
+
+``model/agree_bench.sv`` runs the model alone (no logic) at the same band, Icp code and ratio. Both
+loops must start from the same state, and the top's state is not quite the preset: at the first div
+edge its vctrl sits 1.9 to 2.6 mV below C1, although both start at vc0. That is no DC load, since an
+operating point of the cp (off and on) and the window with vctrl held at 0.611 V draws under 0.1 nA
+(a deck run by hand at tt). The gap shrinks as the run goes on (3.0 mV averaged over 30 to 56 ns at
+tt, 2.6 mV at 56 ns), which fits charge that the ring's varactors took from vctrl while the ring
+started from its kick. So the bench takes its start from the transistor record:
+
+* the top's free-running frequency, from ph0 between 30 ns and the first reference edge, and the
+  average vctrl over the same span (``agree.free_run_mhz``, ``agree.free_run_vctrl_v``). The
+  model's ring is scaled so that it runs at that frequency at that vctrl (``ring_factor``, printed
+  as ``agree.ring_factor``);
+* C1 and vctrl averaged over the 2 ns before the first div edge. The model takes them at its own
+  first div edge (``agree.start_vctrl_mv`` is vctrl less C1).
+
+The model's reference edges then come at the same times after its first div edge as the
+transistors' after theirs (``agree_ref.txt``), and its cp comes on at the same moment. The bench
+prints every ref, div and ph0 edge, and C1 and vctrl every 50 ps.
+
+Figures
+~~~~~~~
+
+Both records go through the same functions. At each reference edge 0 to 16 the phase error is the
+nearest div edge less the ref edge, and C1 and vctrl are sampled 0.5 ns ahead of the earlier of the
+two edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``agree.count_errors``
+     - Divider cycles 0 to 15 whose ph0 count differs from the ratio (row ``lock_count``)
+   * - ``agree.correction_errors``
+     - Events 1 to 15 with an error of 100 ps or more whose step of the settled filter level to the
+       next event, times the sign of the model's Kvco at vc0, has the other sign: up when div lags
+       (row ``lock_correction``). Event 0 acts before the cp is on and is not judged
+   * - ``agree.step_error_pct``
+     - The larger of ``agree.phase_error_pct`` and ``agree.c1_error_pct``: the largest difference
+       of model and transistors over edges 0 to 16 in the phase error and in C1 (from its value at
+       event 0), each in percent of the transistors' own swing (row ``model_agreement``)
+   * - ``agree.model_correction_errors``
+     - The same correction count on the model's run
+
+The settled level is (C1 v1 + C2 vctrl) / (C1 + C2), with C1 and the vctrl node's capacitance
+(drawn C2 plus the measured load at vc0) from the block runs. It is the level that C1 reaches once an
+event's charge has shared out. C1 alone is no good for the sign, because R times the vctrl node's
+capacitance is 20 kOhm times 2.55 pF at tt, about two and a half reference periods, so C1 still
+follows the earlier events for a cycle or two. The model at its default parameters shows it: after
+five cycles of div leading, the first event with div lagging by 140 ps still moves C1 down by 62 uV,
+while the settled level goes up (``tests/test_agree_bench.py``).
+
+Results
+~~~~~~~
+
+Each column is one run, ``signoff sim signoff/ambraq.toml agree --corner CORNER``. A run takes 277
+to 359 s of CPU: 130 to 144 s for the block runs, 156 to 213 s for the transistor run and 6 to 7 s
+for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - agree.count_errors
+     - 0
+     - 0
+     - 0
+     - lock_count, met
+   * - agree.correction_errors
+     - 1 of 11
+     - 0 of 9
+     - 0 of 14
+     - lock_correction, missed at tt
+   * - agree.step_error_pct
+     - 36.5
+     - 65.6
+     - 15.3
+     - model_agreement, missed at tt and ss
+   * - agree.phase_error_pct
+     - 29.9
+     - 65.6
+     - 15.3
+     -
+   * - agree.c1_error_pct
+     - 36.5
+     - 40.6
+     - 10.0
+     -
+   * - agree.model_correction_errors
+     - 0
+     - 1
+     - 0
+     -
+   * - agree.start_error_ps
+     - -352.1
+     - -351.6
+     - -351.9
+     -
+   * - agree.step_ps
+     - -600.4
+     - -600.1
+     - -599.6
+     -
+   * - agree.free_run_mhz
+     - 497.01
+     - 596.76
+     - 395.90
+     -
+   * - agree.start_vctrl_mv
+     - -2.56
+     - -1.90
+     - -2.40
+     -
+   * - agree.ring_factor
+     - 0.9989
+     - 1.0024
+     - 0.9727
+     -
+
+The tt run, cycle by cycle (phase error in ps, C1 and the settled level in uV from event 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Error, transistors
+     - Error, model
+     - C1, transistors
+     - C1, model
+     - Settled, transistors
+     - Settled, model
+   * - 1
+     - -262.7
+     - -247.5
+     - -62.8
+     - -64.6
+     - -13.5
+     - -4.4
+   * - 2
+     - -180.7
+     - -126.6
+     - -109.5
+     - -157.2
+     - -28.5
+     - -149.8
+   * - 3
+     - -105.5
+     - -6.5
+     - -143.9
+     - -244.9
+     - -38.4
+     - -226.5
+   * - 4
+     - -50.4
+     - 102.1
+     - -137.1
+     - -305.5
+     - 14.5
+     - -235.0
+   * - 5
+     - -58.7
+     - 190.3
+     - -39.3
+     - -327.4
+     - 209.8
+     - -181.6
+   * - 6
+     - 612.7
+     - 857.3
+     - -71.9
+     - -307.1
+     - 106.6
+     - -77.9
+   * - 7
+     - 552.8
+     - 841.1
+     - 119.3
+     - -132.2
+     - 471.7
+     - 405.8
+   * - 8
+     - 484.7
+     - 769.7
+     - 332.3
+     - 146.1
+     - 758.7
+     - 880.6
+   * - 9
+     - 402.8
+     - 666.5
+     - 553.7
+     - 478.8
+     - 1026.2
+     - 1314.6
+   * - 10
+     - 327.5
+     - 550.0
+     - 768.3
+     - 827.1
+     - 1257.1
+     - 1689.6
+   * - 11
+     - 251.4
+     - 435.6
+     - 969.0
+     - 1162.7
+     - 1447.8
+     - 1998.0
+   * - 12
+     - 180.0
+     - 331.3
+     - 1149.4
+     - 1467.4
+     - 1609.6
+     - 2241.1
+   * - 13
+     - 124.5
+     - 244.4
+     - 1303.3
+     - 1731.1
+     - 1737.4
+     - 2424.8
+   * - 14
+     - 85.8
+     - 175.3
+     - 1431.4
+     - 1950.7
+     - 1832.0
+     - 2559.0
+   * - 15
+     - 46.2
+     - 125.7
+     - 1540.1
+     - 2127.8
+     - 1907.9
+     - 2653.9
+   * - 16
+     - 25.3
+     - 92.5
+     - 1622.3
+     - 2267.2
+     - 1952.4
+     - 2720.6
+
+Two things part the loops at tt and ss. First, the first-loop cp delivers little charge for four
+to five cycles after its enable, since its mirror and cascode gates start from their clamps (DR14).
+At tt the transistors' settled level moves by 0.06 uV per ps of error in events 1 and 2, where the
+model's moves by 0.59 to 0.61, and it rises by 53 uV in event 3 with div leading by 105 ps, which is
+the one correction error at tt. So the step finds the model 857 ps off where the transistors are
+613 ps off. From the step on the two cps agree: a least-squares line of the settled step against
+the error over events 6 to 15 gives 0.575 uV/ps on transistors and 0.562 in the model at tt.
+
+Second, the model's Kvco is lower than the top's. A line through the top's ph0 frequency against
+its vctrl, each averaged over a reference cycle, gives 457.5 MHz/V at tt, 475.5 at ss and 259.6 at
+ff over the 17 cycles, where the model gives 390.1, 429.6 and 238.7 at the start. Its 13-point
+table is straight over each 43 to 45 mV segment, and the first-loop varactor curves sharply within
+one. With less Kvco the model's ring answers the step more slowly, which is most of the 65.6% at
+ss, where the transistors settle to 8 ps by edge 16 and the model is still 548 ps off. At ff both
+effects are smaller, and the run meets the 20% limit.
+
+The model's one wrong sign at ss is at event 4, with div lagging by 102 ps. Its up pulse carries
+1.28 fC, less than the 1.48 fC that its cp leak (-74 nA, from the pfd run at ss) takes each cycle.

@@ -40,10 +40,12 @@ CI runs `signoff run signoff/ambraq.toml` on every landing.
 | lock_typical, phase error over the last ten cycles | 50 ps or less | 24.5 ps | schematic, settling run | loop bench, tt |
 | lock_corners | 50 ps or less | 35.4 ps (ss); 24.5 ps tt, 12.3 ps ff | schematic, settling run | loop bench, tt, ss, ff |
 | spur (stretch) | -40 dBc or less | -51.7 dBc (ss); -60.6 tt, -63.9 ff | schematic, settling run | loop bench, tt, ss, ff |
-| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, lock run | loop bench, tt, ss, ff |
+| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, agreement bench's transistor run | agreement bench, tt, ss, ff |
+| lock_correction (own row), corrections of the wrong sign | 0 | 1 of 11 at tt; 0 at ss and ff (pending) | schematic, agreement bench's transistor run | agreement bench, tt, ss, ff |
+| model_agreement, model against transistors on a phase step | 20% or less | 65.6% (ss); 36.5% tt, 15.3% ff (pending) | model and schematic | agreement bench, tt, ss, ff |
 | duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
 | track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench, every corner at -40 and 125 C |
-| quadrature, duty, jitter, model, agreement, logic and flow rows | | not built yet | | `signoff/pending` |
+| quadrature, duty, jitter, model, logic and flow rows | | not built yet | | `signoff/pending` |
 
 The figures come from `signoff sim` of each bench at each corner, the runs that `signoff run
 signoff/ambraq.toml` makes in CI (the settling figures from the 4 us run of doc/loop.rst, Results). The loop rows come from two runs in place of the whole transistor
