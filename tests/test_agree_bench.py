@@ -306,3 +306,13 @@ def test_model_run_corrects_with_the_right_sign(tmp_path):
     assert -100e-6 < c1[1] - c1[0] < -30e-6
     # C1 alone still falls for a cycle after the error turns to div lagging
     assert error[6] > 100 * PS and c1[7] < c1[6]
+
+
+def test_bench_outside_signoff_fails_with_a_message(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "agree_bench.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "SIGNOFF_CORNER is not set" in done.stderr
+    assert done.stdout == ""
