@@ -2,7 +2,6 @@
 """Agreement bench: the model and the whole transistor top, both started in lock, on one reference
 phase step."""
 
-import math
 import os
 import re
 import resource
@@ -34,7 +33,7 @@ SETTLE = 45e-9
 START_SPAN = 2e-9
 
 # Reference edges 1 to STEP_EDGE - 1 keep the start's phase, and every edge from STEP_EDGE on comes
-# STEP earlier, which turns the error from div leading to div lagging.
+# STEP earlier, which adds twice the start's error of div leading as div lagging.
 STEP_EDGE = 6
 STEP = -2 * LOCK_START
 CYCLES = 15
@@ -50,7 +49,8 @@ def control(vdd, data):
     low after edge STEP_EDGE - 1."""
     half = 0.5 * vdd
     vectors = "v(ref) v(div) v(ph0) v(xtop.xlpf.zero) v(xtop.vctrl)"
-    stop = SETTLE + (12 / 8 + CYCLES + 3) * REFERENCE_PERIOD
+    # only a bound: the run stops at tend
+    stop = SETTLE + (CYCLES + 4.5) * REFERENCE_PERIOD
 
     def reference(delay):
         return (f"alter @vref[pulse] = [ 0 {vdd:g} $&{delay} 100p 100p {0.495 * REFERENCE_PERIOD * 1e9:g}n "
@@ -228,7 +228,7 @@ def sample(time, value, moments):
 def settled(c1, vctrl, c1_f, c2_f):
     """The level that C1 and vctrl settle to once the charge on them has shared out. The step of C1
     alone over a cycle still carries the tail of earlier events, since R times the vctrl node's
-    capacitance is about two reference periods, so a correction is judged on this level."""
+    capacitance is two to three reference periods, so a correction is judged on this level."""
     if c1_f <= 0 or c2_f <= 0:
         raise MeasureError(f"filter capacitances of {c1_f:g} and {c2_f:g} F")
     return (c1_f * np.asarray(c1, dtype=float) + c2_f * np.asarray(vctrl, dtype=float)) / (c1_f + c2_f)
