@@ -2,11 +2,12 @@ Ambraq loop settling with behavioural oscillator and dividers
 .include ../spice/behavioural.spice
 
 * preset codes and oscillator fit (defaults; loop_bench.py appends the corner's own)
-.param ratio=10 band=6 icp=16 vc0=0.6 tref=1.5n tcp=30n f0=500e6 kvco=250e6 cvctrl=350f
+.param ratio=10 band=6 icp=16 vc0=0.6 tref=1.5n tcp=30n f0=500e6 kvco=250e6 cvctrl=350f ddelay=1p dedge=30p
 
 .include loop_sources.sp
 
-* the analog top on transistors, less the ring, its buffers, the dividers and the duty detectors
+* the analog top on transistors, less the ring, its buffers, the dividers and the duty detectors.
+* The four detectors on ref moved the offset by 0.74 ps at tt and tripled the run (doc/loop.rst).
 xbias bias_en vbn vbcp vdd 0 bias
 xpfd ref div up dn upb dnb vdd 0 pfd
 xcp up upb dn dnb cp_en icp0 icp1 icp2 icp3 icp4 icp5 vbcp vctrl vdd 0 cp
@@ -15,6 +16,7 @@ xwindow vctrl ref vc_preset vhi vlo vdd 0 vctrl_window
 
 * oscillator and dividers fitted at the corner: ph0 stands for the ring's output
 xvco vctrl ph0 div vdd 0 vco_div_behav f0={f0} kvco={kvco} vc0={vc0} cin={cvctrl} n={ratio}
++ ddelay={ddelay} dedge={dedge}
 
 * estimated wire loads of the top on the nets kept here
 cw_vctrl vctrl 0 20f

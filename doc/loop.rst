@@ -8,7 +8,7 @@ ratio) are static inputs driven through 1 kOhm, and the trims sit at code 0. The
 50 MHz pulse with 100 ps edges through 50 Ohm, and each phase drives 50 fF.
 
 A run of the whole top from a 1.2 ns phase error until it has settled takes over 30 minutes a
-corner here (see Run time), so the loop bench makes two runs in its place at every corner:
+corner here (see Run time), so the loop bench makes a settling run in its place at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -17,30 +17,22 @@ corner here (see Run time), so the loop bench makes two runs in its place at eve
      - Blocks
      - Length
      - Figures
-   * - lock run
-     - the whole top on transistors, started in lock 300 ps off
-     - ten reference cycles
-     - ``loop.count_errors`` (and ``loop.correction_errors``, open)
+   * - start run
+     - the whole top on transistors, reference silent and cp off
+     - 60 ns
+     - ``loop.preset_mhz``, ``loop.div_delay_ps``, ``loop.div_rise_ps``
    * - settling run
      - bias, PFD, cp, filter and window on transistors, oscillator and dividers behavioural
      - 4 us from a 1.2 ns error
-     - ``loop.start_error_ps``, ``loop.phase_error_ps``, ``loop.spur_dbc``
+     - ``loop.start_error_ps``, ``loop.phase_error_ps``, ``loop.settle_drift_ps``, ``loop.spur_dbc``
 
-The lock run shows that the transistor loop divides by the ratio: ``loop.count_errors`` counts the
-divider cycles whose ph0 count differs from the ratio (row ``lock_count``). It should also show a
-correction of the right sign, and it does not yet. The charge of each PFD event ends on C1, so C1
-should step with the sign of the phase error (up when div lags), and ``loop.correction_errors``
-counts the cycles with an error of 100 ps or more whose C1 step, times the sign of the fitted Kvco,
-has the other sign. The cp, however, delivers little charge for the first four to five cycles after
-its enable, since its mirror and cascode gates start from their clamps. At tt C1 stepped by -85,
--64, -47, -4 and +87 uV over the first five cycles both when the run started 200 ps off and when it
-started 300 ps off, so the steps follow the enable and not the error. The figure reads 1 at tt, 6 at
-ss and 0 at ff, and the case stands open in ``signoff/pending`` (``lock_correction``).
-
-Rows ``lock_count`` and ``lock_correction`` now read the agreement bench instead (doc/model.rst,
-Agreement). Its transistor run starts the same way, runs 16 reference cycles with a reference phase
+The whole top in lock, which shows that the transistor loop divides by the ratio and corrects with
+the right sign, is the agreement bench's transistor run (doc/model.rst, Agreement): rows
+``lock_count`` and ``lock_correction`` read it. It runs 16 reference cycles with a reference phase
 step after the fifth, so the error takes both signs, and judges each correction on the filter's
-settled level rather than on C1 alone. No row reads this lock run any more.
+settled level. The loop bench's own ten-cycle lock run, which served those rows before, is gone. At
+tt it showed the first-loop cp delivering little charge for four to five cycles after its enable (C1
+stepped by -85, -64, -47, -4 and +87 uV both from 200 and from 300 ps off).
 
 The settling run keeps every block on vctrl and on the PFD inputs as transistors and replaces the
 ring, its buffers and the dividers by an XSPICE oscillator that drives a divider by the ratio
@@ -84,13 +76,23 @@ creeps back with a time constant of about 0.6 us, and the settling run with abou
 1.1 us at ss. At 3 us it still read 43.1 ps at ss (27.8 ps at tt, 11.1 ps at ff), so the settling
 run lasts 4 us, where it reads 35.4 ps at ss. What is left by then is mostly a static offset of 24 ps
 at tt, 35 ps at ss and -12 ps at ff, against 2.7, 12.6 and -13.5 ps for the whole loop. The divider
-output of the settling run is a 30 ps bridge edge with no drive resistance, while the PFD of the whole
-loop sees div456's own edge, and the PFD's delay follows its input slew. Fitting that edge to the
-divider bench is the next step for the settling run. The largest phase error over its last ten reference cycles is
+output of the settling run was a 30 ps bridge edge 1 ps after the oscillator's, while the PFD of the
+whole loop sees div456's own edge, and the PFD's delay follows its input slew. So the bench now takes
+the divider's delay after ph0 and its 10-90% rise time from the top's own start run at the corner
+(median over the divider edges after 30 ns) and gives them to the behavioural divider. At tt that is
+568 ps and 127 ps, and the settling run's offset moved from 24.7 ps to -9.6 ps (the whole loop
+gave 2.7 ps). The duty detectors clock on ref in the top. With the four of them on ref in the
+settling run the offset at tt read -8.9 ps against -9.6 ps without, and the run took 11.7 minutes
+instead of 4.3, so the bench leaves them out (``signoff sim`` of the loop bench at tt, and the same
+settling deck by hand without the detectors). The largest phase error over its last ten reference cycles is
 ``loop.phase_error_ps``. Its maximum time step is 50 ps, since every edge that
 the PFD sees comes from a source or an XSPICE bridge, whose breakpoints set the steps at the edges.
 At tt, with the divider counting the oscillator's own digital edges, it stayed within 5 ps of a run
 with a 10 ps step and a bridged divider over the 2 us that the latter lasted.
+
+A worst error alone passes an error that is still sweeping, say from +45 to -45 ps over the last ten
+cycles. So ``loop.settle_drift_ps`` gives the change of the mean error from the first five to the
+last five of those cycles, and row ``settle_drift`` holds it at 5 ps. At tt it reads 0.065 ps.
 
 Bring-up
 --------

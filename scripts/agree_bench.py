@@ -13,7 +13,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_bench  # noqa: E402
-import loop_measure  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 import model_loop  # noqa: E402
@@ -21,8 +20,13 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_PERIOD = loop_bench.REFERENCE_PERIOD
-LOCK_START = loop_bench.LOCK_START
+LOCK_START = 300e-12
 CP_DELAY = 2e-9
+
+# An event of DECIDED_ERROR or more must move the filter the right way; C1 and vctrl are read
+# PULSE_MARGIN ahead of each event.
+DECIDED_ERROR = 100e-12
+PULSE_MARGIN = 0.5e-9
 
 # The ring runs free with the cp off from FREE_RUN_FROM until the first reference edge, which comes
 # LOCK_START after the first rising div edge past SETTLE.
@@ -215,7 +219,7 @@ def cycles(ref, div, ph0, count):
         raise MeasureError(f"reference edge {k} at {ref[k] * 1e9:.3f} ns has no div edge within half a period")
     ph0 = np.asarray(ph0, dtype=float)
     counts = np.array([np.count_nonzero((ph0 >= a) & (ph0 < b)) for a, b in zip(matched[:-1], matched[1:])])
-    return error, np.minimum(ref, matched) - loop_measure.PULSE_MARGIN, counts
+    return error, np.minimum(ref, matched) - PULSE_MARGIN, counts
 
 
 def sample(time, value, moments):
@@ -242,7 +246,7 @@ def corrections(error, level, kvco):
         raise MeasureError("Kvco of zero")
     event = np.asarray(error, dtype=float)[1:-1]
     step = np.diff(np.asarray(level, dtype=float))[1:]
-    decided = np.abs(event) >= loop_measure.DECIDED_ERROR
+    decided = np.abs(event) >= DECIDED_ERROR
     wrong = decided & (np.sign(step) * np.sign(kvco) != np.sign(event))
     return int(np.count_nonzero(decided)), int(np.count_nonzero(wrong))
 

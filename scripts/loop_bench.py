@@ -2,9 +2,9 @@
 """Closed-loop and power benches: the corner's preset codes into the decks, and each first reference
 edge placed a set time after a divider edge, found by a short run with the charge pump off.
 
-loop   two runs in place of one: ten reference cycles of the whole top on transistors, started in
-       lock (lock.dat), and the settling run with the oscillator and dividers behavioural, fitted at
-       the corner to the top's own free-running frequency and to the ring in the preset band (loop.dat)
+loop   the top's start run on transistors, then the settling run with the oscillator and dividers
+       behavioural, fitted at the corner to the top's own free-running frequency, its divider edge and
+       the ring in the preset band (loop.dat)
 full   the whole top on transistors for 2 us (loop.dat), a make target
 power  the whole top in lock at 600 MHz
 """
@@ -22,9 +22,8 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_EDGE_AFTER = 30e-9
 REFERENCE_PERIOD = 20e-9
-LOCK_START = 300e-12
-LOCK_CYCLES = 10
 FIT_PERIODS = 24
+BEHAVIOURAL_EDGE = 30e-12  # ph0's 0-100% edge in spice/behavioural.spice
 
 
 def control(vectors, stop, data, step=20e-12):
@@ -126,18 +125,20 @@ def main():
                 print(f"{match[1]} = {match[2]}")
         return
 
-    # ten reference cycles on transistors, started in lock
-    first = edge + LOCK_START
-    vectors = "v(ref) v(div) v(ph0) v(xtop.xlpf.zero)"
-    simulate(folder, "lock_run", deck("loop", values | reference_at(first),
-                                      control(vectors, first + (LOCK_CYCLES + 1.5) * REFERENCE_PERIOD, "lock.dat")))
+    # the divider's delay after ph0 and its edge, from the same record, for the settling run
+    time, found = measure.read_wrdata(folder / "start.dat", ("div", "ph0"))
+    delay, rise = measure.divider_edge(time, found["div"], found["ph0"], FIRST_EDGE_AFTER)
+    print(f"div_delay_ps = {delay * 1e12:.2f}")
+    print(f"div_rise_ps = {rise * 1e12:.2f}")
+    dedge = rise / 0.8
+    ddelay = max(delay + 0.5 * BEHAVIOURAL_EDGE - 0.5 * dedge, 1e-12)
 
     # settling run, oscillator fitted at the corner
     ring = fit(folder, values, freq)
     print(f"fit_kvco_mhz_per_v = {ring['kvco'] * 1e-6:.4f}")
     print(f"fit_cvctrl_ff = {ring['cvctrl'] * 1e15:.2f}")
-    (folder / "fit.txt").write_text(f"kvco = {ring['kvco']:.6e}\ncvctrl = {ring['cvctrl']:.6e}\n")
-    oscillator = values | {"f0": f"{freq:.6e}", "kvco": f"{ring['kvco']:.6e}", "cvctrl": f"{ring['cvctrl']:.4e}"}
+    oscillator = values | {"f0": f"{freq:.6e}", "kvco": f"{ring['kvco']:.6e}", "cvctrl": f"{ring['cvctrl']:.4e}",
+                           "ddelay": f"{ddelay:.4e}", "dedge": f"{dedge:.4e}"}
     edge, _ = start_run(folder, "loop_settle", oscillator, "ph0")
     simulate(folder, "settle_run", deck("loop_settle", oscillator | reference_at(edge + start)))
 

@@ -308,6 +308,40 @@ def band_figures(bands):
     return figures
 
 
+# Divider edge
+
+def divider_edge(time, div, ph0, after):
+    """Delay from the last ph0 rising edge to each div rising edge after `after` (median), and the
+    10-90% rise time of div (median), from the whole top's own record."""
+    time = np.asarray(time, dtype=float)
+    div = np.asarray(div, dtype=float)
+    div_edges = rising_edges(time, div)
+    div_edges = div_edges[div_edges > after]
+    ph0_edges = rising_edges(time, ph0)
+    delays = []
+    for edge in div_edges:
+        before = ph0_edges[ph0_edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError(f"no div edge after {after * 1e9:g} ns with a ph0 edge ahead of it")
+    low, high = float(np.min(div)), float(np.max(div))
+    swing = high - low
+    if swing <= 0:
+        raise MeasureError("div does not switch")
+    start = rising_edges(time, div, threshold=low + 0.1 * swing)
+    end = rising_edges(time, div, threshold=low + 0.9 * swing)
+    rises = []
+    for edge in div_edges:
+        first = start[(start <= edge) & (start > edge - 1e-9)]
+        last = end[(end >= edge) & (end < edge + 1e-9)]
+        if first.size and last.size:
+            rises.append(last[0] - first[-1])
+    if not rises:
+        raise MeasureError("no whole div rising edge to time")
+    return float(np.median(delays)), float(np.median(rises))
+
+
 # Oscillator fit
 
 def average(time, value, start, end):

@@ -12,16 +12,20 @@ aout [clock] [out] toanalog
 .ends vco_behav
 
 * oscillator and divider by n in one: the divider counts the oscillator's own digital edges, so no
-* bridge samples the analog clock, and out carries the clock for the spur
+* bridge samples the analog clock, and out carries the clock for the spur. ddelay and dedge (0 to
+* 100%) place and shape the div edge; the settling run fits them to the top's own start run.
 .subckt vco_div_behav vctrl out div vdd vss params: f0=500e6 kvco=200e6 vc0=0.6 cin=1f n=10
++ ddelay=1p dedge=30p
 cin vctrl vss {cin}
 avco vctrl clock osc
 .model osc d_osc(cntl_array=[0 {vdd}] freq_array=[{f0-kvco*vc0} {f0+kvco*(vdd-vc0)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 adiv clock divided divide
-.model divide d_fdiv(div_factor={n} rise_delay=1e-12 fall_delay=1e-12)
-aout [clock divided] [out div] toanalog
+.model divide d_fdiv(div_factor={n} rise_delay={ddelay} fall_delay={ddelay})
+aout [clock] [out] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+adivout [divided] [div] todivider
+.model todivider dac_bridge(out_low=0 out_high={vdd} t_rise={dedge} t_fall={dedge})
 .ends vco_div_behav
 
 * divider by n

@@ -398,3 +398,25 @@ def test_oscillator_fit_needs_periods_a_step_and_a_capacitance():
         measure.oscillator_fit(time, vd, np.full_like(vctrl, 0.6), current, 12 * period, 16 * period)
     with pytest.raises(MeasureError):
         measure.oscillator_fit(time, vd, vctrl, -current, 12 * period, 16 * period)
+
+
+# Divider edge
+
+def test_divider_edge_known_delay_and_rise():
+    time = np.arange(0, 200e-9, 2e-12)
+    ph0 = 1e-9 + 2e-9 * np.arange(100)
+    div = ph0[::10] + 450e-12
+    ph0_wave = clock_wave(time, ph0, 2e-9, rise=50e-12)
+    div_wave = clock_wave(time, div, 20e-9, rise=100e-12)
+    delay, rise = measure.divider_edge(time, div_wave, ph0_wave, 30e-9)
+    assert delay == pytest.approx(450e-12, abs=1e-12)
+    assert rise == pytest.approx(80e-12, abs=2e-12)
+
+
+def test_divider_edge_without_edges_fails():
+    time = np.arange(0, 60e-9, 2e-12)
+    ph0_wave = clock_wave(time, 1e-9 + 2e-9 * np.arange(30), 2e-9)
+    with pytest.raises(MeasureError):
+        measure.divider_edge(time, clock_wave(time, [10e-9], 20e-9), ph0_wave, 30e-9)
+    with pytest.raises(MeasureError):
+        measure.divider_edge(time, np.zeros_like(time), ph0_wave, 30e-9)

@@ -92,6 +92,7 @@ def test_loop_known_answers(loop_folder):
     assert values["start_error_ps"] == pytest.approx(1200, abs=0.01)
     assert values["phase_error_ps"] == pytest.approx(37, abs=0.01)
     assert values["phase_offset_ps"] == pytest.approx(1e12 * np.mean(SETTLED), abs=0.01)
+    assert values["settle_drift_ps"] == pytest.approx(12.0, abs=0.01)
     assert values["spur_dbc"] == pytest.approx(-40, abs=0.1)
     assert values["freq_mhz"] == pytest.approx(500, abs=0.05)
     assert values["cycles"] == 30
@@ -105,6 +106,17 @@ def test_loop_known_answers(loop_folder):
 def test_loop_worst_in_either_order(tmp_path, settled, worst):
     write_loop(tmp_path / "loop.dat", settled=settled)
     assert figures(run("loop_measure.py", tmp_path))["phase_error_ps"] == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("settled, drift", [
+    (SETTLED[::-1], 12.0),
+    (list(np.linspace(45e-12, -45e-12, 10)), 50.0),
+    (list(np.linspace(-45e-12, 45e-12, 10)), 50.0),
+])
+def test_loop_drift_in_either_order(tmp_path, settled, drift):
+    # an error sweeping through zero stays within the 50 ps of the worst but drifts
+    write_loop(tmp_path / "loop.dat", settled=settled)
+    assert figures(run("loop_measure.py", tmp_path))["settle_drift_ps"] == pytest.approx(drift, abs=0.01)
 
 
 def test_loop_edge_at_record_end_left_out(tmp_path):
@@ -234,86 +246,3 @@ def test_plot_bad_input_fails(tmp_path, script):
     assert not (tmp_path / "out.png").exists()
 
 
-# Ten cycles started in lock
-
-def write_lock(folder, ratio=10, start=-200e-12, shrink=0.8, slope=-1e5, skip=None, kvco=250e6,
-               errors=None, ph0_offset=0.3e-9):
-    """ref at 50 MHz, div leading by 200 ps and closing in (or off by errors), ratio ph0 edges a
-    divider cycle from ph0_offset after div, C1 moving at slope V/s. skip drops one ph0 edge; kvco
-    goes to fit.txt."""
-    ref = 15e-9 + T_REF * np.arange(13)
-    div = ref + (start * shrink ** np.arange(13) if errors is None else np.asarray(errors))
-    ph0 = np.concatenate([a + ph0_offset + (b - a) * np.arange(ratio) / ratio for a, b in zip(div[:-1], div[1:])])
-    if skip is not None:
-        ph0 = np.delete(ph0, skip)
-    time = np.arange(0, ref[-1] + 1e-9, STEP)
-    columns = [clock_wave(time, ref, T_REF), clock_wave(time, div, T_REF),
-               clock_wave(time, ph0, T_REF / ratio), 0.6 + slope * time]
-    data = np.empty((time.size, 8))
-    for k, column in enumerate(columns):
-        data[:, 2 * k] = time
-        data[:, 2 * k + 1] = column
-    np.savetxt(folder / "lock.dat", data, fmt="%.8e")
-    (folder / "fit.txt").write_text(f"kvco = {kvco:.6e}\ncvctrl = 3.5e-13\n")
-    write_loop(folder / "loop.dat")
-
-
-def lock_run(folder, ratio="10"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_RATIO": ratio}
-    return subprocess.run([sys.executable, str(SCRIPTS / "loop_measure.py"), "loop.dat", "lock.dat", "fit.txt"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-def test_lock_known_answers(tmp_path):
-    write_lock(tmp_path)
-    values = figures(lock_run(tmp_path))
-    assert values["lock_start_ps"] == pytest.approx(-200, abs=0.5)
-    assert values["count_errors"] == 0
-    assert values["correction_cycles"] == 4
-    assert values["correction_errors"] == 0
-    assert values["phase_error_ps"] == pytest.approx(37, abs=0.01)
-
-
-@pytest.mark.parametrize("slope, kvco, wrong", [(-1e5, 250e6, 0), (1e5, 250e6, 4), (1e5, -250e6, 0), (-1e5, -250e6, 4)])
-def test_lock_correction_follows_c1_and_kvco(tmp_path, slope, kvco, wrong):
-    write_lock(tmp_path, slope=slope, kvco=kvco)
-    assert figures(lock_run(tmp_path))["correction_errors"] == wrong
-
-
-@pytest.mark.parametrize("slope, wrong", [(1e5, 0), (-1e5, 4)])
-def test_lock_div_lagging(tmp_path, slope, wrong):
-    # div lags, so the error is positive and C1 must rise
-    write_lock(tmp_path, start=200e-12, slope=slope)
-    values = figures(lock_run(tmp_path))
-    assert values["lock_start_ps"] == pytest.approx(200, abs=0.5)
-    assert values["correction_cycles"] == 4
-    assert values["correction_errors"] == wrong
-
-
-def test_lock_counts_ph0_from_div_edges(tmp_path):
-    # div swings from 200 ps early to 200 ps late with the first ph0 edge 50 ps after it, so a count
-    # between ref edges gains or loses an edge where the error changes sign
-    errors = np.array([-200, -150, -100, -50, 100, 150, 200, 150, 100, -100, -150, -200, -150]) * 1e-12
-    write_lock(tmp_path, errors=errors, ph0_offset=50e-12)
-    assert figures(lock_run(tmp_path))["count_errors"] == 0
-
-
-def test_lock_count_errors(tmp_path):
-    write_lock(tmp_path, skip=25)
-    assert figures(lock_run(tmp_path))["count_errors"] == 1
-    write_lock(tmp_path, ratio=12)
-    assert figures(lock_run(tmp_path, ratio="10"))["count_errors"] == 10
-    assert figures(lock_run(tmp_path, ratio="12"))["count_errors"] == 0
-
-
-def test_lock_without_error_or_fit_fails(tmp_path):
-    write_lock(tmp_path, start=-110e-12)
-    result = lock_run(tmp_path)
-    assert result.returncode != 0 and "at least 2 needed" in result.stderr
-    write_lock(tmp_path)
-    (tmp_path / "fit.txt").write_text("kvco 250e6\n")
-    assert lock_run(tmp_path).returncode != 0
-    (tmp_path / "fit.txt").unlink()
-    result = lock_run(tmp_path)
-    assert result.returncode != 0 and "not found" in result.stderr
