@@ -31,33 +31,33 @@ bench, run or part that covers each finding; a part that is not built yet stands
        third pole drops to 9 to 11 MHz.
      - high
      - C2 is the drawn cap_cmim plus the measured vctrl load.
-     - ring bench prints the vctrl load at vlo, vmid and vhi; the model (pending) adds it
+     - ``make kvco`` prints the vctrl load at vlo, vmid and vhi; the model bench measures and adds it
    * - R3
      - The closed-loop -3 dB bandwidth is 1.5 to 1.7 times the crossover, so a crossover window of
        1.5 to 2.2 MHz breaks the 3 MHz row.
      - medium
      - Bandwidth means the closed-loop -3 dB frequency of the phase transfer. Crossover 1.25 MHz at
        tt, 0.8 to 1.8 MHz over every case.
-     - model bandwidth rows (pending)
+     - rows ``bandwidth_low`` and ``bandwidth_high`` (model bench)
    * - R4
      - At ff with the old filter the margin at 1.2 MHz crossover is 54.7 degrees, under 55.
      - high
      - C1 32 pF with R 20 kOhm and C2 total C1/50. Target 58 degrees with the sampling delay.
-     - lpf cell; model phase-margin row (pending)
+     - lpf cell; row ``phase_margin`` (model bench)
    * - R5
      - A lock detector that flags a 64-cycle window off by two counts is blind below 1.56%
        frequency error, so a loop that slips a cycle every 3 us is declared locked.
      - high
      - A slip counter keeps the running difference of divided and reference cycles. Lock needs two
        32-cycle windows with no change and neither window flag set.
-     - logic bench with band 0 0.7% short, and the model ramp run (pending)
+     - logic bench case with band 0 0.7% short; row ``temperature_ramp`` (model bench)
    * - R6
      - At ss and ratio 12, band search ends at band 0 with vctrl past vhi, and a step past band 0
        wraps to band 15.
      - high
      - Band 0 reaches 720 MHz at the fast window edge at ss in the schematic. The band code
        saturates, and a refused step sets cal_fail.
-     - ring bench at the window edges; logic case holding vhi at band 0 (pending)
+     - ring bench at the window edges; logic bench case holding vhi at band 0
    * - R7
      - The bank step follows cmim and the varactor does not, so the slowest bands overlap by 4.3%
        after extraction at ss.
@@ -86,7 +86,8 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - medium
      - A tracking unit on every node ramps over about 20 us. At its end the band steps by one while
        the unit switches back, so the capacitance holds.
-     - ring_stage tracking unit; model run with a forced tracking step (pending)
+     - ring_stage tracking unit; the model bench's forced tracking step at ss, ratio 12
+       (``model.track_step_error_ps``, ``model.track_step_period_ps``), read by no row
    * - R11
      - In lock the divided clock and ref rise within 20 ps, and the ref-clocked logic reads the
        Gray count on that edge, so the reading alternates between D and D+1. Lock may never be
@@ -94,14 +95,14 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - high
      - The count is captured on the falling edge of ref. Lock needs an exact hold, and a change of
        one is loss of lock.
-     - logic (pending, ``lock_detect``)
+     - logic bench (``rtl/ambraq_lock_detect.sv``)
    * - R12
      - Ratio comes only from a register written after the search has started, and a later write
        does not restart it, so lock takes over 100 us.
      - medium
      - A ratio input gives the register its reset value. A later write clears lock and restarts
        band search.
-     - logic (pending, ``ratio_pin``)
+     - logic bench, ratio write in lock
    * - R13
      - Each duty detector compares with vdd/2 only, so the monitor can't tell a phase at 49.9% from
        a faulty one at 46%.
@@ -115,16 +116,16 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - medium
      - A fast input from the logic selects the matched fast drivers, asserted with the band step.
        The ring netlist and the model use the same signal.
-     - row ``track_fast`` (stage bench, every corner at -40 and 125 C); logic and model (pending,
-       ``fast_select``)
+     - row ``track_fast`` (stage bench, every corner at -40 and 125 C); logic bench drift tracking;
+       a ring bench of the band step with switch-back (pending, ``fast_select``)
    * - R15
      - Icp follows band and ratio only, while vctrl rests anywhere in the window. If the local Kvco
        at the window edges is half the mid-window slope, the bandwidth falls under 1 MHz.
      - high
      - Local Kvco is extracted at vlo, vmid and vhi in every band, and the model reports the worst
        bandwidth and margin over those points.
-     - ring bench (``kvco_local_*``); model (pending). The first ring misses badly here, see
-       doc/failures.rst.
+     - ``make kvco``; row ``kvco_edges`` and the bandwidth and margin rows (model bench), which
+       take local Kvco at vlo, vmid and vhi (DR11)
    * - R16
      - The plan expects the loop to settle a 1 ns phase error to 50 ps in 0.9 us. The type-II loop
        with its zero at 250 kHz and crossover at 1.25 MHz overshoots and then creeps back with a
@@ -141,3 +142,132 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - The cp steers its current by switching the cascode gates, so no mirror node floats. At ss
        and -40 C the gate pass is nearly off and the offset is -166 ps, which stays open.
      - pfd bench (``make pfd-bench``); loop bench phase error; ``cp_cold_offset`` in pending
+
+Review of the first loop
+------------------------
+
+The first loop (ten cells, the analog top and the loop bench) was read as a design review, the
+circuits by one reader, the benches and sign-off by another and the simulation cost by a third,
+with short runs at corners that CI does not make. A last reader took the revised plan and worked
+four cases it still failed (DR23 to DR26). The rows below say where each finding now stands. A row
+named in the last column is in ``signoff/ambraq.toml`` and is run by CI at every corner unless
+noted; a row that is not met stands in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The NMOS varactor's C-V does not fit the window. At ss, -40 C and 1.14 V the local Kvco at
+       the window edges is 0.005 of mid-window, and 0.09 at tt.
+     - high
+     - Per ring output a PMOS varactor on an n-well at vctrl, an NMOS slice with its gate on the
+       output and an NMOS slice AC-coupled through cmim and held at vdd. Window at 7/24, 11/24 and
+       15/24 of vdd (doc/ring.rst).
+     - row ``kvco_edges`` (model bench); ``make kvco``
+   * - DR12
+     - With 415.8 MHz/V at mid-window and Icp code 16 the loop crosses over at 2.6 MHz (4.5 MHz
+       bandwidth) at tt, and at the window edges it falls to 0.45 MHz.
+     - high
+     - Icp table from local Kvco measured at each ratio's frequency in the band each corner selects
+       (``scripts/icp_table.py``).
+     - rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` (model bench)
+   * - DR13
+     - Static phase offset of -166 ps at ss, -40 C and 1.14 V, because the source pass gate of the
+       cp barely conducts there.
+     - high
+     - Static cascode gates, up and down steered at the cascode drains, the dump node held at vctrl
+       by a bulk-driven buffer (doc/loop.rst).
+     - row ``cp_offset`` (pfd bench, every corner at -40 and 125 C); ``make crossings``
+   * - DR14
+     - The cp clamps its references while off, so for four to five cycles after enable C1 steps
+       with the enable and not with the error.
+     - medium
+     - References stay alive while the cp is off, and cp_en only steers.
+     - row ``lock_correction`` (agreement bench)
+   * - DR15
+     - The bank's off plates sit on pull-ups of tens of kOhm, so each off bit is a lossy RC at wp.
+       At ss, -40 C in band 0 the gain at the 45-degree frequency is 1.46 while A0 is 2.77.
+     - high
+     - Diode-connected PMOS pull-ups 0.15/2 um.
+     - row ``stage_gain_wp`` (stage bench, bands 0 and 15, -40 and 125 C)
+   * - DR16
+     - The ring does not run at the stage's -3 dB pole: at tt in band 0 it runs at 815.5 MHz, 2.1
+       times that pole and 1.3% above the 45-degree frequency.
+     - medium
+     - wp is the 45-degree frequency, the model predicts the ring from it, and doc/ring.rst states
+       the relation with measured numbers.
+     - row ``ring_from_stage`` (model bench)
+   * - DR17
+     - The lock rows pass from the settling run while the correction check of the lock run has no
+       row.
+     - high
+     - Own row on the correction check.
+     - row ``lock_correction`` (agreement bench)
+   * - DR18
+     - The settling run's divider has a 1 ps delay and a 30 ps edge, its offsets differ from the
+       whole loop's, and a worst error alone passes an error sweeping from +45 to -45 ps.
+     - medium
+     - The divider's delay and edge come from the top's own start run at the corner, and the drift
+       of the mean error over the last ten cycles is judged. The duty detectors on ref moved the
+       offset by 0.74 ps at tt and tripled the run, so the settling run leaves them out
+       (doc/loop.rst).
+     - row ``settle_drift`` (loop bench); ``make loop-full`` not run again
+   * - DR19
+     - ``duty_taps`` checks only 51.8% on dsel_hi and 48.2% on dsel_lo, which a stuck tap also
+       decides.
+     - high
+     - Six cases on the three taps, 51.2% on dsel_hi and 48.8% on dsel_lo among them.
+     - row ``duty_taps`` (buffer bench); planted fault ``duty_taps_swapped``
+   * - DR20
+     - CI summed 267 CPU minutes, over two hours on 2 cores, before the model, quadrature, duty and
+       jitter benches existed.
+     - high
+     - The ring bench at the window edges only, the top's start run at 20 ps, no lock run in the
+       loop bench, power over four cycles, the buffer bench cut to its detectors.
+     - the CPU time of each bench in the CI log
+   * - DR21
+     - loop_measure passes with the sign of the phase error ignored and with ph0 counted from ref
+       edges, and loop_bench has no tests.
+     - medium
+     - Cases with div lagging and leading and with ph0 counted from div edges (now in the agreement
+       bench's tests), known answers for loop_bench's decks, start run, divider edge and fit.
+     - ``make test``
+   * - DR22
+     - The divider is never run above 900 MHz with the buffer driving div2, while band 0 reaches
+       955 MHz at tt.
+     - medium
+     - The div bench drives div2 from cml2cmos at 1.15 GHz.
+     - row ``div_fast`` (div bench)
+   * - DR23
+     - An Icp table sized per band at tt imports the band shift of the corners, a 4.7 to 1 span of
+       loop gain.
+     - high
+     - Each entry from Kvco at the ratio's frequency in the band a corner selects there, with edge
+       Kvco at least 0.7 of mid.
+     - rows ``kvco_edges``, ``bandwidth_low``, ``bandwidth_high`` (model bench)
+   * - DR24
+     - A plain NMOS or PMOS buffer can't hold the cp's dump node at vctrl over the window at ss,
+       -40 C and 1.14 V.
+     - high
+     - A bulk-driven input stage that covers the window there.
+     - row ``cp_offset``; the pfd bench at the crossings (``make crossings``)
+   * - DR25
+     - Binary search can leave the target a whole band step from vmid, so lock waits for drift
+       tracking and takes over 20 us at ss.
+     - medium
+     - One more count picks the nearer of the last two bands, and the model takes the tracking
+       unit's capacitance against ramp time.
+     - row ``lock_time`` (model bench); logic bench case at half a step from vmid
+   * - DR26
+     - An agreement run of 400 ns of the whole top costs 15 CPU minutes a corner and takes CI to
+       about 240 CPU minutes.
+     - high
+     - One transistor run of 16 cycles serves as lock run and agreement run, comparing C1 as well
+       as the phase.
+     - rows ``model_agreement``, ``lock_count``, ``lock_correction`` (agreement bench)
