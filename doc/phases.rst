@@ -153,11 +153,11 @@ All figures are from the schematic with estimated wire loads.
      - same run
    * - ``duty_corners``
      - 1.5%
-     - 0.29% tt, 0.36% ss, 0.32% ff
+     - 0.29% tt, 0.33% ss, 0.32% ff
      - ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and ``ss``, ``ff``)
    * - ``duty``
      - 1.5%
-     - 1.43% (sample 7), 10 samples from 0.49 to 1.43%
+     - 1.42% (sample 7), 10 samples from 0.49 to 1.42%
      - ``signoff sim signoff/ambraq.toml duty --corner ss -j 2``
 
 The duty codes before and after trim, without mismatch. Code 0 is value 32. A value under 32 is
@@ -173,19 +173,19 @@ sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cm
      - Duty after trim
    * - tt
      - ph0, ph90, ph180, ph270
-     - 49.63, 49.48, 49.48, 49.47%
+     - 49.63, 49.48, 49.48, 49.48%
      - 33, 33, 35, 33 (codes 1, 1, 3, 1)
      - 49.87, 49.72, 50.15, 49.71%
    * - ss
      - ph0, ph90, ph180, ph270
-     - 50.18, 50.22, 49.85, 50.10%
+     - 50.18, 50.20, 49.85, 50.13%
      - 30, 31, 33, 31 (codes 34, 33, 1, 33)
-     - 49.80, 49.76, 50.13, 49.64%
+     - 49.81, 49.74, 50.12, 49.67%
    * - ff
      - ph0, ph90, ph180, ph270
      - 49.08, 49.01, 49.01, 49.01%
      - 35, 36, 37, 36 (codes 3, 4, 5, 4)
-     - 49.68, 49.80, 49.98, 49.80%
+     - 49.68, 49.80, 49.99, 49.80%
 
 Without mismatch every detector turns at 50.01% of vdd, the middle of the last step of its search,
 at every corner. Under mismatch at ss the 40 thresholds spread from 48.9% to 51.5% of vdd, with a

@@ -12,7 +12,8 @@ PHASES = ("ph0", "ph90", "ph180", "ph270")
 BITS = 6
 MIDDLE = 32
 TOP = 63
-SETTLE_SHARE = 0.5
+# the bench settles ten of its 15.5 periods before it reads any
+SETTLE_SHARE = 0.64
 SEARCH_RANGE = (0.44, 0.56)
 HALVINGS = 9
 LEAST_CYCLES = 3
