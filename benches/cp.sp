@@ -1,4 +1,4 @@
-Ambraq cp testbench: up and down current, mismatch over the vctrl range, off current
+Ambraq cp testbench: up and down current, mismatch over the vctrl range, off current, first cycle after enable
 
 vsup vdd 0 {vdd}
 vhi hisrc 0 {vdd}
@@ -84,13 +84,13 @@ meas ac rzero find rseries at=5meg
 let lpf_r_kohm = rzero / 1e3
 print lpf_r_kohm lpf_c1_pf lpf_c2_pf
 
-* time from enable to 95% of the final up current
-tran 1n 2u
+* charge of the first reference cycle after enable against the settled current, which shows
+* whether the references stayed alive while en was low
+tran 1n 600n
 let istep = i(vm7)
-meas tran ifinal avg istep from=1.8u to=2u
-let ierror = abs(istep - ifinal) / ifinal
-meas tran tsettle when ierror=0.05 cross=last
-let enable_settle_ns = (tsettle - 100n) * 1e9
-print enable_settle_ns
+meas tran ifinal avg istep from=500n to=600n
+meas tran qfirst integ istep from=100n to=120n
+let enable_first_cycle_pct = 100 * qfirst / (20n * ifinal)
+print enable_first_cycle_pct
 .endc
 .end

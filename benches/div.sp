@@ -1,6 +1,6 @@
-* div: div2 and div456 at 600 MHz and 900 MHz
+* div: div2 and div456 at 600 MHz and 900 MHz, and from a cml2cmos buffer at the highest band-0 frequency
 
-.param fa=600e6 fb=900e6 edge=50p
+.param fa=600e6 fb=900e6 fc=1.15e9 edge=50p
 .param r0v={ratio==10 ? vdd : 0} r1v={ratio==12 ? vdd : 0}
 .param vh={vdd/2}
 
@@ -33,6 +33,29 @@ xload_b loadq_b loadqn_b outb vddx vddx vddx 0 sg13g2_dfrbp_1
 * estimated wire to the pfd
 cwire_b outb 0 5f
 
+* buffer-fed chain at 1.15 GHz, band 0 at ff and -40 C: a ring node pair drives the divider
+* feed buffer and its dummy, as stage 2 of the ring does
+vdut_c vddc 0 {vdd}
+xbias vddx vbn vbcp vddx 0 bias
+.subckt ringnode inp inn outp outn vbn vdd vss cside=7u
+xla vdd outn vss rppd w=1u l=5.5u b=0 m=1
+xlb vdd outp vss rppd w=1u l=5.5u b=0 m=1
+xca outn vss cap_cmim w={cside} l={cside} m=1
+xcb outp vss cap_cmim w={cside} l={cside} m=1
+xpa outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xpb outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+xtail tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16 m=1
+.ends
+vinp_c sp_c 0 sin({vdd-0.25} 0.25 {fc} 0 0 0)
+vinn_c sn_c 0 sin({vdd-0.25} -0.25 {fc} 0 0 0)
+xnode_c sp_c sn_c np_c nn_c vbn vddx 0 ringnode
+xbuf_c np_c nn_c clkc 0 0 0 0 0 0 vbn vddx 0 cml2cmos
+xdummy_c np_c nn_c dummyc 0 0 0 0 0 0 vbn vddx 0 cml2cmos
+xdiv2_c clkc qc vddc 0 div2
+xdiv456_c qc r0 r1 outc vddc 0 div456
+xload_c loadq_c loadqn_c outc vddx vddx vddx 0 sg13g2_dfrbp_1
+cwire_c outc 0 5f
+
 * start states 101 and 010, the two states a plain Johnson count by 6 never leaves
 .ic v(xdiv456_a.x1.net5)={vdd} v(xdiv456_a.x1.net6)=0
 .ic v(xdiv456_a.x2.net5)=0 v(xdiv456_a.x2.net6)={vdd}
@@ -40,6 +63,9 @@ cwire_b outb 0 5f
 .ic v(xdiv456_b.x1.net5)=0 v(xdiv456_b.x1.net6)={vdd}
 .ic v(xdiv456_b.x2.net5)={vdd} v(xdiv456_b.x2.net6)=0
 .ic v(xdiv456_b.x3.net5)=0 v(xdiv456_b.x3.net6)={vdd}
+.ic v(xdiv456_c.x1.net5)={vdd} v(xdiv456_c.x1.net6)=0
+.ic v(xdiv456_c.x2.net5)=0 v(xdiv456_c.x2.net6)={vdd}
+.ic v(xdiv456_c.x3.net5)={vdd} v(xdiv456_c.x3.net6)=0
 
 .tran 20p {22*ratio/fa}
 
@@ -67,6 +93,18 @@ cwire_b outb 0 5f
 .meas tran div2_ratio_900 param='(qb_1-qb_0)/40/((inb_1-inb_0)/120)'
 .meas tran div2_ok param='abs(div2_ratio_600-2) < 1e-3 && abs(div2_ratio_900-2) < 1e-3 ? 1 : 0'
 .meas tran div2_duty_900_pct param='100*((qb_fall-qb_0)/((qb_1-qb_0)/40) - floor((qb_fall-qb_0)/((qb_1-qb_0)/40)))'
+
+* buffer-fed chain: div2 and the whole chain count exactly, and div2 toggles on every buffer edge
+.meas tran inc_0 when v(clkc)=vh rise=20
+.meas tran inc_1 when v(clkc)=vh rise=260
+.meas tran qc_0 when v(qc)=vh rise=10
+.meas tran qc_1 when v(qc)=vh rise=130
+.meas tran outc_0 when v(outc)=vh rise=4
+.meas tran outc_1 when v(outc)=vh rise=20
+.meas tran div2_ratio_fast param='(qc_1-qc_0)/120/((inc_1-inc_0)/240)'
+.meas tran ratio_fast param='(outc_1-outc_0)/16/((inc_1-inc_0)/240)'
+.meas tran buffer_mhz param='240/(inc_1-inc_0)/1e6'
+.meas tran fast_ok param='abs(div2_ratio_fast-2) < 1e-3 && abs(ratio_fast-ratio) < 1e-3 && abs(buffer_mhz*1e6/fc-1) < 1e-3 ? 1 : 0'
 
 * clock to out, taken modulo one input period
 .meas tran clk_to_out_ps param='1e12*((outa_0-ina_0) - floor((outa_0-ina_0)/((ina_1-ina_0)/120))*((ina_1-ina_0)/120))'
