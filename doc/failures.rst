@@ -143,3 +143,35 @@ Negative frequency in the fitted oscillator (loop, tt)
    The XSPICE oscillator interpolated its frequency over a control range of -1 to 2 V. With the
    fitted slope of 416 MHz/V the low end came out at -172 MHz, and the oscillator ran at 577 MHz
    where 498 MHz was asked. The range is now 0 V to vdd, where both ends stay positive.
+
+Charge pump with steered drains
+-------------------------------
+
+Dump buffer at a gain of 15 (cp, tt, hand-run DC sweep)
+   The first bulk-driven buffer let the dump sit 50 mV above vctrl at 0.3 V and 25 mV below it at
+   0.95 V. Its input pair ran in triode, because the folding nodes sat at 0.35 V, and the loads of both
+   legs on the dump took most of the output resistance. A tail of 32 units, 4/4 um NMOS cascodes that
+   put the folding nodes near 0.2 V, and long load devices bring the error under 5 mV from 0.5 to
+   0.7 V at tt and ss.
+
+Mirrors of unequal finger width (cp, tt)
+   A 26 um tail mirrored from a 2 um diode carried 5.7 uA instead of about 18 uA, since at 1.25 uA the
+   diode runs in weak inversion and the narrow device's threshold differs. Every mirror in the buffer
+   now uses fingers of its reference's width.
+
+Slow pass gates (pfd, tt)
+   nor2_1 and nand2_1 driving 12 um of pass gates gave 300 ps edges on a 0.4 ns pulse. The gate
+   swings put 2.7 fC a cycle on the filter, a static offset of 170 ps. Gates of size 2 and 2 um
+   passes cut it to 0.56 fC.
+
+Floating drain node at each edge (pfd, every corner)
+   With break-before-make passes both gates of a leg are off for about 80 ps around mid-rail at every
+   edge, and the drain node ran up to 0.14 V away from vctrl. The offset reached 52 ps over the
+   corners, and its sign moved with temperature. The passes now overlap: out closes before the dump
+   opens and opens after it closes.
+
+Offset at ss and -40 C (pfd, ss at -40 C)
+   At 1.14 V and -40 C the source drain node sits 0.2 V above vctrl, where only the PMOS pass
+   conducts, and the offset there stood 25 to 40 ps above the other corners. Switch size moves every
+   corner together, so the source leg's PMOS passes went to 5 um and the sink leg's to 1 um, which
+   brings the six runs within -18.7 to 16.7 ps.

@@ -46,6 +46,81 @@ above the preset (``benches/loop_fit.sp``, printed as ``loop.fit_kvco_mhz_per_v`
 ``loop.fit_cvctrl_ff``). The load enters as a capacitor on vctrl, since the varactors are a large part
 of C2. The whole transistor run stays as ``make loop-full`` (bench ``full``), which no row uses.
 
+Charge pump and PFD
+-------------------
+
+The cp mirrors its current from the bias cell's vdd/R reference (``vbcp``) through a 6-bit DAC of
+1.25 uA units, so Icp times the filter R holds over process and temperature. Each leg is a mirror
+with a cascode whose gate sits at a static reference (``vcp``, ``vcn``), and the leg is steered at
+the cascode drain by two transmission gates, one to ``out`` (vctrl) and one to a dump node. The
+mirror and cascode never switch, so a pulse carries the full current from its first edge and no
+mirror node ever floats. The references stay biased while ``en`` is low, and ``en`` only forces both
+legs into the dump. The first reference cycle after enable carries 98.1% of the settled charge at tt
+(``enable_first_cycle_pct``, cp bench), where the earlier cp delivered little charge for its first
+four to five cycles.
+
+The dump node is held at vctrl by a unity-gain buffer, so the drain node carries no charge to vctrl
+when a leg is switched over. At ss, -40 C and 1.14 V neither a gate-driven NMOS nor a PMOS pair
+covers vmid, so the buffer is a folded cascode with a bulk-driven PMOS pair: the gates sit at vss
+and vctrl and the dump drive the n-wells. Each input needs its own n-well in layout. The cp loads the
+dump with the output resistance of both legs, which holds the buffer's loop gain to about 40. In a DC
+sweep of the cp alone with both legs dumping (a deck run by hand at ss and ff at -40 and 125 C, and
+at tt), the dump stays within 5 mV of vctrl from 0.5 to 0.7 V except at ff and 125 C, where it is
+up to 15 mV high, and it is 17 to 42 mV high at 0.35 V, where the bulk-driven pair runs out of gain.
+
+The two passes of a leg overlap at both edges, so the drain node never floats: ``out`` closes on
+``up`` and opens after the copy of ``up`` taken from ``upb`` two gates later, and the dump does the
+reverse. With break-before-make passes the drain node ran up to 0.14 V from vctrl for some 80 ps at
+each edge, and the static offset reached 52 ps over the corners. The remaining offset comes from the passes
+themselves, and it moves with their size. The source leg's PMOS passes are 5 um and the others 1 um,
+because at ss and -40 C the source drain node sits 0.2 V above vctrl, where only the PMOS conducts.
+
+The pfd bench drives the PFD and cp at code 16 into the filter with three cycles in lock, a cycle
+with the reference 1 ns ahead and one with the divider 1 ns ahead. The charge of the two later lock
+cycles, against the charge of the 1 ns lead, gives the static offset, and ``pfd.offset_ps`` is its
+magnitude (row ``cp_offset``). A positive offset means up wins.
+
+.. list-table:: ``signoff sim signoff/ambraq.toml pfd --corner C --at temp=-40,125``
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Reset overlap
+     - Pulse current
+     - Static offset
+   * - tt
+     - -40 C / 125 C
+     - 0.393 / 0.413 ns
+     - 18.3 / 17.7 uA
+     - -3.2 / -11.7 ps
+   * - ss, 1.14 V
+     - -40 C / 125 C
+     - 0.545 / 0.562 ns
+     - 15.8 / 15.4 uA
+     - 16.7 / -1.9 ps
+   * - ff, 1.26 V
+     - -40 C / 125 C
+     - 0.290 / 0.313 ns
+     - 21.1 / 20.4 uA
+     - -18.7 / -5.9 ps
+
+The cp bench (``signoff sim signoff/ambraq.toml cp --corner C``) gives 20.25 uA up and 20.19 uA down
+at code 16 at tt, and an up/down mismatch over 0.25 to 0.75 of vdd of 1.08% at tt, 1.37% at ss and
+1.11% at ff at code 16. At code 63 it is 4.86% at tt, 2.68% at ff and 11.5% at ss, where the source
+drain node sits high enough at the top of the sweep to take the source cascode out of saturation.
+No row holds code 63 yet.
+
+Divider
+-------
+
+div2 is a TSPC divide-by-2, and div456 a synchronous counter by 4, 5 or 6 of kit flip-flops. The div
+bench drives two chains from inverters at 600 and 900 MHz, and a third as the ring does: a ring
+node pair at 1.15 GHz, the highest band-0 frequency (band 0 runs fastest at ff and -40 C), drives
+the divider feed cml2cmos and its dummy, and the buffer drives div2. ``div.fast_ok`` is 1 when div2
+divides by exactly 2 and the chain by exactly the ratio over 240 input cycles (row ``div_fast``, held
+at ff). It reads 1 at ff (``signoff sim signoff/ambraq.toml div --corner ff``, ratio 8) and at ss
+(ratio 12, 125 C).
+
 Start
 -----
 
