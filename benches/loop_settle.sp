@@ -25,6 +25,9 @@ cw_up up 0 3f
 cw_dn dn 0 3f
 
 .ic v(vctrl)={vc0} v(xlpf.zero)={vc0}
+* cp pass logic as it stands with en low; without it the operating point at ss does not converge
+.ic v(xcp.enb)={vdd} v(xcp.ub)={vdd} v(xcp.db)={vdd} v(xcp.ux)=0 v(xcp.dx)=0 v(xcp.udb)={vdd} v(xcp.ddb)={vdd}
+.ic v(xcp.uon)=0 v(xcp.don)=0 v(xcp.uonb)={vdd} v(xcp.donb)={vdd} v(xcp.ucut)=0 v(xcp.dcut)=0 v(xcp.ucutb)={vdd} v(xcp.dcutb)={vdd}
 
 .control
 set num_threads=1
