@@ -9,13 +9,17 @@ Ambraq supply power in lock
 
 * start in lock: filter at the locked vctrl, reference aligned with div
 .ic v(xtop.vctrl)={vc0} v(xtop.xlpf.zero)={vc0} v(xtop.s1p)={vdd-0.5} v(xtop.s1n)={vdd}
+* cp pass logic as it stands with en low; without it the operating point at ss does not converge
+.ic v(xtop.xcp.enb)={vdd} v(xtop.xcp.ub)={vdd} v(xtop.xcp.db)={vdd} v(xtop.xcp.ux)=0 v(xtop.xcp.dx)=0 v(xtop.xcp.udb)={vdd} v(xtop.xcp.ddb)={vdd}
+.ic v(xtop.xcp.uon)=0 v(xtop.xcp.don)=0 v(xtop.xcp.uonb)={vdd} v(xtop.xcp.donb)={vdd} v(xtop.xcp.ucut)=0 v(xtop.xcp.dcut)=0 v(xtop.xcp.ucutb)={vdd} v(xtop.xcp.dcutb)={vdd}
 
 .control
 set num_threads=1
 save v(vdd) i(vsupply) v(ref) v(div) v(ph0) v(xtop.vctrl)
-tran 10p 300n
+* four reference cycles, at least 28 ns after the cp comes on
+tran 10p 160n
 let supply_w = -i(vsupply)*v(vdd)
-meas tran supply_avg avg supply_w from=100n to=300n
+meas tran supply_avg avg supply_w from=80n to=160n
 let total_mw = supply_avg*1e3
 print total_mw
 wrdata power.dat v(ref) v(div) v(ph0) v(xtop.vctrl)

@@ -27,15 +27,17 @@ corner here (see Run time), so the loop bench makes two runs in its place at eve
      - ``loop.start_error_ps``, ``loop.phase_error_ps``, ``loop.spur_dbc``
 
 The lock run shows that the transistor loop divides by the ratio: ``loop.count_errors`` counts the
-divider cycles whose ph0 count differs from the ratio (row ``lock_count``). It should also show a
-correction of the right sign, and it does not yet. The charge of each PFD event ends on C1, so C1
-should step with the sign of the phase error (up when div lags), and ``loop.correction_errors``
-counts the cycles with an error of 100 ps or more whose C1 step, times the sign of the fitted Kvco,
-has the other sign. The cp, however, delivers little charge for the first four to five cycles after
-its enable, since its mirror and cascode gates start from their clamps. At tt C1 stepped by -85,
--64, -47, -4 and +87 uV over the first five cycles both when the run started 200 ps off and when it
-started 300 ps off, so the steps follow the enable and not the error. The figure reads 1 at tt, 6 at
-ss and 0 at ff, and the case stands open in ``signoff/pending`` (``lock_correction``).
+divider cycles whose ph0 count differs from the ratio (row ``lock_count``). It must also show a
+correction of the right sign. The charge of each PFD event ends on C1, so C1 should step with the
+sign of the phase error (up when div lags), and ``loop.correction_errors`` counts the cycles with an
+error of 100 ps or more whose C1 step, times the sign of the fitted Kvco, has the other sign. The
+earlier cp clamped its mirror and cascode gates while off, so it delivered little charge for four
+to five cycles after enable. C1 then stepped by -85, -64, -47, -4 and +87 uV at tt over the first five
+cycles whether the run started 200 or 300 ps off, and the figure read 1 at tt and 6 at ss. The cp
+now keeps its references alive while off. At tt C1 steps by -91, -137, -112, -83 and -55 uV while
+the error falls from -352 to -2 ps, and the steps turn positive two cycles after the error does.
+``loop.correction_errors`` reads 0 at tt, ss and ff (of 6, 5 and 9 decided cycles). No row holds it yet, and it stands in
+``signoff/pending`` (``lock_correction``).
 
 The settling run keeps every block on vctrl and on the PFD inputs as transistors and replaces the
 ring, its buffers and the dividers by an XSPICE oscillator that drives a divider by the ratio
@@ -110,6 +112,14 @@ at code 16 at tt, and an up/down mismatch over 0.25 to 0.75 of vdd of 1.08% at t
 drain node sits high enough at the top of the sweep to take the source cascode out of saturation.
 No row holds code 63 yet.
 
+At the crossings of ``crossings/ambraq_crossings.toml`` (``signoff sim
+crossings/ambraq_crossings.toml pfd --corner X``, which runs at -40 and 125 C) the offset is 16.7 ps
+at ss_cold, -3.5 ps at ff_hot_low and 5.8 ps at ss_passive_fast at their own temperatures, and
+-27.4 ps at ff_passive_slow (ff devices, slow passives, 1.26 V, -40 C), where the smaller Icp of
+the slow rppd turns the same switching charge into more time. That crossing misses the 20 ps of
+``cp_offset`` and stands in ``signoff/pending`` (``crossings``). The cp bench there gives a first
+cycle after enable of 97.3 to 100.5% of the settled charge and a code-16 mismatch of 1.2 to 2.1%.
+
 Divider
 -------
 
@@ -133,7 +143,9 @@ that divider edge and clears the PFD, and the cp is enabled 2 ns later. That tim
 lock run and ``start_ps`` (1150 ps) for the settling run, which makes its own start run on the
 behavioural divider. The phase error at the first edge is ``loop.lock_start_ps`` and
 ``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench, which starts in
-lock at 600 MHz and averages the supply power from 100 to 300 ns.
+lock at 600 MHz and averages the supply power over the four reference cycles from 80 to 160 ns. With
+the cp of steered drains it reads 3.78 mW at tt and ratio 12 (``signoff sim signoff/ambraq.toml power
+--corner tt``), against 3.72 mW with the earlier cp over 100 to 300 ns.
 
 The presets are the average vctrl of an earlier whole loop run at the same corner, once locked. A
 start from the ring bench's figures was 4% off in frequency and had not settled after 2 us. The
@@ -234,13 +246,15 @@ its cgroup allows (``scripts/ci_cores.py``), so that each one-thread run has a c
 the long benches have time bounds of at least four times their CPU time alone (ring 90 minutes,
 loop 150, power 120).
 
+With the cp of steered drains the loop bench took 12.7, 14.0 and 14.6 minutes of wall time at tt,
+ss and ff, each run on a core of its own with one other run beside it, and the power bench, now
+averaged over 80 to 160 ns, took 5.7 minutes at tt against 24.5 minutes of CPU for its 300 ns run.
+
 Results
 -------
 
-The loop bench through ``signoff sim`` at each corner, with the presets in
-``benches/loop_presets.toml``. Those runs lasted 3 us in the settling run, so the settling columns
-come from its 4 us run made by the same functions of ``scripts/loop_bench.py``, with the fitted
-oscillator of those runs:
+The loop bench through ``signoff sim signoff/ambraq.toml loop --corner C`` with the cp of steered
+drains, with the presets in ``benches/loop_presets.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +263,7 @@ oscillator of those runs:
      - Band, Icp code, vc0
      - Preset frequency
      - Fitted Kvco, vctrl load
-     - Lock run: start, count errors
+     - Lock run: start, count errors, wrong-sign cycles
      - Settling run: start error
      - Phase error, last ten cycles
      - Mean offset
@@ -258,29 +272,35 @@ oscillator of those runs:
      - 6, 16, 0.611 V
      - 497.9 MHz
      - 415.8 MHz/V, 331 fF
-     - -351.6 ps, 0
+     - -351.6 ps, 0, 0 of 6
      - 1200.3 ps
-     - 24.5 ps
-     - 24.3 ps
-     - -60.6 dBc
+     - 30.4 ps
+     - 30.3 ps
+     - -55.3 dBc
    * - ss, 600 MHz
      - 1, 12, 0.508 V
-     - 598.0 MHz
+     - 597.9 MHz
      - 431.9 MHz/V, 438 fF
-     - -351.4 ps, 0
-     - 1200.3 ps
-     - 35.4 ps
-     - 34.7 ps
-     - -51.7 dBc
+     - -351.4 ps, 0, 0 of 5
+     - 1200.2 ps
+     - 36.4 ps
+     - 36.2 ps
+     - -58.9 dBc
    * - ff, 400 MHz
      - 12, 16, 0.600 V
      - 396.3 MHz
      - 238.2 MHz/V, 433 fF
-     - -351.7 ps, 0
+     - -351.7 ps, 0, 0 of 9
      - 1200.3 ps
-     - 12.3 ps
-     - -12.3 ps
-     - -63.9 dBc
+     - 38.4 ps
+     - 38.4 ps
+     - -65.1 dBc
+
+With the earlier cp the settling run gave 24.5, 35.4 and 12.3 ps over its last ten cycles at tt, ss
+and ff, with mean offsets of 24.3, 34.7 and -12.3 ps. The settling run's offset is not the pfd
+bench's (-3.2 to -11.7 ps at tt, -18.7 to -5.9 ps at ff over -40 to 125 C), because its divider edge
+is a stiff 30 ps bridge edge into the PFD while the reference comes through 50 Ohm, and the PFD's
+delay follows its input slew. Fitting that edge to the div bench is open (``settle_drift``).
 
 The whole transistor loop, run for 2 us in the first session (then the loop bench, now ``make
 loop-full``), gave 4.0 ps at tt, 15.8 ps at ss and 16.8 ps at ff over its last ten cycles, with
