@@ -80,7 +80,9 @@ because at ss and -40 C the source drain node sits 0.2 V above vctrl, where only
 The pfd bench drives the PFD and cp at code 16 into the filter with three cycles in lock, a cycle
 with the reference 1 ns ahead and one with the divider 1 ns ahead. The charge of the two later lock
 cycles, against the charge of the 1 ns lead, gives the static offset, and ``pfd.offset_ps`` is its
-magnitude (row ``cp_offset``). A positive offset means up wins.
+magnitude (row ``cp_offset``). A positive offset means up wins. The row is held at code 16. The
+offset grows with the code, because the pass drops grow with the current: the same deck at tt and
+27 C, run by hand with the code changed, gives 14.5 ps at code 32 and 34.6 ps at code 63.
 
 .. list-table:: ``signoff sim signoff/ambraq.toml pfd --corner C --at temp=-40,125``
    :header-rows: 1
