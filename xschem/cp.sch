@@ -11,12 +11,15 @@ T {2 x 1.25 uA} 340 -124 0 0 0.2 0.2 {}
 T {4 x 1.25 uA} 640 -124 0 0 0.2 0.2 {}
 T {8 x 1.25 uA} 940 -124 0 0 0.2 0.2 {}
 T {16 x 1.25 uA} 1240 -124 0 0 0.2 0.2 {}
+T {code switch, 50 mV at 40 uA} 1540 -264 0 0 0.2 0.2 {}
 T {32 x 1.25 uA} 1540 -124 0 0 0.2 0.2 {}
 T {DAC cascode} 1840 -264 0 0 0.2 0.2 {}
 T {DAC B} 2200 -460 0 0 0.3 0.3 {}
 T {copy of DAC A, its Icp sets vcp} 2200 -30 0 0 0.2 0.2 {}
+T {as MKA} 4040 -264 0 0 0.2 0.2 {}
 T {DAC cascode bias} 4400 -460 0 0 0.3 0.3 {}
 T {one unit, 1.25 uA} 4440 -124 0 0 0.2 0.2 {}
+T {copy of MV2} 5040 -264 0 0 0.2 0.2 {}
 T {two unit diodes, vcasd 0.75 V} 5040 -124 0 0 0.2 0.2 {}
 T {pmos reference} 0 240 0 0 0.3 0.3 {}
 T {96/1 mirror, Vsd 0.13 V at 20 uA} 40 436 0 0 0.2 0.2 {}
@@ -36,7 +39,7 @@ T {Each leg is steered at its cascode drain, so the mirror and cascode never swi
 T {before the dump pass opens and opens after it closes, so the drain node never floats.} 3400 810 0 0 0.2 0.2 {}
 T {pass to out, 1u nmos in every pass} 3440 436 0 0 0.2 0.2 {}
 T {5u: at ss and -40 C only the pmos passes pd} 3740 436 0 0 0.2 0.2 {}
-T {same pass to the dump} 4040 436 0 0 0.2 0.2 {}
+T {same passes to the dump} 4040 436 0 0 0.2 0.2 {}
 T {1u, sets the offset against MUP over the corners} 3740 636 0 0 0.2 0.2 {}
 T {pass timing} 4800 240 0 0 0.3 0.3 {}
 T {ub is up gated by en, udb the same taken from upb, two gates later. Out is passed while either is active} 4800 1020 0 0 0.2 0.2 {}
@@ -49,8 +52,8 @@ T {input on vctrl, gates at vss} 340 1136 0 0 0.2 0.2 {}
 T {input on the dump} 640 1136 0 0 0.2 0.2 {}
 T {folding sink, 32 cp units} 340 1336 0 0 0.2 0.2 {}
 T {cascode on vcasd, 4/4 keeps f1 near 0.2 V} 940 1336 0 0 0.2 0.2 {}
-T {load mirror} 940 1136 0 0 0.2 0.2 {}
-T {load cascode} 1540 1136 0 0 0.2 0.2 {}
+T {load mirror, long for output resistance} 940 1136 0 0 0.2 0.2 {}
+T {load cascode on vcasp} 1540 1136 0 0 0.2 0.2 {}
 T {vcasp diode, 0.2 V on the load mirror} 2140 1136 0 0 0.2 0.2 {}
 T {one unit} 2140 1336 0 0 0.2 0.2 {}
 T {1 pF, the buffer's dominant pole} 2430 1236 0 0 0.2 0.2 {}
