@@ -33,6 +33,9 @@ step after the fifth, so the error takes both signs, and judges each correction 
 settled level. The loop bench's own ten-cycle lock run, which served those rows before, is gone. At
 tt it showed the first-loop cp delivering little charge for four to five cycles after its enable (C1
 stepped by -85, -64, -47, -4 and +87 uV both from 200 and from 300 ps off).
+With the cp of steered drains, whose references stay alive while it is off, that lock run (10 ps
+step) gave C1 steps of -91, -137, -112, -83 and -55 uV at tt while the error fell from -352 to -2 ps,
+and no correction of the wrong sign at tt, ss and ff (of 6, 5 and 9 decided cycles).
 
 The settling run keeps every block on vctrl and on the PFD inputs as transistors and replaces the
 ring, its buffers and the dividers by an XSPICE oscillator that drives a divider by the ratio
@@ -42,6 +45,91 @@ run below, and its slope and vctrl load come from the ring alone in the preset b
 above the preset (``benches/loop_fit.sp``, printed as ``loop.fit_kvco_mhz_per_v`` and
 ``loop.fit_cvctrl_ff``). The load enters as a capacitor on vctrl, since the varactors are a large part
 of C2. The whole transistor run stays as ``make loop-full`` (bench ``full``), which no row uses.
+
+Charge pump and PFD
+-------------------
+
+The cp mirrors its current from the bias cell's vdd/R reference (``vbcp``) through a 6-bit DAC of
+1.25 uA units, so Icp times the filter R holds over process and temperature. Each leg is a mirror
+with a cascode whose gate sits at a static reference (``vcp``, ``vcn``), and the leg is steered at
+the cascode drain by two transmission gates, one to ``out`` (vctrl) and one to a dump node. The
+mirror and cascode never switch, so a pulse carries the full current from its first edge and no
+mirror node ever floats. The references stay biased while ``en`` is low, and ``en`` only forces both
+legs into the dump. The first reference cycle after enable carries 98.1% of the settled charge at tt
+(``enable_first_cycle_pct``, cp bench), where the earlier cp delivered little charge for its first
+four to five cycles.
+
+The dump node is held at vctrl by a unity-gain buffer, so the drain node carries no charge to vctrl
+when a leg is switched over. At ss, -40 C and 1.14 V neither a gate-driven NMOS nor a PMOS pair
+covers vmid, so the buffer is a folded cascode with a bulk-driven PMOS pair: the gates sit at vss
+and vctrl and the dump drive the n-wells. Each input needs its own n-well in layout. The cp loads the
+dump with the output resistance of both legs, which holds the buffer's loop gain to about 40. In a DC
+sweep of the cp alone with both legs dumping (a deck run by hand at ss and ff at -40 and 125 C, and
+at tt), the dump stays within 5 mV of vctrl from 0.5 to 0.7 V except at ff and 125 C, where it is
+up to 15 mV high, and it is 17 to 42 mV high at 0.35 V, where the bulk-driven pair runs out of gain.
+
+The two passes of a leg overlap at both edges, so the drain node never floats: ``out`` closes on
+``up`` and opens after the copy of ``up`` taken from ``upb`` two gates later, and the dump does the
+reverse. With break-before-make passes the drain node ran up to 0.14 V from vctrl for some 80 ps at
+each edge, and the static offset reached 52 ps over the corners. The remaining offset comes from the passes
+themselves, and it moves with their size. The source leg's PMOS passes are 5 um and the others 1 um,
+because at ss and -40 C the source drain node sits 0.2 V above vctrl, where only the PMOS conducts.
+
+The pfd bench drives the PFD and cp at code 16 into the filter with three cycles in lock, a cycle
+with the reference 1 ns ahead and one with the divider 1 ns ahead. The charge of the two later lock
+cycles, against the charge of the 1 ns lead, gives the static offset, and ``pfd.offset_ps`` is its
+magnitude (row ``cp_offset``). A positive offset means up wins. The row is held at code 16. The
+offset grows with the code, because the pass drops grow with the current: the same deck at tt and
+27 C, run by hand with the code changed, gives 14.5 ps at code 32 and 34.6 ps at code 63.
+
+.. list-table:: ``signoff sim signoff/ambraq.toml pfd --corner C --at temp=-40,125``
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Reset overlap
+     - Pulse current
+     - Static offset
+   * - tt
+     - -40 C / 125 C
+     - 0.393 / 0.413 ns
+     - 18.3 / 17.7 uA
+     - -3.2 / -11.7 ps
+   * - ss, 1.14 V
+     - -40 C / 125 C
+     - 0.545 / 0.562 ns
+     - 15.8 / 15.4 uA
+     - 16.7 / -1.9 ps
+   * - ff, 1.26 V
+     - -40 C / 125 C
+     - 0.290 / 0.313 ns
+     - 21.1 / 20.4 uA
+     - -18.7 / -5.9 ps
+
+The cp bench (``signoff sim signoff/ambraq.toml cp --corner C``) gives 20.25 uA up and 20.19 uA down
+at code 16 at tt, and an up/down mismatch over 0.25 to 0.75 of vdd of 1.08% at tt, 1.37% at ss and
+1.11% at ff at code 16. At code 63 it is 4.86% at tt, 2.68% at ff and 11.5% at ss, where the source
+drain node sits high enough at the top of the sweep to take the source cascode out of saturation.
+No row holds code 63 yet.
+
+At the crossings of ``crossings/ambraq_crossings.toml`` (``signoff sim
+crossings/ambraq_crossings.toml pfd --corner X``, which runs at -40 and 125 C) the offset is 16.7 ps
+at ss_cold, -3.5 ps at ff_hot_low and 5.8 ps at ss_passive_fast at their own temperatures, and
+-27.4 ps at ff_passive_slow (ff devices, slow passives, 1.26 V, -40 C), where the smaller Icp of
+the slow rppd turns the same switching charge into more time. That crossing misses the 20 ps of
+``cp_offset`` and stands in ``signoff/pending`` (``crossings``). The cp bench there gives a first
+cycle after enable of 97.3 to 100.5% of the settled charge and a code-16 mismatch of 1.2 to 2.1%.
+
+Divider
+-------
+
+div2 is a TSPC divide-by-2, and div456 a synchronous counter by 4, 5 or 6 of kit flip-flops. The div
+bench drives two chains from inverters at 600 and 900 MHz, and a third as the ring does: a ring
+node pair at 1.15 GHz, the highest band-0 frequency (band 0 runs fastest at ff and -40 C), drives
+the divider feed cml2cmos and its dummy, and the buffer drives div2. ``div.fast_ok`` is 1 when div2
+divides by exactly 2 and the chain by exactly the ratio over 240 input cycles (row ``div_fast``, held
+at ff). It reads 1 at ff (``signoff sim signoff/ambraq.toml div --corner ff``, ratio 8) and at ss
+(ratio 12, 125 C).
 
 Start
 -----
@@ -55,7 +143,9 @@ that divider edge and clears the PFD, and the cp is enabled 2 ns later. That tim
 lock run and ``start_ps`` (1150 ps) for the settling run, which makes its own start run on the
 behavioural divider. The phase error at the first edge is ``loop.lock_start_ps`` and
 ``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench, which starts in
-lock at 600 MHz and averages the supply power from 100 to 300 ns.
+lock at 600 MHz and averages the supply power over the four reference cycles from 80 to 160 ns. With
+the cp of steered drains it reads 3.78 mW at tt and ratio 12 (``signoff sim signoff/ambraq.toml power
+--corner tt``), against 3.72 mW with the earlier cp over 100 to 300 ns.
 
 The presets are the average vctrl of an earlier whole loop run at the same corner, once locked. A
 start from the ring bench's figures was 4% off in frequency and had not settled after 2 us. The
@@ -206,13 +296,15 @@ this machine: 0.8 minutes for the start run, 3.2 for the lock run, 0.3 for the f
 4 us settling run with its own start run (11.2 minutes at 10 ps). ``.ci/run`` gives ``signoff run`` as many cores as the CPU quota of
 its cgroup allows (``scripts/ci_cores.py``), so that each one-thread run has a core of its own.
 
+With the cp of steered drains, and before the lock run left the bench, the loop bench took 12.7,
+14.0 and 14.6 minutes of wall time at tt, ss and ff at the 10 ps step, each run on a core of its own
+with one other run beside it.
+
 Results
 -------
 
-The loop bench through ``signoff sim`` at each corner, with the presets in
-``benches/loop_presets.toml``. Those runs lasted 3 us in the settling run, so the settling columns
-come from its 4 us run made by the same functions of ``scripts/loop_bench.py``, with the fitted
-oscillator of those runs:
+The loop bench through ``signoff sim signoff/ambraq.toml loop --corner C`` with the cp of steered
+drains, with the presets in ``benches/loop_presets.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +313,7 @@ oscillator of those runs:
      - Band, Icp code, vc0
      - Preset frequency
      - Fitted Kvco, vctrl load
-     - Lock run: start, count errors
+     - Lock run: start, count errors, wrong-sign cycles
      - Settling run: start error
      - Phase error, last ten cycles
      - Mean offset
@@ -230,29 +322,35 @@ oscillator of those runs:
      - 6, 16, 0.611 V
      - 497.9 MHz
      - 415.8 MHz/V, 331 fF
-     - -351.6 ps, 0
+     - -351.6 ps, 0, 0 of 6
      - 1200.3 ps
-     - 24.5 ps
-     - 24.3 ps
-     - -60.6 dBc
+     - 30.4 ps
+     - 30.3 ps
+     - -55.3 dBc
    * - ss, 600 MHz
      - 1, 12, 0.508 V
-     - 598.0 MHz
+     - 597.9 MHz
      - 431.9 MHz/V, 438 fF
-     - -351.4 ps, 0
-     - 1200.3 ps
-     - 35.4 ps
-     - 34.7 ps
-     - -51.7 dBc
+     - -351.4 ps, 0, 0 of 5
+     - 1200.2 ps
+     - 36.4 ps
+     - 36.2 ps
+     - -58.9 dBc
    * - ff, 400 MHz
      - 12, 16, 0.600 V
      - 396.3 MHz
      - 238.2 MHz/V, 433 fF
-     - -351.7 ps, 0
+     - -351.7 ps, 0, 0 of 9
      - 1200.3 ps
-     - 12.3 ps
-     - -12.3 ps
-     - -63.9 dBc
+     - 38.4 ps
+     - 38.4 ps
+     - -65.1 dBc
+
+With the earlier cp the settling run gave 24.5, 35.4 and 12.3 ps over its last ten cycles at tt, ss
+and ff, with mean offsets of 24.3, 34.7 and -12.3 ps. The settling run's offset is not the pfd
+bench's (-3.2 to -11.7 ps at tt, -18.7 to -5.9 ps at ff over -40 to 125 C), because its divider edge
+is a stiff 30 ps bridge edge into the PFD while the reference comes through 50 Ohm, and the PFD's
+delay follows its input slew. Fitting that edge to the div bench is open (``settle_drift``).
 
 The whole transistor loop, run for 2 us in the first session (then the loop bench, now ``make
 loop-full``), gave 4.0 ps at tt, 15.8 ps at ss and 16.8 ps at ff over its last ten cycles, with
