@@ -269,6 +269,15 @@ def agreement(model, transistors):
     return phase, c1
 
 
+def cycle_frequency(time, vctrl, ph0, bounds):
+    """ph0 frequency and average vctrl over each span between consecutive bounds, from the ph0
+    edges inside it."""
+    rows = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        rows.append(free_running(time, vctrl, ph0, start, end))
+    return np.array(rows)
+
+
 def vctrl_capacitance(params, vctrl):
     """Drawn C2 and the measured vctrl load, straight between the window points as in the model."""
     load, vmid = params["cload"], params["vmid"]
@@ -337,6 +346,9 @@ def main():
     level_m = settled(c1_m, vctrl_m, c1_f, c2_f)
 
     # comparison
+    # the top's own Kvco, from its ph0 frequency and vctrl over each reference cycle
+    spans = cycle_frequency(time, record["vctrl"], edges["ph0"], np.concatenate(([FREE_RUN_FROM], ref_t[:CYCLES + 2])))
+    top_kvco = np.polyfit(spans[:, 1], spans[:, 0], 1)[0]
     decided, wrong = corrections(error_t, level_t, kvco)
     _, wrong_m = corrections(error_m, level_m, kvco)
     phase_pct, c1_pct = agreement((error_m, c1_m), (error_t, c1_t))
@@ -366,6 +378,8 @@ def main():
         ("free_run_vctrl_v", free_vctrl),
         ("start_vctrl_mv", (start_state[1] - start_state[0]) * 1e3),
         ("ring_factor", params["ring_factor"]),
+        ("kvco_top_mhz_per_v", top_kvco * 1e-6),
+        ("kvco_model_mhz_per_v", kvco * 1e-6),
     ])
 
 

@@ -316,3 +316,18 @@ def test_bench_outside_signoff_fails_with_a_message(tmp_path):
     assert done.returncode == 1
     assert "SIGNOFF_CORNER is not set" in done.stderr
     assert done.stdout == ""
+
+
+def test_cycle_frequency_follows_vctrl():
+    # ph0 at 500 MHz plus 400 MHz/V above 0.6 V, vctrl stepping 5 mV every 20 ns
+    time = np.linspace(0, 100e-9, 100001)
+    vctrl = 0.6 + 0.005 * np.floor(time / 20e-9)
+    freq = 500e6 + 400e6 * (vctrl - 0.6)
+    phase = np.cumsum(freq) * (time[1] - time[0])
+    ph0 = time[np.nonzero(np.diff(np.floor(phase)) > 0)[0] + 1]
+    rows = agree_bench.cycle_frequency(time, vctrl, ph0, np.arange(0, 100e-9 + 1e-12, 20e-9))
+    assert rows[:, 1] == pytest.approx(0.6 + 0.005 * np.arange(5), abs=2e-4)
+    assert np.polyfit(rows[:, 1], rows[:, 0], 1)[0] == pytest.approx(400e6, rel=0.05)
+
+    with pytest.raises(MeasureError):
+        agree_bench.cycle_frequency(time, vctrl, ph0[:20], np.arange(0, 100e-9 + 1e-12, 20e-9))
