@@ -270,7 +270,7 @@ two edges.
      - Divider cycles 0 to 15 whose ph0 count differs from the ratio (row ``lock_count``)
    * - ``agree.correction_errors``
      - Events 1 to 15 with an error of 100 ps or more whose step of the settled filter level to the
-       next event, times the sign of the model's Kvco at vc0, has the other sign: up when div lags
+       next event, times the sign of the model's Kvco at the start, has the other sign: up when div lags
        (row ``lock_correction``). Event 0 acts before the cp is on and is not judged
    * - ``agree.step_error_pct``
      - The larger of ``agree.phase_error_pct`` and ``agree.c1_error_pct``: the largest difference
@@ -284,14 +284,14 @@ The settled level is (C1 v1 + C2 vctrl) / (C1 + C2), with C1 and the vctrl node'
 event's charge has shared out. C1 alone is no good for the sign, because R times the vctrl node's
 capacitance is 20 kOhm times 2.55 pF at tt, about two and a half reference periods, so C1 still
 follows the earlier events for a cycle or two. The model at its default parameters shows it: after
-five cycles of div leading, the first event with div lagging by 140 ps still moves C1 down by 62 uV,
-while the settled level goes up (``tests/test_agree_bench.py``).
+five cycles of div leading, the first event with div lagging by 152 ps still moves C1 down by 54 uV,
+while the settled level goes up by 92 uV (``tests/test_agree_bench.py``).
 
 Results
 ~~~~~~~
 
-Each column is one run, ``signoff sim signoff/ambraq.toml agree --corner CORNER``. A run takes 277
-to 359 s of CPU: 130 to 144 s for the block runs, 156 to 213 s for the transistor run and 6 to 7 s
+Each column is one run, ``signoff sim signoff/ambraq.toml agree --corner CORNER``. A run takes 258
+to 300 s: 107 to 141 s of CPU for the block runs, 146 to 162 s for the transistor run and 5 to 6 s
 for the model.
 
 .. list-table::
@@ -357,6 +357,16 @@ for the model.
      - 0.9989
      - 1.0024
      - 0.9727
+     -
+   * - agree.kvco_top_mhz_per_v
+     - 457.5
+     - 475.5
+     - 259.6
+     -
+   * - agree.kvco_model_mhz_per_v
+     - 390.1
+     - 429.6
+     - 238.7
      -
 
 The tt run, cycle by cycle (phase error in ps, C1 and the settled level in uV from event 0):
@@ -484,21 +494,29 @@ The tt run, cycle by cycle (phase error in ps, C1 and the settled level in uV fr
      - 1952.4
      - 2720.6
 
-Two things part the loops at tt and ss. First, the first-loop cp delivers little charge for four
-to five cycles after its enable, since its mirror and cascode gates start from their clamps (DR14).
-At tt the transistors' settled level moves by 0.06 uV per ps of error in events 1 and 2, where the
-model's moves by 0.59 to 0.61, and it rises by 53 uV in event 3 with div leading by 105 ps, which is
-the one correction error at tt. So the step finds the model 857 ps off where the transistors are
-613 ps off. From the step on the two cps agree: a least-squares line of the settled step against
-the error over events 6 to 15 gives 0.575 uV/ps on transistors and 0.562 in the model at tt.
+The loops part in the first five cycles. The first-loop cp delivers little charge for four to
+five cycles after its enable, since its mirror and cascode gates start from their clamps (DR14). In
+events 1 and 2 at tt the transistors' C1 moves down by 47 and 34 uV, against 93 and 88 uV in the
+model, although the transistors' errors are the larger, and in event 3, with div leading by 105 ps,
+C1 rises by 7 uV and the settled level by 53 uV. That is the one correction error at tt. The model
+meanwhile slows its ring further, so the step finds it 857 ps off where the transistors are 613 ps
+off. The correction counts do not hang on the vctrl node's capacitance: with the window
+comparators' load left out of it, or on C1 alone, they stay at 1, 0 and 0 at tt, ss and ff (the
+runs' records, read again by hand).
 
-Second, the model's Kvco is lower than the top's. A line through the top's ph0 frequency against
-its vctrl, each averaged over a reference cycle, gives 457.5 MHz/V at tt, 475.5 at ss and 259.6 at
-ff over the 17 cycles, where the model gives 390.1, 429.6 and 238.7 at the start. Its 13-point
-table is straight over each 43 to 45 mV segment, and the first-loop varactor curves sharply within
-one. With less Kvco the model's ring answers the step more slowly, which is most of the 65.6% at
-ss, where the transistors settle to 8 ps by edge 16 and the model is still 548 ps off. At ff both
-effects are smaller, and the run meets the 20% limit.
+The model's Kvco is also lower than the top's. A line through the top's ph0 frequency against its
+vctrl, each averaged over a reference cycle of the run, gives 457.5, 475.5 and 259.6 MHz/V at tt, ss
+and ff (``agree.kvco_top_mhz_per_v``), where the model gives 390.1, 429.6 and 238.7 MHz/V at the
+start (``agree.kvco_model_mhz_per_v``). The model's 13-point table is straight over each 43 to 45 mV
+segment, and the first-loop varactor curves within one (at ss the model gives 425 to 431 MHz/V in
+the segment that holds the start and 545 to 565 MHz/V in the next). The Kvco gap is not the whole of
+the ss figure, though: a model run by hand with its varactor table scaled by 1.107 (the ratio at ss)
+on the same transistor record read 60.5% instead of 65.6%. After the step at ss the transistors pull
+in from 665 ps to 8 ps by edge 16 while the model comes from 904 ps to 548 ps, and their C1 rises as
+far (1816 and 1819 uV from edge 6), so the transistors gain more frequency for the same rise of
+C1. We have not found why yet. It is not the cp's DC current: an operating point of the bias and
+the cp at ss (a deck run by hand) gives 13.1 uA at code 12, against the 12.5 uA that the model takes
+from code 32. At ff both loops stay closer, and the run meets the 20% limit.
 
 The model's one wrong sign at ss is at event 4, with div lagging by 102 ps. Its up pulse carries
 1.28 fC, less than the 1.48 fC that its cp leak (-74 nA, from the pfd run at ss) takes each cycle.
