@@ -42,24 +42,52 @@ C {lab_pin.sym} 80 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 120 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l16 lab=vss}
 T {tail: four vbn units, 333 uA, swing 0.5 V} 140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -400 0 0 {name=M4 l=1u w=5u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 0 {name=l17 lab=vctrl}
-C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=outn}
-C {lab_pin.sym} 620 -370 0 0 {name=l19 lab=vctrl}
-C {lab_pin.sym} 620 -400 0 0 {name=l20 lab=vss}
-T {varactor: about 0.38 Cmin from vlo to vhi, for 5% overlap at ss} 640 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -400 0 0 {name=M5 l=1u w=5u ng=2 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l21 lab=vctrl}
-C {lab_pin.sym} 780 -400 0 0 {name=l22 lab=outp}
-C {lab_pin.sym} 820 -370 0 0 {name=l23 lab=vctrl}
-C {lab_pin.sym} 820 -400 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 -400 0 0 {name=CF0 model=cap_cmim w=7.8u l=7.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -430 0 0 {name=l25 lab=outn}
-C {lab_pin.sym} 1100 -370 0 0 {name=l26 lab=vss}
-T {fixed: band 0 near 950 MHz at tt} 1140 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=CF1 model=cap_cmim w=7.8u l=7.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 0 {name=l27 lab=outp}
-C {lab_pin.sym} 1300 -370 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MVN l=1u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -370 0 0 {name=lv1000 lab=vctrl}
+C {lab_pin.sym} 580 -400 0 0 {name=lv1001 lab=outn}
+C {lab_pin.sym} 620 -430 0 0 {name=lv1002 lab=vctrl}
+C {lab_pin.sym} 620 -400 0 0 {name=lv1003 lab=vctrl}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -400 0 0 {name=MNN l=1u w=1.5u ng=1 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 0 {name=lv1004 lab=vctrl}
+C {lab_pin.sym} 780 -400 0 0 {name=lv1005 lab=outn}
+C {lab_pin.sym} 820 -370 0 0 {name=lv1006 lab=vctrl}
+C {lab_pin.sym} 820 -400 0 0 {name=lv1007 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -400 0 0 {name=MAN l=1u w=1.6u ng=1 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 0 {name=lv1008 lab=vctrl}
+C {lab_pin.sym} 980 -400 0 0 {name=lv1009 lab=vgn}
+C {lab_pin.sym} 1020 -370 0 0 {name=lv1010 lab=vctrl}
+C {lab_pin.sym} 1020 -400 0 0 {name=lv1011 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CAN model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -630 0 0 {name=lv1012 lab=outn}
+C {lab_pin.sym} 1000 -570 0 0 {name=lv1013 lab=vgn}
+C {sg13g2_pr/rhigh.sym} 1200 -600 0 0 {name=RAN w=0.5u l=60u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -630 0 0 {name=lv1014 lab=vdd}
+C {lab_pin.sym} 1200 -570 0 0 {name=lv1015 lab=vgn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MVP l=1u w=22u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -370 0 0 {name=lv1016 lab=vctrl}
+C {lab_pin.sym} 1480 -400 0 0 {name=lv1017 lab=outp}
+C {lab_pin.sym} 1520 -430 0 0 {name=lv1018 lab=vctrl}
+C {lab_pin.sym} 1520 -400 0 0 {name=lv1019 lab=vctrl}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1700 -400 0 0 {name=MNP l=1u w=1.5u ng=1 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -430 0 0 {name=lv1020 lab=vctrl}
+C {lab_pin.sym} 1680 -400 0 0 {name=lv1021 lab=outp}
+C {lab_pin.sym} 1720 -370 0 0 {name=lv1022 lab=vctrl}
+C {lab_pin.sym} 1720 -400 0 0 {name=lv1023 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1900 -400 0 0 {name=MAP l=1u w=1.6u ng=1 m=1 rfmode=0 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -430 0 0 {name=lv1024 lab=vctrl}
+C {lab_pin.sym} 1880 -400 0 0 {name=lv1025 lab=vgp}
+C {lab_pin.sym} 1920 -370 0 0 {name=lv1026 lab=vctrl}
+C {lab_pin.sym} 1920 -400 0 0 {name=lv1027 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 -600 0 0 {name=CAP model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -630 0 0 {name=lv1028 lab=outp}
+C {lab_pin.sym} 1900 -570 0 0 {name=lv1029 lab=vgp}
+C {sg13g2_pr/rhigh.sym} 2100 -600 0 0 {name=RAP w=0.5u l=60u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -630 0 0 {name=lv1030 lab=vdd}
+C {lab_pin.sym} 2100 -570 0 0 {name=lv1031 lab=vgp}
+T {varactor: PMOS in its own n-well on vctrl, accumulation over the window} 600 -480 0 0 0.2 0.2 {}
+T {NMOS slice, inverts near vlo} 800 -480 0 0 0.2 0.2 {}
+T {AC-coupled slice at vdd, inverts near vhi; cmim 120 fF, five times its gate} 1000 -680 0 0 0.2 0.2 {}
+T {rhigh about 170k, ten times the slice's reactance at wp} 1200 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C0n model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 0 230 0 0 {name=l30 lab=b0n}
@@ -70,12 +98,12 @@ C {lab_pin.sym} -20 320 0 0 {name=l32 lab=band0}
 C {lab_pin.sym} 20 350 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l34 lab=vss}
 T {switch: 1 um a unit, Ron*Cu near 10 ps} 40 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU0n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU0n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l35 lab=b0n}
-C {lab_pin.sym} 180 200 0 0 {name=l36 lab=band0}
+C {lab_pin.sym} 180 200 0 0 {name=l36 lab=b0n}
 C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=vdd}
-T {off plate held at vdd} 240 150 0 0 0.2 0.2 {}
+T {diode pull-up: off plate near vdd - Vth, MOhm at wp} 240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1n model=cap_cmim w=3.3u l=3.3u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 400 230 0 0 {name=l40 lab=b1n}
@@ -85,9 +113,9 @@ C {lab_pin.sym} 420 290 0 0 {name=l41 lab=b1n}
 C {lab_pin.sym} 380 320 0 0 {name=l42 lab=band1}
 C {lab_pin.sym} 420 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 420 320 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MU1n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MU1n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l45 lab=b1n}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=band1}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=b1n}
 C {lab_pin.sym} 620 170 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2n model=cap_cmim w=3.3u l=3.3u m=4 spiceprefix=X}
@@ -99,9 +127,9 @@ C {lab_pin.sym} 820 290 0 0 {name=l51 lab=b2n}
 C {lab_pin.sym} 780 320 0 0 {name=l52 lab=band2}
 C {lab_pin.sym} 820 350 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 820 320 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MU2n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MU2n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=b2n}
-C {lab_pin.sym} 980 200 0 0 {name=l56 lab=band2}
+C {lab_pin.sym} 980 200 0 0 {name=l56 lab=b2n}
 C {lab_pin.sym} 1020 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l58 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C3n model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
@@ -113,9 +141,9 @@ C {lab_pin.sym} 1220 290 0 0 {name=l61 lab=b3n}
 C {lab_pin.sym} 1180 320 0 0 {name=l62 lab=band3}
 C {lab_pin.sym} 1220 350 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 320 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MU3n l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MU3n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 0 {name=l65 lab=b3n}
-C {lab_pin.sym} 1380 200 0 0 {name=l66 lab=band3}
+C {lab_pin.sym} 1380 200 0 0 {name=l66 lab=b3n}
 C {lab_pin.sym} 1420 170 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C4n model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
@@ -140,9 +168,9 @@ C {lab_pin.sym} 20 890 0 0 {name=l81 lab=b0p}
 C {lab_pin.sym} -20 920 0 0 {name=l82 lab=band0}
 C {lab_pin.sym} 20 950 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 20 920 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MU0p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MU0p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l85 lab=b0p}
-C {lab_pin.sym} 180 800 0 0 {name=l86 lab=band0}
+C {lab_pin.sym} 180 800 0 0 {name=l86 lab=b0p}
 C {lab_pin.sym} 220 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C1p model=cap_cmim w=3.3u l=3.3u m=2 spiceprefix=X}
@@ -153,9 +181,9 @@ C {lab_pin.sym} 420 890 0 0 {name=l91 lab=b1p}
 C {lab_pin.sym} 380 920 0 0 {name=l92 lab=band1}
 C {lab_pin.sym} 420 950 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 420 920 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MU1p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MU1p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 830 0 0 {name=l95 lab=b1p}
-C {lab_pin.sym} 580 800 0 0 {name=l96 lab=band1}
+C {lab_pin.sym} 580 800 0 0 {name=l96 lab=b1p}
 C {lab_pin.sym} 620 770 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 620 800 0 0 {name=l98 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C2p model=cap_cmim w=3.3u l=3.3u m=4 spiceprefix=X}
@@ -166,9 +194,9 @@ C {lab_pin.sym} 820 890 0 0 {name=l101 lab=b2p}
 C {lab_pin.sym} 780 920 0 0 {name=l102 lab=band2}
 C {lab_pin.sym} 820 950 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 820 920 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MU2p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MU2p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l105 lab=b2p}
-C {lab_pin.sym} 980 800 0 0 {name=l106 lab=band2}
+C {lab_pin.sym} 980 800 0 0 {name=l106 lab=b2p}
 C {lab_pin.sym} 1020 770 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l108 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C3p model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
@@ -179,9 +207,9 @@ C {lab_pin.sym} 1220 890 0 0 {name=l111 lab=b3p}
 C {lab_pin.sym} 1180 920 0 0 {name=l112 lab=band3}
 C {lab_pin.sym} 1220 950 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 1220 920 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MU3p l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MU3p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 0 {name=l115 lab=b3p}
-C {lab_pin.sym} 1380 800 0 0 {name=l116 lab=band3}
+C {lab_pin.sym} 1380 800 0 0 {name=l116 lab=b3p}
 C {lab_pin.sym} 1420 770 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1420 800 0 0 {name=l118 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C4p model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
