@@ -9,6 +9,7 @@ PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
+        kvco ring-curves \
         logic logic-reset logic-bench logic-synth crossings
 
 all: netlists
@@ -61,11 +62,20 @@ loop-swaps: setup netlists
 	for swap in 0 1 2 3; do \
 	  signoff sim $(CONFIG) swap --corner tt --at swap=$$swap -j 1 --out build/sim/swap-$$swap || exit 1; done
 
-# Plots for the documents, from a ring run at tt and 27 C and the whole transistor loop at tt
-plots: setup netlists
-	signoff sim $(CONFIG) ring --corner tt --at temp=27 -j 1 --out build/sim/ring-tt27
+# Local Kvco at vlo, vmid and vhi in every band and the vctrl load, at each corner; no row reads them
+KVCO_CORNERS ?= tt ss ff
+kvco: setup netlists
+	for corner in $(KVCO_CORNERS); do \
+	  signoff sim $(CONFIG) ring_curves --corner $$corner -j 1 --out build/sim/ring_curves-$$corner || exit 1; done
+
+# Tuning curves of every band about the window points at tt, for the documents
+ring-curves: setup netlists
+	signoff sim $(CONFIG) ring_curves --corner tt -j 1 --out build/sim/ring_curves-tt
+	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt doc/plots/tuning_tt.png
+
+# Plots for the documents: the tuning curves at tt and the whole transistor loop at tt
+plots: ring-curves
 	$(MAKE) loop-full CORNER=tt
-	$(PYTHON) scripts/plot_tuning.py build/sim/ring-tt27/spec/ring/tt_temp_27/ring_bands.txt doc/plots/tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png
 
 # Logic: the reset test in Icarus, the closed-loop bench in Verilator, synthesis in Yosys.

@@ -1,14 +1,12 @@
-Ambraq ring tuning bands and vctrl load
+Ambraq ring tuning bands at the window edges
 
 .include $ROOT/spice/ring.spice
 
-* window edges
-.param vlo={0.2917*vdd} vhi={0.7083*vdd} vmid={0.5*vdd}
+* window points
+.param vlo={0.291667*vdd} vmid={0.458333*vdd} vhi={0.625*vdd}
 
-* vctrl levels: the five band points, or 20 mV steps about vlo, vmid and vhi
-.param load=0 dv=0.02
-.param vc1={load ? vlo-dv : vlo} vc2={load ? vlo+dv : vlo+0.05} vc3={load ? vmid-dv : vmid}
-.param vc4={load ? vmid+dv : vhi-0.05} vc5={load ? vhi-dv : vhi} vc6={load ? vhi+dv : vhi}
+* vctrl: vlo, then vhi; the later levels lie past the end of each run
+.param vc1={vlo} vc2={vhi} vc3={vhi} vc4={vhi} vc5={vhi} vc6={vhi}
 
 * band code and level times, altered for each run
 .param b0=0 b1=0 b2=0 b3=0
@@ -22,14 +20,11 @@ shell rm -f ring_bands.txt
 
 * Vectors that outlive a transient must exist before the first one.
 let settle = 2
-let counted = 4
+let counted = 2
 let slack = 1.5
 let tramp = 100e-12
-let period = vector(5)*0 + 1/600e6
-let period0 = vector(5)*0
-let edge = vector(6)*0
-let dwell = vector(6)*0
-let cload = vector(3)*0 - 1
+let period = vector(2)*0 + 1/500e6
+let edge = vector(2)*0
 let step = 1/(1.2e9*50)
 let stop = 0
 let start = 0
@@ -45,9 +40,9 @@ let bit3 = 0
 let failed = 0
 let band = 0
 
-* Each band is one transient over five vctrl levels. A level holds 2 settling
-* and 4 counted periods plus slack, sized from the band before with 15 %
-* added, since one band step lowers the frequency by about 11 %.
+* Each band is one transient at vlo and then vhi. A level holds 2 settling and 2 counted
+* periods plus slack, sized from the band before with 15 % added, since one band step
+* lowers the frequency by 8 to 11 %.
 while band < 16
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)
@@ -60,34 +55,31 @@ while band < 16
   let start = 4*period[0] + 0.3e-9
   let edge[0] = start + (settle + counted + slack)*period[0]
   let edge[1] = edge[0] + tramp + (settle + counted + slack)*period[1]
-  let edge[2] = edge[1] + tramp + (settle + counted + slack)*period[2]
-  let edge[3] = edge[2] + tramp + (settle + counted + slack)*period[3]
-  let edge[4] = edge[3] + tramp + (settle + counted + slack)*period[4]
   let e0 = edge[0]
-  let e1 = edge[1]
-  let e2 = edge[2]
-  let e3 = edge[3]
-  let e4 = edge[4] + 1e-9
+  let e1 = edge[1] + 1e-9
+  let e2 = edge[1] + 2e-9
+  let e3 = edge[1] + 3e-9
+  let e4 = edge[1] + 4e-9
   alterparam t1=$&e0
   alterparam t2=$&e1
   alterparam t3=$&e2
   alterparam t4=$&e3
   alterparam t5=$&e4
   reset
-  let stop = edge[4]
+  let stop = edge[1]
   tran $&step $&stop 0 $&step
   let vd = v(s1p) - v(s1n)
   let level = 0
-  while level < 5
+  while level < 2
     if level = 0
       let from = start + settle*period[0]
     else
-      let from = edge[level - 1] + tramp + settle*period[level]
+      let from = edge[0] + tramp + settle*period[1]
     end
     let ta = -1
     let tb = -1
     meas tran ta when vd=0 rise=1 td=$&from
-    meas tran tb when vd=0 rise=5 td=$&from
+    meas tran tb when vd=0 rise=3 td=$&from
     let late = edge[level]
     if (ta > 0) & (tb > ta) & (tb < late)
       let period[level] = (tb - ta)/counted
@@ -101,91 +93,10 @@ while band < 16
     end
     let level = level + 1
   end
-  if band = 0
-    let period0 = period
-  end
   let period = period*1.15
-  let step = period[4]/1.15/50
+  let step = period[1]/1.15/50
   let band = band + 1
 end
 echo ring: $&failed points without a period
-
-* vctrl load in band 0. Each 40 mV step is ramped over two periods, and the
-* charge is averaged over four whole periods on either side, less the DC
-* current of the first window.
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-alterparam load=1
-let tramp = 2*period0[2]
-let dwell[0] = 1.1*period0[0]
-let dwell[1] = 1.1*period0[1]
-let dwell[2] = 1.1*period0[2]
-let dwell[3] = 1.1*period0[2]
-let dwell[4] = 1.1*period0[4]
-let dwell[5] = 1.1*period0[4]
-let start = 4*dwell[0] + 0.3e-9
-let edge[0] = start + (settle + counted + slack)*dwell[0]
-let edge[1] = edge[0] + tramp + (settle + counted + slack)*dwell[1]
-let edge[2] = edge[1] + tramp + (settle + counted + slack)*dwell[2]
-let edge[3] = edge[2] + tramp + (settle + counted + slack)*dwell[3]
-let edge[4] = edge[3] + tramp + (settle + counted + slack)*dwell[4]
-let edge[5] = edge[4] + tramp + (settle + counted + slack)*dwell[5]
-let e0 = edge[0]
-let e1 = edge[1]
-let e2 = edge[2]
-let e3 = edge[3]
-let e4 = edge[4]
-alterparam tramp=$&tramp
-alterparam t1=$&e0
-alterparam t2=$&e1
-alterparam t3=$&e2
-alterparam t4=$&e3
-alterparam t5=$&e4
-reset
-let step = period0[4]/50
-let stop = edge[5]
-tran $&step $&stop 0 $&step
-let vd = v(s1p) - v(s1n)
-let charge = -integ(i(vctl))
-let current = -i(vctl)
-let pair = 0
-while pair < 3
-  let level = 2*pair
-  let froma = edge[level] - (counted + slack)*dwell[level]
-  let fromb = edge[level + 1] - (counted + slack)*dwell[level + 1]
-  let latea = edge[level]
-  let lateb = edge[level + 1]
-  let ta = -1
-  let tb = -1
-  let tc = -1
-  let tdd = -1
-  meas tran ta when vd=0 rise=1 td=$&froma
-  meas tran tb when vd=0 rise=5 td=$&froma
-  meas tran tc when vd=0 rise=1 td=$&fromb
-  meas tran tdd when vd=0 rise=5 td=$&fromb
-  if (ta > 0) & (tb > ta) & (tb < latea) & (tc > 0) & (tdd > tc) & (tdd < lateb)
-    meas tran qa avg charge from=$&ta to=$&tb
-    meas tran qb avg charge from=$&tc to=$&tdd
-    meas tran ia avg current from=$&ta to=$&tb
-    meas tran va avg v(vcsrc) from=$&ta to=$&tb
-    meas tran vb avg v(vcsrc) from=$&tc to=$&tdd
-    let cload[pair] = (qb - qa - ia*(tc + tdd - ta - tb)/2)/(vb - va)
-  else
-    echo ring: vctrl load step $&pair gave no period
-  end
-  let pair = pair + 1
-end
-let cvctrl_lo_ff = cload[0]*1e15
-let cvctrl_mid_ff = cload[1]*1e15
-let cvctrl_hi_ff = cload[2]*1e15
-if (cload[0] > 0) & (cload[1] > 0) & (cload[2] > 0)
-  echo cvctrl_lo_ff = $&cvctrl_lo_ff
-  echo cvctrl_mid_ff = $&cvctrl_mid_ff
-  echo cvctrl_hi_ff = $&cvctrl_hi_ff
-else
-  echo ring: vctrl load not measured
-end
 .endc
 .end

@@ -28,11 +28,18 @@ cc1 vc1 0 32p
 rc1 vc1 0 1e12
 xfilt vfilt clk preset vhi3 vlo3 vdd2 0 vctrl_window
 
+* vctrl load of the comparators and the preset switch, at vmid
+vload vload 0 dc {0.458333*vdd} ac 1
+xload vload clk 0 vhi4 vlo4 vdd2 0 vctrl_window
+
 * both held nodes start empty
 .ic v(vhold)=0 v(vfilt)=0 v(vc1)=0
 
 .control
 set num_threads=1
+ac lin 1 2meg 2meg
+let vctrl_load_ff = imag(-i(vload))/(2*pi*2e6)*1e15
+print vctrl_load_ff
 tran 0.1n 5.4u
 meas tran vsupply avg v(vdd) from=0.1u to=0.2u
 meas tran isup avg i(vsup) from=0.1u to=0.2u

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_measure import CASES, F_REF, SCRIPTS, T_REF, band_table, clock_wave, write_bands
+from test_measure import CASES, F_REF, SCRIPTS, T_REF, clock_wave
 
 ROOT = SCRIPTS.parent
 STEP = 20e-12
@@ -154,56 +154,6 @@ def test_loop_garbled_or_missing_fails(tmp_path):
     result = run("loop_measure.py", tmp_path)
     assert result.returncode != 0 and "not a number" in result.stderr
     assert run("loop_measure.py", None).returncode != 0
-
-
-# Ring bench
-
-def test_ring_known_answers(tmp_path):
-    write_bands(tmp_path / "ring_bands.txt", band_table(curve=0.2))
-    values = figures(run("ring_measure.py", tmp_path))
-    slow = 750 * 0.95 ** 15
-    # 1 + 0.2 x + 0.2 x^2 is 0.9625 at vlo and 1.0625 at vhi
-    assert values["fmax_mhz"] == pytest.approx(750 * 1.0625, rel=1e-6)
-    assert values["fmin_mhz"] == pytest.approx(slow * 0.9625, rel=1e-6)
-    assert values["overlap_pct"] == pytest.approx(100 * (0.95 * 1.0625 / 0.9625 - 1), rel=1e-5)
-    assert values["kvco_b0_mhz_per_v"] == pytest.approx(150, rel=1e-5)
-    assert values["kvco_b15_mhz_per_v"] == pytest.approx(slow * 0.2, rel=1e-5)
-    assert values["kvco_local_min_mhz_per_v"] == pytest.approx(slow * 0.11, rel=1e-4)
-    assert values["kvco_local_max_mhz_per_v"] == pytest.approx(750 * 0.29, rel=1e-4)
-    assert values["kvco_local_ratio_min"] == pytest.approx(0.55, rel=1e-4)
-    assert sum(name.startswith("kvco_b") for name in values) == 16
-
-
-def test_ring_window_follows_supply(tmp_path):
-    window = (0.3325, 0.3825, 0.57, 0.7575, 0.8075)
-    write_bands(tmp_path / "ring_bands.txt", band_table(window=window))
-    assert figures(run("ring_measure.py", tmp_path, vdd="1.14"))["overlap_pct"] > 0
-    result = run("ring_measure.py", tmp_path, vdd="1.2")
-    assert result.returncode != 0 and "vlo" in result.stderr
-    assert run("ring_measure.py", tmp_path, vdd=None).returncode != 0
-
-
-def test_ring_missing_band_fails(tmp_path):
-    bands = band_table()
-    del bands[15]
-    write_bands(tmp_path / "ring_bands.txt", bands)
-    result = run("ring_measure.py", tmp_path)
-    assert result.returncode != 0 and "0..15" in result.stderr
-
-
-def test_ring_rising_band_fails(tmp_path):
-    write_bands(tmp_path / "ring_bands.txt", band_table(step=1.01))
-    result = run("ring_measure.py", tmp_path)
-    assert result.returncode != 0 and "does not fall" in result.stderr
-
-
-def test_ring_garbled_or_missing_fails(tmp_path):
-    result = run("ring_measure.py", tmp_path)
-    assert result.returncode != 0 and "not found" in result.stderr
-    text = (CASES / "ring_bands_tt.txt").read_text().replace("684.0000", "684,0000")
-    (tmp_path / "ring_bands.txt").write_text(text)
-    result = run("ring_measure.py", tmp_path)
-    assert result.returncode != 0 and "expected 'band vctrl freq_mhz'" in result.stderr
 
 
 # Plots

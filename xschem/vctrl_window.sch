@@ -118,51 +118,12 @@ C {sg13g2_pr/rppd.sym} 2380 780 0 0 {name=R24 w=0.5u l=9.46u model=rppd body=vss
 C {lab_pin.sym} 2380 750 0 0 {name=l71 lab=tap1}
 C {lab_pin.sym} 2380 810 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l73 lab=tap17}
+C {lab_pin.sym} 0 1010 0 0 {name=l73 lab=tap15}
 C {lab_pin.sym} 0 1070 0 0 {name=l74 lab=vss}
 T {1 pF, holds tap against kickback} 30 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 340 1040 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l75 lab=tap7}
 C {lab_pin.sym} 340 1070 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RH1 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l77 lab=vctrl}
-C {lab_pin.sym} 0 1330 0 0 {name=l78 lab=rh1}
-T {vctrl filter} -40 1190 0 0 0.3 0.3 {}
-T {5 x 5k} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 1300 0 0 {name=RH2 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 1270 0 0 {name=l79 lab=rh1}
-C {lab_pin.sym} 340 1330 0 0 {name=l80 lab=rh2}
-C {sg13g2_pr/rppd.sym} 680 1300 0 0 {name=RH3 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 1270 0 0 {name=l81 lab=rh2}
-C {lab_pin.sym} 680 1330 0 0 {name=l82 lab=rh3}
-C {sg13g2_pr/rppd.sym} 1020 1300 0 0 {name=RH4 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 1270 0 0 {name=l83 lab=rh3}
-C {lab_pin.sym} 1020 1330 0 0 {name=l84 lab=rh4}
-C {sg13g2_pr/rppd.sym} 1360 1300 0 0 {name=RH5 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 1270 0 0 {name=l85 lab=rh4}
-C {lab_pin.sym} 1360 1330 0 0 {name=l86 lab=vsh}
-C {sg13g2_pr/cap_cmim.sym} 1700 1300 0 0 {name=C3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 1270 0 0 {name=l87 lab=vsh}
-C {lab_pin.sym} 1700 1330 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/rppd.sym} 2040 1300 0 0 {name=RL1 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2040 1270 0 0 {name=l89 lab=vctrl}
-C {lab_pin.sym} 2040 1330 0 0 {name=l90 lab=rl1}
-T {5 x 5k} 2070 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2380 1300 0 0 {name=RL2 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2380 1270 0 0 {name=l91 lab=rl1}
-C {lab_pin.sym} 2380 1330 0 0 {name=l92 lab=rl2}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RL3 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l93 lab=rl2}
-C {lab_pin.sym} 0 1590 0 0 {name=l94 lab=rl3}
-C {sg13g2_pr/rppd.sym} 340 1560 0 0 {name=RL4 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 1530 0 0 {name=l95 lab=rl3}
-C {lab_pin.sym} 340 1590 0 0 {name=l96 lab=rl4}
-C {sg13g2_pr/rppd.sym} 680 1560 0 0 {name=RL5 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 1530 0 0 {name=l97 lab=rl4}
-C {lab_pin.sym} 680 1590 0 0 {name=l98 lab=vsl}
-C {sg13g2_pr/cap_cmim.sym} 1020 1560 0 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 1530 0 0 {name=l99 lab=vsl}
-C {lab_pin.sym} 1020 1590 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l101 lab=hs}
 C {lab_pin.sym} -20 1820 0 0 {name=l102 lab=clkd}
@@ -172,13 +133,13 @@ T {vhi comparator, nmos StrongARM} -40 1710 0 0 0.3 0.3 {}
 T {tail} 30 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1820 0 0 {name=MH2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1790 0 0 {name=l105 lab=hd1}
-C {lab_pin.sym} 320 1820 0 0 {name=l106 lab=vsh}
+C {lab_pin.sym} 320 1820 0 0 {name=l106 lab=vctrl}
 C {lab_pin.sym} 360 1850 0 0 {name=l107 lab=hs}
 C {lab_pin.sym} 360 1820 0 0 {name=l108 lab=vss}
-T {input, vhi tap near 0.85 V} 370 1860 0 0 0.2 0.2 {}
+T {inputs on vctrl directly: a filter node of tens of fF took the kickback and moved the trip 40 mV} 370 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1820 0 0 {name=MH3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1790 0 0 {name=l109 lab=hd2}
-C {lab_pin.sym} 660 1820 0 0 {name=l110 lab=tap17}
+C {lab_pin.sym} 660 1820 0 0 {name=l110 lab=tap15}
 C {lab_pin.sym} 700 1850 0 0 {name=l111 lab=hs}
 C {lab_pin.sym} 700 1820 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1820 0 0 {name=MH4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -293,10 +254,10 @@ T {vlo comparator, pmos StrongARM} -40 2490 0 0 0.3 0.3 {}
 T {tail} 30 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 2600 0 0 {name=ML2 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 2630 0 0 {name=l197 lab=ld1}
-C {lab_pin.sym} 320 2600 0 0 {name=l198 lab=vsl}
+C {lab_pin.sym} 320 2600 0 0 {name=l198 lab=vctrl}
 C {lab_pin.sym} 360 2570 0 0 {name=l199 lab=ls}
 C {lab_pin.sym} 360 2600 0 0 {name=l200 lab=vdd}
-T {input, vlo tap near 0.35 V} 370 2640 0 0 0.2 0.2 {}
+T {input, vlo tap 7/24 of vdd} 370 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 2600 0 0 {name=ML3 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 2630 0 0 {name=l201 lab=ld2}
 C {lab_pin.sym} 660 2600 0 0 {name=l202 lab=tap7}
@@ -411,20 +372,80 @@ C {lab_pin.sym} -20 3380 0 0 {name=l286 lab=presetb}
 C {lab_pin.sym} 20 3350 0 0 {name=l287 lab=vdd}
 C {lab_pin.sym} 20 3380 0 0 {name=l288 lab=vdd}
 T {preset to vmid} -40 3270 0 0 0.3 0.3 {}
-T {divider on in preset only, drop as MP2} 30 3420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 3380 0 0 {name=R25 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 3350 0 0 {name=l289 lab=pt}
-C {lab_pin.sym} 340 3410 0 0 {name=l290 lab=pt1}
-T {2 x 5k each side, 5k to vctrl} 370 3420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 3380 0 0 {name=R26 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 3350 0 0 {name=l291 lab=pt1}
-C {lab_pin.sym} 680 3410 0 0 {name=l292 lab=pm}
-C {sg13g2_pr/rppd.sym} 1020 3380 0 0 {name=R27 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 3350 0 0 {name=l293 lab=pm}
-C {lab_pin.sym} 1020 3410 0 0 {name=l294 lab=pb1}
-C {sg13g2_pr/rppd.sym} 1360 3380 0 0 {name=R28 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 3350 0 0 {name=l295 lab=pb1}
-C {lab_pin.sym} 1360 3410 0 0 {name=l296 lab=pb}
+T {divider switches} 30 3420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 340 3640 0 0 {name=R25 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 340 3610 0 0 {name=l400 lab=pt}
+C {lab_pin.sym} 340 3670 0 0 {name=l401 lab=pu1}
+C {sg13g2_pr/rppd.sym} 680 3640 0 0 {name=R26 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 680 3610 0 0 {name=l402 lab=pu1}
+C {lab_pin.sym} 680 3670 0 0 {name=l403 lab=pu2}
+C {sg13g2_pr/rppd.sym} 1020 3640 0 0 {name=R27 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1020 3610 0 0 {name=l404 lab=pu2}
+C {lab_pin.sym} 1020 3670 0 0 {name=l405 lab=pu3}
+C {sg13g2_pr/rppd.sym} 1360 3640 0 0 {name=R28 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1360 3610 0 0 {name=l406 lab=pu3}
+C {lab_pin.sym} 1360 3670 0 0 {name=l407 lab=pu4}
+C {sg13g2_pr/rppd.sym} 1700 3640 0 0 {name=R29 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1700 3610 0 0 {name=l408 lab=pu4}
+C {lab_pin.sym} 1700 3670 0 0 {name=l409 lab=pu5}
+C {sg13g2_pr/rppd.sym} 2040 3640 0 0 {name=R30 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2040 3610 0 0 {name=l410 lab=pu5}
+C {lab_pin.sym} 2040 3670 0 0 {name=l411 lab=pu6}
+C {sg13g2_pr/rppd.sym} 2380 3640 0 0 {name=R31 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2380 3610 0 0 {name=l412 lab=pu6}
+C {lab_pin.sym} 2380 3670 0 0 {name=l413 lab=pu7}
+C {sg13g2_pr/rppd.sym} 2720 3640 0 0 {name=R32 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2720 3610 0 0 {name=l414 lab=pu7}
+C {lab_pin.sym} 2720 3670 0 0 {name=l415 lab=pu8}
+C {sg13g2_pr/rppd.sym} 340 3900 0 0 {name=R33 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 340 3870 0 0 {name=l416 lab=pu8}
+C {lab_pin.sym} 340 3930 0 0 {name=l417 lab=pu9}
+C {sg13g2_pr/rppd.sym} 680 3900 0 0 {name=R34 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 680 3870 0 0 {name=l418 lab=pu9}
+C {lab_pin.sym} 680 3930 0 0 {name=l419 lab=pu10}
+C {sg13g2_pr/rppd.sym} 1020 3900 0 0 {name=R35 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1020 3870 0 0 {name=l420 lab=pu10}
+C {lab_pin.sym} 1020 3930 0 0 {name=l421 lab=pu11}
+C {sg13g2_pr/rppd.sym} 1360 3900 0 0 {name=R36 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1360 3870 0 0 {name=l422 lab=pu11}
+C {lab_pin.sym} 1360 3930 0 0 {name=l423 lab=pu12}
+C {sg13g2_pr/rppd.sym} 1700 3900 0 0 {name=R37 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1700 3870 0 0 {name=l424 lab=pu12}
+C {lab_pin.sym} 1700 3930 0 0 {name=l425 lab=pm}
+C {sg13g2_pr/rppd.sym} 2040 3900 0 0 {name=R38 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2040 3870 0 0 {name=l426 lab=pm}
+C {lab_pin.sym} 2040 3930 0 0 {name=l427 lab=pd1}
+C {sg13g2_pr/rppd.sym} 2380 3900 0 0 {name=R39 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2380 3870 0 0 {name=l428 lab=pd1}
+C {lab_pin.sym} 2380 3930 0 0 {name=l429 lab=pd2}
+C {sg13g2_pr/rppd.sym} 2720 3900 0 0 {name=R40 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2720 3870 0 0 {name=l430 lab=pd2}
+C {lab_pin.sym} 2720 3930 0 0 {name=l431 lab=pd3}
+C {sg13g2_pr/rppd.sym} 340 4160 0 0 {name=R41 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 340 4130 0 0 {name=l432 lab=pd3}
+C {lab_pin.sym} 340 4190 0 0 {name=l433 lab=pd4}
+C {sg13g2_pr/rppd.sym} 680 4160 0 0 {name=R42 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 680 4130 0 0 {name=l434 lab=pd4}
+C {lab_pin.sym} 680 4190 0 0 {name=l435 lab=pd5}
+C {sg13g2_pr/rppd.sym} 1020 4160 0 0 {name=R43 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1020 4130 0 0 {name=l436 lab=pd5}
+C {lab_pin.sym} 1020 4190 0 0 {name=l437 lab=pd6}
+C {sg13g2_pr/rppd.sym} 1360 4160 0 0 {name=R44 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1360 4130 0 0 {name=l438 lab=pd6}
+C {lab_pin.sym} 1360 4190 0 0 {name=l439 lab=pd7}
+C {sg13g2_pr/rppd.sym} 1700 4160 0 0 {name=R45 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1700 4130 0 0 {name=l440 lab=pd7}
+C {lab_pin.sym} 1700 4190 0 0 {name=l441 lab=pd8}
+C {sg13g2_pr/rppd.sym} 2040 4160 0 0 {name=R46 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2040 4130 0 0 {name=l442 lab=pd8}
+C {lab_pin.sym} 2040 4190 0 0 {name=l443 lab=pd9}
+C {sg13g2_pr/rppd.sym} 2380 4160 0 0 {name=R47 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2380 4130 0 0 {name=l444 lab=pd9}
+C {lab_pin.sym} 2380 4190 0 0 {name=l445 lab=pd10}
+C {sg13g2_pr/rppd.sym} 2720 4160 0 0 {name=R48 w=0.5u l=9.46u model=rppd body=vss spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 2720 4130 0 0 {name=l446 lab=pd10}
+C {lab_pin.sym} 2720 4190 0 0 {name=l447 lab=pb}
+T {divider on in preset only: 13 units above pm and 11 below, 833 ohm each, so pm sits at 11/24 of vdd} 370 3560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 3380 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 3350 0 0 {name=l297 lab=pb}
 C {lab_pin.sym} 1680 3380 0 0 {name=l298 lab=preset}
