@@ -8,9 +8,8 @@ T {zero resistor, 20 kOhm} 0 -460 0 0 0.3 0.3 {}
 T {Bodies go to vss, because a local sub! net has no DC path and stalls the operating point.} 0 -420 0 0 0.2 0.2 {}
 T {5.06 kOhm segment} 40 -324 0 0 0.2 0.2 {}
 T {C1, 4 x 8 pF} 300 -460 0 0 0.3 0.3 {}
+T {No drawn C2: the varactors, comparators and cp already put about 0.95 pF on vctrl, C1/34.} 300 -100 0 0 0.2 0.2 {}
 T {73 um square, 8 pF} 340 -264 0 0 0.2 0.2 {}
-T {C2 drawn} 300 -100 0 0 0.3 0.3 {}
-T {0.29 pF, with about 0.35 pF of vctrl load makes C1/50} 340 36 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -360 0 0 {name=R1 w=1u l=19.3u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -37,6 +36,3 @@ C {lab_pin.sym} 620 -270 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 780 -300 0 0 {name=C4 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 0 {name=l15 lab=zero}
 C {lab_pin.sym} 780 -270 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C5 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l17 lab=vctrl}
-C {lab_pin.sym} 300 30 0 0 {name=l18 lab=vss}
