@@ -90,9 +90,7 @@ Ring start from .ic (ring, tt at 125 C)
 Flat Kvco at the window edges (ring, every corner)
    The MOS capacitor's C-V step is narrower than the tracking window. The local Kvco at vlo and vhi is
    0.09 of the mid-window slope at tt and 27 C and 0.005 at ss and -40 C, and the vctrl load runs from
-   63 fF at vhi to 664 fF at vlo. This is not fixed yet. It stands in ``signoff/pending`` as
-   ``kvco_window``, since the bandwidth rows will miss at the window edges until the varactor is
-   linearised (for example by slices on offset biases).
+   63 fF at vhi to 664 fF at vlo. The varactor was replaced (see Ring repair below).
 
 Buffers and detectors
 ---------------------
@@ -143,3 +141,31 @@ Negative frequency in the fitted oscillator (loop, tt)
    The XSPICE oscillator interpolated its frequency over a control range of -1 to 2 V. With the
    fitted slope of 416 MHz/V the low end came out at -172 MHz, and the oscillator ran at 577 MHz
    where 498 MHz was asked. The range is now 0 V to vdd, where both ends stay positive.
+
+Ring repair
+-----------
+
+Band 0 at 500 MHz with the new varactor (ring, tt)
+   The PMOS varactor of 22u / 1u adds about 0.2 pF to each output, so with the fixed 92 fF cmim
+   still in place band 0 ran at 465 to 561 MHz across the window and band 15 at 250 to 277 MHz. The
+   fixed cmim was dropped, since the varactor now sets the base capacitance. Band 0 then runs at 696
+   to 912 MHz and band 15 at 307 to 344 MHz at tt and 27 C.
+
+Trip points 40 to 50 mV off with small comparator filters (window, tt)
+   The comparators' 25 kOhm and 1 pF input filters hung about 1.9 pF on vctrl. Shrinking the filter
+   capacitor to 40 fF cut the load but left a node that the StrongARM kickback moved during its own
+   decision: vhi tripped at 0.790 V against 0.750 V, and vlo stayed set down to 0.300 V. The inputs
+   now sit on vctrl directly, which is the large node. The trips are 0.7518 and 0.3506 V and the load
+   is 26 fF.
+
+Vctrl load over C1/50 (ring_curves, tt)
+   The eight varactors alone load vctrl with 1158, 910 and 734 fF at vlo, vmid and vhi, over the
+   640 fF that C1/50 asks for with C1 at 32 pF. The drawn C2 was removed. The total is then about
+   0.95 pF at vmid (model bench, tt), C1/34, and the model bench checks the phase margin with it.
+
+Band-15 sweep too short at ss (model, ss)
+   The model bench's ring run sweeps band 15 over 44 ns, sized for the first ring. The new band 15
+   runs at about 260 MHz at ss, so only four periods fell within 50 mV of vlo and the capacitance fit
+   stopped. A copy of the bench with a 64 ns sweep, run by hand, served for the Icp table at ss. The
+   bench's own schedule has to follow.
+

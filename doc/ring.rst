@@ -1,0 +1,248 @@
+Ring oscillator
+===============
+
+The ring is four ``ring_stage`` cells in a loop with one inversion (``spice/ring.spice``). Each stage
+is an NMOS pair with rppd loads of about 1.5 kOhm and an NMOS tail mirrored from the replica bias, so
+the swing is held at 0.5 V. Every output carries a varactor on vctrl, a 4-bit binary cmim bank with
+NMOS switches, and one tracking unit. There is no fixed capacitor on the outputs any more: the
+varactor's own capacitance takes its place.
+
+Varactor
+--------
+
+The first loop tuned with an NMOS whose gate sat on the output and whose source and drain sat on
+vctrl. It only inverted while the output sat a threshold above vctrl, so its C-V bent over at both
+ends of the window and the local Kvco at the window edges fell to 0.09 of the mid value at tt.
+
+Each output now carries three devices in parallel:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Device
+     - Size
+     - Connection and role
+   * - ``MVN``, ``MVP`` (sg13_lv_pmos)
+     - 22u / 1u, 4 fingers
+     - gate on the output, source, drain and n-well on vctrl. It sits in accumulation and slides
+       towards depletion as vctrl rises, which gives the linear middle of the curve.
+   * - ``MNN``, ``MNP`` (sg13_lv_nmos, rfmode=0)
+     - 1.5u / 1u
+     - gate on the output, source and drain on vctrl. It inverts near vlo and lifts the slope there.
+   * - ``MAN``, ``MAP`` (sg13_lv_nmos, rfmode=0)
+     - 1.6u / 1u
+     - gate AC-coupled through a 120 fF cmim (``CAN``, ``CAP``) and held at vdd by about 170 kOhm
+       of rhigh (``RAN``, ``RAP``). It leaves inversion near vhi and lifts the slope there.
+
+Note that the n-well of the PMOS sits on vctrl, so its junction to the substrate is part of the
+vctrl load. All three devices see the ring outputs as AC ground at loop frequencies, so vctrl sees
+their whole capacitance.
+
+Bank
+----
+
+The bank's units are 17 fF of cmim each (1, 2, 4 and 8 units). When a bit is off, its plate is held
+by a diode-connected PMOS of 0.15u / 2u to vdd. It sits near vdd less a threshold and carries
+nanoamperes, so its small-signal resistance is megaohms, far over ten times the 1.7 kOhm that the
+largest bit presents at wp. The earlier pull-ups (0.3u / 0.5u, gate on the bit) were tens of
+kOhm, the order of the bit's own reactance, and made every off bit a lossy RC.
+
+Window
+------
+
+The window is set from the new curve as fractions of vdd, and the window comparators, the preset and
+the benches use the same fractions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Fraction of vdd
+     - At 1.2 V
+   * - vlo
+     - 7/24
+     - 0.350 V
+   * - vmid
+     - 11/24
+     - 0.550 V
+   * - vhi
+     - 15/24
+     - 0.750 V
+
+The ring bench keeps them as ``.param vlo={0.291667*vdd}`` and so on, and the model bench reads them
+from there. In ``vctrl_window`` the comparators take vhi from tap 15 and vlo from tap 7 of the
+24-unit ladder, and the preset divider has 13 units above its output and 11 below. The comparator
+inputs now sit on vctrl directly. Their former 25 kOhm and 1 pF filters put about 1.9 pF on vctrl,
+and a filter node of only 40 fF took the StrongARM kickback and moved the trip points by 40 to
+50 mV. The window bench (``signoff sim signoff/ambraq.toml window --corner tt``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - vhi trip
+     - 0.7518 V
+   * - vlo trip
+     - 0.3506 V
+   * - preset into 32 pF
+     - 0.5497 V
+   * - vctrl load of comparators and preset switch at vmid
+     - 26 fF (1884 fF before)
+   * - kickback on 32 pF
+     - 0.11 mV
+
+Results
+-------
+
+Every figure below is from the schematic with estimated wire loads.
+
+Stage bench
+~~~~~~~~~~~
+
+The stage bench drives one stage from another, loads it with the next stage and two buffer inputs,
+and runs an AC analysis at vmid in bands 0 and 15. It prints wp, the frequency where the stage lags
+45 degrees, and the gain there (``stage.gain_wp``, row ``stage_gain_wp``, at least 1). The figures
+come from ``signoff sim signoff/ambraq.toml stage --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - A0
+     - wp band 0 (MHz)
+     - wp band 15 (MHz)
+     - Gain at wp, band 0
+     - Gain at wp, band 15
+   * - tt
+     - -40
+     - 2.668
+     - 761.9
+     - 311.7
+     - 1.743
+     - 1.800
+   * - tt
+     - 125
+     - 2.140
+     - 749.2
+     - 320.1
+     - 1.427
+     - 1.441
+   * - ss
+     - -40
+     - 2.784
+     - 726.2
+     - 270.8
+     - 1.805
+     - 1.871
+   * - ss
+     - 125
+     - 2.201
+     - 697.6
+     - 275.2
+     - 1.464
+     - 1.477
+   * - ff
+     - -40
+     - 2.677
+     - 814.0
+     - 362.6
+     - 1.755
+     - 1.807
+   * - ff
+     - 125
+     - 2.148
+     - 805.3
+     - 373.4
+     - 1.434
+     - 1.449
+
+The gain at wp is 0.65 to 0.67 of A0, not the 0.707 of a single pole, because the stage has more
+than one pole.
+
+Ring bench
+~~~~~~~~~~
+
+The ring bench runs every band at vlo and then at vhi, with two settling and two counted periods at
+each, and predicts each band's period from the band before. A run takes about 2 CPU minutes. It
+prints the range at the window edges and the least overlap of neighbouring bands. The figures come
+from ``signoff sim signoff/ambraq.toml ring --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Band 15 slowest (MHz)
+     - Band 0 fastest (MHz)
+     - Least overlap (%)
+   * - tt
+     - -40
+     - 311.8
+     - 937.2
+     - 6.76
+   * - tt
+     - 125
+     - 294.9
+     - 861.2
+     - 10.14
+   * - ss
+     - -40
+     - 273.5
+     - 893.3
+     - 5.74
+   * - ss
+     - 125
+     - 258.4
+     - 810.0
+     - 8.27
+   * - ff
+     - -40
+     - 360.5
+     - 1002.2
+     - 8.20
+   * - ff
+     - 125
+     - 339.2
+     - 922.8
+     - 12.41
+
+Band 0 reaches 810.0 MHz at ss and 125 C, above the plan's 720 MHz for the schematic, and band 15
+comes down to 360.5 MHz at ff and -40 C, under the plan's 370 MHz. The least overlap is 5.74% at ss
+and -40 C.
+
+Kvco and vctrl load
+~~~~~~~~~~~~~~~~~~~
+
+No row reads the local Kvco of every band or the vctrl load, so they come from their own bench,
+``benches/ring_curves.sp``, run by ``make kvco`` (and ``make ring-curves`` for the plot). It steps
+vctrl 20 mV either side of vlo, vmid and vhi in every band and takes the vctrl load from the charge
+that the vctrl source delivers over three 40 mV steps in band 0. At tt and 27 C
+(``signoff sim signoff/ambraq.toml ring_curves --corner tt``, 364 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Kvco at vlo (MHz/V)
+     - at vmid
+     - at vhi
+   * - 0
+     - 612.7
+     - 552.2
+     - 556.9
+   * - 7
+     - 249.0
+     - 206.3
+     - 186.7
+   * - 15
+     - 120.2
+     - 93.8
+     - 83.8
+
+The least ratio of edge to mid Kvco over all 16 bands is 0.876. The vctrl load of the eight
+outputs is 1158, 910 and 734 fF at vlo, vmid and vhi.
+
+.. image:: plots/tuning_tt.png
