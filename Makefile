@@ -62,11 +62,13 @@ loop-swaps: setup netlists
 	for swap in 0 1 2 3; do \
 	  signoff sim $(CONFIG) swap --corner tt --at swap=$$swap -j 1 --out build/sim/swap-$$swap || exit 1; done
 
-# Local Kvco at vlo, vmid and vhi in every band and the vctrl load, at each corner; no row reads them
+# Local Kvco at vlo, vmid and vhi in every band and the vctrl load, at each corner at -40 and 125 C;
+# no row reads them
 KVCO_CORNERS ?= tt ss ff
 kvco: setup netlists
 	for corner in $(KVCO_CORNERS); do \
-	  signoff sim $(CONFIG) ring_curves --corner $$corner -j 1 --out build/sim/ring_curves-$$corner || exit 1; done
+	  signoff sim $(CONFIG) ring_curves --corner $$corner --at temp=-40,125 -j 1 \
+	    --out build/sim/ring_curves-$$corner || exit 1; done
 
 # Tuning curves of every band about the window points at tt, for the documents
 ring-curves: setup netlists

@@ -246,3 +246,92 @@ The least ratio of edge to mid Kvco over all 16 bands is 0.876. The vctrl load o
 outputs is 1158, 910 and 734 fF at vlo, vmid and vhi.
 
 .. image:: plots/tuning_tt.png
+
+Loop follow-up
+--------------
+
+The new varactors load vctrl with about 0.95 pF at vmid, more than the 0.64 pF that C1/50 asks for
+with C1 at 32 pF, so the filter has no drawn C2 any more and C2 is the load alone (C1/34). The Icp
+table and the loop presets come from the model bench's parameters at tt, ss and ff
+(``scripts/icp_table.py --runs ... --presets benches/loop_presets.toml``). At a fixed output
+frequency Kvco has no band term, so each entry is set from the local Kvco at vmid at the ratio's
+frequency, in the band that search selects at each corner at -40 C, the corner's own temperature
+and 125 C. The codes run from 12 to 20.
+
+The presets are the selected band, its code and the vctrl where the model's ring runs at the ratio's
+frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - N
+     - Band
+     - Icp code
+     - vc0 (V)
+   * - loop, tt
+     - 10
+     - 6
+     - 15
+     - 0.511
+   * - power, tt
+     - 12
+     - 4
+     - 13
+     - 0.617
+   * - loop, ss
+     - 12
+     - 2
+     - 12
+     - 0.554
+   * - loop, ff
+     - 8
+     - 14
+     - 20
+     - 0.598
+
+With this table the model bench (``signoff sim signoff/ambraq.toml model --corner CORNER``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth (MHz)
+     - Least margin (deg)
+     - Loop gain at vlo
+     - at vmid
+     - at vhi
+     - kvco_edges
+   * - tt
+     - 1.18 to 3.04
+     - 60.9
+     - 1.33 to 1.48
+     - 0.94 to 1.04
+     - 0.64 to 0.71
+     - 0.838
+   * - ss
+     - 1.43 to 3.39
+     - 58.6
+     - 1.42 to 1.46
+     - 0.99 to 1.02
+     - 0.71 to 0.73
+     - 0.841
+   * - ff
+     - 1.25 to 2.67
+     - 61.3
+     - 1.44 to 1.48
+     - 0.99 to 1.01
+     - 0.73 to 0.75
+     - 0.891
+
+The ss line comes from a copy of the model bench whose band-15 sweep lasts 64 ns, because the bench's
+own 44 ns sweep leaves too few periods near vlo on the new, slower band 15 and its fit stops.
+
+The loop gain still spans about two to one over the window, although the local Kvco at the edges is
+0.8 to 0.9 of the mid value. The ring's frequency is nearly straight in vctrl, and at a fixed output
+frequency the loop sees the varactor's slope dC/dvctrl, which goes as Kvco / f^2. In band 0 at tt
+the band runs at 696 MHz at vlo and 912 MHz at vhi, so dC/dvctrl at vlo is about 1.5 times that at
+vmid and 0.75 times at vhi. A flat dC/dvctrl needs a frequency curve that bends down, with edge Kvco
+near 0.76 (vlo) and 1.3 (vhi) of the mid value. We tried this on band 0 with ramped vctrl: a PMOS of
+16u, an NMOS slice of 2.5u and an AC-coupled slice of 3.5u on a 13u cmim cut the spread of dC/dvctrl
+over the window from 2.1 to 1.3 at tt, but its edge Kvco at vlo fell to 0.54 of mid at ss and -40 C.
