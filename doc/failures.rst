@@ -160,8 +160,13 @@ Trip points 40 to 50 mV off with small comparator filters (window, tt)
 
 Vctrl load over C1/50 (ring_curves, tt)
    The eight varactors alone load vctrl with 1158, 910 and 734 fF at vlo, vmid and vhi, over the
-   640 fF that C1/50 asks for with C1 at 32 pF. The drawn C2 was removed. The total is then about
-   0.95 pF at vmid (model bench, tt), C1/34, and the model bench checks the phase margin with it.
+   640 fF that C1/50 asks for with C1 at 32 pF. The drawn C2 was cut to 13 fF. The total is then
+   about 0.95 pF at vmid (model bench, tt), C1/34, and the model bench checks the phase margin with it.
+
+No operating point without a cmim on vctrl (loop, ss)
+   With the drawn C2 removed altogether, the loop bench's first run at ss stopped on its transient
+   operating point (gmin and source stepping failed, every node nan), although tt ran. The same deck
+   with the old filter, or with 13 fF of cmim on vctrl, solves. The 13 fF C2 stays for that reason.
 
 Band-15 sweep too short at ss (model, ss)
    The model bench's ring run sweeps band 15 over 44 ns, sized for the first ring. The new band 15

@@ -251,7 +251,8 @@ Loop follow-up
 --------------
 
 The new varactors load vctrl with about 0.95 pF at vmid, more than the 0.64 pF that C1/50 asks for
-with C1 at 32 pF, so the filter has no drawn C2 any more and C2 is the load alone (C1/34). The Icp
+with C1 at 32 pF, so the drawn C2 is only 13 fF and C2 is mostly the load (C1/34). Without any
+cmim on vctrl the loop bench's operating point failed at ss, which is why those 13 fF stay. The Icp
 table and the loop presets come from the model bench's parameters at tt, ss and ff
 (``scripts/icp_table.py --runs ... --presets benches/loop_presets.toml``). At a fixed output
 frequency Kvco has no band term, so each entry is set from the local Kvco at vmid at the ratio's

@@ -8,7 +8,12 @@ T {zero resistor, 20 kOhm} 0 -460 0 0 0.3 0.3 {}
 T {Bodies go to vss, because a local sub! net has no DC path and stalls the operating point.} 0 -420 0 0 0.2 0.2 {}
 T {5.06 kOhm segment} 40 -324 0 0 0.2 0.2 {}
 T {C1, 4 x 8 pF} 300 -460 0 0 0.3 0.3 {}
-T {No drawn C2: the varactors, comparators and cp already put about 0.95 pF on vctrl, C1/34.} 300 -100 0 0 0.2 0.2 {}
+T {C2 drawn} 300 -100 0 0 0.3 0.3 {}
+T {13 fF only: the varactors, comparators and cp already put about 0.95 pF on vctrl, C1/34.} 340 36 0 0 0.2 0.2 {}
+T {Without any cmim on vctrl the loop bench's operating point with .ic on vctrl fails at ss.} 340 56 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C5 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l17 lab=vctrl}
+C {lab_pin.sym} 300 30 0 0 {name=l18 lab=vss}
 T {73 um square, 8 pF} 340 -264 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
