@@ -242,8 +242,62 @@ that the vctrl source delivers over three 40 mV steps in band 0. At tt and 27 C
      - 93.8
      - 83.8
 
-The least ratio of edge to mid Kvco over all 16 bands is 0.876. The vctrl load of the eight
-outputs is 1158, 910 and 734 fF at vlo, vmid and vhi.
+Over every band, corner and temperature (``make kvco``, and the same bench at tt and 27 C), the
+least ratio of edge to mid Kvco and the vctrl load of the eight outputs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Least edge/mid Kvco
+     - Load at vlo (fF)
+     - at vmid
+     - at vhi
+   * - tt
+     - -40
+     - 0.870
+     - 1089
+     - 873
+     - 700
+   * - tt
+     - 27
+     - 0.876
+     - 1158
+     - 910
+     - 734
+   * - tt
+     - 125
+     - 0.934
+     - 1275
+     - 985
+     - 791
+   * - ss
+     - -40
+     - 0.801
+     - 1028
+     - 830
+     - 660
+   * - ss
+     - 125
+     - 0.868
+     - 1198
+     - 937
+     - 751
+   * - ff
+     - -40
+     - 0.943
+     - 1155
+     - 915
+     - 746
+   * - ff
+     - 125
+     - 0.966
+     - 1360
+     - 1029
+     - 824
+
+A run takes about 6 CPU minutes.
 
 .. image:: plots/tuning_tt.png
 
