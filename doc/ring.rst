@@ -387,6 +387,41 @@ The loop gain still spans about two to one over the window, although the local K
 frequency the loop sees the varactor's slope dC/dvctrl, which goes as Kvco / f^2. In band 0 at tt
 the band runs at 696 MHz at vlo and 912 MHz at vhi, so dC/dvctrl at vlo is about 1.5 times that at
 vmid and 0.75 times at vhi. A flat dC/dvctrl needs a frequency curve that bends down, with edge Kvco
-near 0.76 (vlo) and 1.3 (vhi) of the mid value. We tried this on band 0 with ramped vctrl: a PMOS of
-16u, an NMOS slice of 2.5u and an AC-coupled slice of 3.5u on a 13u cmim cut the spread of dC/dvctrl
-over the window from 2.1 to 1.3 at tt, but its edge Kvco at vlo fell to 0.54 of mid at ss and -40 C.
+near 0.76 (vlo) and 1.3 (vhi) of the mid value.
+
+We tried resized varactors on band 0 with vctrl ramped from 0.3 to 0.8 V over 40 ns, in hand runs of
+the ring fixture (local slopes from a parabola through the half-periods within 40 mV; not a bench).
+The spread is the largest over the smallest dC/dvctrl of vlo, vmid and vhi:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS, NMOS slice, AC slice, its cmim
+     - tt 27 C: edge/mid Kvco
+     - spread
+     - ss -40 C: edge/mid Kvco
+     - spread
+   * - 22u, 1.5u, 1.6u, 9u (this design)
+     - 0.94
+     - 2.11
+     - 0.81
+     - 1.46
+   * - 16u, 2.5u, 3.5u, 13u
+     - 0.83
+     - 1.27
+     - 0.54
+     - 1.40
+   * - 19u, 2u, 2.8u, 12u
+     - 0.98
+     - 1.57
+     - 0.66
+     - 1.16
+   * - 18u, 1.5u, 3.5u, 13u
+     - 1.07
+     - 1.57
+     - 0.73
+     - 1.21
+
+The NMOS slice's threshold moves with temperature and process, so a sizing that flattens
+dC/dvctrl at tt lowers the edge Kvco at vlo at ss and -40 C. The last line keeps both above 0.7 and
+cuts the spread at tt from 2.1 to 1.6, but it has not been through the benches yet.
