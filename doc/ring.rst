@@ -382,6 +382,53 @@ With this table the model bench (``signoff sim signoff/ambraq.toml model --corne
 The ss line comes from a copy of the model bench whose band-15 sweep lasts 64 ns, because the bench's
 own 44 ns sweep leaves too few periods near vlo on the new, slower band 15 and its fit stops.
 
+The loop bench (``signoff sim signoff/ambraq.toml loop --corner CORNER``) runs with these presets
+and the 13 fF C2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Preset frequency (MHz)
+     - Fitted Kvco (MHz/V)
+     - Fitted vctrl load (fF)
+     - Phase error (ps)
+     - Spur (dBc)
+     - Count errors
+     - Wrong-sign corrections
+     - Time (s)
+   * - tt
+     - 502.4
+     - 217.7
+     - 960
+     - 0.92
+     - -47.9
+     - 0
+     - 2 of 10
+     - 758
+   * - ss
+     - 603.1
+     - 381.7
+     - 909
+     - 39.5
+     - -46.5
+     - 0
+     - 3 of 10
+     - 663
+   * - ff
+     - 399.2
+     - 155.1
+     - 874
+     - 2.59
+     - -51.4
+     - 0
+     - 1 of 6
+     - 751
+
+Every start error is 1200.3 ps. The presets put the top within 0.5% of its target before the
+loop closes. The wrong-sign corrections are the cp's start after enable (``lock_correction`` in
+``signoff/pending``), and the 39.5 ps at ss is the present cp's static offset there.
+
 The loop gain still spans about two to one over the window, although the local Kvco at the edges is
 0.8 to 0.9 of the mid value. The ring's frequency is nearly straight in vctrl, and at a fixed output
 frequency the loop sees the varactor's slope dC/dvctrl, which goes as Kvco / f^2. In band 0 at tt
