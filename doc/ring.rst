@@ -358,21 +358,21 @@ With this table the model bench (``signoff sim signoff/ambraq.toml model --corne
      - at vhi
      - kvco_edges
    * - tt
-     - 1.18 to 3.04
+     - 1.18 to 3.03
      - 60.9
      - 1.33 to 1.48
      - 0.94 to 1.04
      - 0.64 to 0.71
      - 0.838
    * - ss
-     - 1.43 to 3.39
-     - 58.6
+     - 1.43 to 3.38
+     - 58.5
      - 1.42 to 1.46
      - 0.99 to 1.02
      - 0.71 to 0.73
      - 0.841
    * - ff
-     - 1.25 to 2.67
+     - 1.25 to 2.66
      - 61.3
      - 1.44 to 1.48
      - 0.99 to 1.01
