@@ -32,6 +32,10 @@ xfilt vfilt clk preset vhi3 vlo3 vdd2 0 vctrl_window
 vload vload 0 dc {0.458333*vdd} ac 1
 xload vload clk 0 vhi4 vlo4 vdd2 0 vctrl_window
 
+* Gear integration: with the trapezoidal rule the ss run stopped at 2.73 us on a timestep too
+* small at clk
+.option method=gear
+
 * both held nodes start empty
 .ic v(vhold)=0 v(vfilt)=0 v(vc1)=0
 

@@ -75,23 +75,40 @@ from there. In ``vctrl_window`` the comparators take vhi from tap 15 and vlo fro
 24-unit ladder, and the preset divider has 13 units above its output and 11 below. The comparator
 inputs now sit on vctrl directly. Their former 25 kOhm and 1 pF filters put about 1.9 pF on vctrl,
 and a filter node of only 40 fF took the StrongARM kickback and moved the trip points by 40 to
-50 mV. The window bench (``signoff sim signoff/ambraq.toml window --corner tt``) gives:
+50 mV. The window bench (``signoff sim signoff/ambraq.toml window --corner CORNER``) gives, with
+the targets at the corner's supply in parentheses:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - vhi trip
-     - 0.7518 V
-   * - vlo trip
-     - 0.3506 V
-   * - preset into 32 pF
-     - 0.5497 V
-   * - vctrl load of comparators and preset switch at vmid
-     - 26 fF (1884 fF before)
-   * - kickback on 32 pF
-     - 0.11 mV
+     - tt, 1.2 V
+     - ss, 1.14 V
+     - ff, 1.26 V
+   * - vhi trip (V)
+     - 0.7518 (0.7500)
+     - 0.7124 (0.7125)
+     - 0.7871 (0.7875)
+   * - vlo trip (V)
+     - 0.3506 (0.3500)
+     - 0.3327 (0.3325)
+     - 0.3686 (0.3675)
+   * - preset into 32 pF (V)
+     - 0.5497 (0.5500)
+     - 0.5211 (0.5225)
+     - 0.5796 (0.5775)
+   * - vctrl load at vmid (fF)
+     - 26.0
+     - 26.7
+     - 25.5
+   * - kickback on 32 pF (mV)
+     - 0.12
+     - 0.11
+     - 0.13
+
+The load is that of both comparators and the preset switch. The old input filters gave 1884 fF at
+tt. The bench runs with Gear integration, because with the trapezoidal rule the ss run stopped at
+2.73 us on a timestep too small.
 
 Results
 -------
