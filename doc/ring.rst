@@ -110,6 +110,10 @@ The load is that of both comparators and the preset switch. The old input filter
 tt. The bench runs with Gear integration, because with the trapezoidal rule the ss run stopped at
 2.73 us on a timestep too small.
 
+At the four crossings of ``crossings/ambraq_crossings.toml`` (``make crossings
+CROSSING_BENCHES="stage window"``) the trips stay within 4 mV of their taps and the preset within
+4.4 mV of 11/24 of vdd. The least gain at wp there is 1.366 (ff, 125 C, 1.14 V).
+
 Results
 -------
 
