@@ -1,0 +1,495 @@
+Ring oscillator
+===============
+
+The ring is four ``ring_stage`` cells in a loop with one inversion (``spice/ring.spice``). Each stage
+is an NMOS pair with rppd loads of about 1.5 kOhm and an NMOS tail mirrored from the replica bias, so
+the swing is held at 0.5 V. Every output carries a varactor on vctrl, a 4-bit binary cmim bank with
+NMOS switches, and one tracking unit. There is no fixed capacitor on the outputs any more: the
+varactor's own capacitance takes its place.
+
+Varactor
+--------
+
+The first loop tuned with an NMOS whose gate sat on the output and whose source and drain sat on
+vctrl. It only inverted while the output sat a threshold above vctrl, so its C-V bent over at both
+ends of the window and the local Kvco at the window edges fell to 0.09 of the mid value at tt.
+
+Each output now carries three devices in parallel:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Device
+     - Size
+     - Connection and role
+   * - ``MVN``, ``MVP`` (sg13_lv_pmos)
+     - 22u / 1u, 4 fingers
+     - gate on the output, source, drain and n-well on vctrl. It sits in accumulation and slides
+       towards depletion as vctrl rises, which gives the linear middle of the curve.
+   * - ``MNN``, ``MNP`` (sg13_lv_nmos, rfmode=0)
+     - 1.5u / 1u
+     - gate on the output, source and drain on vctrl. It inverts near vlo and lifts the slope there.
+   * - ``MAN``, ``MAP`` (sg13_lv_nmos, rfmode=0)
+     - 1.6u / 1u
+     - gate AC-coupled through a 120 fF cmim (``CAN``, ``CAP``) and held at vdd by about 170 kOhm
+       of rhigh (``RAN``, ``RAP``). It leaves inversion near vhi and lifts the slope there.
+
+Note that the n-well of the PMOS sits on vctrl, so its junction to the substrate is part of the
+vctrl load. All three devices see the ring outputs as AC ground at loop frequencies, so vctrl sees
+their whole capacitance.
+
+Bank
+----
+
+The bank's units are 17 fF of cmim each (1, 2, 4 and 8 units). When a bit is off, its plate is held
+by a diode-connected PMOS of 0.15u / 2u to vdd. It sits near vdd less a threshold and carries
+nanoamperes, so its small-signal resistance is megaohms, far over ten times the 1.7 kOhm that the
+largest bit presents at wp. The earlier pull-ups (0.3u / 0.5u, gate on the bit) were tens of
+kOhm, the order of the bit's own reactance, and made every off bit a lossy RC.
+
+Window
+------
+
+The window is set from the new curve as fractions of vdd, and the window comparators, the preset and
+the benches use the same fractions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Fraction of vdd
+     - At 1.2 V
+   * - vlo
+     - 7/24
+     - 0.350 V
+   * - vmid
+     - 11/24
+     - 0.550 V
+   * - vhi
+     - 15/24
+     - 0.750 V
+
+The ring bench keeps them as ``.param vlo={0.291667*vdd}`` and so on, and the model bench reads them
+from there. In ``vctrl_window`` the comparators take vhi from tap 15 and vlo from tap 7 of the
+24-unit ladder, and the preset divider has 13 units above its output and 11 below. The comparator
+inputs now sit on vctrl directly. Their former 25 kOhm and 1 pF filters put about 1.9 pF on vctrl,
+and a filter node of only 40 fF took the StrongARM kickback and moved the trip points by 40 to
+50 mV. The window bench (``signoff sim signoff/ambraq.toml window --corner CORNER``) gives, with
+the targets at the corner's supply in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V
+     - ss, 1.14 V
+     - ff, 1.26 V
+   * - vhi trip (V)
+     - 0.7518 (0.7500)
+     - 0.7124 (0.7125)
+     - 0.7871 (0.7875)
+   * - vlo trip (V)
+     - 0.3506 (0.3500)
+     - 0.3327 (0.3325)
+     - 0.3686 (0.3675)
+   * - preset into 32 pF (V)
+     - 0.5497 (0.5500)
+     - 0.5211 (0.5225)
+     - 0.5796 (0.5775)
+   * - vctrl load at vmid (fF)
+     - 26.0
+     - 26.7
+     - 25.5
+   * - kickback on 32 pF (mV)
+     - 0.12
+     - 0.11
+     - 0.13
+
+The load is that of both comparators and the preset switch. The old input filters gave 1884 fF at
+tt. The bench runs with Gear integration, because with the trapezoidal rule the ss run stopped at
+2.73 us on a timestep too small.
+
+At the four crossings of ``crossings/ambraq_crossings.toml`` (``make crossings
+CROSSING_BENCHES="stage window"``) the trips stay within 4 mV of their taps and the preset within
+4.4 mV of 11/24 of vdd. The least gain at wp there is 1.366 (ff, 125 C, 1.14 V).
+
+Results
+-------
+
+Every figure below is from the schematic with estimated wire loads.
+
+Stage bench
+~~~~~~~~~~~
+
+The stage bench drives one stage from another, loads it with the next stage and two buffer inputs,
+and runs an AC analysis at vmid in bands 0 and 15. It prints wp, the frequency where the stage lags
+45 degrees, and the gain there (``stage.gain_wp``, row ``stage_gain_wp``, at least 1). The figures
+come from ``signoff sim signoff/ambraq.toml stage --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - A0
+     - wp band 0 (MHz)
+     - wp band 15 (MHz)
+     - Gain at wp, band 0
+     - Gain at wp, band 15
+   * - tt
+     - -40
+     - 2.668
+     - 761.9
+     - 311.7
+     - 1.743
+     - 1.800
+   * - tt
+     - 125
+     - 2.140
+     - 749.2
+     - 320.1
+     - 1.427
+     - 1.441
+   * - ss
+     - -40
+     - 2.784
+     - 726.2
+     - 270.8
+     - 1.805
+     - 1.871
+   * - ss
+     - 125
+     - 2.201
+     - 697.6
+     - 275.2
+     - 1.464
+     - 1.477
+   * - ff
+     - -40
+     - 2.677
+     - 814.0
+     - 362.6
+     - 1.755
+     - 1.807
+   * - ff
+     - 125
+     - 2.148
+     - 805.3
+     - 373.4
+     - 1.434
+     - 1.449
+
+The gain at wp is 0.65 to 0.67 of A0, not the 0.707 of a single pole, because the stage has more
+than one pole.
+
+Ring bench
+~~~~~~~~~~
+
+The ring bench runs every band at vlo and then at vhi, with two settling and two counted periods at
+each, and predicts each band's period from the band before. A run takes about 2 CPU minutes. It
+prints the range at the window edges and the least overlap of neighbouring bands. The figures come
+from ``signoff sim signoff/ambraq.toml ring --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Band 15 slowest (MHz)
+     - Band 0 fastest (MHz)
+     - Least overlap (%)
+   * - tt
+     - -40
+     - 311.8
+     - 937.2
+     - 6.76
+   * - tt
+     - 125
+     - 294.9
+     - 861.2
+     - 10.14
+   * - ss
+     - -40
+     - 273.5
+     - 893.3
+     - 5.74
+   * - ss
+     - 125
+     - 258.4
+     - 810.0
+     - 8.27
+   * - ff
+     - -40
+     - 360.5
+     - 1002.2
+     - 8.20
+   * - ff
+     - 125
+     - 339.2
+     - 922.8
+     - 12.41
+
+Band 0 reaches 810.0 MHz at ss and 125 C, above the plan's 720 MHz for the schematic, and band 15
+comes down to 360.5 MHz at ff and -40 C, under the plan's 370 MHz. The least overlap is 5.74% at ss
+and -40 C.
+
+Kvco and vctrl load
+~~~~~~~~~~~~~~~~~~~
+
+No row reads the local Kvco of every band or the vctrl load, so they come from their own bench,
+``benches/ring_curves.sp``, run by ``make kvco`` (and ``make ring-curves`` for the plot). It steps
+vctrl 20 mV either side of vlo, vmid and vhi in every band and takes the vctrl load from the charge
+that the vctrl source delivers over three 40 mV steps in band 0. At tt and 27 C
+(``signoff sim signoff/ambraq.toml ring_curves --corner tt``, 364 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Kvco at vlo (MHz/V)
+     - at vmid
+     - at vhi
+   * - 0
+     - 612.7
+     - 552.2
+     - 556.9
+   * - 7
+     - 249.0
+     - 206.3
+     - 186.7
+   * - 15
+     - 120.2
+     - 93.8
+     - 83.8
+
+Over every band, corner and temperature (``make kvco``, and the same bench at tt and 27 C), the
+least ratio of edge to mid Kvco and the vctrl load of the eight outputs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Least edge/mid Kvco
+     - Load at vlo (fF)
+     - at vmid
+     - at vhi
+   * - tt
+     - -40
+     - 0.870
+     - 1089
+     - 873
+     - 700
+   * - tt
+     - 27
+     - 0.876
+     - 1158
+     - 910
+     - 734
+   * - tt
+     - 125
+     - 0.934
+     - 1275
+     - 985
+     - 791
+   * - ss
+     - -40
+     - 0.801
+     - 1028
+     - 830
+     - 660
+   * - ss
+     - 125
+     - 0.868
+     - 1198
+     - 937
+     - 751
+   * - ff
+     - -40
+     - 0.943
+     - 1155
+     - 915
+     - 746
+   * - ff
+     - 125
+     - 0.966
+     - 1360
+     - 1029
+     - 824
+
+A run takes about 6 CPU minutes.
+
+.. image:: plots/tuning_tt.png
+
+Loop follow-up
+--------------
+
+The new varactors load vctrl with about 0.95 pF at vmid, more than the 0.64 pF that C1/50 asks for
+with C1 at 32 pF, so the drawn C2 is only 13 fF and C2 is mostly the load (C1/34). Without any
+cmim on vctrl the loop bench's operating point failed at ss, which is why those 13 fF stay. The Icp
+table and the loop presets come from the model bench's parameters at tt, ss and ff
+(``scripts/icp_table.py --runs ... --presets benches/loop_presets.toml``). At a fixed output
+frequency Kvco has no band term, so each entry is set from the local Kvco at vmid at the ratio's
+frequency, in the band that search selects at each corner at -40 C, the corner's own temperature
+and 125 C. The codes run from 12 to 20.
+
+The presets are the selected band, its code and the vctrl where the model's ring runs at the ratio's
+frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - N
+     - Band
+     - Icp code
+     - vc0 (V)
+   * - loop, tt
+     - 10
+     - 6
+     - 15
+     - 0.511
+   * - power, tt
+     - 12
+     - 4
+     - 13
+     - 0.617
+   * - loop, ss
+     - 12
+     - 2
+     - 12
+     - 0.554
+   * - loop, ff
+     - 8
+     - 14
+     - 20
+     - 0.598
+
+With this table the model bench (``signoff sim signoff/ambraq.toml model --corner CORNER``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth (MHz)
+     - Least margin (deg)
+     - Loop gain at vlo
+     - at vmid
+     - at vhi
+     - kvco_edges
+   * - tt
+     - 1.18 to 3.03
+     - 60.9
+     - 1.33 to 1.48
+     - 0.94 to 1.04
+     - 0.64 to 0.71
+     - 0.838
+   * - ss
+     - 1.43 to 3.38
+     - 58.5
+     - 1.42 to 1.46
+     - 0.99 to 1.02
+     - 0.71 to 0.73
+     - 0.841
+   * - ff
+     - 1.25 to 2.66
+     - 61.3
+     - 1.44 to 1.48
+     - 0.99 to 1.01
+     - 0.73 to 0.75
+     - 0.891
+
+The ss line comes from a copy of the model bench whose band-15 sweep lasts 64 ns, because the bench's
+own 44 ns sweep leaves too few periods near vlo on the new, slower band 15 and its fit stops.
+
+The loop bench (``signoff sim signoff/ambraq.toml loop --corner CORNER``) runs with these presets
+and the 13 fF C2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Preset frequency (MHz)
+     - Fitted Kvco (MHz/V)
+     - Fitted vctrl load (fF)
+     - Phase error (ps)
+     - Spur (dBc)
+     - Count errors
+     - Wrong-sign corrections
+     - Time (s)
+   * - tt
+     - 502.4
+     - 217.7
+     - 960
+     - 0.92
+     - -47.9
+     - 0
+     - 2 of 10
+     - 758
+   * - ss
+     - 603.1
+     - 381.7
+     - 909
+     - 39.5
+     - -46.5
+     - 0
+     - 3 of 10
+     - 663
+   * - ff
+     - 399.2
+     - 155.1
+     - 874
+     - 2.59
+     - -51.4
+     - 0
+     - 1 of 6
+     - 751
+
+Every start error is 1200.3 ps. The presets put the top within 0.5% of its target before the
+loop closes. The wrong-sign corrections are the cp's start after enable (``lock_correction`` in
+``signoff/pending``), and the 39.5 ps at ss is the present cp's static offset there.
+
+The loop gain still spans about two to one over the window, although the local Kvco at the edges is
+0.8 to 0.9 of the mid value. The ring's frequency is nearly straight in vctrl, and at a fixed output
+frequency the loop sees the varactor's slope dC/dvctrl, which goes as Kvco / f^2. In band 0 at tt
+the band runs at 696 MHz at vlo and 912 MHz at vhi, so dC/dvctrl at vlo is about 1.5 times that at
+vmid and 0.75 times at vhi. A flat dC/dvctrl needs a frequency curve that bends down, with edge Kvco
+near 0.76 (vlo) and 1.3 (vhi) of the mid value.
+
+We tried resized varactors on band 0 with vctrl ramped from 0.3 to 0.8 V over 40 ns, in hand runs of
+the ring fixture (local slopes from a parabola through the half-periods within 40 mV; not a bench).
+The spread is the largest over the smallest dC/dvctrl of vlo, vmid and vhi:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS, NMOS slice, AC slice, its cmim
+     - tt 27 C: edge/mid Kvco
+     - spread
+     - ss -40 C: edge/mid Kvco
+     - spread
+   * - 22u, 1.5u, 1.6u, 9u (this design)
+     - 0.94
+     - 2.11
+     - 0.81
+     - 1.46
+   * - 16u, 2.5u, 3.5u, 13u
+     - 0.83
+     - 1.27
+     - 0.54
+     - 1.40
+   * - 19u, 2u, 2.8u, 12u
+     - 0.98
+     - 1.57
+     - 0.66
+     - 1.16
+   * - 18u, 1.5u, 3.5u, 13u
+     - 1.07
+     - 1.57
+     - 0.73
+     - 1.21
+
+The NMOS slice's threshold moves with temperature and process, so a sizing that flattens
+dC/dvctrl at tt lowers the edge Kvco at vlo at ss and -40 C. The last line keeps both above 0.7 and
+cuts the spread at tt from 2.1 to 1.6, but it has not been through the benches yet.
