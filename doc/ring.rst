@@ -491,5 +491,29 @@ The spread is the largest over the smallest dC/dvctrl of vlo, vmid and vhi:
      - 1.21
 
 The NMOS slice's threshold moves with temperature and process, so a sizing that flattens
-dC/dvctrl at tt lowers the edge Kvco at vlo at ss and -40 C. The last line keeps both above 0.7 and
-cuts the spread at tt from 2.1 to 1.6, but it has not been through the benches yet.
+dC/dvctrl at tt lowers the edge Kvco at vlo at ss and -40 C. The last line was also run through the
+Kvco bench on a copy of the cell (``ring_curves`` at tt and 27 C, and at ss and -40 C), over all 16
+bands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - tt 27 C: least edge/mid Kvco
+     - largest dC/dvctrl spread
+     - ss -40 C: least edge/mid Kvco
+     - largest dC/dvctrl spread
+   * - this design
+     - 0.876
+     - 1.97
+     - 0.801
+     - 1.36
+   * - 18u, 1.5u, 3.5u, 13u
+     - 1.033
+     - 1.44
+     - 0.722
+     - 1.48
+
+Its bands cover about the same frequencies (band 0 from 682 to 905 MHz, band 15 from 304 to 343 MHz
+at tt), and its vctrl load is 1081, 894 and 677 fF at vlo, vmid and vhi at tt. It has not been run at
+ff or at 125 C, nor through the ring, model and loop benches, so this design keeps the sizing above.
