@@ -515,5 +515,5 @@ bands:
      - 1.48
 
 Its bands cover about the same frequencies (band 0 from 682 to 905 MHz, band 15 from 304 to 343 MHz
-at tt), and its vctrl load is 1081, 894 and 677 fF at vlo, vmid and vhi at tt. It has not been run at
+at tt), and its vctrl load is 1194, 972 and 784 fF at vlo, vmid and vhi at tt. It has not been run at
 ff or at 125 C, nor through the ring, model and loop benches, so this design keeps the sizing above.
