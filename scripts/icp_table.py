@@ -6,10 +6,11 @@ Usage: icp_table.py [CODES] [-o OUTPUT]
 
 CODES holds 16 lines, one a band from 0 to 15, of three codes each (N = 8, 10, 12), separated by
 spaces or commas; lines starting with # are skipped. With --runs the codes come from the model
-bench's parameter files (model_parameters.json of its runs at the corners): at each corner and at
--40 C, the corner's own temperature and 125 C, the band that the search selects at the ratio's
-frequency and the local Kvco at vmid there give the code for the design bandwidth; bands that no
-case selects take the code interpolated along the band. Without either every entry is code 16,
+bench's parameter files (model_parameters.json of its runs at the corners): each band that holds a
+ratio's frequency at a corner gets the code that centres, in log, the closed-loop bandwidth of every
+such case at vlo, vmid and vhi on the middle of the 1 to 3 MHz rows, from the same local Kvco and
+filter as the model bench's loop analysis; bands that no case reaches take the code interpolated
+along the band. Without either every entry is code 16,
 the code of the first loop. --presets also writes the loop benches' preset codes (benches/
 loop_presets.toml): at each corner's own temperature, the band that search selects, its table
 code and the vctrl at which the model's ring runs at the ratio's frequency.
@@ -28,7 +29,9 @@ FIRST_LOOP_CODE = 16
 LEAST_CODE = 5
 GREATEST_CODE = 62
 REFERENCE_HZ = 50e6
-TEMPERATURES = (-40.0, 125.0)
+WINDOW_POINTS = ("vlo", "vmid", "vhi")
+BANDWIDTH_LOW_HZ = 1e6
+BANDWIDTH_HIGH_HZ = 3e6
 
 
 def read_codes(path):
@@ -62,22 +65,34 @@ def selected_band(params, target, temp):
 
 
 def code_points(params_list):
-    """{ratio: [(band, code)]}: the code for the design bandwidth at each corner and temperature."""
+    """{ratio: [(band, code)]} for every band that holds the ratio's frequency at some corner: the
+    code that puts the closed-loop bandwidth of each such case (every corner, at vlo, vmid and vhi)
+    nearest, in log, to the geometric middle of the bandwidth rows. A code set for the design point
+    at vmid alone left the loop at 0.64 to 1.48 of it over the window, and 3.1 MHz at vlo."""
     import model_bench
     import model_loop
-    design = model_loop.design_gain()
-    points = {ratio: [] for ratio in RATIOS}
+    centre = math.log(math.sqrt(BANDWIDTH_LOW_HZ * BANDWIDTH_HIGH_HZ))
+    cases = {}
     for params in params_list:
-        for temp in sorted({params["t_nom"], *TEMPERATURES}):
-            for ratio in RATIOS:
-                target = REFERENCE_HZ * ratio
-                band = selected_band(params, target, temp)
-                vmid = params["vmid"]
-                kvco = (model_bench.kvco_at(params, band, vmid, temp)
-                        * (target / model_bench.frequency(params, band, vmid, temp)) ** 2)
-                if kvco <= 0:
-                    raise ValueError(f"Kvco of {kvco:.3g} Hz/V at N = {ratio}, band {band}, {temp:g} C")
-                points[ratio].append((band, design * ratio / (kvco * params["icp_lsb"])))
+        for ratio in RATIOS:
+            target = REFERENCE_HZ * ratio
+            for band in model_bench.covering_bands(params, target):
+                for point in WINDOW_POINTS:
+                    kvco = model_bench.local_kvco(params, band, point, target)
+                    if kvco <= 0:
+                        raise ValueError(f"Kvco of {kvco:.3g} Hz/V at N = {ratio}, band {band}, {point}")
+                    c2 = params["c2"] + params["cload"][point]
+                    cases.setdefault((band, ratio), []).append((params, kvco, c2))
+
+    def spread(code, ratio, found):
+        return max(abs(math.log(model_loop.analyse(code * params["icp_lsb"], kvco, ratio, params["r"],
+                                                   params["c1"], c2)["bandwidth_hz"]) - centre)
+                   for params, kvco, c2 in found)
+
+    points = {ratio: [] for ratio in RATIOS}
+    for (band, ratio), found in sorted(cases.items()):
+        code = min(range(LEAST_CODE, GREATEST_CODE + 1), key=lambda code: spread(code, ratio, found))
+        points[ratio].append((band, code))
     return points
 
 
@@ -206,12 +221,16 @@ def main(arguments=None):
     if options.runs:
         try:
             params_list = [json.loads(Path(path).read_text()) for path in options.runs]
+            if options.presets:
+                missing = {corner for _, corner, _, _ in PRESET_ENTRIES} - {params.get("corner") for params in params_list}
+                if missing:
+                    raise ValueError(f"no model parameters of corner {', '.join(sorted(missing))} for the presets")
             rows = codes_from_points(code_points(params_list))
         except (OSError, ValueError, KeyError) as error:
             print(f"icp_table: {error}", file=sys.stderr)
             return 1
         corners = ", ".join(f"{params.get('corner', '?')} at {params['t_nom']:g} C" for params in params_list)
-        source = f"local Kvco at vmid from the model bench at {corners}"
+        source = f"bandwidth centred over the window from the model bench at {corners}"
         if options.presets:
             try:
                 entries = presets(params_list, rows)
