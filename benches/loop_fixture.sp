@@ -2,6 +2,10 @@
 
 .include loop_sources.sp
 
+* 1 TOhm from every node to ground: the operating point of the whole top at ss did not converge
+* at Icp code 10, whose off DAC units leave nodes floating, and converges with it
+.option rshunt=1e12
+
 * DUT, trims at code 0
 xtop ref ph0 ph90 ph180 ph270 div band0 band1 band2 band3 track fast r0 r1
 + icp0 icp1 icp2 icp3 icp4 icp5 cp_en vc_preset
