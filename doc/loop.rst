@@ -147,14 +147,20 @@ lock at 600 MHz and averages the supply power over the four reference cycles fro
 the cp of steered drains it reads 3.78 mW at tt and ratio 12 (``signoff sim signoff/ambraq.toml power
 --corner tt``), against 3.72 mW with the earlier cp over 100 to 300 ns.
 
-The presets are the average vctrl of an earlier whole loop run at the same corner, once locked. A
-start from the ring bench's figures was 4% off in frequency and had not settled after 2 us. The
-start run prints the frequency at the preset as ``loop.preset_mhz``. The free-running frequency at a
-given vctrl has not been repeatable between runs of the top: at tt in band 6 we saw 478 MHz at
-0.600 V, 498 MHz at 0.611 V and 521.5 MHz at 0.668 V, and two tt runs from different starts locked at
-500 MHz with average vctrl of 0.611 V and 0.670 V. The ring alone in band 6 at tt runs at about
-500 MHz at 0.611 V, where the top's start run gives 497.9 MHz. The top holds some slow state that we have not
-found yet, and it stands open in ``signoff/pending`` (``lock_point``).
+The presets come from ``scripts/icp_table.py --presets``, which writes them with the Icp table from
+the model bench's parameters at tt, ss and ff: at each corner's own temperature the band that
+search selects at the ratio's frequency, its table code, and the vctrl at which the model's ring
+runs at that frequency. The start run prints the top's frequency at the preset as
+``loop.preset_mhz``: 501.96 MHz at tt for 500 MHz, 398.94 MHz at ff for 400 MHz. On the first-loop
+ring the top's free-running frequency at a given vctrl was not repeatable between runs (at tt in
+band 6, 478 MHz at 0.600 V and 498 MHz at 0.611 V), which stands open in ``signoff/pending``
+(``lock_point``).
+
+The ring's frequency follows the stage's poles as follows. The stage is not a single pole, so the
+ring does not run at its -3 dB frequency. It runs near wp, where one stage lags 45 degrees, and the
+model predicts the ring from the stage bench's wp: at tt the prediction is within 4.2% in bands 0,
+7 and 15, within 1.2% at ss and 7.0% at ff, where the stage's gain is highest (model bench,
+``model.ring_from_stage_pct``; doc/ring.rst gives wp and the gain at wp at every corner).
 
 Settling
 --------

@@ -25,60 +25,78 @@ temperature.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with the kit's junction areas and
-estimated wire loads), none from a layout or the model yet. Each names the signoff run that made it.
-CI runs `signoff run signoff/ambraq.toml` on every landing.
+Each figure below names the run that made it and where it comes from: the schematic (xschem leaf
+cells with the kit's junction areas and estimated wire loads, no layout yet), the settling run of
+the loop bench (bias, PFD, cp, filter and window on transistors, the oscillator and dividers
+behavioural and fitted at the corner), or the real-number model around the logic. The runs are
+`signoff sim signoff/ambraq.toml BENCH --corner C`, the same runs that `signoff run
+signoff/ambraq.toml` makes in CI.
 
 | Row | Limit | Result (worst of the corners) | From | Run |
 |---|---|---|---|---|
-| stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C); 2.201 ss, 2.149 ff | schematic | stage bench, every corner at -40 and 125 C |
-| range_low, band 15 at the slow window edge | 400 MHz or less | 342.7 MHz (ff, 125 C) | schematic | ring bench, every corner at -40 and 125 C |
-| range_high, band 0 at the fast window edge | 600 MHz or more | 796.5 MHz (ss, 125 C) | schematic | ring bench, every corner at -40 and 125 C |
-| band_overlap | 5% or more | 6.13% (ss, -40 C) | schematic | ring bench, every corner at -40 and 125 C |
-| power, whole top in lock at 600 MHz | 14 mW or less | 3.72 mW (analog top; the logic is not built) | schematic | power bench, tt, ratio 12 |
-| lock_start, phase error at the start | 1000 ps or more | 1200.3 ps at every corner | schematic, settling run | loop bench, tt, ss, ff |
-| lock_typical, phase error over the last ten cycles | 50 ps or less | 24.5 ps | schematic, settling run | loop bench, tt |
-| lock_corners | 50 ps or less | 35.4 ps (ss); 24.5 ps tt, 12.3 ps ff | schematic, settling run | loop bench, tt, ss, ff |
-| spur (stretch) | -40 dBc or less | -51.7 dBc (ss); -60.6 tt, -63.9 ff | schematic, settling run | loop bench, tt, ss, ff |
-| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, agreement bench's transistor run | agreement bench, tt, ss, ff |
-| lock_correction (own row), corrections of the wrong sign | 0 | 1 of 11 at tt; 0 at ss and ff (pending) | schematic, agreement bench's transistor run | agreement bench, tt, ss, ff |
-| model_agreement, model against transistors on a phase step | 20% or less | 65.6% (ss); 36.5% tt, 15.3% ff (pending) | model and schematic | agreement bench, tt, ss, ff |
+| stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C) | schematic | stage bench, tt, ss, ff at -40 and 125 C |
+| stage_gain_wp (own row), gain at the 45-degree frequency | 1 or more | 1.427 (tt, 125 C) | schematic | stage bench, as above |
+| range_low, band 15 at the slow window edge | 400 MHz or less | 360.5 MHz (ff, -40 C) | schematic | ring bench, tt, ss, ff at -40 and 125 C |
+| range_high, band 0 at the fast window edge | 600 MHz or more | 810.0 MHz (ss, 125 C) | schematic | ring bench, as above |
+| band_overlap | 5% or more | 5.74% (ss, -40 C) | schematic | ring bench, as above |
+| kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.843 (ss) | schematic, model bench's ring runs | model bench, tt, ss, ff |
+| ring_from_stage (own row), ring against the stage's wp | 5% or less | 6.99% (ff), missed; 4.21% tt, 1.15% ss | schematic, model bench | model bench, tt, ss, ff |
+| cp_offset (own row), PFD and cp static offset | 20 ps or less | 18.7 ps (ff, -40 C) | schematic | pfd bench, tt, ss, ff at -40 and 125 C |
+| div_fast (own row), divider fed by cml2cmos at 1.15 GHz | divides | met at ff and ss | schematic | div bench |
+| lock_start, phase error at the start | 1000 ps or more | 1200.2 ps at every corner | settling run | loop bench, tt, ss, ff |
+| lock_typical, phase error over the last ten cycles | 50 ps or less | 14.7 ps | settling run | loop bench, tt |
+| lock_corners | 50 ps or less | 16.4 ps (ff); 14.7 ps tt, 3.2 ps ss | settling run | loop bench, tt, ss, ff |
+| settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.070 ps (ss) | settling run | loop bench, tt, ss, ff |
+| spur (stretch) | -40 dBc or less | -47.3 dBc (ss); -48.3 tt, -55.4 ff | settling run | loop bench, tt, ss, ff |
+| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
+| lock_correction (own row), corrections of the wrong sign | 0 | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
+| model_agreement, model against transistors on a phase step | 20% or less | 50.5% (ss), missed; 47.9% tt, 22.6% ff | model and schematic | agreement bench, tt, ss, ff |
+| lock_time, from reset, worst ratio | 20 us or less | 11.1 us (ss) | model | model bench, tt, ss, ff |
+| temperature_ramp, lock losses over the 1 ms ramp | 0 | 0 | model | model bench, tt, ss, ff |
+| bandwidth_low | 1 MHz or more | 1.050 MHz (tt) | model, linearised loop | model bench, tt, ss, ff |
+| bandwidth_high | 3 MHz or less | 2.886 MHz (ss) | model, linearised loop | model bench, tt, ss, ff |
+| phase_margin | 55 degrees or more | 60.2 degrees (ss) | model, linearised loop | model bench, tt, ss, ff |
+| power, whole top in lock at 600 MHz | 14 mW or less | 3.80 mW (analog top; the logic is not in it) | schematic | power bench, tt, ratio 12 |
 | duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
-| track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench, every corner at -40 and 125 C |
-| quadrature, duty, jitter, model, logic and flow rows | | not built yet | | `signoff/pending` |
+| track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench |
+| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.0034 degrees (ff) | schematic | quad bench, tt, ss, ff (first-loop ring) |
+| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 16.7 degrees, missed | schematic | quad bench, ss (first-loop ring) |
+| duty_corners, after trim | 1.5% or less | 0.33% (ss) | schematic | duty bench, tt, ss, ff (first-loop ring) |
+| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 1.42% | schematic | duty bench, ss (first-loop ring) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | RTL around the model | logic bench |
+| jitter, monitor, flow rows | | not built yet | | `signoff/pending` |
 
-The figures come from `signoff sim` of each bench at each corner, the runs that `signoff run
-signoff/ambraq.toml` makes in CI (the settling figures from the 4 us run of doc/loop.rst, Results). The loop rows come from two runs in place of the whole transistor
-loop, which takes over an hour a corner on the slower machine (doc/loop.rst). The lock run takes ten
-reference cycles of the whole top on transistors, started in lock. The settling run keeps the bias,
-PFD, cp, filter and window on transistors, with the oscillator and dividers behavioural and fitted at
-the corner. The whole transistor loop, run for 2 us in the first session, gave 4.0, 15.8 and 16.8 ps at tt, ss and ff
-(`make loop-full`). Two ring figures that no row holds: at tt and 27 C band 0 spans 694 to
-955 MHz and band 15 290 to 332 MHz, and the vctrl load of the eight varactors is 619 fF at vlo,
-350 fF at vmid and 66 fF at vhi. The cp bench gives 20.2 uA at code 16 and an up/down mismatch of
-0.98% over 0.3 to 0.9 V at tt, and the PFD reset overlap is 0.38 ns at tt, 0.54 ns at ss and
-0.28 ns at ff (`make cp-bench`, `make pfd-bench`).
+The bandwidth and margin rows take the worst case over every band that holds each ratio's
+frequency, every ratio and the window points vlo, vmid and vhi, with the local Kvco that the model
+bench measures there. Rows that are not met or not built yet are listed in `signoff/pending`,
+which CI prints, each with its best figure.
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The ring does not run at the stage's -3 dB pole, because the stage is not a single pole. It runs
+near wp, the frequency where one stage lags 45 degrees: the stage bench gives wp of 762 MHz in
+band 0 at tt and -40 C, and the ring in that band runs 1 to 7% above the frequency predicted from
+wp (``ring_from_stage``), more as the stage's gain A0 grows (doc/ring.rst). The stage's gain at wp
+is 0.65 to 0.67 of A0, not the 0.707 of a single pole, and must stay over 1 for the ring to start.
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| ring_stage | NMOS pair, rppd loads, NMOS tail, MOS capacitor on vctrl, 4-bit cmim bank and one tracking unit per output |
+| ring_stage | NMOS pair, rppd loads, NMOS tail, PMOS varactor on an n-well at vctrl with two NMOS slices, 4-bit cmim bank with diode pull-ups, one tracking unit per output |
 | cml2cmos | differential input stage, then inverters; 6-bit signed current trim of the duty cycle |
 | duty_det | two-pole rppd and cmim average of one phase, clocked comparator against vdd/2 or a tap 1.5% above or below |
-| vctrl_window | two clocked comparators on vctrl (vlo, vhi) and the preset switch to vmid |
+| vctrl_window | two clocked comparators straight on vctrl (vlo 7/24, vhi 15/24 of vdd) and the preset switch to vmid (11/24) |
 | pfd | two sg13g2_dfrbp_1 with D high, AND reset through a delay |
-| cp | cascoded source and sink, 6-bit current DAC (1.25 uA LSB), gate-switched cascodes |
-| lpf | R 20 kOhm (rppd), C1 32 pF and drawn C2 0.3 pF (cap_cmim) |
+| cp | static cascodes steered at their drains, dump node held at vctrl by a bulk-driven buffer, references alive while off, 6-bit current DAC (1.25 uA LSB) |
+| lpf | R 20 kOhm (rppd), C1 32 pF and drawn C2 13 fF (cap_cmim), beside about 0.95 pF of varactor load on vctrl |
 | bias | replica swing loop (vbn), vdd/R cp reference (vbcp), beta multiplier start-up |
-| div2 | TSPC divide-by-2 |
+| div2 | TSPC divide-by-2, fed by cml2cmos up to 1.15 GHz |
 | div456 | self-starting synchronous divide-by-4, 5 or 6 of kit flip-flops |
 
 The ring (`spice/ring.spice`) and the analog top (`spice/ambraq_top.spice`) are hand-written SPICE
-above the leaf cells. The logic, the real-number model, the ring layout and the self-test monitor
-come later and stand in `signoff/pending`.
+above the leaf cells. The logic (`rtl/`, SystemVerilog) holds the sequencer, band search with drift
+tracking, lock and loss of lock, the duty trim and the APB registers, and the real-number model
+(`model/`) closes the loop around it. The ring layout, the self-test monitor and the jitter
+estimate come later and stand in `signoff/pending`.
 
 ## Ports of the analog top
 
@@ -92,10 +110,10 @@ come later and stand in `signoff/pending`.
 | track, fast | in | tracking unit ramp, and the fast drivers for a band step |
 | r0, r1 | in | ratio: 00 N=8, 01 N=10, 10 N=12 |
 | i0..i5, cp_en | in | charge-pump current code (1.25 uA LSB) and enable |
-| vc_preset | in | presets vctrl to vdd/2 |
+| vc_preset | in | presets vctrl to 11/24 of vdd |
 | t0_0..t3_5 | in | duty trims of ph0, ph90, ph180, ph270 (bit 5 is the sign, 0 raises the duty) |
 | bias_en | in | bias enable |
-| vhi, vlo | out | vctrl above 0.7083 vdd, below 0.2917 vdd |
+| vhi, vlo | out | vctrl above 15/24 of vdd, below 7/24 of vdd |
 | dsel_hi, dsel_lo | in | duty detector reference: 51.5% or 48.5% of vdd, else vdd/2 |
 | duty_hi0..duty_hi3 | out | phase duty above the selected reference |
 
@@ -107,12 +125,15 @@ project's sign-off command. The IHP SG13G2 kit must be in `$PDK_ROOT`. Only a ru
 list.
 
 Two commands do all the set-up on a fresh machine. The first runs the loop bench at the typical
-corner (its lock run and settling run, about 34 minutes), the second passes the tests:
+corner (its start run and settling run, about 6 minutes), the second passes the tests:
 
     make loop
     make test
 
-Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make loop-full
+Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make kvco` and
+`make ring-curves` give local Kvco and the vctrl load over the window, `make buffer-trim` the
+buffers' trim range, `make logic` the logic bench, `make crossings` each block's shortest bench at
+the crossings (doc/crossings.rst), `make loop-full
 CORNER=tt` runs the whole transistor loop for 2 us (over an hour), `make cp-bench` and
 `make pfd-bench` sweep those benches over the corners, `make loop-swaps` repeats the bring-up of the
 loop, and `make plots` remakes the plots in `doc/plots`. CI is `.ci/run`. It gives `signoff run` as
@@ -121,6 +142,11 @@ ngspice run, and prints the time of each bench (`scripts/bench_times.py`).
 
 ## Documents
 
-- `doc/loop.rst`: the closed loop, its bring-up and its run times
-- `doc/design_review.rst`: the review of the plan, with the test that covers each finding
+- `doc/ring.rst`: the ring, its varactor, bank, window, stage and Kvco figures
+- `doc/loop.rst`: the cp, PFD, dividers, the closed loop, its bring-up and its run times
+- `doc/logic.rst`: the logic and its bench
+- `doc/model.rst`: the real-number model, its bench and the agreement bench
+- `doc/phases.rst`: the buffers, the duty detectors, the quadrature and duty benches
+- `doc/crossings.rst`: the blocks at the crossings of process, supply, temperature and passives
+- `doc/design_review.rst`: the reviews of the plan and of the first loop, with the row or run that covers each finding
 - `doc/failures.rst`: design failures met so far, with cause and fix
