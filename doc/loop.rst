@@ -139,13 +139,12 @@ filter voltage (both filter nodes are set by ``.ic``). The flip-flops of the div
 settle from the operating point in a state that depends on tiny disturbances, so the bench first
 runs 60 ns with the reference silent and the cp off, and finds the first divider edge after 30 ns.
 The next run is the same deck up to that point. Its first reference edge comes a set time after
-that divider edge and clears the PFD, and the cp is enabled 2 ns later. That time is 300 ps for the
-lock run and ``start_ps`` (1150 ps) for the settling run, which makes its own start run on the
-behavioural divider. The phase error at the first edge is ``loop.lock_start_ps`` and
-``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench, which starts in
-lock at 600 MHz and averages the supply power over the four reference cycles from 80 to 160 ns. With
-the cp of steered drains it reads 3.78 mW at tt and ratio 12 (``signoff sim signoff/ambraq.toml power
---corner tt``), against 3.72 mW with the earlier cp over 100 to 300 ns.
+that divider edge and clears the PFD, and the cp is enabled 2 ns later. That time is ``start_ps`` (1150 ps) for the settling run, which makes its own start run on the
+behavioural divider. The phase error at the first edge is ``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench, which starts in
+lock at 600 MHz and averages the supply power over the four reference cycles from 100 to 180 ns at a
+40 ps step. With the cp of steered drains, the new ring and the Icp table of this version it reads
+3.80 mW at tt and ratio 12 (``signoff sim signoff/ambraq.toml power --corner tt``), against 3.72 mW
+on the first loop over 100 to 300 ns at 10 ps.
 
 The presets come from ``scripts/icp_table.py --presets``, which writes them with the Icp table from
 the model bench's parameters at tt, ss and ff: at each corner's own temperature the band that
