@@ -217,3 +217,64 @@ Model started from the preset, not from the top's state (agree, tt and ss)
    The model now takes C1 and vctrl from the transistor record at its first div edge, and its ring
    is scaled at the average vctrl of the free run. The runs with this start read 36.5% at tt and
    65.6% at ss, on transistor runs that repeat the earlier ones to the picosecond.
+
+Phase buffer
+------------
+
+Every quadrature figure below is the worst of the 20 fixed-seed samples at ss. Each attempt was run
+on the decks of ``signoff sim signoff/ambraq.toml quad --corner ss -j 2`` with the new buffer netlist
+swapped in by hand, and attempt 3 was then run through that command itself. The cell in the
+project gives 16.7 degrees (18 samples over 3 degrees) with the ring at 599 MHz at the ss preset,
+and it stays as it is, because the best attempt misses row ``duty``.
+
+Attempt 1: larger and longer devices (quad, ss)
+   The kit spreads every drawn length by 2 nm and every threshold by 3.9 mV um (NMOS) or 2.2 mV um
+   (PMOS) over the square root of the area, so minimum-length devices mismatch through their length
+   as much as through their area. The pair went to 6/0.3 um, the loads and mirrors to 0.2 and 0.3 um,
+   and the inverters were widened. With one tail unit this gave 11.3 degrees at worst on five of the
+   old cell's worst samples, and with the tail doubled to 166 uA it gave 14.8 degrees over all 20
+   (every sample over 3 degrees). The ring fell from 599 to 525 MHz at the preset. The first
+   inverter's input (``ota``) still slewed from a rail, so any error in the mirror currents turned
+   into delay, and this cost more than the larger pair gained.
+
+Attempt 2: feedback resistor across the first inverter (quad, ss)
+   An 8 kOhm rppd from ``mid`` back to ``ota`` holds ``ota`` at the inverter's own trip point,
+   within about 0.2 V, so the node no longer slews from a rail and the inverter's own offset
+   cancels. With the attempt-1 pair and two tail units this gave 10.5 degrees (15 samples over 3),
+   with the ring at 523 MHz.
+
+Attempt 3: smaller pair, with the loads and mirrors as the target (quad, ring and duty, ss)
+   In the attempt-2 design a 5 mV step on one gate of one buffer moved its phase by 1.23 degrees
+   for the pair, 2.06 for the PMOS mirror output, 1.55 for the other PMOS mirror, 1.81 for the NMOS
+   mirror and 0.55 for the first inverter's NMOS (nominal ss deck with the step in ``xbuf0`` only),
+   so the mirrors, not the pair, set most of the spread. On that design, mirrors at a lower W/L
+   (6/0.3 and 2/0.6 um) raised the mirror step to 2.52 degrees, because the slower ``na`` node
+   weakens the signal against the same offset, and mirrors of 2.25 times the area at the same W/L
+   gave 8.96 degrees (16 samples over 3).
+
+   The best balance was the attempt-2 cell with the pair back to 6/0.18 um: pair 6/0.18 um (ng 4),
+   tail 16/0.5 um, PMOS loads and mirrors 8/0.2 um (ng 4), NMOS mirror 4/0.3 um, first inverter
+   8/3 um and output inverter 12/4.5 um at 0.13 um, the 8 kOhm rppd (0.5/14.5 um), and trim DAC
+   units 0.6 um wide so that a unit stays 1/350 of the doubled tail. It gives 9.59 degrees (sample
+   6, 1.31 to 9.59, 16 samples over 3; ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``)
+   and 0.0014 degrees without mismatch, with the ring at 553 MHz at the preset. The ring's rows
+   hold with its load: band 0 at 721.5 MHz and 5.54% least overlap at ss
+   (``signoff sim signoff/ambraq.toml ring --corner ss``), 327.7 MHz, 955.7 MHz and 9.63% at ff
+   (``--corner ff``). Row ``duty``, however, reads 1.567% at ss sample 5
+   (``signoff sim signoff/ambraq.toml duty --corner ss -j 2``; 0.59 to 1.57% over ten samples,
+   0.073% without mismatch). There the ph270 detector turns at 51.75% of vdd and the search ends
+   0.18% under it, as it should. The buffer trims to the detector, so the miss is the detector's
+   offset on a new draw of the samples (the added resistor moves the fixed-seed draws of every
+   device after it), but the row was met before, so this cell is not kept. The ring bench at tt,
+   the duty bench without mismatch at tt and ff, and ``buffer_trim`` were not run on it.
+
+Why 3 degrees is out of reach with this ring
+   At ss each ring node swings only 0.25 V peak to peak, so the differential crossing slope is about
+   0.88 V/ns at 553 MHz, and 1 mV of input offset moves a phase by 0.25 degrees. The row asks about
+   1 degree of standard deviation for the difference of two buffers, so about 0.7 degrees or 2.8 mV
+   for each buffer from all of its devices together. The pair alone then needs about 3.9 um2 a side
+   if nothing else contributed, and about twice that once the mirrors take their share, which is
+   four to seven times the 1.08 um2 of attempt 3. That pair already lowers the ring from 599 to
+   553 MHz at the preset. A buffer that meets the row needs a larger ring swing at ss or a
+   conversion without current mirrors, which changes the ring and the cell's topology, not just its
+   sizes. Attempt 3 also needs a detector with less offset before it can replace the cell.

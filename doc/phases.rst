@@ -268,9 +268,18 @@ pair's offset does not act through the input slope alone, which at 0.98 V/ns (tt
 mirror, and the slow single-ended node turns that into a delay. In a hand run of sample 16 at tt
 the ring's differential crossings stood within 2.3 degrees of quadrature, while the four buffers
 delayed their phases by 75.8, 62.1, 65.9 and 66.7 degrees, so a buffer delay of about 66 degrees
-(370 ps at 500 MHz) that moves by up to 10 degrees sets the error. ``cml2cmos`` is outside this
-part, so the row stays in ``signoff/pending`` with its best figure. A larger input pair and a
-shorter buffer delay are where the repair should start.
+(370 ps at 500 MHz) that moves by up to 10 degrees sets the error.
+
+Three resized buffers were tried (``doc/failures.rst``, Phase buffer). The best one holds the first
+inverter's input at its trip point with an 8 kOhm feedback rppd and uses a 6/0.18 um pair, 0.2 um
+loads and 0.3 um NMOS mirrors on a doubled tail. It brings the row to 9.59 degrees (16 of 20 samples
+over 3 degrees; ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``), and the ring's rows
+still hold with its load, but row ``duty`` then reads 1.567% at ss sample 5 because of a detector
+that turns at 51.75%, so it is not in the project. In that cell a 5 mV step on one gate moves a
+phase by about 1.2 degrees for the pair and 1.6 to 2.1 degrees for each current mirror. Because
+the ring crosses at only 0.88 V/ns at ss, the row needs about 2.8 mV of input-referred offset for
+each buffer from all of its devices, which takes a larger ring swing or a conversion without
+current mirrors. The row stays in ``signoff/pending`` with the figure of the cell in the project.
 
 Faults
 ------
