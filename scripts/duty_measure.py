@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Duty-trim figures from the duty bench's search log and its untrimmed and trimmed runs."""
 
-import os
 from pathlib import Path
 
 import numpy as np
@@ -144,14 +143,7 @@ def duties(path, vdd):
 
 
 def main(arguments):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if supply is None:
-        raise measure.MeasureError("SIGNOFF_VDD is not set")
-    folder = Path(folder)
-    vdd = float(supply)
+    folder, vdd = measure.signoff_run()
 
     thresholds, steps = read_search(folder / "duty_search.txt")
     values, limits = replay(steps, thresholds)

@@ -1,6 +1,7 @@
 """Edge, phase, spur and tuning-band measurements on ngspice output."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -402,6 +403,17 @@ def print_figures(figures):
             raise MeasureError(f"{name} is not a finite number")
     for name, value in figures:
         print(f"{name} = {value:.8g}")
+
+
+def signoff_run():
+    """The run folder and the supply of a bench that signoff started; either missing fails."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return Path(folder), float(supply)
 
 
 def command_line(program, main, errors=(MeasureError,)):

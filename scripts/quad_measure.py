@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Quadrature figures from $SIGNOFF_DIR/quad.dat."""
 
-import os
-from pathlib import Path
 
 import numpy as np
 
@@ -57,14 +55,9 @@ def quadrature(time, waves, vdd):
 
 
 def main(arguments):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if supply is None:
-        raise measure.MeasureError("SIGNOFF_VDD is not set")
-    time, waves = measure.read_wrdata(Path(folder) / "quad.dat", PHASES)
-    period, pairs, error = quadrature(time, waves, float(supply))
+    folder, vdd = measure.signoff_run()
+    time, waves = measure.read_wrdata(folder / "quad.dat", PHASES)
+    period, pairs, error = quadrature(time, waves, vdd)
     lines = [("error_deg", error), ("freq_mhz", 1e-6 / period)]
     lines += [(f"pair_{name}_deg", value) for name, value in pairs.items()]
     measure.print_figures(lines)

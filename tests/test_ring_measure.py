@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from test_scripts import figures
+
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 ROOT = SCRIPTS.parent
 VLO = 7 / 24
@@ -20,16 +22,6 @@ def run(folder, arguments=(), vdd="1.2"):
         environment["SIGNOFF_VDD"] = vdd
     return subprocess.run([sys.executable, str(SCRIPTS / "ring_measure.py"), *arguments],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, line
-        values[name] = float(number)
-    return values
 
 
 def write(path, rows):
