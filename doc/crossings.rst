@@ -107,7 +107,36 @@ the crossing's own temperature.
      - met
 
 The first-loop cp misses the 20 ps offset at every crossing, and badly at ss_cold, where the gate
-pass of the source cascode is nearly off at 1.14 V (DR13, DR24 in doc/design_review.rst). The
-static-cascode cp that replaces it carries its own row, cp_offset, at every corner at -40 and
-125 C. These crossings are to be run again on it, and until then the crossing stays open in
-``signoff/pending`` (``crossings``). Every other block keeps its rows at every crossing.
+pass of the source cascode is nearly off at 1.14 V (DR13, DR24 in doc/design_review.rst).
+
+Repaired cells
+--------------
+
+The cells that replaced the first loop's were run again at the crossings by their benches alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - pfd, static offset with the cp of steered drains (20 ps)
+     - 16.7 ps
+     - -3.5 ps
+     - 5.8 ps
+     - -27.4 ps
+   * - stage and window with the new ring and window
+     - met
+     - met
+     - met
+     - met
+
+The offsets come from ``signoff sim crossings/ambraq_crossings.toml pfd --corner X`` (doc/loop.rst
+gives the cp bench there as well), and the stage and window figures from ``make crossings
+CROSSING_BENCHES="stage window"``: every trip within 4 mV of its tap, the preset within 4.4 mV of
+11/24 of vdd, and the least gain at wp 1.366 at ff_hot_low (doc/ring.rst). At ff_passive_slow the
+smaller Icp of the slow rppd turns the cp's switching charge into more time, and the offset misses
+the 20 ps of row cp_offset. It stands in ``signoff/pending`` (``crossings``) with the div, bias and
+buffer benches, which have not been run again at the crossings.
