@@ -230,7 +230,8 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
      - high
      - The ring bench at the window edges only, the top's start run at 20 ps, no lock run in the
        loop bench, power over four cycles, the buffer bench cut to its detectors.
-     - the CPU time of each bench in the CI log
+     - the CPU time of each bench in the CI log: 6561 s of runs in all on a clean clone of commit
+       693c775, the longest run 7.3 minutes (loop), with the two faults' reruns 24 s more
    * - DR21
      - loop_measure passes with the sign of the phase error ignored and with ph0 counted from ref
        edges, and loop_bench has no tests.

@@ -28,9 +28,11 @@ temperature.
 Each figure below names the run that made it and where it comes from: the schematic (xschem leaf
 cells with the kit's junction areas and estimated wire loads, no layout yet), the settling run of
 the loop bench (bias, PFD, cp, filter and window on transistors, the oscillator and dividers
-behavioural and fitted at the corner), or the real-number model around the logic. The runs are
-`signoff sim signoff/ambraq.toml BENCH --corner C`, the same runs that `signoff run
-signoff/ambraq.toml` makes in CI.
+behavioural and fitted at the corner), or the real-number model around the logic. The figures are those of
+`signoff run signoff/ambraq.toml` in `.ci/run` on a clean clone of commit 693c775 (each bench at
+each corner, 109 CPU minutes of runs in 16.5 minutes on 8 cores), whose circuits and benches are
+those of this version; `signoff sim signoff/ambraq.toml BENCH
+--corner C` repeats any one of them.
 
 | Row | Limit | Result (worst of the corners) | From | Run |
 |---|---|---|---|---|
@@ -41,16 +43,16 @@ signoff/ambraq.toml` makes in CI.
 | band_overlap | 5% or more | 5.74% (ss, -40 C) | schematic | ring bench, as above |
 | kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.843 (ss) | schematic, model bench's ring runs | model bench, tt, ss, ff |
 | ring_from_stage (own row), ring against the stage's wp | 5% or less | 6.99% (ff), missed; 4.21% tt, 1.15% ss | schematic, model bench | model bench, tt, ss, ff |
-| cp_offset (own row), PFD and cp static offset | 20 ps or less | 18.7 ps (ff, -40 C) | schematic | pfd bench, tt, ss, ff at -40 and 125 C |
+| cp_offset (own row), PFD and cp static offset | 20 ps or less | 18.4 ps (ss, -40 C) | schematic | pfd bench, tt, ss, ff at -40 and 125 C |
 | div_fast (own row), divider fed by cml2cmos at 1.15 GHz | divides | met at ff and ss | schematic | div bench |
 | lock_start, phase error at the start | 1000 ps or more | 1200.2 ps at every corner | settling run | loop bench, tt, ss, ff |
-| lock_typical, phase error over the last ten cycles | 50 ps or less | 14.7 ps | settling run | loop bench, tt |
-| lock_corners | 50 ps or less | 16.4 ps (ff); 14.7 ps tt, 3.2 ps ss | settling run | loop bench, tt, ss, ff |
+| lock_typical, phase error over the last ten cycles | 50 ps or less | 14.8 ps | settling run | loop bench, tt |
+| lock_corners | 50 ps or less | 16.5 ps (ff); 14.8 ps tt, 3.2 ps ss | settling run | loop bench, tt, ss, ff |
 | settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.070 ps (ss) | settling run | loop bench, tt, ss, ff |
-| spur (stretch) | -40 dBc or less | -47.3 dBc (ss); -48.3 tt, -55.4 ff | settling run | loop bench, tt, ss, ff |
+| spur (stretch) | -40 dBc or less | -47.3 dBc (ss); -55.4 ff | settling run | loop bench, tt, ss, ff |
 | lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
 | lock_correction (own row), corrections of the wrong sign | 0 | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
-| model_agreement, model against transistors on a phase step | 20% or less | 50.5% (ss), missed; 47.9% tt, 22.6% ff | model and schematic | agreement bench, tt, ss, ff |
+| model_agreement, model against transistors on a phase step | 20% or less | 50.5% (ss), missed; 48.2% tt, 23.7% ff | model and schematic | agreement bench, tt, ss, ff |
 | lock_time, from reset, worst ratio | 20 us or less | 11.1 us (ss) | model | model bench, tt, ss, ff |
 | temperature_ramp, lock losses over the 1 ms ramp | 0 | 0 | model | model bench, tt, ss, ff |
 | bandwidth_low | 1 MHz or more | 1.050 MHz (tt) | model, linearised loop | model bench, tt, ss, ff |
@@ -59,10 +61,10 @@ signoff/ambraq.toml` makes in CI.
 | power, whole top in lock at 600 MHz | 14 mW or less | 3.80 mW (analog top; the logic is not in it) | schematic | power bench, tt, ratio 12 |
 | duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
 | track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench |
-| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.0034 degrees (ff) | schematic | quad bench, tt, ss, ff (first-loop ring) |
-| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 16.7 degrees, missed | schematic | quad bench, ss (first-loop ring) |
-| duty_corners, after trim | 1.5% or less | 0.33% (ss) | schematic | duty bench, tt, ss, ff (first-loop ring) |
-| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 1.42% | schematic | duty bench, ss (first-loop ring) |
+| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.35 degrees (ss) | schematic | quad bench, tt, ss, ff |
+| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 17.83 degrees, missed (19 of 20 over 3) | schematic | quad bench, ss |
+| duty_corners, after trim | 1.5% or less | 0.38% (ss) | schematic | duty bench, tt, ss, ff |
+| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 1.615%, missed (1 of 10 over) | schematic | duty bench, ss |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | RTL around the model | logic bench |
 | jitter, monitor, flow rows | | not built yet | | `signoff/pending` |
 
