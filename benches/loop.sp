@@ -9,9 +9,6 @@ Ambraq closed loop on transistors
 
 * start: filter at the preset vctrl, ring kicked off balance
 .ic v(xtop.vctrl)={vc0} v(xtop.xlpf.zero)={vc0} v(xtop.s1p)={vdd-0.5} v(xtop.s1n)={vdd}
-* cp pass logic as it stands with en low; without it the operating point at ss does not converge
-.ic v(xtop.xcp.enb)={vdd} v(xtop.xcp.ub)={vdd} v(xtop.xcp.db)={vdd} v(xtop.xcp.ux)=0 v(xtop.xcp.dx)=0 v(xtop.xcp.udb)={vdd} v(xtop.xcp.ddb)={vdd}
-.ic v(xtop.xcp.uon)=0 v(xtop.xcp.don)=0 v(xtop.xcp.uonb)={vdd} v(xtop.xcp.donb)={vdd} v(xtop.xcp.ucut)=0 v(xtop.xcp.dcut)=0 v(xtop.xcp.ucutb)={vdd} v(xtop.xcp.dcutb)={vdd}
 
 .control
 set num_threads=1

@@ -18,3 +18,7 @@ cload0 ph0 0 50f
 cload90 ph90 0 50f
 cload180 ph180 0 50f
 cload270 ph270 0 50f
+
+* cp pass logic as it stands with en low; without it the operating point at ss does not converge
+.ic v(xtop.xcp.enb)={vdd} v(xtop.xcp.ub)={vdd} v(xtop.xcp.db)={vdd} v(xtop.xcp.ux)=0 v(xtop.xcp.dx)=0 v(xtop.xcp.udb)={vdd} v(xtop.xcp.ddb)={vdd}
+.ic v(xtop.xcp.uon)=0 v(xtop.xcp.don)=0 v(xtop.xcp.uonb)={vdd} v(xtop.xcp.donb)={vdd} v(xtop.xcp.ucut)=0 v(xtop.xcp.dcut)=0 v(xtop.xcp.ucutb)={vdd} v(xtop.xcp.dcutb)={vdd}

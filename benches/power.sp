@@ -10,9 +10,6 @@ Ambraq supply power in lock
 * start in lock: filter at the locked vctrl, reference aligned with div
 * power is averaged over four reference cycles from 100 ns, after the start run's 60 ns
 .ic v(xtop.vctrl)={vc0} v(xtop.xlpf.zero)={vc0} v(xtop.s1p)={vdd-0.5} v(xtop.s1n)={vdd}
-* cp pass logic as it stands with en low; without it the operating point at ss does not converge
-.ic v(xtop.xcp.enb)={vdd} v(xtop.xcp.ub)={vdd} v(xtop.xcp.db)={vdd} v(xtop.xcp.ux)=0 v(xtop.xcp.dx)=0 v(xtop.xcp.udb)={vdd} v(xtop.xcp.ddb)={vdd}
-.ic v(xtop.xcp.uon)=0 v(xtop.xcp.don)=0 v(xtop.xcp.uonb)={vdd} v(xtop.xcp.donb)={vdd} v(xtop.xcp.ucut)=0 v(xtop.xcp.dcut)=0 v(xtop.xcp.ucutb)={vdd} v(xtop.xcp.dcutb)={vdd}
 
 .control
 set num_threads=1

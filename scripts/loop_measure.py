@@ -15,7 +15,6 @@ VECTORS = ("ref", "div", "ph0", "vctrl")
 SETTLED_CYCLES = 10
 SPUR_CYCLES = 20
 DRIFT_CYCLES = 5
-LOCK_CYCLES = 10
 
 
 def loop_figures(time, values):
