@@ -132,11 +132,32 @@ The cells that replaced the first loop's were run again at the crossings by thei
      - met
      - met
      - met
+   * - div, row div_fast and both ratios
+     - met
+     - met
+     - met
+     - met
+   * - bias, load drop and settling from enable (vbn, vbcp)
+     - 0.472 V, 0.29 and 0.62 us
+     - 0.475 V, 0.12 and 0.18 us
+     - 0.474 V, 0.15 and 0.24 us
+     - 0.523 V, 0.20 and 0.39 us
+   * - buffer, row duty_taps with six cases
+     - met
+     - met
+     - met
+     - met
 
 The offsets come from ``signoff sim crossings/ambraq_crossings.toml pfd --corner X`` (doc/loop.rst
 gives the cp bench there as well), and the stage and window figures from ``make crossings
 CROSSING_BENCHES="stage window"``: every trip within 4 mV of its tap, the preset within 4.4 mV of
 11/24 of vdd, and the least gain at wp 1.366 at ff_hot_low (doc/ring.rst). At ff_passive_slow the
 smaller Icp of the slow rppd turns the cp's switching charge into more time, and the offset misses
-the 20 ps of row cp_offset. It stands in ``signoff/pending`` (``crossings``) with the div, bias and
-buffer benches, which have not been run again at the crossings.
+the 20 ps of row cp_offset, and it stands in ``signoff/pending`` (``crossings``).
+
+The div, bias and buffer figures come from one ``make crossings CROSSING_BENCHES="div bias
+buffer"`` on the cells of the repaired loop, twelve runs of one thread and 12.6 CPU minutes in all
+(``scripts/bench_times.py``). The div bench there is the one with the buffer-fed chain at
+1.15 GHz, and the buffer bench the one cut to the six tap cases of row ``duty_taps``. The bias cell
+is the first loop's, and its settling is now counted from the enable at 200 ns, where the first
+table counts from the start of the run.
