@@ -217,7 +217,7 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
        of the mean error over the last ten cycles is judged. The duty detectors on ref moved the
        offset by 0.74 ps at tt and tripled the run, so the settling run leaves them out
        (doc/loop.rst).
-     - row ``settle_drift`` (loop bench); ``make loop-full`` not run again
+     - row ``settle_drift`` (loop bench); ``make loop-full`` at tt beside it (doc/loop.rst)
    * - DR19
      - ``duty_taps`` checks only 51.8% on dsel_hi and 48.2% on dsel_lo, which a stuck tap also
        decides.

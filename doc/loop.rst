@@ -363,6 +363,15 @@ mean offsets of 2.7, 12.6 and -13.5 ps and spurs of -55.5, -53.8 and -59.1 dBc. 
 than the settling run, and its offsets are smaller. We have not found why yet. The slow state of
 ``lock_point`` and the slow cp start are the first places to look.
 
+On the repaired loop (cp of steered drains, linear varactor, window on vctrl) the whole transistor
+loop at tt ran once for 2 us from a start error of 1217 ps (``make loop-full CORNER=tt``, that is
+``signoff sim signoff/ambraq.toml full --corner tt``, 40 CPU minutes). Over its last ten cycles it
+gave a largest phase error of 21.1 ps, a mean offset of -15.0 ps, a drift of the mean error of
+6.4 ps and a spur of -50.0 dBc, at 499.97 MHz. The settling run at tt gives 14.8 ps, -9.6 ps and
+0.065 ps over the last ten of its 4 us. So the two now agree in sign and within 6 ps on the
+offset, and the whole loop, which stops at 2 us, is still creeping back there by about 6 ps over
+ten cycles, where the settling run has had twice the time.
+
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
 last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
 whole transistor loop at tt from the first session (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
