@@ -374,5 +374,5 @@ ten cycles, where the settling run has had twice the time.
 
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
 last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
-whole transistor loop at tt from the first session (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
+whole transistor loop at tt from the 2 us run above (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
 bench at tt and 27 C (``scripts/plot_tuning.py``), both made by ``make plots``.
