@@ -48,6 +48,9 @@ module ambraq_model #(
   // charge pump and PFD
   parameter real ICP_LSB_A    = 1.25e-6,
   parameter real ICP_MISMATCH = 0.0,        // (up - down) / mean
+  // measured up and down current of each code; a negative entry falls back to ICP_LSB_A and ICP_MISMATCH
+  parameter real ICP_UP_A [0:63] = '{default: -1.0},
+  parameter real ICP_DN_A [0:63] = '{default: -1.0},
   parameter real ICP_LEAK_A   = 0.0,        // into vctrl while the cp is enabled
   parameter real ICP_VSAT     = 0.15,       // compliance: current falls to zero this close to a rail
   parameter real PFD_RESET_PS = 400.0,
@@ -206,8 +209,13 @@ module ambraq_model #(
     if (kup < 0.0) kup = 0.0;
     if (kdn > 1.0) kdn = 1.0;
     if (kdn < 0.0) kdn = 0.0;
-    iup = icp_amps() * (1.0 + 0.5 * ICP_MISMATCH) * kup;
-    idn = icp_amps() * (1.0 - 0.5 * ICP_MISMATCH) * kdn;
+    if (ICP_UP_A[icp] >= 0.0 && ICP_DN_A[icp] >= 0.0) begin
+      iup = ICP_UP_A[icp] * kup;
+      idn = ICP_DN_A[icp] * kdn;
+    end else begin
+      iup = icp_amps() * (1.0 + 0.5 * ICP_MISMATCH) * kup;
+      idn = icp_amps() * (1.0 - 0.5 * ICP_MISMATCH) * kdn;
+    end
     return (up ? iup : 0.0) - (dn ? idn : 0.0) + ICP_LEAK_A * (up ? kup : kdn);
   endfunction
 

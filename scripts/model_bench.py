@@ -146,6 +146,7 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
     mid = cp["vmid"]
     icp32 = 0.5 * (mid["up"] + mid["down"])
     params["icp_lsb"] = icp32 / 32
+    params["icp_codes"] = cp["codes"]
     params["icp_mismatch"] = (mid["up"] - mid["down"]) / icp32
     params["icp_mismatch_window"] = max(abs(cp[p]["up"] - cp[p]["down"]) / (0.5 * (cp[p]["up"] + cp[p]["down"]))
                                         for p in POINTS)
@@ -205,6 +206,45 @@ def model_error_pct(params, sweeps):
     return worst
 
 
+def icp_at(params, code, point="vmid"):
+    """Icp (A) of a code at a window point, the mean of the measured up and down currents; without
+    measured codes, code times the LSB of code 32."""
+    measured = params.get("icp_codes")
+    if not measured:
+        return code * params["icp_lsb"]
+    measured = {int(key): value for key, value in measured.items()}
+    if code in measured:
+        return 0.5 * (measured[code][point]["up"] + measured[code][point]["down"])
+    return 0.5 * (code_currents(params, "up", point)[code] + code_currents(params, "down", point)[code])
+
+
+def code_error_pct(params, codes):
+    """Largest difference, in percent, between a code's measured Icp and code times the LSB of
+    code 32, over the given codes and the window points."""
+    worst = 0.0
+    for code in codes:
+        for point in POINTS:
+            lsb = icp_at(params, 32, point) / 32
+            worst = max(worst, 100 * abs(icp_at(params, code, point) / (code * lsb) - 1))
+    return worst
+
+
+def code_currents(params, direction, point="vmid"):
+    """Current (A) of every code 0 to 63 in one direction ("up" or "down"): each measured code as
+    measured, straight between them along the code from zero at code 0, and in proportion to the
+    code above the largest measured one."""
+    measured = {int(key): value for key, value in params["icp_codes"].items()}
+    codes = sorted(measured)
+    if not codes or codes[0] < 1 or codes[-1] > 63:
+        raise MeasureError(f"measured cp codes {codes}, not within 1 to 63")
+    xs = [0] + codes
+    ys = [0.0] + [float(measured[code][point][direction]) for code in codes]
+    if not all(math.isfinite(y) and y > 0 for y in ys[1:]):
+        raise MeasureError(f"a measured {direction} current at {point} that is not positive: {ys[1:]}")
+    return [float(np.interp(code, xs, ys)) if code <= codes[-1] else ys[-1] * code / codes[-1]
+            for code in range(64)]
+
+
 def kvco_at(params, band, vctrl, temp=None, dv=0.01):
     return (frequency(params, band, vctrl + dv, temp) - frequency(params, band, vctrl - dv, temp)) / (2 * dv)
 
@@ -256,12 +296,12 @@ def loop_cases(params, table):
         target = REFERENCE_HZ * ratio
         for band in covering_bands(params, target):
             code = table[(band, ratio)]
-            icp = code * params["icp_lsb"]
             for point in POINTS:
+                icp = icp_at(params, code, point)
                 kvco = local_kvco(params, band, point, target)
                 c2 = params["c2"] + params["cload"][point]
                 case = loop.analyse(icp, kvco, ratio, params["r"], params["c1"], c2)
-                case.update({"ratio": ratio, "band": band, "point": point, "code": code,
+                case.update({"ratio": ratio, "band": band, "point": point, "code": code, "icp": icp,
                              "kvco": kvco, "relative_gain": case["gain"] / design})
                 cases.append(case)
     return cases
@@ -306,7 +346,16 @@ def sv_parameters(params):
     }
     values.update({f"TRACK_AT_{k}": v for k, v in enumerate(params["track_curve"])})
     values.update({f"CV_AT_{k}": v for k, v in enumerate(params["cv_table"])})
-    return ", ".join(f".{name}({value:.9g})" for name, value in values.items())
+    text = ", ".join(f".{name}({value:.9g})" for name, value in values.items())
+    if params.get("icp_codes"):
+        text += ", " + icp_arrays(params)
+    return text
+
+
+def icp_arrays(params):
+    """The model's up and down current of every code, at vmid."""
+    return ", ".join(f".{name}('{{" + ", ".join(f"{v:.9g}" for v in code_currents(params, direction)) + "})"
+                     for name, direction in (("ICP_UP_A", "up"), ("ICP_DN_A", "down")))
 
 
 def build_model(folder, params, top="model_bench", sources=None):
@@ -357,10 +406,14 @@ def temperatures(corner_temp):
     return [corner_temp] + others
 
 
-def measure_blocks(folder, vdd, temp):
+def measure_blocks(folder, vdd, temp, codes=None):
     """Block runs at the corner and the model's parameters from them, also kept in
-    model_parameters.json. Returns the parameters, the swept bands, the stage run and CPU seconds."""
+    model_parameters.json. The cp is measured at the given codes, by default every code of the
+    Icp table, and at code 32. Returns the parameters, the swept bands, the stage run and CPU
+    seconds."""
     fractions = window_fractions()
+    if codes is None:
+        codes = sorted(set(read_icp_table().values()))
     cpu = {}
     ring = blocks.ring_run(folder, vdd, temp, True, fractions)
     cpu["ring"] = ring["cpu"]
@@ -370,7 +423,7 @@ def measure_blocks(folder, vdd, temp):
         cpu[f"ring_{other:g}"] = others[other]["cpu"]
     track_hz = blocks.hold_frequency(ring, "track_off")
     stage = blocks.stage_run(folder, vdd, fractions["vmid"] * vdd, track_hz, temperatures(temp))
-    cp = blocks.cp_run(folder, vdd, fractions)
+    cp = blocks.cp_run(folder, vdd, fractions, codes)
     pfd = blocks.pfd_run(folder, vdd)
     cpu.update(stage=stage["cpu"], cp=cp["cpu"], pfd=pfd["cpu"])
 
@@ -430,7 +483,8 @@ def main():
 
     # report
     for case in (low, high, margin):
-        print(f"model: N = {case['ratio']} band {case['band']} at {case['point']}: code {case['code']}, "
+        print(f"model: N = {case['ratio']} band {case['band']} at {case['point']}: code {case['code']} "
+              f"({case['icp'] * 1e6:.2f} uA), "
               f"Kvco {case['kvco'] * 1e-6:.1f} MHz/V, crossover {case['crossover_hz'] * 1e-6:.3f} MHz, "
               f"bandwidth {case['bandwidth_hz'] * 1e-6:.3f} MHz, margin {case['margin_deg']:.1f} deg")
     print("model: CPU seconds " + ", ".join(f"{key} {value:.1f}" for key, value in cpu.items()))
@@ -455,6 +509,7 @@ def main():
         figures.append((f"loop_gain_{point}_min", min(gains)))
         figures.append((f"loop_gain_{point}_max", max(gains)))
     figures += [("icp_lsb_ua", params["icp_lsb"] * 1e6), ("icp_mismatch_pct", 100 * params["icp_mismatch_window"]),
+                ("icp_code_error_pct", code_error_pct(params, sorted(set(table.values())))),
                 ("pfd_reset_ps", params["pfd_reset_ps"]), ("cload_vmid_ff", params["cload"]["vmid"] * 1e15),
                 ("c2_drawn_ff", params["c2"] * 1e15), ("track_ramp_us", params["track_ramp_us"]),
                 ("trim_lsb_pct", params["trim_lsb_pct"]), ("stage_a0", min(stage[f"a0_{b}"] for b in blocks.RING_BANDS))]

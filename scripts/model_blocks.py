@@ -493,13 +493,66 @@ def track_curve(points, c_off, ramp_time, ramp_gate, track_edge, fractions=11, s
     return ramp, curve
 
 
-def cp_run(folder, vdd, fractions):
-    """Up and down current at code 32 at vlo, vmid and vhi, the off current, the filter's R, C1 and
-    drawn C2, and the vctrl load of the window comparators and a cp output."""
-    sweeps = "".join(
-        f"alter vout dc = {fractions[p] * vdd:.4f}\nop\n"
-        "let iup = i(vm1)\nlet idn = i(vm2)\nlet ioff = i(vm3)\n"
-        f"echo cp_{p} = $&iup $&idn $&ioff\n" for p in ("vlo", "vmid", "vhi"))
+def window_grid(fractions):
+    """Steps of a sweep from vlo to vhi on which vmid falls within a thousandth of a step:
+    (steps, index of vmid)."""
+    span = fractions["vhi"] - fractions["vlo"]
+    if span <= 0:
+        raise MeasureError(f"window from {fractions['vlo']:g} to {fractions['vhi']:g} of vdd")
+    for steps in range(2, 25):
+        index = (fractions["vmid"] - fractions["vlo"]) / span * steps
+        if abs(index - round(index)) < 1e-3 and 0 < round(index) < steps:
+            return steps, int(round(index))
+    raise MeasureError(f"vmid at {fractions['vmid']:g} of vdd lies on no grid of 2 to 24 steps from vlo to vhi")
+
+
+def cp_currents(output, codes, steps, index):
+    """{code: {point: {"up": A, "down": A}}} from the `cp_CODE = up... down...` lines of the cp
+    run, each with steps + 1 up currents then as many down currents along the sweep."""
+    currents = {}
+    for code in codes:
+        found = re.findall(rf"(?m)^cp_{code} = (.*)$", output)
+        if not found:
+            raise MeasureError(f"the cp run printed no currents at code {code}")
+        fields = found[-1].split()
+        if len(fields) != 2 * (steps + 1):
+            raise MeasureError(f"code {code}: {len(fields)} currents, {2 * (steps + 1)} expected")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise MeasureError(f"code {code}: a current that is not a number in {found[-1]!r}")
+        up, down = values[:steps + 1], values[steps + 1:]
+        currents[code] = {}
+        for point, k in zip(("vlo", "vmid", "vhi"), (0, index, steps)):
+            # branch currents flow into the 0 V sources: up pushes into out, down pulls
+            pair = {"up": up[k], "down": -down[k]}
+            if not (math.isfinite(pair["up"]) and math.isfinite(pair["down"])) or min(pair.values()) <= 0:
+                raise MeasureError(f"code {code} at {point}: up {pair['up']:g} A, down {pair['down']:g} A")
+            currents[code][point] = pair
+    return currents
+
+
+def cp_run(folder, vdd, fractions, codes=(32,)):
+    """Up and down current at vlo, vmid and vhi at every code from the smallest to the largest
+    asked and at code 32, the off current, the filter's R, C1 and drawn C2, and the vctrl load of
+    the window comparators and a cp output."""
+    codes = sorted(set(codes) | {32})
+    if codes[0] < 1 or codes[-1] > 63:
+        raise MeasureError(f"cp codes {codes[0]} to {codes[-1]}, outside 1 to 63")
+    steps, index = window_grid(fractions)
+    lo, hi = fractions["vlo"] * vdd, fractions["vhi"] * vdd
+    # one nested sweep over the window and the codes from the smallest to the largest asked, then
+    # code 32; each step starts from the last solution, which is far cheaper than an op per code
+    low, high = codes[0], max(code for code in codes if code != 32) if len(codes) > 1 else 32
+    span = f"dc vout {lo:.6f} {hi:.6f} {(hi - lo) / steps:.6f}"
+    sweeps = f"{span} vcode {low} {high} 1\nlet iup = i(vm1)\nlet idn = i(vm2)\n"
+    for code in range(low, high + 1):
+        first = (code - low) * (steps + 1)
+        sweeps += (f"let u = iup[{first},{first + steps}]\nlet d = idn[{first},{first + steps}]\n"
+                   f"echo cp_{code} = $&u $&d\n")
+    sweeps += (f"alter vcode dc = 32\n{span}\nlet iup = i(vm1)\nlet idn = i(vm2)\nlet ioff = i(vm3)\n"
+               "echo cp_32 = $&iup $&idn\necho cp_off = $&ioff\n")
+    codes = sorted(set(range(low, high + 1)) | {32})
     body = (".control\nset num_threads=1\n" + sweeps
             + "ac dec 20 1k 1g\nlet yfilter = -i(vfilter)\nlet zfilter = mag(1 / yfilter)\n"
             "meas ac zhigh find zfilter at=500meg\nmeas ac zlow find zfilter at=10k\n"
@@ -514,14 +567,18 @@ def cp_run(folder, vdd, fractions):
             "ac lin 1 2meg 2meg\nlet ccp = imag(-i(vcpl)) / (2 * pi * 2e6)\n"
             "echo cp_load = $&ccp\n.endc")
     output, cpu = simulate(folder, "cp", deck("Ambraq model bench: cp and filter", "model_cp.sp", body, header(folder)))
-    result = {"cpu": cpu}
-    for p in ("vlo", "vmid", "vhi"):
-        found = re.findall(rf"(?m)^cp_{p} = (\S+) (\S+) (\S+)", output)
-        if not found:
-            raise MeasureError(f"the cp run printed no currents at {p}")
-        up, down, off = (float(v) for v in found[-1])
-        # branch currents flow into the 0 V sources: up pushes into out, down pulls
-        result[p] = {"up": up, "down": -down, "off": off}
+    result = {"cpu": cpu, "codes": cp_currents(output, codes, steps, index)}
+    off = re.findall(r"(?m)^cp_off = (.*)$", output)
+    if not off or len(off[-1].split()) != steps + 1:
+        raise MeasureError("the cp run printed no off current along its sweep")
+    for point in ("vlo", "vmid", "vhi"):
+        result[point] = dict(result["codes"][32][point])
+    try:
+        values = [float(v) for v in off[-1].split()]
+    except ValueError:
+        raise MeasureError(f"an off current that is not a number in {off[-1]!r}")
+    for point, k in zip(("vlo", "vmid", "vhi"), (0, index, steps)):
+        result[point]["off"] = values[k]
     for key in ("lpf_r", "lpf_c1", "lpf_c2", "window_load", "cp_load"):
         result[key] = printed(output, key)
     return result
