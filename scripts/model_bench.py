@@ -163,16 +163,24 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
     for phase in ("0", "90", "180", "270"):
         params[f"duty{phase}_pct"] = ring[f"duty_ph{phase}"] - 50.0
 
-    # ring from the stage's 45-degree frequency, against the ring at vmid in each swept band
-    worst = 0.0
-    for band in blocks.RING_BANDS:
-        f_ring = 1 / (2 * math.pi * rl * fit["band_mid"][band])
-        worst = max(worst, 100 * abs(stage[f"f45_{band}"] - f_ring) / f_ring)
-    params["ring_from_stage_pct"] = worst
+    # ring from the stage's 45-degree frequency, against the ring at vmid in each swept band: the
+    # chain's wp for the row, the small-signal and the sine's wp beside it
+    ring_at_mid = {band: 1 / (2 * math.pi * rl * fit["band_mid"][band]) for band in blocks.RING_BANDS}
+    params["ring_from_stage_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_chain_{b}"] for b in ring_at_mid})
+    params["ring_from_stage_ac_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"f45_{b}"] for b in ring_at_mid})
+    params["ring_from_stage_sine_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_sine_{b}"] for b in ring_at_mid})
     params["cv_slope"] = varactor_slopes(sweeps, rl, window)
     params["fit_rms_ff"] = fit["cv_rms"] * 1e15
     params["bias_settle_ns"] = 1000.0
     return params, sweeps
+
+
+def stage_error_pct(ring, predicted):
+    """Largest difference, in percent, between the ring's frequency and the one predicted from the
+    stage, both {band: Hz}."""
+    if not ring or set(ring) != set(predicted):
+        raise MeasureError(f"ring bands {sorted(ring)} and stage bands {sorted(predicted)} differ")
+    return max(100 * abs(predicted[band] - ring[band]) / ring[band] for band in ring)
 
 
 def varactor(params, vctrl):
@@ -423,6 +431,10 @@ def measure_blocks(folder, vdd, temp, codes=None):
         cpu[f"ring_{other:g}"] = others[other]["cpu"]
     track_hz = blocks.hold_frequency(ring, "track_off")
     stage = blocks.stage_run(folder, vdd, fractions["vmid"] * vdd, track_hz, temperatures(temp))
+    chain = blocks.chain_run(folder, vdd, fractions["vmid"] * vdd, temp, ring["swing"],
+                             {band: stage[f"f45_{band}"] for band in blocks.RING_BANDS})
+    stage.update({key: value for key, value in chain.items() if key != "cpu"})
+    cpu["chain"] = chain["cpu"]
     cp = blocks.cp_run(folder, vdd, fractions, codes)
     pfd = blocks.pfd_run(folder, vdd)
     cpu.update(stage=stage["cpu"], cp=cp["cpu"], pfd=pfd["cpu"])
@@ -432,6 +444,7 @@ def measure_blocks(folder, vdd, temp, codes=None):
     params["model_error_pct"] = model_error_pct(params, sweeps)
     stored = {key: value for key, value in params.items()}
     stored["stage"] = {key: value for key, value in stage.items() if key not in ("track_ramp",)}
+    stored["ring_swing"] = ring["swing"]
     stored["temp"] = temp
     stored["corner"] = os.environ.get("SIGNOFF_CORNER", "")
     (Path(folder) / "model_parameters.json").write_text(json.dumps(stored, indent=1, default=float) + "\n")
@@ -496,6 +509,8 @@ def main():
         ("phase_margin_min_deg", margin["margin_deg"]),
         ("kvco_edge_ratio", params["kvco_edge_ratio"]),
         ("ring_from_stage_pct", params["ring_from_stage_pct"]),
+        ("ring_from_stage_ac_pct", params["ring_from_stage_ac_pct"]),
+        ("ring_from_stage_sine_pct", params["ring_from_stage_sine_pct"]),
         ("ring_model_error_pct", params["model_error_pct"]),
         ("cv_fit_rms_ff", params["fit_rms_ff"]),
         ("track_step_error_ps", track["track_step_error_ps"]),

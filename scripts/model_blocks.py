@@ -354,6 +354,10 @@ def ring_run(folder, vdd, temp, full, fractions):
             result[f"duty_ph{phase}"] = duty(time[inside], data[f"ph{phase}"][inside], half)
         result["duty_plain_sum"] = plain
         result["duty_trimmed_sum"] = trimmed
+        # swing and common mode of s1 where each swept band passes vmid
+        vmid = fractions["vmid"] * vdd
+        result["swing"] = {band: ring_swing(time, data["s1p"], data["s1n"], data["vctrl"], (start, end), vmid)
+                           for band, start, end in plan.ramps if band in RING_BANDS}
     return result
 
 
@@ -369,6 +373,42 @@ def sweeps_of(result, least=None):
             raise MeasureError(f"band {band}: {kept.shape[0]} periods in its sweep, {least} needed")
         sweeps[band] = (kept[:, 2], kept[:, 1])
     return sweeps
+
+
+def fundamental(time, value, start, end, cycles):
+    """Complex amplitude of the fundamental of a sampled signal over [start, end], which holds
+    exactly `cycles` periods; its magnitude is the sine's amplitude, its angle the sine's phase
+    against a cosine that starts at `start`."""
+    if not end > start or cycles < 1:
+        raise MeasureError(f"no whole period between {start:g} and {end:g} s")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[0] > start or time[-1] < end:
+        raise MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {start:g} to {end:g} s")
+    grid = start + (end - start) * np.arange(256 * cycles) / (256 * cycles)
+    samples = np.interp(grid, time, value)
+    phase = 2 * math.pi * cycles * (grid - start) / (end - start)
+    return complex(2 * np.mean(samples * np.exp(-1j * phase)))
+
+
+def ring_swing(time, vp, vn, vctrl, span, at, width=0.025):
+    """Amplitude of the fundamental of vp - vn, its peak and the common mode of vp and vn, over
+    the whole periods within [span] while vctrl lies within `width` of `at`."""
+    time = np.asarray(time, dtype=float)
+    vd = np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float)
+    near = (time >= span[0]) & (time <= span[1]) & (np.abs(np.asarray(vctrl, dtype=float) - at) <= width)
+    if np.count_nonzero(near) < 2:
+        raise MeasureError(f"vctrl does not pass {at:.3f} V within the span")
+    first, last = time[near][0], time[near][-1]
+    edges = measure.rising_edges(time, vd, threshold=0.0, settle=0.0)
+    edges = edges[(edges >= first) & (edges <= last)]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising edges of the ring near {at:.3f} V, two needed")
+    start, end = float(edges[0]), float(edges[-1])
+    amplitude = abs(fundamental(time, vd, start, end, edges.size - 1))
+    inside = (time >= start) & (time <= end)
+    common = measure.average(time, 0.5 * (np.asarray(vp) + np.asarray(vn)), start, end)
+    return {"amplitude": amplitude, "peak": float(np.max(np.abs(vd[inside]))), "common": float(common)}
 
 
 def loads_of(result, vdd, fractions):
@@ -461,6 +501,78 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
     result["track_points"] = sorted(points)
     time, data = measure.read_wrdata(Path(folder) / "track_ramp.dat", ("xdut.tg",))
     result["track_ramp"] = (time, data["xdut.tg"])
+    return result
+
+
+# The chain's sine runs at these multiples of the stage's small-signal wp; the 45-degree point
+# is interpolated between them, or carried on up to CHAIN_REACH beyond.
+CHAIN_FACTORS = (1.0, 1.06)
+CHAIN_CYCLES = 6
+CHAIN_REACH = 0.15
+
+
+def lag_deg(first, second):
+    """Lag in degrees of the fundamental `second` behind `first`, within -180 to 180."""
+    return (math.degrees(np.angle(first) - np.angle(second)) + 180.0) % 360.0 - 180.0
+
+
+def wp_from_lags(points, reach=CHAIN_REACH):
+    """Frequency where the lag reaches 45 degrees, on a straight line through [(Hz, degrees)];
+    between two points or at most `reach` (relative) beyond the nearer one."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} lag points, two or more needed")
+    freq = np.array([p[0] for p in points], dtype=float)
+    lag = np.array([p[1] for p in points], dtype=float)
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(lag))) or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"lag points {points} are not finite and distinct")
+    if np.any(np.diff(lag) <= 0):
+        raise MeasureError(f"the lag does not grow with frequency: {points}")
+    slope, offset = np.polyfit(freq, lag, 1)
+    wp = (45.0 - offset) / slope
+    if not freq[0] * (1 - reach) <= wp <= freq[-1] * (1 + reach):
+        raise MeasureError(f"45 degrees at {wp * 1e-6:.1f} MHz, beyond {reach:.0%} of the runs at "
+                           f"{freq[0] * 1e-6:.1f} to {freq[-1] * 1e-6:.1f} MHz")
+    return float(wp)
+
+
+def chain_run(folder, vdd, vmid, temp, swing, guess):
+    """wp of the stage at its large-signal waveforms, in bands 0, 7 and 15 at vmid. A differential
+    sine of the ring's swing (`swing`, {band: ring_swing()}) drives a chain of stages, each output
+    loaded as a ring node. The lag of the first stage behind the sine gives the describing-function
+    wp; the lag of the fourth behind the third, which is driven by stage waveforms as in the ring,
+    gives the chain wp. Each is interpolated over runs at CHAIN_FACTORS times `guess` ({band: Hz})."""
+    body = [".control", "set num_threads=1", f"alter vctl dc = {vmid:.4f}"]
+    runs = []
+    for band in RING_BANDS:
+        body += [f"alter vb{bit} dc = {(band >> bit & 1) * vdd}" for bit in range(4)]
+        amplitude, common = swing[band]["amplitude"], swing[band]["common"]
+        for k, factor in enumerate(CHAIN_FACTORS):
+            f = guess[band] * factor
+            step = 1 / f / 50
+            name = f"chain_{band}_{k}.dat"
+            body += [f"alter @vsp[sin] = [ {common:.5f} {amplitude / 2:.5f} {f:.6g} ]",
+                     f"alter @vsn[sin] = [ {common:.5f} {-amplitude / 2:.5f} {f:.6g} ]",
+                     f"tran {step:.4g} {(CHAIN_CYCLES + 0.2) / f:.4g} 0 {step:.4g}",
+                     f"wrdata {name} v(inp) v(inn) v(ap) v(an) v(cp) v(cn) v(dp) v(dn)"]
+            runs.append((band, f, name))
+    body.append(".endc")
+    output, cpu = simulate(folder, "chain", deck("Ambraq model bench: stage chain", "model_stage_chain.sp",
+                                                 "\n".join(body), header(folder, temp)))
+    result = {"cpu": cpu}
+    lags = {band: {"sine": [], "chain": []} for band in RING_BANDS}
+    for band, f, name in runs:
+        time, data = measure.read_wrdata(Path(folder) / name, ("inp", "inn", "ap", "an", "cp", "cn", "dp", "dn"))
+        start, end = (CHAIN_CYCLES - 3) / f, CHAIN_CYCLES / f
+        wave = {node: fundamental(time, data[f"{node}p"] - data[f"{node}n"], start, end, 3)
+                for node in ("in", "a", "c", "d")}
+        lags[band]["sine"].append((f, lag_deg(wave["in"], wave["a"])))
+        lags[band]["chain"].append((f, lag_deg(wave["c"], wave["d"])))
+        result[f"chain_gain_{band}_{f:.0f}"] = abs(wave["d"]) / abs(wave["c"])
+    for band in RING_BANDS:
+        result[f"wp_sine_{band}"] = wp_from_lags(lags[band]["sine"])
+        result[f"wp_chain_{band}"] = wp_from_lags(lags[band]["chain"])
+        result[f"lags_{band}"] = lags[band]
     return result
 
 
