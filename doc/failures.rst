@@ -156,6 +156,17 @@ Too few periods for the local fit (model, tt and ss)
    wholly inside a sweep are kept, and the fit widens to its seven nearest points up to 80 mV.
    The sweeps of the tt run now hold 9 to 17 periods within 50 mV of every window point.
 
+Icp from code 32 alone (model, tt, ss and ff)
+   The model took every code's current as the code times one LSB from code 32. Code 32 gives 39.4
+   uA at tt, where the lower bits give 1.284 uA a unit, so the Icp table's codes 9 to 18 carried
+   4.6% (tt), 5.5% (ss) and 4.3% (ff) more than the model assumed (``icp_code_error_pct``), and a
+   DAC unit of those bits at half its width went unseen. The cp run now measures every code from the
+   table's smallest to its largest and code 32 at vlo, vmid and vhi in one nested dc sweep, the
+   linearised loop takes each case's own code and point, and the model runs each code's up and down
+   current. Fault ``cp_unit_half_width`` guards it. With the measured currents the greatest
+   bandwidth at ss is 3.031 MHz, over the 3 MHz of row ``bandwidth_high``
+   (``signoff sim signoff/ambraq.toml model --corner ss``), until the table is centred again.
+
 Phases and duty
 ---------------
 
@@ -341,3 +352,35 @@ Why 3 degrees is out of reach with this ring
    553 MHz at the preset. A buffer that meets the row needs a larger ring swing at ss or a
    conversion without current mirrors, which changes the ring and the cell's topology, not just its
    sizes. Attempt 3 also needs a detector with less offset before it can replace the cell.
+
+Ring frequency from the stage
+-----------------------------
+
+Small-signal wp (model, ff)
+   The stage bench's wp, the frequency where the stage lags 45 degrees in an AC run at its balanced
+   operating point, lies under the ring's frequency at vmid by up to 4.21% at tt, 1.15% at ss and
+   6.99% at ff, over the 5% of row ``ring_from_stage`` at ff (``model.ring_from_stage_ac_pct`` of
+   ``signoff sim signoff/ambraq.toml model --corner C``). The ring swings 0.31 to 0.37 V peak
+   differential at vmid, so the stage does not work at its bias point.
+
+Attempt 1, describing function (model, tt, ss and ff)
+   The stage, loaded by the next stage, two buffer inputs and 3 fF of wire as a ring node is, was
+   driven by a differential sine of the ring's own swing about its common mode (the fundamental of
+   s1 at vmid in the same run, 0.338 V about 0.961 V at tt), and wp taken where the output
+   fundamental lags 45 degrees. That wp is lower still, and the ring runs 8.51% (tt), 6.10% (ss)
+   and 10.01% (ff) above it (``model.ring_from_stage_sine_pct``, same runs). The swing is right,
+   though: at the ring's frequency the sine-driven stage's fundamental gain was 1.01 and its lag 47
+   degrees (ff at 0.55 V, a deck run by hand). Loading the next stage's own outputs as ring nodes
+   too moved the lag by only 0.1 to 0.25 degrees (same hand run). Driven instead by the ring's own
+   recorded s1 waveform (a PWL from the ff ring run, band 7 at vmid), the stage lagged 44.7 degrees
+   at the ring's frequency, so the deck matches the ring and the sine's shape is what is wrong.
+
+Attempt 2, stage chain (model, tt, ss and ff)
+   In the ring every stage is driven by an identical stage, whose output is not a sine. The bench
+   now drives a chain of five stages with the same sine and takes the lag of the fourth stage
+   behind the third, whose input has passed two stages, at two frequencies (doc/model.rst). Its wp
+   lies within 0.18% (tt), 0.23% (ss) and 0.19% (ff) of the ring in bands 0, 7 and 15
+   (``model.ring_from_stage_pct``, same runs), and the row is met. The stage's own waveform leads a
+   sine of the same swing by about two degrees, and a degree is worth about 3.4% of frequency. The
+   harder the stage limits (A0 of 2.19 at ss, 2.44 at tt, 2.67 at ff), the further its output is
+   from a sine, which is why the small-signal gap grew with A0.

@@ -42,11 +42,15 @@ does the following in its run folder.
        varactor's shift along vctrl
    * - stage
      - ``benches/model_stage.sp``: RL from swing over tail current at each temperature, gain and
-       45-degree frequency in bands 0, 7 and 15 at vmid, the tracking unit's capacitance against
-       its gate, and the gate's starved ramp and fast switch-back
+       small-signal 45-degree frequency in bands 0, 7 and 15 at vmid, the tracking unit's
+       capacitance against its gate, and the gate's starved ramp and fast switch-back
+   * - stage chain
+     - ``benches/model_stage_chain.sp``: the stage's 45-degree frequency at its large-signal
+       waveform in bands 0, 7 and 15 at vmid (see below)
    * - cp
-     - ``benches/model_cp.sp``: up and down current at code 32 at vlo, vmid and vhi, the filter's
-       R, C1 and drawn C2, and the vctrl load of the window comparators and a cp output
+     - ``benches/model_cp.sp``: up and down current at vlo, vmid and vhi at every code from the
+       Icp table's smallest to its largest and at code 32, the filter's R, C1 and drawn C2, and the
+       vctrl load of the window comparators and a cp output
    * - pfd
      - ``benches/model_pfd.sp``: reset overlap and the charge per cycle with ref and div aligned,
        which gives the leakage
@@ -56,6 +60,13 @@ does the following in its run folder.
    * - model runs
      - Verilator build of the model with the logic, then lock from reset at each ratio, the 1 ms
        ramp from -40 to 125 C and back at each ratio, and the forced tracking step at N = 12
+
+Each case of the linearised loop takes the cp current of its own code at its own window point,
+the mean of the measured up and down currents. The model runs take the up and down current of
+each code at vmid (``ICP_UP_A`` and ``ICP_DN_A``, 64 entries each), straight between measured
+codes and in proportion to the code above the largest. Code times one LSB would not do, because
+code 32 gives 4.3 to 5.5% less than 32 times the LSB of the lower bits, and a fault in one of the
+lower bits would go unseen (fault ``cp_unit_half_width`` below).
 
 The C2 of the loop is the drawn C2 plus the measured vctrl load at the point: the ring's varactors,
 the window comparators and the cp output. At a fixed output frequency Kvco is
@@ -86,6 +97,36 @@ find its points, or a value that is not a finite number fails the bench.
 The first version ramped each band in 20 to 44 ns, and the tt run stopped with four periods within
 50 mV of vmid in band 15 (see doc/failures.rst).
 
+Ring frequency from the stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring runs where each of its four stages lags 45 degrees, and row ``ring_from_stage`` checks
+that the stage alone predicts it. The small-signal wp of the stage bench is 1.2 to 7.0% low, and a
+stage driven by a plain sine of the ring's swing is even lower (6.1 to 10.0%), because in the ring
+a stage is driven by the waveform of an identical stage, not by a sine (doc/failures.rst, Ring
+frequency from the stage). So the bench drives a chain of five stages with a differential sine of
+the ring's own swing and common mode at vmid (the fundamental of s1 where the sweep passes vmid,
+0.338 V about 0.961 V at tt). Every stage output carries the next stage, two buffer inputs and
+3 fF of wire, as a ring node does. Two stages in, the waveform is the ring's, and the lag of the
+fourth stage's output fundamental behind the third's is taken at 1.00 and 1.06 times the
+small-signal wp. A straight line through the two gives the 45-degree frequency (``wp_chain``),
+which the row compares with the ring's frequency at vmid in bands 0, 7 and 15. The lag of the
+first stage behind the sine gives the describing-function wp of the same run (``wp_sine``). The
+bench prints all three comparisons (``ring_from_stage_pct``, ``ring_from_stage_ac_pct`` and
+``ring_from_stage_sine_pct``), and fails if the lag does not grow with frequency or its
+45-degree point lies more than 15% beyond the two runs.
+
+Fault cp_unit_half_width
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/cp_unit_half_width.patch`` draws MDA2, the bit-2 unit of the cp's DAC A (four
+1.25 uA units), at half its width. Codes 12 to 15 then give two units less current, code 32 the
+same. Row ``bandwidth_low`` catches it at tt, where the least bandwidth falls from 1.090 MHz to
+0.931 MHz (N = 10, band 5 at vhi, code 12 at 12.90 uA instead of 15.40 uA). At ss and ff it reads
+1.006 and 1.054 MHz and still passes. The figures come from
+``signoff sim signoff/ambraq.toml model --corner C`` in a copy of the project with the patch
+applied and ``make netlists`` run again.
+
 Forced tracking step
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -99,9 +140,11 @@ step by exactly one. The ramp run prints the same two figures over its 2 ms
 Results
 -------
 
-Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner tt`` (27 C, 1.2 V),
-``--corner ss`` (125 C, 1.14 V) and ``--corner ff`` (-40 C, 1.26 V). A run takes 117 to 145 s of
-CPU, 95 to 115 s of it in the ring runs.
+Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner C -j 1 --out
+build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff (-40 C, 1.26 V). The block
+runs and the model take 159 s of CPU at ff, 162 s at tt and 126 s at ss, which needs one ring run
+fewer. Of that, the ring runs take 79 to 102 s, the stage chain 16 to 17 s and the cp 10 to 22 s
+(the ``model: CPU seconds`` line of each run).
 
 .. list-table::
    :header-rows: 1
@@ -115,9 +158,9 @@ CPU, 95 to 115 s of it in the ring runs.
      - Row
    * - model.lock_time_us
      - at most 20
-     - 10.48
+     - 10.49
      - 11.12
-     - 11.12
+     - 10.49
      - lock_time, met
    * - model.ramp_lock_losses
      - 0
@@ -127,94 +170,108 @@ CPU, 95 to 115 s of it in the ring runs.
      - temperature_ramp, met
    * - model.bandwidth_min_mhz
      - at least 1
-     - 0.229
-     - 0.321
-     - 0.270
-     - bandwidth_low, missed
+     - 1.090
+     - 1.165
+     - 1.136
+     - bandwidth_low, met
    * - model.bandwidth_max_mhz
      - at most 3
-     - 4.08
-     - 3.53
-     - 4.48
-     - bandwidth_high, missed
+     - 2.710
+     - 3.031
+     - 2.645
+     - bandwidth_high, missed at ss
    * - model.phase_margin_min_deg
      - at least 55
-     - 28.1
-     - 41.6
-     - 26.7
-     - phase_margin, missed
+     - 61.2
+     - 59.6
+     - 60.8
+     - phase_margin, met
    * - model.kvco_edge_ratio
      - at least 0.7
-     - 0.027
-     - 0.070
-     - 0.021
-     - kvco_edges, missed
+     - 0.859
+     - 0.843
+     - 0.916
+     - kvco_edges, met
    * - model.ring_from_stage_pct
      - at most 5
-     - 3.58
-     - 0.90
-     - 6.88
-     - ring_from_stage, missed at ff
+     - 0.18
+     - 0.23
+     - 0.19
+     - ring_from_stage, met
+   * - model.ring_from_stage_ac_pct
+     -
+     - 4.21
+     - 1.15
+     - 6.99
+     -
+   * - model.ring_from_stage_sine_pct
+     -
+     - 8.51
+     - 6.10
+     - 10.01
+     -
+   * - model.icp_code_error_pct
+     -
+     - 4.64
+     - 5.54
+     - 4.28
+     -
    * - model.ring_model_error_pct
      -
-     - 3.08
-     - 3.09
-     - 2.79
+     - 1.18
+     - 1.50
+     - 0.80
      -
    * - model.cv_fit_rms_ff
      -
-     - 0.82
-     - 0.94
-     - 0.63
+     - 0.65
+     - 0.70
+     - 0.58
      -
    * - model.track_step_error_ps
      -
-     - 1056
-     - 689
-     - 1258
+     - 694
+     - 478
+     - 1391
      - DR10
    * - model.track_step_period_ps
      -
-     - 100.6
-     - 162.1
-     - 70.7
+     - 43.3
+     - 148.0
+     - 8.6
      - DR10
    * - model.ramp_error_ps
      -
-     - 16.2
-     - 93.6
-     - 13.1
+     - 1765
+     - 82.1
+     - 51.5
      - DR10
    * - model.ramp_period_ps
      -
-     - 0.118
-     - 0.807
-     - 0.193
+     - 15.0
+     - 0.83
+     - 0.30
      - DR10
 
-Every case of the linearised loop uses code 16, since the Icp table of the logic is not yet set
-from measured Kvco. The least bandwidth and margin are at N = 12 at vhi, where local Kvco is 15.5
-to 32.3 MHz/V, and the greatest bandwidth at N = 12 at vmid with 532 to 577 MHz/V. The varactor
-of the first loop is flat at the window edges: its edge Kvco is 0.02 to 0.07 of mid-window in
-bands 0 and 15, so at one code the loop gain spans 37 to 1 over the window at tt, 34.7 to 1 at
-ff and 16.5 to 1 at ss (the ``loop_gain_*`` figures, relative to the design point), where the two
-bandwidth rows allow 2.85 to 1. The widest-bandwidth case, at vmid, has 40.8 to 41.7 degrees of
-margin, with the window comparators' input filters adding 1.75 to 1.98 pF to the 0.27 to 0.33 pF
-of drawn C2.
+The least bandwidth lies at vhi (N = 10 in band 5 with code 12 at tt, N = 12 in band 1 with code 9
+at ss, N = 12 in band 4 with code 11 at ff), the greatest at vlo (N = 10, band 5, code 12 at ss).
+Since the model takes each code's own current, the table's codes carry 4.3 to 5.5% more current
+than the LSB of code 32 gave them, and the greatest bandwidth at ss rose from 2.886 to 3.031 MHz.
+The Icp table in ``rtl/icp_table.svh`` was centred on code times that LSB by
+``scripts/icp_table.py``, so it must be centred again on the measured codes
+(``model_bench.icp_at``). Until then row ``bandwidth_high`` is listed in ``signoff/pending``.
 
-At ff and -40 C the ring at vmid runs up to 6.9% away from the stage's 45-degree frequency over
-bands 0, 7 and 15, against 3.6% at tt and 0.9% at ss. The stage bench is a small-signal run
-at the balanced operating point and the ring is not. The gap grows with the stage's low-frequency
-gain (``stage_a0``: 2.19 at ss, 2.45 at tt, 2.67 at ff), which fits a ring that limits harder
-than the linear 45-degree condition assumes, but no run has tested that yet.
+The chain's wp lies within 0.23% of the ring at every corner, in all three bands. The
+small-signal wp is 1.2% (ss) to 7.0% (ff) low, more as the stage's gain A0 grows (``stage_a0``:
+2.19 at ss, 2.44 at tt, 2.67 at ff). At tt in band 0 the chain's fourth stage lags 43.66 degrees at
+the small-signal wp of 767.4 MHz and 45.41 degrees at 813.4 MHz, which puts wp at 802.6 MHz, while
+the stage behind the sine lags 45.72 and 47.24 degrees there. A degree of lag is worth about 3.4%
+of frequency, so the two degrees by which a stage's own waveform leads a sine of the same swing
+account for the 7.6% between the sine's wp (745.8 MHz) and the chain's. The harder the stage limits, the more its output departs from a sine, which
+is why the gap grows with A0.
 
-The model's ring frequency strays from the sweeps by up to 3.1% over the window, since one
-straight line in the band code and one varactor curve serve every band. That is about a third
-of a band step.
-
-In the tracking step, the bank steps by one unit (13.6 fF at tt, in the run's
-``model_parameters.json``) while the unit (11.0 fF) jumps back within 1.44 ns. The period jumps for the one cycle in which the gate is still moving, and
-the 2.6 fF that the unit lacks leaves a frequency step of about 1.5%, which the loop takes up.
+The model's ring frequency strays from the sweeps by up to 1.5% over the window, since one
+straight line in the band code and one varactor curve serve every band.
 
 Agreement
 ---------

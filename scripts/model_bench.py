@@ -166,6 +166,7 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
     # ring from the stage's 45-degree frequency, against the ring at vmid in each swept band: the
     # chain's wp for the row, the small-signal and the sine's wp beside it
     ring_at_mid = {band: 1 / (2 * math.pi * rl * fit["band_mid"][band]) for band in blocks.RING_BANDS}
+    params["ring_at_mid"] = ring_at_mid
     params["ring_from_stage_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_chain_{b}"] for b in ring_at_mid})
     params["ring_from_stage_ac_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"f45_{b}"] for b in ring_at_mid})
     params["ring_from_stage_sine_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_sine_{b}"] for b in ring_at_mid})
