@@ -141,10 +141,10 @@ Results
 -------
 
 Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner C -j 1 --out
-build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff (-40 C, 1.26 V). The block
-runs and the model take 159 s of CPU at ff, 162 s at tt and 126 s at ss, which needs one ring run
-fewer. Of that, the ring runs take 79 to 102 s, the stage chain 16 to 17 s and the cp 10 to 22 s
-(the ``model: CPU seconds`` line of each run).
+build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff (-40 C, 1.26 V). Over
+two runs of each corner, the block runs and the model took 159 to 180 s of CPU at tt and ff and
+126 to 132 s at ss, which needs one ring run fewer. Of that, the ring runs take 79 to 114 s, the
+stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of each run).
 
 .. list-table::
    :header-rows: 1
