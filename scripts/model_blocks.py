@@ -529,12 +529,15 @@ def cp_run(folder, vdd, fractions):
 
 def pfd_run(folder, vdd):
     """Reset overlap (the shorter of the up and down pulses) and the charge into the filter over one
-    reference cycle with ref and div aligned."""
+    reference cycle with ref and div aligned. The charge is the trapezoidal integral, since meas integ
+    applies Simpson's rules to runs of equal steps and reads the cp current's step-to-step ringing
+    as about 2 fC a cycle."""
     body = (".control\nset num_threads=1\ntran 5p 50n 0 50p\n"
             "let upx = v(up) - v(half)\nlet dnx = v(dn) - v(half)\n"
             "meas tran ur when upx=0 rise=1 td=24n\nmeas tran uf when upx=0 fall=1 td=24n\n"
             "meas tran dr when dnx=0 rise=1 td=24n\nmeas tran df when dnx=0 fall=1 td=24n\n"
-            "meas tran charge integ i(vcharge) from=24n to=44n\n"
+            "let charge_sum = integ(i(vcharge))\nmeas tran charge_a find charge_sum at=24n\n"
+            "meas tran charge_b find charge_sum at=44n\nlet charge = charge_b - charge_a\n"
             "let up_ps = (uf - ur) * 1e12\nlet dn_ps = (df - dr) * 1e12\n"
             "echo up_ps = $&up_ps\necho dn_ps = $&dn_ps\necho charge = $&charge\n.endc")
     output, cpu = simulate(folder, "pfd", deck("Ambraq model bench: pfd and cp", "model_pfd.sp", body, header(folder)))
