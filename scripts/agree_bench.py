@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_bench  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import model_blocks as blocks  # noqa: E402
 import model_loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -29,9 +30,11 @@ DECIDED_ERROR = 100e-12
 PULSE_MARGIN = 0.5e-9
 
 # The ring runs free with the cp off from FREE_RUN_FROM until the first reference edge, which comes
-# LOCK_START after the first rising div edge past SETTLE.
-FREE_RUN_FROM = 30e-9
-SETTLE = 45e-9
+# LOCK_START after the first rising div edge past SETTLE. The kicked start leaves the coupling
+# capacitors of the ring's varactor gates off their bias, and the ring speeds up by about 0.1% while
+# they settle (tau about 25 ns at tt), so the free run that scales the model's ring starts late.
+FREE_RUN_FROM = 110e-9
+SETTLE = 150e-9
 
 # The model starts from C1 and vctrl averaged over the last START_SPAN before the first div edge.
 START_SPAN = 2e-9
@@ -125,6 +128,50 @@ def free_running(time, vctrl, ph0, start, end):
         raise MeasureError(f"{edges.size} ph0 edges between {start * 1e9:.1f} and {end * 1e9:.1f} ns, "
                            "too few for the free-running frequency")
     return (edges.size - 1) / (edges[-1] - edges[0]), measure.average(time, vctrl, edges[0], edges[-1])
+
+
+# cp at the loop's code
+
+CP_LEAD = 1e-9
+
+
+def cp_at_code(folder, vdd, code, vctrl):
+    """Up and down pulse currents and the charge of a locked cycle of the pfd and cp at the Icp code
+    and vctrl of the loop, with the deck of the pfd bench. Charges come from the trapezoidal integral
+    of the output current: ngspice's meas integ applies Simpson's rules wherever steps are equal,
+    and the step-to-step ringing of the trapezoidal method in the cp's switch currents then adds up
+    to about 2 fC a cycle."""
+    if code <= 0:
+        raise MeasureError(f"Icp code {code}: the cp is off")
+    # each window starts 1 ns ahead of its cycle's edges and ends 19 ns after them
+    windows = {"lock": (24e-9, 64e-9), "lead": (64e-9, 84e-9), "lag": (103e-9, 123e-9)}
+    lines = [".control", "set num_threads=1", "tran 5p 124n 0 50p", "let charge = integ(i(vcharge))"]
+    for name, (start, end) in windows.items():
+        lines += [f"meas tran {name}_a find charge at={start * 1e9:g}n",
+                  f"meas tran {name}_b find charge at={end * 1e9:g}n",
+                  f"let {name}_q = {name}_b - {name}_a",
+                  f"echo {name}_charge = $&{name}_q"]
+    lines += [".endc", f".param icp={code:d} vc0={vctrl:.4f}"]
+    output, cpu = blocks.simulate(folder, "agree_cp",
+                                  blocks.deck("Ambraq agreement bench: pfd and cp at the loop's code", "agree_cp.sp",
+                                              "\n".join(lines), blocks.header(folder)))
+    charge = {name: blocks.printed(output, f"{name}_charge") for name in windows}
+    # the lock window holds two cycles; ref leads by CP_LEAD in the lead cycle, div in the lag cycle
+    locked = 0.5 * charge["lock"]
+    return {"cpu": cpu, "lock_charge": locked, "up": (charge["lead"] - locked) / CP_LEAD,
+            "down": (locked - charge["lag"]) / CP_LEAD}
+
+
+def cp_parameters(params, cp, code):
+    """Icp, its mismatch and the leakage of the model's cp from the pulse currents and locked charge
+    at the loop's code, as fit_parameters takes them from code 32."""
+    icp = 0.5 * (cp["up"] + cp["down"])
+    if icp <= 0:
+        raise MeasureError(f"pulse currents of {cp['up'] * 1e6:.2f} and {cp['down'] * 1e6:.2f} uA")
+    mismatch = (cp["up"] - cp["down"]) / icp
+    overlap_charge = icp * mismatch * params["pfd_reset_ps"] * 1e-12
+    return {"icp_lsb": icp / code, "icp_mismatch": mismatch,
+            "icp_leak": (cp["lock_charge"] - overlap_charge) / REFERENCE_PERIOD}
 
 
 # Model run
@@ -320,6 +367,11 @@ def main():
     params, _, _, cpu = model_bench.measure_blocks(folder, vdd, temp)
     c1_f, c2_f = params["c1"], vctrl_capacitance(params, vc0)
 
+    # the cp at the loop's code and vctrl, which the model bench reads at code 32 and vmid
+    cp = cp_at_code(folder, vdd, int(values["icp"]), vc0)
+    cpu["cp_code"] = cp["cpu"]
+    params.update(cp_parameters(params, cp, int(values["icp"])))
+
     # transistor top
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, record, cp_on = transistor_run(folder, values, vdd)
@@ -382,6 +434,9 @@ def main():
         ("free_run_vctrl_v", free_vctrl),
         ("start_vctrl_mv", (start_state[1] - start_state[0]) * 1e3),
         ("ring_factor", params["ring_factor"]),
+        ("icp_up_ua", cp["up"] * 1e6),
+        ("icp_down_ua", cp["down"] * 1e6),
+        ("cp_lock_charge_fc", cp["lock_charge"] * 1e15),
         ("kvco_top_mhz_per_v", top_kvco * 1e-6),
         ("kvco_model_mhz_per_v", kvco * 1e-6),
     ])

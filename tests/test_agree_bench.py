@@ -99,6 +99,26 @@ def test_vctrl_capacitance_between_the_window_points():
     assert agree_bench.vctrl_capacitance(params, 0.725) == pytest.approx(1.65e-12)
 
 
+def test_cp_parameters_give_back_the_locked_charge():
+    params = {"pfd_reset_ps": 400.0}
+    cp = {"up": 15e-6, "down": 14e-6, "lock_charge": -0.3e-15}
+    found = agree_bench.cp_parameters(params, cp, 13)
+    assert found["icp_lsb"] == pytest.approx(14.5e-6 / 13)
+    assert found["icp_mismatch"] == pytest.approx(1 / 14.5)
+    # 1 uA more up during the 400 ps overlap gives 0.4 fC, so the rest of the cycle leaks 0.7 fC
+    assert found["icp_leak"] == pytest.approx(-0.7e-15 / T_REF)
+    icp = 13 * found["icp_lsb"]
+    locked = icp * found["icp_mismatch"] * 400 * PS + found["icp_leak"] * T_REF
+    assert locked == pytest.approx(cp["lock_charge"])
+    with pytest.raises(MeasureError):
+        agree_bench.cp_parameters(params, {"up": -1e-6, "down": 0.0, "lock_charge": 0.0}, 13)
+
+
+def test_cp_at_code_zero_fails_before_any_run(tmp_path):
+    with pytest.raises(MeasureError):
+        agree_bench.cp_at_code(tmp_path, 1.2, 0, 0.6)
+
+
 # Corrections
 
 def test_corrections_of_a_loop_that_follows_its_error():
@@ -261,9 +281,12 @@ def test_control_places_the_reference_and_its_step(tmp_path):
     time, found = agree_bench.measure.read_wrdata(tmp_path / "agree.dat", agree_bench.VECTORS)
     edges = agree_bench.transistor_edges(time, found, 1.2)
     ref = edges["ref"]
-    # div is low at 45 ns and rises at 47.36 ns; ref crosses 300 ps and half its edge later
+    # div rises every 20 ns from 7.36 ns, and the first rise past SETTLE comes after a low div;
+    # ref crosses 300 ps and half its edge later
+    rises = 7.36e-9 + T_REF * np.arange(40)
+    first = rises[rises > agree_bench.SETTLE][0]
     assert ref.size == agree_bench.CYCLES + 2
-    assert ref[0] - 47.36e-9 == pytest.approx(350 * PS, abs=45 * PS)
+    assert ref[0] - first == pytest.approx(350 * PS, abs=45 * PS)
     intervals = np.diff(ref) - T_REF
     assert intervals[agree_bench.STEP_EDGE - 1] == pytest.approx(-600 * PS, abs=45 * PS)
     assert np.abs(np.delete(intervals, agree_bench.STEP_EDGE - 1)).max() < 45 * PS
