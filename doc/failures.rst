@@ -341,3 +341,47 @@ Why 3 degrees is out of reach with this ring
    553 MHz at the preset. A buffer that meets the row needs a larger ring swing at ss or a
    conversion without current mirrors, which changes the ring and the cell's topology, not just its
    sizes. Attempt 3 also needs a detector with less offset before it can replace the cell.
+
+
+Agreement of the filter charge
+------------------------------
+
+Before the work below, ``agree.step_error_pct`` read 48.2% at tt, 50.5% at ss and 23.7% at ff. The
+transistors' C1 fell about twice as far as the model's over the 16 cycles, about 2 fC a reference
+cycle more. A copy of the tt deck with vctrl split into one node for each block, joined through
+0 V sources, showed where the charge goes (run by hand, each current integrated over every
+reference cycle). The ring, the window, the wire load and the filter's C2 only store charge as
+vctrl moves, and none of them holds a DC current of more than a few nA. The cp gives, per event,
+14.2 uA times the phase error less 0.78 fC, where the model gave 16.0 uA times the error plus
+2.08 fC.
+
+Leakage read from meas integ (model bench, pfd run, every corner)
+   The trapezoidal method leaves the current of every 0 V source on the cp's output ringing from
+   step to step (plus and minus 11.8 uA on alternate 40 ps steps in the off switches at tt).
+   ngspice's ``meas integ`` applies Simpson's rules wherever steps are equal, and on that ringing
+   it is off by about 2 fC a cycle. The model bench's pfd run read +2.14 fC over its locked cycle at
+   tt, where the trapezoidal integral of the same vector (``integ()``) gives +0.33 fC and the
+   filter voltage agrees with the latter. The model's leakage was therefore +104 nA into vctrl
+   instead of about +13 nA. The pfd bench of row ``cp_offset`` runs at a fixed 5 ps step, where both
+   ways agree (-5.5 and -5.7 ps at tt by hand). The pfd run now takes the trapezoidal integral.
+
+Attempt 1: the cp at the loop's code, and a settled free run (agree, every corner)
+   The bench now runs the pfd and cp at the preset's code and vc0 and gives the model the pulse
+   currents and locked charge it measures there (doc/model.rst, Agreement). At tt code 13 gives
+   14.4 uA in a pulse, against 16.0 uA scaled from code 32 at DC. The free run that scales the
+   model's ring moved from 30 to 55 ns to 110 to 155 ns, after the coupling capacitors of the
+   varactor gates have settled from the kick. This gives 12.2% at tt, 21.7% at ss and 2.6% at ff,
+   with rows ``lock_count`` and ``lock_correction`` met at all three
+   (``signoff sim signoff/ambraq.toml agree --corner CORNER -j 1``). The run's CPU time grew from
+   about 5 to 5.8 to 6.3 minutes.
+
+Why ss still misses
+   At ss the top's ring runs ever faster than the model's at the same vctrl, by 0.18 MHz in the
+   first cycle and 0.76 MHz in the last. The off units of the band bank hold their nodes only
+   through a diode-connected 0.15/2 um PMOS, and those nodes rise from 0.77 V at the start to
+   0.90 V at 300 ns and are still rising (stage 1 in band 2, a free-running top at ss run by
+   hand), while the bias, the varactor gates, the tracking gate and the ring's common mode have
+   settled by 200 ns. A free run long
+   enough for them would cost far more than the bench's budget. The bench needs a start with those
+   nodes settled, or the bank a stronger hold on its off nodes, which would also keep the ring's
+   frequency from drifting after every band step.

@@ -222,10 +222,10 @@ Agreement
 The agreement bench compares the model with the whole transistor top on one run of 16 reference
 cycles, both started in lock, with a reference phase step part-way so that the error takes both
 signs. ``signoff sim signoff/ambraq.toml agree --corner CORNER`` runs ``scripts/agree_bench.py``,
-which makes the model bench's block runs at the corner (``model_bench.measure_blocks``), then the
-transistor run, then the model run, and compares them cycle by cycle. The same transistor run is the
-lock run of the two-run substitute of doc/loop.rst, so rows ``lock_count`` and ``lock_correction``
-read it.
+which makes the model bench's block runs at the corner (``model_bench.measure_blocks``), one more
+run of the pfd and cp at the loop's own code, then the transistor run and the model run, and
+compares them cycle by cycle. The same transistor run is the lock run of the two-run substitute of
+doc/loop.rst, so rows ``lock_count`` and ``lock_correction`` read it.
 
 Transistor run
 ~~~~~~~~~~~~~~
@@ -236,40 +236,59 @@ the run with ngspice's ``stop`` and ``resume``, so one run does what the loop be
 run for:
 
 #. With the reference silent and the cp off, the top runs from its operating point until the first
-   rising div edge after 45 ns.
+   rising div edge after 150 ns.
 #. The reference pulse is moved (``alter``) so that its first edge comes 300 ps after that div edge,
    and the cp enable 2 ns after the reference edge, once the PFD has been cleared.
 #. While ref is low after edge 5, the pulse is moved again, so every edge from edge 6 on comes
-   600 ps early. That adds 600 ps of div lagging to an error of -59 ps at tt, +35 ps at ss and
-   +360 ps at ff (the top's ring starts 0.5 to 1% slow), so every run has decided errors of both
-   signs.
+   600 ps early. Together with the start's 352 ps of div leading this gives decided errors of both
+   signs at every corner.
 #. The run stops 2 ns after reference edge 16.
 
 Each stop condition stays armed across a ``resume``, so the block deletes it before the next one.
-The ph0 frequency between 30 ns and the first reference edge, with the cp still off, is the top's
+The ph0 frequency between 110 ns and the first reference edge, with the cp still off, is the top's
 free-running frequency at the preset (``agree.free_run_mhz``).
+
+The free run starts that late because the ring is still settling after its kicked start. The kick
+leaves the coupling capacitors of the AC-coupled varactor gates (``vgn``, ``vgp``) up to 0.16 V off
+their bias, and they settle with a time constant of about 25 ns. At tt, with vctrl held by the
+filter and the cp off, the ring runs at 500.8 MHz over 40 to 60 ns and at 501.3 MHz from 200 ns on
+(a free-running top deck run by hand, frequencies brought to 0.505 V). The frequency of the earlier
+free run, from 30 ns, set the model's ring 0.1% slow, which the loop then made up with about a
+millivolt of vctrl.
+
+The off units of the band bank settle far more slowly. Their nodes (``b0n`` and so on) are held only
+by a diode-connected 0.15/2 um PMOS, and at ss they still rise by about 20 mV every 100 ns at
+300 ns (0.77 V at the start, 0.90 V at 300 ns, stage 1 in band 2, by hand). The ring keeps speeding
+up with them, by 0.6 MHz between 150 and 470 ns at ss and by 0.16 MHz between 140 and 300 ns at tt.
 
 Model run
 ~~~~~~~~~
 
 ``model/agree_bench.sv`` runs the model alone (no logic) at the same band, Icp code and ratio. Both
-loops must start from the same state, and the top's state is not quite the preset: at the first div
-edge its vctrl sits 1.9 to 2.6 mV below C1, although both start at vc0. That is no DC load, since an
-operating point of the cp (off and on) and the window with vctrl held at 0.611 V draws under 0.1 nA
-(a deck run by hand at tt). The gap shrinks as the run goes on (3.0 mV averaged over 30 to 56 ns at
-tt, 2.6 mV at 56 ns), which fits charge that the ring's varactors took from vctrl while the ring
-started from its kick. So the bench takes its start from the transistor record:
+loops start from the same state, taken from the transistor record:
 
-* the top's free-running frequency, from ph0 between 30 ns and the first reference edge, and the
-  average vctrl over the same span (``agree.free_run_mhz``, ``agree.free_run_vctrl_v``). The
-  model's ring is scaled so that it runs at that frequency at that vctrl (``ring_factor``, printed
-  as ``agree.ring_factor``);
+* the top's free-running frequency and the average vctrl over the same span
+  (``agree.free_run_mhz``, ``agree.free_run_vctrl_v``). The model's ring is scaled so that it runs
+  at that frequency at that vctrl (``ring_factor``, printed as ``agree.ring_factor``);
 * C1 and vctrl averaged over the 2 ns before the first div edge. The model takes them at its own
-  first div edge (``agree.start_vctrl_mv`` is vctrl less C1).
+  first div edge (``agree.start_vctrl_mv`` is vctrl less C1, under 0.1 mV now that the start has
+  settled).
 
 The model's reference edges then come at the same times after its first div edge as the
 transistors' after theirs (``agree_ref.txt``), and its cp comes on at the same moment. The bench
 prints every ref, div and ph0 edge, and C1 and vctrl every 50 ps.
+
+The model bench takes Icp from the DC current at code 32, but the loop runs at codes 10 to 18,
+where the DAC is not a scaled copy of code 32, and a pulse delivers less than the DC current. At tt
+code 13 gives 16.7 uA at DC and 14.4 uA in a pulse (``benches/agree_cp.sp`` and an operating point,
+both by hand at 0.505 V), against the 16.0 uA that code 32 scales to. The bench therefore runs the
+pfd into the cp at the preset's code and vc0 (``benches/agree_cp.sp``, ``agree_bench.cp_at_code``):
+two cycles in lock, one with ref 1 ns ahead and one with div 1 ns ahead, each measured from 1 ns
+before its edges to 19 ns after. The up and down pulse currents (``agree.icp_up_ua``,
+``agree.icp_down_ua``) set the model's Icp and mismatch, and the charge of a locked cycle
+(``agree.cp_lock_charge_fc``), less what the mismatch gives during the reset overlap, sets its
+leakage. Every charge is the trapezoidal integral of the cp's output current, for the reason given
+in doc/failures.rst (Agreement).
 
 Figures
 ~~~~~~~
@@ -300,17 +319,16 @@ two edges.
 The settled level is (C1 v1 + C2 vctrl) / (C1 + C2), with C1 and the vctrl node's capacitance
 (drawn C2 plus the measured load at vc0) from the block runs. It is the level that C1 reaches once an
 event's charge has shared out. C1 alone is no good for the sign, because R times the vctrl node's
-capacitance is 20 kOhm times 2.55 pF at tt, about two and a half reference periods, so C1 still
-follows the earlier events for a cycle or two. The model at its default parameters shows it: after
-five cycles of div leading, the first event with div lagging by 152 ps still moves C1 down by 54 uV,
-while the settled level goes up by 92 uV (``tests/test_agree_bench.py``).
+capacitance is about one reference period, so C1 still follows the earlier events for a cycle. The
+model at its default parameters shows it: after five cycles of div leading, the first event with
+div lagging still moves C1 down while the settled level goes up (``tests/test_agree_bench.py``).
 
 Results
 ~~~~~~~
 
-Each column is one run, ``signoff sim signoff/ambraq.toml agree --corner CORNER``. A run takes 258
-to 300 s: 107 to 141 s of CPU for the block runs, 146 to 162 s for the transistor run and 5 to 6 s
-for the model.
+Each column is one run, ``signoff sim signoff/ambraq.toml agree --corner CORNER -j 1``. A run takes
+345 to 379 s of CPU: 117 to 153 s for the block runs, 6 to 7 s for the cp at the loop's code, 199
+to 214 s for the transistor run and 5 to 6 s for the model.
 
 .. list-table::
    :header-rows: 1
@@ -327,67 +345,77 @@ for the model.
      - 0
      - lock_count, met
    * - agree.correction_errors
-     - 1 of 11
-     - 0 of 9
-     - 0 of 14
-     - lock_correction, missed at tt
+     - 0 of 13
+     - 0 of 12
+     - 0 of 13
+     - lock_correction, met
    * - agree.step_error_pct
-     - 36.5
-     - 65.6
-     - 15.3
-     - model_agreement, missed at tt and ss
+     - 12.2
+     - 21.7
+     - 2.6
+     - model_agreement, missed at ss
    * - agree.phase_error_pct
-     - 29.9
-     - 65.6
-     - 15.3
+     - 3.0
+     - 21.7
+     - 2.0
      -
    * - agree.c1_error_pct
-     - 36.5
-     - 40.6
-     - 10.0
+     - 12.2
+     - 19.1
+     - 2.6
      -
    * - agree.model_correction_errors
      - 0
-     - 1
+     - 0
      - 0
      -
-   * - agree.start_error_ps
-     - -352.1
-     - -351.6
-     - -351.9
-     -
-   * - agree.step_ps
-     - -600.4
-     - -600.1
-     - -599.6
-     -
    * - agree.free_run_mhz
-     - 497.01
-     - 596.76
-     - 395.90
-     -
-   * - agree.start_vctrl_mv
-     - -2.56
-     - -1.90
-     - -2.40
+     - 502.14
+     - 602.32
+     - 398.97
      -
    * - agree.ring_factor
-     - 0.9989
-     - 1.0024
-     - 0.9727
+     - 1.0043
+     - 1.0041
+     - 0.9975
+     -
+   * - agree.icp_up_ua (code)
+     - 14.39 (13)
+     - 9.54 (10)
+     - 23.04 (18)
+     -
+   * - agree.icp_down_ua
+     - 14.26
+     - 9.63
+     - 22.50
+     -
+   * - agree.cp_lock_charge_fc
+     - -0.22
+     - -0.13
+     - 0.04
      -
    * - agree.kvco_top_mhz_per_v
-     - 457.5
-     - 475.5
-     - 259.6
+     - 206.4
+     - 331.0
+     - 117.7
      -
    * - agree.kvco_model_mhz_per_v
-     - 390.1
-     - 429.6
-     - 238.7
+     - 217.5
+     - 382.9
+     - 113.4
      -
 
-The tt run, cycle by cycle (phase error in ps, C1 and the settled level in uV from event 0):
+At ss the phase error is what still differs. Against the model's ring at the same vctrl, the top's
+ring runs 0.18 MHz faster in the first cycle after the free run and 0.76 MHz faster in the last,
+growing steadily while vctrl goes down, up and down again. That is the band bank's settling, not
+Kvco. The top's own Kvco (``agree.kvco_top_mhz_per_v``, a line through the ph0 frequency of each
+cycle against its vctrl) reads low for the same reason: at tt it gives 199 MHz/V on the first
+version's record and 221 MHz/V once the free-running drift is taken out, against the model's 217.
+So the transistors' div runs ever further ahead after the step (-494 ps at edge 16 against the
+model's -366 ps), and the loop lowers vctrl further to hold it. A start that has the bank's nodes
+settled is not yet found; a longer free run costs about 0.35 s of CPU a nanosecond at tt.
+
+The tt run, cycle by cycle (phase error in ps, C1 in uV from event 0):
 
 .. list-table::
    :header-rows: 1
@@ -397,144 +425,38 @@ The tt run, cycle by cycle (phase error in ps, C1 and the settled level in uV fr
      - Error, model
      - C1, transistors
      - C1, model
-     - Settled, transistors
-     - Settled, model
    * - 1
-     - -262.7
-     - -247.5
-     - -62.8
-     - -64.6
-     - -13.5
-     - -4.4
-   * - 2
-     - -180.7
-     - -126.6
-     - -109.5
-     - -157.2
-     - -28.5
-     - -149.8
+     - -450.9
+     - -437.1
+     - 22.6
+     - -3.1
    * - 3
-     - -105.5
-     - -6.5
-     - -143.9
-     - -244.9
-     - -38.4
-     - -226.5
-   * - 4
-     - -50.4
-     - 102.1
-     - -137.1
-     - -305.5
-     - 14.5
-     - -235.0
+     - -540.5
+     - -525.9
+     - -298.2
+     - -298.3
    * - 5
-     - -58.7
-     - 190.3
-     - -39.3
-     - -327.4
-     - 209.8
-     - -181.6
+     - -577.9
+     - -567.1
+     - -785.1
+     - -740.5
    * - 6
-     - 612.7
-     - 857.3
-     - -71.9
-     - -307.1
-     - 106.6
-     - -77.9
-   * - 7
-     - 552.8
-     - 841.1
-     - 119.3
-     - -132.2
-     - 471.7
-     - 405.8
+     - 19.5
+     - 21.9
+     - -1052.9
+     - -983.3
    * - 8
-     - 484.7
-     - 769.7
-     - 332.3
-     - 146.1
-     - 758.7
-     - 880.6
-   * - 9
-     - 402.8
-     - 666.5
-     - 553.7
-     - 478.8
-     - 1026.2
-     - 1314.6
-   * - 10
-     - 327.5
-     - 550.0
-     - 768.3
-     - 827.1
-     - 1257.1
-     - 1689.6
-   * - 11
-     - 251.4
-     - 435.6
-     - 969.0
-     - 1162.7
-     - 1447.8
-     - 1998.0
+     - -102.3
+     - -91.0
+     - -1234.2
+     - -1130.7
    * - 12
-     - 180.0
-     - 331.3
-     - 1149.4
-     - 1467.4
-     - 1609.6
-     - 2241.1
-   * - 13
-     - 124.5
-     - 244.4
-     - 1303.3
-     - 1731.1
-     - 1737.4
-     - 2424.8
-   * - 14
-     - 85.8
-     - 175.3
-     - 1431.4
-     - 1950.7
-     - 1832.0
-     - 2559.0
-   * - 15
-     - 46.2
-     - 125.7
-     - 1540.1
-     - 2127.8
-     - 1907.9
-     - 2653.9
+     - -317.3
+     - -309.4
+     - -1622.7
+     - -1430.2
    * - 16
-     - 25.3
-     - 92.5
-     - 1622.3
-     - 2267.2
-     - 1952.4
-     - 2720.6
-
-The loops part in the first five cycles. The first-loop cp delivers little charge for four to
-five cycles after its enable, since its mirror and cascode gates start from their clamps (DR14). In
-events 1 and 2 at tt the transistors' C1 moves down by 47 and 34 uV, against 93 and 88 uV in the
-model, although the transistors' errors are the larger, and in event 3, with div leading by 105 ps,
-C1 rises by 7 uV and the settled level by 53 uV. That is the one correction error at tt. The model
-meanwhile slows its ring further, so the step finds it 857 ps off where the transistors are 613 ps
-off. The correction counts do not hang on the vctrl node's capacitance: with the window
-comparators' load left out of it, or on C1 alone, they stay at 1, 0 and 0 at tt, ss and ff (the
-runs' records, read again by hand).
-
-The model's Kvco is also lower than the top's. A line through the top's ph0 frequency against its
-vctrl, each averaged over a reference cycle of the run, gives 457.5, 475.5 and 259.6 MHz/V at tt, ss
-and ff (``agree.kvco_top_mhz_per_v``), where the model gives 390.1, 429.6 and 238.7 MHz/V at the
-start (``agree.kvco_model_mhz_per_v``). The model's 13-point table is straight over each 43 to 45 mV
-segment, and the first-loop varactor curves within one (at ss the model gives 425 to 431 MHz/V in
-the segment that holds the start and 545 to 565 MHz/V in the next). The Kvco gap is not the whole of
-the ss figure, though: a model run by hand with its varactor table scaled by 1.107 (the ratio at ss)
-on the same transistor record read 60.5% instead of 65.6%. After the step at ss the transistors pull
-in from 665 ps to 8 ps by edge 16 while the model comes from 904 ps to 548 ps, and their C1 rises as
-far (1816 and 1819 uV from edge 6), so the transistors gain more frequency for the same rise of
-C1. We have not found why yet. It is not the cp's DC current: an operating point of the bias and
-the cp at ss (a deck run by hand) gives 13.1 uA at code 12, against the 12.5 uA that the model takes
-from code 32. At ff both loops stay closer, and the run meets the 20% limit.
-
-The model's one wrong sign at ss is at event 4, with div lagging by 102 ps. Its up pulse carries
-1.28 fC, less than the 1.48 fC that its cp leak (-74 nA, from the pfd run at ss) takes each cycle.
+     - -440.1
+     - -428.2
+     - -2321.2
+     - -2034.1
