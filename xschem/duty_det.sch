@@ -27,18 +27,18 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 w=26u l=26u m=1 model=cap_cmim spi
 C {lab_pin.sym} 300 -30 0 0 {name=l14 lab=avg}
 C {lab_pin.sym} 300 30 0 0 {name=l15 lab=vss}
 T {1 pF, equal to C3 so the latch kick is common mode} 330 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=1u l=186.3u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R3 w=1u l=558.9u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l17 lab=tap_hi}
-T {32.33 RL units} 30 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R4 w=1u l=5.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+T {32.33 RL units, 300k in all: 4 uA, so the larger latch adds no current} 30 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R4 w=1u l=16.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 100 270 0 0 {name=l18 lab=tap_hi}
 C {lab_pin.sym} 100 330 0 0 {name=l19 lab=tap_mid}
 T {one RL unit} 130 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R5 w=1u l=5.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R5 w=1u l=16.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l20 lab=tap_mid}
 C {lab_pin.sym} 200 330 0 0 {name=l21 lab=tap_lo}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=1u l=186.3u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=R6 w=1u l=558.9u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l22 lab=tap_lo}
 C {lab_pin.sym} 300 330 0 0 {name=l23 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -95,31 +95,31 @@ C {lab_pin.sym} 1620 400 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l64 lab=tap_hi}
 C {lab_pin.sym} 580 700 0 0 {name=l65 lab=sel_hi}
-C {lab_pin.sym} 620 730 0 0 {name=l66 lab=ref}
+C {lab_pin.sym} 620 730 0 0 {name=l66 lab=tsel}
 C {lab_pin.sym} 620 700 0 0 {name=l67 lab=vss}
 T {switches near mid-rail} 640 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 870 0 0 {name=l68 lab=ref}
+C {lab_pin.sym} 620 870 0 0 {name=l68 lab=tsel}
 C {lab_pin.sym} 580 900 0 0 {name=l69 lab=sel_hi_n}
 C {lab_pin.sym} 620 930 0 0 {name=l70 lab=tap_hi}
 C {lab_pin.sym} 620 900 0 0 {name=l71 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 670 0 0 {name=l72 lab=tap_mid}
 C {lab_pin.sym} 780 700 0 0 {name=l73 lab=sel_mid}
-C {lab_pin.sym} 820 730 0 0 {name=l74 lab=ref}
+C {lab_pin.sym} 820 730 0 0 {name=l74 lab=tsel}
 C {lab_pin.sym} 820 700 0 0 {name=l75 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 0 {name=l76 lab=ref}
+C {lab_pin.sym} 820 870 0 0 {name=l76 lab=tsel}
 C {lab_pin.sym} 780 900 0 0 {name=l77 lab=sel_mid_n}
 C {lab_pin.sym} 820 930 0 0 {name=l78 lab=tap_mid}
 C {lab_pin.sym} 820 900 0 0 {name=l79 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 0 {name=l80 lab=tap_lo}
 C {lab_pin.sym} 980 700 0 0 {name=l81 lab=sel_lo}
-C {lab_pin.sym} 1020 730 0 0 {name=l82 lab=ref}
+C {lab_pin.sym} 1020 730 0 0 {name=l82 lab=tsel}
 C {lab_pin.sym} 1020 700 0 0 {name=l83 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 870 0 0 {name=l84 lab=ref}
+C {lab_pin.sym} 1020 870 0 0 {name=l84 lab=tsel}
 C {lab_pin.sym} 980 900 0 0 {name=l85 lab=sel_lo_n}
 C {lab_pin.sym} 1020 930 0 0 {name=l86 lab=tap_lo}
 C {lab_pin.sym} 1020 900 0 0 {name=l87 lab=vdd}
@@ -132,33 +132,33 @@ C {lab_pin.sym} 120 1370 0 0 {name=l90 lab=tail}
 C {lab_pin.sym} 80 1400 0 0 {name=l91 lab=clk}
 C {lab_pin.sym} 120 1430 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 120 1400 0 0 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M21 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M21 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l94 lab=x1}
 C {lab_pin.sym} -20 1200 0 0 {name=l95 lab=avg}
 C {lab_pin.sym} 20 1230 0 0 {name=l96 lab=tail}
 C {lab_pin.sym} 20 1200 0 0 {name=l97 lab=vss}
-T {pair: 4u/0.5u for offset} 40 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M22 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair: 12 um2 a side, 1.6 mV sigma} 40 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M22 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l98 lab=x2}
 C {lab_pin.sym} 180 1200 0 0 {name=l99 lab=ref}
 C {lab_pin.sym} 220 1230 0 0 {name=l100 lab=tail}
 C {lab_pin.sym} 220 1200 0 0 {name=l101 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M23 l=0.5u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l102 lab=o1}
 C {lab_pin.sym} -20 1000 0 0 {name=l103 lab=o2}
 C {lab_pin.sym} 20 1030 0 0 {name=l104 lab=x1}
 C {lab_pin.sym} 20 1000 0 0 {name=l105 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M24 l=0.5u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l106 lab=o2}
 C {lab_pin.sym} 180 1000 0 0 {name=l107 lab=o1}
 C {lab_pin.sym} 220 1030 0 0 {name=l108 lab=x2}
 C {lab_pin.sym} 220 1000 0 0 {name=l109 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M25 l=0.5u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l111 lab=o2}
 C {lab_pin.sym} 20 830 0 0 {name=l112 lab=o1}
 C {lab_pin.sym} 20 800 0 0 {name=l113 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M26 l=0.5u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 180 800 0 0 {name=l115 lab=o1}
 C {lab_pin.sym} 220 830 0 0 {name=l116 lab=o2}
@@ -266,3 +266,18 @@ C {lab_pin.sym} 1820 1870 0 0 {name=l194 lab=q_load}
 C {lab_pin.sym} 1780 1900 0 0 {name=l195 lab=q}
 C {lab_pin.sym} 1820 1930 0 0 {name=l196 lab=vss}
 C {lab_pin.sym} 1820 1900 0 0 {name=l197 lab=vss}
+T {latch N: at 1u/0.13u it gave 6 mV, more than the pair} 240 1010 0 0 0.2 0.2 {}
+T {latch P: long, since 2 nm of length spread moves a short device's threshold} 240 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 300 0 0 {name=R7 w=0.5u l=50u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 0 {name=l198 lab=tsel}
+C {lab_pin.sym} 1300 330 0 0 {name=l199 lab=a2}
+T {R1 less the tap's own 75k} 1330 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C4 w=13u l=13u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=l200 lab=a2}
+C {lab_pin.sym} 1400 330 0 0 {name=l201 lab=vss}
+T {as C1} 1430 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R8 w=1u l=96u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 0 {name=l202 lab=a2}
+C {lab_pin.sym} 1500 330 0 0 {name=l203 lab=ref}
+T {as R2} 1530 300 0 0 0.2 0.2 {}
+T {ref copies the averager, so the pair's kick on avg and ref settles alike} 1300 200 0 0 0.2 0.2 {}
