@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
         kvco ring-curves \
-        logic logic-reset logic-bench logic-synth crossings buffer-trim
+        logic logic-reset logic-bench logic-synth crossings buffer-trim detector-offset
 
 all: netlists
 
@@ -60,6 +60,11 @@ clean:
 # Buffer duty, trim range, power and input load at every corner, read by no row
 buffer-trim: netlists
 	for corner in tt ss ff; do $(MAKE) sim BENCH=buffer_trim CORNER=$$corner || exit 1; done
+
+# Threshold spread of 40 duty_det cells under mismatch at ss, two seeds, read by no row
+detector-offset: netlists
+	for seed in 1 2; do \
+	  $(PYTHON) scripts/duty_offset.py --corner ss --seed $$seed --out build/sim/detector-offset-$$seed || exit 1; done
 
 # Bring-up runs: behavioural blocks swapped for transistors one at a time (doc/loop.rst)
 loop-swaps: setup netlists

@@ -341,3 +341,79 @@ Why 3 degrees is out of reach with this ring
    553 MHz at the preset. A buffer that meets the row needs a larger ring swing at ss or a
    conversion without current mirrors, which changes the ring and the cell's topology, not just its
    sizes. Attempt 3 also needs a detector with less offset before it can replace the cell.
+
+
+Duty detector
+-------------
+
+The spreads below come from ``scripts/duty_offset.py``, which puts 40 ``duty_det`` cells in one
+deck with the kit's mismatch sections at ss (1.14 V, 125 C) and finds each cell's threshold at the
+mid tap from its first clock edge, as the duty bench does (``python3 scripts/duty_offset.py --seed 1``,
+or ``make detector-offset`` for seeds 1 and 2). With ``--keep`` every other device gets
+``mm_ok=0``. The cell before this section's change was run through ``--netlist`` with its own
+netlist.
+
+Detector offset of 6.5 mV against 3 mV (duty, ss)
+   The 40 thresholds of the old cell spread with a standard deviation of 6.5 mV (seed 1) and
+   6.0 mV (seed 2). With the mismatch on one group at a time, seed 1, the spread was:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices keeping their mismatch
+        - Old cell
+        - New cell
+      * - pair (M21, M22)
+        - 3.81 mV
+        - 1.69 mV
+      * - latch NMOS (M23, M24)
+        - 6.19 mV
+        - 1.24 mV
+      * - latch PMOS (M25, M26)
+        - 0.88 mV
+        - 0.59 mV
+      * - tap divider (R3 to R6)
+        - 0.54 mV
+        - 0.31 mV
+      * - tail and reset devices (M20, M27 to M30)
+        - 0.43 mV
+        - 0.15 mV
+      * - set and reset inverters, output latch and buffers (M31 to M46)
+        - 0.30 mV
+        - 0.18 mV
+      * - all
+        - 6.50 mV
+        - 2.43 mV
+
+   The 4/0.5 um pair alone was already over 3 mV, since 3.9 mV um over the root of 2 um2 is
+   2.8 mV a device and 3.9 mV for the pair. The 1/0.13 um latch NMOS set most of the rest. In hand
+   runs of the same deck a long latch NMOS (2/1 um) made it worse (9.9 mV with an 8/1 um pair),
+   and with the NMOS fixed the 1/0.13 um latch PMOS came next (2.5 mV).
+
+Attempt 1: larger pair and latch only (duty_offset and a two-edge hand run, tt and ss)
+   A 12/1 um pair, 6/0.5 um latch NMOS and 3/0.5 um latch PMOS brought the spread to 2.2 mV
+   (seed 1) and 2.4 mV (seed 2). The larger pair, however, kicks ``avg`` and ``ref`` by several
+   times more charge at every edge. ``ref`` hangs on the tap divider and ``avg`` on the averager,
+   which recovers more slowly, so the difference swings for the first few cycles after the clock
+   starts. Without mismatch at tt the threshold read after the second edge was 50.43% of vdd and
+   after the fifth 50.67%, against 50.01% after the first and 50.08% after the twentieth
+   (the search of ``duty_offset.py --nominal --corner tt --edges 2`` on that cell's netlist). In a hand run with 50.3% of vdd on the
+   input the second decision came out low, so the 0.25% cases of row ``duty_taps`` would fail.
+   The supply current of one cell also rose from 14.1 to 22 to 23 uA at tt, as the latch and pair drains are
+   charged every cycle. Not kept.
+
+Attempt 2: the reference through a copy of the averager (duty, buffer, ss, tt and ff)
+   The tap switches now drive ``tsel``, and ``ref`` follows it through R7, C4 and R8, which copy
+   R1, C1 and R2. R7 is R1 less the tap divider's own source resistance, so both comparator
+   inputs see the same network and the kick settles alike on both. The divider went to three
+   times its length (558.9/16.5/16.5/558.9 um), which keeps the taps' ratios, cuts its current
+   from about 12 to 4 uA and pays for the latch's switching current. The threshold after the
+   2nd, 5th and 20th edge is 50.02%, 49.98% and 49.98% at tt without mismatch, the spread
+   2.43 mV (seed 1) and 2.41 mV (seed 2) at ss, and the supply current 14.8 uA at tt (14.1 uA
+   before). Row ``duty`` reads 0.706% at ss (sample 4, 10 samples 0.14 to 0.71%;
+   ``signoff sim signoff/ambraq.toml duty --corner ss -j 2 --out build/sim/duty-ss``), where the
+   duty bench's 40 thresholds spread 49.47 to 50.27% of vdd with a standard deviation of 2.3 mV.
+   Row ``duty_taps`` holds at tt, ss and ff (``signoff sim signoff/ambraq.toml buffer --corner tt``,
+   ``ss``, ``ff``). This cell is kept. The comparator decides 0.32 ns after the clock's
+   mid-point at tt (0.47 ns ss, 0.24 ns ff), against 0.18, 0.26 and 0.13 ns before. The logic
+   registers ``duty_hi`` at the next reference edge, 20 ns later.

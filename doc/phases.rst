@@ -117,9 +117,9 @@ distance from 50% after trim.
 Two things are not simulated. The tracking by one LSB that follows the search is left out, so the
 figure is that of the search's end, which lies up to one LSB under the detector's threshold. The
 threshold comes from the first clock edge, while in the top the comparator has been clocked for a
-long time. In a 20-cycle run of one detector at tt the kickback raised both comparator inputs by
-about 3 mV together, and their difference moved by 0.2 mV, so we take the first edge as
-representative. With a 200 ps maximum step the first-edge decision was not repeatable within about
+long time. Without mismatch at tt the detector turns at 50.00% of vdd after the first edge and at
+50.02%, 49.98% and 49.98% after the 2nd, 5th and 20th (``scripts/duty_offset.py --nominal --corner
+tt --edges N``), so we take the first edge as representative. With a 200 ps maximum step the first-edge decision was not repeatable within about
 1.5 mV of the threshold, which is why the search runs at 20 ps.
 
 Results
@@ -153,11 +153,12 @@ All figures are from the schematic with estimated wire loads.
      - same run
    * - ``duty_corners``
      - 1.5%
-     - 0.29% tt, 0.33% ss, 0.32% ff
-     - ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and ``ss``, ``ff``)
+     - 0.35% tt, 0.38% ss, 0.25% ff
+     - ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and ``ff``), ``ss`` from
+       the run below
    * - ``duty``
      - 1.5%
-     - 1.42% (sample 7), 10 samples from 0.49 to 1.42%
+     - 0.71% (sample 4), 10 samples from 0.14 to 0.71%
      - ``signoff sim signoff/ambraq.toml duty --corner ss -j 2``
 
 The duty codes before and after trim, without mismatch. Code 0 is value 32. A value under 32 is
@@ -173,30 +174,28 @@ sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cm
      - Duty after trim
    * - tt
      - ph0, ph90, ph180, ph270
-     - 49.63, 49.48, 49.48, 49.48%
-     - 33, 33, 35, 33 (codes 1, 1, 3, 1)
-     - 49.87, 49.72, 50.15, 49.71%
+     - 49.76, 49.71, 49.54, 49.43%
+     - 32, 33, 34, 33 (codes 0, 1, 2, 1)
+     - 49.75, 49.93, 49.97, 49.65%
    * - ss
      - ph0, ph90, ph180, ph270
-     - 50.18, 50.20, 49.85, 50.13%
-     - 30, 31, 33, 31 (codes 34, 33, 1, 33)
-     - 49.81, 49.74, 50.12, 49.67%
+     - 50.37, 50.50, 49.88, 50.07%
+     - 29, 31, 33, 31 (codes 35, 33, 1, 33)
+     - 49.83, 50.05, 50.12, 49.62%
    * - ff
      - ph0, ph90, ph180, ph270
-     - 49.08, 49.01, 49.01, 49.01%
+     - 49.17, 49.16, 49.08, 49.02%
      - 35, 36, 37, 36 (codes 3, 4, 5, 4)
-     - 49.68, 49.80, 49.99, 49.80%
+     - 49.75, 49.91, 50.01, 49.77%
 
-Without mismatch every detector turns at 50.01% of vdd, the middle of the last step of its search,
-at every corner. Under mismatch at ss the 40 thresholds spread from 48.9% to 51.5% of vdd, with a
-standard deviation of 0.59% (6.8 mV). The detector's own offset, well above the 3 mV it was sized
-for, takes most of the margin after trim, and it would move the monitor's 48.5% and 51.5% windows
-by as much. The
-untrimmed duty under mismatch reaches 7.0% off 50% (sample 9). In samples 2 and 9 the ph90 trim
-ends at value 1, the end of its range, where the logic sets ``cal_fail``, although the duty there
-ends within 0.6% of 50%.
+Without mismatch every detector turns within one search step of 50% of vdd (49.97% at ss, 49.99
+and 50.01% at tt and ff). Under mismatch at ss the 40 thresholds spread from 49.47% to 50.27% of
+vdd, with a standard deviation of 0.20% (2.3 mV). The untrimmed duty under mismatch reaches 5.8%
+off 50% (sample 5). In sample 5 the ph90 trim ends at value 1, the end of its range, where the
+logic sets ``cal_fail``, although the duty there ends within 0.33% of 50%.
 
-A ``duty`` run takes 100 to 108 s of CPU at ss, of which about 20 s is the threshold search, a
+A ``duty`` run took 91 to 123 s of wall time in this run at ss (tt and ff about 104 s), and
+100 to 108 s of CPU at ss on the former detector, of which about 20 s is the threshold search, a
 ``quad`` run 14.5 s and a ``buffer`` run 8 s. With the fault's three reruns of the ``buffer``
 bench, the rows of this part take about 29 CPU minutes in CI: 23 for 13 ``duty`` runs, 5.6 for 23
 ``quad`` runs and 0.8 for 6 ``buffer`` runs.
@@ -240,6 +239,48 @@ frequency (``signoff sim signoff/ambraq.toml buffer_trim --corner tt``, also ``s
 
 The CPU times above were measured on the machine that made these runs.
 
+Duty detector
+~~~~~~~~~~~~~
+
+``duty_det`` is a StrongARM comparator clocked by ref. Its ``avg`` input is the phase through two
+RC sections of about 25 ns each (R1 and C1, R2 and C2), and its ``ref`` input is the selected tap
+of an rppd divider through a copy of the same two sections (R7 and C4, R8 and C3). R7 is R1 less
+the divider's own source resistance. The copy is there because every clock edge kicks charge from
+the pair into both inputs. With equal networks the kick is common mode and settles alike, so the
+threshold moves by no more than 0.02% of vdd over the first 20 edges at tt. With the tap on ``ref`` directly, a 12/1 um pair moved
+the threshold by 0.4 to 0.7% of vdd over the first few edges (``doc/failures.rst``, Duty detector).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Threshold spread at ss, this group alone
+   * - pair M21, M22
+     - 12/1 um, 6 fingers
+     - 1.69 mV
+   * - latch NMOS M23, M24
+     - 6/0.5 um, 4 fingers
+     - 1.24 mV
+   * - latch PMOS M25, M26
+     - 3/0.5 um, 2 fingers
+     - 0.59 mV
+   * - tap divider R3 to R6
+     - 1 um wide, 558.9, 16.5, 16.5 and 558.9 um
+     - 0.31 mV
+   * - all devices
+     -
+     - 2.43 mV (seed 1), 2.41 mV (seed 2)
+
+The spreads are those of 40 cells in one deck (``make detector-offset``, or
+``python3 scripts/duty_offset.py --keep M21,M22`` for one group). The outer taps spread alike:
+2.53 mV about 51.41% with ``sel_hi`` and 2.36 mV about 48.50% with ``sel_lo``
+(``--select hi``, ``--select lo``), where the cell turns at 51.44% and 48.53% of vdd without
+mismatch at ss. The divider draws about 4 uA, and the cell 14.8 uA at tt in all while it decides
+once every 20 ns (14.1 uA before the resize; one cell by hand, inputs held at 50.3% and 49.7%
+of vdd). The comparator decides 0.32 ns after the clock's mid-point at tt, 0.47 ns at ss and 0.24 ns
+at ff, and the logic registers ``duty_hi`` at the next reference edge.
+
 Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -274,8 +315,8 @@ Three resized buffers were tried (``doc/failures.rst``, Phase buffer). The best 
 inverter's input at its trip point with an 8 kOhm feedback rppd and uses a 6/0.18 um pair, 0.2 um
 loads and 0.3 um NMOS mirrors on a doubled tail. It brings the row to 9.59 degrees (16 of 20 samples
 over 3 degrees; ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``), and the ring's rows
-still hold with its load, but row ``duty`` then reads 1.567% at ss sample 5 because of a detector
-that turns at 51.75%, so it is not in the project. In that cell a 5 mV step on one gate moves a
+still hold with its load, but row ``duty`` then read 1.567% at ss sample 5 because of a detector
+of the former design that turned at 51.75%, so it is not in the project. In that cell a 5 mV step on one gate moves a
 phase by about 1.2 degrees for the pair and 1.6 to 2.1 degrees for each current mirror. Because
 the ring crosses at only 0.88 V/ns at ss, the row needs about 2.8 mV of input-referred offset for
 each buffer from all of its devices, which takes a larger ring swing or a conversion without

@@ -26,6 +26,7 @@ CORNERS = {
     "ff": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
 }
 SEARCH_RANGE = (0.44, 0.56)
+TAPS = {"mid": 0.5, "hi": 0.515, "lo": 0.485}
 
 
 def cell_lines(netlist, keep=None):
@@ -49,7 +50,7 @@ def cell_lines(netlist, keep=None):
     return lines
 
 
-def deck(cell, count, corner, seed, edges, halvings, mismatch=True):
+def deck(cell, count, corner, seed, edges, halvings, mismatch=True, select="mid"):
     process, resistors, capacitors, vdd, temperature = CORNERS[corner]
     suffix = "_mismatch" if mismatch else ""
     lines = [
@@ -63,13 +64,16 @@ def deck(cell, count, corner, seed, edges, halvings, mismatch=True):
         *cell,
         "vsup vdd 0 {vdd}",
         "vclk clks 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)",
+        "vhi hi 0 {vdd}",
     ]
+    sel_hi = "hi" if select == "hi" else "0"
+    sel_lo = "hi" if select == "lo" else "0"
     for index in range(count):
         lines += [
             f"rclk{index} clks clk{index} 500",
             f"vl{index} l{index} 0 {{0.5*vdd}}",
             f"rl{index} l{index} in{index} 100",
-            f"xd{index} in{index} clk{index} 0 0 dh{index} vdd 0 duty_det",
+            f"xd{index} in{index} clk{index} {sel_hi} {sel_lo} dh{index} vdd 0 duty_det",
         ]
     lines.append(".save " + " ".join(f"v(dh{index})" for index in range(count)))
 
@@ -109,14 +113,14 @@ def deck(cell, count, corner, seed, edges, halvings, mismatch=True):
     return "\n".join(lines) + "\n"
 
 
-def figures(thresholds, vdd, halvings=10):
+def figures(thresholds, vdd, halvings=10, tap=0.5):
     if len(thresholds) < 2:
         raise ValueError("fewer than two thresholds")
     low, high = SEARCH_RANGE
     step = (high - low) / 2**halvings
     if any(not low + step < value < high - step for value in thresholds):
         raise ValueError("a threshold at the end of the search range")
-    millivolts = [(value - 0.5) * vdd * 1e3 for value in thresholds]
+    millivolts = [(value - tap) * vdd * 1e3 for value in thresholds]
     return {
         "threshold_mean_pct": 100 * statistics.mean(thresholds),
         "threshold_sd_mv": statistics.pstdev(millivolts),
@@ -136,6 +140,7 @@ def main():
     parser.add_argument("--halvings", type=int, default=10)
     parser.add_argument("--keep", help="devices that keep their mismatch, e.g. M21,M22")
     parser.add_argument("--nominal", action="store_true", help="no mismatch at all")
+    parser.add_argument("--select", default="mid", choices=sorted(TAPS), help="tap: sel_hi, sel_lo or neither")
     arguments = parser.parse_args()
     if arguments.count < 2:
         parser.error("--count must be 2 or more (ngspice indexes no vector of one)")
@@ -149,7 +154,8 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     (folder / "thresholds.txt").unlink(missing_ok=True)
     (folder / "run.sp").write_text(deck(cell, arguments.count, arguments.corner, arguments.seed,
-                                        arguments.edges, arguments.halvings, not arguments.nominal))
+                                        arguments.edges, arguments.halvings, not arguments.nominal,
+                                        arguments.select))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
@@ -160,7 +166,8 @@ def main():
     thresholds = [float(value) for value in output.read_text().split()]
     if len(thresholds) != arguments.count:
         sys.exit(f"duty_offset: {len(thresholds)} thresholds for {arguments.count} cells")
-    for name, value in figures(thresholds, CORNERS[arguments.corner][3], arguments.halvings).items():
+    for name, value in figures(thresholds, CORNERS[arguments.corner][3], arguments.halvings,
+                                     TAPS[arguments.select]).items():
         print(f"{name} = {value:.4g}")
 
 

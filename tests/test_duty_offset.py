@@ -55,3 +55,10 @@ def test_figures_in_millivolts_about_half_the_supply():
 def test_threshold_at_the_range_end_fails():
     with pytest.raises(ValueError):
         duty_offset.figures([0.5, 0.5599], 1.2)
+
+
+def test_outer_taps_are_selected_and_read_against_their_share():
+    deck = duty_offset.deck(duty_offset.cell_lines(NETLIST), 2, "ss", 1, 1, 10, select="lo")
+    assert "xd0 in0 clk0 0 hi dh0 vdd 0 duty_det" in deck
+    values = duty_offset.figures([0.485, 0.485 + 0.002 / 1.14], 1.14, tap=duty_offset.TAPS["lo"])
+    assert values["threshold_sd_mv"] == pytest.approx(1.0)
