@@ -137,7 +137,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l94 lab=x1}
 C {lab_pin.sym} -20 1200 0 0 {name=l95 lab=avg}
 C {lab_pin.sym} 20 1230 0 0 {name=l96 lab=tail}
 C {lab_pin.sym} 20 1200 0 0 {name=l97 lab=vss}
-T {pair: 12 um2 a side, 1.6 mV sigma} 40 1210 0 0 0.2 0.2 {}
+T {pair: 12 um2 a side, 1.7 mV sigma} 40 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M22 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l98 lab=x2}
 C {lab_pin.sym} 180 1200 0 0 {name=l99 lab=ref}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1780 1900 0 0 {name=l195 lab=q}
 C {lab_pin.sym} 1820 1930 0 0 {name=l196 lab=vss}
 C {lab_pin.sym} 1820 1900 0 0 {name=l197 lab=vss}
 T {latch N: at 1u/0.13u it gave 6 mV, more than the pair} 240 1010 0 0 0.2 0.2 {}
-T {latch P: long, since 2 nm of length spread moves a short device's threshold} 240 810 0 0 0.2 0.2 {}
+T {latch P: 2.5 mV at 1u/0.13u once the NMOS was fixed} 240 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 300 0 0 {name=R7 w=0.5u l=50u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 0 {name=l198 lab=tsel}
 C {lab_pin.sym} 1300 330 0 0 {name=l199 lab=a2}
