@@ -119,7 +119,9 @@ figure is that of the search's end, which lies up to one LSB under the detector'
 threshold comes from the first clock edge, while in the top the comparator has been clocked for a
 long time. Without mismatch at tt the detector turns at 50.00% of vdd after the first edge and at
 50.02%, 49.98% and 49.98% after the 2nd, 5th and 20th (``scripts/duty_offset.py --nominal --corner
-tt --edges N``), so we take the first edge as representative. With a 200 ps maximum step the first-edge decision was not repeatable within about
+tt --edges N``). Under mismatch at ss each of 20 cells moved by 0.13 to 0.27 mV (downward) from the
+first edge to the fifth, with seeds 1 and 2 (``--count 20 --seed 1``, then with ``--edges 5``), so we
+take the first edge as representative. With a 200 ps maximum step the first-edge decision was not repeatable within about
 1.5 mV of the threshold, which is why the search runs at 20 ps.
 
 Results
