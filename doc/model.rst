@@ -413,7 +413,9 @@ cycle against its vctrl) reads low for the same reason: at tt it gives 199 MHz/V
 version's record and 221 MHz/V once the free-running drift is taken out, against the model's 217.
 So the transistors' div runs ever further ahead after the step (-494 ps at edge 16 against the
 model's -366 ps), and the loop lowers vctrl further to hold it. A start that has the bank's nodes
-settled is not yet found; a longer free run costs about 0.35 s of CPU a nanosecond at tt.
+settled is not yet found; a longer free run costs about 0.35 s of CPU a nanosecond at tt. With the
+off units' nodes switched to vdd in a copy of the ring cell, the same bench read 2.7% at ss
+(doc/failures.rst, Agreement of the filter charge, attempt 2).
 
 The tt run, cycle by cycle (phase error in ps, C1 in uV from event 0):
 
