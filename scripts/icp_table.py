@@ -8,8 +8,8 @@ CODES holds 16 lines, one a band from 0 to 15, of three codes each (N = 8, 10, 1
 spaces or commas; lines starting with # are skipped. With --runs the codes come from the model
 bench's parameter files (model_parameters.json of its runs at the corners): each band that holds a
 ratio's frequency at a corner gets the code that centres, in log, the closed-loop bandwidth of every
-such case at vlo, vmid and vhi on the middle of the 1 to 3 MHz rows, from the same local Kvco and
-filter as the model bench's loop analysis; bands that no case reaches take the code interpolated
+such case at vlo, vmid and vhi on the middle of the 1 to 3 MHz rows, from the same local Kvco, filter
+and measured current of each code at each point as the model bench's loop analysis; bands that no case reaches take the code interpolated
 along the band. Without either every entry is code 16,
 the code of the first loop. --presets also writes the loop benches' preset codes (benches/
 loop_presets.toml): at each corner's own temperature, the band that search selects, its table
@@ -82,12 +82,12 @@ def code_points(params_list):
                     if kvco <= 0:
                         raise ValueError(f"Kvco of {kvco:.3g} Hz/V at N = {ratio}, band {band}, {point}")
                     c2 = params["c2"] + params["cload"][point]
-                    cases.setdefault((band, ratio), []).append((params, kvco, c2))
+                    cases.setdefault((band, ratio), []).append((params, point, kvco, c2))
 
     def spread(code, ratio, found):
-        return max(abs(math.log(model_loop.analyse(code * params["icp_lsb"], kvco, ratio, params["r"],
-                                                   params["c1"], c2)["bandwidth_hz"]) - centre)
-                   for params, kvco, c2 in found)
+        return max(abs(math.log(model_loop.analyse(model_bench.icp_at(params, code, point), kvco, ratio,
+                                                   params["r"], params["c1"], c2)["bandwidth_hz"]) - centre)
+                   for params, point, kvco, c2 in found)
 
     points = {ratio: [] for ratio in RATIOS}
     for (band, ratio), found in sorted(cases.items()):
