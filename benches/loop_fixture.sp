@@ -2,9 +2,10 @@
 
 .include loop_sources.sp
 
-* 1 TOhm from every node to ground: the operating point of the whole top at ss did not converge
-* at Icp code 10, whose off DAC units leave nodes floating, and converges with it
-.option rshunt=1e12
+* 10 GOhm from every node to ground: the operating point of the whole top at ss does not converge
+* without it at Icp code 10, whose off DAC units leave nodes floating, nor with 1 TOhm once the
+* bank's off plates are switched to vdd
+.option rshunt=1e10
 
 * DUT, trims at code 0
 xtop ref ph0 ph90 ph180 ph270 div band0 band1 band2 band3 track fast r0 r1

@@ -194,7 +194,8 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
      - The bank's off plates sit on pull-ups of tens of kOhm, so each off bit is a lossy RC at wp.
        At ss, -40 C in band 0 the gain at the 45-degree frequency is 1.46 while A0 is 2.77.
      - high
-     - Diode-connected PMOS pull-ups 0.15/2 um.
+     - PMOS pull-ups of 0.15/2 um gated by the bit, about 134 kOhm on at tt (first as diodes, whose
+       off plates crept for microseconds).
      - row ``stage_gain_wp`` (stage bench, bands 0 and 15, -40 and 125 C)
    * - DR16
      - The ring does not run at the stage's -3 dB pole: at tt in band 0 it runs at 815.5 MHz, 2.1

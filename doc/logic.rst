@@ -177,9 +177,9 @@ high, so an access takes its setup and access cycles. Bits not listed read as 0.
      - self-test monitor windows, read 0
 
 The Icp table is reset from ``rtl/icp_table.svh``, which ``scripts/icp_table.py`` writes from a
-table of 16 lines (bands 0 to 15) of three codes (N = 8, 10, 12). The committed table holds code
-16, the first loop's, in every entry, and no Kvco measurement has set it yet. Icarus takes no
-array parameter, so the registers read the table's packed copy through ``icp_table()``.
+table of 16 lines (bands 0 to 15) of three codes (N = 8, 10, 12) or, with ``--runs``, from the
+model bench's parameters at the three corners (doc/loop.rst). Icarus takes no array parameter, so
+the registers read the table's packed copy through ``icp_table()``.
 
 Ports
 -----

@@ -43,10 +43,13 @@ Bank
 ----
 
 The bank's units are 17 fF of cmim each (1, 2, 4 and 8 units). When a bit is off, its plate is held
-by a diode-connected PMOS of 0.15u / 2u to vdd. It sits near vdd less a threshold and carries
-nanoamperes, so its small-signal resistance is megaohms, far over ten times the 1.7 kOhm that the
-largest bit presents at wp. The earlier pull-ups (0.3u / 0.5u, gate on the bit) were tens of
-kOhm, the order of the bit's own reactance, and made every off bit a lossy RC.
+at vdd by a PMOS of 0.15u / 2u whose gate is the bit. Switched fully on, it is about 134 kOhm at tt
+and 145 kOhm at ss (operating point of the device alone at 10 mV), about 80 times the 1.7 kOhm that
+the largest bit presents at wp. The earlier pull-ups (0.3u / 0.5u, gate on the bit) were tens of
+kOhm, the order of the bit's own reactance, and made every off bit a lossy RC. The same 0.15u / 2u
+device connected as a diode carried only nanoamperes near vdd less a threshold, so after a start
+or a band step the off plates crept up for microseconds and the ring's frequency crept with them
+(doc/failures.rst, Agreement of the filter charge).
 
 Window
 ------

@@ -100,10 +100,10 @@ C {lab_pin.sym} 20 320 0 0 {name=l34 lab=vss}
 T {switch: 1 um a unit, Ron*Cu near 10 ps} 40 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU0n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l35 lab=b0n}
-C {lab_pin.sym} 180 200 0 0 {name=l36 lab=b0n}
+C {lab_pin.sym} 180 200 0 0 {name=l36 lab=band0}
 C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=vdd}
-T {diode pull-up: off plate near vdd - Vth, MOhm at wp} 240 150 0 0 0.2 0.2 {}
+T {pull-up gated by the band bit: an off plate held at vdd through about 140k, far above the unit at wp} 240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1n model=cap_cmim w=3.3u l=3.3u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 400 230 0 0 {name=l40 lab=b1n}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 420 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 420 320 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MU1n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l45 lab=b1n}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=b1n}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=band1}
 C {lab_pin.sym} 620 170 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2n model=cap_cmim w=3.3u l=3.3u m=4 spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 820 350 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 820 320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MU2n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=b2n}
-C {lab_pin.sym} 980 200 0 0 {name=l56 lab=b2n}
+C {lab_pin.sym} 980 200 0 0 {name=l56 lab=band2}
 C {lab_pin.sym} 1020 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l58 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C3n model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1220 350 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 320 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MU3n l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 230 0 0 {name=l65 lab=b3n}
-C {lab_pin.sym} 1380 200 0 0 {name=l66 lab=b3n}
+C {lab_pin.sym} 1380 200 0 0 {name=l66 lab=band3}
 C {lab_pin.sym} 1420 170 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C4n model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 20 950 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 20 920 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MU0p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l85 lab=b0p}
-C {lab_pin.sym} 180 800 0 0 {name=l86 lab=b0p}
+C {lab_pin.sym} 180 800 0 0 {name=l86 lab=band0}
 C {lab_pin.sym} 220 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C1p model=cap_cmim w=3.3u l=3.3u m=2 spiceprefix=X}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 420 950 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 420 920 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MU1p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 830 0 0 {name=l95 lab=b1p}
-C {lab_pin.sym} 580 800 0 0 {name=l96 lab=b1p}
+C {lab_pin.sym} 580 800 0 0 {name=l96 lab=band1}
 C {lab_pin.sym} 620 770 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 620 800 0 0 {name=l98 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C2p model=cap_cmim w=3.3u l=3.3u m=4 spiceprefix=X}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 820 950 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 820 920 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MU2p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 0 {name=l105 lab=b2p}
-C {lab_pin.sym} 980 800 0 0 {name=l106 lab=b2p}
+C {lab_pin.sym} 980 800 0 0 {name=l106 lab=band2}
 C {lab_pin.sym} 1020 770 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l108 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C3p model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1220 950 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 1220 920 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MU3p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 0 {name=l115 lab=b3p}
-C {lab_pin.sym} 1380 800 0 0 {name=l116 lab=b3p}
+C {lab_pin.sym} 1380 800 0 0 {name=l116 lab=band3}
 C {lab_pin.sym} 1420 770 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1420 800 0 0 {name=l118 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C4p model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
