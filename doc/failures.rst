@@ -425,16 +425,18 @@ Why ss still misses
    hand), while the bias, the varactor gates, the tracking gate and the ring's common mode have
    settled by 200 ns. A free run long enough for them would cost far more than the bench's budget.
 
-Attempt 2: off units held at vdd (agree, every corner, ring cell changed in a copy only)
+Attempt 2: off units held at vdd (agree, every corner)
    In a copy of the project, the gate of each unit's 0.15/2 um PMOS went from its own node to the
    unit's band bit, so an off unit's node is switched to vdd instead of floating up through a
    diode. The operating point at ss then needed ``rshunt=1e10`` in the copy's loop fixture (the
    project's 1e12 failed in gmin and source stepping). The agreement bench in that copy read 8.4% at
    tt, 2.7% at ss and 9.8% at ff (ss and ff with ``rshunt=1e10``), with rows ``lock_count`` and
    ``lock_correction`` met and the top's Kvco within 0.4% of the model's at ss (386.9 against
-   385.5 MHz/V). The ring runs about 1% faster at the presets (607.9 MHz at ss). The cell is not
-   changed in the project, since the ring bench, the presets, the Icp table and the phase rows were
-   not run on it, and the ss operating point needs a look first.
+   385.5 MHz/V). The ring runs about 1% faster at the presets (607.9 MHz at ss). The cell now has
+   this change, and the loop fixture ``rshunt=1e10``. With the Icp table and the presets made again
+   from the model bench on it, the CI run on a clean clone of that commit read 8.9% at tt, 11.8%
+   at ss and 7.2% at ff, and every ring, stage, loop and model row held; band overlap at ss and
+   -40 C went from 5.74% to 5.23%.
 
 
 Duty detector

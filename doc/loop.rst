@@ -142,15 +142,17 @@ The next run is the same deck up to that point. Its first reference edge comes a
 that divider edge and clears the PFD, and the cp is enabled 2 ns later. That time is ``start_ps`` (1150 ps) for the settling run, which makes its own start run on the
 behavioural divider. The phase error at the first edge is ``loop.start_error_ps``. The same start with ``start_ps = 0`` serves the power bench, which starts in
 lock at 600 MHz and averages the supply power over the four reference cycles from 100 to 180 ns at a
-40 ps step. With the cp of steered drains, the new ring and the Icp table of this version it reads
-3.80 mW at tt and ratio 12 (``signoff sim signoff/ambraq.toml power --corner tt``), against 3.72 mW
-on the first loop over 100 to 300 ns at 10 ps.
+40 ps step. With the cp of steered drains, the ring with switched bank plates, the resized duty
+detectors and the Icp table of this version it reads 3.77 mW at tt and ratio 12 (the CI run on a
+clean clone of commit 07918ed; ``signoff sim signoff/ambraq.toml power --corner tt`` repeats it),
+against 3.72 mW on the first loop over 100 to 300 ns at 10 ps.
 
 The presets come from ``scripts/icp_table.py --presets``, which writes them with the Icp table from
 the model bench's parameters at tt, ss and ff: at each corner's own temperature the band that
 search selects at the ratio's frequency, its table code, and the vctrl at which the model's ring
 runs at that frequency. The start run prints the top's frequency at the preset as
-``loop.preset_mhz``: 501.96 MHz at tt for 500 MHz, 398.94 MHz at ff for 400 MHz. On the first-loop
+``loop.preset_mhz``: 504.08 MHz at tt for 500 MHz, 603.72 MHz at ss for 600 MHz and 400.34 MHz at ff
+for 400 MHz (same CI run). On the first-loop
 ring the top's free-running frequency at a given vctrl was not repeatable between runs (at tt in
 band 6, 478 MHz at 0.600 V and 498 MHz at 0.611 V), which stands open in ``signoff/pending``
 (``lock_point``).
@@ -187,7 +189,8 @@ with a 10 ps step and a bridged divider over the 2 us that the latter lasted.
 
 A worst error alone passes an error that is still sweeping, say from +45 to -45 ps over the last ten
 cycles. So ``loop.settle_drift_ps`` gives the change of the mean error from the first five to the
-last five of those cycles, and row ``settle_drift`` holds it at 5 ps. At tt it reads 0.065 ps.
+last five of those cycles, and row ``settle_drift`` holds it at 5 ps. At tt it reads 0.032 ps (CI run of
+07918ed).
 
 Bring-up
 --------
@@ -308,8 +311,10 @@ with one other run beside it.
 Results
 -------
 
-The loop bench through ``signoff sim signoff/ambraq.toml loop --corner C`` with the cp of steered
-drains, with the presets in ``benches/loop_presets.toml``:
+The loop bench in the CI run on a clean clone of commit 07918ed (cp of steered drains, ring with
+switched bank plates, presets in ``benches/loop_presets.toml``); ``signoff sim
+signoff/ambraq.toml loop --corner C`` repeats each column. The Kvco and vctrl load are those that
+the settling run's oscillator is fitted with, and the last four columns belong to the settling run.
 
 .. list-table::
    :header-rows: 1
@@ -318,38 +323,42 @@ drains, with the presets in ``benches/loop_presets.toml``:
      - Band, Icp code, vc0
      - Preset frequency
      - Fitted Kvco, vctrl load
-     - Lock run: start, count errors, wrong-sign cycles
-     - Settling run: start error
+     - Divider delay, rise
+     - Start error
      - Phase error, last ten cycles
      - Mean offset
      - Spur
    * - tt, 500 MHz
-     - 6, 16, 0.611 V
-     - 497.9 MHz
-     - 415.8 MHz/V, 331 fF
-     - -351.6 ps, 0, 0 of 6
-     - 1200.3 ps
-     - 30.4 ps
-     - 30.3 ps
-     - -55.3 dBc
-   * - ss, 600 MHz
-     - 1, 12, 0.508 V
-     - 597.9 MHz
-     - 431.9 MHz/V, 438 fF
-     - -351.4 ps, 0, 0 of 5
+     - 6, 13, 0.497 V
+     - 504.08 MHz
+     - 215.9 MHz/V, 976 fF
+     - 565 ps, 127 ps
      - 1200.2 ps
-     - 36.4 ps
-     - 36.2 ps
-     - -58.9 dBc
+     - 17.3 ps
+     - 17.3 ps
+     - -47.8 dBc
+   * - ss, 600 MHz
+     - 2, 9, 0.541 V
+     - 603.72 MHz
+     - 378.6 MHz/V, 923 fF
+     - 652 ps, 174 ps
+     - 1200.2 ps
+     - 8.7 ps
+     - 8.7 ps
+     - -46.8 dBc
    * - ff, 400 MHz
-     - 12, 16, 0.600 V
-     - 396.3 MHz
-     - 238.2 MHz/V, 433 fF
-     - -351.7 ps, 0, 0 of 9
+     - 14, 18, 0.594 V
+     - 400.34 MHz
+     - 111.5 MHz/V, 918 fF
+     - 548 ps, 93 ps
      - 1200.3 ps
-     - 38.4 ps
-     - 38.4 ps
-     - -65.1 dBc
+     - 16.6 ps
+     - 16.6 ps
+     - -54.8 dBc
+
+Before the bank's plates were switched the settling run read 14.8, 3.2 and 16.5 ps at tt, ss and
+ff (CI run of 420a85a). The mean offsets of 8.7 to 17.3 ps lie within the 20 ps that row
+``cp_offset`` holds for the pfd bench.
 
 With the earlier cp the settling run gave 24.5, 35.4 and 12.3 ps over its last ten cycles at tt, ss
 and ff, with mean offsets of 24.3, 34.7 and -12.3 ps. The settling run's offset is not the pfd

@@ -141,7 +141,11 @@ Results
 -------
 
 Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner C -j 1 --out
-build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff (-40 C, 1.26 V). Over
+build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff (-40 C, 1.26 V). The
+table gives the model bench's runs in the CI run on a clean clone of commit 07918ed, whose ring
+holds the bank's off plates at vdd through switches. The paragraphs on the bandwidth, the cp codes
+and the stage chain below quote the runs before that change (commit 748fa08), unless they say
+otherwise. Over
 two runs of each corner, the block runs and the model took 159 to 180 s of CPU at tt and ff and
 126 to 132 s at ss, which needs one ring run fewer. Of that, the ring runs take 79 to 114 s, the
 stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of each run).
@@ -158,9 +162,9 @@ stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of
      - Row
    * - model.lock_time_us
      - at most 20
-     - 10.49
      - 11.12
-     - 10.49
+     - 10.48
+     - 10.48
      - lock_time, met
    * - model.ramp_lock_losses
      - 0
@@ -170,39 +174,39 @@ stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of
      - temperature_ramp, met
    * - model.bandwidth_min_mhz
      - at least 1
-     - 1.090
-     - 1.165
-     - 1.136
+     - 1.073
+     - 1.085
+     - 1.109
      - bandwidth_low, met
    * - model.bandwidth_max_mhz
      - at most 3
-     - 2.710
-     - 3.031
-     - 2.645
-     - bandwidth_high, missed at ss
+     - 2.671
+     - 3.000
+     - 2.493
+     - bandwidth_high, met
    * - model.phase_margin_min_deg
      - at least 55
-     - 61.2
-     - 59.6
-     - 60.8
+     - 61.4
+     - 59.7
+     - 61.1
      - phase_margin, met
    * - model.kvco_edge_ratio
      - at least 0.7
-     - 0.859
-     - 0.843
+     - 0.857
+     - 0.844
      - 0.916
      - kvco_edges, met
    * - model.ring_from_stage_pct
      - at most 5
-     - 0.18
+     - 0.17
      - 0.23
-     - 0.19
+     - 0.18
      - ring_from_stage, met
    * - model.ring_from_stage_ac_pct
      -
-     - 4.21
-     - 1.15
-     - 6.99
+     - 3.77
+     - 0.93
+     - 6.37
      -
    * - model.ring_from_stage_sine_pct
      -
@@ -218,51 +222,53 @@ stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of
      -
    * - model.ring_model_error_pct
      -
-     - 1.18
-     - 1.50
-     - 0.80
+     - 1.47
+     - 1.76
+     - 1.11
      -
    * - model.cv_fit_rms_ff
      -
-     - 0.65
-     - 0.70
-     - 0.58
+     - 0.67
+     - 0.74
+     - 0.64
      -
    * - model.track_step_error_ps
      -
-     - 694
-     - 478
-     - 1391
+     - 611
+     - 190
+     - 1318
      - DR10
    * - model.track_step_period_ps
      -
-     - 43.3
-     - 148.0
-     - 8.6
+     - 18.2
+     - 73.7
+     - 9.6
      - DR10
    * - model.ramp_error_ps
      -
-     - 1765
-     - 82.1
-     - 51.5
+     - 541
+     - 99
+     - 1580
      - DR10
    * - model.ramp_period_ps
      -
-     - 15.0
-     - 0.83
-     - 0.30
+     - 4.25
+     - 0.46
+     - 13.45
      - DR10
 
 The least bandwidth lies at vhi (N = 10 in band 5 with code 12 at tt, N = 12 in band 1 with code 9
 at ss, N = 12 in band 4 with code 11 at ff), the greatest at vlo (N = 10, band 5, code 12 at ss).
 Since the model takes each code's own current, the table's codes carry 4.3 to 5.5% more current
 than the LSB of code 32 gave them, and the greatest bandwidth at ss rose from 2.886 to 3.031 MHz.
-The Icp table in ``rtl/icp_table.svh`` was centred on code times that LSB by
-``scripts/icp_table.py``, so it must be centred again on the measured codes
-(``model_bench.icp_at``). Until then row ``bandwidth_high`` is listed in ``signoff/pending``.
+``scripts/icp_table.py`` now centres the table on each code's measured current at each window
+point as well (``model_bench.icp_at``). On the ring with switched bank plates it keeps code 12 for
+N = 10 in band 5, and the greatest bandwidth at ss is 2.99987 MHz, at the limit. The spread over
+the window and the corners at one code, 2.8 to 1, is what leaves so little room in the 3 to 1 of
+the two rows.
 
 The chain's wp lies within 0.23% of the ring at every corner, in all three bands. The
-small-signal wp is 1.2% (ss) to 7.0% (ff) low, more as the stage's gain A0 grows (``stage_a0``:
+small-signal wp is 1.2% (ss) to 7.0% (ff) low (0.9% to 6.4% in the table's runs), more as the stage's gain A0 grows (``stage_a0``:
 2.19 at ss, 2.44 at tt, 2.67 at ff). At tt in band 0 the chain's fourth stage lags 43.66 degrees at
 the small-signal wp of 767.4 MHz and 45.41 degrees at 813.4 MHz, which puts wp at 802.6 MHz, while
 the stage behind the sine lags 45.72 and 47.24 degrees there. A degree of lag is worth about 3.4%
@@ -383,9 +389,11 @@ div lagging still moves C1 down while the settled level goes up (``tests/test_ag
 Results
 ~~~~~~~
 
-Each column is one run, ``signoff sim signoff/ambraq.toml agree --corner CORNER -j 1``. A run takes
-345 to 379 s of CPU: 117 to 153 s for the block runs, 6 to 7 s for the cp at the loop's code, 199
-to 214 s for the transistor run and 5 to 6 s for the model.
+Each column is one run of the agreement bench in the CI run on a clean clone of commit 07918ed,
+whose ring holds the bank's off plates at vdd through switches; ``signoff sim
+signoff/ambraq.toml agree --corner CORNER -j 1`` repeats it. A run takes 374 to 425 s of CPU: 136
+to 184 s for the block runs, 6 s for the cp at the loop's code, 217 to 241 s for the transistor run
+and 6 s for the model.
 
 .. list-table::
    :header-rows: 1
@@ -402,24 +410,24 @@ to 214 s for the transistor run and 5 to 6 s for the model.
      - 0
      - lock_count, met
    * - agree.correction_errors
-     - 0 of 13
+     - 0 of 15
+     - 0 of 15
      - 0 of 12
-     - 0 of 13
      - lock_correction, met
    * - agree.step_error_pct
-     - 12.2
-     - 21.7
-     - 2.6
-     - model_agreement, missed at ss
+     - 8.9
+     - 11.8
+     - 7.2
+     - model_agreement, met
    * - agree.phase_error_pct
-     - 3.0
-     - 21.7
-     - 2.0
+     - 8.9
+     - 11.8
+     - 2.5
      -
    * - agree.c1_error_pct
-     - 12.2
-     - 19.1
-     - 2.6
+     - 3.6
+     - 3.5
+     - 7.2
      -
    * - agree.model_correction_errors
      - 0
@@ -427,54 +435,53 @@ to 214 s for the transistor run and 5 to 6 s for the model.
      - 0
      -
    * - agree.free_run_mhz
-     - 502.14
-     - 602.32
-     - 398.97
+     - 504.13
+     - 603.73
+     - 400.34
      -
    * - agree.ring_factor
-     - 1.0043
-     - 1.0041
-     - 0.9975
+     - 1.0083
+     - 1.0065
+     - 1.0010
      -
    * - agree.icp_up_ua (code)
-     - 14.39 (13)
-     - 9.54 (10)
-     - 23.04 (18)
+     - 14.32 (13)
+     - 8.60 (9)
+     - 23.05 (18)
      -
    * - agree.icp_down_ua
-     - 14.26
-     - 9.63
+     - 14.20
+     - 8.67
      - 22.50
      -
    * - agree.cp_lock_charge_fc
      - -0.22
-     - -0.13
+     - -0.18
      - 0.04
      -
    * - agree.kvco_top_mhz_per_v
-     - 206.4
-     - 331.0
-     - 117.7
+     - 218.2
+     - 372.5
+     - 117.1
      -
    * - agree.kvco_model_mhz_per_v
-     - 217.5
-     - 382.9
-     - 113.4
+     - 215.3
+     - 381.8
+     - 112.1
      -
 
-At ss the phase error is what still differs. Against the model's ring at the same vctrl, the top's
-ring runs 0.18 MHz faster in the first cycle after the free run and 0.76 MHz faster in the last,
-growing steadily while vctrl goes down, up and down again. That is the band bank's settling, not
-Kvco. The top's own Kvco (``agree.kvco_top_mhz_per_v``, a line through the ph0 frequency of each
-cycle against its vctrl) reads low for the same reason: at tt it gives 199 MHz/V on the first
-version's record and 221 MHz/V once the free-running drift is taken out, against the model's 217.
-So the transistors' div runs ever further ahead after the step (-494 ps at edge 16 against the
-model's -366 ps), and the loop lowers vctrl further to hold it. A start that has the bank's nodes
-settled is not yet found; a longer free run costs about 0.35 s of CPU a nanosecond at tt. With the
-off units' nodes switched to vdd in a copy of the ring cell, the same bench read 2.7% at ss
-(doc/failures.rst, Agreement of the filter charge, attempt 2).
+Before the bank's off plates were switched, the phase error at ss differed by 21.7%. Against the
+model's ring at the same vctrl, the top's ring ran 0.18 MHz faster in the first cycle after the
+free run and 0.76 MHz faster in the last, growing steadily while vctrl went down, up and down
+again. That was the band bank's settling, not Kvco: the off plates, held only by diodes, crept up
+for microseconds. The top's own Kvco (``agree.kvco_top_mhz_per_v``, a line through the ph0
+frequency of each cycle against its vctrl) read low for the same reason, 199 MHz/V at tt against
+the model's 217. With the plates switched to vdd the two Kvco figures agree within 1.3% at tt,
+2.5% at ss and 4.5% at ff, and the row is met at every corner (doc/failures.rst, Agreement of the
+filter charge, attempt 2).
 
-The tt run, cycle by cycle (phase error in ps, C1 in uV from event 0):
+The tt run before the bank's plates were switched, cycle by cycle (phase error in ps, C1 in uV
+from event 0):
 
 .. list-table::
    :header-rows: 1

@@ -127,7 +127,9 @@ take the first edge as representative. With a 200 ps maximum step the first-edge
 Results
 -------
 
-All figures are from the schematic with estimated wire loads.
+All figures are from the schematic with estimated wire loads, in the CI run on a clean clone of
+commit 07918ed, whose ring holds the bank's off plates at vdd through switches. The command in
+the last column repeats each.
 
 .. list-table::
    :header-rows: 1
@@ -143,27 +145,28 @@ All figures are from the schematic with estimated wire loads.
      - ``signoff sim signoff/ambraq.toml buffer --corner tt`` (and ``ss``, ``ff``)
    * - ``quadrature_corners``
      - 3 deg
-     - 0.0007 deg tt, 0.0022 deg ss, 0.0034 deg ff
+     - 0.25 deg tt, 0.65 deg ss, 0.05 deg ff
      - ``signoff sim signoff/ambraq.toml quad --corner tt --samples 0`` (and ``ss``, ``ff``)
    * - ``quadrature``
      - 3 deg
-     - missed: 16.7 deg, 20 samples from 2.7 to 16.7 deg, 18 over 3 deg
+     - missed: 18.48 deg, 20 samples from 3.41 to 18.48 deg, all over 3 deg
      - ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``
    * - ``quadrature_stretch``
      - 1.5 deg
-     - missed: 16.7 deg, all 20 samples over
+     - missed: 18.48 deg, all 20 samples over
      - same run
    * - ``duty_corners``
      - 1.5%
-     - 0.35% tt, 0.38% ss, 0.25% ff
+     - 0.23% tt, 0.37% ss, 0.27% ff
      - ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and ``ff``), ``ss`` from
        the run below
    * - ``duty``
      - 1.5%
-     - 0.71% (sample 4), 10 samples from 0.14 to 0.71%
+     - 0.67% (sample 5), 10 samples from 0.20 to 0.67%
      - ``signoff sim signoff/ambraq.toml duty --corner ss -j 2``
 
-The duty codes before and after trim, without mismatch. Code 0 is value 32. A value under 32 is
+The duty codes before and after trim, without mismatch, from the duty bench's runs on commit
+28e22af, before the bank's plates were switched. Code 0 is value 32. A value under 32 is
 sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cml2cmos``.
 
 .. list-table::
@@ -192,9 +195,10 @@ sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cm
 
 Without mismatch every detector turns within one search step of 50% of vdd (49.97% at ss, 49.99
 and 50.01% at tt and ff). Under mismatch at ss the 40 thresholds spread from 49.47% to 50.27% of
-vdd, with a standard deviation of 0.20% (2.3 mV). The untrimmed duty under mismatch reaches 5.8%
+vdd, with a standard deviation of 0.20% (2.3 mV), in the same runs. The untrimmed duty under mismatch reaches 5.8%
 off 50% (sample 5). In sample 5 the ph90 trim ends at value 1, the end of its range, where the
-logic sets ``cal_fail``, although the duty there ends within 0.33% of 50%.
+logic sets ``cal_fail``, although the duty there ends within 0.33% of 50%. In the CI run of
+07918ed it is again sample 5 on ph90 alone that ends at value 1.
 
 A ``duty`` run took 91 to 123 s of wall time in this run at ss (tt and ff about 104 s), and
 100 to 108 s of CPU at ss on the former detector, of which about 20 s is the threshold search, a
