@@ -319,10 +319,12 @@ filter and the cp off, the ring runs at 500.8 MHz over 40 to 60 ns and at 501.3 
 free run, from 30 ns, set the model's ring 0.1% slow, which the loop then made up with about a
 millivolt of vctrl.
 
-The off units of the band bank settle far more slowly. Their nodes (``b0n`` and so on) are held only
-by a diode-connected 0.15/2 um PMOS, and at ss they still rise by about 20 mV every 100 ns at
+The off units of the band bank settled far more slowly while they were held only by a
+diode-connected 0.15/2 um PMOS. Their nodes (``b0n`` and so on) still rose by about 20 mV every 100 ns at
 300 ns (0.77 V at the start, 0.90 V at 300 ns, stage 1 in band 2, by hand). The ring keeps speeding
 up with them, by 0.6 MHz between 150 and 470 ns at ss and by 0.16 MHz between 140 and 300 ns at tt.
+The same device now has its gate on the unit's band bit, so an off plate sits at vdd from the
+start (doc/ring.rst, Bank).
 
 Model run
 ~~~~~~~~~

@@ -29,42 +29,42 @@ Each figure below names the run that made it and where it comes from: the schema
 cells with the kit's junction areas and estimated wire loads, no layout yet), the settling run of
 the loop bench (bias, PFD, cp, filter and window on transistors, the oscillator and dividers
 behavioural and fitted at the corner), or the real-number model around the logic. The figures are those of
-`signoff run signoff/ambraq.toml` in `.ci/run` on a clean clone of commit 693c775 (each bench at
-each corner, 109 CPU minutes of runs in 16.5 minutes on 8 cores), whose circuits and benches are
-those of this version; `signoff sim signoff/ambraq.toml BENCH
+`signoff run signoff/ambraq.toml` in `.ci/run` on a clean clone of commit 07918ed (each bench at
+each corner, 100.6 CPU minutes of runs and 5.4 more for the faults' reruns, in 21.0 minutes on 8
+cores), whose circuits and benches are those of this version; `signoff sim signoff/ambraq.toml BENCH
 --corner C` repeats any one of them.
 
 | Row | Limit | Result (worst of the corners) | From | Run |
 |---|---|---|---|---|
 | stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C) | schematic | stage bench, tt, ss, ff at -40 and 125 C |
-| stage_gain_wp (own row), gain at the 45-degree frequency | 1 or more | 1.427 (tt, 125 C) | schematic | stage bench, as above |
+| stage_gain_wp (own row), gain at the 45-degree frequency | 1 or more | 1.398 (tt, 125 C) | schematic | stage bench, as above |
 | range_low, band 15 at the slow window edge | 400 MHz or less | 360.5 MHz (ff, -40 C) | schematic | ring bench, tt, ss, ff at -40 and 125 C |
-| range_high, band 0 at the fast window edge | 600 MHz or more | 810.0 MHz (ss, 125 C) | schematic | ring bench, as above |
-| band_overlap | 5% or more | 5.74% (ss, -40 C) | schematic | ring bench, as above |
-| kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.843 (ss) | schematic, model bench's ring runs | model bench, tt, ss, ff |
-| ring_from_stage (own row), ring against the stage's wp | 5% or less | 6.99% (ff), missed; 4.21% tt, 1.15% ss | schematic, model bench | model bench, tt, ss, ff |
+| range_high, band 0 at the fast window edge | 600 MHz or more | 815.9 MHz (ss, 125 C) | schematic | ring bench, as above |
+| band_overlap | 5% or more | 5.23% (ss, -40 C) | schematic | ring bench, as above |
+| kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.844 (ss) | schematic, model bench's ring runs | model bench, tt, ss, ff |
+| ring_from_stage (own row), ring against the stage's wp | 5% or less | 0.23% (ss); 0.17% tt, 0.18% ff | schematic, model bench's stage chain and ring runs | model bench, tt, ss, ff |
 | cp_offset (own row), PFD and cp static offset | 20 ps or less | 18.4 ps (ss, -40 C) | schematic | pfd bench, tt, ss, ff at -40 and 125 C |
 | div_fast (own row), divider fed by cml2cmos at 1.15 GHz | divides | met at ff and ss | schematic | div bench |
 | lock_start, phase error at the start | 1000 ps or more | 1200.2 ps at every corner | settling run | loop bench, tt, ss, ff |
-| lock_typical, phase error over the last ten cycles | 50 ps or less | 14.8 ps | settling run | loop bench, tt |
-| lock_corners | 50 ps or less | 16.5 ps (ff); 14.8 ps tt, 3.2 ps ss | settling run | loop bench, tt, ss, ff |
-| settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.070 ps (ss) | settling run | loop bench, tt, ss, ff |
-| spur (stretch) | -40 dBc or less | -47.3 dBc (ss); -55.4 ff | settling run | loop bench, tt, ss, ff |
+| lock_typical, phase error over the last ten cycles | 50 ps or less | 17.3 ps | settling run | loop bench, tt |
+| lock_corners | 50 ps or less | 17.3 ps (tt); 8.7 ps ss, 16.6 ps ff | settling run | loop bench, tt, ss, ff |
+| settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.032 ps (tt) | settling run | loop bench, tt, ss, ff |
+| spur (stretch) | -40 dBc or less | -46.8 dBc (ss); -47.8 tt, -54.8 ff | settling run | loop bench, tt, ss, ff |
 | lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
 | lock_correction (own row), corrections of the wrong sign | 0 | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
-| model_agreement, model against transistors on a phase step | 20% or less | 50.5% (ss), missed; 48.2% tt, 23.7% ff | model and schematic | agreement bench, tt, ss, ff |
-| lock_time, from reset, worst ratio | 20 us or less | 11.1 us (ss) | model | model bench, tt, ss, ff |
+| model_agreement, model against transistors on a phase step | 20% or less | 11.8% (ss); 8.9% tt, 7.2% ff | model and schematic | agreement bench, tt, ss, ff |
+| lock_time, from reset, worst ratio | 20 us or less | 11.1 us (tt) | model | model bench, tt, ss, ff |
 | temperature_ramp, lock losses over the 1 ms ramp | 0 | 0 | model | model bench, tt, ss, ff |
-| bandwidth_low | 1 MHz or more | 1.050 MHz (tt) | model, linearised loop | model bench, tt, ss, ff |
-| bandwidth_high | 3 MHz or less | 2.886 MHz (ss) | model, linearised loop | model bench, tt, ss, ff |
-| phase_margin | 55 degrees or more | 60.2 degrees (ss) | model, linearised loop | model bench, tt, ss, ff |
-| power, whole top in lock at 600 MHz | 14 mW or less | 3.80 mW (analog top; the logic is not in it) | schematic | power bench, tt, ratio 12 |
+| bandwidth_low | 1 MHz or more | 1.073 MHz (tt) | model, linearised loop | model bench, tt, ss, ff |
+| bandwidth_high | 3 MHz or less | 2.99987 MHz (ss), at the limit | model, linearised loop | model bench, tt, ss, ff |
+| phase_margin | 55 degrees or more | 59.7 degrees (ss) | model, linearised loop | model bench, tt, ss, ff |
+| power, whole top in lock at 600 MHz | 14 mW or less | 3.77 mW (analog top; the logic is not in it) | schematic | power bench, tt, ratio 12 |
 | duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
 | track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench |
-| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.35 degrees (ss) | schematic | quad bench, tt, ss, ff |
-| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 17.83 degrees, missed (19 of 20 over 3) | schematic | quad bench, ss |
-| duty_corners, after trim | 1.5% or less | 0.38% (ss) | schematic | duty bench, tt, ss, ff |
-| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 1.615%, missed (1 of 10 over) | schematic | duty bench, ss |
+| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.65 degrees (ss) | schematic | quad bench, tt, ss, ff |
+| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 18.48 degrees, missed (20 of 20 over 3) | schematic | quad bench, ss |
+| duty_corners, after trim | 1.5% or less | 0.37% (ss) | schematic | duty bench, tt, ss, ff |
+| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 0.67% (sample 5) | schematic | duty bench, ss |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | RTL around the model | logic bench |
 | jitter, monitor, flow rows | | not built yet | | `signoff/pending` |
 
@@ -74,16 +74,18 @@ bench measures there. Rows that are not met or not built yet are listed in `sign
 which CI prints, each with its best figure.
 
 The ring does not run at the stage's -3 dB pole, because the stage is not a single pole. It runs
-near wp, the frequency where one stage lags 45 degrees: the stage bench gives wp of 762 MHz in
-band 0 at tt and -40 C, and the ring in that band runs 1 to 7% above the frequency predicted from
-wp (``ring_from_stage``), more as the stage's gain A0 grows (doc/ring.rst). The stage's gain at wp
+near wp, the frequency where one stage lags 45 degrees: the stage bench gives wp of 782 MHz in
+band 0 at tt and -40 C. Taken from a small-signal AC run, that wp lies 0.9 to 6.4% under the ring,
+more as the stage's gain A0 grows, because the stage limits and its output is no sine. The model
+bench therefore takes wp from a chain of stages driven at the ring's own swing, where each stage
+is driven by its like, and predicts the ring within 0.23% (``ring_from_stage``, doc/model.rst). The stage's gain at wp
 is 0.65 to 0.67 of A0, not the 0.707 of a single pole, and must stay over 1 for the ring to start.
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| ring_stage | NMOS pair, rppd loads, NMOS tail, PMOS varactor on an n-well at vctrl with two NMOS slices, 4-bit cmim bank with diode pull-ups, one tracking unit per output |
+| ring_stage | NMOS pair, rppd loads, NMOS tail, PMOS varactor on an n-well at vctrl with two NMOS slices, 4-bit cmim bank whose off plates are switched to vdd, one tracking unit per output |
 | cml2cmos | differential input stage, then inverters; 6-bit signed current trim of the duty cycle |
 | duty_det | two-pole rppd and cmim average of one phase, clocked comparator against vdd/2 or a tap 1.5% above or below |
 | vctrl_window | two clocked comparators straight on vctrl (vlo 7/24, vhi 15/24 of vdd) and the preset switch to vmid (11/24) |
