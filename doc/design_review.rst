@@ -201,8 +201,9 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
      - The ring does not run at the stage's -3 dB pole: at tt in band 0 it runs at 815.5 MHz, 2.1
        times that pole and 1.3% above the 45-degree frequency.
      - medium
-     - wp is the 45-degree frequency, the model predicts the ring from it, and doc/ring.rst states
-       the relation with measured numbers.
+     - wp is the 45-degree frequency, taken by the model bench from a chain of stages driven at
+       the ring's swing, which predicts the ring within 0.23%; doc/ring.rst and doc/model.rst
+       state the relation with measured numbers.
      - row ``ring_from_stage`` (model bench)
    * - DR17
      - The lock rows pass from the settling run while the correction check of the lock run has no

@@ -321,7 +321,7 @@ millivolt of vctrl.
 
 The off units of the band bank settled far more slowly while they were held only by a
 diode-connected 0.15/2 um PMOS. Their nodes (``b0n`` and so on) still rose by about 20 mV every 100 ns at
-300 ns (0.77 V at the start, 0.90 V at 300 ns, stage 1 in band 2, by hand). The ring keeps speeding
+300 ns at ss (0.77 V at the start, 0.90 V at 300 ns, stage 1 in band 2, by hand). The ring kept speeding
 up with them, by 0.6 MHz between 150 and 470 ns at ss and by 0.16 MHz between 140 and 300 ns at tt.
 The same device now has its gate on the unit's band bit, so an off plate sits at vdd from the
 start (doc/ring.rst, Bank).
