@@ -367,7 +367,7 @@ def main():
     params, _, _, cpu = model_bench.measure_blocks(folder, vdd, temp)
     c1_f, c2_f = params["c1"], vctrl_capacitance(params, vc0)
 
-    # the cp at the loop's code and vctrl, which the model bench reads at code 32 and vmid
+    # pulses of the cp at the loop's code and vctrl; the model bench's pfd run pulses code 32 at vmid
     cp = cp_at_code(folder, vdd, int(values["icp"]), vc0)
     cpu["cp_code"] = cp["cpu"]
     params.update(cp_parameters(params, cp, int(values["icp"])))
