@@ -147,6 +147,11 @@ The cells that replaced the first loop's were run again at the crossings by thei
      - met
      - met
      - met
+   * - stage with switched bank plates, least gain at wp (row stage_gain_wp, 1)
+     - 1.435
+     - 1.342
+     - 1.391
+     - 1.441
 
 The offsets come from ``signoff sim crossings/ambraq_crossings.toml pfd --corner X`` (doc/loop.rst
 gives the cp bench there as well), and the stage and window figures from ``make crossings
@@ -160,4 +165,6 @@ buffer"`` on the cells of the repaired loop, twelve runs of one thread and 12.6 
 (``scripts/bench_times.py``). The div bench there is the one with the buffer-fed chain at
 1.15 GHz, and the buffer bench the one cut to the six tap cases of row ``duty_taps``. The bias cell
 is the first loop's, and its settling is now counted from the enable at 200 ns, where the first
-table counts from the start of the run.
+table counts from the start of the run. The stage bench was run once more after the bank's off plates were
+switched to vdd (``make crossings CROSSING_BENCHES="stage"``), and every stage row held at all
+four, with the least A0 2.040 and the slowest fast switch-back 2.54 ns.
