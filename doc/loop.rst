@@ -372,14 +372,18 @@ mean offsets of 2.7, 12.6 and -13.5 ps and spurs of -55.5, -53.8 and -59.1 dBc. 
 than the settling run, and its offsets are smaller. We have not found why yet. The slow state of
 ``lock_point`` and the slow cp start are the first places to look.
 
-On the repaired loop (cp of steered drains, linear varactor, window on vctrl) the whole transistor
-loop at tt ran once for 2 us from a start error of 1217 ps (``make loop-full CORNER=tt``, that is
-``signoff sim signoff/ambraq.toml full --corner tt``, 40 CPU minutes). Over its last ten cycles it
-gave a largest phase error of 21.1 ps, a mean offset of -15.0 ps, a drift of the mean error of
-6.4 ps and a spur of -50.0 dBc, at 499.97 MHz. The settling run at tt gives 14.8 ps, -9.6 ps and
-0.065 ps over the last ten of its 4 us. So the two now agree in sign and within 6 ps on the
-offset, and the whole loop, which stops at 2 us, is still creeping back there by about 6 ps over
-ten cycles, where the settling run has had twice the time.
+On the repaired loop (cp of steered drains, linear varactor, window on vctrl, bank plates switched
+to vdd) the whole transistor loop at tt ran once for 2 us from a start error of 1216 ps (``make
+loop-full CORNER=tt`` on commit 07918ed, that is ``signoff sim signoff/ambraq.toml full --corner
+tt``, 39 CPU minutes). Over its last ten cycles it gave a largest phase error of 19.3 ps, a mean
+offset of -11.0 ps, a drift of the mean error of 8.5 ps and a spur of -49.5 dBc, at 499.96 MHz.
+The settling run at tt gives 17.3 ps, +17.3 ps and 0.032 ps over the last ten of its 4 us (CI run of
+07918ed). So the two agree on the size of the error but not on the sign of the offset, 28 ps
+apart, and the whole loop, which stops at 2 us, is still creeping back there by about 8 ps over
+ten cycles, where the settling run has had twice the time. Before the bank's plates were
+switched, the same run (commit 3162300) gave 21.1 ps, -15.0 ps, 6.4 ps and -50.0 dBc against the
+settling run's 14.8 ps and -9.6 ps. Where the settling run's offset comes from, beyond its fitted
+divider edge, is not yet shown.
 
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
 last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
