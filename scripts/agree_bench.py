@@ -169,9 +169,8 @@ def cp_parameters(params, cp, code):
     if icp <= 0:
         raise MeasureError(f"pulse currents of {cp['up'] * 1e6:.2f} and {cp['down'] * 1e6:.2f} uA")
     mismatch = (cp["up"] - cp["down"]) / icp
-    overlap_charge = icp * mismatch * params["pfd_reset_ps"] * 1e-12
     return {"icp_lsb": icp / code, "icp_mismatch": mismatch,
-            "icp_leak": (cp["lock_charge"] - overlap_charge) / REFERENCE_PERIOD}
+            "icp_leak": model_bench.leak_current(cp["lock_charge"], icp, mismatch, params["pfd_reset_ps"])}
 
 
 # Model run

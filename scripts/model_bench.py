@@ -151,9 +151,7 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
     params["icp_mismatch_window"] = max(abs(cp[p]["up"] - cp[p]["down"]) / (0.5 * (cp[p]["up"] + cp[p]["down"]))
                                         for p in POINTS)
     params["pfd_reset_ps"] = min(pfd["up_ps"], pfd["dn_ps"])
-    # charge per cycle in lock: what the mismatch during the overlap does not give is leakage
-    overlap_charge = icp32 * params["icp_mismatch"] * params["pfd_reset_ps"] * 1e-12
-    params["icp_leak"] = (pfd["charge"] - overlap_charge) * REFERENCE_HZ
+    params["icp_leak"] = leak_current(pfd["charge"], icp32, params["icp_mismatch"], params["pfd_reset_ps"])
     params["r"] = cp["lpf_r"]
     params["c1"] = cp["lpf_c1"]
     params["c2"] = cp["lpf_c2"]
@@ -174,6 +172,12 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
     params["fit_rms_ff"] = fit["cv_rms"] * 1e15
     params["bias_settle_ns"] = 1000.0
     return params, sweeps
+
+
+def leak_current(charge, icp, mismatch, reset_ps):
+    """Leakage (A) from the charge into the filter over a locked cycle: what the up/down mismatch
+    during the reset overlap does not give."""
+    return (charge - icp * mismatch * reset_ps * 1e-12) * REFERENCE_HZ
 
 
 def stage_error_pct(ring, predicted):
