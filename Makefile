@@ -1,18 +1,19 @@
 # Ambraq build: leaf netlists from xschem, benches through signoff
 
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := ring_stage cml2cmos duty_det vctrl_window pfd cp lpf bias div2 div456
+CELLS    := ring cml2cmos duty_det vctrl_window pfd cp lpf bias div2 div456
+SYMBOLS  := ring_stage $(CELLS)
 CONFIG   := signoff/ambraq.toml
 CORNER   ?= tt
 PYTHON   ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
+.PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
         kvco ring-curves \
         logic logic-reset logic-bench logic-synth crossings buffer-trim detector-offset
 
-all: netlists
+all: netlists loads gds
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,14 +23,32 @@ netlists: $(NETLISTS)
 # Symbols are committed next to their schematics; this target only remakes them.
 symbols:
 	mkdir -p $(HOME)/.xschem
-	cd xschem && for cell in $(CELLS); do \
+	cd xschem && for cell in $(SYMBOLS); do \
 	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    --command 'xschem make_symbol; xschem exit closewindow force' $$cell.sch; done
 
+# The ring's netlist holds its stage's subcircuit, so xschem/ is on the symbol path.
 build/netlist/%.spice: xschem/%.sch
 	mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
+	  -o $(abspath $(@D)) $<
 	test -s $@
+	! grep -q 'IS MISSING' $@
+
+build/netlist/ring.spice: xschem/ring_stage.sch xschem/ring_stage.sym
+
+# Drawn ring: layout/ring.py writes the GDS from the kit's PCells
+gds: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/ring.py $@
+
+# Buffer and bias as plain subcircuits, for the ring's own configuration, where they are no cells
+loads: build/netlist/loads.spice
+
+build/netlist/loads.spice: build/netlist/cml2cmos.spice build/netlist/bias.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests
