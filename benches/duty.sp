@@ -1,6 +1,5 @@
 * Ambraq duty trim of the four phases by the logic's successive approximation
 
-.include $ROOT/spice/ring.spice
 
 * Band and vctrl where the loop locks at the corner's divide ratio (benches/loop_presets.toml)
 .param band={ratio == 12 ? 1 : ratio == 8 ? 12 : 6}

@@ -1,5 +1,4 @@
 Ambraq closed loop on transistors
-.include ../spice/ring.spice
 .include ../spice/ambraq_top.spice
 
 * preset codes (defaults; loop_bench.py appends the corner's own)

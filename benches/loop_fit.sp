@@ -1,5 +1,4 @@
 Ambraq ring in the preset band, two vctrl levels about vc0, for the oscillator of the settling run
-.include ../spice/ring.spice
 
 * preset (loop_bench.py appends the corner's own) and the level times, from the period at the preset
 .param band=6 vc0=0.6 dv=0.02 period=2n

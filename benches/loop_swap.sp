@@ -1,6 +1,5 @@
 Ambraq loop bring-up with behavioural blocks swapped out one at a time
 .include ../spice/behavioural.spice
-.include ../spice/ring.spice
 
 * swap 0: behavioural oscillator, dividers, PFD and cp around the transistor filter
 * swap 1: transistor cp and bias

@@ -1,6 +1,5 @@
 Ambraq ring for the model's capacitance fit: band code, vctrl, track and fast from sources
 * scripts/model_bench.py writes the sources (vb0..vb3, vctl, vtrack, vfast) and the analysis.
-.include ../spice/ring.spice
 
 * Gear integration: with the trapezoidal rule the tt run at 27 C stopped at 92.5 ns, where the
 * track step and the vctrl ramp share a breakpoint, on a timestep too small at the bias ladder
@@ -13,7 +12,7 @@ xbias vdd vbn vbcp vdd 0 bias
 * vctrl through about 90 ohm, as in the ring bench
 xrctl vcsrc vctrl 0 rppd w=5u l=1.5u b=0 m=1
 
-xring s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 track fast vbn vdd 0 ring
+xring s4n s4p s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 track fast vbn vdd 0 ring
 
 * two buffer inputs on every node; the stage-4 dummies carry trim +16 for the trim LSB
 xbuf0 s1p s1n ph0 0 0 0 0 0 0 vbn vdd 0 cml2cmos

@@ -1,9 +1,9 @@
-Ambraq ring_stage for the model: gain, 45-degree frequency and tracking unit, band and vctrl from sources
+Ambraq ring stage for the model, on the ring opened at its closure: gain, 45-degree frequency and
+* tracking unit, band and vctrl from sources
 * scripts/model_bench.py appends the analyses.
 
 * supply and bias
 vsup vdd 0 {vdd}
-vdut vddut vdd 0
 xbias vdd vbn vbcp vdd 0 bias
 
 * driving stage, its input swept about the output common mode through one RL unit each
@@ -12,11 +12,10 @@ vcm dn 0 {vcm}
 vdif dp dn dc 0 ac 1
 xrp dp drvp 0 rppd w=1u l=5.5u b=0 m=1
 xrn dn drvn 0 rppd w=1u l=5.5u b=0 m=1
-xdrv drvp drvn inp inn vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
 
-* stage under test with its own supply branch, and its loads: next stage and two buffer inputs
-xdut inp inn outp outn vctl band0 band1 band2 band3 track fast vbn vddut 0 ring_stage
-xnext outp outn nextp nextn vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
+* stage 1 drives, stage 2 is measured and stage 3 loads it, with two buffer inputs on each output
+xring drvp drvn inp inn outp outn nextp nextn lastp lastn vctl band0 band1 band2 band3 track fast vbn vdd 0
++ ring
 xbufp outp outn bufp 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xbufn outn outp bufn 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xcbp bufp 0 cap_cmim w=5.77u l=5.77u m=1

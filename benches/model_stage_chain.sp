@@ -1,4 +1,4 @@
-Ambraq ring_stage chain driven by a sine, for the model's wp at the ring's own waveform
+Ambraq ring opened at its closure and driven by a sine, for the model's wp at the ring's own waveform
 * scripts/model_blocks.py (chain_run) sets the sine, the band and vctrl, and appends the analyses.
 
 * supply and bias
@@ -9,12 +9,8 @@ xbias vdd vbn vbcp vdd 0 bias
 vsp inp 0 dc {vdd - 0.25} sin({vdd - 0.25} 0.17 700meg)
 vsn inn 0 dc {vdd - 0.25} sin({vdd - 0.25} -0.17 700meg)
 
-* four stages, every output loaded as a ring node: next stage, two buffer inputs and wire
-xa inp inn ap an vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
-xb ap an bp bn vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
-xc bp bn cp cn vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
-xd cp cn dp dn vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
-xe dp dn ep en vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring_stage
+* the four stages in a chain, every output loaded as a ring node: next stage and two buffer inputs
+xring inp inn ap an bp bn cp cn dp dn vctl band0 band1 band2 band3 0 0 vbn vdd 0 ring
 xbap ap an bap 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xban an ap ban 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xbbp bp bn bbp 0 0 0 0 0 0 vbn vdd 0 cml2cmos
@@ -31,14 +27,6 @@ xccp bcp 0 cap_cmim w=5.77u l=5.77u m=1
 xccn bcn 0 cap_cmim w=5.77u l=5.77u m=1
 xcdp bdp 0 cap_cmim w=5.77u l=5.77u m=1
 xcdn bdn 0 cap_cmim w=5.77u l=5.77u m=1
-cwap ap 0 3f
-cwan an 0 3f
-cwbp bp 0 3f
-cwbn bn 0 3f
-cwcp cp 0 3f
-cwcn cn 0 3f
-cwdp dp 0 3f
-cwdn dn 0 3f
 
 * band code and vctrl
 vb0 band0 0 0

@@ -1,5 +1,4 @@
 Ambraq supply power in lock
-.include ../spice/ring.spice
 .include ../spice/ambraq_top.spice
 
 * preset codes in lock (defaults; loop_bench.py appends the corner's own)

@@ -1,6 +1,5 @@
 * Ambraq quadrature of the four phases without trim
 
-.include $ROOT/spice/ring.spice
 
 * Band and vctrl where the loop locks at the corner's divide ratio (benches/loop_presets.toml)
 .param band={ratio == 12 ? 1 : ratio == 8 ? 12 : 6}

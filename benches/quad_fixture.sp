@@ -15,7 +15,7 @@ vctl vcsrc 0 {vc0}
 xrctl vcsrc vctrl 0 rppd w=5u l=1.5u b=0 m=1
 cw_vctrl vctrl 0 20f
 
-xring s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 0 0 vbn vdd 0 ring
+xring s4n s4p s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 0 0 vbn vdd 0 ring
 
 * Trim codes from offset-binary values as the logic keeps them (32 is code 0). A value of 32 or
 * more gives sign 0, which raises the duty, and magnitude value - 32. Less gives sign 1 and 32 - value.

@@ -1,6 +1,5 @@
 Ambraq ring tuning bands at the window edges
 
-.include $ROOT/spice/ring.spice
 
 * window points
 .param vlo={0.291667*vdd} vmid={0.458333*vdd} vhi={0.625*vdd}

@@ -1,6 +1,5 @@
 Ambraq ring local Kvco at vlo, vmid and vhi in every band, and vctrl load
 
-.include $ROOT/spice/ring.spice
 
 * window points, as in the ring bench
 .param vlo={0.291667*vdd} vmid={0.458333*vdd} vhi={0.625*vdd}

@@ -15,7 +15,7 @@ vctl vcsrc 0 pwl(0 {vc1} {t1} {vc1} {t1+tramp} {vc2} {t2} {vc2} {t2+tramp} {vc3}
 + {t3} {vc3} {t3+tramp} {vc4} {t4} {vc4} {t4+tramp} {vc5} {t5} {vc5} {t5+tramp} {vc6})
 xrctl vcsrc vctrl 0 rppd w=5u l=1.5u b=0 m=1
 
-xring s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 0 0 vbn vdd 0 ring
+xring s4n s4p s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 0 0 vbn vdd 0 ring
 
 * two buffer inputs on every node: phases on stages 1 and 3, divider feed on 2, dummies
 xbuf0 s1p s1n ph0 0 0 0 0 0 0 vbn vdd 0 cml2cmos

@@ -1,8 +1,7 @@
-Ambraq ring_stage gain, swing and tail bias
+Ambraq ring stage gain, swing and tail bias, on the ring opened at its closure
 
 * supply and bias
 vsup vdd 0 {vdd}
-vdut vddut vdd 0
 xbias vdd vbn vbcp vdd 0 bias
 
 * driving stage, one input swept about the output common mode, both through one RL unit
@@ -11,21 +10,20 @@ vcm dn 0 {vcm}
 vdif dp dn dc 0 ac 1
 xrp dp drvp 0 rppd w=1u l=5.5u b=0 m=1
 xrn dn drvn 0 rppd w=1u l=5.5u b=0 m=1
-xdrv drvp drvn inp inn vmid band band band band 0 0 vbn vdd 0 ring_stage
 
 * vctrl at vmid of the window, band 0 or 15
 vmid vmid 0 {0.458333*vdd}
 vband band 0 0
 
-* stage under test with its own supply branch
-xdut inp inn outp outn vmid band band band band track fast vbn vddut 0 ring_stage
+* stage 1 drives, stage 2 is measured and stage 3 loads it; the level above would tie stage 4
+* back to stage 1
+xring drvp drvn inp inn outp outn nextp nextn lastp lastn vmid band band band band track fast vbn vdd 0 ring
 
 * track rises slowly, then falls with fast asserted
 vtrack track 0 pwl(0 0 1u 0 1.0002u {vdd} 72u {vdd} 72.0002u 0)
 vfast fast 0 pwl(0 0 70u 0 70.0002u {vdd})
 
-* next stage and two buffer inputs on each output
-xnext outp outn nextp nextn vmid band band band band 0 0 vbn vdd 0 ring_stage
+* two buffer inputs on each output
 xbufp outp outn bufp 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xbufn outn outp bufn 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xcbp bufp 0 cap_cmim w=5.77u l=5.77u m=1
@@ -35,7 +33,6 @@ xcbn bufn 0 cap_cmim w=5.77u l=5.77u m=1
 set num_threads=1
 
 * Results that outlive an analysis must exist before the first one.
-let itail_ua = -1
 let headroom_v = -1
 let vbn_v = -1
 let vout_cm_v = -1
@@ -46,10 +43,9 @@ let gwp = vector(2)*0 - 1
 let supply = 0
 let pass = 0
 
-* tail current and tail drain voltage at balance
+* tail drain voltage at balance
 op
-let itail_ua = -1e6*i(vdut)
-let headroom_v = v(xdut.tail)
+let headroom_v = v(xring.x2.tail)
 let vbn_v = v(vbn)
 let vout_cm_v = v(outp)
 let supply = v(vdd)
@@ -88,7 +84,7 @@ alter vband dc = 0
 tran 20n 73u 0 50n
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
-let tg = v(xdut.tg)
+let tg = v(xring.x2.tg)
 meas tran rise_start when tg=$&low rise=1
 meas tran rise_end when tg=$&high rise=1
 meas tran fall_start when tg=$&high fall=1
@@ -98,7 +94,6 @@ let fast_ns = (fall_end - fall_start)*1e9
 
 echo a0 = $&a0
 echo swing_v = $&swing_v
-echo itail_ua = $&itail_ua
 echo headroom_v = $&headroom_v
 echo vbn_v = $&vbn_v
 echo vout_cm_v = $&vout_cm_v

@@ -435,7 +435,7 @@ def hold_frequency(result, label):
 
 
 def stage_run(folder, vdd, vmid, track_hz, temps):
-    """Load resistance (swing over tail current) at each temperature, gain and 45-degree frequency
+    """Load resistance (the off output's impedance) at each temperature, gain and 45-degree frequency
     in bands 0, 7 and 15 at vmid, the tracking unit's node capacitance against its gate, and the
     gate's starved ramp."""
     bands = "".join(
@@ -446,14 +446,16 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
         "meas ac a0_now find mg at=10meg\nmeas ac f45_now when ph=-45\nmeas ac g45_now find mg when ph=-45\n"
         f"echo band{b}_a0 = $&a0_now\necho band{b}_f45 = $&f45_now\necho band{b}_gain45 = $&g45_now\n"
         for b in RING_BANDS)
+    # load resistance: the impedance of the off output, with the stage fully switched
     temps_text = "".join(
-        f"option temp = {t:g}\nop\nlet itail = -i(vdut)\necho itail_{k} = $&itail\n"
-        "dc vdif -0.4 0.4 0.8\nlet swing = abs(v(outp)[1] - v(outp)[0])\n"
-        f"echo swing_{k} = $&swing\n"
+        f"option temp = {t:g}\nalter vdif dc = -0.4\nalter @vdif[acmag] = 0\nalter @iprobe[acmag] = 1\n"
+        "ac lin 1 100k 100k\nlet zoff = mag(v(outn))\n"
+        f"echo rl_{k} = $&zoff\n"
+        "alter vdif dc = 0\nalter @vdif[acmag] = 1\nalter @iprobe[acmag] = 0\n"
         for k, t in enumerate(temps))
     targets = [0.30 + 0.04 * k for k in range(13)]
     track_points = "".join(
-        f"setplot $dcplot\nmeas dc tk when tgv={level:.3f}\nalter vtrack dc = $&tk\nop\nlet tgop = v(xdut.tg)\n"
+        f"setplot $dcplot\nmeas dc tk when tgv={level:.3f}\nalter vtrack dc = $&tk\nop\nlet tgop = v(xring.x2.tg)\n"
         "echo track_gate = $&tgop\n"
         f"ac lin 1 {track_hz:.6g} {track_hz:.6g}\nlet cnode = imag(1 / v(outn)) / (2 * pi * {track_hz:.6g})\n"
         "echo track_cap = $&cnode\n"
@@ -467,10 +469,10 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
         + "alter @vdif[acmag] = 0\nalter @iprobe[acmag] = 1\n"
         + "alter vtrack dc = 0\nop\nac lin 1 {0:.6g} {0:.6g}\nlet coff = imag(1 / v(outn)) / (2 * pi * {0:.6g})\n".format(track_hz)
         + "echo track_off = $&coff\n"
-        + "dc vtrack 0 {0} 0.001\nlet tgv = v(xdut.tg)\nset dcplot = $curplot\n".format(vdd)
+        + "dc vtrack 0 {0} 0.001\nlet tgv = v(xring.x2.tg)\nset dcplot = $curplot\n".format(vdd)
         + track_points
         # starved ramp of the gate, then the fast switch-back
-        + "tran 50n 32u 0 50n\nwrdata track_ramp.dat v(xdut.tg)\nlet tgt = v(xdut.tg)\n"
+        + "tran 50n 32u 0 50n\nwrdata track_ramp.dat v(xring.x2.tg)\nlet tgt = v(xring.x2.tg)\n"
         f"meas tran fall_start when tgt={0.9 * vdd:.4f} fall=last\n"
         f"meas tran fall_end when tgt={0.1 * vdd:.4f} fall=last\n"
         "let fast_ns = (fall_end - fall_start) * 1e9\necho track_fast_ns = $&fast_ns\n"
@@ -484,11 +486,10 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
         result[f"gain45_{b}"] = printed(output, f"band{b}_gain45")
     result["rl"] = []
     for k, t in enumerate(temps):
-        swing = printed(output, f"swing_{k}")
-        itail = printed(output, f"itail_{k}")
-        if itail <= 0 or swing <= 0:
-            raise MeasureError(f"stage at {t:g} C: swing {swing} V, tail {itail} A")
-        result["rl"].append((t, swing / itail))
+        rl = printed(output, f"rl_{k}")
+        if rl <= 0:
+            raise MeasureError(f"stage at {t:g} C: load {rl} Ohm")
+        result["rl"].append((t, rl))
     result["track_off"] = printed(output, "track_off")
     result["track_fast_ns"] = printed(output, "track_fast_ns")
     gates = re.findall(r"(?m)^track_gate = (\S+)", output)
@@ -499,8 +500,8 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
     if len(points) < 10:
         raise MeasureError(f"{len(points)} tracking-unit points, the sweep failed")
     result["track_points"] = sorted(points)
-    time, data = measure.read_wrdata(Path(folder) / "track_ramp.dat", ("xdut.tg",))
-    result["track_ramp"] = (time, data["xdut.tg"])
+    time, data = measure.read_wrdata(Path(folder) / "track_ramp.dat", ("xring.x2.tg",))
+    result["track_ramp"] = (time, data["xring.x2.tg"])
     return result
 
 
@@ -538,10 +539,11 @@ def wp_from_lags(points, reach=CHAIN_REACH):
 
 def chain_run(folder, vdd, vmid, temp, swing, guess):
     """wp of the stage at its large-signal waveforms, in bands 0, 7 and 15 at vmid. A differential
-    sine of the ring's swing (`swing`, {band: ring_swing()}) drives a chain of stages, each output
-    loaded as a ring node. The lag of the first stage behind the sine gives the describing-function
-    wp; the lag of the fourth behind the third, which is driven by stage waveforms as in the ring,
-    gives the chain wp. Each is interpolated over runs at CHAIN_FACTORS times `guess` ({band: Hz})."""
+    sine of the ring's swing (`swing`, {band: ring_swing()}) drives the ring opened at its closure,
+    each output loaded as a ring node. The lag of the first stage behind the sine gives the
+    describing-function wp; the lag of the third behind the second, which is driven by stage
+    waveforms as in the ring and loaded by the fourth, gives the chain wp. Each is interpolated
+    over runs at CHAIN_FACTORS times `guess` ({band: Hz})."""
     body = [".control", "set num_threads=1", f"alter vctl dc = {vmid:.4f}"]
     runs = []
     for band in RING_BANDS:
@@ -554,7 +556,7 @@ def chain_run(folder, vdd, vmid, temp, swing, guess):
             body += [f"alter @vsp[sin] = [ {common:.5f} {amplitude / 2:.5f} {f:.6g} ]",
                      f"alter @vsn[sin] = [ {common:.5f} {-amplitude / 2:.5f} {f:.6g} ]",
                      f"tran {step:.4g} {(CHAIN_CYCLES + 0.2) / f:.4g} 0 {step:.4g}",
-                     f"wrdata {name} v(inp) v(inn) v(ap) v(an) v(cp) v(cn) v(dp) v(dn)"]
+                     f"wrdata {name} v(inp) v(inn) v(ap) v(an) v(bp) v(bn) v(cp) v(cn)"]
             runs.append((band, f, name))
     body.append(".endc")
     output, cpu = simulate(folder, "chain", deck("Ambraq model bench: stage chain", "model_stage_chain.sp",
@@ -562,13 +564,13 @@ def chain_run(folder, vdd, vmid, temp, swing, guess):
     result = {"cpu": cpu}
     lags = {band: {"sine": [], "chain": []} for band in RING_BANDS}
     for band, f, name in runs:
-        time, data = measure.read_wrdata(Path(folder) / name, ("inp", "inn", "ap", "an", "cp", "cn", "dp", "dn"))
+        time, data = measure.read_wrdata(Path(folder) / name, ("inp", "inn", "ap", "an", "bp", "bn", "cp", "cn"))
         start, end = (CHAIN_CYCLES - 3) / f, CHAIN_CYCLES / f
         wave = {node: fundamental(time, data[f"{node}p"] - data[f"{node}n"], start, end, 3)
-                for node in ("in", "a", "c", "d")}
+                for node in ("in", "a", "b", "c")}
         lags[band]["sine"].append((f, lag_deg(wave["in"], wave["a"])))
-        lags[band]["chain"].append((f, lag_deg(wave["c"], wave["d"])))
-        result[f"chain_gain_{band}_{f:.0f}"] = abs(wave["d"]) / abs(wave["c"])
+        lags[band]["chain"].append((f, lag_deg(wave["b"], wave["c"])))
+        result[f"chain_gain_{band}_{f:.0f}"] = abs(wave["c"]) / abs(wave["b"])
     for band in RING_BANDS:
         result[f"wp_sine_{band}"] = wp_from_lags(lags[band]["sine"])
         result[f"wp_chain_{band}"] = wp_from_lags(lags[band]["chain"])

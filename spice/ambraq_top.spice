@@ -9,8 +9,8 @@
 * bias
 xbias bias_en vbn vbcp vdd vss bias
 
-* ring, stage 1 gives ph0/ph180 and stage 3 ph90/ph270
-xring s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 track fast vbn vdd vss ring
+* ring, closed here with its one inversion; stage 1 gives ph0/ph180 and stage 3 ph90/ph270
+xring s4n s4p s1p s1n s2p s2n s3p s3n s4p s4n vctrl band0 band1 band2 band3 track fast vbn vdd vss ring
 
 * phase buffers
 xbuf0   s1p s1n ph0   t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 vbn vdd vss cml2cmos
