@@ -88,10 +88,10 @@ T {varactor: PMOS in its own n-well on vctrl, accumulation over the window} 600 
 T {NMOS slice, inverts near vlo} 800 -480 0 0 0.2 0.2 {}
 T {AC-coupled slice at vdd, inverts near vhi; cmim 120 fF, five times its gate} 1000 -680 0 0 0.2 0.2 {}
 T {rhigh about 170k, ten times the slice's reactance at wp} 1200 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C0n model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C0n model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 0 230 0 0 {name=l30 lab=b0n}
-T {bank bit 0: 1 unit, 17 fF} 40 150 0 0 0.2 0.2 {}
+T {bank bit 0: 1 unit, 14 fF, for 6% band overlap on the extracted ring at ss} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MS0n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=b0n}
 C {lab_pin.sym} -20 320 0 0 {name=l32 lab=band0}
@@ -104,10 +104,10 @@ C {lab_pin.sym} 180 200 0 0 {name=l36 lab=band0}
 C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=vdd}
 T {pull-up gated by the band bit: an off plate held at vdd through about 140k, far above the unit at wp} 240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1n model=cap_cmim w=3.3u l=3.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1n model=cap_cmim w=3.0u l=3.0u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 400 230 0 0 {name=l40 lab=b1n}
-T {bank bit 1: 2 units, 17 fF each} 440 150 0 0 0.2 0.2 {}
+T {bank bit 1: 2 units, 14 fF each} 440 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MS1n l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 0 {name=l41 lab=b1n}
 C {lab_pin.sym} 380 320 0 0 {name=l42 lab=band1}
@@ -118,10 +118,10 @@ C {lab_pin.sym} 620 230 0 0 {name=l45 lab=b1n}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=band1}
 C {lab_pin.sym} 620 170 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2n model=cap_cmim w=3.3u l=3.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2n model=cap_cmim w=3.0u l=3.0u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} 800 230 0 0 {name=l50 lab=b2n}
-T {bank bit 2: 4 units, 17 fF each} 840 150 0 0 0.2 0.2 {}
+T {bank bit 2: 4 units, 14 fF each} 840 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MS2n l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 0 {name=l51 lab=b2n}
 C {lab_pin.sym} 780 320 0 0 {name=l52 lab=band2}
@@ -132,10 +132,10 @@ C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=b2n}
 C {lab_pin.sym} 980 200 0 0 {name=l56 lab=band2}
 C {lab_pin.sym} 1020 170 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l58 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C3n model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C3n model=cap_cmim w=3.0u l=3.0u m=8 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} 1200 230 0 0 {name=l60 lab=b3n}
-T {bank bit 3: 8 units, 17 fF each} 1240 150 0 0 0.2 0.2 {}
+T {bank bit 3: 8 units, 14 fF each} 1240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=MS3n l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 0 {name=l61 lab=b3n}
 C {lab_pin.sym} 1180 320 0 0 {name=l62 lab=band3}
@@ -146,10 +146,10 @@ C {lab_pin.sym} 1420 230 0 0 {name=l65 lab=b3n}
 C {lab_pin.sym} 1380 200 0 0 {name=l66 lab=band3}
 C {lab_pin.sym} 1420 170 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C4n model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C4n model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l69 lab=outn}
 C {lab_pin.sym} 1600 230 0 0 {name=l70 lab=tn}
-T {tracking unit, 17 fF} 1640 150 0 0 0.2 0.2 {}
+T {tracking unit, one bank unit, 14 fF} 1640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 320 0 0 {name=MS4n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 0 {name=l71 lab=tn}
 C {lab_pin.sym} 1580 320 0 0 {name=l72 lab=tg}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1820 230 0 0 {name=l75 lab=tn}
 C {lab_pin.sym} 1780 200 0 0 {name=l76 lab=tg}
 C {lab_pin.sym} 1820 170 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1820 200 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C0p model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C0p model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 0 830 0 0 {name=l80 lab=b0p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=MS0p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 220 830 0 0 {name=l85 lab=b0p}
 C {lab_pin.sym} 180 800 0 0 {name=l86 lab=band0}
 C {lab_pin.sym} 220 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 220 800 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C1p model=cap_cmim w=3.3u l=3.3u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C1p model=cap_cmim w=3.0u l=3.0u m=2 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l89 lab=outp}
 C {lab_pin.sym} 400 830 0 0 {name=l90 lab=b1p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 920 0 0 {name=MS1p l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 620 830 0 0 {name=l95 lab=b1p}
 C {lab_pin.sym} 580 800 0 0 {name=l96 lab=band1}
 C {lab_pin.sym} 620 770 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 620 800 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C2p model=cap_cmim w=3.3u l=3.3u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C2p model=cap_cmim w=3.0u l=3.0u m=4 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l99 lab=outp}
 C {lab_pin.sym} 800 830 0 0 {name=l100 lab=b2p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 920 0 0 {name=MS2p l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1020 830 0 0 {name=l105 lab=b2p}
 C {lab_pin.sym} 980 800 0 0 {name=l106 lab=band2}
 C {lab_pin.sym} 1020 770 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C3p model=cap_cmim w=3.3u l=3.3u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C3p model=cap_cmim w=3.0u l=3.0u m=8 spiceprefix=X}
 C {lab_pin.sym} 1200 770 0 0 {name=l109 lab=outp}
 C {lab_pin.sym} 1200 830 0 0 {name=l110 lab=b3p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 920 0 0 {name=MS3p l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1420 830 0 0 {name=l115 lab=b3p}
 C {lab_pin.sym} 1380 800 0 0 {name=l116 lab=band3}
 C {lab_pin.sym} 1420 770 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1420 800 0 0 {name=l118 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C4p model=cap_cmim w=3.3u l=3.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C4p model=cap_cmim w=3.0u l=3.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 770 0 0 {name=l119 lab=outp}
 C {lab_pin.sym} 1600 830 0 0 {name=l120 lab=tp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 920 0 0 {name=MS4p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
