@@ -283,10 +283,11 @@ Y_N1 = 25.6
 C1 = channel(28.4, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb",
                     "b0", "b1", "b2", "b3", "t"])
 Y_PAIR = 36.0
-C2 = channel(41.2, ["Lp", "Ln", "Up", "Un", "xon", "xop", "vg"])
-Y_U1 = 46.0
-C3 = channel(52.8, ["vctrl", "vdd", "vss"])
-Y_BANK = 55.2        # lowest MIM of the bank
+# ring wires 1.5 apart, so that the two outputs of a stage couple little
+C2 = {"Lp": 41.0, "Ln": 42.5, "Up": 44.0, "Un": 45.5, "xop": 47.0, "xon": 48.5, "o": 49.7, "vg": 50.9}
+Y_U1 = 52.1
+C3 = channel(58.9, ["vctrl", "vdd", "vss"])
+Y_BANK = 61.3        # lowest MIM of the bank
 UNIT = 3.3
 UNIT_PITCH = 4.8
 BANK_X = 10.2        # inner MIM edge of the bank, 0.6 clear of the TopMetal1 spine
@@ -361,11 +362,11 @@ class Stage:
 
         # load, varactor, NMOS slice and AC slice
         r_lo, r_hi = resistor(d, kit, "rppd", 1.0, 5.5, (10.0, Y_U1), mirror)
-        self.connect(out, r_lo, C2["xo" + side])
+        self.connect(out, r_lo, C2["o"])
         self.connect("vdd", r_hi, C3["vdd"])
         var = mos(d, kit, "pmos", 22.0, 1.0, 4, (at(13.0), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
-        self.connect(out, var["G"], C2["xo" + side])
+        self.connect(out, var["G"], C2["o"])
         self.connect("vctrl", var["S"][0], C3["vctrl"])
         self.connect("vctrl", var["S"][1], C3["vctrl"])
         tie = tap(d, kit, "ntap1", (20.0, Y_U1 + 1.0), mirror)
@@ -374,7 +375,7 @@ class Stage:
         d.box("nwell", at(well.left), well.bottom, at(well.right), well.top)
         mnn = mos(d, kit, "nmos", 1.5, 1.0, 1, (at(23.5), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
-        self.connect(out, mnn["G"], C2["xo" + side])
+        self.connect(out, mnn["G"], C2["o"])
         self.connect("vctrl", mnn["S"][0], C3["vctrl"])
         man = mos(d, kit, "nmos", 1.6, 1.0, 1, (at(26.5), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
@@ -406,7 +407,7 @@ class Stage:
             d.box("tm1", reach.left, reach.bottom, reach.right, reach.top, out)
         y_spine = Y_BANK + UNIT / 2
         d.via("m5", at(TAP), y_spine, out)
-        d.link(out, at(TAP), [C2["U" + side], C2["xo" + side]], top=y_spine)
+        d.link(out, at(TAP), [C2["U" + side], C2["xo" + side], C2["o"]], top=y_spine)
 
         # bias resistor of the AC slice, along the outer edge
         rh_lo, rh_hi = resistor(d, kit, "rhigh", 0.5, 60.0, (HALF - 1.5, Y_CAC + 9.0 - 60.0), mirror)
