@@ -284,7 +284,7 @@ C1 = channel(28.4, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb",
                     "b0", "b1", "b2", "b3", "t"])
 Y_PAIR = 36.0
 # ring wires 1.5 apart, so that the two outputs of a stage couple little
-C2 = {"Lp": 41.0, "Ln": 42.5, "Up": 44.0, "Un": 45.5, "xop": 47.0, "xon": 48.5, "o": 49.7, "vg": 50.9}
+C2 = {"Lp": 41.0, "Ln": 42.5, "Up": 44.0, "Un": 45.5, "xop": 47.0, "xon": 48.5, "o": 49.7, "vg": 51.2}
 Y_U1 = 52.1
 C3 = channel(58.9, ["vctrl", "vdd", "vss"])
 Y_BANK = 61.3        # lowest MIM of the bank
