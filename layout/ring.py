@@ -262,7 +262,7 @@ def mim(d, kit, size, origin, mirror=False):
 # side is its mirror image. Rows and channels from the bottom up:
 #   C_-2 / P0' (driver PMOS) / C_-1 / P0 (pull-ups, MB2) / B0 buses / N1 (tail, switches, driver
 #   NMOS) / C1 / pair / C2 (stage-to-stage pair) / U1 (loads, varactors) / C3 / bank and AC cap
-STAGE = 88.0
+STAGE = 66.0
 HALF = STAGE / 2
 TAP = 8.5            # output spine and input drop, each side of the axis
 JOG = HALF - TAP     # where a stage-to-stage wire steps from its upper to its lower track
@@ -275,28 +275,35 @@ def channel(base, names):
 
 C_M2 = channel(0.6, ["nb", "rampp", "trackb", "tg", "trackd", "fastb"])
 Y_P0B = 4.5
-C_M1 = channel(8.3, ["vdd", "pb", "track", "trackb", "fast", "rampp", "trackd", "fastb",
-                     "b0", "b1", "b2", "b3", "t"])
-Y_P0 = 16.3
-B0 = channel(18.6, ["vdd", "band0", "band1", "band2", "band3", "tg", "track", "fast", "vbn", "vss"])
-Y_N1 = 25.6
-C1 = channel(28.4, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb",
-                    "b0", "b1", "b2", "b3", "t"])
-Y_PAIR = 36.0
+C_M1 = channel(8.3, ["vdd", "pb", "track", "trackb", "fast", "rampp", "trackd", "fastb"])
+Y_P0 = 13.3
+B0 = channel(15.6, ["vdd", "tg", "track", "fast", "vbn", "vss"])
+Y_N1 = 20.2
+C1 = channel(23.0, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb"])
+Y_PAIR = 27.6
 # ring wires 1.5 apart, so that the two outputs of a stage couple little
-C2 = {"Lp": 41.0, "Ln": 42.5, "Up": 44.0, "Un": 45.5, "xop": 47.0, "xon": 48.5, "o": 49.7, "vg": 51.2}
-Y_U1 = 52.1
-C3 = channel(58.9, ["vctrl", "vdd", "vss"])
-Y_BANK = 61.3        # lowest MIM of the bank
+C2 = {"Lp": 32.6, "Ln": 34.1, "Up": 35.6, "Un": 37.1, "xop": 38.6, "xon": 40.1, "o": 41.3, "vg": 42.8}
+Y_U1 = 43.7
+C3 = channel(50.5, ["vctrl", "vdd", "vss"])
+Y_SPINE = 47.0       # where the output spine steps up to TopMetal1
 UNIT = 3.3
 UNIT_PITCH = 4.8
 BANK_X = 10.2        # inner MIM edge of the bank, 0.6 clear of the TopMetal1 spine
-Y_CAC = Y_BANK + 4 * UNIT_PITCH   # AC coupling cap above the bank
+Y_CAC = 53.0         # AC coupling cap, above C3
+
+# the bank's switches right under it, so that its lower plates stay short:
+#   CLp / pull-ups / CB buses / switches / CLn / bank
+CLP = channel(63.4, ["b0", "b1", "b2", "b3", "t"])
+Y_PULL = 66.6
+CB = channel(69.2, ["vdd", "band0", "band1", "band2", "band3", "tg", "vss"])
+Y_SW = 74.4
+CLN = channel(76.2, ["b0", "b1", "b2", "b3", "t"])
+Y_BANK = 79.6        # lowest MIM of the bank
 GLOBAL = {"vdd", "vss", "vctrl", "band0", "band1", "band2", "band3", "track", "fast", "vbn"}
 
 # bank rows from the bottom, columns from the axis out; each unit's lower plate
-BANK = [["b3"] * 4, ["b3"] * 4, ["b2"] * 4, ["b1", "b1", "b0", "t"]]
-DROPS = {"b1": 17.5, "b2": 24.5, "b3": 25.5, "b0": 21.0, "t": 27.2}
+BANK = [["b1", "b1", "b0", "t"], ["b2"] * 4, ["b3"] * 4, ["b3"] * 4]
+DROPS = {"b1": 18.4, "b2": 16.0, "b3": 13.5, "b0": 21.5, "t": 26.2}
 
 
 def walk(start, widths):
@@ -338,6 +345,10 @@ class Stage:
         for name in ("vctrl", "vdd", "vss"):
             d.track_at(name, C3[name], -HALF + PAD / 2)
             d.track_at(name, C3[name], HALF - PAD / 2)
+        for name, y in CB.items():
+            if name in GLOBAL:
+                d.track_at(name, y, -HALF + PAD / 2)
+                d.track_at(name, y, HALF - PAD / 2)
         d.finish_tracks()
         return d
 
@@ -399,62 +410,59 @@ class Stage:
         plates.append(mim(d, kit, 9.0, (BANK_X, Y_CAC), mirror))
         d.box("m5", at(BANK_X - 0.6), Y_CAC - 0.6, at(BANK_X + 9.6), Y_CAC + 9.6, vg)
 
-        # upper plates: a TopMetal1 spine beside the bank and a bar to each row of plates
-        spine = pya.DBox(at(TAP - 0.82), Y_BANK + 0.39, at(TAP + 0.82), plates[-1].top)
+        # upper plates: a TopMetal1 spine beside the bank and a bar to each plate
+        top = max(plate.top for plate in plates)
+        spine = pya.DBox(at(TAP - 0.82), Y_SPINE - 0.82, at(TAP + 0.82), top)
         d.box("tm1", spine.left, spine.bottom, spine.right, spine.top, out)
         for plate in plates:
             reach = plate + pya.DBox(spine.center().x, plate.bottom, spine.center().x, plate.top)
             d.box("tm1", reach.left, reach.bottom, reach.right, reach.top, out)
-        y_spine = Y_BANK + UNIT / 2
-        d.via("m5", at(TAP), y_spine, out)
-        d.link(out, at(TAP), [C2["U" + side], C2["xo" + side], C2["o"]], top=y_spine)
+        d.via("m5", at(TAP), Y_SPINE, out)
+        d.link(out, at(TAP), [C2["U" + side], C2["xo" + side], C2["o"]], top=Y_SPINE)
 
-        # bias resistor of the AC slice, along the outer edge
+        # bias resistor of the AC slice, along the outer edge up to the AC cap
         rh_lo, rh_hi = resistor(d, kit, "rhigh", 0.5, 60.0, (HALF - 1.5, Y_CAC + 9.0 - 60.0), mirror)
-        self.connect("vdd", rh_lo, B0["vdd"])
+        self.connect("vdd", rh_lo, C_M1["vdd"])
         d.stack("m1", "m5", rh_hi[0], rh_hi[1], vg)
         d.box("m5", at(BANK_X + 9.0), rh_hi[1] - 0.4, rh_hi[0], rh_hi[1] + 0.4, vg)
         d.link(vg, at(12.0), [C2["vg"]], top=Y_CAC - 0.3)
 
-        # switches in N1 and pull-ups in P0, each pair beside its group's drop
-        widths = {"b3": 4.38, "b2": 2.34, "b1": 1.32, "b0": 0.81, "t": 0.81}
-        sizes = {"b3": (8.0, 8), "b2": (4.0, 4), "b1": (2.0, 2), "b0": (1.0, 1), "t": (1.0, 1)}
+        # pull-ups, buses and switches under the bank, each pair near its group's drop
         order = ["b3", "b2", "b1", "b0", "t"]
-        n1_start = 23.8
-        origins = walk(n1_start, [widths[n] for n in order] + [0.78])
-        for name, x0 in zip(order, origins):
-            w, ng = sizes[name]
-            sw = mos(d, kit, "nmos", w, 0.13, ng, (at(x0), Y_N1), mirror,
-                     source="bottom", gate="bottom")
-            gate_net = "tg" if name == "t" else "band" + name[1]
-            self.connect(gate_net, sw["G"], B0[gate_net])
-            self.connect("vss", sw["S"][0], B0["vss"])
-            self.connect(name + side, sw["D"][0], C1[name])
-        sub = tap(d, kit, "ptap1", (origins[-1], Y_N1), mirror)
-        self.connect("vss", sub, B0["vss"])
-
         pull = {"b3": (0.15, 2.0), "b2": (0.15, 2.0), "b1": (0.15, 2.0), "b0": (0.15, 2.0),
                 "t": (0.3, 0.5)}
         pwidths = {"b3": 2.74, "b2": 2.74, "b1": 2.74, "b0": 2.74, "t": 0.98}
-        p0_start = 16.4
-        origins = walk(p0_start, [pwidths[n] for n in order] + [1.0])
+        origins = walk(10.4, [pwidths[n] for n in order] + [1.0])
         for name, x0 in zip(order, origins):
             w, l = pull[name]
-            pu = mos(d, kit, "pmos", w, l, 1, (at(x0), Y_P0), mirror,
-                     source="top", gate="top")
+            pu = mos(d, kit, "pmos", w, l, 1, (at(x0), Y_PULL), mirror, source="top", gate="top")
             gate_net = "tg" if name == "t" else "band" + name[1]
-            self.connect(gate_net, pu["G"], B0[gate_net])
-            self.connect("vdd", pu["S"][0], B0["vdd"])
-            self.connect(name + side, pu["D"][0], C_M1[name])
-        tie = tap(d, kit, "ntap1", (origins[-1] + 0.5, Y_P0 - 0.2), mirror)
-        self.connect("vdd", tie, B0["vdd"])
+            self.connect(gate_net, pu["G"], CB[gate_net])
+            self.connect("vdd", pu["S"][0], CB["vdd"])
+            self.connect(name + side, pu["D"][0], CLP[name])
+        tie = tap(d, kit, "ntap1", (origins[-1] + 0.5, Y_PULL - 0.2), mirror)
+        self.connect("vdd", tie, CB["vdd"])
+        d.box("nwell", at(9.6), Y_PULL - 0.7, at(origins[-1] + 1.9), Y_PULL + 2.0)
 
+        widths = {"b3": 4.38, "b2": 2.34, "b1": 1.32, "b0": 0.81, "t": 0.81}
+        sizes = {"b3": (8.0, 8), "b2": (4.0, 4), "b1": (2.0, 2), "b0": (1.0, 1), "t": (1.0, 1)}
+        origins = walk(10.4, [widths[n] for n in order] + [0.78])
+        for name, x0 in zip(order, origins):
+            w, ng = sizes[name]
+            sw = mos(d, kit, "nmos", w, 0.13, ng, (at(x0), Y_SW), mirror,
+                     source="bottom", gate="bottom")
+            gate_net = "tg" if name == "t" else "band" + name[1]
+            self.connect(gate_net, sw["G"], CB[gate_net])
+            self.connect("vss", sw["S"][0], CB["vss"])
+            self.connect(name + side, sw["D"][0], CLN[name])
+        sub = tap(d, kit, "ptap1", (origins[-1], Y_SW), mirror)
+        self.connect("vss", sub, CB["vss"])
+
+        # each group's plate down through both channels
         for name, x in DROPS.items():
-            rows = [r for r, names in enumerate(BANK) if name in names]
-            y = Y_BANK + rows[-1] * UNIT_PITCH + UNIT / 2
-            if name == "b3":
-                y = Y_BANK + UNIT / 2
-            d.link(name + side, at(x), [C_M1[name], C1[name]], top=y)
+            row = min(r for r, names in enumerate(BANK) if name in names)
+            y = Y_BANK + row * UNIT_PITCH + UNIT / 2
+            d.link(name + side, at(x), [CLP[name], CLN[name]], top=y)
 
     # tail and the tracking driver, on the axis
     def center(self):
@@ -590,7 +598,7 @@ class Stage:
         d.box("m5", -size / 2 - 0.6, y - 0.6, size / 2 + 0.6, y + size + 0.6, "vss")
         d.box("tm1", -0.82, y - 2.2, 0.82, plate.bottom + 1.0, "tg")
         d.via("m5", 0.0, y - 1.6, "tg")
-        d.link("tg", 0.0, [C_M2["tg"], B0["tg"]], top=y - 1.6)
+        d.link("tg", 0.0, [C_M2["tg"], B0["tg"], CB["tg"]], top=y - 1.6)
         d.box("m5", -4.0, y - 1.4, -2.0, y - 0.6, "vss")
         d.link("vss", -3.0, [B0["vss"]], top=y - 1.0)
 
@@ -610,10 +618,11 @@ class Stage:
 
 
 # ring: four stages side by side, the closure left to the level above
-ENDS = {"vdd": [C_M1["vdd"], B0["vdd"], C3["vdd"]], "vss": [B0["vss"], C3["vss"]],
+ENDS = {"vdd": [C_M1["vdd"], B0["vdd"], C3["vdd"], CB["vdd"]],
+        "vss": [B0["vss"], C3["vss"], CB["vss"]],
         "track": [C_M1["track"], B0["track"]], "fast": [C_M1["fast"], B0["fast"]]}
-LABELS = {name: B0[name] for name in ("band0", "band1", "band2", "band3", "vbn", "vss", "vdd",
-                                       "track", "fast")}
+LABELS = {name: B0[name] for name in ("vbn", "vss", "vdd", "track", "fast")}
+LABELS.update({name: CB[name] for name in ("band0", "band1", "band2", "band3")})
 LABELS["vctrl"] = C3["vctrl"]
 
 
@@ -693,8 +702,8 @@ def main(path):
         print("spacing:", fault)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
-    print(f"{path}: {4 * STAGE + 2 * 3.5:.1f} x {top.cell.dbbox().height():.1f} um,"
-          f" {len(faults)} spacing faults")
+    box = top.cell.dbbox()
+    print(f"{path}: {box.width():.1f} x {box.height():.1f} um, {len(faults)} spacing faults")
     return 1 if faults else 0
 
 
