@@ -513,3 +513,33 @@ Attempt 2: the reference through a copy of the averager (duty, buffer, ss, tt an
    ``ss``, ``ff``). This cell is kept. The comparator decides 0.32 ns after the clock's
    mid-point at tt (0.47 ns ss, 0.24 ns ff), against 0.18, 0.26 and 0.13 ns before. The logic
    registers ``duty_hi`` at the next reference edge, 20 ns later.
+
+Ring layout
+-----------
+
+AC slice gate left open (signoff run signoff/ring.toml --only drc,lvs)
+   The TopMetal1 strip to the ramp cap's upper plate stopped 0.04 um short of it, because the
+   cmim PCell keeps its TopMetal1 0.43 um inside a 12.2 um MIM but 0.39 um inside a 3.3 um one
+   and 0.09 um inside a 9 um one. LVS found tg split from the cap. The script now reads each
+   plate from the PCell and laps the strip onto it.
+
+NMOS capacitors with one side open (same run)
+   The source bar of a one-finger MOS capacitor covered only its source stripe, so the drain's
+   link to it landed on nothing and vctrl lacked 16 source/drain terminals. The bar now spans the
+   drain stripe too.
+
+Outputs coupled by 15.4 fF (signoff extract signoff/ring.toml ring)
+   With the stage-to-stage tracks at 0.6 um pitch each output had 46.3 fF (p) and 43.9 fF (n) of
+   wiring, 15.4 fF of it to the other output, and the outp side saw the AC slice's gate track as a
+   neighbour that the outn side did not. The tracks went to 1.5 um apart, the loads and varactors
+   got their own local output track, and the order of the tracks was balanced. The two outputs
+   then read 34.30 and 34.24 fF, 4.07 fF of it between them.
+
+Band 0 slowed by the bank's lower plates (hand runs of the ring fixture, ss, 1.14 V, 125 C)
+   With the switches and pull-ups in the bottom rows, each bit's lower plate ran 50 to 65 um down
+   on Metal4 and carried 10 to 23 fF of wiring. In band 0 these plates hang on the pull-ups, so the
+   wiring loads the ring node through the units. Band 0 at 0.625 vdd ran at 623 MHz on the
+   extracted ring, 700 MHz with the lower plates' wiring to other nets removed from the netlist and
+   732 MHz with the ring nodes' wiring removed. The switches and pull-ups moved right under the
+   bank and the stage narrowed from 88 to 66 um. The lower plates now carry 4 to 14 fF, and the
+   same run gives 653 MHz.

@@ -152,7 +152,7 @@ def mos(d, kit, kind, w, l, ng, origin, mirror=False, source="bottom", gate="bot
     trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(*origin))
     d.place(pcell, trans)
 
-    stripes = [b for b in kit.boxes(pcell, "m1")]
+    stripes = kit.boxes(pcell, "m1")
     poly = kit.boxes(pcell, "poly")
     m_lo, m_hi = stripes[0].bottom, stripes[0].top
     p_lo, p_hi = min(b.bottom for b in poly), max(b.top for b in poly)
@@ -259,9 +259,9 @@ def mim(d, kit, size, origin, mirror=False):
 
 
 # Floorplan of one stage, um. The stage axis is x = 0; the outp side is drawn at +x and the outn
-# side is its mirror image. Rows and channels from the bottom up:
-#   C_-2 / P0' (driver PMOS) / C_-1 / P0 (pull-ups, MB2) / B0 buses / N1 (tail, switches, driver
-#   NMOS) / C1 / pair / C2 (stage-to-stage pair) / U1 (loads, varactors) / C3 / bank and AC cap
+# side is its mirror image. Rows and channels from the bottom up (doc/layout.rst):
+#   C_M2 / driver PMOS / C_M1 / MB2 / B0 buses / tail and driver NMOS / C1 / pair / C2 ring wires /
+#   loads and varactors / C3 / AC cap / CLP / pull-ups / CB buses / switches / CLN / bank
 STAGE = 66.0
 HALF = STAGE / 2
 TAP = 8.5            # output spine and input drop, each side of the axis
@@ -319,12 +319,6 @@ class Stage:
     def __init__(self, layout, kit):
         self.d = Drawing(layout, "ring_stage")
         self.kit = kit
-
-    def net(self, role, side):
-        """Net of a half-stage role on side 'p' (+x) or 'n' (-x)."""
-        if role in GLOBAL or role in ("tg", "tail"):
-            return role
-        return role + side
 
     def connect(self, net, pin, y):
         self.d.stub(net, pin, y)
@@ -472,7 +466,6 @@ class Stage:
         self.connect("vbn", tail["G"], B0["vbn"])
         self.connect("tail", tail["D"][3], C1["tail"])
         self.connect("tail", tail["D"][4], C1["tail"])
-        # the rest is placed in the sections below (driver)
         self.driver()
 
     def driver(self):
