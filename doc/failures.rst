@@ -539,7 +539,7 @@ Band 0 slowed by the bank's lower plates (hand runs of the ring fixture, ss, 1.1
    With the switches and pull-ups in the bottom rows, each bit's lower plate ran 50 to 65 um down
    on Metal4 and carried 10 to 23 fF of wiring. In band 0 these plates hang on the pull-ups, so the
    wiring loads the ring node through the units. Band 0 at 0.625 vdd ran at 623 MHz on the
-   extracted ring, 700 MHz with the lower plates' wiring to other nets removed from the netlist and
-   732 MHz with the ring nodes' wiring removed. The switches and pull-ups moved right under the
-   bank and the stage narrowed from 88 to 66 um. The lower plates now carry 4 to 14 fF, and the
-   same run gives 653 MHz.
+   extracted ring. With the lower plates' capacitors to every net but the bank and the ring nodes
+   deleted from the netlist it ran at 698 MHz, and with the ring nodes' wiring deleted at
+   732 MHz. The switches and pull-ups moved right under the bank and the stage narrowed from 88
+   to 66 um. The lower plates now carry 4 to 14 fF, and the same run gives 653 MHz.
