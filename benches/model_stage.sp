@@ -22,15 +22,15 @@ xcbp bufp 0 cap_cmim w=5.77u l=5.77u m=1
 xcbn bufn 0 cap_cmim w=5.77u l=5.77u m=1
 
 * band code and vctrl; with fast held (its DC value), tg follows track. In the transient the
-* unit ramps on through the starved driver and switches back through the fast one at 30 us.
+* unit ramps on through the starved driver and switches back through the fast one at 45 us.
 vb0 band0 0 0
 vb1 band1 0 0
 vb2 band2 0 0
 vb3 band3 0 0
 * vctrl at vmid; the model bench sets it again from the ring bench's window
 vctl vctl 0 {vdd/2}
-vtrack track 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 30u {vdd} 30.0002u 0)
-vfast fast 0 dc {vdd} pwl(0 0 30u 0 30.0002u {vdd})
+vtrack track 0 dc 0 pwl(0 0 1u 0 1.0002u {vdd} 45u {vdd} 45.0002u 0)
+vfast fast 0 dc {vdd} pwl(0 0 45u 0 45.0002u {vdd})
 
 * probe current into outn, for the node capacitance
 iprobe 0 outn dc 0 ac 0

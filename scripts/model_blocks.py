@@ -25,7 +25,7 @@ RING_BANDS = (0, 7, 15)
 TRIM_TEST_CODE = 16
 EXTREME_TEMPS = (-40.0, 125.0)
 TRACK_EDGE = 1.0001e-6
-FAST_EDGE = 30.0001e-6
+FAST_EDGE = 45.0001e-6
 
 
 # Decks
@@ -41,6 +41,14 @@ def header(folder, temp=None):
     path = Path(folder) / f"header_{temp:g}.spice"
     path.write_text(text)
     return str(path)
+
+
+def ring_net(stage, net):
+    """Name of a net inside one stage of the ring instance xring: the extracted ring is flat and
+    joins the levels with an underscore (x2_tg), the schematic keeps them (x2.tg)."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    flat = re.search(rf"(?m)^\S+\s.*\bx{stage}_{net}\b", text) is not None
+    return f"xring.x{stage}_{net}" if flat else f"xring.x{stage}.{net}"
 
 
 def deck(title, fixture, body, header_path):
@@ -454,8 +462,9 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
         "alter vdif dc = 0\nalter @vdif[acmag] = 1\nalter @iprobe[acmag] = 0\n"
         for k, t in enumerate(temps))
     targets = [0.30 + 0.04 * k for k in range(13)]
+    tg = ring_net(2, "tg")
     track_points = "".join(
-        f"setplot $dcplot\nmeas dc tk when tgv={level:.3f}\nalter vtrack dc = $&tk\nop\nlet tgop = v(xring.x2.tg)\n"
+        f"setplot $dcplot\nmeas dc tk when tgv={level:.3f}\nalter vtrack dc = $&tk\nop\nlet tgop = v({tg})\n"
         "echo track_gate = $&tgop\n"
         f"ac lin 1 {track_hz:.6g} {track_hz:.6g}\nlet cnode = imag(1 / v(outn)) / (2 * pi * {track_hz:.6g})\n"
         "echo track_cap = $&cnode\n"
@@ -469,10 +478,10 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
         + "alter @vdif[acmag] = 0\nalter @iprobe[acmag] = 1\n"
         + "alter vtrack dc = 0\nop\nac lin 1 {0:.6g} {0:.6g}\nlet coff = imag(1 / v(outn)) / (2 * pi * {0:.6g})\n".format(track_hz)
         + "echo track_off = $&coff\n"
-        + "dc vtrack 0 {0} 0.001\nlet tgv = v(xring.x2.tg)\nset dcplot = $curplot\n".format(vdd)
+        + "dc vtrack 0 {0} 0.001\nlet tgv = v({1})\nset dcplot = $curplot\n".format(vdd, tg)
         + track_points
         # starved ramp of the gate, then the fast switch-back
-        + "tran 50n 32u 0 50n\nwrdata track_ramp.dat v(xring.x2.tg)\nlet tgt = v(xring.x2.tg)\n"
+        + f"tran 50n 47u 0 50n\nwrdata track_ramp.dat v({tg})\nlet tgt = v({tg})\n"
         f"meas tran fall_start when tgt={0.9 * vdd:.4f} fall=last\n"
         f"meas tran fall_end when tgt={0.1 * vdd:.4f} fall=last\n"
         "let fast_ns = (fall_end - fall_start) * 1e9\necho track_fast_ns = $&fast_ns\n"
@@ -500,8 +509,8 @@ def stage_run(folder, vdd, vmid, track_hz, temps):
     if len(points) < 10:
         raise MeasureError(f"{len(points)} tracking-unit points, the sweep failed")
     result["track_points"] = sorted(points)
-    time, data = measure.read_wrdata(Path(folder) / "track_ramp.dat", ("xring.x2.tg",))
-    result["track_ramp"] = (time, data["xring.x2.tg"])
+    time, data = measure.read_wrdata(Path(folder) / "track_ramp.dat", (tg,))
+    result["track_ramp"] = (time, data[tg])
     return result
 
 
