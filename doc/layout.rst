@@ -69,6 +69,12 @@ thus translations of each other, 69 um long with one step each. The cost is that
 drains cross the axis, on two tracks of equal length. The ring wires keep 1.5 um between tracks,
 because at 0.6 um the two outputs of a stage coupled by 15.4 fF.
 
+The two outputs of a stage still run side by side in that channel and couple by 3.35 fF. Orders of
+the channel's tracks that keep them apart were tried: they ran band 0 1.2 to 2.0% faster in the
+hand runs below (660.4 and 665.9 MHz at ss), but left the two outputs 1.0 to 2.7% apart in wiring
+and unequal in their coupling to the neighbouring stages. The side-by-side order is kept, because
+the outputs' symmetry sets quadrature.
+
 The ring nodes stay in the middle of the stage. The supply and control buses run in their own
 channels below the pair and below the bank, and the ring wires cross them only where the output
 spines climb to the bank.
@@ -140,11 +146,26 @@ s4p and inn do not, so the closure should add more wire on the s4p side.
 The lower plates of the bank carry 5.3 (b0), 7.2 (b1), 12.6 (b2), 13.9 (b3) and 4.2 fF (tracking
 unit) of wiring each, vctrl 98 fF and tg 42 fF (stage 2's outp side, same run).
 
-In a hand run of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers)
-on the extracted ring, band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, the ring ran at
-747 MHz at tt and 27 C and at 653 MHz at ss, 1.14 V and 125 C (mean of four periods after 15 ns).
-The same deck on the schematic gave 716 MHz at tt; at ss the schematic did not start in that deck
-within 25 ns, so there is no ratio there. These hand runs are not the ring bench, whose figure
+In hand runs of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers),
+band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four periods after
+15 ns, the extracted ring ran at 0.80 of the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (MHz)
+     - Extracted (MHz)
+   * - tt, 1.2 V, 27 C
+     - 928.7
+     - 747.1
+   * - ss, 1.14 V, 125 C
+     - 816.3
+     - 652.8
+
+At ss the extracted ring ran at 770.8 MHz with the ring nodes' wiring capacitors deleted from the
+netlist, and at 701.6 MHz with the lower plates' capacitors to other nets deleted, so the ring
+nodes' own wiring costs most of the drop. These hand runs are not the ring bench, whose figure
 ``ring.fmax_mhz`` holds row ``range_high_drawn``.
 
 Extraction and the loop
