@@ -64,8 +64,8 @@ Symmetry and the ring nodes
 The input pair is placed so that each input lands at the same position as the output of the same
 polarity: the device on the outp side is M1 (gate inp, drain outn), and its mirror is M2. Each
 output leaves its stage on Metal3 at 8.5 um from the axis, steps down 3 um on Metal4 8.5 um from
-the boundary between the two stages, and ends at the next stage's input at the same 8.5 um. Both stage-to-stage wires are
-thus translations of each other, 69 um long with one step each. The cost is that the pair's
+the boundary between the two stages, and ends at the next stage's input at the same 8.5 um. Both
+stage-to-stage wires are thus translations of each other, 69 um long with one step each. The cost is that the pair's
 drains cross the axis, on two tracks of equal length. The ring wires keep 1.5 um between tracks,
 because at 0.6 um the two outputs of a stage coupled by 15.4 fF.
 
@@ -143,8 +143,8 @@ closes the ring with inp on s4n and inn on s4p, which gives 35.5 fF and 33.2 fF 
 wiring. The difference comes from the drawn ends: s4n and inp both carry a step and a long piece,
 s4p and inn do not, so the closure should add more wire on the s4p side.
 
-The lower plates of the bank carry 5.3 (b0), 7.2 (b1), 12.6 (b2), 13.9 (b3) and 4.2 fF (tracking
-unit) of wiring each, vctrl 98 fF and tg 42 fF (stage 2's outp side, same run).
+In the same run the bank's lower plates carry 5.3 (b0), 7.2 (b1), 12.6 (b2), 13.9 (b3) and
+4.2 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 98 fF in all.
 
 In hand runs of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers),
 band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four periods after
