@@ -45,8 +45,8 @@ run across the stage from the bottom up:
      - AC coupling cap (9 um cmim) each side; its rhigh runs up the stage's outer edge
    * - 63.4 to 78.6
      - bank pull-ups, buses vdd, band0 to band3, tg, vss, bank switches
-   * - 79.6 to 97.3
-     - bank, 16 units of 3.3 um cmim each side
+   * - 79.6 to 97.0
+     - bank, 16 units of 3.0 um cmim each side
 
 Metal1 stays inside the devices. Metal2 runs vertically from a device pin to a channel, Metal3
 horizontally along the channels, and Metal4 vertically between channels. The bank's lower plates
@@ -70,8 +70,9 @@ drains cross the axis, on two tracks of equal length. The ring wires keep 1.5 um
 because at 0.6 um the two outputs of a stage coupled by 15.4 fF.
 
 The two outputs of a stage still run side by side in that channel and couple by 3.35 fF. Orders of
-the channel's tracks that keep them apart were tried: they ran band 0 1.2 to 2.0% faster in the
-hand runs below (660.4 and 665.9 MHz at ss), but left the two outputs 1.0 to 2.7% apart in wiring
+the channel's tracks that keep them apart were tried, with the bank's earlier 3.3 um units: they
+ran band 0 1.2 to 2.0% faster in the hand runs below (660.4 and 665.9 MHz at ss against 652.8),
+but left the two outputs 1.0 to 2.7% apart in wiring
 and unequal in their coupling to the neighbouring stages. The side-by-side order is kept, because
 the outputs' symmetry sets quadrature.
 
@@ -86,8 +87,8 @@ the ring node almost in full (doc/failures.rst, Ring layout).
 Area
 ----
 
-The ring measures 271.1 x 97.5 um (26,422 um2, figure ``ring.area_um2`` of ``signoff run
-signoff/ring.toml --only drc,lvs``), one stage 66 x 97.5 um. The bus joins at both ends take
+The ring measures 271.1 x 97.2 um (26,341 um2, figure ``ring.area_um2`` of ``signoff run
+signoff/ring.toml --only drc,lvs``), one stage 66 x 97.2 um. The bus joins at both ends take
 3.6 um each side beyond the outer stages.
 
 Checks
@@ -114,20 +115,20 @@ coupling capacitors at their full value, from ``signoff extract signoff/ring.tom
      - of which to vss
      - to the other output
    * - s1p, s2p, s3p
-     - 34.29
-     - 13.06
+     - 34.77
+     - 13.03
      - 3.35
    * - s1n, s2n, s3n
-     - 34.37
-     - 13.34
+     - 34.85
+     - 13.32
      - 3.35
    * - s4p
-     - 30.12
-     - 10.67
+     - 30.60
+     - 10.65
      - 2.43
    * - s4n
-     - 31.31
-     - 11.74
+     - 31.79
+     - 11.72
      - 2.43
    * - inp
      - 4.19
@@ -139,16 +140,18 @@ coupling capacitors at their full value, from ``signoff extract signoff/ring.tom
      - 0.92
 
 s4p, s4n, inp and inn carry only the drawn ends of the stage-to-stage wires. The level above
-closes the ring with inp on s4n and inn on s4p, which gives 35.5 fF and 33.2 fF before its own
+closes the ring with inp on s4n and inn on s4p, which gives 36.0 fF and 33.7 fF before its own
 wiring. The difference comes from the drawn ends: s4n and inp both carry a step and a long piece,
 s4p and inn do not, so the closure should add more wire on the s4p side.
 
-In the same run the bank's lower plates carry 5.3 (b0), 7.2 (b1), 12.6 (b2), 13.9 (b3) and
-4.2 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 98 fF in all.
+In the same run the bank's lower plates carry 4.1 (b0), 6.0 (b1), 9.5 (b2), 12.6 (b3) and
+3.4 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 98 fF in all. Figure
+``ring.wiring_fF`` of ``signoff run signoff/ring.toml --only drc,lvs,pex``, the sum over all nets,
+is 1604 fF.
 
 In hand runs of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers),
 band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four periods after
-15 ns, the extracted ring ran at 0.80 of the schematic:
+15 ns, the extracted ring ran at 0.79 of the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -157,14 +160,14 @@ band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four pe
      - Schematic (MHz)
      - Extracted (MHz)
    * - tt, 1.2 V, 27 C
-     - 928.7
-     - 747.1
+     - 944.3
+     - 746.3
    * - ss, 1.14 V, 125 C
-     - 816.3
-     - 652.8
+     - 830.7
+     - 652.7
 
-At ss the extracted ring ran at 770.8 MHz with the ring nodes' wiring capacitors deleted from the
-netlist, and at 701.6 MHz with the lower plates' capacitors to other nets deleted, so the ring
+At ss the extracted ring ran at 771.3 MHz with the ring nodes' wiring capacitors deleted from the
+netlist, and at 699.3 MHz with the lower plates' capacitors to other nets deleted, so the ring
 nodes' own wiring costs most of the drop. These hand runs are not the ring bench, whose figure
 ``ring.fmax_mhz`` holds row ``range_high_drawn``.
 
