@@ -167,8 +167,11 @@ band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four pe
      - 652.7
 
 At ss the extracted ring ran at 771.3 MHz with the ring nodes' wiring capacitors deleted from the
-netlist, and at 699.3 MHz with the lower plates' capacitors to other nets deleted, so the ring
-nodes' own wiring costs most of the drop. These hand runs are not the ring bench, whose figure
+netlist, at 722.6 MHz with only their capacitors to vss, vctrl and vdd deleted, and at 699.3 MHz
+with the lower plates' capacitors to other nets deleted. The ring nodes' coupling to the lower
+plates costs nothing in band 0 (652.7 MHz without it), because those plates hang in series with
+their units. Most of the drop is the ring nodes' own wiring to the substrate and the supplies, of
+which the TopMetal1 spine up to the bank is the largest single piece. These hand runs are not the ring bench, whose figure
 ``ring.fmax_mhz`` holds row ``range_high_drawn``.
 
 Extraction and the loop
