@@ -170,8 +170,10 @@ At ss the extracted ring ran at 771.3 MHz with the ring nodes' wiring capacitors
 netlist, at 722.6 MHz with only their capacitors to vss, vctrl and vdd deleted, and at 699.3 MHz
 with the lower plates' capacitors to other nets deleted. The ring nodes' coupling to the lower
 plates costs nothing in band 0 (652.7 MHz without it), because those plates hang in series with
-their units. Most of the drop is the ring nodes' own wiring to the substrate and the supplies, of
-which the TopMetal1 spine up to the bank is the largest single piece. These hand runs are not the ring bench, whose figure
+their units. Most of the drop is the ring nodes' own wiring to the substrate and the supplies.
+By the area and fringe coefficients of the kit's Magic extraction rules, the largest single piece
+of it is the TopMetal1 spine up to the bank, about 4 fF of the 13 fF to vss (an estimate, not an
+extraction). These hand runs are not the ring bench, whose figure
 ``ring.fmax_mhz`` holds row ``range_high_drawn``.
 
 Extraction and the loop
