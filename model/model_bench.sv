@@ -5,7 +5,8 @@
 //   +scenario=lock   from reset at +temp, until locked
 //   +scenario=ramp   from reset at -40 C, then -40 to 125 C in 1 ms and back
 //   +scenario=track  from reset at +temp, then vhi (unit off) or vlo (unit on) held until the
-//                    logic has stepped the band with the unit's fast switch-back
+//                    logic has stepped the band with the unit's fast switch-back; in band 0
+//                    or 15 the side that leads into the range
 // Each prints `name = value` lines for scripts/model_bench.py.
 `ifndef MODEL_PARAMETERS
 `define MODEL_PARAMETERS
@@ -143,10 +144,14 @@ module model_bench;
 
     if (scenario == "track") begin
       #5.0e6;
-      // the side whose first action is the band step: unit on steps up, unit off steps down
+      // the side whose first action is the band step: unit on steps up, unit off steps down.
+      // In an end band that step does not exist, so the other side is held, where the unit
+      // turns over first and the band steps after it.
       band_before = band;
       watch = 1'b1;
-      if (track) hold_vlo = 1'b1;
+      if (band == 4'd0) hold_vlo = 1'b1;
+      else if (band == 4'd15) hold_vhi = 1'b1;
+      else if (track) hold_vlo = 1'b1;
       else hold_vhi = 1'b1;
       while (band == band_before && $realtime - released < 100.0e6) @(band or refclk);
       band_after = band;
