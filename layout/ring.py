@@ -291,17 +291,18 @@ UNIT_PITCH = 4.8
 BANK_X = 10.2        # inner MIM edge of the bank, 0.6 clear of the TopMetal1 spine
 Y_CAC = 53.0         # AC coupling cap, above C3
 
-# the bank's switches right under it, so that its lower plates stay short:
-#   CLp / pull-ups / CB buses / switches / CLn / bank
-CLP = channel(63.4, ["b0", "b1", "b2", "b3", "t"])
-Y_PULL = 66.6
-CB = channel(69.2, ["vdd", "band0", "band1", "band2", "band3", "tg", "vss"])
-Y_SW = 74.4
-CLN = channel(76.2, ["b0", "b1", "b2", "b3", "t"])
-Y_BANK = 79.6        # lowest MIM of the bank
+# bank right above the AC cap, so that the output spine stays short, and its switches above it:
+#   bank / CLp / pull-ups / CB buses / switches / CLn
+Y_BANK = Y_CAC + 11.4  # lowest MIM of the bank, its Metal5 clear of the AC cap's
+Y_BLOCK = Y_BANK + 3 * UNIT_PITCH + UNIT + 1.6
+CLP = channel(Y_BLOCK, ["b0", "b1", "b2", "b3", "t"])
+Y_PULL = Y_BLOCK + 3.2
+CB = channel(Y_BLOCK + 5.8, ["vdd", "band0", "band1", "band2", "band3", "tg", "vss"])
+Y_SW = Y_BLOCK + 11.0
+CLN = channel(Y_BLOCK + 12.8, ["b0", "b1", "b2", "b3", "t"])
 GLOBAL = {"vdd", "vss", "vctrl", "band0", "band1", "band2", "band3", "track", "fast", "vbn"}
 
-# bank rows from the bottom, columns from the axis out; each unit's lower plate
+# bank rows from its switches down, columns from the axis out; each unit's lower plate
 BANK = [["b1", "b1", "b0", "t"], ["b2"] * 4, ["b3"] * 4, ["b3"] * 4]
 DROPS = {"b1": 18.4, "b2": 16.0, "b3": 13.5, "b0": 21.5, "t": 26.2}
 
@@ -394,7 +395,7 @@ class Stage:
         for row, names in enumerate(BANK):
             for col, name in enumerate(names):
                 x = BANK_X + col * UNIT_PITCH
-                y = Y_BANK + row * UNIT_PITCH
+                y = Y_BANK + (len(BANK) - 1 - row) * UNIT_PITCH
                 plates.append(mim(d, kit, UNIT, (x, y), mirror))
                 box = pya.DBox(x - 0.6, y - 0.6, x + UNIT + 0.6, y + UNIT + 0.6)
                 groups[name] = groups.get(name, box) + box
@@ -455,7 +456,7 @@ class Stage:
         # each group's plate down through both channels
         for name, x in DROPS.items():
             row = min(r for r, names in enumerate(BANK) if name in names)
-            y = Y_BANK + row * UNIT_PITCH + UNIT / 2
+            y = Y_BANK + (len(BANK) - 1 - row) * UNIT_PITCH + UNIT / 2
             d.link(name + side, at(x), [CLP[name], CLN[name]], top=y)
 
     # tail and the tracking driver, on the axis
