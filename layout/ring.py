@@ -281,8 +281,10 @@ B0 = channel(15.6, ["vdd", "tg", "track", "fast", "vbn", "vss"])
 Y_N1 = 20.2
 C1 = channel(23.0, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb"])
 Y_PAIR = 27.6
-# ring wires 1.5 apart, so that the two outputs of a stage couple little
-C2 = {"Lp": 32.6, "Ln": 34.1, "Up": 35.6, "Un": 37.1, "xop": 38.6, "xon": 40.1, "o": 41.3, "vg": 42.8}
+# stage-to-stage wires: odd gaps (stage 1 to 2, 3 to 4) on A and B, even gaps on C and D, so that
+# the two wires of one gap keep 4.6 um apart
+RING = {"A": 32.6, "C": 34.9, "B": 37.2, "D": 39.5}
+C2 = {"o": 41.3, "vg": 42.8}
 Y_U1 = 43.7
 C3 = channel(50.5, ["vctrl", "vdd", "vss"])
 Y_SPINE = 47.0       # where the output spine steps up to TopMetal1
@@ -320,6 +322,7 @@ class Stage:
     def __init__(self, layout, kit):
         self.d = Drawing(layout, "ring_stage")
         self.kit = kit
+        self.gate = {}
 
     def connect(self, net, pin, y):
         self.d.stub(net, pin, y)
@@ -328,7 +331,6 @@ class Stage:
         for side in "pn":
             self.half(side)
         self.center()
-        self.stage_pair()
         d = self.d
         for name, y in list(B0.items()):
             if name in GLOBAL:
@@ -352,19 +354,18 @@ class Stage:
         d, kit = self.d, self.kit
         mirror = side == "n"
         sign = -1 if mirror else 1
-        other = "n" if side == "p" else "p"
         out = "out" + side
         vg = "vg" + side
 
         def at(x):
             return sign * x
 
-        # pair device of the other output: gate at the input drop, drain crossing the axis
+        # pair device of this output; its gate is wired at the ring level
         pair = mos(d, kit, "nmos", 16.0, 0.13, 4, (at(TAP + 0.55), Y_PAIR), mirror,
                    source="bottom", gate="top")
         self.connect("tail", pair["S"][0], C1["tail"])
-        self.connect("in" + side, pair["G"], C2["L" + side])
-        self.connect("out" + other, pair["D"][0], C2["xo" + other])
+        self.connect(out, pair["D"][0], C2["o"])
+        self.gate[side] = pair["G"]
 
         # load, varactor, NMOS slice and AC slice
         r_lo, r_hi = resistor(d, kit, "rppd", 1.0, 5.5, (10.0, Y_U1), mirror)
@@ -413,7 +414,7 @@ class Stage:
             reach = plate + pya.DBox(spine.center().x, plate.bottom, spine.center().x, plate.top)
             d.box("tm1", reach.left, reach.bottom, reach.right, reach.top, out)
         d.via("m5", at(TAP), Y_SPINE, out)
-        d.link(out, at(TAP), [C2["U" + side], C2["xo" + side], C2["o"]], top=Y_SPINE)
+        d.link(out, at(TAP), [C2["o"]], top=Y_SPINE)
 
         # bias resistor of the AC slice, along the outer edge up to the AC cap
         rh_lo, rh_hi = resistor(d, kit, "rhigh", 0.5, 60.0, (HALF - 1.5, Y_CAC + 9.0 - 60.0), mirror)
@@ -596,22 +597,8 @@ class Stage:
         d.box("m5", -4.0, y - 1.4, -2.0, y - 0.6, "vss")
         d.link("vss", -3.0, [B0["vss"]], top=y - 1.0)
 
-    # stage-to-stage pair in C2: each output leaves on an upper track and steps down to the
-    # next stage's lower track, so both wires have the same length and the same bends
-    def stage_pair(self):
-        d = self.d
-        y_up, y_un, y_lp, y_ln = C2["Up"], C2["Un"], C2["Lp"], C2["Ln"]
-        d.box("m3", TAP - PAD / 2, y_up - TRACK / 2, HALF, y_up + TRACK / 2, "outp")
-        d.box("m3", -HALF, y_up - TRACK / 2, TAP - HALF + PAD / 2, y_up + TRACK / 2, "inp")
-        d.link("inp", TAP - HALF, [y_up, y_lp])
-        d.box("m3", TAP - HALF - PAD / 2, y_lp - TRACK / 2, TAP + PAD / 2, y_lp + TRACK / 2, "inp")
-        d.box("m3", -TAP - PAD / 2, y_un - TRACK / 2, JOG + PAD / 2, y_un + TRACK / 2, "outn")
-        d.link("outn", JOG, [y_un, y_ln])
-        d.box("m3", JOG - PAD / 2, y_ln - TRACK / 2, HALF, y_ln + TRACK / 2, "outn")
-        d.box("m3", -HALF, y_ln - TRACK / 2, -TAP + PAD / 2, y_ln + TRACK / 2, "inn")
 
-
-# ring: four stages side by side, the closure left to the level above
+# ring: four stages side by side, every second one mirrored, the closure left to the level above
 ENDS = {"vdd": [C_M1["vdd"], B0["vdd"], C3["vdd"], CB["vdd"]],
         "vss": [B0["vss"], C3["vss"], CB["vss"]],
         "track": [C_M1["track"], B0["track"]], "fast": [C_M1["fast"], B0["fast"]]}
@@ -631,6 +618,37 @@ def stage_nets(k):
             return net if k == 1 else f"s{k - 1}{net[-1]}"
         return f"x{k}_{net}"
     return name
+
+
+def pins(k):
+    """x of the output spines and of the input gates of stage k (1 to 4) in the ring."""
+    x = (k - 1) * STAGE
+    sign = 1 if k % 2 else -1
+    return {"outp": x + sign * TAP, "outn": x - sign * TAP,
+            "inp": x - sign * TAP, "inn": x + sign * TAP}
+
+
+def ring_wires(top, gate_y):
+    """Each output to the next stage's gate on one Metal3 track, a Metal4 link up to the
+    stage's output track and a Metal2 stub down to the gate.
+
+    A mirrored stage swaps the sides of its outputs and inputs, so the p and n wires of every gap
+    have the same length (66 um) and no wire crosses a stage's axis."""
+    left, right = -HALF, 3 * STAGE + HALF
+    for gap in range(5):
+        for side in "pn":
+            net = f"in{side}" if gap == 0 else f"s{gap}{side}"
+            y = RING[("A" if side == "p" else "B") if gap % 2 else ("C" if side == "p" else "D")]
+            x_out = left if gap == 0 else pins(gap)["out" + side]
+            x_in = right if gap == 4 else pins(gap + 1)["in" + side]
+            top.track_at(net, y, x_out)
+            top.track_at(net, y, x_in)
+            if gap > 0:
+                top.box("m4", x_out - LINK / 2, y, x_out + LINK / 2, C2["o"], net)
+                top.via("m3", x_out, y, net)
+            if gap < 4:
+                top.stub(net, (x_in, gate_y, "m2"), y)
+    top.finish_tracks()
 
 
 def check_spacing(wires):
@@ -657,15 +675,19 @@ def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    stage = Stage(layout, kit).draw()
+    builder = Stage(layout, kit)
+    stage = builder.draw()
+    gate_y = builder.gate["p"][1]
     top = Drawing(layout, "ring")
     wires = []
     for k in range(1, 5):
-        x = (k - 1) * STAGE
-        top.place(stage.cell, pya.DTrans(pya.DVector(x, 0)))
+        trans = pya.DTrans(pya.DTrans.R0 if k % 2 else pya.DTrans.M90,
+                           pya.DVector((k - 1) * STAGE, 0))
+        top.place(stage.cell, trans)
         rename = stage_nets(k)
         for layer, net, box in stage.wires:
-            wires.append((layer, rename(net), box.moved(pya.DVector(x, 0))))
+            wires.append((layer, rename(net), trans * box))
+    ring_wires(top, gate_y)
 
     # rails joined at both ends of the ring
     for end, sign in ((-HALF, -1), (3 * STAGE + HALF, 1)):
@@ -684,12 +706,12 @@ def main(path):
 
     for net, y in LABELS.items():
         label(net, -HALF + 1.0, y)
-    label("inp", -HALF + 1.0, C2["Up"])
-    label("inn", -HALF + 1.0, C2["Ln"])
+    label("inp", -HALF + 1.0, RING["C"])
+    label("inn", -HALF + 1.0, RING["D"])
     for k in range(1, 5):
-        x = (k - 1) * STAGE
-        label(f"s{k}p", x + TAP + 2.0, C2["Up"])
-        label(f"s{k}n", x - TAP + 2.0, C2["Un"])
+        y = RING["A" if k % 2 else "C"], RING["B" if k % 2 else "D"]
+        label(f"s{k}p", pins(k)["outp"] + 2.0, y[0])
+        label(f"s{k}n", pins(k)["outn"] + 2.0, y[1])
 
     faults = check_spacing(wires)
     for fault in faults:
