@@ -264,7 +264,7 @@ def mim(d, kit, size, origin, mirror=False):
 #   loads and varactors / C3 / AC cap / CLP / pull-ups / CB buses / switches / CLN / bank
 STAGE = 66.0
 HALF = STAGE / 2
-TAP = 8.5            # output spine and input drop, each side of the axis
+TAP = 8.5            # output link and input drop, each side of the axis
 JOG = HALF - TAP     # where a stage-to-stage wire steps from its upper to its lower track
 GAP = 1.2            # between devices in a row, the gate pad sitting in it
 
@@ -287,13 +287,13 @@ RING = {"A": 32.6, "C": 34.9, "B": 37.2, "D": 39.5}
 C2 = {"o": 41.3, "vg": 42.8}
 Y_U1 = 43.7
 C3 = channel(50.5, ["vctrl", "vdd", "vss"])
-Y_SPINE = 47.0       # where the output spine steps up to TopMetal1
 UNIT = 3.0
 UNIT_PITCH = 4.8
-BANK_X = 10.2        # inner MIM edge of the bank, 0.6 clear of the TopMetal1 spine
+BANK_X = 10.2        # inner MIM edge of the bank and of the AC cap
 Y_CAC = 53.0         # AC coupling cap, above C3
+Y_LAND = Y_CAC + 1.0  # where the output steps up to TopMetal1, beside the AC cap
 
-# bank right above the AC cap, so that the output spine stays short, and its switches above it:
+# bank right above the AC cap, so that its upper plates join the AC cap's, and its switches above it:
 #   bank / CLp / pull-ups / CB buses / switches / CLn
 Y_BANK = Y_CAC + 11.4  # lowest MIM of the bank, its Metal5 clear of the AC cap's
 Y_BLOCK = Y_BANK + 3 * UNIT_PITCH + UNIT + 1.6
@@ -406,15 +406,19 @@ class Stage:
         plates.append(mim(d, kit, 9.0, (BANK_X, Y_CAC), mirror))
         d.box("m5", at(BANK_X - 0.6), Y_CAC - 0.6, at(BANK_X + 9.6), Y_CAC + 9.6, vg)
 
-        # upper plates: a TopMetal1 spine beside the bank and a bar to each plate
-        top = max(plate.top for plate in plates)
-        spine = pya.DBox(at(TAP - 0.82), Y_SPINE - 0.82, at(TAP + 0.82), top)
-        d.box("tm1", spine.left, spine.bottom, spine.right, spine.top, out)
-        for plate in plates:
-            reach = plate + pya.DBox(spine.center().x, plate.bottom, spine.center().x, plate.top)
+        # upper plates: the output climbs beside the AC cap onto its plate, a bar up the bank's
+        # inner column joins the rows, and each row is joined along itself
+        ac = plates[-1]
+        d.link(out, at(TAP), [C2["o"]], top=Y_LAND)
+        d.via("m5", at(TAP), Y_LAND, out)
+        d.box("tm1", at(TAP), Y_LAND - 0.82, ac.center().x, Y_LAND + 0.82, out)
+        column = at(BANK_X + UNIT / 2)
+        rows = plates[:-1]
+        d.box("tm1", column - 0.82, ac.center().y, column + 0.82,
+              max(plate.center().y for plate in rows), out)
+        for plate in rows:
+            reach = plate + pya.DBox(column, plate.bottom, column, plate.top)
             d.box("tm1", reach.left, reach.bottom, reach.right, reach.top, out)
-        d.via("m5", at(TAP), Y_SPINE, out)
-        d.link(out, at(TAP), [C2["o"]], top=Y_SPINE)
 
         # bias resistor of the AC slice, along the outer edge up to the AC cap
         rh_lo, rh_hi = resistor(d, kit, "rhigh", 0.5, 60.0, (HALF - 1.5, Y_CAC + 9.0 - 60.0), mirror)
