@@ -283,7 +283,7 @@ C1 = channel(23.0, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb"])
 Y_PAIR = 27.6
 # stage-to-stage wires: odd gaps (stage 1 to 2, 3 to 4) on A and B, even gaps on C and D, so that
 # the two wires of one gap keep 4.6 um apart
-RING = {"A": 32.6, "C": 34.9, "B": 37.2, "D": 39.5}
+RING = {"A": 32.6, "C": 34.4, "B": 36.2, "D": 38.0}
 C2 = {"o": 41.3, "vg": 42.8}
 Y_U1 = 43.7
 C3 = channel(50.5, ["vctrl", "vdd", "vss"])
@@ -364,8 +364,14 @@ class Stage:
         pair = mos(d, kit, "nmos", 16.0, 0.13, 4, (at(TAP + 0.55), Y_PAIR), mirror,
                    source="bottom", gate="top")
         self.connect("tail", pair["S"][0], C1["tail"])
-        self.connect(out, pair["D"][0], C2["o"])
         self.gate[side] = pair["G"]
+
+        # output trunk: from the pair's drain bar straight up on Metal4 to the AC cap
+        x_drain, y_drain, _ = pair["D"][0]
+        d.via("m2", x_drain, y_drain, out)
+        d.box("m3", x_drain, y_drain - PAD / 2, at(TAP), y_drain + PAD / 2, out)
+        d.box("m4", at(TAP) - LINK / 2, y_drain, at(TAP) + LINK / 2, C2["o"], out)
+        d.via("m3", at(TAP), y_drain, out)
 
         # load, varactor, NMOS slice and AC slice
         r_lo, r_hi = resistor(d, kit, "rppd", 1.0, 5.5, (10.0, Y_U1), mirror)
@@ -633,8 +639,8 @@ def pins(k):
 
 
 def ring_wires(top, gate_y):
-    """Each output to the next stage's gate on one Metal3 track, a Metal4 link up to the
-    stage's output track and a Metal2 stub down to the gate.
+    """Each output's trunk to the next stage's gate on one Metal3 track, with a Metal2 stub down
+    to the gate.
 
     A mirrored stage swaps the sides of its outputs and inputs, so the p and n wires of every gap
     have the same length (66 um) and no wire crosses a stage's axis."""
@@ -648,7 +654,6 @@ def ring_wires(top, gate_y):
             top.track_at(net, y, x_out)
             top.track_at(net, y, x_in)
             if gap > 0:
-                top.box("m4", x_out - LINK / 2, y, x_out + LINK / 2, C2["o"], net)
                 top.via("m3", x_out, y, net)
             if gap < 4:
                 top.stub(net, (x_in, gate_y, "m2"), y)
