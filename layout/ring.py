@@ -284,10 +284,11 @@ Y_PAIR = 27.6
 # stage-to-stage wires: odd gaps (stage 1 to 2, 3 to 4) on A and B, even gaps on C and D, so that
 # the two wires of one gap keep 4.6 um apart
 RING = {"A": 32.6, "C": 34.4, "B": 36.2, "D": 38.0}
-C2 = {"o": 41.3, "vg": 42.8}
+C2 = {"vg": 41.3, "o": 42.8}
 Y_U1 = 43.7
 C3 = channel(50.5, ["vctrl", "vdd", "vss"])
 UNIT = 3.0
+VARACTOR_W = 22.0    # PMOS varactor, four fingers
 UNIT_PITCH = 4.8
 BANK_X = 10.2        # inner MIM edge of the bank and of the AC cap
 Y_CAC = 53.0         # AC coupling cap, above C3
@@ -377,19 +378,20 @@ class Stage:
         r_lo, r_hi = resistor(d, kit, "rppd", 1.0, 5.5, (10.0, Y_U1), mirror)
         self.connect(out, r_lo, C2["o"])
         self.connect("vdd", r_hi, C3["vdd"])
-        var = mos(d, kit, "pmos", 22.0, 1.0, 4, (at(13.0), Y_U1), mirror,
+        # the NMOS slice next to the load, so that the output track ends at the varactor's gate
+        mnn = mos(d, kit, "nmos", 1.5, 1.0, 1, (at(13.0), Y_U1), mirror,
+                  source="top", gate="bottom", tied=True)
+        self.connect(out, mnn["G"], C2["o"])
+        self.connect("vctrl", mnn["S"][0], C3["vctrl"])
+        var = mos(d, kit, "pmos", VARACTOR_W, 1.0, 4, (at(15.8), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
         self.connect(out, var["G"], C2["o"])
         self.connect("vctrl", var["S"][0], C3["vctrl"])
         self.connect("vctrl", var["S"][1], C3["vctrl"])
-        tie = tap(d, kit, "ntap1", (20.0, Y_U1 + 1.0), mirror)
+        tie = tap(d, kit, "ntap1", (22.8, Y_U1 + 1.0), mirror)
         self.connect("vctrl", tie, C3["vctrl"])
-        well = pya.DBox(12.6, Y_U1 - 0.4, 21.3, Y_U1 + 5.9)
+        well = pya.DBox(15.4, Y_U1 - 0.4, 24.1, Y_U1 + VARACTOR_W / 4 + 0.4)
         d.box("nwell", at(well.left), well.bottom, at(well.right), well.top)
-        mnn = mos(d, kit, "nmos", 1.5, 1.0, 1, (at(23.5), Y_U1), mirror,
-                  source="top", gate="bottom", tied=True)
-        self.connect(out, mnn["G"], C2["o"])
-        self.connect("vctrl", mnn["S"][0], C3["vctrl"])
         man = mos(d, kit, "nmos", 1.6, 1.0, 1, (at(26.5), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
         self.connect(vg, man["G"], C2["vg"])
