@@ -28,6 +28,7 @@ PAD = 0.31       # metal pad on a 0.19 via; 0.31 square meets the Metal1 area ru
 STUB = 0.2       # vertical Metal2 stub
 LINK = 0.2       # vertical Metal4 link
 TRACK = 0.32     # horizontal Metal3 track, wider than the via pads
+WIRE = 0.2       # stage-to-stage Metal3 track, narrower than its via pads
 PITCH = 0.6      # track pitch
 MIN_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.24, "tm1": 1.64}
 
@@ -113,9 +114,9 @@ class Drawing:
         if top is not None:
             self.via("m4", x, top, net)
 
-    def finish_tracks(self):
+    def finish_tracks(self, width=TRACK):
         for (net, y), (x1, x2) in self.tracks.items():
-            self.box("m3", x1 - PAD / 2, y - TRACK / 2, x2 + PAD / 2, y + TRACK / 2, net)
+            self.box("m3", x1 - PAD / 2, y - width / 2, x2 + PAD / 2, y + width / 2, net)
 
 
 class Kit:
@@ -659,7 +660,7 @@ def ring_wires(top, gate_y):
                 top.via("m3", x_out, y, net)
             if gap < 4:
                 top.stub(net, (x_in, gate_y, "m2"), y)
-    top.finish_tracks()
+    top.finish_tracks(WIRE)
 
 
 def check_spacing(wires):
@@ -712,7 +713,7 @@ def main(path):
 
     # port labels on Metal3
     def label(net, x, y):
-        top.box("m3pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        top.box("m3pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         top.cell.shapes(layout.layer(*LAYERS["m3text"])).insert(pya.DText(net, x, y))
 
     for net, y in LABELS.items():
