@@ -292,7 +292,7 @@ UNIT = 3.0
 VARACTOR_W = 22.0    # PMOS varactor, four fingers
 UNIT_PITCH = 4.8
 BANK_X = 10.2        # inner MIM edge of the bank and of the AC cap
-Y_CAC = 53.0         # AC coupling cap, above C3
+Y_CAC = 44.0         # AC coupling cap, over the loads, varactors and C3
 Y_LAND = Y_CAC + 1.0  # where the output steps up to TopMetal1, beside the AC cap
 
 # bank right above the AC cap, so that its upper plates join the AC cap's, and its switches above it:
