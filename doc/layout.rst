@@ -86,8 +86,8 @@ the ring node almost in full (doc/failures.rst, Ring layout).
 Area
 ----
 
-The ring measures 271.1 x 97.5 um (26,422 um2, figure ``ring.area_um2`` of ``signoff run
-signoff/ring.toml --only drc,lvs``), one stage 66 x 97.5 um. The bus joins at both ends take
+The ring measures 271.1 x 97.4 um (26,398 um2, figure ``ring.area_um2`` of ``signoff run
+signoff/ring.toml --only drc,lvs``), one stage 66 x 97.4 um. The bus joins at both ends take
 3.6 um each side beyond the outer stages.
 
 Checks
@@ -113,38 +113,46 @@ coupling capacitors at their full value, from ``signoff extract signoff/ring.tom
      - Wiring (fF)
      - of which to vss
      - to the other output
-   * - s1p, s2p, s3p
-     - 34.29
-     - 13.06
-     - 3.35
-   * - s1n, s2n, s3n
-     - 34.37
-     - 13.34
-     - 3.35
+   * - s1p, s3p
+     - 26.89
+     - 8.71
+     - 0.65
+   * - s1n, s3n
+     - 27.24
+     - 9.11
+     - 0.65
+   * - s2p
+     - 27.19
+     - 9.18
+     - 0.61
+   * - s2n
+     - 27.31
+     - 9.11
+     - 0.61
    * - s4p
-     - 30.12
-     - 10.67
-     - 2.43
+     - 24.60
+     - 7.33
+     - 0.33
    * - s4n
-     - 31.31
-     - 11.74
-     - 2.43
+     - 23.15
+     - 6.40
+     - 0.33
    * - inp
-     - 4.19
-     - 2.40
-     - 0.92
+     - 2.62
+     - 1.88
+     - 0.28
    * - inn
-     - 3.09
-     - 1.62
-     - 0.92
+     - 4.19
+     - 2.74
+     - 0.28
 
 s4p, s4n, inp and inn carry only the drawn ends of the stage-to-stage wires. The level above
-closes the ring with inp on s4n and inn on s4p, which gives 35.5 fF and 33.2 fF before its own
-wiring. The difference comes from the drawn ends: s4n and inp both carry a step and a long piece,
-s4p and inn do not, so the closure should add more wire on the s4p side.
+closes the ring with inp on s4n and inn on s4p, which gives 25.8 fF and 28.8 fF before its own
+wiring. The difference comes from the drawn ends: s4p and inn both carry 41.5 um of track, s4n and
+inp 24.5 um, so the closure should add more wire on the s4n side.
 
-In the same run the bank's lower plates carry 5.3 (b0), 7.2 (b1), 12.6 (b2), 13.9 (b3) and
-4.2 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 98 fF in all.
+In the same run the bank's lower plates carry 4.0 (b0), 5.7 (b1), 9.4 (b2), 13.0 (b3) and
+3.6 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 103 fF in all.
 
 In hand runs of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers),
 band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four periods after
