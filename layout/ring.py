@@ -17,10 +17,10 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
     "m3pin": (30, 2), "m3text": (30, 25),
 }
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
 
 # wiring rules, um
@@ -30,7 +30,7 @@ LINK = 0.2       # vertical Metal4 link
 TRACK = 0.32     # horizontal Metal3 track, wider than the via pads
 WIRE = 0.2       # stage-to-stage Metal3 track, narrower than its via pads
 PITCH = 0.6      # track pitch
-MIN_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.24, "tm1": 1.64}
+MIN_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.24, "tm1": 1.64, "tm2": 2.0}
 
 
 class Drawing:
@@ -423,11 +423,13 @@ class Stage:
         d.box("tm1", at(TAP), Y_LAND - 0.82, ac.center().x, Y_LAND + 0.82, out)
         column = at(BANK_X + UNIT / 2)
         rows = plates[:-1]
-        d.box("tm1", column - 0.82, ac.center().y, column + 0.82,
-              max(plate.center().y for plate in rows), out)
+        d.box("tm2", column - 1.0, ac.center().y - 1.0, column + 1.0,
+              max(plate.center().y for plate in rows) + 1.0, out)
+        d.square("topvia2", column, ac.center().y, 0.9)
         for plate in rows:
-            reach = plate + pya.DBox(column, plate.bottom, column, plate.top)
-            d.box("tm1", reach.left, reach.bottom, reach.right, reach.top, out)
+            x, y = plate.center().x, plate.center().y
+            d.square("topvia2", x, y, 0.9)
+            d.box("tm2", column - sign * 1.0, y - 1.0, x + sign * 1.0, y + 1.0, out)
 
         # bias resistor of the AC slice, along the outer edge up to the AC cap
         rh_lo, rh_hi = resistor(d, kit, "rhigh", 0.5, 60.0, (HALF - 1.5, Y_CAC + 9.0 - 60.0), mirror)
