@@ -423,9 +423,10 @@ class Stage:
         d.box("tm1", at(TAP), Y_LAND - 0.82, ac.center().x, Y_LAND + 0.82, out)
         column = at(BANK_X + UNIT / 2)
         rows = plates[:-1]
-        d.box("tm2", column - 1.0, ac.center().y - 1.0, column + 1.0,
+        low = min(plate.center().y for plate in rows)
+        d.box("tm1", column - 0.82, ac.center().y, column + 0.82, low, out)
+        d.box("tm2", column - 1.0, low - 1.0, column + 1.0,
               max(plate.center().y for plate in rows) + 1.0, out)
-        d.square("topvia2", column, ac.center().y, 0.9)
         for plate in rows:
             x, y = plate.center().x, plate.center().y
             d.square("topvia2", x, y, 0.9)
