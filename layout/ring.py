@@ -260,13 +260,12 @@ def mim(d, kit, size, origin, mirror=False):
 
 
 # Floorplan of one stage, um. The stage axis is x = 0; the outp side is drawn at +x and the outn
-# side is its mirror image. Rows and channels from the bottom up (doc/layout.rst):
-#   C_M2 / driver PMOS / C_M1 / MB2 / B0 buses / tail and driver NMOS / C1 / pair / C2 ring wires /
-#   loads and varactors / C3 / AC cap / CLP / pull-ups / CB buses / switches / CLN / bank
+# side is its mirror image. Rows and channels from the bottom up:
+#   C_M2 / driver PMOS / C_M1 / MB2 / B0 buses / tail and driver NMOS / C1 / pair / ring wires /
+#   C2 / loads and varactors under the AC cap / C3 / bank / CLP / pull-ups / CB buses / switches / CLN
 STAGE = 66.0
 HALF = STAGE / 2
 TAP = 8.5            # output link and input drop, each side of the axis
-JOG = HALF - TAP     # where a stage-to-stage wire steps from its upper to its lower track
 GAP = 1.2            # between devices in a row, the gate pad sitting in it
 
 
@@ -283,7 +282,7 @@ Y_N1 = 20.2
 C1 = channel(23.0, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb"])
 Y_PAIR = 27.6
 # stage-to-stage wires: odd gaps (stage 1 to 2, 3 to 4) on A and B, even gaps on C and D, so that
-# the two wires of one gap keep 4.6 um apart
+# the two wires of one gap keep 3.6 um apart
 RING = {"A": 32.6, "C": 34.4, "B": 36.2, "D": 38.0}
 C2 = {"vg": 41.3, "o": 42.8}
 Y_U1 = 43.7
