@@ -114,28 +114,28 @@ coupling capacitors at their full value, from ``signoff extract signoff/ring.tom
      - of which to vss
      - to the other output
    * - s1p, s3p
-     - 26.49
-     - 10.01
+     - 26.34
+     - 9.72
      - 0.65
    * - s1n, s3n
-     - 26.84
-     - 10.41
+     - 26.69
+     - 10.12
      - 0.65
    * - s2p
-     - 26.79
-     - 10.48
+     - 26.64
+     - 10.19
      - 0.61
    * - s2n
-     - 26.91
-     - 10.41
+     - 26.76
+     - 10.13
      - 0.61
    * - s4p
-     - 24.21
-     - 8.63
+     - 24.05
+     - 8.34
      - 0.33
    * - s4n
-     - 22.76
-     - 7.70
+     - 22.60
+     - 7.41
      - 0.33
    * - inp
      - 2.62
@@ -147,11 +147,11 @@ coupling capacitors at their full value, from ``signoff extract signoff/ring.tom
      - 0.28
 
 s4p, s4n, inp and inn carry only the drawn ends of the stage-to-stage wires. The level above
-closes the ring with inp on s4n and inn on s4p, which gives 25.4 fF and 28.4 fF before its own
+closes the ring with inp on s4n and inn on s4p, which gives 25.2 fF and 28.2 fF before its own
 wiring. The difference comes from the drawn ends: s4p and inn both carry 41.5 um of track, s4n and
 inp 24.5 um, so the closure should add more wire on the s4n side.
 
-In the same run the bank's lower plates carry 3.9 (b0), 5.5 (b1), 9.0 (b2), 12.1 (b3) and
+In the same run the bank's lower plates carry 3.9 (b0), 5.5 (b1), 9.0 (b2), 12.2 (b3) and
 3.5 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 103 fF in all.
 
 In hand runs of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers),
