@@ -17,10 +17,10 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
     "m3pin": (30, 2), "m3text": (30, 25),
 }
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
 
 # wiring rules, um
@@ -28,8 +28,9 @@ PAD = 0.31       # metal pad on a 0.19 via; 0.31 square meets the Metal1 area ru
 STUB = 0.2       # vertical Metal2 stub
 LINK = 0.2       # vertical Metal4 link
 TRACK = 0.32     # horizontal Metal3 track, wider than the via pads
+WIRE = 0.2       # stage-to-stage Metal3 track, narrower than its via pads
 PITCH = 0.6      # track pitch
-MIN_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.24, "tm1": 1.64}
+MIN_SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.24, "tm1": 1.64, "tm2": 2.0}
 
 
 class Drawing:
@@ -113,9 +114,9 @@ class Drawing:
         if top is not None:
             self.via("m4", x, top, net)
 
-    def finish_tracks(self):
+    def finish_tracks(self, width=TRACK):
         for (net, y), (x1, x2) in self.tracks.items():
-            self.box("m3", x1 - PAD / 2, y - TRACK / 2, x2 + PAD / 2, y + TRACK / 2, net)
+            self.box("m3", x1 - PAD / 2, y - width / 2, x2 + PAD / 2, y + width / 2, net)
 
 
 class Kit:
@@ -259,13 +260,12 @@ def mim(d, kit, size, origin, mirror=False):
 
 
 # Floorplan of one stage, um. The stage axis is x = 0; the outp side is drawn at +x and the outn
-# side is its mirror image. Rows and channels from the bottom up (doc/layout.rst):
-#   C_M2 / driver PMOS / C_M1 / MB2 / B0 buses / tail and driver NMOS / C1 / pair / C2 ring wires /
-#   loads and varactors / C3 / AC cap / CLP / pull-ups / CB buses / switches / CLN / bank
+# side is its mirror image. Rows and channels from the bottom up:
+#   C_M2 / driver PMOS / C_M1 / MB2 / B0 buses / tail and driver NMOS / C1 / pair / ring wires /
+#   C2 / loads and varactors under the AC cap / C3 / bank / CLP / pull-ups / CB buses / switches / CLN
 STAGE = 66.0
 HALF = STAGE / 2
-TAP = 8.5            # output spine and input drop, each side of the axis
-JOG = HALF - TAP     # where a stage-to-stage wire steps from its upper to its lower track
+TAP = 8.5            # output link and input drop, each side of the axis
 GAP = 1.2            # between devices in a row, the gate pad sitting in it
 
 
@@ -281,27 +281,31 @@ B0 = channel(15.6, ["vdd", "tg", "track", "fast", "vbn", "vss"])
 Y_N1 = 20.2
 C1 = channel(23.0, ["tail", "pb", "nb", "trackb", "rampn", "trackd", "fastb"])
 Y_PAIR = 27.6
-# ring wires 1.5 apart, so that the two outputs of a stage couple little
-C2 = {"Lp": 32.6, "Ln": 34.1, "Up": 35.6, "Un": 37.1, "xop": 38.6, "xon": 40.1, "o": 41.3, "vg": 42.8}
+# stage-to-stage wires: odd gaps (stage 1 to 2, 3 to 4) on A and B, even gaps on C and D, so that
+# the two wires of one gap keep 3.6 um apart
+RING = {"A": 32.6, "C": 34.4, "B": 36.2, "D": 38.0}
+C2 = {"vg": 41.3, "o": 42.8}
 Y_U1 = 43.7
-C3 = channel(50.5, ["vctrl", "vdd", "vss"])
-Y_SPINE = 47.0       # where the output spine steps up to TopMetal1
+VARACTOR_W = 22.0    # PMOS varactor, four fingers
+C3 = channel(Y_U1 + VARACTOR_W / 4 + 1.3, ["vctrl", "vdd", "vss"])  # above the varactor
 UNIT = 3.0
 UNIT_PITCH = 4.8
-BANK_X = 10.2        # inner MIM edge of the bank, 0.6 clear of the TopMetal1 spine
-Y_CAC = 53.0         # AC coupling cap, above C3
+BANK_X = 10.2        # inner MIM edge of the bank and of the AC cap
+Y_CAC = 44.0         # AC coupling cap, over the loads, varactors and C3
+Y_LAND = Y_CAC + 1.0  # where the output steps up to TopMetal1, beside the AC cap
 
-# the bank's switches right under it, so that its lower plates stay short:
-#   CLp / pull-ups / CB buses / switches / CLn / bank
-CLP = channel(63.4, ["b0", "b1", "b2", "b3", "t"])
-Y_PULL = 66.6
-CB = channel(69.2, ["vdd", "band0", "band1", "band2", "band3", "tg", "vss"])
-Y_SW = 74.4
-CLN = channel(76.2, ["b0", "b1", "b2", "b3", "t"])
-Y_BANK = 79.6        # lowest MIM of the bank
+# bank right above the AC cap, so that its upper plates join the AC cap's, and its switches above it:
+#   bank / CLp / pull-ups / CB buses / switches / CLn
+Y_BANK = Y_CAC + 11.4  # lowest MIM of the bank, its Metal5 clear of the AC cap's
+Y_BLOCK = Y_BANK + 3 * UNIT_PITCH + UNIT + 1.6
+CLP = channel(Y_BLOCK, ["b0", "b1", "b2", "b3", "t"])
+Y_PULL = Y_BLOCK + 3.2
+CB = channel(Y_BLOCK + 5.8, ["vdd", "band0", "band1", "band2", "band3", "tg", "vss"])
+Y_SW = Y_BLOCK + 11.0
+CLN = channel(Y_BLOCK + 12.8, ["b0", "b1", "b2", "b3", "t"])
 GLOBAL = {"vdd", "vss", "vctrl", "band0", "band1", "band2", "band3", "track", "fast", "vbn"}
 
-# bank rows from the bottom, columns from the axis out; each unit's lower plate
+# bank rows from its switches down, columns from the axis out; each unit's lower plate
 BANK = [["b1", "b1", "b0", "t"], ["b2"] * 4, ["b3"] * 4, ["b3"] * 4]
 DROPS = {"b1": 18.4, "b2": 16.0, "b3": 13.5, "b0": 21.5, "t": 26.2}
 
@@ -319,6 +323,7 @@ class Stage:
     def __init__(self, layout, kit):
         self.d = Drawing(layout, "ring_stage")
         self.kit = kit
+        self.gate = {}
 
     def connect(self, net, pin, y):
         self.d.stub(net, pin, y)
@@ -327,7 +332,6 @@ class Stage:
         for side in "pn":
             self.half(side)
         self.center()
-        self.stage_pair()
         d = self.d
         for name, y in list(B0.items()):
             if name in GLOBAL:
@@ -351,37 +355,43 @@ class Stage:
         d, kit = self.d, self.kit
         mirror = side == "n"
         sign = -1 if mirror else 1
-        other = "n" if side == "p" else "p"
         out = "out" + side
         vg = "vg" + side
 
         def at(x):
             return sign * x
 
-        # pair device of the other output: gate at the input drop, drain crossing the axis
+        # pair device of this output; its gate is wired at the ring level
         pair = mos(d, kit, "nmos", 16.0, 0.13, 4, (at(TAP + 0.55), Y_PAIR), mirror,
                    source="bottom", gate="top")
         self.connect("tail", pair["S"][0], C1["tail"])
-        self.connect("in" + side, pair["G"], C2["L" + side])
-        self.connect("out" + other, pair["D"][0], C2["xo" + other])
+        self.gate[side] = pair["G"]
+
+        # output trunk: from the pair's drain bar straight up on Metal4 to the AC cap
+        x_drain, y_drain, _ = pair["D"][0]
+        d.via("m2", x_drain, y_drain, out)
+        d.box("m3", x_drain, y_drain - PAD / 2, at(TAP), y_drain + PAD / 2, out)
+        d.box("m4", at(TAP) - LINK / 2, y_drain, at(TAP) + LINK / 2, C2["o"], out)
+        d.via("m3", at(TAP), y_drain, out)
 
         # load, varactor, NMOS slice and AC slice
         r_lo, r_hi = resistor(d, kit, "rppd", 1.0, 5.5, (10.0, Y_U1), mirror)
         self.connect(out, r_lo, C2["o"])
         self.connect("vdd", r_hi, C3["vdd"])
-        var = mos(d, kit, "pmos", 22.0, 1.0, 4, (at(13.0), Y_U1), mirror,
+        # the NMOS slice next to the load, so that the output track ends at the varactor's gate
+        mnn = mos(d, kit, "nmos", 1.5, 1.0, 1, (at(13.0), Y_U1), mirror,
+                  source="top", gate="bottom", tied=True)
+        self.connect(out, mnn["G"], C2["o"])
+        self.connect("vctrl", mnn["S"][0], C3["vctrl"])
+        var = mos(d, kit, "pmos", VARACTOR_W, 1.0, 4, (at(15.8), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
         self.connect(out, var["G"], C2["o"])
         self.connect("vctrl", var["S"][0], C3["vctrl"])
         self.connect("vctrl", var["S"][1], C3["vctrl"])
-        tie = tap(d, kit, "ntap1", (20.0, Y_U1 + 1.0), mirror)
+        tie = tap(d, kit, "ntap1", (22.8, Y_U1 + 1.0), mirror)
         self.connect("vctrl", tie, C3["vctrl"])
-        well = pya.DBox(12.6, Y_U1 - 0.4, 21.3, Y_U1 + 5.9)
+        well = pya.DBox(15.4, Y_U1 - 0.4, 24.1, Y_U1 + VARACTOR_W / 4 + 0.4)
         d.box("nwell", at(well.left), well.bottom, at(well.right), well.top)
-        mnn = mos(d, kit, "nmos", 1.5, 1.0, 1, (at(23.5), Y_U1), mirror,
-                  source="top", gate="bottom", tied=True)
-        self.connect(out, mnn["G"], C2["o"])
-        self.connect("vctrl", mnn["S"][0], C3["vctrl"])
         man = mos(d, kit, "nmos", 1.6, 1.0, 1, (at(26.5), Y_U1), mirror,
                   source="top", gate="bottom", tied=True)
         self.connect(vg, man["G"], C2["vg"])
@@ -394,7 +404,7 @@ class Stage:
         for row, names in enumerate(BANK):
             for col, name in enumerate(names):
                 x = BANK_X + col * UNIT_PITCH
-                y = Y_BANK + row * UNIT_PITCH
+                y = Y_BANK + (len(BANK) - 1 - row) * UNIT_PITCH
                 plates.append(mim(d, kit, UNIT, (x, y), mirror))
                 box = pya.DBox(x - 0.6, y - 0.6, x + UNIT + 0.6, y + UNIT + 0.6)
                 groups[name] = groups.get(name, box) + box
@@ -404,15 +414,22 @@ class Stage:
         plates.append(mim(d, kit, 9.0, (BANK_X, Y_CAC), mirror))
         d.box("m5", at(BANK_X - 0.6), Y_CAC - 0.6, at(BANK_X + 9.6), Y_CAC + 9.6, vg)
 
-        # upper plates: a TopMetal1 spine beside the bank and a bar to each plate
-        top = max(plate.top for plate in plates)
-        spine = pya.DBox(at(TAP - 0.82), Y_SPINE - 0.82, at(TAP + 0.82), top)
-        d.box("tm1", spine.left, spine.bottom, spine.right, spine.top, out)
-        for plate in plates:
-            reach = plate + pya.DBox(spine.center().x, plate.bottom, spine.center().x, plate.top)
-            d.box("tm1", reach.left, reach.bottom, reach.right, reach.top, out)
-        d.via("m5", at(TAP), Y_SPINE, out)
-        d.link(out, at(TAP), [C2["U" + side], C2["xo" + side], C2["o"]], top=Y_SPINE)
+        # upper plates: the output climbs beside the AC cap onto its plate, a bar up the bank's
+        # inner column joins the rows, and each row is joined along itself
+        ac = plates[-1]
+        d.link(out, at(TAP), [C2["o"]], top=Y_LAND)
+        d.via("m5", at(TAP), Y_LAND, out)
+        d.box("tm1", at(TAP), Y_LAND - 0.82, ac.center().x, Y_LAND + 0.82, out)
+        column = at(BANK_X + UNIT / 2)
+        rows = plates[:-1]
+        low = min(plate.center().y for plate in rows)
+        d.box("tm1", column - 0.82, ac.center().y, column + 0.82, low, out)
+        d.box("tm2", column - 1.0, low - 1.0, column + 1.0,
+              max(plate.center().y for plate in rows) + 1.0, out)
+        for plate in rows:
+            x, y = plate.center().x, plate.center().y
+            d.square("topvia2", x, y, 0.9)
+            d.box("tm2", column - sign * 1.0, y - 1.0, x + sign * 1.0, y + 1.0, out)
 
         # bias resistor of the AC slice, along the outer edge up to the AC cap
         rh_lo, rh_hi = resistor(d, kit, "rhigh", 0.5, 60.0, (HALF - 1.5, Y_CAC + 9.0 - 60.0), mirror)
@@ -455,7 +472,7 @@ class Stage:
         # each group's plate down through both channels
         for name, x in DROPS.items():
             row = min(r for r, names in enumerate(BANK) if name in names)
-            y = Y_BANK + row * UNIT_PITCH + UNIT / 2
+            y = Y_BANK + (len(BANK) - 1 - row) * UNIT_PITCH + UNIT / 2
             d.link(name + side, at(x), [CLP[name], CLN[name]], top=y)
 
     # tail and the tracking driver, on the axis
@@ -595,22 +612,8 @@ class Stage:
         d.box("m5", -4.0, y - 1.4, -2.0, y - 0.6, "vss")
         d.link("vss", -3.0, [B0["vss"]], top=y - 1.0)
 
-    # stage-to-stage pair in C2: each output leaves on an upper track and steps down to the
-    # next stage's lower track, so both wires have the same length and the same bends
-    def stage_pair(self):
-        d = self.d
-        y_up, y_un, y_lp, y_ln = C2["Up"], C2["Un"], C2["Lp"], C2["Ln"]
-        d.box("m3", TAP - PAD / 2, y_up - TRACK / 2, HALF, y_up + TRACK / 2, "outp")
-        d.box("m3", -HALF, y_up - TRACK / 2, TAP - HALF + PAD / 2, y_up + TRACK / 2, "inp")
-        d.link("inp", TAP - HALF, [y_up, y_lp])
-        d.box("m3", TAP - HALF - PAD / 2, y_lp - TRACK / 2, TAP + PAD / 2, y_lp + TRACK / 2, "inp")
-        d.box("m3", -TAP - PAD / 2, y_un - TRACK / 2, JOG + PAD / 2, y_un + TRACK / 2, "outn")
-        d.link("outn", JOG, [y_un, y_ln])
-        d.box("m3", JOG - PAD / 2, y_ln - TRACK / 2, HALF, y_ln + TRACK / 2, "outn")
-        d.box("m3", -HALF, y_ln - TRACK / 2, -TAP + PAD / 2, y_ln + TRACK / 2, "inn")
 
-
-# ring: four stages side by side, the closure left to the level above
+# ring: four stages side by side, every second one mirrored, the closure left to the level above
 ENDS = {"vdd": [C_M1["vdd"], B0["vdd"], C3["vdd"], CB["vdd"]],
         "vss": [B0["vss"], C3["vss"], CB["vss"]],
         "track": [C_M1["track"], B0["track"]], "fast": [C_M1["fast"], B0["fast"]]}
@@ -630,6 +633,36 @@ def stage_nets(k):
             return net if k == 1 else f"s{k - 1}{net[-1]}"
         return f"x{k}_{net}"
     return name
+
+
+def pins(k):
+    """x of the output spines and of the input gates of stage k (1 to 4) in the ring."""
+    x = (k - 1) * STAGE
+    sign = 1 if k % 2 else -1
+    return {"outp": x + sign * TAP, "outn": x - sign * TAP,
+            "inp": x - sign * TAP, "inn": x + sign * TAP}
+
+
+def ring_wires(top, gate_y):
+    """Each output's trunk to the next stage's gate on one Metal3 track, with a Metal2 stub down
+    to the gate.
+
+    A mirrored stage swaps the sides of its outputs and inputs, so the p and n wires of every gap
+    have the same length (66 um) and no wire crosses a stage's axis."""
+    left, right = -HALF, 3 * STAGE + HALF
+    for gap in range(5):
+        for side in "pn":
+            net = f"in{side}" if gap == 0 else f"s{gap}{side}"
+            y = RING[("A" if side == "p" else "B") if gap % 2 else ("C" if side == "p" else "D")]
+            x_out = left if gap == 0 else pins(gap)["out" + side]
+            x_in = right if gap == 4 else pins(gap + 1)["in" + side]
+            top.track_at(net, y, x_out)
+            top.track_at(net, y, x_in)
+            if gap > 0:
+                top.via("m3", x_out, y, net)
+            if gap < 4:
+                top.stub(net, (x_in, gate_y, "m2"), y)
+    top.finish_tracks(WIRE)
 
 
 def check_spacing(wires):
@@ -656,15 +689,19 @@ def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    stage = Stage(layout, kit).draw()
+    builder = Stage(layout, kit)
+    stage = builder.draw()
+    gate_y = builder.gate["p"][1]
     top = Drawing(layout, "ring")
     wires = []
     for k in range(1, 5):
-        x = (k - 1) * STAGE
-        top.place(stage.cell, pya.DTrans(pya.DVector(x, 0)))
+        trans = pya.DTrans(pya.DTrans.R0 if k % 2 else pya.DTrans.M90,
+                           pya.DVector((k - 1) * STAGE, 0))
+        top.place(stage.cell, trans)
         rename = stage_nets(k)
         for layer, net, box in stage.wires:
-            wires.append((layer, rename(net), box.moved(pya.DVector(x, 0))))
+            wires.append((layer, rename(net), trans * box))
+    ring_wires(top, gate_y)
 
     # rails joined at both ends of the ring
     for end, sign in ((-HALF, -1), (3 * STAGE + HALF, 1)):
@@ -678,17 +715,17 @@ def main(path):
 
     # port labels on Metal3
     def label(net, x, y):
-        top.box("m3pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        top.box("m3pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         top.cell.shapes(layout.layer(*LAYERS["m3text"])).insert(pya.DText(net, x, y))
 
     for net, y in LABELS.items():
         label(net, -HALF + 1.0, y)
-    label("inp", -HALF + 1.0, C2["Up"])
-    label("inn", -HALF + 1.0, C2["Ln"])
+    label("inp", -HALF + 1.0, RING["C"])
+    label("inn", -HALF + 1.0, RING["D"])
     for k in range(1, 5):
-        x = (k - 1) * STAGE
-        label(f"s{k}p", x + TAP + 2.0, C2["Up"])
-        label(f"s{k}n", x - TAP + 2.0, C2["Un"])
+        y = RING["A" if k % 2 else "C"], RING["B" if k % 2 else "D"]
+        label(f"s{k}p", pins(k)["outp"] + 2.0, y[0])
+        label(f"s{k}n", pins(k)["outn"] + 2.0, y[1])
 
     faults = check_spacing(wires)
     for fault in faults:
