@@ -2,8 +2,8 @@
 
 
 * Band and vctrl where the loop locks at the corner's divide ratio (benches/loop_presets.toml)
-.param band={ratio == 12 ? 1 : ratio == 8 ? 12 : 6}
-.param vc0={ratio == 12 ? 0.508 : ratio == 8 ? 0.6 : 0.611}
+.param band={ratio == 12 ? 0 : ratio == 8 ? 15 : 6}
+.param vc0={ratio == 12 ? 0.485 : ratio == 8 ? 0.542 : 0.559}
 .param b0={band - 2*floor(band/2)} b1={floor(band/2) - 2*floor(band/4)}
 .param b2={floor(band/4) - 2*floor(band/8)} b3={floor(band/8)}
 .param period={1/(50e6*ratio)}

@@ -543,3 +543,40 @@ Band 0 slowed by the bank's lower plates (hand runs of the ring fixture, ss, 1.1
    deleted from the netlist it ran at 698 MHz, and with the ring nodes' wiring deleted at
    732 MHz. The switches and pull-ups moved right under the bank and the stage narrowed from 88
    to 66 um. The lower plates now carry 4 to 14 fF, and the same run gives 653 MHz.
+
+Range and overlap of the first extracted ring (`signoff sim signoff/ambraq.toml ring --corner ss`)
+   On the first drawn ring, with 44 to 46 fF of wiring on each ring node, band 0 at the fast
+   window edge read 562.6 MHz at ss and 125 C (833 MHz on the schematic), under the 600 MHz of
+   range_high, and band_overlap fell from 5.27% to 4.71% at ss and -40 C. The schematic had been
+   sized with 3 fF of estimated wire on each node. Extra capacitance costs overlap in proportion
+   (the varactor's span and the band step are both fractions of the node's whole capacitance), so
+   the slowest bands, which carry the most, set the row. Trial runs on 15 and 25 fF of added load
+   and on trial netlists made from the extracted one with other sizes gave the fix: the bank unit
+   and the tracking unit went from 3.3 to 3.0 um (17 to 14 fF), which shortens the band step
+   and takes capacitance off band 15, and the layout moved the bank and cut the wiring to 26.3 to
+   26.8 fF a node (next entries). On that ring the rows read 687.0 MHz (ss, 125 C), 379.8 MHz
+   (ff, -40 C) and 6.71% (ss, -40 C) in the trial runs.
+
+Band search at ss ends in band 0 (model bench, ss)
+   On the extracted ring band 0 runs at about 590 MHz at vmid at ss and 125 C, so at ratio 12 the
+   search ends in band 0 with vctrl above vmid. Lock, the ramp and every loop row hold there,
+   which is the case design review DR6 allows (band 0 past 630 MHz at the fast edge after
+   extraction). The model bench's forced tracking step at ratio 12 always held vhi with the unit
+   off, a step to band -1 that the logic rightly refuses with cal_fail, and the bench stopped. It
+   now holds the side that leads back into the range in band 0 or 15. Putting ss into band 1
+   needs about 10% more speed: trial netlists with a tail of 4.5 units and rppd loads of 4.9 um
+   (the same swing) reached 758 MHz at ss, but put band 15 at 395.4 MHz at ff (row 400 MHz at
+   most) or, with a 3.3 um unit, band_overlap at 5.22%. Neither margin was taken, and the sizes
+   stay.
+
+Ring nodes at 35 fF (signoff extract signoff/ring.toml ring)
+   After the stage-to-stage tracks were spread, each ring node still carried 34.8 fF, 13 fF of it
+   to vss, and band 0 at ss stayed near 624 MHz at the fast edge. Every second stage is now
+   mirrored, so that each pair device drives its own side and no drain crosses the axis, each
+   stage-to-stage wire is one straight Metal3 track, the AC cap sits over the loads, the output
+   climbs one Metal4 trunk to it and on up the bank's inner column, and the bank's upper plates
+   are joined on TopMetal2. The nodes now carry 26.3 to 26.8 fF, 0.65 fF of it between the two
+   outputs. About 15 fF of that comes from the PCells themselves (the varactor's contact stripes
+   4.3 fF, the cmim cells' margin about 6 fF across the bank, the pair and the AC cap), so the
+   20 fF aimed at was not reached. Stage-to-stage tracks on Metal5 and narrower TopMetal1 bars
+   were each slightly worse.

@@ -17,43 +17,41 @@ Floorplan
 ---------
 
 Each stage is mirrored about its vertical axis. The outp side (its load, varactors, AC slice and
-bank) is drawn at +x and the outn side is its mirror image, so both outputs see the same devices,
-wires and neighbours. The tail and the tracking driver sit on the axis. Rows and routing channels
-run across the stage from the bottom up:
+bank) is drawn on one side of the axis and the outn side is its mirror image, so both outputs see
+the same devices, wires and neighbours. The tail and the tracking driver sit on the axis. Every
+second stage is mirrored as a whole (stages 2 and 4), so that each device of the input pair drives
+the output on its own side and no drain wire crosses the axis. Rows and routing channels run across
+the stage, from the bottom up:
 
 .. list-table::
    :header-rows: 1
 
-   * - Rows (um from the stage's bottom)
+   * - Row
      - Contents
-   * - 0.4 to 12.5
-     - driver PMOS MB3, MD3, MD1, MD4, MF1, MF3, MF6 between two channels
-   * - 13.3 to 14.9
-     - the ten MB2 with an n-tap between them; one vdd n-well covers both PMOS rows
-   * - 15.6 to 18.6
-     - buses vdd, tg, track, fast, vbn, vss
-   * - 20.2 to 26.6
-     - tail (32u/0.5u, 16 fingers) on the axis, driver NMOS and p-taps beside it, channel above
-   * - 27.6 to 31.9
-     - input pair, one device each side of the axis
-   * - 32.6 to 42.8
-     - stage-to-stage pair, the outputs' crossing and local output tracks
-   * - 43.7 to 51.7
-     - loads (rppd), varactors in their own vctrl n-well, NMOS slices, buses vctrl, vdd, vss;
-       the ramp cap (12.2 um cmim) on the axis
-   * - 53.0 to 62.0
-     - AC coupling cap (9 um cmim) each side; its rhigh runs up the stage's outer edge
-   * - 63.4 to 78.6
-     - bank pull-ups, buses vdd, band0 to band3, tg, vss, bank switches
-   * - 79.6 to 97.3
-     - bank, 16 units of 3.3 um cmim each side
+   * - driver
+     - tracking drivers and the bias mirror (MB1 to MB4, MD1 to MD6, MF1 to MF6) between two
+       channels, in one vdd n-well; the rhigh bias resistors run down the stage's outer edges
+   * - buses
+     - vdd, tg, track, fast, vbn, vss across the whole ring
+   * - tail and pair
+     - tail (32u/0.5u, 16 fingers) on the axis, input pair one device each side, p-taps beside
+   * - stage-to-stage
+     - four Metal3 tracks, one for each of the two wires that leave this stage and the two that
+       enter it, 1.8 um apart
+   * - loads
+     - rppd loads, NMOS slices and the PMOS varactors in their own vctrl n-well, buses vctrl, vdd
+       and vss; the AC coupling cap (9 um cmim) over them and the ramp cap on the axis
+   * - bank
+     - 16 units of 3.0 um cmim each side, upper plates joined on TopMetal2
+   * - switches
+     - bank switches and pull-ups above the bank, buses band0 to band3
 
 Metal1 stays inside the devices. Metal2 runs vertically from a device pin to a channel, Metal3
-horizontally along the channels, and Metal4 vertically between channels. The bank's lower plates
-are joined on Metal5 per bit, and every upper plate of one side is joined on TopMetal1 to a spine
-beside the bank. Each device's fingers are joined by a source bar on Metal1, a drain bar on Metal2
-and a gate bar on poly with one contact. The script checks the spacing between wires of different
-nets before it writes the GDS and fails on a violation.
+horizontally along the channels, and Metal4 vertically between channels. Each output climbs from
+the pair's drain bar on one Metal4 trunk, lands on the AC cap's upper plate and goes on up the
+bank's inner column. Each device's fingers are joined by a source bar on Metal1, a drain bar on
+Metal2 and a gate bar on poly with one contact. The script checks the spacing between wires of
+different nets before it writes the GDS and fails on a violation.
 
 Only vss taps the substrate, through p-taps beside the NMOS rows. The vdd n-wells and the
 varactors' n-wells each get n-taps on their own net; the taps are 1 um wide for NBL.a.
@@ -61,27 +59,21 @@ varactors' n-wells each get n-taps on their own net; the taps are 1 um wide for 
 Symmetry and the ring nodes
 ---------------------------
 
-The input pair is placed so that each input lands at the same position as the output of the same
-polarity: the device on the outp side is M1 (gate inp, drain outn), and its mirror is M2. Each
-output leaves its stage on Metal3 at 8.5 um from the axis, steps down 3 um on Metal4 8.5 um from
-the boundary between the two stages, and ends at the next stage's input at the same 8.5 um. Both
-stage-to-stage wires are thus translations of each other, 69 um long with one step each. The cost is that the pair's
-drains cross the axis, on two tracks of equal length. The ring wires keep 1.5 um between tracks,
-because at 0.6 um the two outputs of a stage coupled by 15.4 fF.
-
-The two outputs of a stage still run side by side in that channel and couple by 3.35 fF. Orders of
-the channel's tracks that keep them apart were tried: they ran band 0 1.2 to 2.0% faster in the
-hand runs below (660.4 and 665.9 MHz at ss), but left the two outputs 1.0 to 2.7% apart in wiring
-and unequal in their coupling to the neighbouring stages. The side-by-side order is kept, because
-the outputs' symmetry sets quadrature.
+Each stage-to-stage wire is one straight Metal3 track of 66 um, drawn at the ring level from the
+trunk of one stage to the gate of the next. With every second stage mirrored, the two wires of a
+stage are translations of each other and have the same length and neighbours. Two outputs of one
+stage never share neighbouring tracks: the two wires of a gap run 3.6 um apart, and they couple by
+0.65 fF at most, against 15.4 fF in the first layout with 0.6 um between them (doc/failures.rst,
+Ring layout). The two outputs of a stage differ by 0.35 fF at most in wiring.
 
 The ring nodes stay in the middle of the stage. The supply and control buses run in their own
-channels below the pair and below the bank, and the ring wires cross them only where the output
-spines climb to the bank.
+channels below the pair and around the bank, and the ring wires cross them only where the trunks
+climb to the bank.
 
-The bank's switches and pull-ups sit right under the bank. In band 0 the lower plates hang on the
-0.15u/2u pull-ups, so whatever wiring a lower plate carries is in series with its units and loads
-the ring node almost in full (doc/failures.rst, Ring layout).
+Several tens of femtofarads of the lower plates' wiring sit in series with the off units in
+band 0, so the switches and pull-ups sit right beside the bank. Placing the bank straight over its
+switches took 1.75 fF off the ring node but put 8.8 fF more on each side's lower plates, and was
+not kept.
 
 Area
 ----

@@ -4,22 +4,22 @@
 // Icarus takes no array parameter, so the entries are also packed into one vector,
 // entry i at bits [6 i +: 6], and read through icp_table().
 localparam logic [287:0] ICP_TABLE_BITS = {
-  6'd12, 6'd14, 6'd18,  // band 15, N = 12, 10, 8
-  6'd12, 6'd14, 6'd18,  // band 14, N = 12, 10, 8
-  6'd12, 6'd14, 6'd18,  // band 13, N = 12, 10, 8
-  6'd12, 6'd14, 6'd17,  // band 12, N = 12, 10, 8
-  6'd12, 6'd14, 6'd16,  // band 11, N = 12, 10, 8
-  6'd12, 6'd14, 6'd16,  // band 10, N = 12, 10, 8
-  6'd12, 6'd14, 6'd16,  // band 9, N = 12, 10, 8
-  6'd12, 6'd14, 6'd13,  // band 8, N = 12, 10, 8
-  6'd12, 6'd13, 6'd13,  // band 7, N = 12, 10, 8
-  6'd12, 6'd13, 6'd13,  // band 6, N = 12, 10, 8
-  6'd12, 6'd12, 6'd13,  // band 5, N = 12, 10, 8
-  6'd11, 6'd11, 6'd13,  // band 4, N = 12, 10, 8
-  6'd10, 6'd11, 6'd13,  // band 3, N = 12, 10, 8
-  6'd9, 6'd11, 6'd13,  // band 2, N = 12, 10, 8
-  6'd9, 6'd11, 6'd13,  // band 1, N = 12, 10, 8
-  6'd9, 6'd11, 6'd13  // band 0, N = 12, 10, 8
+  6'd13, 6'd15, 6'd19,  // band 15, N = 12, 10, 8
+  6'd13, 6'd15, 6'd19,  // band 14, N = 12, 10, 8
+  6'd13, 6'd15, 6'd18,  // band 13, N = 12, 10, 8
+  6'd13, 6'd15, 6'd17,  // band 12, N = 12, 10, 8
+  6'd13, 6'd15, 6'd17,  // band 11, N = 12, 10, 8
+  6'd13, 6'd15, 6'd17,  // band 10, N = 12, 10, 8
+  6'd13, 6'd15, 6'd16,  // band 9, N = 12, 10, 8
+  6'd13, 6'd15, 6'd14,  // band 8, N = 12, 10, 8
+  6'd13, 6'd13, 6'd14,  // band 7, N = 12, 10, 8
+  6'd13, 6'd13, 6'd14,  // band 6, N = 12, 10, 8
+  6'd12, 6'd13, 6'd14,  // band 5, N = 12, 10, 8
+  6'd11, 6'd11, 6'd14,  // band 4, N = 12, 10, 8
+  6'd11, 6'd11, 6'd14,  // band 3, N = 12, 10, 8
+  6'd11, 6'd11, 6'd14,  // band 2, N = 12, 10, 8
+  6'd10, 6'd11, 6'd14,  // band 1, N = 12, 10, 8
+  6'd9, 6'd11, 6'd14  // band 0, N = 12, 10, 8
 };
 
 function automatic logic [5:0] icp_table(input int unsigned index);
@@ -28,21 +28,21 @@ endfunction
 
 `ifndef __ICARUS__
 localparam logic [5:0] ICP_TABLE [0:47] = '{
-  6'd13, 6'd11, 6'd9,  // band 0
-  6'd13, 6'd11, 6'd9,  // band 1
-  6'd13, 6'd11, 6'd9,  // band 2
-  6'd13, 6'd11, 6'd10,  // band 3
-  6'd13, 6'd11, 6'd11,  // band 4
-  6'd13, 6'd12, 6'd12,  // band 5
-  6'd13, 6'd13, 6'd12,  // band 6
-  6'd13, 6'd13, 6'd12,  // band 7
-  6'd13, 6'd14, 6'd12,  // band 8
-  6'd16, 6'd14, 6'd12,  // band 9
-  6'd16, 6'd14, 6'd12,  // band 10
-  6'd16, 6'd14, 6'd12,  // band 11
-  6'd17, 6'd14, 6'd12,  // band 12
-  6'd18, 6'd14, 6'd12,  // band 13
-  6'd18, 6'd14, 6'd12,  // band 14
-  6'd18, 6'd14, 6'd12  // band 15
+  6'd14, 6'd11, 6'd9,  // band 0
+  6'd14, 6'd11, 6'd10,  // band 1
+  6'd14, 6'd11, 6'd11,  // band 2
+  6'd14, 6'd11, 6'd11,  // band 3
+  6'd14, 6'd11, 6'd11,  // band 4
+  6'd14, 6'd13, 6'd12,  // band 5
+  6'd14, 6'd13, 6'd13,  // band 6
+  6'd14, 6'd13, 6'd13,  // band 7
+  6'd14, 6'd15, 6'd13,  // band 8
+  6'd16, 6'd15, 6'd13,  // band 9
+  6'd17, 6'd15, 6'd13,  // band 10
+  6'd17, 6'd15, 6'd13,  // band 11
+  6'd17, 6'd15, 6'd13,  // band 12
+  6'd18, 6'd15, 6'd13,  // band 13
+  6'd19, 6'd15, 6'd13,  // band 14
+  6'd19, 6'd15, 6'd13  // band 15
 };
 `endif
