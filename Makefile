@@ -54,7 +54,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # One bench at one corner, as signoff runs it: make sim BENCH=ring CORNER=tt
-sim: setup netlists
+sim: setup all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)-$(CORNER)
 
 loop:
@@ -67,17 +67,17 @@ loop-full:
 power:
 	$(MAKE) sim BENCH=power
 
-cp-bench: netlists
+cp-bench: all
 	for corner in tt ss ff; do $(MAKE) sim BENCH=cp CORNER=$$corner || exit 1; done
 
-pfd-bench: netlists
+pfd-bench: all
 	for corner in tt ss ff; do $(MAKE) sim BENCH=pfd CORNER=$$corner || exit 1; done
 
 clean:
 	rm -rf build
 
 # Buffer duty, trim range, power and input load at every corner, read by no row
-buffer-trim: netlists
+buffer-trim: all
 	for corner in tt ss ff; do $(MAKE) sim BENCH=buffer_trim CORNER=$$corner || exit 1; done
 
 # Threshold spread of 40 duty_det cells under mismatch at ss, two seeds, read by no row
@@ -86,25 +86,26 @@ detector-offset: netlists
 	  $(PYTHON) scripts/duty_offset.py --corner ss --seed $$seed --out build/sim/detector-offset-$$seed || exit 1; done
 
 # Bring-up runs: behavioural blocks swapped for transistors one at a time (doc/loop.rst)
-loop-swaps: setup netlists
+loop-swaps: setup all
 	for swap in 0 1 2 3; do \
 	  signoff sim $(CONFIG) swap --corner tt --at swap=$$swap -j 1 --out build/sim/swap-$$swap || exit 1; done
 
 # Local Kvco at vlo, vmid and vhi in every band and the vctrl load, at each corner at -40 and 125 C;
 # no row reads them
 KVCO_CORNERS ?= tt ss ff
-kvco: setup netlists
+kvco: setup all
 	for corner in $(KVCO_CORNERS); do \
 	  signoff sim $(CONFIG) ring_curves --corner $$corner --at temp=-40,125 -j 1 \
 	    --out build/sim/ring_curves-$$corner || exit 1; done
 
 # Tuning curves of every band about the window points at tt, for the documents
-ring-curves: setup netlists
+ring-curves: setup all
 	signoff sim $(CONFIG) ring_curves --corner tt -j 1 --out build/sim/ring_curves-tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt doc/plots/tuning_tt.png
 
-# Plots for the documents: the tuning curves at tt and the whole transistor loop at tt
-plots: ring-curves
+# Plots for the documents: the layout, the tuning curves at tt and the whole transistor loop at tt
+plots: ring-curves gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/ring.gds doc/plots/ring_layout.png
 	$(MAKE) loop-full CORNER=tt
 	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png
 
@@ -139,7 +140,7 @@ logic-synth:
 # Every run goes on after a failure, and the target fails if any run did.
 CROSSINGS        ?= ss_cold ff_hot_low ss_passive_fast ff_passive_slow
 CROSSING_BENCHES ?= stage pfd cp div bias window buffer
-crossings: setup netlists
+crossings: setup all
 	mkdir -p build/crossings
 	failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/ambraq_crossings.toml $$bench --corner $$corner -j 1 \

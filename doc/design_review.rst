@@ -274,3 +274,48 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
      - One transistor run of 16 cycles serves as lock run and agreement run, comparing C1 as well
        as the phase.
      - rows ``model_agreement``, ``lock_count``, ``lock_correction`` (agreement bench)
+
+Review of the drawn ring
+------------------------
+
+The drawn ring was read with its extracted netlist before the loop was re-fitted, the wiring by
+one reader and the frequency plan by another, from ring bench runs at ss and ff on the extracted
+ring and on trial netlists made from it. The rows below say where each finding now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On the first drawn ring each node carries 44 to 46 fF of wiring, 15.4 fF of it to the other
+       output of its stage, and band 0 reaches 562.6 MHz at ss and 125 C at the fast window edge.
+     - high
+     - The two wires of a stage run apart, every second stage is mirrored so that no drain crosses
+       the axis, the AC cap sits over the loads and the bank's plates are joined on TopMetal2:
+       26.3 to 26.8 fF a node, 0.65 fF between outputs (doc/layout.rst).
+     - rows ``range_high`` (ring bench) and ``range_high_drawn`` (``signoff/ring.toml``)
+   * - L2
+     - The extra node capacitance takes band_overlap to 4.71% at ss and -40 C, because the
+       varactor's span and the band step shrink with it.
+     - high
+     - Bank and tracking units of 3.0 um instead of 3.3 um.
+     - row ``band_overlap`` (ring bench)
+   * - L3
+     - At ss and 125 C the search at ratio 12 ends in band 0, where the model bench's forced
+       tracking step asks for band -1 and the logic rightly refuses it.
+     - medium
+     - Allowed by DR6 (band 0 past 630 MHz at the fast edge). The forced step in band 0 or 15 holds
+       the side that leads into the range.
+     - rows ``temperature_ramp`` and ``lock_time`` (model bench at ss)
+   * - L4
+     - The closure that the level above draws is not in the cell: s4n with inp carries 25.2 fF
+       and s4p with inn 28.2 fF.
+     - low
+     - The top's closure must give the s4n side about 3 fF more wire; until the top is drawn the
+       benches close the ring with ideal wires.
+     - rows ``quadrature_corners`` and ``quadrature`` (quad bench)

@@ -104,12 +104,12 @@ The ring runs where each of its four stages lags 45 degrees, and row ``ring_from
 that the stage alone predicts it. The small-signal wp of the stage bench is 1.2 to 7.0% low, and a
 stage driven by a plain sine of the ring's swing is even lower (6.1 to 10.0%), because in the ring
 a stage is driven by the waveform of an identical stage, not by a sine (doc/failures.rst, Ring
-frequency from the stage). So the bench drives a chain of five stages with a differential sine of
-the ring's own swing and common mode at vmid (the fundamental of s1 where the sweep passes vmid,
-0.338 V about 0.961 V at tt). Every stage output carries the next stage, two buffer inputs and
-3 fF of wire, as a ring node does. Two stages in, the waveform is the ring's, and the lag of the
-fourth stage's output fundamental behind the third's is taken at 1.00 and 1.06 times the
-small-signal wp. A straight line through the two gives the 45-degree frequency (``wp_chain``),
+frequency from the stage). So the bench drives the drawn ring, opened at its closure, with a differential
+sine of the ring's own swing and common mode at vmid (the fundamental of s1 where the sweep passes
+vmid). Every stage output carries the next stage, two buffer inputs and its extracted wiring, as
+a ring node does. After two stages the waveform is the ring's, and the lag of the third stage's
+output fundamental behind the second's, with the fourth as its load, is taken at 1.00 and 1.06
+times the small-signal wp. A straight line through the two gives the 45-degree frequency (``wp_chain``),
 which the row compares with the ring's frequency at vmid in bands 0, 7 and 15. The lag of the
 first stage behind the sine gives the describing-function wp of the same run (``wp_sine``). The
 bench prints all three comparisons (``ring_from_stage_pct``, ``ring_from_stage_ac_pct`` and
@@ -267,16 +267,15 @@ N = 10 in band 5, and the greatest bandwidth at ss is 2.99987 MHz, at the limit.
 the window and the corners at one code, 2.8 to 1, is what leaves so little room in the 3 to 1 of
 the two rows.
 
-The chain's wp lies within 0.23% of the ring at every corner, in all three bands. The
-small-signal wp is 1.2% (ss) to 7.0% (ff) low (0.9% to 6.4% in the table's runs), more as the stage's gain A0 grows (``stage_a0``:
-2.19 at ss, 2.44 at tt, 2.67 at ff). At tt in band 0 the chain's fourth stage lags 43.66 degrees at
-the small-signal wp of 767.4 MHz and 45.41 degrees at 813.4 MHz, which puts wp at 802.6 MHz, while
-the stage behind the sine lags 45.72 and 47.24 degrees there. A degree of lag is worth about 3.4%
-of frequency, so the two degrees by which a stage's own waveform leads a sine of the same swing
-account for the 7.6% between the sine's wp (745.8 MHz) and the chain's. The harder the stage limits, the more its output departs from a sine, which
-is why the gap grows with A0.
+On the extracted ring the chain's wp lies within 0.59% of the ring at every corner (0.59% tt,
+0.54% ss, 0.51% ff, model bench), in all three bands. The small-signal wp is 2.5% (ss) to 7.5%
+(ff) low, more as the stage's gain A0 grows, and the stage behind the sine 6.2% to 9.8% low. The
+stage's own waveform leads a sine of the same swing by about two degrees, and a degree of lag is
+worth about 3.4% of frequency, which accounts for the gap between the sine's wp and the chain's.
+The harder the stage limits, the more its output departs from a sine, which is why the gap grows
+with A0. On the schematic, with a chain of five separate stages, the chain's wp lay within 0.23%.
 
-The model's ring frequency strays from the sweeps by up to 1.5% over the window, since one
+The model's ring frequency strays from the sweeps by up to 0.52% over the window (ss), since one
 straight line in the band code and one varactor curve serve every band.
 
 Agreement

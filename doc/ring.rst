@@ -120,7 +120,9 @@ CROSSING_BENCHES="stage window"``) the trips stay within 4 mV of their taps and 
 Results
 -------
 
-Every figure below is from the schematic with estimated wire loads.
+Every figure below is from the schematic with estimated wire loads of 3 fF a ring node and
+the bank's earlier 3.3 um units, before the ring was drawn. The drawn ring's figures, with its
+extracted wiring and 3.0 um units, are in doc/layout.rst (Extraction and the loop).
 
 Stage bench
 ~~~~~~~~~~~

@@ -170,7 +170,8 @@ def cp_parameters(params, cp, code):
         raise MeasureError(f"pulse currents of {cp['up'] * 1e6:.2f} and {cp['down'] * 1e6:.2f} uA")
     mismatch = (cp["up"] - cp["down"]) / icp
     return {"icp_lsb": icp / code, "icp_mismatch": mismatch,
-            "icp_leak": model_bench.leak_current(cp["lock_charge"], icp, mismatch, params["pfd_reset_ps"])}
+            "icp_leak": (model_bench.leak_current(cp["lock_charge"], icp, mismatch, params["pfd_reset_ps"])
+                         + params["ring_leak"])}
 
 
 # Model run

@@ -151,7 +151,10 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
     params["icp_mismatch_window"] = max(abs(cp[p]["up"] - cp[p]["down"]) / (0.5 * (cp[p]["up"] + cp[p]["down"]))
                                         for p in POINTS)
     params["pfd_reset_ps"] = min(pfd["up_ps"], pfd["dn_ps"])
-    params["icp_leak"] = leak_current(pfd["charge"], icp32, params["icp_mismatch"], params["pfd_reset_ps"])
+    # into vctrl: the cp's own leakage and the ring's, which draws current off vctrl
+    params["ring_leak"] = ring["leak"]
+    params["icp_leak"] = (leak_current(pfd["charge"], icp32, params["icp_mismatch"], params["pfd_reset_ps"])
+                          + params["ring_leak"])
     params["r"] = cp["lpf_r"]
     params["c1"] = cp["lpf_c1"]
     params["c2"] = cp["lpf_c2"]

@@ -344,13 +344,16 @@ def ring_run(folder, vdd, temp, full, fractions):
     name = f"ring_{temp:g}"
     vectors = " ".join(f"v({v})" if not v.startswith("i(") else v for v in RING_VECTORS)
     # 50 steps a period at the fastest band-0 frequency any corner reaches
+    # The DC current into the vctrl source at the start is the ring's leakage off vctrl: the
+    # extracted ring puts the varactors' n-well on vctrl as junction area against the substrate.
     body = plan.sources() + (f"\n.control\nset num_threads=1\nsave {vectors}\n"
+                             "op\nlet leak = i(vctl)\necho ring_leak = $&leak\n"
                              f"tran 20p {plan.time * 1e9:.3f}n 0 20p\nwrdata {name}.dat {vectors}\n.endc")
     output, cpu = simulate(folder, name, deck(f"Ambraq model bench: ring sweeps at {temp:g} C",
                                                "model_ring.sp", body, header(folder, temp)))
     time, data = measure.read_wrdata(Path(folder) / f"{name}.dat", RING_VECTORS)
     rows = periods(time, data["s1p"] - data["s1n"], data["vctrl"], data["i(vctl)"])
-    result = {"plan": plan, "rows": rows, "cpu": cpu}
+    result = {"plan": plan, "rows": rows, "cpu": cpu, "leak": printed(output, "ring_leak")}
     if full:
         # the last band-15 sweep: buffers at trim 0 on s1, +16 on s4
         band, start, end = plan.ramps[-1]

@@ -100,15 +100,16 @@ def test_vctrl_capacitance_between_the_window_points():
 
 
 def test_cp_parameters_give_back_the_locked_charge():
-    params = {"pfd_reset_ps": 400.0}
+    params = {"pfd_reset_ps": 400.0, "ring_leak": -2e-9}
     cp = {"up": 15e-6, "down": 14e-6, "lock_charge": -0.3e-15}
     found = agree_bench.cp_parameters(params, cp, 13)
     assert found["icp_lsb"] == pytest.approx(14.5e-6 / 13)
     assert found["icp_mismatch"] == pytest.approx(1 / 14.5)
-    # 1 uA more up during the 400 ps overlap gives 0.4 fC, so the rest of the cycle leaks 0.7 fC
-    assert found["icp_leak"] == pytest.approx(-0.7e-15 / T_REF)
+    # 1 uA more up during the 400 ps overlap gives 0.4 fC, so the rest of the cycle leaks 0.7 fC,
+    # and the ring draws its own 2 nA off vctrl besides
+    assert found["icp_leak"] == pytest.approx(-0.7e-15 / T_REF - 2e-9)
     icp = 13 * found["icp_lsb"]
-    locked = icp * found["icp_mismatch"] * 400 * PS + found["icp_leak"] * T_REF
+    locked = icp * found["icp_mismatch"] * 400 * PS + (found["icp_leak"] - params["ring_leak"]) * T_REF
     assert locked == pytest.approx(cp["lock_charge"])
     with pytest.raises(MeasureError):
         agree_bench.cp_parameters(params, {"up": -1e-6, "down": 0.0, "lock_charge": 0.0}, 13)

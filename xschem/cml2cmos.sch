@@ -87,18 +87,18 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l61 lab=out}
 C {lab_pin.sym} 980 0 0 0 {name=l62 lab=mid}
 C {lab_pin.sym} 1020 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M20 l=6.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M20 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l65 lab=d0}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 20 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vss}
-T {trim unit: 1/350 of a vbn unit} 40 610 0 0 0.2 0.2 {}
+T {trim unit: about 1/215 of a vbn unit, 0.27% of duty a step, for the untrimmed spread on the extracted ring} 40 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l69 lab=trim}
 C {lab_pin.sym} -20 400 0 0 {name=l70 lab=t0}
 C {lab_pin.sym} 20 430 0 0 {name=l71 lab=d0}
 C {lab_pin.sym} 20 400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M21 l=6.5u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M21 l=4u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l73 lab=d1}
 C {lab_pin.sym} 180 600 0 0 {name=l74 lab=vbn}
 C {lab_pin.sym} 220 630 0 0 {name=l75 lab=vss}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l77 lab=trim}
 C {lab_pin.sym} 180 400 0 0 {name=l78 lab=t1}
 C {lab_pin.sym} 220 430 0 0 {name=l79 lab=d1}
 C {lab_pin.sym} 220 400 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M22 l=6.5u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M22 l=4u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l81 lab=d2}
 C {lab_pin.sym} 380 600 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 420 630 0 0 {name=l83 lab=vss}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 420 370 0 0 {name=l85 lab=trim}
 C {lab_pin.sym} 380 400 0 0 {name=l86 lab=t2}
 C {lab_pin.sym} 420 430 0 0 {name=l87 lab=d2}
 C {lab_pin.sym} 420 400 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M23 l=6.5u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M23 l=4u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l89 lab=d3}
 C {lab_pin.sym} 580 600 0 0 {name=l90 lab=vbn}
 C {lab_pin.sym} 620 630 0 0 {name=l91 lab=vss}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l93 lab=trim}
 C {lab_pin.sym} 580 400 0 0 {name=l94 lab=t3}
 C {lab_pin.sym} 620 430 0 0 {name=l95 lab=d3}
 C {lab_pin.sym} 620 400 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M24 l=6.5u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M24 l=4u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l97 lab=d4}
 C {lab_pin.sym} 780 600 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 820 630 0 0 {name=l99 lab=vss}

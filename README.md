@@ -85,7 +85,8 @@ is 0.65 to 0.67 of A0, not the 0.707 of a single pole, and must stay over 1 for 
 
 | Cell | Function |
 |---|---|
-| ring_stage | NMOS pair, rppd loads, NMOS tail, PMOS varactor on an n-well at vctrl with two NMOS slices, 4-bit cmim bank whose off plates are switched to vdd, one tracking unit per output |
+| ring | four ring_stage cells in a row, left open at the closure; drawn by `layout/ring.py` and simulated from its extracted netlist |
+| ring_stage | NMOS pair, rppd loads, NMOS tail, PMOS varactor on an n-well at vctrl with two NMOS slices, 4-bit cmim bank (3.0 um units) whose off plates are switched to vdd, one tracking unit per output |
 | cml2cmos | differential input stage, then inverters; 6-bit signed current trim of the duty cycle |
 | duty_det | two-pole rppd and cmim average of one phase, clocked comparator against vdd/2 or a tap 1.5% above or below |
 | vctrl_window | two clocked comparators straight on vctrl (vlo 7/24, vhi 15/24 of vdd) and the preset switch to vmid (11/24) |
@@ -96,11 +97,14 @@ is 0.65 to 0.67 of A0, not the 0.707 of a single pole, and must stay over 1 for 
 | div2 | TSPC divide-by-2, fed by cml2cmos up to 1.15 GHz |
 | div456 | self-starting synchronous divide-by-4, 5 or 6 of kit flip-flops |
 
-The ring (`spice/ring.spice`) and the analog top (`spice/ambraq_top.spice`) are hand-written SPICE
-above the leaf cells. The logic (`rtl/`, SystemVerilog) holds the sequencer, band search with drift
+The analog top (`spice/ambraq_top.spice`) is hand-written SPICE above the leaf cells and closes the
+ring with its one inversion. The ring is drawn in KLayout from the kit's PCells (`layout/ring.py`,
+`make gds`), and every bench simulates its netlist as extracted by `signoff` (capacitance only),
+so its wire loads are no longer estimated. Its own configuration, `signoff/ring.toml`, holds DRC,
+LVS and band 0 of the drawn ring alone (doc/layout.rst). The logic (`rtl/`, SystemVerilog) holds the sequencer, band search with drift
 tracking, lock and loss of lock, the duty trim and the APB registers, and the real-number model
-(`model/`) closes the loop around it. The ring layout, the self-test monitor and the jitter
-estimate come later and stand in `signoff/pending`.
+(`model/`) closes the loop around it. The self-test monitor and the jitter estimate come later
+and stand in `signoff/pending`.
 
 ## Ports of the analog top
 
@@ -124,7 +128,8 @@ estimate come later and stand in `signoff/pending`.
 ## Using it
 
 The project needs the tools of this machine's image on PATH: xschem, ngspice, and `signoff`, the
-project's sign-off command. The IHP SG13G2 kit must be in `$PDK_ROOT`. Only a run whose last line is
+project's sign-off command, and `$PYTHON_EXE` naming a Python with the klayout module. The IHP
+SG13G2 kit must be in `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -147,6 +152,7 @@ ngspice run, and prints the time of each bench (`scripts/bench_times.py`).
 ## Documents
 
 - `doc/ring.rst`: the ring, its varactor, bank, window, stage and Kvco figures
+- `doc/layout.rst`: the drawn ring, its floorplan, extracted wiring and what extraction did to the loop
 - `doc/loop.rst`: the cp, PFD, dividers, the closed loop, its bring-up and its run times
 - `doc/logic.rst`: the logic and its bench
 - `doc/model.rst`: the real-number model, its bench and the agreement bench
