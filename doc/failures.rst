@@ -580,3 +580,21 @@ Ring nodes at 35 fF (signoff extract signoff/ring.toml ring)
    4.3 fF, the cmim cells' margin about 6 fF across the bank, the pair and the AC cap), so the
    20 fF aimed at was not reached. Stage-to-stage tracks on Metal5 and narrower TopMetal1 bars
    were each slightly worse.
+
+Duty after trim on the extracted ring (`signoff sim signoff/ambraq.toml duty --corner ss`)
+   With the extracted ring the buffers' untrimmed duty spread under mismatch grew to 7.7% off 50%
+   (5.8% on the schematic), beyond the trim range of about 5.2%. Sample 1 ended with ph180 at the
+   trim limit and 2.46% off, and sample 4 at 1.68%, against the 1.5% row. The trim units of
+   cml2cmos went from 6.5 to 4 um long, so a step moves the duty by 0.248% instead of 0.168% at
+   ss (model bench). The same run then gives 0.65% at worst over the ten samples, none at the
+   limit.
+
+Agreement at ss on the extracted ring (`signoff sim signoff/ambraq.toml agree --corner ss`)
+   The first agreement run on the extracted ring gave 22.5% at ss (6.8% at tt, 4.9% at ff), all
+   of it in the C1 trajectory: from cycle 7 the model's C1 rose about 20% faster than the
+   transistors'. The ring's leakage off vctrl was not in the model, and the bench now measures it
+   (an operating point at the start of the ring run) and adds it to the model's leakage. It reads
+   0.45 nA at ss and 125 C, too little to explain the gap. With it and the longer trim units the
+   same run gives 14.1%, the ring's fitted figures having moved slightly (edge-to-mid Kvco 0.844
+   to 0.851, tracking unit 8.9 to 8.4 fF). The cause of the 22.5% was not isolated further, and
+   the row's margin at ss is smaller than at the other corners.

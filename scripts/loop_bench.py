@@ -11,13 +11,13 @@ power  the whole top in lock at 600 MHz
 
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model_blocks  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_EDGE_AFTER = 30e-9
@@ -56,16 +56,10 @@ def deck(name, values, control_block=None):
 
 
 def simulate(folder, name, text):
-    run = folder / f"{name}.sp"
-    run.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    errors = [line for line in output.split("\n") if re.match(r"\s*(Error|ERROR)\b|.*(aborted|Timestep too small)", line)]
-    if done.returncode or errors:
-        sys.exit(f"loop_bench: ngspice failed ({done.returncode}): {errors[:3]}; see {log}")
-    return output
+    try:
+        return model_blocks.simulate(folder, name, text)[0]
+    except measure.MeasureError as error:
+        sys.exit(f"loop_bench: {error}")
 
 
 def start_run(folder, name, values, clock):

@@ -71,12 +71,14 @@ def simulate(folder, name, text):
     run = folder / f"{name}.sp"
     run.write_text(text)
     log = folder / f"{name}.log"
+    notes = folder / f"{name}.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    # stderr apart: its notes, written unbuffered, could land in the middle of a printed figure
+    with open(log, "w") as stream, open(notes, "w") as side:
+        done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=stream, stderr=side)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = log.read_text(errors="replace")
-    errors = [line for line in output.split("\n")
+    errors = [line for line in (output + "\n" + notes.read_text(errors="replace")).split("\n")
               if re.match(r"\s*(Error|ERROR)\b|.*(aborted|Timestep too small)", line)]
     if done.returncode or errors:
         raise MeasureError(f"ngspice failed on {name} ({done.returncode}): {errors[:3]}; see {log}")
