@@ -598,3 +598,14 @@ Agreement at ss on the extracted ring (`signoff sim signoff/ambraq.toml agree --
    same run gives 14.1%, the ring's fitted figures having moved slightly (edge-to-mid Kvco 0.844
    to 0.851, tracking unit 8.9 to 8.4 fF). The cause of the 22.5% was not isolated further, and
    the row's margin at ss is smaller than at the other corners.
+
+Tracking unit on the extracted ring (model bench in `.ci/run`, every corner)
+   The band step of drift tracking lands with the tracking unit's fast switch-back, so the two
+   must move the ring by the same capacitance. On the extracted ring the model bench measures the
+   unit at 0.60, 0.73 and 0.43 of a bank unit at tt, ss and ff (6.3 against 10.5 fF at tt), where
+   the schematic gave about 0.94. In the model's temperature ramp the peak phase error rose to
+   2696, 2791 and 3430 ps at tt, ss and ff, and the forced tracking step to 2954, 2411 and
+   3535 ps. No lock is lost and row temperature_ramp holds. Which part of the drawn unit (its
+   lower plate, its switch driven from the ramp gate, or the gate's wiring of 42 fF) takes the
+   difference has not been found; the unit is not yet resized, and the figures stand under
+   ramp_phase in signoff/pending.

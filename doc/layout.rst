@@ -146,29 +146,97 @@ inp 24.5 um, so the closure should add more wire on the s4n side.
 In the same run the bank's lower plates carry 3.9 (b0), 5.5 (b1), 9.0 (b2), 12.2 (b3) and
 3.5 fF (tracking unit) of wiring each, every stage's tg 42 fF, and vctrl 103 fF in all.
 
-In hand runs of the ring fixture (``benches/ring_fixture.sp`` with its bias and eight buffers),
-band 0, vctrl at 0.29 vdd for 8 ns and then at 0.625 vdd, frequency from four periods after
-15 ns, the extracted ring ran at 0.80 of the schematic:
+Extraction and the loop
+-----------------------
+
+Every bench of ``signoff/ambraq.toml`` simulates the ring from its extracted netlist, which takes
+the place of the schematic's 3 fF of estimated wire on each node. The table sets the ring bench on
+the schematic (``signoff sim signoff/ambraq.toml ring --schematic --corner C``) beside the same
+bench on the extracted ring (``.ci/run`` on a clean clone of commit
+4f9af4c), band 0 at the fast window edge and band 15 at the slow one, both with the bank's
+3.0 um units:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic (MHz)
-     - Extracted (MHz)
-   * - tt, 1.2 V, 27 C
-     - 928.7
-     - 747.1
-   * - ss, 1.14 V, 125 C
-     - 816.3
-     - 652.8
+     - Temp (C)
+     - Band 0 schematic (MHz)
+     - Band 0 extracted (MHz)
+     - Ratio
+     - Band 15 schematic (MHz)
+     - Band 15 extracted (MHz)
+     - Ratio
+     - Least overlap (%), schematic / extracted
+   * - tt
+     - -40
+     - 967.9
+     - 805.9
+     - 0.833
+     - 349.1
+     - 330.4
+     - 0.946
+     - 8.03 / 7.78
+   * - tt
+     - 125
+     - 885.6
+     - 741.5
+     - 0.837
+     - 327.9
+     - 310.4
+     - 0.947
+     - 11.90 / 11.15
+   * - ss
+     - -40
+     - 922.7
+     - 757.4
+     - 0.821
+     - 308.1
+     - 291.5
+     - 0.946
+     - 6.94 / 6.71
+   * - ss
+     - 125
+     - 830.4
+     - 687.1
+     - 0.827
+     - 289.2
+     - 273.4
+     - 0.946
+     - 9.91 / 9.31
+   * - ff
+     - -40
+     - 1034.2
+     - 872.6
+     - 0.844
+     - 401.1
+     - 379.8
+     - 0.947
+     - 9.61 / 9.26
+   * - ff
+     - 125
+     - 951.2
+     - 806.5
+     - 0.848
+     - 374.5
+     - 355.1
+     - 0.948
+     - 14.32 / 13.39
 
-At ss the extracted ring ran at 770.8 MHz with the ring nodes' wiring capacitors deleted from the
-netlist, and at 701.6 MHz with the lower plates' capacitors to other nets deleted, so the ring
-nodes' own wiring costs most of the drop. These hand runs are not the ring bench, whose figure
-``ring.fmax_mhz`` holds row ``range_high_drawn``.
+Band 0 runs at 0.83 to 0.84 of the schematic and band 15, which carries more capacitance of its
+own, at 0.94 to 0.95. Row ``range_high`` holds at 687.1 MHz (ss, 125 C) and row
+``range_high_drawn`` of ``signoff/ring.toml`` at 687.5 MHz, both against 600 MHz. Row
+``range_low`` holds at 379.8 MHz (ff, -40 C), where the schematic alone, at 401.1 MHz, would
+miss it, and ``band_overlap`` at 6.71% (ss, -40 C).
 
-Extraction and the loop
------------------------
-
-This section is filled from the loop runs on the extracted ring.
+The loop was re-fitted from the extracted ring's own Kvco: the model bench ran at tt, ss and ff
+on the extracted ring, ``scripts/icp_table.py`` wrote the Icp table and the presets from those
+runs, and the quad and duty benches took the new presets. The window stays at 7/24, 11/24 and
+15/24 of vdd, since the edge-to-mid Kvco of the extracted ring is 0.85 to 0.92 (row
+``kvco_edges``). At ss and 125 C the search at ratio 12 now ends in band 0 (doc/failures.rst). In
+the same CI run every loop row holds on the extracted ring: bandwidth 1.073 to 2.788 MHz, phase
+margin 59.7 degrees at least, lock time 11.1 us, no lock lost in the ramp, lock error 17.0 ps at
+worst (ff), model agreement 14.1% at worst (ss), and quadrature without mismatch 0.55 degrees
+(ss). Quadrature under mismatch reads 18.02 degrees at ss and stays in ``signoff/pending``, and
+the tracking unit no longer matches a bank unit on the extracted ring (ramp_phase in
+``signoff/pending``).

@@ -385,6 +385,13 @@ switched, the same run (commit 3162300) gave 21.1 ps, -15.0 ps, 6.4 ps and -50.0
 settling run's 14.8 ps and -9.6 ps. Where the settling run's offset comes from, beyond its fitted
 divider edge, is not yet shown.
 
+On the extracted ring, with the presets and Icp table made again from it, the settling run gives
+9.6, 8.9 and 17.0 ps over its last ten cycles at tt, ss and ff, mean offsets of +9.5, +8.8 and
++17.0 ps, drifts of 0.063 ps at most and spurs of -51.8, -46.6 and -55.1 dBc (CI run of 4f9af4c).
+The presets are band 6, code 13 and 0.559 V at tt (N = 10), band 0, code 9 and 0.485 V at ss
+(N = 12) and band 15, code 19 and 0.542 V at ff (N = 8). The whole transistor loop and the lock
+plot have not been run again on the extracted ring.
+
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
 last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
 whole transistor loop at tt from the 2 us run above (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring

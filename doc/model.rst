@@ -262,8 +262,10 @@ at ss, N = 12 in band 4 with code 11 at ff), the greatest at vlo (N = 10, band 5
 Since the model takes each code's own current, the table's codes carry 4.3 to 5.5% more current
 than the LSB of code 32 gave them, and the greatest bandwidth at ss rose from 2.886 to 3.031 MHz.
 ``scripts/icp_table.py`` now centres the table on each code's measured current at each window
-point as well (``model_bench.icp_at``). On the ring with switched bank plates it keeps code 12 for
-N = 10 in band 5, and the greatest bandwidth at ss is 2.99987 MHz, at the limit. The spread over
+point as well (``model_bench.icp_at``). On the ring with switched bank plates it kept code 12 for
+N = 10 in band 5, and the greatest bandwidth at ss was 2.99987 MHz, at the limit. Made again from
+the model bench on the extracted ring, the table uses codes 9 to 19, and the bandwidth spans 1.073
+(tt) to 2.788 MHz (ss) in the CI run of commit 4f9af4c. The spread over
 the window and the corners at one code, 2.8 to 1, is what leaves so little room in the 3 to 1 of
 the two rows.
 

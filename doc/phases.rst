@@ -127,9 +127,16 @@ take the first edge as representative. With a 200 ps maximum step the first-edge
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, in the CI run on a clean clone of
-commit 07918ed, whose ring holds the bank's off plates at vdd through switches. The command in
-the last column repeats each.
+The figures below are from the schematic ring with estimated wire loads, in the CI run on a clean
+clone of commit 07918ed, whose ring holds the bank's off plates at vdd through switches. The
+command in the last column repeats each.
+
+On the extracted ring (CI run of commit 4f9af4c) the buffers see slower ring edges, and the
+untrimmed duty under mismatch at ss spreads to 7.7% off 50%. The trim units of cml2cmos are now
+4 um long, so one step moves the duty by 0.248% at ss, and the trimmed duty reads 0.65% at worst
+over the ten samples (sample 4), none at the end of its range, and 0.44% without mismatch (ss).
+Quadrature reads 0.55 degrees without mismatch (ss) and 18.02 degrees over the 20 samples (19 over
+3 degrees), still unmet.
 
 .. list-table::
    :header-rows: 1

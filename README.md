@@ -25,46 +25,47 @@ temperature.
 
 ## Results
 
-Each figure below names the run that made it and where it comes from: the schematic (xschem leaf
-cells with the kit's junction areas and estimated wire loads, no layout yet), the settling run of
-the loop bench (bias, PFD, cp, filter and window on transistors, the oscillator and dividers
-behavioural and fitted at the corner), or the real-number model around the logic. The figures are those of
-`signoff run signoff/ambraq.toml` in `.ci/run` on a clean clone of commit 07918ed (each bench at
-each corner, 100.6 CPU minutes of runs and 5.4 more for the faults' reruns, in 21.0 minutes on 8
-cores), whose circuits and benches are those of this version; `signoff sim signoff/ambraq.toml BENCH
---corner C` repeats any one of them.
+Each figure below names the run that made it and where it comes from: the extracted ring (the
+drawn ring's netlist with its extracted wiring, the other cells from their schematics with the
+kit's junction areas and estimated wire loads), the settling run of the loop bench (bias, PFD, cp,
+filter and window on transistors, the oscillator and dividers behavioural and fitted at the
+corner), or the real-number model around the logic, fitted to block runs on the extracted ring.
+The figures are those of `signoff run signoff/ambraq.toml` and `signoff run signoff/ring.toml` in
+`.ci/run` on a clean clone of commit 4f9af4c; `signoff sim signoff/ambraq.toml BENCH --corner C`
+repeats any one of them.
 
 | Row | Limit | Result (worst of the corners) | From | Run |
 |---|---|---|---|---|
-| stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C) | schematic | stage bench, tt, ss, ff at -40 and 125 C |
-| stage_gain_wp (own row), gain at the 45-degree frequency | 1 or more | 1.398 (tt, 125 C) | schematic | stage bench, as above |
-| range_low, band 15 at the slow window edge | 400 MHz or less | 360.5 MHz (ff, -40 C) | schematic | ring bench, tt, ss, ff at -40 and 125 C |
-| range_high, band 0 at the fast window edge | 600 MHz or more | 815.9 MHz (ss, 125 C) | schematic | ring bench, as above |
-| band_overlap | 5% or more | 5.23% (ss, -40 C) | schematic | ring bench, as above |
-| kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.844 (ss) | schematic, model bench's ring runs | model bench, tt, ss, ff |
-| ring_from_stage (own row), ring against the stage's wp | 5% or less | 0.23% (ss); 0.17% tt, 0.18% ff | schematic, model bench's stage chain and ring runs | model bench, tt, ss, ff |
+| stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C) | extracted ring | stage bench, tt, ss, ff at -40 and 125 C |
+| stage_gain_wp (own row), gain at the 45-degree frequency | 1 or more | 1.417 (tt, 125 C) | extracted ring | stage bench, as above |
+| range_low, band 15 at the slow window edge | 400 MHz or less | 379.8 MHz (ff, -40 C) | extracted ring | ring bench, tt, ss, ff at -40 and 125 C |
+| range_high, band 0 at the fast window edge | 600 MHz or more | 687.1 MHz (ss, 125 C) | extracted ring | ring bench, as above |
+| range_high_drawn, band 0 of the drawn ring alone | 600 MHz or more | 687.5 MHz (ss, 125 C) | extracted ring | ring bench of `signoff/ring.toml` |
+| band_overlap | 5% or more | 6.71% (ss, -40 C) | extracted ring | ring bench, as above |
+| kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.851 (ss) | extracted ring, model bench's ring runs | model bench, tt, ss, ff |
+| ring_from_stage (own row), ring against the stage's wp | 5% or less | 0.60% (tt) | extracted ring, model bench's chain and ring runs | model bench, tt, ss, ff |
 | cp_offset (own row), PFD and cp static offset | 20 ps or less | 18.4 ps (ss, -40 C) | schematic | pfd bench, tt, ss, ff at -40 and 125 C |
-| div_fast (own row), divider fed by cml2cmos at 1.15 GHz | divides | met at ff and ss | schematic | div bench |
+| div_fast (own row), divider fed by cml2cmos at 1.15 GHz | divides | met at ff | schematic | div bench |
 | lock_start, phase error at the start | 1000 ps or more | 1200.2 ps at every corner | settling run | loop bench, tt, ss, ff |
-| lock_typical, phase error over the last ten cycles | 50 ps or less | 17.3 ps | settling run | loop bench, tt |
-| lock_corners | 50 ps or less | 17.3 ps (tt); 8.7 ps ss, 16.6 ps ff | settling run | loop bench, tt, ss, ff |
-| settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.032 ps (tt) | settling run | loop bench, tt, ss, ff |
-| spur (stretch) | -40 dBc or less | -46.8 dBc (ss); -47.8 tt, -54.8 ff | settling run | loop bench, tt, ss, ff |
-| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
-| lock_correction (own row), corrections of the wrong sign | 0 | 0 at every corner | schematic, whole top | agreement bench, tt, ss, ff |
-| model_agreement, model against transistors on a phase step | 20% or less | 11.8% (ss); 8.9% tt, 7.2% ff | model and schematic | agreement bench, tt, ss, ff |
-| lock_time, from reset, worst ratio | 20 us or less | 11.1 us (tt) | model | model bench, tt, ss, ff |
+| lock_typical, phase error over the last ten cycles | 50 ps or less | 9.6 ps | settling run | loop bench, tt |
+| lock_corners | 50 ps or less | 17.0 ps (ff); 9.6 ps tt, 8.9 ps ss | settling run | loop bench, tt, ss, ff |
+| settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.063 ps (tt) | settling run | loop bench, tt, ss, ff |
+| spur (stretch) | -40 dBc or less | -46.6 dBc (ss); -51.8 tt, -55.1 ff | settling run | loop bench, tt, ss, ff |
+| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | extracted ring, whole top | agreement bench, tt, ss, ff |
+| lock_correction (own row), corrections of the wrong sign | 0 | 0 at every corner | extracted ring, whole top | agreement bench, tt, ss, ff |
+| model_agreement, model against transistors on a phase step | 20% or less | 14.1% (ss); 6.0% tt, 5.1% ff | model and extracted ring | agreement bench, tt, ss, ff |
+| lock_time, from reset, worst ratio | 20 us or less | 11.1 us | model | model bench, tt, ss, ff |
 | temperature_ramp, lock losses over the 1 ms ramp | 0 | 0 | model | model bench, tt, ss, ff |
 | bandwidth_low | 1 MHz or more | 1.073 MHz (tt) | model, linearised loop | model bench, tt, ss, ff |
-| bandwidth_high | 3 MHz or less | 2.99987 MHz (ss), at the limit | model, linearised loop | model bench, tt, ss, ff |
-| phase_margin | 55 degrees or more | 59.7 degrees (ss) | model, linearised loop | model bench, tt, ss, ff |
-| power, whole top in lock at 600 MHz | 14 mW or less | 3.77 mW (analog top; the logic is not in it) | schematic | power bench, tt, ratio 12 |
+| bandwidth_high | 3 MHz or less | 2.788 MHz (ss) | model, linearised loop | model bench, tt, ss, ff |
+| phase_margin | 55 degrees or more | 59.7 degrees (ff) | model, linearised loop | model bench, tt, ss, ff |
+| power, whole top in lock at 600 MHz | 14 mW or less | 3.77 mW (analog top; the logic is not in it) | extracted ring | power bench, tt, ratio 12 |
 | duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
-| track_fast (own row) | 20 ns or less | 2.54 ns (ss, 125 C) | schematic | stage bench |
-| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.65 degrees (ss) | schematic | quad bench, tt, ss, ff |
-| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 18.48 degrees, missed (20 of 20 over 3) | schematic | quad bench, ss |
-| duty_corners, after trim | 1.5% or less | 0.37% (ss) | schematic | duty bench, tt, ss, ff |
-| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 0.67% (sample 5) | schematic | duty bench, ss |
+| track_fast (own row) | 20 ns or less | 2.87 ns (ss, 125 C) | extracted ring | stage bench |
+| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.55 degrees (ss) | extracted ring | quad bench, tt, ss, ff |
+| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 18.02 degrees, missed (19 of 20 over 3) | extracted ring | quad bench, ss |
+| duty_corners, after trim | 1.5% or less | 0.44% (ss) | extracted ring | duty bench, tt, ss, ff |
+| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 0.65% (sample 4) | extracted ring | duty bench, ss |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | RTL around the model | logic bench |
 | jitter, monitor, flow rows | | not built yet | | `signoff/pending` |
 
@@ -74,12 +75,13 @@ bench measures there. Rows that are not met or not built yet are listed in `sign
 which CI prints, each with its best figure.
 
 The ring does not run at the stage's -3 dB pole, because the stage is not a single pole. It runs
-near wp, the frequency where one stage lags 45 degrees: the stage bench gives wp of 782 MHz in
-band 0 at tt and -40 C. Taken from a small-signal AC run, that wp lies 0.9 to 6.4% under the ring,
+near wp, the frequency where one stage lags 45 degrees: the stage bench gives wp of 666.6 MHz in
+band 0 at tt and -40 C on the extracted ring. Taken from a small-signal AC run, that wp lies 2.5 to
+7.5% under the ring,
 more as the stage's gain A0 grows, because the stage limits and its output is no sine. The model
 bench therefore takes wp from a chain of stages driven at the ring's own swing, where each stage
-is driven by its like, and predicts the ring within 0.23% (``ring_from_stage``, doc/model.rst). The stage's gain at wp
-is 0.65 to 0.67 of A0, not the 0.707 of a single pole, and must stay over 1 for the ring to start.
+is driven by its like, and predicts the ring within 0.60% (``ring_from_stage``, doc/model.rst). The stage's gain at wp
+is 0.64 to 0.67 of A0, not the 0.707 of a single pole, and must stay over 1 for the ring to start.
 
 ## Blocks
 
