@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Highest frequency of band 0 | at least 600 | 687.1 | MHz | ss, 125 C | 687.1 | 812.4 | met |
+| Duty-cycle error after trim | at most 1.5 | 0.65 | % | ss sample 4 | 0.1 | 0.65 | met |
+| Divider cycles whose count differs from the ratio | at most 0 | 0 |  | tt | 0 | 0 | met |
