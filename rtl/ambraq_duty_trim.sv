@@ -2,13 +2,15 @@
 
 // Duty trim of one phase. Once enabled, a six-step successive approximation finds the code where
 // the detector at vdd/2 turns, then the code tracks by one LSB a decision. Every decision waits
-// settle cycles for the detector's averaging filter. We search an offset-binary value (32 is
-// code 0) and drive the buffer with sign and magnitude, where sign 0 raises the duty.
+// settle cycles for the detector's averaging filter, and waits on while hold is set, because the
+// monitor has moved the detector off vdd/2. We search an offset-binary value (32 is code 0) and
+// drive the buffer with sign and magnitude, where sign 0 raises the duty.
 module ambraq_duty_trim (
   input  logic       refclk,
   input  logic       presetn,
   input  logic       restart,
   input  logic       enable,
+  input  logic       hold,
   input  logic       duty_hi,
   input  logic [7:0] settle,
   output logic [5:0] code,
@@ -57,6 +59,8 @@ module ambraq_duty_trim (
         searching <= 1'b1;
       end else if (timer != 0) begin
         timer <= timer - 1'b1;
+      end else if (hold) begin
+        // held while a monitor tap is selected
       end else if (searching) begin
         if (bit_index != 0) begin
           value     <= trial;

@@ -3,7 +3,8 @@
 // Calibration and control logic of the PLL, clocked by the 50 MHz reference (also pclk).
 // The sequencer starts the bias, runs band search with vctrl preset and then closes the loop.
 // In the loop, the lock detector watches the slip count, drift tracking keeps vctrl inside its
-// window, and once locked the four duty trims are searched and then tracked.
+// window, and once locked the four duty trims are searched and then tracked. When enabled, the
+// self-test monitor then checks the divided-clock count and each phase's duty.
 module ambraq_logic (
   input  logic        refclk,
   input  logic        presetn,
@@ -63,6 +64,12 @@ module ambraq_logic (
   logic [11:0]      track_time;
   logic [3:0]       trim_done, trim_limit;
 
+  logic             monitor_enable, monitor_clear, monitor_hold, monitor_running;
+  logic             freq_low, freq_high;
+  logic [3:0]       duty_mask, duty_above, duty_below;
+  logic [5:0]       tap_cycles;
+  logic [WIDTH-1:0] limit_low, limit_high, gate_count;
+
   // divided-clock count
   ambraq_gray_counter #(.WIDTH(WIDTH)) gray_counter (.div, .presetn, .gray);
   ambraq_gray_sync    #(.WIDTH(WIDTH)) gray_sync (.refclk, .presetn, .gray, .count);
@@ -113,7 +120,7 @@ module ambraq_logic (
   for (genvar i = 0; i < 4; i++) begin : duty
     ambraq_duty_trim trim (
       .refclk, .presetn, .restart(search_start), .enable(locked && !trim_force),
-      .duty_hi(duty_hi_q[i]), .settle(duty_settle), .code(trims_searched[6*i +: 6]),
+      .hold(monitor_hold), .duty_hi(duty_hi_q[i]), .settle(duty_settle), .code(trims_searched[6*i +: 6]),
       .done(trim_done[i]), .at_limit(trim_limit[i])
     );
   end
@@ -127,19 +134,25 @@ module ambraq_logic (
     else if (search_start) drift_failed <= 1'b0;
     else if (refused)      drift_failed <= 1'b1;
 
+  ambraq_monitor #(.WIDTH(WIDTH)) monitor (
+    .refclk, .presetn, .enable(monitor_enable), .restart(search_start), .ready, .count,
+    .duty_hi(duty_hi_q), .duty_mask, .tap_cycles, .limit_low, .limit_high, .clear(monitor_clear),
+    .dsel_hi, .dsel_lo, .hold(monitor_hold), .running(monitor_running), .gate_count, .freq_low,
+    .freq_high, .duty_above, .duty_below, .mon_flag
+  );
+
   ambraq_regs regs (
     .refclk, .presetn, .ratio_pin, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
     .locked, .lol, .ready, .cal_fail, .band, .track, .cp_en, .trims_done(&trim_done), .phase,
     .slips, .count_chosen, .count_other, .trims, .restart, .lol_clear, .band_force, .band_value,
-    .trim_force, .trims_forced, .drift_hold, .ratio, .duty_settle, .track_time, .icp
+    .trim_force, .trims_forced, .drift_hold, .ratio, .duty_settle, .track_time, .icp,
+    .monitor_running, .gate_count, .freq_low, .freq_high, .duty_above, .duty_below, .mon_flag,
+    .monitor_enable, .monitor_clear, .duty_mask, .tap_cycles, .limit_low, .limit_high
   );
 
   assign band     = band_force ? band_value : cp_en ? drift_band : search_band;
   assign fast     = fast_sequencer || fast_drift;
   assign cal_fail = drift_failed || (|trim_limit);
   assign ready    = locked && (trim_force || &trim_done);
-  assign dsel_hi  = 1'b0;
-  assign dsel_lo  = 1'b0;
-  assign mon_flag = 1'b0;
 
 endmodule

@@ -1,8 +1,7 @@
 `timescale 1ps/1fs
 
 // APB register block. pready is always high, so every access takes two cycles. The Icp table is
-// reached through an index register, and the word at 0x24 and above is kept for the self-test
-// monitor's windows.
+// reached through an index register, and the self-test monitor has its words from 0x24.
 module ambraq_regs (
   input  logic        refclk,
   input  logic        presetn,
@@ -29,6 +28,13 @@ module ambraq_regs (
   input  logic [9:0]  count_chosen,
   input  logic [9:0]  count_other,
   input  logic [23:0] trims,
+  input  logic        monitor_running,
+  input  logic [9:0]  gate_count,
+  input  logic        freq_low,
+  input  logic        freq_high,
+  input  logic [3:0]  duty_above,
+  input  logic [3:0]  duty_below,
+  input  logic        mon_flag,
 
   output logic        restart,
   output logic        lol_clear,
@@ -40,7 +46,13 @@ module ambraq_regs (
   output logic [1:0]  ratio,
   output logic [7:0]  duty_settle,
   output logic [11:0] track_time,
-  output logic [5:0]  icp
+  output logic [5:0]  icp,
+  output logic        monitor_enable,
+  output logic        monitor_clear,
+  output logic [3:0]  duty_mask,
+  output logic [5:0]  tap_cycles,
+  output logic [9:0]  limit_low,
+  output logic [9:0]  limit_high
 );
 
   `include "icp_table.svh"
@@ -54,6 +66,13 @@ module ambraq_regs (
   localparam logic [5:0] TRIM_FORCE = 6'h18;
   localparam logic [5:0] TIMING     = 6'h1C;
   localparam logic [5:0] SEARCH     = 6'h20;
+  localparam logic [5:0] MONITOR    = 6'h24;
+  localparam logic [5:0] MON_WINDOW = 6'h28;
+  localparam logic [5:0] MON_STATUS = 6'h2C;
+
+  // A locked loop counts exactly 256 divided-clock cycles a gate.
+  localparam logic [9:0] LIMIT_LOW_RESET  = 10'd254;
+  localparam logic [9:0] LIMIT_HIGH_RESET = 10'd258;
 
   logic       write;
   logic       ratio_loaded;
@@ -79,21 +98,28 @@ module ambraq_regs (
   // control, ratio and settings
   always_ff @(posedge refclk or negedge presetn)
     if (!presetn) begin
-      restart      <= 1'b0;
-      lol_clear    <= 1'b0;
-      band_force   <= 1'b0;
-      band_value   <= '0;
-      trim_force   <= 1'b0;
-      drift_hold   <= 1'b0;
-      trims_forced <= '0;
-      ratio_loaded <= 1'b0;
-      ratio_stored <= '0;
-      icp_index    <= '0;
-      duty_settle  <= 8'd32;
-      track_time   <= 12'd1000;
+      restart        <= 1'b0;
+      lol_clear      <= 1'b0;
+      band_force     <= 1'b0;
+      band_value     <= '0;
+      trim_force     <= 1'b0;
+      drift_hold     <= 1'b0;
+      trims_forced   <= '0;
+      ratio_loaded   <= 1'b0;
+      ratio_stored   <= '0;
+      icp_index      <= '0;
+      duty_settle    <= 8'd32;
+      track_time     <= 12'd1000;
+      monitor_enable <= 1'b0;
+      monitor_clear  <= 1'b0;
+      duty_mask      <= 4'hF;
+      tap_cycles     <= 6'd8;
+      limit_low      <= LIMIT_LOW_RESET;
+      limit_high     <= LIMIT_HIGH_RESET;
     end else begin
-      restart   <= 1'b0;
-      lol_clear <= 1'b0;
+      restart       <= 1'b0;
+      lol_clear     <= 1'b0;
+      monitor_clear <= 1'b0;
 
       if (!ratio_loaded) begin
         ratio_stored <= legal_ratio(ratio_pin);
@@ -120,6 +146,16 @@ module ambraq_regs (
           TIMING: begin
             duty_settle <= pwdata[7:0];
             track_time  <= pwdata[19:8];
+          end
+          MONITOR: begin
+            monitor_enable <= pwdata[0];
+            monitor_clear  <= pwdata[1];
+            duty_mask      <= pwdata[7:4];
+            tap_cycles     <= pwdata[13:8];
+          end
+          MON_WINDOW: begin
+            limit_low  <= pwdata[9:0];
+            limit_high <= pwdata[25:16];
           end
           default: ;
         endcase
@@ -154,6 +190,10 @@ module ambraq_regs (
         TRIM_FORCE: prdata = trim_forced_word;
         TIMING:     prdata = {12'd0, track_time, duty_settle};
         SEARCH:     prdata = {6'd0, count_other, 6'd0, count_chosen};
+        MONITOR:    prdata = {18'd0, tap_cycles, duty_mask, 3'd0, monitor_enable};
+        MON_WINDOW: prdata = {6'd0, limit_high, 6'd0, limit_low};
+        MON_STATUS: prdata = {8'd0, duty_below, duty_above, mon_flag, monitor_running, freq_high,
+                              freq_low, 2'd0, gate_count};
         default:    prdata = '0;
       endcase
   end

@@ -20,7 +20,8 @@ module logic_case #(
 );
 
   localparam int SEARCH = 0, DRIFT = 1, TRIM = 2, SHORT = 3, VHI_BAND0 = 4, RATIO_WRITE = 5,
-                 JITTER = 6, TRIM_RANGE = 7;
+                 JITTER = 6, TRIM_RANGE = 7, MONITOR_IN = 8, MONITOR_FAST = 9, MONITOR_SLOW = 10,
+                 MONITOR_DUTY_HIGH = 11, MONITOR_DUTY_LOW = 12, MONITOR_WRITE = 13;
   localparam real PI = 3.14159265358979;
 
   // Plant at vmid and 27 C: the model's tt values of RL, C0 and CU, and its varactor slope,
@@ -223,10 +224,228 @@ module logic_case #(
     end
   endtask
 
+  // monitor
+
+  localparam logic [5:0] MONITOR = 6'h24, MON_WINDOW = 6'h28, MON_STATUS = 6'h2C;
+  localparam int         GATE = 256, TAP_CYCLES = 8;
+
+  // Trim steps taken on a reading that a tap could have moved: the decision at an edge uses
+  // duty_hi from the tap selected three cycles before, and one more cycle covers the tap's
+  // settling.
+  int   high_tap_cycles = 0, low_tap_cycles = 0, both_tap_cycles = 0;
+  int   trim_steps = 0, held_steps_missed = 0, flag_cycles = 0;
+  logic [3:0]  tap_history = '0;
+  logic [23:0] last_trims = '0;
+  always @(negedge clk) begin
+    if (dsel_hi) high_tap_cycles++;
+    if (dsel_lo) low_tap_cycles++;
+    if (dsel_hi && dsel_lo) both_tap_cycles++;
+    if (mon_flag) flag_cycles++;
+    if (dut.trims_searched != last_trims) begin
+      trim_steps++;
+      if (|tap_history) held_steps_missed++;
+    end
+    last_trims  = dut.trims_searched;
+    tap_history = {tap_history[2:0], dsel_hi || dsel_lo};
+  end
+
+  task automatic monitor_control(input logic [3:0] mask, input bit clear);
+    apb_write(MONITOR, {18'd0, 6'(TAP_CYCLES), mask, 2'd0, clear, 1'b1});
+  endtask
+
+  task automatic monitor_window(input int low, input int high);
+    apb_write(MON_WINDOW, {6'd0, 10'(high), 6'd0, 10'(low)});
+  endtask
+
+  // returns in the cycle after a gate has been judged
+  task automatic gate_end();
+    do @(negedge clk); while (!dut.monitor.gate_end);
+    @(negedge clk);
+  endtask
+
+  // MON_STATUS against the expected flags; the count is returned
+  task automatic monitor_status(input bit low, input bit high, input logic [3:0] above,
+                                input logic [3:0] below, input string what, output int count);
+    logic [31:0] word;
+    apb_read(MON_STATUS, word);
+    count = word[9:0];
+    check(word[12] == low && word[13] == high,
+          $sformatf("%s: frequency flags low %b high %b, expected %b %b (count %0d)", what,
+                    word[12], word[13], low, high, count));
+    check(word[19:16] == above && word[23:20] == below,
+          $sformatf("%s: duty flags above %b below %b, expected %b %b", what, word[19:16],
+                    word[23:20], above, below));
+    check(word[15] == (low || high || |above || |below) && mon_flag == word[15],
+          $sformatf("%s: mon_flag %b, status bit %b", what, mon_flag, word[15]));
+    check(word[14], $sformatf("%s: monitor not running", what));
+  endtask
+
+  // divided-clock count of a gate with the band forced, from the varactor's ends at the rails
+  // and the tracking unit off or on
+  task automatic forced_count_range(input int code, output int lowest, output int highest);
+    real c_band;
+    c_band  = C0_F + code * CU_F;
+    lowest  = $rtoi(GATE * ratio_hz(c_band - CV_SLOPE * VMID + model.TRACK_C_F)) - 1;
+    highest = $rtoi(GATE * ratio_hz(c_band + CV_SLOPE * (VDD - VMID))) + 2;
+  endtask
+
+  function automatic real ratio_hz(input real capacitance);
+    return 1.0 / (2.0 * PI * RL_OHM * capacitance) / target_hz(ratio);
+  endfunction
+
+  // trims by the model's LSB: just inside the taps, and two LSBs further, outside
+  function automatic int inside_lsbs();
+    return $rtoi($ceil(1.5 / model.TRIM_LSB_PCT)) - 1;
+  endfunction
+
+  task automatic ready_wait(output bit ok);
+    real lock_us;
+    realtime start;
+    wait_lock(released, 20.0, lock_us);
+    check(lock_us >= 0.0, "no lock within 20 us");
+    start = $realtime;
+    while (!ready && $realtime - start < 30.0e6) @(posedge clk);
+    check(ready, "not ready 30 us after lock");
+    ok = ready;
+  endtask
+
+  task automatic monitor_in_window();
+    logic [31:0] word;
+    int count, high_before, low_before, steps_before;
+    apb_read(MON_WINDOW, word);
+    check(word == {6'd0, 10'd258, 6'd0, 10'd254}, $sformatf("MON_WINDOW reads %h after reset", word));
+    monitor_control(4'hF, 1'b0);
+    apb_read(MONITOR, word);
+    check(word == {18'd0, 6'(TAP_CYCLES), 4'hF, 3'd0, 1'b1}, $sformatf("MONITOR reads %h", word));
+    gate_end();
+    steps_before = trim_steps;
+    high_before  = high_tap_cycles;
+    low_before   = low_tap_cycles;
+    repeat (5) begin
+      gate_end();
+      check(high_tap_cycles - high_before == TAP_CYCLES && low_tap_cycles - low_before == TAP_CYCLES,
+            $sformatf("%0d cycles at the 51.5%% tap and %0d at 48.5%% in a gate",
+                      high_tap_cycles - high_before, low_tap_cycles - low_before));
+      high_before = high_tap_cycles;
+      low_before  = low_tap_cycles;
+      monitor_status(1'b0, 1'b0, 4'h0, 4'h0, "in lock", count);
+      check(count == GATE, $sformatf("count %0d over a gate of %0d in lock", count, GATE));
+    end
+    $display("logic: %s: count %0d, %0d trim steps in 5 gates", NAME, count,
+             trim_steps - steps_before);
+    check(trim_steps - steps_before > 10,
+          $sformatf("only %0d trim steps in 5 gates of the monitor", trim_steps - steps_before));
+    check(ready && !cal_fail, "ready dropped or cal_fail set while the monitor ran");
+    duty_checks("monitor running");
+  endtask
+
+  // The band is forced to an end of the bank with drift held, so the loop can't follow.
+  task automatic monitor_frequency();
+    logic [3:0] forced;
+    int count, lowest, highest;
+    monitor_control(4'hF, 1'b0);
+    repeat (2) gate_end();
+    monitor_status(1'b0, 1'b0, 4'h0, 4'h0, "in lock", count);
+    forced = (KIND == MONITOR_FAST) ? 4'd0 : 4'd15;
+    apb_write(6'h00, {20'd0, forced, 3'd0, 1'b1, 1'b0, 1'b1, 2'd0});
+    repeat (2) gate_end();
+    monitor_status(KIND == MONITOR_SLOW, KIND == MONITOR_FAST, 4'h0, 4'h0,
+                   $sformatf("band forced to %0d", forced), count);
+    forced_count_range(forced, lowest, highest);
+    $display("logic: %s: band forced to %0d, count %0d over a gate, vctrl %.3f V", NAME, forced,
+             count, vctrl);
+    check(count >= lowest && count <= highest,
+          $sformatf("count %0d in band %0d, expected %0d to %0d", count, forced, lowest, highest));
+  endtask
+
+  // ph90 past 51.5% (high case) or ph270 past 48.5% (low case), ph180 or ph0 one LSB inside. In
+  // the low case ph90 is pushed high as well but masked, so it must not be flagged.
+  task automatic monitor_duty();
+    logic [5:0] up_inside, up_outside, down_inside, down_outside;
+    logic [3:0] mask, above, below;
+    int lsbs_in, lsbs_out, count;
+    lsbs_in      = inside_lsbs();
+    lsbs_out     = lsbs_in + 2;
+    up_inside    = {1'b0, 5'(lsbs_in)};
+    up_outside   = {1'b0, 5'(lsbs_out)};
+    down_inside  = {1'b1, 5'(lsbs_in)};
+    down_outside = {1'b1, 5'(lsbs_out)};
+    check(duty_pct(up_outside, 0.0) > 51.5 && duty_pct(up_inside, 0.0) < 51.5
+          && duty_pct(down_outside, 0.0) < 48.5 && duty_pct(down_inside, 0.0) > 48.5,
+          $sformatf("trims of %0d and %0d LSBs do not straddle the taps", lsbs_in, lsbs_out));
+
+    monitor_control(4'hF, 1'b0);
+    gate_end();
+    monitor_status(1'b0, 1'b0, 4'h0, 4'h0, "after the trim search", count);
+
+    if (KIND == MONITOR_DUTY_HIGH) begin
+      apb_write(6'h18, {2'd0, 6'd0, 2'd0, up_inside, 2'd0, up_outside, 2'd0, 6'd0});
+      mask  = 4'hF;
+      above = 4'b0010;
+      below = 4'b0000;
+    end else begin
+      apb_write(6'h18, {2'd0, down_outside, 2'd0, 6'd0, 2'd0, up_outside, 2'd0, down_inside});
+      mask  = 4'b1101;
+      above = 4'b0000;
+      below = 4'b1000;
+    end
+    monitor_control(mask, 1'b0);
+    apb_write(6'h00, 32'h8);
+    repeat (2) gate_end();
+    monitor_status(1'b0, 1'b0, above, below,
+                   $sformatf("trims %b %b %b %b forced", trim0, trim1, trim2, trim3), count);
+    check(count == GATE, $sformatf("count %0d over a gate in lock", count));
+  endtask
+
+  task automatic monitor_write();
+    logic [31:0] word;
+    int count;
+    monitor_control(4'hF, 1'b0);
+    repeat (2) gate_end();
+
+    // a wider window written in the middle of a gate
+    cycles(20);
+    monitor_window(250, 262);
+    apb_read(MON_WINDOW, word);
+    check(word == {6'd0, 10'd262, 6'd0, 10'd250}, $sformatf("MON_WINDOW reads %h", word));
+    repeat (2) gate_end();
+    check(flag_cycles == 0, "mon_flag raised across a passing window write");
+
+    // A window above the count judges from the next gate, not the one it is written in.
+    cycles(20);
+    monitor_window(259, 270);
+    gate_end();
+    monitor_status(1'b0, 1'b0, 4'h0, 4'h0, "gate of the write of 259 to 270", count);
+    gate_end();
+    monitor_status(1'b1, 1'b0, 4'h0, 4'h0, "gate after the write of 259 to 270", count);
+    check(count == GATE, $sformatf("count %0d over a gate in lock", count));
+
+    // sticky until cleared, then cleared with a passing window in place
+    cycles(20);
+    monitor_window(250, 262);
+    gate_end();
+    monitor_status(1'b1, 1'b0, 4'h0, 4'h0, "before the clear", count);
+    cycles(20);
+    monitor_control(4'hF, 1'b1);
+    cycles(2);
+    check(!mon_flag, "mon_flag still set after a clear");
+    gate_end();
+    monitor_status(1'b0, 1'b0, 4'h0, 4'h0, "gate after the clear", count);
+
+    // and a window below the count
+    cycles(20);
+    monitor_window(240, 253);
+    gate_end();
+    monitor_status(1'b0, 1'b0, 4'h0, 4'h0, "gate of the write of 240 to 253", count);
+    gate_end();
+    monitor_status(1'b0, 1'b1, 4'h0, 4'h0, "gate after the write of 240 to 253", count);
+  endtask
+
   initial begin
     real lock_us;
     logic [31:0] word;
     realtime start;
+    bit ok;
 
     finished = 1'b0;
     if (KIND == DRIFT) temperature = -40.0;
@@ -348,12 +567,41 @@ module logic_case #(
               $sformatf("%0d slips in lock with jitter", checks.slip_events - slips_at_lock));
       end
 
+      MONITOR_IN: begin
+        ready_wait(ok);
+        if (ok) monitor_in_window();
+      end
+
+      MONITOR_FAST, MONITOR_SLOW: begin
+        ready_wait(ok);
+        if (ok) monitor_frequency();
+      end
+
+      MONITOR_DUTY_HIGH, MONITOR_DUTY_LOW: begin
+        ready_wait(ok);
+        if (ok) monitor_duty();
+      end
+
+      MONITOR_WRITE: begin
+        ready_wait(ok);
+        if (ok) monitor_write();
+      end
+
       default: check(1'b0, "unknown case");
     endcase
 
+    if (KIND >= MONITOR_IN) begin
+      check(held_steps_missed == 0,
+            $sformatf("%0d trim steps on a reading taken at a monitor tap", held_steps_missed));
+      check(both_tap_cycles == 0, $sformatf("both taps selected in %0d cycles", both_tap_cycles));
+    end
     check(model.assert_errors == 0, $sformatf("%0d model assertions", model.assert_errors));
     check(checks.lock_errors == 0, $sformatf("%0d slips missed while locked", checks.lock_errors));
     finished = 1'b1;
+
+    // The bench ends with its longest case, so every other case holds its logic in reset to
+    // stop its model's ring from running on.
+    presetn = 1'b0;
   end
 
 endmodule

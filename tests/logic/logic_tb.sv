@@ -1,14 +1,16 @@
 `timescale 1ps/1fs
 
-// Logic bench: every case runs in parallel on the same reference, each with its own model
+// Logic bench: every case runs in parallel on the same reference, each with its own model.
+// The monitor's cases are counted apart, in monitor_failures.
 module logic_tb;
 
   localparam real LIMIT_US = 1200.0;
 
   localparam int SEARCH = 0, DRIFT = 1, TRIM = 2, SHORT = 3, VHI_BAND0 = 4, RATIO_WRITE = 5,
-                 JITTER = 6, TRIM_RANGE = 7;
+                 JITTER = 6, TRIM_RANGE = 7, MONITOR_IN = 8, MONITOR_FAST = 9, MONITOR_SLOW = 10,
+                 MONITOR_DUTY_HIGH = 11, MONITOR_DUTY_LOW = 12, MONITOR_WRITE = 13;
   localparam int SHORT_PLANT = 1, BAND0 = 2, HALF = 3;
-  localparam int CASES = 11;
+  localparam int CASES = 17, FIRST_MONITOR = 11;
 
   logic refclk = 1'b0;
   always #10000 refclk = !refclk;
@@ -35,8 +37,23 @@ module logic_tb;
   logic_case #(.NAME("jitter"), .KIND(JITTER), .RATIO_PIN(2'b01), .JITTER_PS(30.0))
                jitter (refclk, failures[10], finished[10]);
 
+  // self-test monitor
+  logic_case #(.NAME("monitor_in_window"), .KIND(MONITOR_IN), .RATIO_PIN(2'b01), .DUTY0_PCT(1.3),
+               .DUTY90_PCT(-2.0), .DUTY180_PCT(0.5), .DUTY270_PCT(-0.25))
+               monitor_in_window (refclk, failures[11], finished[11]);
+  logic_case #(.NAME("monitor_fast"), .KIND(MONITOR_FAST), .RATIO_PIN(2'b01))
+               monitor_fast (refclk, failures[12], finished[12]);
+  logic_case #(.NAME("monitor_slow"), .KIND(MONITOR_SLOW), .RATIO_PIN(2'b10))
+               monitor_slow (refclk, failures[13], finished[13]);
+  logic_case #(.NAME("monitor_duty_high"), .KIND(MONITOR_DUTY_HIGH), .RATIO_PIN(2'b01))
+               monitor_duty_high (refclk, failures[14], finished[14]);
+  logic_case #(.NAME("monitor_duty_low"), .KIND(MONITOR_DUTY_LOW), .RATIO_PIN(2'b00))
+               monitor_duty_low (refclk, failures[15], finished[15]);
+  logic_case #(.NAME("monitor_write"), .KIND(MONITOR_WRITE), .RATIO_PIN(2'b01))
+               monitor_write (refclk, failures[16], finished[16]);
+
   initial begin
-    int total, done;
+    int total, monitor_total, done;
     forever begin
       #1000000;
       done = 0;
@@ -45,14 +62,19 @@ module logic_tb;
     end
 
     total = 0;
-    foreach (finished[i]) begin
+    monitor_total = 0;
+    for (int i = 0; i < CASES; i++) begin
+      int own;
+      own = failures[i];
       if (finished[i] !== 1'b1) begin
-        total++;
+        own++;
         $display("logic: FAIL case %0d did not finish within %.0f us", i, LIMIT_US);
       end
-      total += failures[i];
+      if (i < FIRST_MONITOR) total += own;
+      else                   monitor_total += own;
     end
     $display("failures = %0d", total);
+    $display("monitor_failures = %0d", monitor_total);
     $finish;
   end
 
