@@ -609,3 +609,16 @@ Tracking unit on the extracted ring (model bench in `.ci/run`, every corner)
    lower plate, its switch driven from the ramp gate, or the gate's wiring of 42 fF) takes the
    difference has not been found; the unit is not yet resized, and the figures stand under
    ramp_phase in signoff/pending.
+
+Self-test monitor
+-----------------
+
+Duty taps read one edge late (logic bench, monitor cases)
+   The first monitor read each tap three edges after its last cycle, taking the reading's path as
+   the ``dsel`` register, the detector's comparator and the logic's input register. In the bench
+   the input register catches the comparator on the same edge, because the logic's clock follows
+   ref, so the path is two edges. Each read then saw the other tap, and every phase of every
+   monitor case was flagged on both sides. On the chip the path is two or three edges, depending
+   on the clock tree's delay against the comparator's. Each tap is now read one cycle after its
+   last, which gives the tap's own reading for a path of two to ``tap_cycles`` + 1 edges, and the
+   trims stay held for four cycles after a tap.

@@ -27,6 +27,8 @@ module a file, under the top ``ambraq_logic``.
      - drift tracking with the tracking unit and band steps
    * - ``ambraq_duty_trim``
      - successive approximation, then tracking, of one duty trim (four instances)
+   * - ``ambraq_monitor``
+     - self-test monitor of the divided-clock count and of each phase's duty
    * - ``ambraq_regs``
      - APB registers and the Icp table
 
@@ -111,7 +113,56 @@ dither by one LSB about the detector's threshold. A trim that ends the search at
 (magnitude 31) or asks past it while tracking sets ``cal_fail``.
 
 ``ready`` is ``locked`` with every trim past its search (or the trims forced through APB).
-``mon_flag`` is held low, and the registers from 0x24 up are kept for the self-test monitor.
+
+Self-test monitor
+-----------------
+
+The monitor checks the running PLL against two windows and raises ``mon_flag`` when it leaves
+one. It is off after reset. Once it is enabled in MONITOR, it starts at the first ``ready``, so
+the duty search always sees the detectors at vdd/2. From then on it runs in gates of 256
+reference cycles (5.12 us) until it is disabled or band search restarts, and it goes on through a
+loss of lock, so that it still counts the ring whose frequency error broke the lock.
+
+Frequency. Each gate takes the difference of the synchronised divided-clock count (the one that
+band search and the lock detector use) over its 256 cycles and compares it with the low and high
+limits of MON_WINDOW. In lock the count is exactly 256, because the capture sits half a period away
+from the edges that the loop aligns. Out of lock the count can be one off either way, depending on
+where the edges fall. The reset window of 254 to 258 therefore passes a locked loop with a count
+to spare, and it always flags a ring more than 3/256 (1.2%) off its target, about a seventh of a
+band step. An error under 0.4% always passes. For example, with band 0 forced at N = 10 the
+ring runs near 680 MHz with vctrl at the rail, and the gate counts 350, so the count is flagged
+as high. The gate is 256 cycles so that the 10-bit count cannot wrap, since ``div`` gives at most
+768 edges in a gate at 150 MHz.
+
+Duty. Each gate begins with ``tap_cycles`` cycles (8 by default) at the 51.5% tap (``dsel_hi``)
+and as many at the 48.5% tap (``dsel_lo``). Each tap is read one cycle after its last. A phase is
+outside on the high side when ``duty_hi`` reads 1 at the 51.5% tap, and on the low side when it
+reads 0 at the 48.5% tap. The duty window is set by the two taps of the detector. The registers
+choose only which phases are checked (the mask) and enable the monitor. We do not reuse
+``duty_settle`` here, because it waits for the detector's averaging filter after a trim step. A
+tap change only moves the comparator's reference, which settles within a cycle or two, while the
+averaged phase stays where it is.
+
+The reading reaches ``duty_hi`` two or three edges after the cycle that selects the tap (the
+``dsel`` register, the detector's clocked comparator, and the logic's input register, which
+catches the comparator on the same edge once the clock tree delays ref). Reading one cycle after
+the tap covers both. A ``tap_cycles`` value under 4 acts as 4.
+
+The duty trims track at vdd/2, so their decisions must never use a reading at a tap. While a tap
+is selected, and for four cycles after, every trim decision that falls due waits (the trim's
+``hold``). With the default setting that is 20 cycles a gate, so tracking loses at most one
+decision a gate.
+
+Flags. The frequency flags and the eight duty flags in MON_STATUS are sticky, and ``mon_flag`` is
+their OR, so a flag raised between two reads of the status is never missed. They are cleared only
+by a write of 1 to the clear bit of MONITOR, or by reset, and a flag raised in the cycle of the
+clear stays set. A restart or a ratio write does not clear them.
+
+Window writes. Both limits sit in one word, so a write never leaves half a window in place. Each
+gate takes the window and ``tap_cycles`` at its start, so a write acts from the next gate and the
+gate in progress is judged against the window it started with. For example, a write of 259 to 270
+in lock leaves the gate of the write clean and flags the count as low at the end of the gate
+after it.
 
 Registers
 ---------
@@ -171,10 +222,27 @@ high, so an access takes its setup and access cycles. Bits not listed read as 0.
      - SEARCH
      - RO
      - [9:0] count of the chosen band, [25:16] count of the other candidate (0)
-   * - 0x24 to 0x3C
+   * - 0x24
+     - MONITOR
+     - RW
+     - [0] enable (0); [1] clear, clears the monitor's flags on a write of 1 and reads 0; [7:4]
+       duty mask, ph0 to ph270 (1111); [13:8] tap_cycles, reference cycles at each tap (8), a value
+       under 4 acts as 4
+   * - 0x28
+     - MON_WINDOW
+     - RW
+     - [9:0] low limit (254), [25:16] high limit (258), in divided-clock cycles a gate of 256
+       reference cycles; taken at the next gate
+   * - 0x2C
+     - MON_STATUS
+     - RO
+     - [9:0] count of the last gate, [12] count under the low limit, [13] count over the high
+       limit, [14] monitor running, [15] ``mon_flag``, [19:16] duty above 51.5% (ph0 to ph270),
+       [23:20] duty below 48.5%; bits 12, 13 and 16 to 23 are sticky
+   * - 0x30 to 0x3C
      - reserved
      - RO
-     - self-test monitor windows, read 0
+     - read 0
 
 The Icp table is reset from ``rtl/icp_table.svh``, which ``scripts/icp_table.py`` writes from a
 table of 16 lines (bands 0 to 15) of three codes (N = 8, 10, 12) or, with ``--runs``, from the
@@ -251,11 +319,11 @@ Ports
    * - dsel_hi, dsel_lo
      - out
      - 1 each
-     - duty detector taps, held low (vdd/2) until the monitor exists
+     - duty detector taps, 51.5% and 48.5%, both low (vdd/2) unless the monitor selects one
    * - locked, lol, ready, cal_fail, mon_flag
      - out
      - 1 each
-     - lock, sticky loss of lock, calibration done, calibration failed, self-test flag (held low)
+     - lock, sticky loss of lock, calibration done, calibration failed, sticky self-test flag
 
 Verification
 ------------
@@ -268,9 +336,12 @@ about 600 cycles with a divided clock, reads every address, resets it again in t
 and reads every address once more. It counts each output bit that is X or Z at any edge of ref
 from the first reset on, and prints ``reset_unknowns``.
 
-The closed-loop bench (``tests/logic/logic_tb.sv`` and ``logic_case.sv``, Verilator) runs eleven
-cases in parallel, each with its own logic and its own ``ambraq_model``, and prints ``failures``,
-the count of failed checks, with a line for each. The model runs at its tt parameters, except that
+The closed-loop bench (``tests/logic/logic_tb.sv`` and ``logic_case.sv``, Verilator) runs
+seventeen cases in parallel, each with its own logic and its own ``ambraq_model``, and prints the
+count of failed checks, with a line for each. The eleven cases of the loop count in ``failures``
+and the six cases of the monitor in ``monitor_failures``, and no case counts in both. A case that
+does not finish counts one failure in its own figure. Once a case has finished it holds its logic
+in reset, so that its model's ring stops and the bench's time goes to the drift case. The model runs at its tt parameters, except that
 the bench sets the ring itself: RL 1556 Ohm, C0 120 fF, CU 14 fF and a straight varactor of
 -50 fF/V that is zero at vmid (the model's tt values). The special plants below move RL from
 these, so every target is known without running the ring. Every case
@@ -310,6 +381,30 @@ must drop lock or raise lol within three cycles).
        nearest band
    * - jitter
      - 30 ps rms on the reference edges that the PFD sees: lock held for 5000 cycles with no slip
+   * - monitor_in_window
+     - duty offsets as in duty_trim, trims searched, the monitor on at its reset settings: five
+       gates, each with a count of exactly 256, no flag and 8 cycles at each tap; MONITOR and
+       MON_WINDOW read back; the trims go on tracking (more than 10 steps) and every duty ends
+       within one LSB of 50%
+   * - monitor_fast, monitor_slow
+     - two clean gates in lock, then the band forced to 0 at N=10 or to 15 at N=12 with drift
+       held: only the high or only the low frequency flag, and a count within what the band gives
+       with the varactor at either rail and the tracking unit off or on
+   * - monitor_duty_high
+     - trims forced with ph90 at 12 LSBs above 50% (51.68%) and ph180 at 10 (51.40%): only ph90's
+       high duty flag
+   * - monitor_duty_low
+     - ph270 at 12 LSBs below 50% and ph0 at 10, ph90 at 12 above but masked: only ph270's low
+       duty flag
+   * - monitor_write
+     - a wider window written in a gate raises nothing; 259 to 270 written in a gate leaves that
+       gate clean and flags low at the next; the flag holds until the clear and not after it;
+       then 240 to 253 flags high from the next gate
+
+Every monitor case also checks that both taps are never selected at once, and that no trim steps
+on a reading that a tap could have moved (a decision taken within four cycles after a tap).
+The trim codes of the duty cases come from the model's trim LSB (0.14%), and the case checks
+that they lie on the intended sides of 51.5% and 48.5% before it uses them.
 
 The model delays the reference edges that its PFD sees by four times the rms jitter, so that no
 edge comes early. The bench gives the logic's reference the same delay, so that the loop aligns
@@ -318,10 +413,18 @@ the divided clock to the very edges that the logic samples, as it does on the ch
 The planted fault ``tests/faults/logic_slip_rising_edge.patch`` captures the count on the rising
 edge of ref. In ``signoff run signoff/ambraq.toml --only faults`` the patched copy printed 15
 failed checks (the jitter case never locked, and the other cases lost lock soon after declaring
-it) and the clean copy none.
+it) and the clean copy none. With the monitor's cases added, a patched copy run by hand with
+``make logic-bench`` printed ``failures = 15`` and ``monitor_failures = 1``.
+
+We also planted seven slips of the monitor by hand, each in a copy run with ``make logic-bench``,
+and each raised ``monitor_failures``: the trims' hold left unconnected (a trim step on a tap
+reading in every monitor case), the window used at once instead of from the next gate, the two
+taps swapped, the mask ignored, the count one high, the two frequency flags swapped, and the
+clear ignored. None of them is kept as a fault.
 
 ``make logic-synth`` runs ``read_slang`` and ``synth`` in Yosys and fails on a warning or a latch.
-The generic netlist has 3566 cells, 646 of them flip-flops.
+The generic netlist has 4099 cells, 748 of them flip-flops. The monitor alone synthesises to 375
+cells, 70 of them flip-flops, and the registers add 31 flip-flops for it.
 
 Results
 -------
