@@ -45,7 +45,7 @@ module ambraq_monitor #(
   localparam logic [7:0] READ_AFTER = 8'd1;
 
   // The trims stay held this many cycles after the taps return to vdd/2, which covers a delay
-  // of up to three edges and a cycle of the tap divider's settling.
+  // of up to four edges and a cycle of the tap divider's settling.
   localparam logic [2:0] RELEASE    = 3'd4;
 
   logic [7:0]       cycle;
