@@ -442,15 +442,23 @@ The figures come from the logic and the model at its tt parameters, not from tra
    * - logic.reset_unknowns
      - 0
      - 0
-     - ``signoff sim signoff/ambraq.toml logic --corner tt -j 1 --out build/sim/logic-tt``
+     - ``signoff sim signoff/ambraq.toml logic -j 1 --out build/sim/logic`` at commit cd60a3a
    * - logic.failures
      - 0
      - 0
-     - same run, 49 s of CPU for both benches (24 s of it the Verilator build, 24 s its
-       simulation)
+     - same run, 51 s of CPU for both benches (15 s of it the Verilator simulation, most of the
+       rest its build)
+   * - logic.monitor_failures
+     - 0
+     - 0
+     - same run
 
 In that run every search case locked 10.5 to 11.2 us after reset (ratio_write 10.1 us after its
 write), in bands 10, 6 and 4 at N = 8, 10 and 12. The drift case made three band steps and seven
-tracking ramps over the 1 ms ramp. An earlier model moved its tracking unit far too slowly under
-``fast``, and the drift case caught it: lock was lost at the first band step, because the bank
-stepped without the unit's switch-back.
+tracking ramps over the 1 ms ramp. With the monitor running in lock, every gate counted 256 and
+the trims took 38 steps in five gates. With band 0 forced at N = 10 a gate counted 350 (vctrl
+0.006 V), and with band 15 at N = 12 it counted 146 (vctrl 1.193 V).
+
+An earlier model moved its tracking unit far too slowly under ``fast``, and the drift case caught
+it: lock was lost at the first band step, because the bank stepped without the unit's
+switch-back.
