@@ -3,7 +3,8 @@ Logic
 
 The logic runs entirely on the 50 MHz reference, which is also the APB clock. It starts the bias,
 finds the bank code, closes the loop, watches it for lock and slips, keeps vctrl inside its window
-as the die drifts, and trims the duty cycle of the four phases. Only one piece lives in another
+as the die drifts, and trims the duty cycle of the four phases. When enabled, its self-test
+monitor then checks the frequency and the duty of the running PLL. Only one piece lives in another
 clock domain: a Gray counter clocked by the divided clock ``div``. The RTL is in ``rtl/``, one
 module a file, under the top ``ambraq_logic``.
 
@@ -150,8 +151,8 @@ the tap covers both. A ``tap_cycles`` value under 4 acts as 4.
 
 The duty trims track at vdd/2, so their decisions must never use a reading at a tap. While a tap
 is selected, and for four cycles after, every trim decision that falls due waits (the trim's
-``hold``). With the default setting that is 20 cycles a gate, so tracking loses at most one
-decision a gate.
+``hold``). With the default setting that is 20 cycles a gate, so at most one decision a gate is
+put off, by 20 cycles at most.
 
 Flags. The frequency flags and the eight duty flags in MON_STATUS are sticky, and ``mon_flag`` is
 their OR, so a flag raised between two reads of the status is never missed. They are cleared only
