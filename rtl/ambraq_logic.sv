@@ -120,7 +120,8 @@ module ambraq_logic (
   for (genvar i = 0; i < 4; i++) begin : duty
     ambraq_duty_trim trim (
       .refclk, .presetn, .restart(search_start), .enable(locked && !trim_force),
-      .hold(monitor_hold), .duty_hi(duty_hi_q[i]), .settle(duty_settle), .code(trims_searched[6*i +: 6]),
+      .hold(monitor_hold), .duty_hi(duty_hi_q[i]), .settle(duty_settle),
+      .code(trims_searched[6*i +: 6]),
       .done(trim_done[i]), .at_limit(trim_limit[i])
     );
   end

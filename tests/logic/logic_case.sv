@@ -229,9 +229,9 @@ module logic_case #(
   localparam logic [5:0] MONITOR = 6'h24, MON_WINDOW = 6'h28, MON_STATUS = 6'h2C;
   localparam int         GATE = 256, TAP_CYCLES = 8;
 
-  // Trim steps taken on a reading that a tap could have moved: the decision at an edge uses
-  // duty_hi from the tap selected three cycles before, and one more cycle covers the tap's
-  // settling.
+  // A trim step on a reading that a tap could have moved is counted. Here a decision uses the
+  // tap selected two cycles before (three on the chip), and we look four back to cover the
+  // tap's settling as well.
   int   high_tap_cycles = 0, low_tap_cycles = 0, both_tap_cycles = 0;
   int   trim_steps = 0, held_steps_missed = 0, flag_cycles = 0;
   logic [3:0]  tap_history = '0;
@@ -313,7 +313,8 @@ module logic_case #(
     logic [31:0] word;
     int count, high_before, low_before, steps_before;
     apb_read(MON_WINDOW, word);
-    check(word == {6'd0, 10'd258, 6'd0, 10'd254}, $sformatf("MON_WINDOW reads %h after reset", word));
+    check(word == {6'd0, 10'd258, 6'd0, 10'd254},
+          $sformatf("MON_WINDOW reads %h after reset", word));
     monitor_control(4'hF, 1'b0);
     apb_read(MONITOR, word);
     check(word == {18'd0, 6'(TAP_CYCLES), 4'hF, 3'd0, 1'b1}, $sformatf("MONITOR reads %h", word));
@@ -323,7 +324,8 @@ module logic_case #(
     low_before   = low_tap_cycles;
     repeat (5) begin
       gate_end();
-      check(high_tap_cycles - high_before == TAP_CYCLES && low_tap_cycles - low_before == TAP_CYCLES,
+      check(high_tap_cycles - high_before == TAP_CYCLES
+            && low_tap_cycles - low_before == TAP_CYCLES,
             $sformatf("%0d cycles at the 51.5%% tap and %0d at 48.5%% in a gate",
                       high_tap_cycles - high_before, low_tap_cycles - low_before));
       high_before = high_tap_cycles;
