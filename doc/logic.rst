@@ -168,87 +168,11 @@ after it.
 Registers
 ---------
 
-The APB slave has a 6-bit byte address and 32-bit registers at multiples of 4. ``pready`` is tied
-high, so an access takes its setup and access cycles. Bits not listed read as 0.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 14 8 68
-
-   * - Address
-     - Name
-     - Access
-     - Fields (reset value)
-   * - 0x00
-     - CONTROL
-     - RW
-     - [0] restart, [1] clear lol (both act on a write of 1 and read 0); [2] band_force (0), drive
-       the bank from band_value and hold drift tracking; [3] trim_force (0), drive the trims from
-       TRIM_FORCE; [4] drift_hold (0), hold drift tracking; [11:8] band_value (0). A write sets
-       every field, so a restart must repeat the overrides.
-   * - 0x04
-     - RATIO
-     - RW
-     - [1:0] ratio (``ratio_pin``): 0 N=8, 1 N=10, 2 N=12; 3 is stored as 2. Every write restarts
-       band search.
-   * - 0x08
-     - STATUS
-     - RO
-     - [0] locked, [1] lol, [2] ready, [3] cal_fail, [7:4] band, [8] track, [9] cp_en, [10] trims
-       done, [13:12] sequencer phase (0 reset, 1 bias, 2 search, 3 loop), [23:16] slip count since
-       cp enable, two's complement
-   * - 0x0C
-     - ICP_INDEX
-     - RW
-     - [5:0] entry of the Icp table, band x 3 + ratio (0)
-   * - 0x10
-     - ICP_DATA
-     - RW
-     - [5:0] Icp code of that entry (from ``rtl/icp_table.svh``); an index of 48 or more reads 0
-       and ignores writes
-   * - 0x14
-     - TRIM
-     - RO
-     - trims driven now: [5:0] trim0, [13:8] trim1, [21:16] trim2, [29:24] trim3
-   * - 0x18
-     - TRIM_FORCE
-     - RW
-     - trims driven while trim_force is set, same layout (0)
-   * - 0x1C
-     - TIMING
-     - RW
-     - [7:0] duty_settle, reference cycles a duty decision (32); [19:8] track_time, reference
-       cycles given to a tracking ramp (1000)
-   * - 0x20
-     - SEARCH
-     - RO
-     - [9:0] count of the chosen band, [25:16] count of the other candidate (0)
-   * - 0x24
-     - MONITOR
-     - RW
-     - [0] enable (0); [1] clear, clears the monitor's flags on a write of 1 and reads 0; [7:4]
-       duty mask, ph0 to ph270 (1111); [13:8] tap_cycles, reference cycles at each tap (8), a value
-       under 4 acts as 4
-   * - 0x28
-     - MON_WINDOW
-     - RW
-     - [9:0] low limit (254), [25:16] high limit (258), in divided-clock cycles a gate of 256
-       reference cycles; taken at the next gate
-   * - 0x2C
-     - MON_STATUS
-     - RO
-     - [9:0] count of the last gate, [12] count under the low limit, [13] count over the high
-       limit, [14] monitor running, [15] ``mon_flag``, [19:16] duty above 51.5% (ph0 to ph270),
-       [23:20] duty below 48.5%; bits 12, 13 and 16 to 23 are sticky
-   * - 0x30 to 0x3C
-     - reserved
-     - RO
-     - read 0
-
-The Icp table is reset from ``rtl/icp_table.svh``, which ``scripts/icp_table.py`` writes from a
-table of 16 lines (bands 0 to 15) of three codes (N = 8, 10, 12) or, with ``--runs``, from the
-model bench's parameters at the three corners (doc/loop.rst). Icarus takes no array parameter, so
-the registers read the table's packed copy through ``icp_table()``.
+The register map is in doc/datasheet.rst. The Icp table is reset from ``rtl/icp_table.svh``, which
+``scripts/icp_table.py`` writes from a table of 16 lines (bands 0 to 15) of three codes (N = 8, 10,
+12) or, with ``--runs``, from the model bench's parameters at the three corners (doc/loop.rst).
+Icarus takes no array parameter, so the registers read the table's packed copy through
+``icp_table()``.
 
 Ports
 -----
