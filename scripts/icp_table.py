@@ -13,7 +13,8 @@ and measured current of each code at each point as the model bench's loop analys
 along the band. Without either every entry is code 16,
 the code of the first loop. --presets also writes the loop benches' preset codes (benches/
 loop_presets.toml): at each corner's own temperature, the band that search selects, its table
-code and the vctrl at which the model's ring runs at the ratio's frequency.
+code and the vctrl at which the model's ring runs at the ratio's frequency. The jitter bench takes
+the same at tt for every ratio.
 """
 import argparse
 import json
@@ -121,8 +122,9 @@ def codes_from_points(points):
     return [[columns[k][band] for k in range(len(RATIOS))] for band in range(BANDS)]
 
 
-# Loop bench presets: bench, ratio and first reference edge of each entry
-PRESET_ENTRIES = (("loop", "tt", 10, 1150), ("power", "tt", 12, 0), ("loop", "ss", 12, 1150), ("loop", "ff", 8, 1150))
+# Bench presets: bench, corner, ratio and first reference edge of each entry (None: no reference)
+PRESET_ENTRIES = (("loop", "tt", 10, 1150), ("power", "tt", 12, 0), ("loop", "ss", 12, 1150), ("loop", "ff", 8, 1150),
+                  ("jitter", "tt", 8, None), ("jitter", "tt", 10, None), ("jitter", "tt", 12, None))
 
 
 def lock_vctrl(params, band, target, temp=None):
@@ -170,7 +172,9 @@ def render_presets(entries, source):
         "# after a divider edge.",
     ]
     for section, band, code, vc0, start_ps in entries:
-        lines += ["", f"[{section}]", f"band = {band}", f"icp = {code}", f"vc0 = {vc0:.3f}", f"start_ps = {start_ps}"]
+        lines += ["", f"[{section}]", f"band = {band}", f"icp = {code}", f"vc0 = {vc0:.3f}"]
+        if start_ps is not None:
+            lines.append(f"start_ps = {start_ps}")
     return "\n".join(lines) + "\n"
 
 

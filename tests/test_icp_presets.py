@@ -36,7 +36,8 @@ def test_presets_take_band_code_and_vctrl_of_each_corner():
     params = [corner("tt"), corner("ss", c0=130e-15), corner("ff", c0=80e-15)]
     rows = [[10 + band, 30 + band, 50 + band] for band in range(16)]
     entries = {section: rest for section, *rest in icp_table.presets(params, rows)}
-    assert set(entries) == {"loop.tt-10", "power.tt-12", "loop.ss-12", "loop.ff-8"}
+    assert set(entries) == {"loop.tt-10", "power.tt-12", "loop.ss-12", "loop.ff-8",
+                            "jitter.tt-8", "jitter.tt-10", "jitter.tt-12"}
     band, code, vc0, start = entries["loop.ss-12"]
     assert code == 50 + band
     assert band == icp_table.selected_band(params[1], 600e6, None)
@@ -45,6 +46,18 @@ def test_presets_take_band_code_and_vctrl_of_each_corner():
     assert entries["loop.ss-12"][0] < entries["power.tt-12"][0]
     assert entries["loop.ff-8"][1] == 10 + entries["loop.ff-8"][0]
     assert entries["power.tt-12"][3] == 0 and entries["loop.tt-10"][3] == 1150
+    # the jitter bench takes tt's band and vctrl at every ratio, and no reference edge
+    assert entries["jitter.tt-12"][:3] == entries["power.tt-12"][:3]
+    assert entries["jitter.tt-10"][:3] == entries["loop.tt-10"][:3]
+    assert model_bench.frequency(params[0], entries["jitter.tt-8"][0], entries["jitter.tt-8"][2]) == pytest.approx(400e6, rel=1e-6)
+    assert entries["jitter.tt-8"][1] == 10 + entries["jitter.tt-8"][0]
+    assert all(entries[f"jitter.tt-{ratio}"][3] is None for ratio in (8, 10, 12))
+
+
+def test_presets_render_jitter_sections_without_a_reference_edge():
+    text = icp_table.render_presets([("loop.tt-10", 6, 13, 0.5591, 1150), ("jitter.tt-8", 9, 14, 0.6, None)], "test")
+    assert "[loop.tt-10]\nband = 6\nicp = 13\nvc0 = 0.559\nstart_ps = 1150\n" in text
+    assert text.endswith("[jitter.tt-8]\nband = 9\nicp = 14\nvc0 = 0.600\n")
 
 
 def test_presets_need_every_corner(tmp_path):
