@@ -10,7 +10,7 @@ PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
-        kvco ring-curves \
+        kvco ring-curves jitter \
         logic logic-reset logic-bench logic-synth crossings buffer-trim detector-offset
 
 all: netlists loads gds
@@ -102,6 +102,14 @@ kvco: setup all
 ring-curves: setup all
 	signoff sim $(CONFIG) ring_curves --corner tt -j 1 --out build/sim/ring_curves-tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt doc/plots/tuning_tt.png
+
+# Random jitter estimate at tt for N = 8, 10 and 12, and the phase-noise plot of N = 10
+JITTER_PLOT_DATA := build/sim/jitter-10/spec/jitter/tt_ratio_10.0/phase_noise.dat
+jitter: setup all
+	for ratio in 8 10 12; do \
+	  signoff sim $(CONFIG) jitter --corner tt --at ratio=$$ratio -j 1 --out build/sim/jitter-$$ratio || exit 1; done
+	$(PYTHON) scripts/plot_phase_noise.py $(JITTER_PLOT_DATA) doc/plots/phase_noise_tt.png \
+	  "jitter bench, tt, N = 10, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # Plots for the documents: the layout, the tuning curves at tt and the whole transistor loop at tt
 plots: ring-curves gds

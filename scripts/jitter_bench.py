@@ -30,14 +30,17 @@ BAND_HIGH = 25e6
 STAGES = 4
 
 # kick run, in periods of the ring at the ratio's frequency
-STEPS_A_PERIOD = 100
-KICKS = 24
-KICK_SPACING = 1 + 19 / 24  # 19 and 24 share no factor, so every kick lands on its own 1/24 of the cycle
+# 200 steps a period: at 100 the first-order steps that ngspice takes at each kick's breakpoints
+# moved the crossings by up to 2 ps, depending on where in the cycle the kick fell
+STEPS_A_PERIOD = 200
+KICKS = 20
+KICK_SPACING = 1 + 17 / 20  # 17 and 20 share no factor, so every kick lands on its own 1/20 of the cycle
 KICK_START = 12
 KICK_SETTLE = 0.75
 KICK_CHARGE = 0.6e-15
 KICK_WIDTH = 20e-12
 KICK_LIMIT_PCT = 3.0
+ISF_HARMONICS = 4
 LEVEL_A_END = 6
 LEVEL_B_AFTER = 4
 TAIL = 9
@@ -243,8 +246,10 @@ def main():
     cpu["kick"] = kick["cpu"]
     time, data = kick["time"], kick["data"]
     edges, rising_flags, rising = crossings(time, data["s1p"] - data["s1n"])
-    shifts, half, residual = budget.kick_shifts(edges, rising_flags, kick["kicks"], KICK_SETTLE * period,
-                                                KICK_WIDTH, kick["kicks"][0] - 2.5 * period, kick["end"], drift=3)
+    start = kick["kicks"][0] - 2.5 * period
+    kept = (edges > start - period) & (edges < kick["end"] + period)
+    shifts, half, residual = budget.kick_shifts(edges[kept], rising_flags[kept], kick["kicks"], KICK_SETTLE * period,
+                                                KICK_WIDTH, start, kick["end"], drift=3)
     ring_period = 2 * half
     phases = budget.kick_phases(kick["kicks"], rising, ring_period)
     points = frozen_points(time, data, rising, kick["kicks"][0], ring_period)
@@ -256,12 +261,9 @@ def main():
     cpu["stage"] = stage["cpu"]
     q_max = stage["cap"] * points["amplitude"]
     gamma = budget.isf_samples(shifts, kick["charges"], ring_period, q_max)
-    series = budget.fourier_fit(phases, gamma, 4)
-    positive = kick["charges"] > 0
-    split = [budget.fourier_fit(phases[sign], gamma[sign], 2) for sign in (positive, ~positive)]
+    series = budget.fourier_fit(phases, gamma, ISF_HARMONICS)
     gamma_rms = budget.fourier_rms(series)
-    sign_error = (budget.fourier_rms(np.array(split[0]) - np.array(split[1]))
-                  / (0.5 * (budget.fourier_rms(split[0]) + budget.fourier_rms(split[1]))))
+    sign_error = budget.sign_difference(phases, gamma, kick["charges"] > 0, ISF_HARMONICS)
     kick_pct = 100 * KICK_CHARGE / q_max
     if kick_pct > KICK_LIMIT_PCT:
         raise MeasureError(f"kicks of {kick_pct:.2f}% of q_max, over the {KICK_LIMIT_PCT}% kept for a linear response")

@@ -137,6 +137,25 @@ def fourier_rms(coefficients):
     return float(math.sqrt(coefficients[0] ** 2 + 0.5 * np.sum(coefficients[1:] ** 2)))
 
 
+def sign_difference(phases, values, positive, harmonics, difference_harmonics=1):
+    """rms of the difference between the ISF that the positive and the negative kicks give, over
+    the rms of their mean: the samples are fitted as Gamma(x) + D(x) / 2 for positive kicks and
+    Gamma(x) - D(x) / 2 for negative ones. A response that is not linear in the charge shows as D."""
+    phases = _array("phases", phases)
+    values = _array("values", values)
+    positive = np.asarray(positive, dtype=bool)
+    if not phases.size == values.size == positive.size:
+        raise BudgetError("phases, values and signs differ in length")
+    sign = np.where(positive, 0.5, -0.5)
+    matrix = np.column_stack((_fourier_matrix(phases, harmonics),
+                              _fourier_matrix(phases, difference_harmonics) * sign[:, None]))
+    if phases.size <= matrix.shape[1] or np.all(positive) or not np.any(positive):
+        raise BudgetError("too few kicks of each sign to tell the signs apart")
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    mean = solution[:2 * harmonics + 1]
+    return fourier_rms(solution[2 * harmonics + 1:]) / fourier_rms(mean)
+
+
 # Device noise
 
 def noise_parts(frequency, density, f_white):

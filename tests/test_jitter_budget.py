@@ -162,6 +162,20 @@ def test_fourier_fit_gives_mean_and_rms():
         budget.fourier_fit(x[:5], values[:5], 3)
 
 
+def test_sign_difference_sees_a_charge_squared_term():
+    x = 2 * math.pi * (np.arange(20) * 17 / 20 % 1)
+    positive = np.arange(20) % 2 == 0
+    gamma = 0.5 * np.sin(x) + 0.1 * np.cos(3 * x)
+    assert budget.sign_difference(x, gamma, positive, 4) < 1e-9
+    # a positive kick reading 0.05 more and a negative one 0.05 less
+    skewed = gamma + np.where(positive, 0.05, -0.05)
+    rms = math.sqrt(0.125 + 0.005)
+    assert budget.sign_difference(x, skewed, positive, 4) == pytest.approx(0.1 / rms, rel=1e-6)
+    assert budget.sign_difference(x, gamma - np.where(positive, 0.05, -0.05), positive, 4) == pytest.approx(0.1 / rms, rel=1e-6)
+    with pytest.raises(budget.BudgetError):
+        budget.sign_difference(x, gamma, np.ones(20, bool), 4)
+
+
 # Device noise
 
 def test_noise_parts_split_white_and_flicker():
