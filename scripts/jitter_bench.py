@@ -34,9 +34,9 @@ STAGES = 4
 # moved the crossings by up to 2 ps, depending on where in the cycle the kick fell
 STEPS_A_PERIOD = 200
 KICKS = 20
-# Each kick lands 1/20 of a cycle after the one before, so kicks of the two signs interleave over
-# the cycle even where the ring's period is a little off the preset's
-KICK_SPACING = 2 + 1 / 20
+# Each kick lands 1/16 of a cycle after the one before, so kicks of the two signs interleave, and
+# the 20 kicks still cover the whole cycle where the ring runs 0.5% off the preset's frequency
+KICK_SPACING = 2 + 1 / 16
 KICK_START = 12
 KICK_SETTLE = 0.75
 KICK_CHARGE = 0.6e-15

@@ -16,6 +16,9 @@ def read_table(path):
     """Offsets and {column: L in dBc/Hz}; every source column and a finite value in each is needed."""
     lines = open(path).read().splitlines()
     names = None
+    case = lines[0].lstrip("# ").split(", L in")[0] if lines and lines[0].startswith("# estimate at") else None
+    if case is None:
+        raise measure.MeasureError(f"{path}: no '# estimate at ...' first line")
     for line in lines:
         if line.startswith("#") and "offset_hz" in line:
             names = line.lstrip("# ").split()
@@ -30,11 +33,11 @@ def read_table(path):
         raise measure.MeasureError(f"{path}: {error}")
     if data.shape[1] != len(names) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names, or a bad value")
-    return data[:, 0], {name: data[:, k] for k, name in enumerate(names) if k}
+    return case, data[:, 0], {name: data[:, k] for k, name in enumerate(names) if k}
 
 
 def plot(table_path, image_path, caption):
-    offsets, columns = read_table(table_path)
+    case, offsets, columns = read_table(table_path)
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     axes.semilogx(offsets, columns["ring_free"], color="grey", linestyle=":", label="ring, free running")
     for name in SOURCES:
@@ -45,7 +48,8 @@ def plot(table_path, image_path, caption):
     axes.set_ylim(max(-180, min(columns["total"].min(), columns["ref"].min()) - 20), columns["ring_free"].max() + 10)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise by source in lock (estimate, not a noisy simulation)")
+    axes.set_title(f"Phase noise by source in lock, {case.replace('estimate at ', '')}\n"
+                   "an estimate from the ISF and .noise, not a noisy simulation", fontsize="medium")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize="small", ncol=2)
     figure.text(0.01, 0.01, caption, fontsize="x-small")

@@ -314,3 +314,33 @@ def test_frozen_points_sample_the_inputs_over_one_cycle():
     assert points["vbn"] == pytest.approx(0.46)
     with pytest.raises(MeasureError):
         jitter_bench.frozen_points(time, data, rising, 1.5e-9, period)
+
+
+# Plot table
+
+def write_table(path, rows, names="offset_hz ring_free ring cp lpf bias ref total"):
+    path.write_text("# estimate at tt, N = 10, L in dBc/Hz\n# " + names + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_plot_table_reads_every_source(tmp_path):
+    import plot_phase_noise
+    path = write_table(tmp_path / "pn.dat", ["1e3 -40 -147 -111 -160 -119 -130 -110",
+                                             "1e6 -100 -100 -118 -113 -97 -130 -95"])
+    case, offsets, columns = plot_phase_noise.read_table(path)
+    assert case == "estimate at tt, N = 10"
+    assert offsets == pytest.approx([1e3, 1e6])
+    assert columns["bias"] == pytest.approx([-119, -97]) and columns["total"] == pytest.approx([-110, -95])
+    plot_phase_noise.plot(path, tmp_path / "pn.png", "caption")
+    assert (tmp_path / "pn.png").stat().st_size > 1000
+
+
+def test_plot_table_refuses_a_missing_column_or_value(tmp_path):
+    import plot_phase_noise
+    with pytest.raises(MeasureError, match="bias"):
+        plot_phase_noise.read_table(write_table(tmp_path / "a.dat", ["1e3 -40 -147 -111 -160 -130 -110"] * 2,
+                                                "offset_hz ring_free ring cp lpf ref total"))
+    with pytest.raises(MeasureError):
+        plot_phase_noise.read_table(write_table(tmp_path / "b.dat", ["1e3 -40 -147 -111 -160 -119 -130 nan"] * 2))
+    with pytest.raises(MeasureError):
+        plot_phase_noise.read_table(write_table(tmp_path / "c.dat", ["1e3 -40 -147 -111 -160 -119 -130"] * 2))
