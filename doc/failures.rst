@@ -609,3 +609,25 @@ Tracking unit on the extracted ring (model bench in `.ci/run`, every corner)
    lower plate, its switch driven from the ramp gate, or the gate's wiring of 42 fF) takes the
    difference has not been found; the unit is not yet resized, and the figures stand under
    ramp_phase in signoff/pending.
+
+Jitter
+------
+
+Ragged ISF at 100 steps a period (jitter, tt, N = 10)
+   The first kick runs took 100 steps a period. The ISF came out ragged, with neighbouring phases
+   up to 0.7 apart, and runs with 0.6 and 0.9 fC kicks gave the same pattern, so it was no
+   property of the ring. The likely cause is the first-order steps that ngspice takes after the
+   breakpoints of each kick's pulse, which at 20 ps steps moved the following crossings by up to
+   2 ps, depending on where in the cycle the kick fell. At 200 steps a period the ISF is smooth and
+   the two signs of kick agree within 10%.
+
+Bias noise on vbn (jitter, tt)
+   The estimate at tt gives the bias 8.4, 9.4 and 9.9 ps at N = 8, 10 and 12, against 1 ps in
+   the plan, and the row reads 12.01 ps at N = 12, just over its 12 ps. The bias cell's vbn carries
+   about 16 nV/sqrt(Hz) at 1 MHz and 12 nV/sqrt(Hz) at 10 MHz (its replica loop passes the
+   amplifier's noise up to about 20 MHz, where the 2 pF on vbn takes over), and the ring moves by
+   890 to 1600 MHz/V with vbn, 5.7 to 7.6 times its Kvco, probably because the tail current sets
+   the swing and the output's common mode, which the varactors see. Most of that noise falls near and
+   above the loop bandwidth, where the loop no longer suppresses it. Not fixed yet: vbn needs a
+   low-pass at the ring well under the loop bandwidth (within the bias cell's 1 us settling), or a
+   quieter replica amplifier.
