@@ -1,4 +1,4 @@
-Ambraq bias, cp and filter for the jitter estimate: noise on vbn and vbcp, cp with both switches on, filter at vctrl
+Ambraq cp and filter for the jitter estimate: cp with both switches on, with and without the bias cell's vbcp noise, filter at vctrl
 * scripts/jitter_bench.py appends the code bits, vc0 and the analyses.
 
 .param vc0=0.6 code=32
@@ -7,10 +7,6 @@ Ambraq bias, cp and filter for the jitter estimate: noise on vbn and vbcp, cp wi
 
 vsup vdd 0 {vdd}
 xbias vdd vbn vbcp vdd 0 bias
-
-* probes of the bias outputs, inputs of the noise runs only
-ivbn 0 vbn dc 0 ac 0
-ivbcp 0 vbcp dc 0 ac 0
 
 * code bits; switch gates held static, so no source resistor adds its own noise
 vi0 i0 0 {k0*vdd}

@@ -173,14 +173,23 @@ def blocks_run(folder, preset, code):
              "let vbcp_dc = v(vbcp)", "echo vbcp_dc = $&vbcp_dc", "alter vquiet dc = $&vbcp_dc",
              "op", "let iq = i(vsenseq)", "echo cp_quiet_current = $&iq", "let il = i(vsense)",
              "echo cp_live_current = $&il"]
-    lines.append(noise_block("v(vbn)", "ivbn", "bias_vbn"))
     lines.append(noise_block("v(icp)", "vsense", "cp_live"))
     lines.append(noise_block("v(icpq)", "vsenseq", "cp_quiet"))
     lines.append(noise_block("v(filt)", "ilpf", "lpf"))
     lines += [f"ac {SWEEP}", "wrdata lpf_z.dat real(v(filt)) imag(v(filt))", ".endc"]
     body = f".param vc0={preset['vc0']} code={code}\n" + "\n".join(lines)
-    output, cpu = simulate(folder, "blocks", "Ambraq jitter bench: bias, cp and filter noise", "jitter_blocks.sp", body)
+    output, cpu = simulate(folder, "blocks", "Ambraq jitter bench: cp and filter noise", "jitter_blocks.sp", body)
     return {"vbcp": blocks.printed(output, "vbcp_dc"), "cpu": cpu}
+
+
+def bias_run(folder, preset):
+    """.noise on vbn of the bias cell with its load, the ring and its eight buffers at their
+    operating point at the preset."""
+    body = (f".param band={preset['band']} vc0={preset['vc0']} dv=0\nivbn 0 vbn dc 0 ac 0\n"
+            ".control\nset num_threads=1\n" + noise_block("v(vbn)", "ivbn", "bias_vbn") + "\n.endc")
+    _, cpu = simulate(folder, "bias", "Ambraq jitter bench: bias noise on vbn with the ring as its load",
+                      "jitter_kick.sp", body)
+    return {"cpu": cpu}
 
 
 def filter_noise(folder, offsets, c_load):
@@ -272,6 +281,7 @@ def main():
 
     blocks_out = blocks_run(folder, preset, code)
     cpu["blocks"] = blocks_out["cpu"]
+    cpu["bias"] = bias_run(folder, preset)["cpu"]
     pfd = blocks.pfd_run(folder, float(os.environ.get("SIGNOFF_VDD", "1.2")))
     cpu["pfd"] = pfd["cpu"]
     vbn = vbn_run(folder, preset, period, points["vbn"])
