@@ -103,13 +103,16 @@ ring-curves: setup all
 	signoff sim $(CONFIG) ring_curves --corner tt -j 1 --out build/sim/ring_curves-tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt doc/plots/tuning_tt.png
 
-# Random jitter estimate at tt for N = 8, 10 and 12, and the phase-noise plot of N = 10
+# Random jitter estimate at tt for N = 8, 10 and 12, and the phase-noise plot of N = 10. Every
+# ratio runs after a miss, and the target fails if any run did.
 JITTER_PLOT_DATA := build/sim/jitter-10/spec/jitter/tt_ratio_10.0/phase_noise.dat
 jitter: setup all
-	for ratio in 8 10 12; do \
-	  signoff sim $(CONFIG) jitter --corner tt --at ratio=$$ratio -j 1 --out build/sim/jitter-$$ratio || exit 1; done
+	failed=0; for ratio in 8 10 12; do \
+	  signoff sim $(CONFIG) jitter --corner tt --at ratio=$$ratio -j 1 --out build/sim/jitter-$$ratio \
+	    || { echo "jitter: N = $$ratio failed"; failed=1; }; done; \
 	$(PYTHON) scripts/plot_phase_noise.py $(JITTER_PLOT_DATA) doc/plots/phase_noise_tt.png \
-	  "jitter bench, tt, N = 10, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+	  "jitter bench, tt, N = 10, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" \
+	  && exit $$failed
 
 # Plots for the documents: the layout, the tuning curves at tt and the whole transistor loop at tt
 plots: ring-curves gds

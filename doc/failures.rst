@@ -622,10 +622,11 @@ Ragged ISF at 100 steps a period (jitter, tt, N = 10)
    the two signs of kick agree within 10%.
 
 Bias noise on vbn (jitter, tt)
-   The estimate at tt gives the bias 8.4, 9.4 and 9.9 ps at N = 8, 10 and 12, against 1 ps in
-   the plan, and the row reads 12.01 ps at N = 12, just over its 12 ps. The bias cell's vbn carries
-   about 16 nV/sqrt(Hz) at 1 MHz and 12 nV/sqrt(Hz) at 10 MHz (its replica loop passes the
-   amplifier's noise up to about 20 MHz, where the 2 pF on vbn takes over), and the ring moves by
+   The estimate at tt gives the bias 8.0, 9.0 and 9.4 ps at N = 8, 10 and 12, against 1 ps in
+   the plan, and the row 10.5 to 11.7 ps against its 12 ps, with little margin for the parts not
+   yet in the estimate. vbn carries about 16 nV/sqrt(Hz) at 1 MHz and 6 nV/sqrt(Hz) at 10 MHz
+   with the ring as its load (the replica loop passes its amplifier's noise up to a few MHz, where
+   the 2 pF on vbn and the tails' gates take over), and the ring moves by
    890 to 1600 MHz/V with vbn, 5.7 to 7.6 times its Kvco, probably because the tail current sets
    the swing and the output's common mode, which the varactors see. Most of that noise falls near and
    above the loop bandwidth, where the loop no longer suppresses it. Not fixed yet: vbn needs a

@@ -123,10 +123,11 @@ Each source enters the loop where it acts:
        through the filter's own impedance from an AC run of the same deck
      - Kvco / f, then 1 / (1 + G)
    * - bias
-     - ``.noise`` of the bias cell on vbn, into the ring's frequency through df/dvbn, which a short
-       run of the ring with vbn forced 5 mV under and over the bias cell's level measures; and the
-       bias cell's part of the cp's noise (the cp run again with vbcp from the bias cell, less the
-       quiet run)
+     - ``.noise`` of the bias cell on vbn, with the ring and its eight buffers at their operating
+       point as its load (the kick run's fixture with vctrl held at the preset), into the ring's
+       frequency through df/dvbn, which a short run of the ring with vbn forced 5 mV under and over
+       the bias cell's level measures; and the bias cell's part of the cp's noise (the cp run again
+       with vbcp from the bias cell, less the quiet run)
      - Kvco-like, then 1 / (1 + G); the vbcp part as the cp
    * - ref
      - a -150 dBc/Hz floor at 50 MHz, typed in from the plan, since the reference is off chip
@@ -143,9 +144,9 @@ Results
 -------
 
 The table gives the three runs of ``signoff sim signoff/ambraq.toml jitter --corner tt --at
-ratio=N`` on commit 0df116a, on the extracted ring with the other cells from their schematics,
-against the plan's budget. Each run took 2.6 to 3.1 CPU minutes, of which the kick transient took
-2 minutes.
+ratio=N`` on commit f8b38ac, on the extracted ring with the other cells from their schematics,
+against the plan's budget. Each run took 2.8 to 3.2 CPU minutes, of which the kick transient took
+2.1 to 2.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +178,9 @@ against the plan's budget. Each run took 2.6 to 3.1 CPU minutes, of which the ki
      - 1.75
    * - bias
      - 1
-     - 8.40
-     - 9.36
-     - 9.85
+     - 8.04
+     - 8.96
+     - 9.41
    * - reference
      - (in the plan's floor)
      - 0.21
@@ -187,9 +188,9 @@ against the plan's budget. Each run took 2.6 to 3.1 CPU minutes, of which the ki
      - 0.21
    * - RSS, row ``jitter`` (12 ps or less)
      - 5.6
-     - 10.80
-     - 11.63
-     - 12.01, missed
+     - 10.52
+     - 11.31
+     - 11.65
 
 .. list-table::
    :header-rows: 1
@@ -239,13 +240,15 @@ asks. The kicks leave no gap wider than 0.49 rad of the cycle. Kicks of 1 to
 The bias is the largest part, and the ring the second (see doc/failures.rst, Bias noise on vbn).
 Most of the bias part lies near and above the loop bandwidth, where the loop no longer suppresses
 it (``doc/plots/phase_noise_tt.png``, from the N = 10 run). The ring's noise is thermal near the
-loop bandwidth: its flicker term is near zero here (see below). At N = 12 the RSS comes out at
-12.01 ps, just over the row, so the row stands unmet at N = 12 with that figure.
+loop bandwidth: its flicker term is near zero here (see below). The row holds at every ratio, with
+0.35 ps to spare at N = 12, and the parts left out below can only add to it, so the margin is not
+yet shown. A run of the bias noise without its load (the bias cell alone) gave 9.9 ps for the bias
+and 12.01 ps in all at N = 12.
 
 .. figure:: plots/phase_noise_tt.png
 
    Phase noise by source in lock at tt, N = 10: an estimate, from the jitter bench on commit
-   0df116a. The dotted line is the free-running ring; the vertical lines bound the row's band.
+   f8b38ac. The dotted line is the free-running ring; the vertical lines bound the row's band.
 
 What is left out
 ----------------
@@ -263,8 +266,7 @@ The estimate leaves out the following, each of which can only add jitter:
 - The slow part of a kick's phase shift. The stretches between kicks are about one period long, so
   a shift that builds over tens of nanoseconds (the varactors' AC-coupled gates settle with a time
   constant of about 20 ns) is taken as drift.
-- vbn's load: the bias cell's ``.noise`` is run without the gates of the ring's and the buffers'
-  tails, which would lower vbn's noise at high offsets somewhat.
+- The bias noise that reaches the buffers' own tails through vbn, which moves their delay.
 
 Icp is the table code times the nominal LSB. The cp's charge for a phase error is 0.78 to 0.87 of
 its DC current, which lowers the loop gain and lets more of the ring and bias noise through near the
