@@ -25,9 +25,10 @@ Impulse sensitivity
 One transient of the ring with its bias, its eight buffers and their 50 fF loads
 (``benches/ring_fixture.sp`` through ``benches/jitter_kick.sp``, extracted ring) puts 20 charge
 kicks between s1n and s1p. Each kick is a 20 ps triangle of 0.6 fC, about 1.3% of q_max at N = 10,
-and the kicks alternate in sign. They are spaced 1 + 17/20 periods apart, so they fall on 20
-different phases of the cycle and leave about one period after each kick for the ring to settle.
-The step is a two-hundredth of a period with the trapezoidal rule.
+and the kicks alternate in sign. They are spaced 2 + 1/16 periods apart, so each lands 1/16 of a
+cycle after the one before, the two signs interleave, and the 20 kicks still cover the cycle where
+the ring runs 0.5% off its preset. The step is a two-hundredth of a period with the trapezoidal
+rule.
 
 The zero crossings of v(s1p) - v(s1n) between kicks are fitted with one offset for each stretch
 between kicks, a common half period and rising-to-falling offset, and a cubic drift for the slow
@@ -66,8 +67,9 @@ Free-running ring
 ~~~~~~~~~~~~~~~~~
 
 With the ISF sampled at the same twelve phases, the ring's phase noise follows Hajimiri and Lee
-(A General Theory of Phase Noise in Electrical Oscillators, section IV), with the noise modulation
-of each point folded into an effective ISF:
+(A General Theory of Phase Noise in Electrical Oscillators, on the impulse sensitivity function and
+cyclostationary noise sources), with the noise modulation of each point folded into an effective
+ISF:
 
 .. math::
 
@@ -128,7 +130,7 @@ Each source enters the loop where it acts:
        frequency through df/dvbn, which a short run of the ring with vbn forced 5 mV under and over
        the bias cell's level measures; and the bias cell's part of the cp's noise (the cp run again
        with vbcp from the bias cell, less the quiet run)
-     - Kvco-like, then 1 / (1 + G); the vbcp part as the cp
+     - df/dvbn / f, then 1 / (1 + G); the vbcp part as the cp
    * - ref
      - a -150 dBc/Hz floor at 50 MHz, typed in from the plan, since the reference is off chip
      - N G / (1 + G)
@@ -166,8 +168,8 @@ against the plan's budget. Each run took 2.8 to 3.2 CPU minutes, of which the ki
      - not included
      - not included
      - not included
-   * - cp (and PFD)
-     - 3
+   * - cp (the PFD's edges not included)
+     - 3 (cp and PFD)
      - 0.77
      - 0.88
      - 0.97
@@ -182,7 +184,7 @@ against the plan's budget. Each run took 2.8 to 3.2 CPU minutes, of which the ki
      - 8.96
      - 9.41
    * - reference
-     - (in the plan's floor)
+     - none given
      - 0.21
      - 0.21
      - 0.21
@@ -243,7 +245,7 @@ it (``doc/plots/phase_noise_tt.png``, from the N = 10 run). The ring's noise is 
 loop bandwidth: its flicker term is near zero here (see below). The row holds at every ratio, with
 0.35 ps to spare at N = 12, and the parts left out below can only add to it, so the margin is not
 yet shown. A run of the bias noise without its load (the bias cell alone) gave 9.9 ps for the bias
-and 12.01 ps in all at N = 12.
+and 12.01 ps in all at N = 12 (commit 0df116a).
 
 .. figure:: plots/phase_noise_tt.png
 
