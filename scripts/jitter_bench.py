@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -30,8 +29,8 @@ BAND_HIGH = 25e6
 STAGES = 4
 
 # kick run, in periods of the ring at the ratio's frequency
-# 200 steps a period: at 100 the first-order steps that ngspice takes at each kick's breakpoints
-# moved the crossings by up to 2 ps, depending on where in the cycle the kick fell
+# 200 steps a period: at 100 the crossings after a kick moved by up to 2 ps with where in the cycle
+# it fell, probably through the first-order steps that ngspice takes at the kick's breakpoints
 STEPS_A_PERIOD = 200
 KICKS = 20
 # Each kick lands 1/16 of a cycle after the one before, so kicks of the two signs interleave, and
@@ -60,8 +59,7 @@ def vector_list(names):
 
 
 def simulate(folder, name, title, fixture, body):
-    output, cpu = blocks.simulate(folder, name, blocks.deck(title, fixture, body, os.environ["SIGNOFF_HEADER"]))
-    return output, cpu
+    return blocks.simulate(folder, name, blocks.deck(title, fixture, body, os.environ["SIGNOFF_HEADER"]))
 
 
 # Kick run
@@ -217,7 +215,8 @@ def vbn_run(folder, preset, period, vbn):
     t_step = 8 * period
     stop = 18 * period
     body = (f".param band={preset['band']} vc0={preset['vc0']} dv=0 period={period * 1e9:.6f}n\n"
-            f".param kick_start={20 * period * 1e9:.5f}n kick_end={40 * period * 1e9:.5f}n\n"
+            f".param level_end={LEVEL_A_END * period * 1e9:.5f}n kick_start={20 * period * 1e9:.5f}n "
+            f"kick_end={40 * period * 1e9:.5f}n\n"
             f"vforce vbn 0 pwl(0 {vbn - VBN_STEP:.6f} {t_step * 1e9:.5f}n {vbn - VBN_STEP:.6f} "
             f"{(t_step + 2 * period) * 1e9:.5f}n {vbn + VBN_STEP:.6f})\n"
             f".control\nset num_threads=1\nsave v(s1p) v(s1n) v(vbn)\n"
