@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
         kvco ring-curves \
-        logic logic-reset logic-bench logic-synth crossings buffer-trim detector-offset
+        logic logic-reset logic-bench logic-synth flow flow-power crossings buffer-trim detector-offset
 
 all: netlists loads gds
 
@@ -135,6 +135,17 @@ logic-synth:
 	  || { tail -n 40 $(LOGIC_OUT)/yosys.log; exit 1; }
 	! grep -E '^[^A].*[Ww]arning:|\$$_DLATCH' $(LOGIC_OUT)/yosys.log
 	sed -n '/^3. Printing statistics/,$$p' $(LOGIC_OUT)/yosys.log | grep -E " cells$$"
+
+# Logic through the stock OpenROAD flow: routed, timed at the slow and fast Liberty, power at typical.
+# FLOW_OUT takes the build, so that signoff runs it in its own folder; flow-power stops at the clock tree.
+FLOW_OUT  ?= build/flow/run
+NUM_CORES ?= 1
+
+flow:
+	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/flow.py $(FLOW_OUT)
+
+flow-power:
+	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/flow.py power $(FLOW_OUT)
 
 # Each block's short bench once at the crossings of crossings/ambraq_crossings.toml, outside CI.
 # Every run goes on after a failure, and the target fails if any run did.

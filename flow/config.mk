@@ -21,17 +21,24 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.62
 export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
+
+# Two spare sites each side of a cell: the small cells hold up to four pins on five Metal2
+# tracks, and without the gap detailed routing took twice as long to clear its shorts.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # timing repair
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The Liberty fanout limit of 8 holds in the clock tree too.
+# The Liberty fanout limit of 8 holds in the clock tree too. Left to itself the tree builder
+# takes sg13g2_buf_16 throughout, which costs 0.5 mW at 50 MHz.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
 # routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

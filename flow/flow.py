@@ -168,7 +168,7 @@ def folders(out):
     return {name: out / name / tail for name in ("results", "reports", "logs")}
 
 
-def flow_make(out, target):
+def flow_make(out, target, settings=()):
     """The stock flow up to target, in OUT. Its folders there are emptied first, so no step
     of an earlier run is taken as done."""
     home = os.environ.get("FLOW_HOME")
@@ -178,7 +178,7 @@ def flow_make(out, target):
     out.mkdir(parents=True, exist_ok=True)
     for name in ("logs", "objects", "reports", "results"):
         shutil.rmtree(out / name, ignore_errors=True)
-    run(["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}", target],
+    run(["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}", *settings, target],
         out / f"make_{target}.log")
 
 
@@ -343,7 +343,8 @@ def main(argv):
     out = Path(out).resolve()
     try:
         if mode == "power":
-            flow_make(out, "cts")
+            # the same design as the full flow, without its intermediate timing reports
+            flow_make(out, "cts", ["SKIP_REPORT_METRICS=1"])
             print(f"logic_mw = {placed_power(out, folders(out)['results'] / '4_cts.odb'):.4f}")
             return
         if mode == "flow":

@@ -6,11 +6,12 @@ loop   the top's start run on transistors, then the settling run with the oscill
        behavioural, fitted at the corner to the top's own free-running frequency, its divider edge and
        the ring in the preset band (loop.dat)
 full   the whole top on transistors for 2 us (loop.dat), a make target
-power  the whole top in lock at 600 MHz
+power  the whole top in lock at 600 MHz, plus the logic's power from flow/flow.py
 """
 
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -96,6 +97,26 @@ def fit(folder, values, freq):
                                   level_a_end=12 * period, level_b_start=16 * period)
 
 
+def logic_power(folder):
+    """The logic's power at typical from the flow's placed design with its clock tree, which the
+    transistor top does not hold."""
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "flow.py"), "power", str(folder / "logic")],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"loop_bench: the logic's power run failed: {result.stderr.strip()[-400:]}")
+    found = re.findall(r"^logic_mw = (\S+)$", result.stdout, re.M)
+    if len(found) != 1:
+        sys.exit("loop_bench: the logic's power run printed no single logic_mw")
+    return float(found[0])
+
+
+def analog_power(output):
+    found = re.findall(r"^total_mw\s*=\s*(\S+)", output, re.M)
+    if len(found) != 1:
+        sys.exit("loop_bench: the power run printed no single total_mw")
+    return float(found[0])
+
+
 def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else ""
     if bench not in ("loop", "full", "power"):
@@ -109,11 +130,19 @@ def main():
     start = float(values.pop("start_ps")) * 1e-12
 
     top = "power" if bench == "power" else "loop"
+    logic_mw = logic_power(folder) if bench == "power" else None
     edge, freq = start_run(folder, top, values, "ph0")
     print(f"preset_mhz = {freq * 1e-6:.4f}")
 
-    if bench in ("full", "power"):
-        output = simulate(folder, f"{bench}_run", deck(top, values | reference_at(edge + start)))
+    if bench == "power":
+        analog_mw = analog_power(simulate(folder, "power_run", deck(top, values | reference_at(edge + start))))
+        print(f"analog_mw = {analog_mw:.4f}")
+        print(f"logic_mw = {logic_mw:.4f}")
+        print(f"total_mw = {analog_mw + logic_mw:.4f}")
+        return
+
+    if bench == "full":
+        output = simulate(folder, "full_run", deck(top, values | reference_at(edge + start)))
         for line in output.split("\n"):
             if match := re.match(r"^(total_mw)\s*=\s*(\S+)", line.strip()):
                 print(f"{match[1]} = {match[2]}")
