@@ -609,3 +609,33 @@ Tracking unit on the extracted ring (model bench in `.ci/run`, every corner)
    lower plate, its switch driven from the ramp gate, or the gate's wiring of 42 fF) takes the
    difference has not been found; the unit is not yet resized, and the figures stand under
    ramp_phase in signoff/pending.
+
+Physical design of the logic
+----------------------------
+
+STATUS read 0.72 ns late (flow, slow corner)
+   The slip count in STATUS is decoded from the Gray capture flops, which run on the falling edge of
+   ref, and reaches ``prdata`` through two subtractions and the read mux without a register. That
+   leaves half a period less the output delay. With 6 ns (30%) of output delay the routed path
+   missed by 0.72 ns at the slow Liberty. The APB and control ports now have 4 ns (20%, as in the
+   flow's own example designs), and the path has 0.75 ns of slack. A registered slip count would
+   remove the half-cycle path, and the RTL does not have one yet.
+
+Detailed routing over 11 CPU minutes (flow)
+   The small cells (``sg13g2_o21ai_1``, ``nand2_1``, ``a21oi_1``) hold up to four pins on five
+   Metal2 tracks. With the cells packed side by side the router's first pass left 1600 to 1700 Metal2
+   shorts and spacing errors, whatever the core utilisation (35 to 45%), and took 11 CPU minutes to
+   clear them. Two sites of padding each side of a cell cut the first pass to a few hundred errors,
+   and the router to under 5 CPU minutes.
+
+Clock tree of sg13g2_buf_16 (flow)
+   The tree builder picked ``sg13g2_buf_16`` for every level and leaf, which cost about 0.5 mW at
+   typical. ``CTS_BUF_LIST`` now offers ``sg13g2_buf_2``, ``_4`` and ``_8``.
+
+Logic power seven times its budget (flow, typical)
+   The routed logic takes 3.45 mW against the 0.5 mW of the plan. The 646 flip-flops are clocked on
+   every reference cycle and take 1.80 mW between them even with no data moving, and the clock tree
+   takes 1.27 mW. Half of the flops hold the Icp table and the settings, which change only on an
+   APB write. Not fixed yet: gating their clock with the kit's latch clock gate
+   (``sg13g2_lgcp_1``, which the flow's platform lists as do-not-use) or a smaller table would be
+   the cure. The power row still holds at 7.23 mW of 14 mW.

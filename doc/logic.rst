@@ -351,3 +351,147 @@ write), in bands 10, 6 and 4 at N = 8, 10 and 12. The drift case made three band
 tracking ramps over the 1 ms ramp. An earlier model moved its tracking unit far too slowly under
 ``fast``, and the drift case caught it: lock was lost at the first band step, because the bank
 stepped without the unit's switch-back.
+
+Physical design
+---------------
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in ``$FLOW_HOME``, platform
+ihp-sg13g2, SG13G2 standard cells) from synthesis to the final report. ``flow/flow.py`` runs the
+flow's own Makefile with ``flow/config.mk`` and ``flow/ambraq.sdc``, then times the routed design
+and prints the figures. ``make flow`` runs it into ``build/flow/run`` (``NUM_CORES=3`` for a faster
+run by hand), and the signoff bench ``flow`` runs it on one core in its own folder. Nothing of
+``$FLOW_HOME`` is copied into the project.
+
+Synthesis reads every ``rtl/*.sv`` through the flow's slang front end
+(``SYNTH_HDL_FRONTEND = slang``, the ``read_slang`` built into Yosys) with ``rtl/`` on the include
+path for ``icp_table.svh``, so the flow takes the SystemVerilog as it is and a new RTL file needs no
+edit. The flow stops after its final report and GDS. Its ``make lvs`` fails as installed, so we
+leave it out, and we do not run the flow's KLayout DRC (``make drc``) either. The routing checks
+are those of the detailed router and of ``check_antennas``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Setting
+     - Reason
+   * - ``CORNERS = slow fast`` with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+     - The stock flow repairs only one corner otherwise. Both lie outside the 1.14 to 1.26 V of
+       the supply.
+   * - ``ABC_AREA = 1``
+     - Everything but the 10-bit ``div`` counter runs at 50 MHz.
+   * - ``CORE_UTILIZATION = 35``, ``PLACE_DENSITY = 0.62``, two sites of padding each side of a cell
+     - The small cells carry up to four pins on five Metal2 tracks. Without the padding the
+       detailed router's first pass left 1600 to 1700 shorts and spacing errors and took about 11
+       CPU minutes to clear them; with it the router needs under 5.
+   * - ``HOLD_SLACK_MARGIN = 0.1``, ``SETUP_SLACK_MARGIN = 0.1`` (ns)
+     - Repair aims a little past zero at both corners.
+   * - ``CTS_CLUSTER_SIZE = 8``, ``CTS_BUF_DISTANCE = 100`` (um), ``CTS_BUF_LIST`` of
+       ``sg13g2_buf_2``, ``_4`` and ``_8``
+     - The Liberty fanout limit of 8 binds the clock tree too. Left to itself the tree builder
+       uses ``sg13g2_buf_16`` alone, which cost 0.5 mW more at typical.
+   * - ``MAKE_TRACKS = flow/tracks.tcl``: 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - The platform's own tracks miss the cells' grid (0.48 um sites, 3.78 um rows).
+   * - ``FASTROUTE_TCL = flow/fastroute.tcl``: layer adjustment 0.3 on Metal2 to Metal5
+     - Leaves room for the detailed router.
+   * - ``FILL_CELLS`` of ``sg13g2_fill_1`` and ``_2`` only
+     - Decap cells placed after detailed routing are not DRC clean.
+   * - ``OR_SEED = 42``
+     - Repeatable runs.
+
+The SDC has two clocks. ``ref`` is the 50 MHz reference on ``refclk`` (20 ns), which is also the
+APB clock. ``div`` (6.67 ns) covers the divided clock in band search, where band 0 at ff runs the
+ring at up to 1.15 GHz, about 144 MHz after the divide by 8. Only the Gray code crosses from ``div``
+to ``ref``, so the two clocks are asynchronous and that crossing is not timed. Note that the Gray
+bus therefore has no skew bound in the flow. Its ten bits run between neighbouring flops, and we
+have not measured their spread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 48
+
+   * - Ports
+     - Delay (ns)
+     - Reason
+   * - APB inputs, ``prdata``, ``pready``
+     - 4 (max), 0 (min)
+     - 20% of the reference period outside the block, as in the flow's own example designs
+   * - ``vhi``, ``vlo``, ``duty_hi``
+     - 8 (max), 0 (min)
+     - clocked comparators that resolve after the reference edge
+   * - ``presetn``, ``ratio_pin``
+     - 4 (max), 0 (min)
+     - from the chip's own reference-domain logic
+   * - every control output to the analog top
+     - 4 (max), 0 (min)
+     - 20% of the period, as for APB
+
+Every input has a 0.2 ns transition and every output a 10 fF load. Setup has 0.1 ns of clock
+uncertainty. ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays apply
+in the flow's repair and in the timing below. The tightest path is the STATUS read of the slip count:
+it starts at the capture flops on the falling edge of ref, so it has half a period less the output
+delay (``gray_sync.stable[9]`` to ``prdata[21]``, 0.75 ns of slack at slow).
+
+After the flow, the script loads each corner alone in OpenSTA: the final netlist, the SDC, the
+parasitics that the flow extracted with OpenRCX (``6_final.spef``) and propagated clocks. It reads
+the derate back through ``write_sdc`` and checks that every driver without parasitics drives
+nothing (the unused ``pwdata`` bits and the tree builder's dummy loads). ``violations`` adds the
+detailed router's DRC count (its report and its log must agree), the antenna nets and pins of the
+last ``check_antennas`` and the unrouted signal nets of the final database. A missing or unread
+report stops the script with an error.
+
+Power is taken at the typical Liberty (1.2 V, 25 C) with both clocks at 50 MHz (in lock the divided
+clock runs at the reference rate), an activity of 0.1 on every data input, and ``presetn`` and
+``ratio_pin`` held. The power bench (``power.total_mw``) can't read the flow bench's results, so
+``flow.py power`` (``make flow-power``) runs the same flow up to its clock tree, with the
+intermediate timing reports left out, and reports the placed design with its clock tree and wires
+estimated from the placement. ``scripts/loop_bench.py power`` prints that as ``logic_mw`` next to
+the transistor top's ``analog_mw``, and judges their sum. We take the clock tree in because it is
+about a third of the logic's power. The synthesised netlist alone, with ideal clocks, gave
+2.08 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 40
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - flow.violations
+     - 0
+     - 0 (DRC 0, antenna 0, unrouted 0)
+     - ``signoff sim signoff/ambraq.toml flow -j 1 --out build/sim/flow`` on commit ee359a2, 432 s
+       of CPU and 7.4 minutes on one core
+   * - flow.setup_slack_ns
+     - 0 or more
+     - 0.748 (slow); 3.715 fast
+     - same run
+   * - flow.hold_slack_ns
+     - 0 or more
+     - 0.115 (fast); 0.272 slow
+     - same run
+   * - flow.derate_pct
+     - 5 or more
+     - 5
+     - same run
+   * - flow.cells, flow.area_um2
+     -
+     - 5558 cells, 75993 um2 (39% of a 193000 um2 core)
+     - same run
+   * - flow.power_mw, routed
+     -
+     - 3.448 mW: 1.797 flip-flops, 1.271 clock tree, 0.380 logic
+     - same run
+   * - power.logic_mw, placed with its clock tree
+     -
+     - 3.460 mW
+     - ``signoff sim signoff/ambraq.toml power --corner tt -j 1 --out build/sim/power`` on commit
+       ee359a2, 294 s of CPU for the whole power bench
+   * - power.total_mw
+     - 14 mW or less
+     - 7.231 mW (analog top 3.771)
+     - same run
+
+The placed estimate lies 0.3% above the routed figure. The logic's power is seven times the
+0.5 mW of the plan's budget (doc/failures.rst, Logic power).
