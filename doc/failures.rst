@@ -634,7 +634,7 @@ Clock tree of sg13g2_buf_16 (flow)
 
 Logic power seven times its budget (flow, typical)
    The routed logic takes 3.45 mW against the 0.5 mW of the plan. The 646 flip-flops are clocked on
-   every reference cycle and take 1.80 mW between them even with no data moving, and the clock tree
+   every reference cycle and take 1.80 mW between them, nearly all of it on the clock edges, and the clock tree
    takes 1.27 mW. Half of the flops hold the Icp table and the settings, which change only on an
    APB write. Not fixed yet: gating their clock with the kit's latch clock gate
    (``sg13g2_lgcp_1``, which the flow's platform lists as do-not-use) or a smaller table would be

@@ -382,8 +382,8 @@ are those of the detailed router and of ``check_antennas``.
      - Everything but the 10-bit ``div`` counter runs at 50 MHz.
    * - ``CORE_UTILIZATION = 35``, ``PLACE_DENSITY = 0.62``, two sites of padding each side of a cell
      - The small cells carry up to four pins on five Metal2 tracks. Without the padding the
-       detailed router's first pass left 1600 to 1700 shorts and spacing errors and took about 11
-       CPU minutes to clear them; with it the router needs under 5.
+       detailed router's first pass left 1600 to 1700 shorts and spacing errors, and the router
+       took 11 CPU minutes. With it the router takes under 5.
    * - ``HOLD_SLACK_MARGIN = 0.1``, ``SETUP_SLACK_MARGIN = 0.1`` (ns)
      - Repair aims a little past zero at both corners.
    * - ``CTS_CLUSTER_SIZE = 8``, ``CTS_BUF_DISTANCE = 100`` (um), ``CTS_BUF_LIST`` of
@@ -447,8 +447,8 @@ clock runs at the reference rate), an activity of 0.1 on every data input, and `
 intermediate timing reports left out, and reports the placed design with its clock tree and wires
 estimated from the placement. ``scripts/loop_bench.py power`` prints that as ``logic_mw`` next to
 the transistor top's ``analog_mw``, and judges their sum. We take the clock tree in because it is
-about a third of the logic's power. The synthesised netlist alone, with ideal clocks, gave
-2.08 mW.
+about a third of the logic's power. The synthesised netlist of the same run alone, with ideal
+clocks and no wires, gave 2.08 mW in OpenSTA by hand.
 
 .. list-table::
    :header-rows: 1
@@ -481,7 +481,7 @@ about a third of the logic's power. The synthesised netlist alone, with ideal cl
      - same run
    * - flow.power_mw, routed
      -
-     - 3.448 mW: 1.797 flip-flops, 1.271 clock tree, 0.380 logic
+     - 3.448 mW (flip-flops 1.797, clock tree 1.271, gates 0.380)
      - same run
    * - power.logic_mw, placed with its clock tree
      -
