@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The logic through the stock OpenROAD flow on ihp-sg13g2, and the figures of the routed design.
-
-    flow.py OUT           synthesis to the final report in OUT, then violations, slack and power
-    flow.py report OUT    the figures of a flow already run in OUT
-    flow.py power OUT     the flow to its clock tree in OUT, and the logic's power at typical
-"""
+"""The logic through the stock OpenROAD flow on ihp-sg13g2, and the figures of the routed design."""
 
 import os
 import re
@@ -104,6 +99,8 @@ def derate_percent(sdc):
         sides = [side for side in ("early", "late") if f"-{side}" in flags] or ["early", "late"]
         kinds = [kind for kind in ("cell_delay", "net_delay") if f"-{kind}" in flags]
         if not kinds:
+            if "-cell_check" in flags:
+                continue
             kinds = ["cell_delay", "net_delay"]
         for side in sides:
             for kind in kinds:
@@ -153,9 +150,9 @@ def total_power_mw(text):
 
 # Tools
 
-def run(command, log, cwd=None):
+def run(command, log):
     with open(log, "w") as output:
-        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=cwd)
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-30:]
         sys.stderr.write("\n".join(tail) + "\n")
@@ -168,22 +165,27 @@ def folders(out):
     return {name: out / name / tail for name in ("results", "reports", "logs")}
 
 
-def flow_make(out, target, settings=()):
-    """The stock flow up to target, in OUT. Its folders there are emptied first, so no step
-    of an earlier run is taken as done."""
+def flow_home():
     home = os.environ.get("FLOW_HOME")
     if not home or not (Path(home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
+    return Path(home)
+
+
+def flow_make(out, target, settings=()):
+    """The stock flow up to target, in OUT. Its folders there are emptied first, so no step
+    of an earlier run is taken as done."""
+    home = flow_home()
     cores = os.environ.get("NUM_CORES", "1")
     out.mkdir(parents=True, exist_ok=True)
     for name in ("logs", "objects", "reports", "results"):
         shutil.rmtree(out / name, ignore_errors=True)
-    run(["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}", *settings, target],
+    run(["make", "-C", str(home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}", *settings, target],
         out / f"make_{target}.log")
 
 
 def library(name):
-    path = Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM / "lib" / name
+    path = flow_home() / "platforms" / PLATFORM / "lib" / name
     if not path.is_file():
         raise FlowError(f"no Liberty {path}")
     return path
@@ -260,7 +262,7 @@ def typical_power(out, name, netlist, spef=None, design=DESIGN):
 
 def placed_power(out, odb):
     """Power of the placed design with its clock tree, wires estimated from placement."""
-    platform = Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM
+    platform = flow_home() / "platforms" / PLATFORM
     script = "\n".join([f"read_db {odb}", f"read_liberty {library(TYPICAL_LIB)}",
                         f"source {platform / 'setRC.tcl'}", "estimate_parasitics -placement"]
                        + power_commands(True)) + "\n"
@@ -339,7 +341,8 @@ def main(argv):
     elif len(argv) == 2 and argv[0] in ("report", "power"):
         mode, out = argv
     else:
-        sys.exit("usage: flow.py OUT | flow.py report OUT | flow.py power OUT")
+        sys.exit("usage: flow.py OUT (whole flow) | flow.py report OUT (figures of a finished run)"
+                 " | flow.py power OUT (to the clock tree, logic_mw)")
     out = Path(out).resolve()
     try:
         if mode == "power":

@@ -102,6 +102,13 @@ def test_derate_takes_the_smaller_side_and_kind():
     assert flow.derate_percent(swapped) == pytest.approx(2.0)
 
 
+def test_derate_of_checks_is_not_a_delay_derate():
+    checks = "set_timing_derate -early -cell_check 0.90\nset_timing_derate -late -cell_check 1.10\n"
+    with pytest.raises(flow.FlowError, match="no early and late"):
+        flow.derate_percent(checks)
+    assert flow.derate_percent(checks + case("flow_readback.sdc")) == pytest.approx(5.0)
+
+
 def test_derate_missing_or_partial_fails():
     with pytest.raises(flow.FlowError, match="no early and late"):
         flow.derate_percent("set_timing_derate -early 0.9500\n")
@@ -155,6 +162,12 @@ def test_power_missing_or_garbled_fails():
 def test_missing_reports_fail(tmp_path):
     with pytest.raises(SystemExit, match="missing report"):
         flow.main(["report", str(tmp_path)])
+
+
+def test_missing_flow_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(SystemExit, match="FLOW_HOME"):
+        flow.main(["power", str(tmp_path)])
 
 
 def test_bad_arguments_fail():
