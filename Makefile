@@ -10,7 +10,7 @@ PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
-        kvco ring-curves jitter \
+        kvco ring-curves jitter datasheet \
         logic logic-reset logic-bench logic-synth flow flow-power crossings buffer-trim detector-offset
 
 all: netlists loads gds
@@ -118,7 +118,17 @@ jitter: setup all
 plots: ring-curves gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/ring.gds doc/plots/ring_layout.png
 	$(MAKE) loop-full CORNER=tt
-	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png
+	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png \
+	  "whole transistor loop, tt, make loop-full, commit $$(git rev-parse --short HEAD)"
+
+# Datasheet tables and the settling run's lock plot from the last signoff run of both configurations,
+# as .ci/run leaves it in build/signoff: make datasheet DATASHEET_RUN="signoff run of commit abc1234"
+DATASHEET_RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py --run "$(DATASHEET_RUN)" -o doc/datasheet_tables.rst \
+	  signoff/ambraq.toml=build/signoff/ambraq signoff/ring.toml=build/signoff/ring
+	$(PYTHON) scripts/plot_lock.py build/signoff/ambraq/spec/loop/tt/loop.dat doc/plots/lock_settle_tt.png \
+	  "settling run of the loop bench, tt, $(DATASHEET_RUN)"
 
 # Logic: the reset test in Icarus, the closed-loop bench in Verilator, synthesis in Yosys.
 # LOGIC_OUT takes the build, so that signoff runs each in its own folder.

@@ -10,7 +10,7 @@ import measure
 from loop_measure import VECTORS
 
 
-def plot(data_path, image_path):
+def plot(data_path, image_path, caption):
     time, values = measure.read_wrdata(data_path, VECTORS)
     ref = measure.rising_edges(time, values["ref"])
     div = measure.rising_edges(time, values["div"])
@@ -30,14 +30,15 @@ def plot(data_path, image_path):
     lower.set_ylabel("vctrl (V)")
     lower.grid(True, linewidth=0.3)
 
-    figure.tight_layout()
+    figure.text(0.01, 0.01, caption, fontsize="x-small")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(image_path)
     plt.close(figure)
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise measure.MeasureError("usage: plot_lock.py LOOP_DAT OUT.png")
+    if len(arguments) != 3:
+        raise measure.MeasureError("usage: plot_lock.py LOOP_DAT OUT.png CAPTION")
     plot(*arguments)
 
 

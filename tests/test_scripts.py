@@ -184,7 +184,7 @@ def test_plot_tuning(tmp_path):
 
 def test_plot_lock(loop_folder, tmp_path):
     image = tmp_path / "lock.png"
-    result = run("plot_lock.py", arguments=[loop_folder / "loop.dat", image])
+    result = run("plot_lock.py", arguments=[loop_folder / "loop.dat", image, "loop bench, tt"])
     assert result.returncode == 0, result.stderr
     check_png(image)
 
@@ -193,6 +193,8 @@ def test_plot_lock(loop_folder, tmp_path):
 def test_plot_bad_input_fails(tmp_path, script):
     assert run(script, arguments=[tmp_path / "none", tmp_path / "out.png"]).returncode != 0
     assert run(script, arguments=[tmp_path / "out.png"]).returncode != 0
+    if script == "plot_lock.py":
+        assert run(script, arguments=[tmp_path / "none", tmp_path / "out.png", "caption"]).returncode != 0
     assert not (tmp_path / "out.png").exists()
 
 
