@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
         kvco ring-curves \
-        logic logic-reset logic-bench logic-synth crossings buffer-trim detector-offset
+        logic logic-reset logic-bench logic-synth crossings buffer-trim detector-offset fast-select
 
 all: netlists loads gds
 
@@ -79,6 +79,10 @@ clean:
 # Buffer duty, trim range, power and input load at every corner, read by no row
 buffer-trim: all
 	for corner in tt ss ff; do $(MAKE) sim BENCH=buffer_trim CORNER=$$corner || exit 1; done
+
+# Ring across one band step with the tracking unit switched back, kept on or off, read by no row
+fast-select: all
+	for corner in tt ss ff; do $(MAKE) sim BENCH=fast_select CORNER=$$corner || exit 1; done
 
 # Threshold spread of 40 duty_det cells under mismatch at ss, two seeds, read by no row
 detector-offset: netlists
