@@ -48,8 +48,8 @@ rfast fasts fast 1k
 
 .control
 set num_threads=1
-save v(s1p) v(s1n) v(band0) v(band1) v(band2) v(band3) v(track) v(fast)
+save v(s1p) v(s1n) v(band0) v(band1) v(band2) v(band3) v(track) v(fast) v(vbn)
 run
 set wr_vecnames
-wrdata fast_select.dat v(s1p) v(s1n) v(band0) v(band1) v(band2) v(band3) v(track) v(fast)
+wrdata fast_select.dat v(s1p) v(s1n) v(band0) v(band1) v(band2) v(band3) v(track) v(fast) v(vbn)
 .endc

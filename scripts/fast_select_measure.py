@@ -18,7 +18,7 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-VECTORS = ("s1p", "s1n", "band0", "band1", "band2", "band3", "track", "fast")
+VECTORS = ("s1p", "s1n", "band0", "band1", "band2", "band3", "track", "fast", "vbn")
 PRESET = ("loop", "tt-10")
 
 READ_PERIODS = 6
@@ -26,6 +26,7 @@ PHASE_WINDOW = 1e-6
 SETTLED_TAUS = 5
 SETTLED_DRIFT = 0.01
 EDGE_GROUP = 1e-9
+FIT_SKIP = 10e-9
 TAU_GRID = np.geomspace(0.2e-9, 1e-6, 600)
 
 
@@ -35,7 +36,7 @@ def control_events(time, waves, vdd):
     """Changes of (band, track, fast), each as (time, state before, state after). Changes within
     EDGE_GROUP of the first are one event, so bits that cross a little apart make one step."""
     time = np.asarray(time, dtype=float)
-    high = {name: np.asarray(waves[name], dtype=float) > 0.5 * vdd for name in VECTORS[2:]}
+    high = {name: np.asarray(waves[name], dtype=float) > 0.5 * vdd for name in VECTORS[2:8]}
     band = sum(high[f"band{bit}"].astype(int) << bit for bit in range(4))
     states = np.stack([band, high["track"].astype(int), high["fast"].astype(int)], axis=1)
     changes = np.nonzero(np.any(states[1:] != states[:-1], axis=1))[0] + 1
@@ -148,8 +149,20 @@ def accumulated_phase(edges, step_time, span_end, before, after, window=PHASE_WI
     return float(lag[-1] + (stop - later[-1]) * (after - before) / after)
 
 
+def largest_excursion(time, value, reference_span, span):
+    """Largest departure of value within span from its average over reference_span, signed."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    reference = measure.average(time, value, *reference_span)
+    inside = (time >= span[0]) & (time <= span[1])
+    if not np.any(inside):
+        raise MeasureError("no sample inside the span")
+    departure = value[inside] - reference
+    return float(departure[np.argmax(np.abs(departure))])
+
+
 def step_figures(edges, step):
-    _, before, drift_before = last_periods(edges, step["before"])
+    read_before, before, drift_before = last_periods(edges, step["before"])
     end_read, after, drift_after = last_periods(edges, step["after"])
     spanning = edges[(edges > step["time"]) & (edges <= step["after"][1])]
     previous = edges[edges <= step["time"]]
@@ -167,6 +180,7 @@ def step_figures(edges, step):
         "period_before": before,
         "period_after": after,
         "read_start": end_read,
+        "read_before": (read_before, step["time"]),
         "drift": max(abs(drift_before), abs(drift_after)),
     }
 
@@ -180,10 +194,10 @@ def figures(time, waves, vdd):
     found = steps(time, control_events(time, waves, vdd))
     result = {kind: step_figures(edges, step) for kind, step in found.items()}
 
-    # switch-back settling after fast falls
+    # switch-back settling after fast falls; the first periods also hold a fast part of the kick
     switched = found["switched"]
     fall = switched["fast_fall"]
-    inside, periods = periods_within(edges, (fall, switched["after"][1]))
+    inside, periods = periods_within(edges, (fall + FIT_SKIP, switched["after"][1]))
     tau = settle_tau(inside[1:], periods, fall)
     waited = result["switched"]["read_start"] - fall
     if waited < SETTLED_TAUS * tau:
@@ -208,7 +222,9 @@ def figures(time, waves, vdd):
         for name in ("freq_before_mhz", "freq_after_mhz", "step_pct", "period_change_ps", "phase_ps"):
             stem, unit = name.rsplit("_", 1)
             lines.append((f"{stem}{suffix}_{unit}", values[name]))
-    lines += [("settle_tau_ns", tau * 1e9), ("unit_share", share), ("band", float(switched["band"]))]
+    kick = largest_excursion(time, waves["vbn"], result["switched"]["read_before"], switched["after"])
+    lines += [("settle_tau_ns", tau * 1e9), ("vbn_kick_mv", kick * 1e3), ("unit_share", share),
+              ("band", float(switched["band"]))]
     return lines
 
 

@@ -27,10 +27,21 @@ class Ring:
     kick after fast falls that decays with tau."""
 
     def __init__(self, base=2000 * PS, lsb=90 * PS, unit=54 * PS, dip=-20 * PS, kick=30 * PS, tau=20 * NS,
-                 band=6, creep=0.0):
+                 band=6, creep=0.0, quick_kick=0.0, vbn_rise=0.02, vbn_fall=-0.025):
         self.base, self.lsb, self.unit = base, lsb, unit
         self.dip, self.kick, self.tau, self.band = dip, kick, tau, band
-        self.creep = creep
+        self.creep, self.quick_kick = creep, quick_kick
+        self.vbn_rise, self.vbn_fall = vbn_rise, vbn_fall
+
+    def vbn(self, time, times=TIMES):
+        """Tail bias that jumps to vbn_rise when fast rises and to vbn_fall when it falls, each
+        decaying with tau."""
+        rise, fall = times["switch"], times["switch"] + FAST
+        since_rise = np.clip(time - rise, 0.0, None)
+        since_fall = np.clip(time - fall, 0.0, None)
+        value = np.where((time >= rise) & (time < fall), self.vbn_rise * np.exp(-since_rise / self.tau), 0.0)
+        value = value + np.where(time >= fall, self.vbn_fall * np.exp(-since_fall / self.tau), 0.0)
+        return 0.5 + value
 
     def controls(self, time, times=TIMES, skew=0.0, fast_length=FAST):
         b = self.band
@@ -66,7 +77,8 @@ class Ring:
         after = time >= times["switch"] + FAST
         period = period + np.where(fast, self.dip, 0.0)
         decay = np.exp(-np.clip(time - times["switch"] - FAST, 0.0, None) / self.tau)
-        period = period + np.where(after & (time < times["off"]), self.kick * decay, 0.0)
+        quick = np.exp(-np.clip(time - times["switch"] - FAST, 0.0, None) / (1.5 * NS))
+        period = period + np.where(after & (time < times["off"]), self.kick * decay + self.quick_kick * quick, 0.0)
         kept = (time >= times["kept"]) & (time < times["back"])
         return period + np.where(kept, self.creep * (time - times["kept"]), 0.0)
 
@@ -77,6 +89,7 @@ class Ring:
         phase = np.interp(time, fine, cycles) + 0.25
         waves = {"s1p": 0.9 + 0.15 * np.sin(2 * np.pi * phase), "s1n": 0.9 - 0.15 * np.sin(2 * np.pi * phase)}
         waves.update(self.controls(time, times, **options))
+        waves["vbn"] = self.vbn(time, times)
         return time, waves
 
     def lag(self, start, before, after, end, window=1e-6):
@@ -130,6 +143,8 @@ def test_switch_back_known_answers():
     # the first period after fast falls: 2090 ps and most of the 30 ps kick
     assert 55 < found["period_change_ps"] < 66
     assert found["band"] == 6
+    # 20 mV above its level while fast is high, then 25 mV below
+    assert found["vbn_kick_mv"] == pytest.approx(-25, abs=0.3)
 
 
 def test_kept_and_plain_steps():
@@ -164,9 +179,19 @@ def test_largest_period_change_in_either_order():
     assert 35 < kick_first["period_change_ps"] < 46
 
 
+def test_vbn_kick_in_either_order():
+    assert values(Ring(vbn_rise=0.03, vbn_fall=-0.02))["vbn_kick_mv"] == pytest.approx(30, abs=0.3)
+    assert values(Ring(vbn_rise=0.01, vbn_fall=-0.02))["vbn_kick_mv"] == pytest.approx(-20, abs=0.3)
+
+
 def test_time_constant_follows_the_decay():
     assert values(Ring(tau=10 * NS))["settle_tau_ns"] == pytest.approx(10, rel=0.03)
     assert values(Ring(tau=30 * NS))["settle_tau_ns"] == pytest.approx(30, rel=0.03)
+
+
+def test_time_constant_of_the_slow_part():
+    # a 1.5 ns part of twice the size right after fast falls leaves the 30 ns part to the fit
+    assert values(Ring(tau=30 * NS, quick_kick=60 * PS))["settle_tau_ns"] == pytest.approx(30, rel=0.03)
 
 
 def test_skewed_bits_make_one_step():
