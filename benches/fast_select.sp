@@ -3,7 +3,7 @@
 
 * With the fixture's gear and the default trtol, the steps fall to half the 40 ps cap and a third
 * are rejected, which doubles the run. Without rshunt the ss run stops at the plain step back to b
-* with a timestep too small in the bias ladder (trap too).
+* with a timestep too small in the bias ladder, with trap as well.
 .option trtol=15 rshunt=1e10
 
 * bit values of band and band+1

@@ -522,3 +522,150 @@ bands:
 Its bands cover about the same frequencies (band 0 from 682 to 905 MHz, band 15 from 304 to 343 MHz
 at tt), and its vctrl load is 1194, 972 and 784 fF at vlo, vmid and vhi at tt. It has not been run at
 ff or at 125 C, nor through the ring, model and loop benches, so this design keeps the sizing above.
+
+Band step with switch-back
+--------------------------
+
+When drift tracking has ramped the tracking unit fully on, the logic steps the band code by one and
+asserts ``fast`` for that reference cycle, so the unit switches off through its fast drivers while
+bit 0 of the bank switches on. The ring should then keep its frequency. The ``fast_select`` bench
+checks this on transistors (``make fast-select``, or ``signoff sim signoff/ambraq.toml fast_select
+--corner C``). No row reads it, so it stays out of CI.
+
+It takes the ring fixture of the model bench (the extracted ring, its bias, the eight buffers and
+their 50 fF loads) and adds the codes through 1 kOhm with 100 ps edges. The fixture opens with a
+title line, so it can't be included in a deck, and ``scripts/fast_select_measure.py`` joins it with
+``benches/fast_select.sp``, runs ngspice and reads the record. The ring sits in band 6 with vctrl
+held at 0.559 V through the fixture's 90 Ohm, the tt preset at ratio 10, at every corner. The run
+starts from an operating point with ``track`` high, so the unit is fully on, as the starved driver
+leaves it at the end of a ramp, and then steps through:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From (ns)
+     - Band
+     - Unit
+     - What is read
+   * - 0
+     - 6
+     - on
+     - start, then the period before the kept step
+   * - 30
+     - 7
+     - kept on
+     - kept step
+   * - 60
+     - 6
+     - on
+     - the period before the switch-back
+   * - 100
+     - 7
+     - switched off, ``fast`` high for 20 ns
+     - switch-back
+   * - 370
+     - 6
+     - off
+     - the period before the plain step
+   * - 410 to 440
+     - 7
+     - off
+     - plain step
+
+Each figure is read on s1p - s1n from the last six periods before and after its step. A read fails
+if its period still moves by 1% of a band step from one half to the other, or, after the
+switch-back, if it starts less than five time constants after ``fast`` falls. The phase is the lag
+of the ring's edges behind a clock that keeps the period before the step, 1 us after it. The run
+holds 270 ns of the switch-back and 30 ns of the kept and plain steps, and the rest is extrapolated
+at the settled period, so the phase is an estimate of what the loop must take out, not a closed-loop
+figure. A positive lag means the ring has slowed down. The unit share is the period that the unit
+adds in band 6 over the period that bit 0 adds with the unit off, both from settled reads, since the
+period follows the node capacitance.
+
+``make fast-select`` on commit 6888065, extracted ring, band 6 at 0.559 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.14 V, 125 C
+     - ff, 1.26 V, -40 C
+   * - Switch-back: before, after (MHz)
+     - 475.87, 474.93
+     - 411.41, 412.54
+     - 540.80, 537.56
+   * - Switch-back: step (%)
+     - -0.197
+     - +0.273
+     - -0.600
+   * - Switch-back: largest period change (ps)
+     - -32.1
+     - -32.1
+     - +43.6
+   * - Switch-back: phase after 1 us (ps)
+     - +2009
+     - -2624
+     - +5999
+   * - Unit kept on: step (%), largest period change (ps)
+     - -3.779, +82.6
+     - -3.986, +101.0
+     - -3.539, +67.9
+   * - Unit kept on: phase after 1 us (ps)
+     - +37766
+     - +39825
+     - +35361
+   * - Plain step: step (%), largest period change (ps)
+     - -4.170, +87.8
+     - -4.420, +107.4
+     - -3.842, +71.8
+   * - Plain step: phase after 1 us (ps)
+     - +41671
+     - +44172
+     - +38397
+   * - Unit share
+     - 0.953
+     - 1.059
+     - 0.846
+   * - Settling after ``fast`` falls (ns)
+     - 29.4
+     - 43.8
+     - 20.9
+   * - Largest move of vbn (mV)
+     - +7.9
+     - +7.8
+     - +8.0
+   * - CPU (s)
+     - 148
+     - 139
+     - 227
+
+The switch-back leaves 0.2 to 0.6% of frequency step where a band step alone gives about 4%, so the
+unit takes out 85 to 106% of bit 0. The phase that the switch-back costs comes from that rest. Read
+by hand from the same records, the lag at the end of the 270 ns is 568, -630 and 1610 ps at tt, ss
+and ff, of which the residual step gives 532, -738 and 1614 ps. The ring runs fast while ``fast`` is
+high and slow after it falls, and the two nearly cancel (36, 108 and -4 ps).
+
+At tt the unit lies within 5% of bit 0. At ss it is 6% over and at ff 15% short, so a faithful copy
+of a bank unit is still needed there.
+
+The model bench reads the unit at 0.60, 0.73 and 0.43 of a bank unit, far below these shares. It
+reads the unit over the 12 ns after switching it on, with ``fast`` still high, and the rising edge
+of ``fast`` lifts vbn by about 8 mV (doc/failures.rst, Fast edges kick vbn). In our records the
+periods from 2 to 14 ns after ``fast`` rises run 0.32, 0.20 and 0.36 of a band step short of the
+settled value at tt, ss and ff. Taken off our shares, that gives 0.63, 0.86 and 0.48, so most of the
+gap is the reading, not the unit. The model bench also takes the unit in band 7 and the bank unit
+from a fit over bands 0, 7 and 15, which we did not repeat here.
+
+The deck keeps the fixture's Gear integration with trtol at 15. With the default the steps fall to
+about half the 40 ps cap and a third are rejected, which doubles the run. In hand runs of the
+bench's deck with a 110 ns schedule at tt, trtol 15 read every period 0.33% longer than the default
+and 0.45% longer than the trapezoidal rule, while the band steps agreed within 0.7% and the unit
+share within 0.005. The absolute frequencies above are therefore about 0.4% low. Every node also
+carries 10 GOhm to ground (rshunt), because without it the ss run stopped at the plain step back to
+band 6 on a timestep too small in the bias ladder, with the trapezoidal rule as well as with Gear at
+trtol 15. The ff run takes 227 CPU seconds, over the 3 minutes that we aimed for, because the
+switch-back must wait five of the ss time constants.
+
+Only band 6 at one vctrl was run, at the corners' own temperatures. The crossings and other bands
+were not run.
