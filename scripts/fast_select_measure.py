@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Ring across one band step with the tracking unit switched back, kept on, or off.
-
-Run by signoff, it puts benches/fast_select.sp after the ring fixture of the model bench, at the tt
-loop preset, runs it in $SIGNOFF_DIR and prints the figures. With --measure it reads
-$SIGNOFF_DIR/fast_select.dat of an earlier run.
-"""
+"""Ring across one band step with the tracking unit switched back, kept on or off."""
 
 import os
 import sys
@@ -15,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model_blocks  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -240,8 +236,7 @@ def preset():
 
 
 def run(folder):
-    import model_blocks
-
+    """benches/fast_select.sp after the model bench's ring fixture, at the tt loop preset."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set; run the bench through signoff")
@@ -256,7 +251,7 @@ def run(folder):
 
 def main(arguments):
     if arguments not in ([], ["--measure"]):
-        raise MeasureError("usage: fast_select_measure.py [--measure]")
+        raise MeasureError("usage: fast_select_measure.py [--measure], where --measure rereads fast_select.dat")
     folder, vdd = measure.signoff_run()
     cpu = None if arguments else run(folder)
     time, waves = measure.read_wrdata(folder / "fast_select.dat", VECTORS)
