@@ -610,6 +610,20 @@ Tracking unit on the extracted ring (model bench in `.ci/run`, every corner)
    difference has not been found; the unit is not yet resized, and the figures stand under
    ramp_phase in signoff/pending.
 
+Fast edges kick vbn (`make fast-select` on commit 6888065, tt, ss and ff)
+   In the drawn ring the fast bus runs beside vbn across every stage (the buses run vdd, tg, track,
+   fast, vbn, vss), and the extracted netlist couples the two with 41.7 fF. When fast rises for a
+   switch-back, vbn moves up by 7.8 to 8.0 mV and the tails draw more. When it falls, vbn drops by
+   4 to 6 mV and recovers with 21 to 44 ns. Against the period before the step, the ring's periods
+   run up to 32 ps short while fast is high and up to 44 ps long after it falls. Over a whole
+   switch-back the two nearly cancel in phase, but any reading taken while fast is high is off by
+   0.2 to 0.36 of a band step. That explains most of the gap between the tracking unit of the
+   model bench (0.60, 0.73 and 0.43 of a bank unit, read 12 ns after switch-on with fast high) and
+   the 0.95, 1.06 and 0.85 that the band step bench reads once settled (doc/ring.rst, Band step
+   with switch-back). The fix is in the layout: a vss bus between fast and vbn. Swapping fast and
+   track would not do, since track switches at the same edge. The model bench should read the unit
+   after fast has fallen and settled. Neither is done yet.
+
 Self-test monitor
 -----------------
 
@@ -675,17 +689,3 @@ Logic power seven times its budget (flow, typical)
    APB write. Not fixed yet: gating their clock with the kit's latch clock gate
    (``sg13g2_lgcp_1``, which the flow's platform lists as do-not-use) or a smaller table would be
    the cure. The power row still holds at 7.23 mW of 14 mW.
-
-Fast edges kick vbn (`make fast-select` on commit 6888065, tt, ss and ff)
-   In the drawn ring the fast bus runs beside vbn across every stage (the buses run vdd, tg, track,
-   fast, vbn, vss), and the extracted netlist couples the two with 41.7 fF. When fast rises for a
-   switch-back, vbn moves up by 7.8 to 8.0 mV and the tails draw more. When it falls, vbn drops by
-   4 to 6 mV and recovers with 21 to 44 ns. Against the period before the step, the ring's periods
-   run up to 32 ps short while fast is high and up to 44 ps long after it falls. Over a whole
-   switch-back the two nearly cancel in phase, but any reading taken while fast is high is off by
-   0.2 to 0.36 of a band step. That explains most of the gap between the tracking unit of the
-   model bench (0.60, 0.73 and 0.43 of a bank unit, read 12 ns after switch-on with fast high) and
-   the 0.95, 1.06 and 0.85 that the band step bench reads once settled (doc/ring.rst, Band step
-   with switch-back). The fix is in the layout: a vss bus between fast and vbn. Swapping fast and
-   track would not do, since track switches at the same edge. The model bench should read the unit
-   after fast has fallen and settled. Neither is done yet.
