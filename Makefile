@@ -125,14 +125,17 @@ plots: ring-curves gds
 	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png \
 	  "whole transistor loop, tt, make loop-full, commit $$(git rev-parse --short HEAD)"
 
-# Datasheet tables and the settling run's lock plot from the last signoff run of both configurations,
-# as .ci/run leaves it in build/signoff: make datasheet DATASHEET_RUN="signoff run of commit abc1234"
+# Datasheet tables, the settling run's lock plot and the phase noise at N = 10 from the last signoff
+# run of both configurations, as .ci/run leaves it in build/signoff:
+# make datasheet DATASHEET_RUN="signoff run of commit abc1234"
 DATASHEET_RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py --run "$(DATASHEET_RUN)" -o doc/datasheet_tables.rst \
 	  signoff/ambraq.toml=build/signoff/ambraq signoff/ring.toml=build/signoff/ring
 	$(PYTHON) scripts/plot_lock.py build/signoff/ambraq/spec/loop/tt/loop.dat doc/plots/lock_settle_tt.png \
 	  "settling run of the loop bench, tt, $(DATASHEET_RUN)"
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/ambraq/spec/jitter/tt_ratio_10/phase_noise.dat \
+	  doc/plots/phase_noise_tt.png "jitter bench, tt, N = 10, $(DATASHEET_RUN)"
 
 # Logic: the reset test in Icarus, the closed-loop bench in Verilator, synthesis in Yosys.
 # LOGIC_OUT takes the build, so that signoff runs each in its own folder.

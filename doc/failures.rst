@@ -688,4 +688,5 @@ Logic power seven times its budget (flow, typical)
    takes 1.27 mW. Half of the flops hold the Icp table and the settings, which change only on an
    APB write. Not fixed yet: gating their clock with the kit's latch clock gate
    (``sg13g2_lgcp_1``, which the flow's platform lists as do-not-use) or a smaller table would be
-   the cure. The power row still holds at 7.23 mW of 14 mW.
+   the cure. The power row still holds at 7.23 mW of 14 mW. With the self-test monitor the routed
+   logic takes 4.23 mW and the power row reads 8.01 mW (release run of commit 033f41f).

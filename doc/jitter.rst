@@ -145,10 +145,10 @@ offset) into its run folder.
 Results
 -------
 
-The table gives the three runs of ``signoff sim signoff/ambraq.toml jitter --corner tt --at
-ratio=N`` on commit f8b38ac, on the extracted ring with the other cells from their schematics,
-against the plan's budget. Each run took 2.8 to 3.2 CPU minutes, of which the kick transient took
-2.1 to 2.5 minutes.
+The table gives the three runs of the jitter bench in the release run of commit 033f41f
+(``signoff run signoff/ambraq.toml --release``), on the extracted ring with the other cells from
+their schematics, against the plan's budget. The three runs took 465 CPU seconds together, most of
+it in the kick transients.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ against the plan's budget. Each run took 2.8 to 3.2 CPU minutes, of which the ki
      - 1.75
    * - bias
      - 1
-     - 8.04
+     - 8.05
      - 8.96
      - 9.41
    * - reference
@@ -190,7 +190,7 @@ against the plan's budget. Each run took 2.8 to 3.2 CPU minutes, of which the ki
      - 0.21
    * - RSS, row ``jitter`` (12 ps or less)
      - 5.6
-     - 10.52
+     - 10.53
      - 11.31
      - 11.65
 
@@ -249,8 +249,8 @@ and 12.01 ps in all at N = 12 (commit 0df116a).
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise by source in lock at tt, N = 10: an estimate, from the jitter bench on commit
-   f8b38ac. The dotted line is the free-running ring; the vertical lines bound the row's band.
+   Phase noise by source in lock at tt, N = 10: an estimate, from the jitter bench in the release
+   run of commit 033f41f. The dotted line is the free-running ring; the vertical lines bound the row's band.
 
 What is left out
 ----------------

@@ -466,7 +466,7 @@ Every input has a 0.2 ns transition and every output a 10 fF load. Setup has 0.1
 uncertainty. ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays apply
 in the flow's repair and in the timing below. The tightest path is the STATUS read of the slip count:
 it starts at the capture flops on the falling edge of ref, so it has half a period less the output
-delay (``gray_sync.stable[9]`` to ``prdata[21]``, 0.75 ns of slack at slow).
+delay (``gray_sync.stable[9]`` to ``prdata[21]``, the worst setup path at slow in the run below).
 
 After the flow, the script loads each corner alone in OpenSTA: the final netlist, the SDC, the
 parasitics that the flow extracted with OpenRCX (``6_final.spef``) and propagated clocks. It reads
@@ -497,15 +497,15 @@ clocks and no wires, gave 2.08 mW in OpenSTA by hand.
    * - flow.violations
      - 0
      - 0 (DRC 0, antenna 0, unrouted 0)
-     - ``signoff sim signoff/ambraq.toml flow -j 1 --out build/sim/flow`` on commit ee359a2, 432 s
-       of CPU and 7.4 minutes on one core
+     - flow bench in the release run of commit 033f41f (``signoff run signoff/ambraq.toml
+       --release``), 473 s on one core
    * - flow.setup_slack_ns
      - 0 or more
-     - 0.748 (slow); 3.715 fast
+     - 0.774 (slow); 3.722 fast
      - same run
    * - flow.hold_slack_ns
      - 0 or more
-     - 0.115 (fast); 0.272 slow
+     - 0.114 (fast); 0.270 slow
      - same run
    * - flow.derate_pct
      - 5 or more
@@ -513,21 +513,20 @@ clocks and no wires, gave 2.08 mW in OpenSTA by hand.
      - same run
    * - flow.cells, flow.area_um2
      -
-     - 5558 cells, 75993 um2 (39% of a 193000 um2 core)
+     - 6312 cells, 86558 um2
      - same run
    * - flow.power_mw, routed
      -
-     - 3.448 mW (flip-flops 1.797, clock tree 1.271, gates 0.380)
+     - 4.227 mW
      - same run
    * - power.logic_mw, placed with its clock tree
      -
-     - 3.460 mW
-     - ``signoff sim signoff/ambraq.toml power --corner tt -j 1 --out build/sim/power`` on commit
-       ee359a2, 294 s of CPU for the whole power bench
+     - 4.240 mW
+     - power bench in the same run, 284 s of CPU for the whole bench
    * - power.total_mw
      - 14 mW or less
-     - 7.231 mW (analog top 3.771)
+     - 8.011 mW (analog top 3.771)
      - same run
 
-The placed estimate lies 0.3% above the routed figure. The logic's power is seven times the
-0.5 mW of the plan's budget (doc/failures.rst, Logic power).
+The placed estimate lies 0.3% above the routed figure. The logic's power is eight times the
+0.5 mW of the plan's budget (doc/failures.rst, Logic power seven times its budget).

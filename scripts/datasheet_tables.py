@@ -5,8 +5,8 @@ Usage: datasheet_tables.py --run LABEL -o OUTPUT CONFIG=FOLDER [CONFIG=FOLDER ..
 
 Each CONFIG is a signoff configuration (signoff/ambraq.toml) and FOLDER the output folder of its
 run (build/signoff/ambraq), both from the project's root, as are the files a configuration
-includes. The rows come from FOLDER/spec/table.md, each named by the row whose
-'about' text it shows and placed by the bench that prints its figure. The duty codes come from
+includes. The rows come from FOLDER/spec/table.md, each named by its place in the configuration
+and placed by the bench that prints its figure. The duty codes come from
 the duty bench's runs under FOLDER/spec/duty, when the configuration has that bench.
 """
 import argparse
@@ -19,6 +19,8 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 ZERO_VALUE = 32
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+NETLIST_WORD = re.compile(r" on the (schematic|layout)\b")
+EXTRACTED = "extracted ring"
 
 # what each bench simulates: the ring is the drawn ring's extracted netlist wherever it is in a deck
 SOURCES = {
@@ -86,21 +88,19 @@ def _cells(line):
 
 
 def named_rows(table, rows):
-    """Table rows with the name, bench and source of each; a row no configuration names fails."""
-    by_about = {}
-    for name, row in rows.items():
-        by_about.setdefault(row["about"], []).append(name)
+    """Table rows with the name, bench and source of each. signoff writes the rows in the order of
+    the configuration, included files first, and two rows may share a text (lock_typical and
+    lock_corners), so each row is named by its place and its text must match there."""
+    if len(table) != len(rows):
+        raise TableError(f"the table has {len(table)} rows and the configuration {len(rows)}")
     named = []
-    for entry in table:
-        names = by_about.get(entry["Row"])
-        if not names:
-            raise TableError(f"no row of the configuration is about '{entry['Row']}'")
-        if len(names) > 1:
-            raise TableError(f"rows {', '.join(names)} share the text '{entry['Row']}'")
-        bench = rows[names[0]]["figure"].split(".")[0]
+    for entry, (name, row) in zip(table, rows.items()):
+        if entry["Row"] != row["about"]:
+            raise TableError(f"row {name} is about '{row['about']}', and its place in the table reads '{entry['Row']}'")
+        bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
-            raise TableError(f"bench {bench} of row {names[0]} has no source in SOURCES")
-        named.append(entry | {"name": names[0], "bench": bench, "source": SOURCES[bench]})
+            raise TableError(f"bench {bench} of row {name} has no source in SOURCES")
+        named.append(entry | {"name": name, "bench": bench, "source": SOURCES[bench]})
     return named
 
 
@@ -160,10 +160,17 @@ def with_unit(value, unit):
     return f"{value} {unit}".strip() if value else ""
 
 
+def extracted_ring(folder, named):
+    """A row whose source names the extracted ring needs the ring's extraction in the run folder,
+    since signoff's own status reads 'schematic' for every row of a configuration of kind models."""
+    if any(EXTRACTED in row["source"] for row in named) and not (Path(folder) / "cells" / "ring").is_dir():
+        raise TableError(f"{folder}: rows name the extracted ring, and the run has no cells/ring")
+
+
 def rows_section(config, named):
     header = ["Row", "Limit", "Worst", "Where", "From", "Status"]
     body = [[f"``{row['name']}``", with_unit(row["Limit"], row["Unit"]), with_unit(row["Worst"], row["Unit"]),
-             row["Where"], row["source"], row["Status"]] for row in named]
+             row["Where"], row["source"], NETLIST_WORD.sub("", row["Status"])] for row in named]
     title = f"Rows of ``{config}``"
     return [title, "~" * len(title), ""] + list_table(header, body, (18, 14, 14, 14, 26, 14))
 
@@ -201,6 +208,7 @@ def main(arguments=None):
             if not equals or not config or not folder:
                 raise TableError(f"'{pair}' is not CONFIG=FOLDER")
             named = named_rows(read_table(Path(folder) / "spec" / "table.md"), configuration(config))
+            extracted_ring(folder, named)
             sections.append(rows_section(config, named))
             if any(row["bench"] == "duty" for row in named):
                 sections.append(duty_section(duty_runs(Path(folder) / "spec" / "duty")))

@@ -20,6 +20,7 @@ def run_folder(tmp_path, samples=("ss_sample_2", "ss_sample_10", "tt"), duty=DUT
         shutil.copy(CASE / name, tmp_path / name)
     spec = tmp_path / "out" / "spec"
     spec.mkdir(parents=True)
+    (tmp_path / "out" / "cells" / "ring").mkdir(parents=True)
     (spec / "table.md").write_text(table if table is not None else (CASE / "table.md").read_text())
     for sample in samples:
         run = spec / "duty" / sample
@@ -61,12 +62,22 @@ def test_duty_codes_in_sample_order(tmp_path):
     assert text.count("ph180") == 3
 
 
-def test_rows_keep_the_table_order(tmp_path):
-    lines = (CASE / "table.md").read_text().splitlines()
-    root = run_folder(tmp_path, table="\n".join(lines[:2] + [lines[4], lines[2], lines[3]]) + "\n")
+def test_rows_named_by_place_where_texts_repeat(tmp_path):
+    root = run_folder(tmp_path)
+    limits = (root / "limits.toml").read_text().replace("Duty-cycle error after trim", "Highest frequency of band 0")
+    (root / "limits.toml").write_text(limits)
+    table = (CASE / "table.md").read_text().replace("Duty-cycle error after trim", "Highest frequency of band 0")
+    (root / "out" / "spec" / "table.md").write_text(table)
     assert generate(root).returncode == 0
-    text = (root / "tables.rst").read_text()
-    assert text.index("``lock_count``") < text.index("``range_high``") < text.index("``duty``")
+    rows = (root / "tables.rst").read_text().split("* - ")
+    assert next(row for row in rows if row.startswith("``duty``")).count("0.65 %") == 1
+    assert "687.1 MHz" in next(row for row in rows if row.startswith("``range_high``"))
+
+
+def test_rows_out_of_order_fail(tmp_path):
+    lines = (CASE / "table.md").read_text().splitlines()
+    done = generate(run_folder(tmp_path, table="\n".join(lines[:2] + [lines[4], lines[2], lines[3]]) + "\n"))
+    assert done.returncode != 0 and "lock_count" not in done.stdout
 
 
 @pytest.mark.parametrize("table", [
@@ -75,6 +86,7 @@ def test_rows_keep_the_table_order(tmp_path):
     (CASE / "table.md").read_text().replace("Highest frequency", "Lowest frequency"),
     (CASE / "table.md").read_text().replace("| 687.1 | MHz |", "| 687.1 |"),
     (CASE / "table.md").read_text().splitlines()[0] + "\n",
+    "\n".join((CASE / "table.md").read_text().splitlines()[:4]) + "\n",
 ])
 def test_garbled_table_fails(tmp_path, table):
     done = generate(run_folder(tmp_path, table=table))
@@ -97,6 +109,21 @@ def test_code_out_of_range_fails(tmp_path):
 def test_no_duty_runs_fails(tmp_path):
     done = generate(run_folder(tmp_path, samples=()))
     assert done.returncode != 0
+
+
+def test_status_loses_the_netlist_word(tmp_path):
+    table = (CASE / "table.md").read_text().replace("| 687.1 | 812.4 | met |", "| 687.1 | 812.4 | met on the schematic |")
+    root = run_folder(tmp_path, table=table)
+    assert generate(root).returncode == 0
+    high = next(row for row in (root / "tables.rst").read_text().split("* - ") if row.startswith("``range_high``"))
+    assert high.rstrip().endswith("- met") and "schematic" not in high
+
+
+def test_extracted_ring_missing_fails(tmp_path):
+    root = run_folder(tmp_path)
+    (root / "out" / "cells" / "ring").rmdir()
+    done = generate(root)
+    assert done.returncode != 0 and "cells/ring" in done.stderr
 
 
 def test_missing_table_fails(tmp_path):

@@ -25,54 +25,17 @@ temperature.
 
 ## Results
 
-Each figure below names the run that made it and where it comes from: the extracted ring (the
-drawn ring's netlist with its extracted wiring, the other cells from their schematics with the
-kit's junction areas and estimated wire loads), the settling run of the loop bench (bias, PFD, cp,
-filter and window on transistors, the oscillator and dividers behavioural and fitted at the
-corner), or the real-number model around the logic, fitted to block runs on the extracted ring.
-The figures are those of `signoff run signoff/ambraq.toml` and `signoff run signoff/ring.toml` in
-`.ci/run` on a clean clone of commit 4f9af4c; `signoff sim signoff/ambraq.toml BENCH --corner C`
-repeats any one of them.
-
-| Row | Limit | Result (worst of the corners) | From | Run |
-|---|---|---|---|---|
-| stage_gain, A0 of one stage | 1.414 or more | 2.140 (tt, 125 C) | extracted ring | stage bench, tt, ss, ff at -40 and 125 C |
-| stage_gain_wp (own row), gain at the 45-degree frequency | 1 or more | 1.417 (tt, 125 C) | extracted ring | stage bench, as above |
-| range_low, band 15 at the slow window edge | 400 MHz or less | 379.8 MHz (ff, -40 C) | extracted ring | ring bench, tt, ss, ff at -40 and 125 C |
-| range_high, band 0 at the fast window edge | 600 MHz or more | 687.1 MHz (ss, 125 C) | extracted ring | ring bench, as above |
-| range_high_drawn, band 0 of the drawn ring alone | 600 MHz or more | 687.5 MHz (ss, 125 C) | extracted ring | ring bench of `signoff/ring.toml` |
-| band_overlap | 5% or more | 6.71% (ss, -40 C) | extracted ring | ring bench, as above |
-| kvco_edges (own row), edge to mid local Kvco | 0.7 or more | 0.851 (ss) | extracted ring, model bench's ring runs | model bench, tt, ss, ff |
-| ring_from_stage (own row), ring against the stage's wp | 5% or less | 0.60% (tt) | extracted ring, model bench's chain and ring runs | model bench, tt, ss, ff |
-| cp_offset (own row), PFD and cp static offset | 20 ps or less | 18.4 ps (ss, -40 C) | schematic | pfd bench, tt, ss, ff at -40 and 125 C |
-| div_fast (own row), divider fed by cml2cmos at 1.15 GHz | divides | met at ff | schematic | div bench |
-| lock_start, phase error at the start | 1000 ps or more | 1200.2 ps at every corner | settling run | loop bench, tt, ss, ff |
-| lock_typical, phase error over the last ten cycles | 50 ps or less | 9.6 ps | settling run | loop bench, tt |
-| lock_corners | 50 ps or less | 17.0 ps (ff); 9.6 ps tt, 8.9 ps ss | settling run | loop bench, tt, ss, ff |
-| settle_drift (own row), drift of the mean error over the last ten cycles | 5 ps or less | 0.063 ps (tt) | settling run | loop bench, tt, ss, ff |
-| spur (stretch) | -40 dBc or less | -46.6 dBc (ss); -51.8 tt, -55.1 ff | settling run | loop bench, tt, ss, ff |
-| lock_count (own row), ph0 count against the ratio | 0 cycles off | 0 at every corner | extracted ring, whole top | agreement bench, tt, ss, ff |
-| lock_correction (own row), corrections of the wrong sign | 0 | 0 at every corner | extracted ring, whole top | agreement bench, tt, ss, ff |
-| model_agreement, model against transistors on a phase step | 20% or less | 14.1% (ss); 6.0% tt, 5.1% ff | model and extracted ring | agreement bench, tt, ss, ff |
-| lock_time, from reset, worst ratio | 20 us or less | 11.1 us | model | model bench, tt, ss, ff |
-| temperature_ramp, lock losses over the 1 ms ramp | 0 | 0 | model | model bench, tt, ss, ff |
-| bandwidth_low | 1 MHz or more | 1.073 MHz (tt) | model, linearised loop | model bench, tt, ss, ff |
-| bandwidth_high | 3 MHz or less | 2.788 MHz (ss) | model, linearised loop | model bench, tt, ss, ff |
-| phase_margin | 55 degrees or more | 59.7 degrees (ff) | model, linearised loop | model bench, tt, ss, ff |
-| power, whole top in lock at 600 MHz | 14 mW or less | 3.77 mW (analog top; the logic is not in it) | extracted ring | power bench, tt, ratio 12 |
-| duty_taps (own row) | each tap decides | met | schematic | buffer bench, tt, ss, ff |
-| track_fast (own row) | 20 ns or less | 2.87 ns (ss, 125 C) | extracted ring | stage bench |
-| quadrature_corners, untrimmed, no mismatch | 3 degrees or less | 0.55 degrees (ss) | extracted ring | quad bench, tt, ss, ff |
-| quadrature, untrimmed, 20 mismatch samples at ss | 3 degrees or less | 18.02 degrees, missed (19 of 20 over 3) | extracted ring | quad bench, ss |
-| duty_corners, after trim | 1.5% or less | 0.44% (ss) | extracted ring | duty bench, tt, ss, ff |
-| duty, after trim, 10 mismatch samples at ss | 1.5% or less | 0.65% (sample 4) | extracted ring | duty bench, ss |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | RTL around the model | logic bench |
-| jitter, monitor, flow rows | | not built yet | | `signoff/pending` |
-
-The bandwidth and margin rows take the worst case over every band that holds each ratio's
-frequency, every ratio and the window points vlo, vmid and vhi, with the local Kvco that the model
-bench measures there. Rows that are not met or not built yet are listed in `signoff/pending`,
-which CI prints, each with its best figure.
+Every row is judged by `signoff run` on `signoff/ambraq.toml` (every bench at the tt, ss and ff
+corners) and `signoff/ring.toml` (the drawn ring alone, with DRC, LVS and extraction), both in
+`.ci/run`. `doc/datasheet.rst` gives the result of every row with the run that made it and what was
+simulated (the extracted ring, a schematic, the settling run, the model, the RTL, the routed logic
+or the jitter estimate), in tables that `make datasheet` generates from that run.
+The release run of commit 033f41f (`signoff run signoff/ambraq.toml --release`) ended
+`SIGNOFF FAIL`, with `quadrature` the one row missed (18.02 degrees at ss against 3), and
+`signoff/ring.toml` ended `SIGNOFF PASS`. CI runs without `--release`, so the same figures end
+`SIGNOFF OPEN` there, since every miss is on the pending list.
+Rows that are not met, and the design notes still open, are listed in `signoff/pending`, which CI
+prints, each with its best figure.
 
 The ring does not run at the stage's -3 dB pole, because the stage is not a single pole. It runs
 near wp, the frequency where one stage lags 45 degrees: the stage bench gives wp of 666.6 MHz in
@@ -104,9 +67,11 @@ ring with its one inversion. The ring is drawn in KLayout from the kit's PCells 
 `make gds`), and every bench simulates its netlist as extracted by `signoff` (capacitance only),
 so its wire loads are no longer estimated. Its own configuration, `signoff/ring.toml`, holds DRC,
 LVS and band 0 of the drawn ring alone (doc/layout.rst). The logic (`rtl/`, SystemVerilog) holds the sequencer, band search with drift
-tracking, lock and loss of lock, the duty trim and the APB registers, and the real-number model
-(`model/`) closes the loop around it. The self-test monitor and the jitter estimate come later
-and stand in `signoff/pending`.
+tracking, lock and loss of lock, the duty trim, the self-test monitor and the APB registers, and
+the real-number model (`model/`) closes the loop around it. `flow/flow.py` takes the logic through
+the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners with a 5%
+derate (doc/logic.rst). The random jitter is an estimate from the ring's impulse sensitivity and
+.noise at the cycle's bias points (`scripts/jitter_bench.py`, doc/jitter.rst).
 
 ## Ports of the analog top
 
@@ -129,9 +94,10 @@ and stand in `signoff/pending`.
 
 ## Using it
 
-The project needs the tools of this machine's image on PATH: xschem, ngspice, and `signoff`, the
-project's sign-off command, and `$PYTHON_EXE` naming a Python with the klayout module. The IHP
-SG13G2 kit must be in `$PDK_ROOT`. Only a run whose last line is
+The project needs the tools of this machine's image on PATH: xschem, ngspice, Icarus Verilog,
+Verilator, Yosys, OpenROAD with OpenSTA, KLayout, and `signoff`, the project's sign-off command;
+`$PYTHON_EXE` naming a Python with the klayout module; OpenROAD-flow-scripts in `$FLOW_HOME`; and
+the IHP SG13G2 kit in `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -143,7 +109,10 @@ corner (its start run and settling run, about 6 minutes), the second passes the 
 
 Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `make kvco` and
 `make ring-curves` give local Kvco and the vctrl load over the window, `make buffer-trim` the
-buffers' trim range, `make logic` the logic bench, `make crossings` each block's shortest bench at
+buffers' trim range, `make logic` the logic bench, `make flow` the logic through OpenROAD,
+`make jitter` the jitter estimate at tt for N = 8, 10 and 12 with its phase-noise plot,
+`make fast-select` the ring across a band step with the tracking unit's switch-back,
+`make datasheet` the datasheet's tables from the last signoff run, `make crossings` each block's shortest bench at
 the crossings (doc/crossings.rst), `make loop-full
 CORNER=tt` runs the whole transistor loop for 2 us (over an hour), `make cp-bench` and
 `make pfd-bench` sweep those benches over the corners, `make loop-swaps` repeats the bring-up of the
@@ -153,10 +122,12 @@ ngspice run, and prints the time of each bench (`scripts/bench_times.py`).
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP for its users: operation, ports, registers, the result of every row and the plots
 - `doc/ring.rst`: the ring, its varactor, bank, window, stage and Kvco figures
 - `doc/layout.rst`: the drawn ring, its floorplan, extracted wiring and what extraction did to the loop
 - `doc/loop.rst`: the cp, PFD, dividers, the closed loop, its bring-up and its run times
-- `doc/logic.rst`: the logic and its bench
+- `doc/logic.rst`: the logic, its bench, the self-test monitor and the physical design
+- `doc/jitter.rst`: the random jitter estimate
 - `doc/model.rst`: the real-number model, its bench and the agreement bench
 - `doc/phases.rst`: the buffers, the duty detectors, the quadrature and duty benches
 - `doc/crossings.rst`: the blocks at the crossings of process, supply, temperature and passives
