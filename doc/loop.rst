@@ -394,5 +394,8 @@ plot have not been run again on the extracted ring.
 
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
 last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
-whole transistor loop at tt from the 2 us run above (``scripts/plot_lock.py``), and ``doc/plots/tuning_tt.png`` the tuning curves of the ring
-bench at tt and 27 C (``scripts/plot_tuning.py``), both made by ``make plots``.
+whole transistor loop at tt from the 2 us run above, on the schematic ring before the ring was
+drawn (``scripts/plot_lock.py``), and is not yet remade on the extracted ring.
+``doc/plots/lock_settle_tt.png`` shows the settling run at tt on the extracted ring, from the
+release run named in doc/datasheet.rst (``make datasheet``). ``doc/plots/tuning_tt.png`` gives the
+tuning curves of the ring at tt and 27 C (``scripts/plot_tuning.py``), made by ``make plots``.

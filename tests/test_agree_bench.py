@@ -274,8 +274,8 @@ rcpen cpens cp_en 1k
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_control_places_the_reference_and_its_step(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     (tmp_path / "toy.sp").write_text(TOY + agree_bench.control(1.2, "agree.dat") + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -298,8 +298,8 @@ def test_control_places_the_reference_and_its_step(tmp_path):
 
 # The model bench alone, at its default parameters
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_model_run_corrects_with_the_right_sign(tmp_path):
+    assert shutil.which("verilator"), "verilator is not installed"
     build = tmp_path / "obj"
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
                "--top-module", "agree_bench", "-Mdir", str(build),

@@ -186,8 +186,8 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_sv_model_takes_the_current_of_its_code(tmp_path):
+    assert shutil.which("verilator"), "verilator is not installed"
     (tmp_path / "probe.sv").write_text(PROBE)
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-j", "1",
                "--top-module", "probe", "-Mdir", str(tmp_path / "obj"), str(tmp_path / "probe.sv"),
