@@ -26,7 +26,15 @@ enabled with the current of the Icp table entry for that band and ratio, and ``l
 two 32-cycle windows with no slip and vctrl inside its window. Once locked, the four duty trims
 are found by successive approximation against the duty detectors and then track by one LSB, and
 ``ready`` rises. While locked, drift tracking ramps a tracking unit on every ring node and steps
-the band when the unit is at its end, so the loop never sees an abrupt frequency step.
+the band when the unit is at its end, while the unit switches back, so that the two changes of
+capacitance cancel. On the drawn ring they do not yet cancel closely enough, and each band step
+still costs the loop a phase excursion (``ramp_phase`` in ``signoff/pending``).
+
+The self-test monitor is off after reset. Once enabled through MONITOR, it starts at ``ready`` and
+repeats gates of 256 reference cycles. Each gate counts the divided clock against the window in
+MON_WINDOW (254 to 258 by default, so a locked loop reads 256) and reads each duty detector of its
+mask at the 51.5% and 48.5% taps. A count outside the window or a phase outside 48.5 to 51.5% sets
+its sticky bit in MON_STATUS and ``mon_flag``.
 
 ``lol`` is sticky and flags any slip after lock. ``cal_fail`` flags a band step asked for past
 band 0 or 15 and a duty trim at its range limit. A write to RATIO restarts the search at the new
@@ -178,14 +186,17 @@ The "From" column says what was simulated: the extracted ring with the other cel
 schematics, a cell's schematic alone, the settling run (transistors around a behavioural
 oscillator fitted at the corner to the extracted ring), the model, the RTL, the routed logic, or
 the jitter estimate. "Where" names the corner (and temperature, ratio or sample) of the worst
-figure. The status is signoff's without its netlist word, because in a configuration of kind
-models signoff calls every row's netlist the schematic, also where the bench simulates the ring
-that it extracted from the layout. The generator fails unless the run holds that extraction.
+figure. The bandwidth and margin rows take the worst case over every band that holds each
+ratio's frequency, every ratio and the window points vlo, vmid and vhi, with the local Kvco that
+the model bench measures there. The status is signoff's without its netlist word, because in a
+configuration of kind models signoff calls every row's netlist the schematic, also where the bench
+simulates the ring that it extracted from the layout. The generator fails unless the run holds
+that extraction.
 
 The release run ended ``SIGNOFF FAIL``. Every check passed but the specification table, where
-``quadrature`` missed with 18.02 degrees at ss (sample 19 of 20, 19 samples over 3 degrees),
-and the release bars allow no open row. The three faults were caught, and
-``signoff/ring.toml`` ended ``SIGNOFF PASS``. ``quadrature`` stands in ``signoff/pending`` with
+``quadrature`` missed with 18.02 degrees at ss (sample 19 of 20, 19 samples over 3 degrees), and
+the release bars allow no open row. Its three planted faults were caught, and
+``signoff/ring.toml``, with the layout fault, ended ``SIGNOFF PASS``. ``quadrature`` stands in ``signoff/pending`` with
 three recorded attempts (doc/failures.rst, Phase buffer), and the stretch rows print without
 gating.
 
