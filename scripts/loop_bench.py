@@ -142,10 +142,7 @@ def main():
         return
 
     if bench == "full":
-        output = simulate(folder, "full_run", deck(top, values | reference_at(edge + start)))
-        for line in output.split("\n"):
-            if match := re.match(r"^(total_mw)\s*=\s*(\S+)", line.strip()):
-                print(f"{match[1]} = {match[2]}")
+        simulate(folder, "full_run", deck(top, values | reference_at(edge + start)))
         return
 
     # the divider's delay after ph0 and its edge, from the same record, for the settling run
