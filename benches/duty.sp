@@ -48,11 +48,11 @@ xdet3 din3 clk 0 0 dh3 vdd 0 duty_det
 set num_threads=1
 option noinit
 set wr_vecnames
-shell rm -f duty_search.txt duty_code0.dat duty_final.dat
+shell rm -f duty_search.txt duty_run.dat
 
 * Vectors that outlive a transient must exist before the first one.
-let low = vector(4)*0 + 0.44
-let high = vector(4)*0 + 0.56
+let low = vector(4)*0 + 0.47
+let high = vector(4)*0 + 0.53
 let threshold = vector(4)*0
 let value = vector(4)*0 + 32
 let mean = vector(4)*0
@@ -73,20 +73,34 @@ let l1 = 0
 let l2 = 0
 let l3 = 0
 let settle = 0
+let resettle = 0
+let window = 0
+let from = 0
 let stop = 0
+let tend = 0
 let tstep = 0
 let half = 0
+let magnitude = vector(4)*0
+let sign = vector(4)*0
+let vb0 = 0
+let vb1 = 0
+let vb2 = 0
+let vb3 = 0
+let vb4 = 0
+let vs = 0
 let r1 = 0
 let r5 = 0
 let failed = 0
 
-* Detector thresholds. Nine halvings of 0.44 to 0.56 of vdd find where each detector's decision
+* Detector thresholds. Eight halvings of 0.47 to 0.53 of vdd find where each detector's decision
 * turns to 0.3 mV (0.02% of duty), with a DC level on its input and one clock edge at 2 ns. The
+* range holds the 0.495 to 0.504 of the fixed-seed samples at ss with room, and its levels are
+* those of nine halvings of 0.44 to 0.56, so the thresholds found are the same. The
 * latch starts from its operating point, so no earlier decision biases the edge. A maximum step
 * of 200 ps moved thresholds by up to 5 mV between trap and Gear and stopped trap on a timestep
 * too small in two of ten samples at ss. At 20 ps both methods agree to the last bit, and Gear
 * is kept for these runs because it never stopped.
-while bisect < 9
+while bisect < 8
   let level = (low + high)/2
   let l0 = level[0]
   let l1 = level[1]
@@ -112,29 +126,33 @@ end
 let threshold = (low + high)/2
 echo threshold $&threshold >> duty_search.txt
 
-* Successive approximation as the logic makes it, on the four phases at once. Each decision takes
-* duty_hi as the phase's mean voltage over four whole periods against the threshold found above
-* times vdd, which is what the detector's filter would settle to. The seventh run measures the
-* trimmed duty. A run starts from the .ic of the ring, whose uneven start leaves an offset on the
-* ring nodes that decays over about three periods at ss, so the four periods follow ten.
+* Successive approximation as the logic makes it, on the four phases at once, in one transient
+* that stops after each decision, drives the next trial values into the trim and resumes. Each
+* decision takes duty_hi as the phase's mean voltage over four whole periods against the threshold
+* found above times vdd, which is what the detector's filter would settle to. The seventh reading
+* is the trimmed duty. The run starts from the .ic of the ring, whose uneven start leaves its
+* nodes settling over many periods (the quad bench reads after eighteen), so the first reading
+* follows ten periods and each later one two periods at its new values; a trim step settles within
+* one period. Each reading is logged with its window, which the script takes the duty from.
 let period = @vperiod[dc]
 let settle = 10*period
-let stop = 15.5*period
+let resettle = 2*period
+let window = 5.5*period
 let tstep = period/100
+let from = settle
+let stop = settle + window
+let tend = stop + 6*(resettle + window)
 let step = 0
+alterparam mode=1
+alterparam value0=32
+alterparam value1=32
+alterparam value2=32
+alterparam value3=32
+reset
+option method=trap
+stop when time gt $&stop
+tran $&tstep $&tend 0 $&tstep
 while step < 7
-  let v0 = value[0]
-  let v1 = value[1]
-  let v2 = value[2]
-  let v3 = value[3]
-  alterparam mode=1
-  alterparam value0=$&v0
-  alterparam value1=$&v1
-  alterparam value2=$&v2
-  alterparam value3=$&v3
-  reset
-  option method=trap
-  tran $&tstep $&stop 0 $&tstep
   let supply = mean(v(vdd))
   let half = supply/2
   let phase = 0
@@ -153,9 +171,9 @@ while step < 7
     end
     let r1 = -1
     let r5 = -1
-    meas tran r1 when wave=$&half rise=1 td=$&settle
-    meas tran r5 when wave=$&half rise=5 td=$&settle
-    if (r1 > 0) & (r5 > r1)
+    meas tran r1 when wave=$&half rise=1 td=$&from
+    meas tran r5 when wave=$&half rise=5 td=$&from
+    if (r1 > 0) & (r5 > r1) & (r5 < stop)
       meas tran average avg wave from=$&r1 to=$&r5
       let mean[phase] = average
     else
@@ -167,12 +185,7 @@ while step < 7
   end
   let decide = mean gt threshold*supply
   echo step $&step value $&value mean $&mean supply $&supply hi $&decide >> duty_search.txt
-  if step = 0
-    wrdata duty_code0.dat v(ph0) v(ph90) v(ph180) v(ph270)
-  end
-  if step = 6
-    wrdata duty_final.dat v(ph0) v(ph90) v(ph180) v(ph270)
-  end
+  echo read $&step from $&from to $&stop >> duty_search.txt
 
   * keep the trial bit while duty_hi is low, then set the next one; the value never ends at 0
   if step < 6
@@ -184,9 +197,61 @@ while step < 7
     else
       let value = value + (value eq 0)
     end
+    * offset binary to the trim: 32 or more gives sign 0 and magnitude value - 32, less gives
+    * sign 1 and 32 - value, as the fixture's trimcode sources
+    let sign = value lt 32
+    let magnitude = (1 - sign)*(value - 32) + sign*(32 - value)
+    let phase = 0
+    while phase < 4
+      let vb0 = (floor(magnitude[phase]) - 2*floor(magnitude[phase]/2))*supply
+      let vb1 = (floor(magnitude[phase]/2) - 2*floor(magnitude[phase]/4))*supply
+      let vb2 = (floor(magnitude[phase]/4) - 2*floor(magnitude[phase]/8))*supply
+      let vb3 = (floor(magnitude[phase]/8) - 2*floor(magnitude[phase]/16))*supply
+      let vb4 = floor(magnitude[phase]/16)*supply
+      let vs = sign[phase]*supply
+      if phase = 0
+        alter @v.xtrim0.vm0[dc] = $&vb0
+        alter @v.xtrim0.vm1[dc] = $&vb1
+        alter @v.xtrim0.vm2[dc] = $&vb2
+        alter @v.xtrim0.vm3[dc] = $&vb3
+        alter @v.xtrim0.vm4[dc] = $&vb4
+        alter @v.xtrim0.vs[dc] = $&vs
+      end
+      if phase = 1
+        alter @v.xtrim1.vm0[dc] = $&vb0
+        alter @v.xtrim1.vm1[dc] = $&vb1
+        alter @v.xtrim1.vm2[dc] = $&vb2
+        alter @v.xtrim1.vm3[dc] = $&vb3
+        alter @v.xtrim1.vm4[dc] = $&vb4
+        alter @v.xtrim1.vs[dc] = $&vs
+      end
+      if phase = 2
+        alter @v.xtrim2.vm0[dc] = $&vb0
+        alter @v.xtrim2.vm1[dc] = $&vb1
+        alter @v.xtrim2.vm2[dc] = $&vb2
+        alter @v.xtrim2.vm3[dc] = $&vb3
+        alter @v.xtrim2.vm4[dc] = $&vb4
+        alter @v.xtrim2.vs[dc] = $&vs
+      end
+      if phase = 3
+        alter @v.xtrim3.vm0[dc] = $&vb0
+        alter @v.xtrim3.vm1[dc] = $&vb1
+        alter @v.xtrim3.vm2[dc] = $&vb2
+        alter @v.xtrim3.vm3[dc] = $&vb3
+        alter @v.xtrim3.vm4[dc] = $&vb4
+        alter @v.xtrim3.vs[dc] = $&vs
+      end
+      let phase = phase + 1
+    end
+    let from = stop + resettle
+    let stop = from + window
+    delete all
+    stop when time gt $&stop
+    resume
   end
   let step = step + 1
 end
+wrdata duty_run.dat v(ph0) v(ph90) v(ph180) v(ph270)
 echo duty: $&failed phases without a duty
 .endc
 .end

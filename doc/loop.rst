@@ -112,6 +112,13 @@ at code 16 at tt, and an up/down mismatch over 0.25 to 0.75 of vdd of 1.08% at t
 drain node sits high enough at the top of the sweep to take the source cascode out of saturation.
 No row holds code 63 yet.
 
+The planted fault ``tests/faults/cp_source_three_quarters.patch`` draws the source mirror MPO1 at
+72 of its 96 um, so up delivers about 0.75 of down. On the patched copy the pfd bench at tt and
+-40 C reads 397.6 ps of offset (``signoff sim signoff/ambraq.toml pfd --corner tt --at temp=-40``
+after ``make netlists``), and row ``cp_offset`` catches it. CI runs this fault, which reruns the
+short pfd bench; fault ``cp_unit_half_width`` (doc/model.rst), which reruns the model bench at three
+corners, runs with ``--release`` only.
+
 At the crossings of ``crossings/ambraq_crossings.toml`` (``signoff sim
 crossings/ambraq_crossings.toml pfd --corner X``, which runs at -40 and 125 C) the offset is 16.7 ps
 at ss_cold, -3.5 ps at ff_hot_low and 5.8 ps at ss_passive_fast at their own temperatures, and

@@ -125,7 +125,9 @@ same. Row ``bandwidth_low`` catches it at tt, where the least bandwidth falls fr
 0.931 MHz (N = 10, band 5 at vhi, code 12 at 12.90 uA instead of 15.40 uA). At ss and ff it reads
 1.006 and 1.054 MHz and still passes. The figures come from
 ``signoff sim signoff/ambraq.toml model --corner C`` in a copy of the project with the patch
-applied and ``make netlists`` run again.
+applied and ``make netlists`` run again. signoff reruns a fault's row at every corner, here three
+model bench runs of about 18 CPU minutes in all, so this fault runs with ``--release`` only; CI
+runs the cp's fault on row ``cp_offset`` (doc/loop.rst).
 
 Forced tracking step
 ~~~~~~~~~~~~~~~~~~~~
@@ -288,7 +290,9 @@ cycles, both started in lock, with a reference phase step part-way so that the e
 signs. ``signoff sim signoff/ambraq.toml agree --corner CORNER`` runs ``scripts/agree_bench.py``,
 which makes the model bench's block runs at the corner (``model_bench.measure_blocks``), one more
 run of the pfd and cp at the loop's own code, then the transistor run and the model run, and
-compares them cycle by cycle. The same transistor run is the lock run of the two-run substitute of
+compares them cycle by cycle. Its model run keeps the corner's own temperature, so the block runs
+leave out the ring at the other two temperatures and the stage chain: the model's temperature
+terms stay zero there, where they multiply zero, and ring_from_stage is the model bench's alone. The same transistor run is the lock run of the two-run substitute of
 doc/loop.rst, so rows ``lock_count`` and ``lock_correction`` read it.
 
 Transistor run

@@ -100,17 +100,21 @@ A search through the detector's averaging filter takes about 35 minutes a sample
 splits each decision in two measurements made in the same sample, and in the same circuit so that
 every device keeps its mismatch:
 
-1. With the bias and ring off, each detector reads a DC level through its own filter, and nine
-   halvings between 44% and 56% of vdd find the level where it turns, from one clock edge each.
+1. With the bias and ring off, each detector reads a DC level through its own filter, and eight
+   halvings between 47% and 53% of vdd find the level where it turns, from one clock edge each.
 2. With the ring running and the detector clock held low, each decision of the search is
    ``duty_hi`` = the phase's mean voltage over four whole periods is above that level. The mean is
    what the detector's filter settles to.
 
 The search follows ``ambraq_duty_trim`` exactly: offset binary from 32, each trial bit kept while
-``duty_hi`` is low, an end at 0 moved to 1, and an end at 0, 1 or 63 flagged as at the limit. Six runs make
-the six decisions and a seventh measures the trimmed duty. ``scripts/duty_measure.py`` replays
+``duty_hi`` is low, an end at 0 moved to 1, and an end at 0, 1 or 63 flagged as at the limit. One
+transient makes the six decisions and a seventh reading of the trimmed duty: it stops after each
+reading, drives the next trial values into the trim sources with ``alter`` and resumes. The first
+reading follows ten periods from the ring's start, each later one two periods at its new values,
+and each is logged with its window. ``scripts/duty_measure.py`` replays
 every decision against the logged means and thresholds and fails the run if one differs from the
-logic's rule. It prints the duty of every phase at code 0 and after trim (from vdd/2 crossings),
+logic's rule. It prints the duty of every phase at code 0 and after trim (from vdd/2 crossings in
+the windows of the first and the seventh reading),
 the value and code chosen, and each detector's threshold. ``duty.error_pct`` is the largest
 distance from 50% after trim.
 

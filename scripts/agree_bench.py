@@ -364,7 +364,8 @@ def main():
     band, vc0 = int(values["band"]), float(values["vc0"])
 
     # model parameters from the block runs
-    params, _, _, cpu = model_bench.measure_blocks(folder, vdd, temp)
+    # at the corner temperature only: the model run below keeps it throughout
+    params, _, _, cpu = model_bench.measure_blocks(folder, vdd, temp, far=False)
     c1_f, c2_f = params["c1"], vctrl_capacitance(params, vc0)
 
     # pulses of the cp at the loop's code and vctrl; the model bench's pfd run pulses code 32 at vmid

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Duty-trim figures from the duty bench's search log and its untrimmed and trimmed runs."""
+"""Duty-trim figures from the duty bench's search log and its one run: the untrimmed duty over the
+window of the first reading, the trimmed duty over the window of the seventh."""
 
 from pathlib import Path
 
@@ -11,10 +12,8 @@ PHASES = ("ph0", "ph90", "ph180", "ph270")
 BITS = 6
 MIDDLE = 32
 TOP = 63
-# the bench settles ten of its 15.5 periods before it reads any
-SETTLE_SHARE = 0.64
-SEARCH_RANGE = (0.44, 0.56)
-HALVINGS = 9
+SEARCH_RANGE = (0.47, 0.53)
+HALVINGS = 8
 LEAST_CYCLES = 3
 # ngspice prints six digits, so a mean this close to the threshold may have gone either way
 DECISION_TOLERANCE = 1e-5
@@ -82,6 +81,7 @@ def read_search(path):
         raise measure.MeasureError(f"{path}: file not found")
     thresholds = None
     steps = []
+    reads = {}
     count = len(PHASES)
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
@@ -107,6 +107,12 @@ def read_search(path):
                     "hi": [bool(flag) for flag in hi],
                 })
                 continue
+            if fields[0] == "read" and len(fields) == 6 and fields[2] == "from" and fields[4] == "to":
+                index, start, end = int(fields[1]), float(fields[3]), float(fields[5])
+                if index in reads or not 0 <= start < end:
+                    raise ValueError("a repeated read or an empty window")
+                reads[index] = (start, end)
+                continue
         except ValueError as error:
             raise measure.MeasureError(f"{path}:{number}: {error}: {line.strip()}")
         raise measure.MeasureError(f"{path}:{number}: not a search line: {line.strip()}")
@@ -116,16 +122,22 @@ def read_search(path):
     step = (SEARCH_RANGE[1] - SEARCH_RANGE[0]) / 2 ** HALVINGS
     if not all(SEARCH_RANGE[0] + step < share < SEARCH_RANGE[1] - step for share in thresholds):
         raise measure.MeasureError(f"{path}: a detector threshold at or outside the searched range: {thresholds}")
+    if sorted(reads) != [step["index"] for step in steps]:
+        raise measure.MeasureError(f"{path}: windows for steps {sorted(reads)}, steps {[step['index'] for step in steps]}")
+    for step in steps:
+        step["window"] = reads[step["index"]]
     return thresholds, steps
 
 
 # Duty from vdd/2 crossings
 
-def duty_pct(time, value, vdd):
-    start = time[0] + SETTLE_SHARE * (time[-1] - time[0])
+def duty_pct(time, value, vdd, start, end):
+    """Mean high share of the whole periods between rising vdd/2 crossings inside [start, end]."""
+    if time[0] > start or time[-1] < end:
+        raise measure.MeasureError(f"the run from {time[0]:g} to {time[-1]:g} s does not hold {start:g} to {end:g} s")
     rising = measure.rising_edges(time, value, threshold=0.5 * vdd)
     falling = measure.falling_edges(time, value, threshold=0.5 * vdd)
-    rising = rising[rising >= start]
+    rising = rising[(rising >= start) & (rising <= end)]
     shares = []
     for first, second in zip(rising[:-1], rising[1:]):
         between = falling[(falling > first) & (falling < second)]
@@ -137,9 +149,8 @@ def duty_pct(time, value, vdd):
     return 100.0 * float(np.mean(shares))
 
 
-def duties(path, vdd):
-    time, waves = measure.read_wrdata(path, PHASES)
-    return [duty_pct(time, waves[name], vdd) for name in PHASES]
+def duties(time, waves, vdd, window):
+    return [duty_pct(time, waves[name], vdd, *window) for name in PHASES]
 
 
 def main(arguments):
@@ -147,8 +158,9 @@ def main(arguments):
 
     thresholds, steps = read_search(folder / "duty_search.txt")
     values, limits = replay(steps, thresholds)
-    before = duties(folder / "duty_code0.dat", vdd)
-    after = duties(folder / "duty_final.dat", vdd)
+    time, waves = measure.read_wrdata(folder / "duty_run.dat", PHASES)
+    before = duties(time, waves, vdd, steps[0]["window"])
+    after = duties(time, waves, vdd, steps[-1]["window"])
 
     lines = [("error_pct", max(abs(duty - 50.0) for duty in after)),
              ("error_untrimmed_pct", max(abs(duty - 50.0) for duty in before)),

@@ -106,7 +106,9 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
               "ring_factor": 1.0, "c0": fit["c0"], "cu": fit["cu"], "cv_start": fit["cv_start"],
               "cv_step": fit["cv_step"], "cv_table": fit["cv_table"]}
 
-    # temperature: load resistance from the stage, bank and fixed capacitance from the other runs
+    # temperature: load resistance from the stage, bank and fixed capacitance from the other runs.
+    # Without ring runs at other temperatures (the agreement bench, whose model keeps the corner's
+    # own temperature, so that every temperature term multiplies zero) those terms stay zero.
     c0_points, cu_points, shifts = [], [], []
     for other_temp, other in others.items():
         r_other = rl_by_temp[other_temp]
@@ -119,9 +121,13 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
         shifts.append((other_temp, varactor_shift(band0, r_other, c0_other, params, vmid)))
     params["t_nom"] = temp
     params["tc_r"] = linear_coefficient(list(rl_by_temp.items()), temp, rl)
-    params["tc_c0"] = linear_coefficient(c0_points, temp, params["c0"])
-    params["tc_cu"] = linear_coefficient(cu_points, temp, params["cu"])
-    params["cv_shift"] = (sum((t - temp) * s for t, s in shifts) / sum((t - temp) ** 2 for t, s in shifts))
+    params["temperature_terms"] = bool(others)
+    if others:
+        params["tc_c0"] = linear_coefficient(c0_points, temp, params["c0"])
+        params["tc_cu"] = linear_coefficient(cu_points, temp, params["cu"])
+        params["cv_shift"] = (sum((t - temp) * s for t, s in shifts) / sum((t - temp) ** 2 for t, s in shifts))
+    else:
+        params["tc_c0"] = params["tc_cu"] = params["cv_shift"] = 0.0
 
     # tracking unit: its size from the ring, its curve against ramp time from the stage
     f_off = blocks.hold_frequency(ring, "track_off")
@@ -165,12 +171,14 @@ def fit_parameters(vdd, temp, fractions, ring, others, stage, cp, pfd):
         params[f"duty{phase}_pct"] = ring[f"duty_ph{phase}"] - 50.0
 
     # ring from the stage's 45-degree frequency, against the ring at vmid in each swept band: the
-    # chain's wp for the row, the small-signal and the sine's wp beside it
+    # chain's wp for the row, the small-signal and the sine's wp beside it (not where the chain was
+    # not run, as in the agreement bench)
     ring_at_mid = {band: 1 / (2 * math.pi * rl * fit["band_mid"][band]) for band in blocks.RING_BANDS}
     params["ring_at_mid"] = ring_at_mid
-    params["ring_from_stage_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_chain_{b}"] for b in ring_at_mid})
     params["ring_from_stage_ac_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"f45_{b}"] for b in ring_at_mid})
-    params["ring_from_stage_sine_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_sine_{b}"] for b in ring_at_mid})
+    if all(f"wp_chain_{b}" in stage for b in ring_at_mid):
+        params["ring_from_stage_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_chain_{b}"] for b in ring_at_mid})
+        params["ring_from_stage_sine_pct"] = stage_error_pct(ring_at_mid, {b: stage[f"wp_sine_{b}"] for b in ring_at_mid})
     params["cv_slope"] = varactor_slopes(sweeps, rl, window)
     params["fit_rms_ff"] = fit["cv_rms"] * 1e15
     params["bias_settle_ns"] = 1000.0
@@ -422,11 +430,13 @@ def temperatures(corner_temp):
     return [corner_temp] + others
 
 
-def measure_blocks(folder, vdd, temp, codes=None):
+def measure_blocks(folder, vdd, temp, codes=None, far=True):
     """Block runs at the corner and the model's parameters from them, also kept in
     model_parameters.json. The cp is measured at the given codes, by default every code of the
-    Icp table, and at code 32. Returns the parameters, the swept bands, the stage run and CPU
-    seconds."""
+    Icp table, and at code 32. With far False the ring runs at the other temperatures and the
+    stage chain are left out: the model's temperature terms then stay zero and ring_from_stage is
+    not computed, which suits a model run held at the corner's own temperature. Returns the
+    parameters, the swept bands, the stage run and CPU seconds."""
     fractions = window_fractions()
     if codes is None:
         codes = sorted(set(read_icp_table().values()))
@@ -434,15 +444,16 @@ def measure_blocks(folder, vdd, temp, codes=None):
     ring = blocks.ring_run(folder, vdd, temp, True, fractions)
     cpu["ring"] = ring["cpu"]
     others = {}
-    for other in temperatures(temp)[1:]:
+    for other in temperatures(temp)[1:] if far else []:
         others[other] = blocks.ring_run(folder, vdd, other, False, fractions)
         cpu[f"ring_{other:g}"] = others[other]["cpu"]
     track_hz = blocks.hold_frequency(ring, "track_off")
     stage = blocks.stage_run(folder, vdd, fractions["vmid"] * vdd, track_hz, temperatures(temp))
-    chain = blocks.chain_run(folder, vdd, fractions["vmid"] * vdd, temp, ring["swing"],
-                             {band: stage[f"f45_{band}"] for band in blocks.RING_BANDS})
-    stage.update({key: value for key, value in chain.items() if key != "cpu"})
-    cpu["chain"] = chain["cpu"]
+    if far:
+        chain = blocks.chain_run(folder, vdd, fractions["vmid"] * vdd, temp, ring["swing"],
+                                 {band: stage[f"f45_{band}"] for band in blocks.RING_BANDS})
+        stage.update({key: value for key, value in chain.items() if key != "cpu"})
+        cpu["chain"] = chain["cpu"]
     cp = blocks.cp_run(folder, vdd, fractions, codes)
     pfd = blocks.pfd_run(folder, vdd)
     cpu.update(stage=stage["cpu"], cp=cp["cpu"], pfd=pfd["cpu"])

@@ -98,41 +98,62 @@ def duty_wave(time, duty, period=PERIOD, rise=60e-12):
 @pytest.mark.parametrize("duty", [0.5, 0.487, 0.515])
 def test_duty_known(duty):
     time = np.linspace(0, 10 * PERIOD, 4001)
-    assert duty_measure.duty_pct(time, duty_wave(time, duty), VDD) == pytest.approx(100 * duty, abs=0.02)
+    assert duty_measure.duty_pct(time, duty_wave(time, duty), VDD, 4.1 * PERIOD, 9.6 * PERIOD) == pytest.approx(
+        100 * duty, abs=0.02)
 
 
-def test_duty_start_up_left_out():
+@pytest.mark.parametrize("start, end, expected", [(4.1, 9.6, 52), (0.1, 4.05, 30)])
+def test_duty_only_inside_its_window(start, end, expected):
     time = np.linspace(0, 10 * PERIOD, 4001)
     wave = np.where(time < 4 * PERIOD, duty_wave(time, 0.3), duty_wave(time, 0.52))
-    assert duty_measure.duty_pct(time, wave, VDD) == pytest.approx(52, abs=0.02)
+    assert duty_measure.duty_pct(time, wave, VDD, start * PERIOD, end * PERIOD) == pytest.approx(expected, abs=0.02)
 
 
 def test_duty_inverted_phase_reads_the_other_side():
     time = np.linspace(0, 10 * PERIOD, 4001)
-    assert duty_measure.duty_pct(time, VDD - duty_wave(time, 0.48), VDD) == pytest.approx(52, abs=0.02)
+    assert duty_measure.duty_pct(time, VDD - duty_wave(time, 0.48), VDD, 4.1 * PERIOD, 9.6 * PERIOD) == pytest.approx(
+        52, abs=0.02)
 
 
 def test_duty_flat_fails():
     time = np.linspace(0, 10 * PERIOD, 4001)
     with pytest.raises(MeasureError):
-        duty_measure.duty_pct(time, np.full_like(time, VDD), VDD)
+        duty_measure.duty_pct(time, np.full_like(time, VDD), VDD, 4.1 * PERIOD, 9.6 * PERIOD)
+
+
+def test_duty_window_past_the_run_fails():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    with pytest.raises(MeasureError):
+        duty_measure.duty_pct(time, duty_wave(time, 0.5), VDD, 6.1 * PERIOD, 11.6 * PERIOD)
 
 
 # Files and the command line
 
+# each reading of the one run: four periods and slack, after ten periods for the first and two
+# more for each later one, as in the bench
+WINDOWS = [(10 * PERIOD, 15.5 * PERIOD)] + [((15.5 + 7.5 * k + 2) * PERIOD, (15.5 + 7.5 * (k + 1)) * PERIOD)
+                                             for k in range(duty_measure.BITS)]
+
+
 def search_text(steps, thresholds):
     lines = ["threshold " + " ".join(f"{share:g}" for share in thresholds)]
-    for step in steps:
+    for step, (start, end) in zip(steps, WINDOWS):
         lines.append(" ".join(
             ["step", str(step["index"]), "value"] + [str(value) for value in step["value"]]
             + ["mean"] + [f"{mean:.6g}" for mean in step["mean"]] + ["supply", f"{step['supply']:g}", "hi"]
             + [str(int(flag)) for flag in step["hi"]]))
+        lines.append(f"read {step['index']} from {start:.6e} to {end:.6e}")
     return "\n".join(lines) + "\n"
 
 
-def write_waves(path, duties):
-    time = np.linspace(0, 10 * PERIOD, 2001)
-    waves = [duty_wave(time, duty) for duty in duties]
+def write_waves(path, before, after):
+    """The untrimmed duties up to the end of the first reading, the trimmed ones from the last
+    reading, and a duty of 30% between, which no reading of the script may take."""
+    time = np.linspace(0, WINDOWS[-1][1], 12001)
+    waves = []
+    for first, last in zip(before, after):
+        wave = np.where(time < WINDOWS[0][1], duty_wave(time, first), duty_wave(time, 0.3))
+        waves.append(np.where(time > WINDOWS[-1][0] - PERIOD / 2, duty_wave(time, last), wave))
     with path.open("w") as handle:
         handle.write(" ".join(f"time v({name})" for name in duty_measure.PHASES) + "\n")
         for row in range(time.size):
@@ -141,8 +162,7 @@ def write_waves(path, duties):
 
 def bench_folder(folder, before=(0.49, 0.505, 0.51, 0.5), after=(0.499, 0.5015, 0.497, 0.5)):
     (folder / "duty_search.txt").write_text(search_text(search(-3.5), [0.5] * 4))
-    write_waves(folder / "duty_code0.dat", before)
-    write_waves(folder / "duty_final.dat", after)
+    write_waves(folder / "duty_run.dat", before, after)
 
 
 def run_script(folder):
@@ -169,7 +189,7 @@ def test_script_worst_phase_in_either_place(tmp_path):
     assert figures["error_untrimmed_pct"] == pytest.approx(1.0, abs=0.02)
 
 
-@pytest.mark.parametrize("name", ["duty_search.txt", "duty_code0.dat", "duty_final.dat"])
+@pytest.mark.parametrize("name", ["duty_search.txt", "duty_run.dat"])
 def test_script_missing_file_fails(tmp_path, name):
     bench_folder(tmp_path)
     (tmp_path / name).unlink()
@@ -184,8 +204,11 @@ def test_script_missing_file_fails(tmp_path, name):
     lambda text: text.replace("hi 0 0 0 0", "hi 0 0 2 0", 1),
     lambda text: "\n".join(text.splitlines()[:-1]) + "\n",
     lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.5 0.5 1.2"),
-    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.559883 0.5 0.5"),
-    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.5 0.440117 0.5"),
+    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.529883 0.5 0.5"),
+    lambda text: text.replace("threshold 0.5 0.5 0.5 0.5", "threshold 0.5 0.5 0.470117 0.5"),
+    lambda text: text.replace("read 6 from", "read 5 from"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("read 0 ")) + "\n",
+    lambda text: text.replace("read 3 from", "read 3 since"),
 ])
 def test_script_garbled_search_fails(tmp_path, change):
     bench_folder(tmp_path)
