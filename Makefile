@@ -11,7 +11,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
         kvco ring-curves jitter datasheet \
-        logic logic-reset logic-bench logic-synth flow flow-power crossings buffer-trim detector-offset fast-select
+        logic logic-reset logic-bench logic-synth flow flow-power crossings buffer-trim detector-offset fast-select \
+        quad-split
 
 all: netlists loads gds
 
@@ -83,6 +84,12 @@ buffer-trim: all
 # Ring across one band step with the tracking unit switched back, kept on or off, read by no row
 fast-select: all
 	for corner in tt ss ff; do $(MAKE) sim BENCH=fast_select CORNER=$$corner || exit 1; done
+
+# Quadrature of the 20 mismatch samples at ss split by device group, with each phase buffer's input
+# offset, read by no row (doc/phases.rst). About 90 CPU minutes on 4 cores.
+quad-split: setup all
+	signoff sim $(CONFIG) quad --corner ss --samples 20 -j 4 --out build/sim/quad-split
+	$(PYTHON) scripts/quad_split.py build/sim/quad-split --out build/quad-split -j 4
 
 # Threshold spread of 40 duty_det cells under mismatch at ss, two seeds, read by no row
 detector-offset: netlists

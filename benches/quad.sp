@@ -17,13 +17,13 @@
 * Thirty periods at period/100, of which the script reads the last twelve. The uneven start of the
 * ring leaves an offset on its nodes that decays over three to four periods at ss, and moves the
 * pairs by 0.5 deg after twelve periods and by under 0.05 deg after eighteen.
-.save v(ph0) v(ph90) v(ph180) v(ph270)
+.save v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n) v(s3p) v(s3n)
 .tran {period/100} {30*period} 0 {period/100}
 
 .control
 set num_threads=1
 run
 set wr_vecnames
-wrdata quad.dat v(ph0) v(ph90) v(ph180) v(ph270)
+wrdata quad.dat v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n) v(s3p) v(s3n)
 .endc
 .end

@@ -7,6 +7,7 @@ import numpy as np
 import measure
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
+RING_NODES = ("s1p", "s1n", "s3p", "s3n")
 SETTLE_SHARE = 0.6
 LEAST_CYCLES = 4
 PERIODIC_TOLERANCE = 0.02
@@ -39,11 +40,32 @@ def pair_phase(leading, lagging, period):
 
 def quadrature(time, waves, vdd):
     """Phase of each pair (0-90, 90-180, 180-270, 270-0) from rising vdd/2 crossings after settling."""
-    start = time[0] + SETTLE_SHARE * (time[-1] - time[0])
     edges = {}
     for name in PHASES:
-        found = measure.rising_edges(time, waves[name], threshold=0.5 * vdd)
-        edges[name] = found[found >= start]
+        edges[name] = measure.rising_edges(time, waves[name], threshold=0.5 * vdd)
+    return pairs_of(time, edges)
+
+
+def ring_quadrature(time, waves):
+    """The same pairs at the differential zero crossings of the ring nodes that feed the phase buffers.
+
+    Stage 1 feeds ph0 (s1p - s1n rising) and ph180 (falling), stage 3 feeds ph90 (s3p - s3n rising)
+    and ph270 (falling).
+    """
+    stage1 = waves["s1p"] - waves["s1n"]
+    stage3 = waves["s3p"] - waves["s3n"]
+    edges = {
+        "ph0": measure.rising_edges(time, stage1, threshold=0.0),
+        "ph90": measure.rising_edges(time, stage3, threshold=0.0),
+        "ph180": measure.falling_edges(time, stage1, threshold=0.0),
+        "ph270": measure.falling_edges(time, stage3, threshold=0.0),
+    }
+    return pairs_of(time, edges)
+
+
+def pairs_of(time, edges):
+    start = time[0] + SETTLE_SHARE * (time[-1] - time[0])
+    edges = {name: found[found >= start] for name, found in edges.items()}
     period = period_of(edges["ph0"])
 
     pairs = {}
@@ -54,13 +76,19 @@ def quadrature(time, waves, vdd):
     return period, pairs, error
 
 
+def figures(time, waves, vdd):
+    period, pairs, error = quadrature(time, waves, vdd)
+    _, ring_pairs, ring_error = ring_quadrature(time, waves)
+    lines = [("error_deg", error), ("ring_error_deg", ring_error), ("freq_mhz", 1e-6 / period)]
+    lines += [(f"pair_{name}_deg", value) for name, value in pairs.items()]
+    lines += [(f"ring_pair_{name}_deg", value) for name, value in ring_pairs.items()]
+    return lines
+
+
 def main(arguments):
     folder, vdd = measure.signoff_run()
-    time, waves = measure.read_wrdata(folder / "quad.dat", PHASES)
-    period, pairs, error = quadrature(time, waves, vdd)
-    lines = [("error_deg", error), ("freq_mhz", 1e-6 / period)]
-    lines += [(f"pair_{name}_deg", value) for name, value in pairs.items()]
-    measure.print_figures(lines)
+    time, waves = measure.read_wrdata(folder / "quad.dat", PHASES + RING_NODES)
+    measure.print_figures(figures(time, waves, vdd))
 
 
 if __name__ == "__main__":

@@ -25,9 +25,30 @@ def phase_wave(time, offset_deg, period=PERIOD, rise=60e-12):
     return VDD * value
 
 
-def waves_at(offsets, period=PERIOD):
+def ring_wave(time, rise_deg, fall_deg, period=PERIOD, edge=150e-12):
+    """+1 from the rising to the falling crossing and -1 after it, with linear edges through 0."""
+    rise = rise_deg / 360.0 * period
+    high = ((fall_deg - rise_deg) % 360.0) / 360.0 * period
+    where = np.mod(time - rise + period / 4, period) - period / 4
+    square = np.clip((where + edge / 2) / edge, 0, 1) - np.clip((where - high + edge / 2) / edge, 0, 1)
+    return 2 * square - 1
+
+
+def ring_waves(time, crossings, common=0.9, swing=0.15):
+    """Ring nodes whose stage 1 and 3 differences cross zero at (rise 1, rise 3, fall 1, fall 3) degrees."""
+    rise1, rise3, fall1, fall3 = crossings
+    stage1 = ring_wave(time, rise1, fall1)
+    stage3 = ring_wave(time, rise3, fall3)
+    return {"s1p": common + swing * stage1, "s1n": common - swing * stage1,
+            "s3p": common + swing * stage3, "s3n": common - swing * stage3}
+
+
+def waves_at(offsets, period=PERIOD, ring=(0, 90, 180, 270)):
     time = np.linspace(0, CYCLES * period, CYCLES * 400 + 1)
-    return time, {name: phase_wave(time, offset, period) for name, offset in zip(quad_measure.PHASES, offsets)}
+    waves = {name: phase_wave(time, offset, period) for name, offset in zip(quad_measure.PHASES, offsets)}
+    if ring is not None:
+        waves.update(ring_waves(time, ring))
+    return time, waves
 
 
 def test_known_offsets():
@@ -78,6 +99,49 @@ def test_threshold_is_half_the_supply():
     assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(360 * 10e-12 / PERIOD, abs=0.05)
 
 
+def test_ring_known_crossings():
+    time, waves = waves_at((0, 90, 180, 270), ring=(0, 91, 183, 268))
+    _, pairs, error = quad_measure.ring_quadrature(time, waves)
+    assert pairs["0_90"] == pytest.approx(91, abs=0.05)
+    assert pairs["90_180"] == pytest.approx(92, abs=0.05)
+    assert pairs["180_270"] == pytest.approx(85, abs=0.05)
+    assert pairs["270_0"] == pytest.approx(92, abs=0.05)
+    assert error == pytest.approx(5, abs=0.05)
+
+
+def test_ring_and_phases_read_apart():
+    time, waves = waves_at((0, 93, 180, 270), ring=(0, 90, 181.5, 270))
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(3, abs=0.05)
+    assert quad_measure.ring_quadrature(time, waves)[2] == pytest.approx(1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("crossings", [(0, 92.5, 181, 270), (0, 89, 180, 267.5)])
+def test_ring_worst_pair_in_either_place(crossings):
+    time, waves = waves_at((0, 90, 180, 270), ring=crossings)
+    assert quad_measure.ring_quadrature(time, waves)[2] == pytest.approx(2.5, abs=0.05)
+
+
+def test_ring_swapped_stage_reads_large():
+    time, waves = waves_at((0, 90, 180, 270))
+    waves["s3p"], waves["s3n"] = waves["s3n"], waves["s3p"]
+    assert quad_measure.ring_quadrature(time, waves)[2] == pytest.approx(180, abs=0.1)
+
+
+def test_ring_falling_crossing_is_ph180():
+    # Stage 1 high for 190 degrees: ph180 at 190, so the pairs about it read 100 and 80.
+    time, waves = waves_at((0, 90, 180, 270), ring=(0, 90, 190, 270))
+    pairs = quad_measure.ring_quadrature(time, waves)[1]
+    assert pairs["90_180"] == pytest.approx(100, abs=0.05)
+    assert pairs["180_270"] == pytest.approx(80, abs=0.05)
+
+
+def test_flat_ring_stage_fails():
+    time, waves = waves_at((0, 90, 180, 270))
+    waves["s3p"] = waves["s3n"].copy()
+    with pytest.raises(MeasureError):
+        quad_measure.ring_quadrature(time, waves)
+
+
 def test_flat_phase_fails():
     time, waves = waves_at((0, 90, 180, 270))
     waves["ph270"] = np.zeros_like(time)
@@ -92,10 +156,13 @@ def test_short_record_fails():
         quad_measure.quadrature(time[kept], {name: wave[kept] for name, wave in waves.items()}, VDD)
 
 
-def write_wrdata(path, time, waves):
+COLUMNS = quad_measure.PHASES + quad_measure.RING_NODES
+
+
+def write_wrdata(path, time, waves, names=COLUMNS):
     with path.open("w") as handle:
         for row in range(time.size):
-            handle.write(" ".join(f"{time[row]:.9e} {waves[name][row]:.9e}" for name in quad_measure.PHASES))
+            handle.write(" ".join(f"{time[row]:.9e} {waves[name][row]:.9e}" for name in names))
             handle.write("\n")
 
 
@@ -114,7 +181,27 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["error_deg"]) == pytest.approx(3, abs=0.05)
+    assert float(figures["ring_error_deg"]) == pytest.approx(0, abs=0.05)
     assert float(figures["freq_mhz"]) == pytest.approx(500, rel=1e-3)
+
+
+def test_script_reads_the_ring_columns(tmp_path):
+    time, waves = waves_at((0, 90, 180, 270), ring=(0, 91.5, 180, 270))
+    write_wrdata(tmp_path / "quad.dat", time, waves)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["error_deg"]) == pytest.approx(0, abs=0.05)
+    assert float(figures["ring_error_deg"]) == pytest.approx(1.5, abs=0.05)
+    assert float(figures["ring_pair_0_90_deg"]) == pytest.approx(91.5, abs=0.05)
+
+
+def test_script_without_ring_columns_fails(tmp_path):
+    time, waves = waves_at((0, 90, 180, 270))
+    write_wrdata(tmp_path / "quad.dat", time, waves, names=quad_measure.PHASES)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "error_deg" not in result.stdout
 
 
 def test_script_missing_file_fails(tmp_path):
