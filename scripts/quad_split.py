@@ -393,15 +393,20 @@ def run_ngspice(folder, deck_text, cells_text, environment):
     return values, usage.ru_utime + usage.ru_stime
 
 
+def signoff_sample(folder):
+    """A run folder of the signoff run, which must hold its deck, cells and a log without errors."""
+    for name in ("run.sp", "cells.spice", "run.log", "quad.dat"):
+        if not (folder / name).is_file():
+            raise SplitError(f"{folder / name}: not found")
+    bad = NGSPICE_ERROR.search((folder / "run.log").read_text(errors="replace"))
+    if bad:
+        raise SplitError(f"{folder / 'run.log'}: {bad[0].strip()}")
+    return folder
+
+
 def sample_folders(run_folder, count):
-    folders = []
-    for number in range(1, count + 1):
-        folder = run_folder / "spec" / "quad" / f"ss_sample_{number}"
-        for name in ("run.sp", "cells.spice", "quad.dat"):
-            if not (folder / name).is_file():
-                raise SplitError(f"{folder / name}: not found")
-        folders.append((number, folder))
-    return folders
+    return [(number, signoff_sample(run_folder / "spec" / "quad" / f"ss_sample_{number}"))
+            for number in range(1, count + 1)]
 
 
 def parse_samples(text):
@@ -426,8 +431,7 @@ def main(arguments):
         raise SplitError(f"{init}: not found")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init.parent), PDK="ihp-sg13g2")
     vdd = corner_supply(options.run)
-    nominal_folder = options.run / "spec" / "quad" / "ss"
-    nominal = run_figures(nominal_folder, vdd)[:2]
+    nominal = run_figures(signoff_sample(options.run / "spec" / "quad" / "ss"), vdd)[:2]
     numbers = parse_samples(options.samples)
     folders = [(number, folder) for number, folder in sample_folders(options.run, max(numbers)) if number in numbers]
     if options.separate:
