@@ -320,20 +320,20 @@ def offsets(sweep, outputs, vdd):
     return found
 
 
-def offset_job(folder, deck_text, cells_text, levels, vdd, environment):
+def offset_job(folder, deck_text, cells_text, levels, vdd, environment, keep=False):
     """Input offset (V) of each phase buffer: a coarse sweep, then a fine one about each crossing."""
     zero = {name: 0.0 for name in PHASE_BUFFERS}
     deck = offset_deck(deck_text, levels, zero, OFFSET_RANGE, OFFSET_STEP)
-    coarse_values, coarse_seconds = run_ngspice(folder / "coarse", deck, cells_text, environment)
+    coarse_values, coarse_seconds = run_ngspice(folder / "coarse", deck, cells_text, environment, keep)
     coarse = offsets(*read_offsets(folder / "coarse" / "offset.dat"), vdd)
 
-    shifts = {name: -coarse[phase] for name, (phase, _) in PHASE_BUFFERS.items()}
+    shifts = {name: coarse[phase] for name, (phase, _) in PHASE_BUFFERS.items()}
     deck = offset_deck(deck_text, levels, shifts, FINE_RANGE, FINE_STEP)
-    fine_values, fine_seconds = run_ngspice(folder / "fine", deck, cells_text, environment)
+    fine_values, fine_seconds = run_ngspice(folder / "fine", deck, cells_text, environment, keep)
     if fine_values != coarse_values:
         raise SplitError(f"{folder}: the two sweeps drew different numbers")
     fine = offsets(*read_offsets(folder / "fine" / "offset.dat"), vdd)
-    found = {phase: fine[phase] - shifts[name] for name, (phase, _) in PHASE_BUFFERS.items()}
+    found = {phase: fine[phase] + shifts[name] for name, (phase, _) in PHASE_BUFFERS.items()}
     return coarse_values, coarse_seconds + fine_seconds, found
 
 
@@ -371,26 +371,43 @@ def shares(full, nominal, runs, plan):
 
 # Runs
 
-def run_ngspice(folder, deck_text, cells_text, environment):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
-    (folder / "cells.spice").write_text(cells_text)
-    with (folder / "run.log").open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = (folder / "run.log").read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
+def run_ngspice(folder, deck_text, cells_text, environment, keep=False):
+    """Sentinel values and CPU seconds of one run. With keep, a finished run of the same deck and
+    cells in the folder is read again and counts no CPU."""
+    if keep and finished(folder, deck_text, cells_text):
+        text, seconds = (folder / "run.log").read_text(errors="replace"), 0.0
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck_text)
+        (folder / "cells.spice").write_text(cells_text)
+        with (folder / "run.log").open("w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        text, seconds = (folder / "run.log").read_text(errors="replace"), usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0:
+            raise SplitError(f"ngspice failed in {folder}: exit code {code}")
     bad = NGSPICE_ERROR.search(text)
-    if code != 0 or bad:
-        raise SplitError(f"ngspice failed in {folder}: {bad[0].strip() if bad else f'exit code {code}'}")
+    if bad:
+        raise SplitError(f"ngspice failed in {folder}: {bad[0].strip()}")
     values = {}
     for name in SENTINELS:
         match = re.search(re.escape(name) + r"\s*=\s*(\S+)", text)
         if not match:
             raise SplitError(f"{folder}: {name} not printed")
         values[name] = match[1]
-    return values, usage.ru_utime + usage.ru_stime
+    return values, seconds
+
+
+def finished(folder, deck_text, cells_text):
+    try:
+        same = ((folder / "run.sp").read_text() == deck_text
+                and (folder / "cells.spice").read_text() == cells_text)
+        log = (folder / "run.log").read_text(errors="replace")
+    except FileNotFoundError:
+        return False
+    return same and all(name in log for name in SENTINELS)
 
 
 def signoff_sample(folder):
@@ -424,6 +441,7 @@ def main(arguments):
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--samples", default=f"1-{SAMPLES}", help="samples to split, as 1-20 or 3,16")
     parser.add_argument("--separate", action="store_true", help="one run for each group (11 a sample)")
+    parser.add_argument("--keep", action="store_true", help="read finished runs of the same decks again")
     options = parser.parse_args(arguments)
 
     init = options.run.resolve() / "spice" / ".spiceinit"
@@ -449,10 +467,10 @@ def main(arguments):
             base = options.out / f"sample_{number}"
             runs = [pool.submit(run_ngspice, base / f"run_{index}",
                                 altered_deck(deck_text, groups.get(ring_group, []) + groups.get(buffer_group, [])),
-                                cells_text, environment)
+                                cells_text, environment, options.keep)
                     for index, (ring_group, buffer_group) in enumerate(plan)]
             offset = pool.submit(offset_job, base / "offset", deck_text, cells_text,
-                                 crossing_levels(time, waves), vdd, environment)
+                                 crossing_levels(time, waves), vdd, environment, options.keep)
             samples[number] = ((output, ring), runs, offset)
 
         rows = []
@@ -476,7 +494,7 @@ def main(arguments):
     options.out.mkdir(parents=True, exist_ok=True)
     (options.out / "split.txt").write_text(report)
     print(report, end="")
-    print(f"{len(rows) * (len(plan) + 2)} ngspice runs, {cpu:.0f} s of CPU")
+    print(f"{len(rows) * (len(plan) + 2)} ngspice runs, {cpu:.0f} s of CPU in those made now")
 
 
 def corner_supply(run_folder):

@@ -268,3 +268,54 @@ def test_script_with_a_sample_missing_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "not found" in result.stderr
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_table_takes_the_worst_pair_in_either_place(order):
+    output = np.array([1.0, -4.0, 2.5, 0.5])[list(order)]
+    ring = np.array([-0.5, 1.5, -2.0, 1.0])[list(order)]
+    parts = dict.fromkeys(quad_split.COLUMNS, np.zeros(4))
+    share = dict.fromkeys(quad_split.COLUMNS, 0.0)
+    row = {"sample": 1, "full": (output, ring), "parts": parts, "share": share, "offset": [0.0] * 4}
+    first = quad_split.table([row], (np.zeros(4), np.zeros(4))).splitlines()[1].split()
+    assert float(first[1]) == pytest.approx(2.0)
+    assert float(first[2]) == pytest.approx(4.0)
+
+
+TRUE_OFFSETS = {"ph0": 0.0087, "ph90": -0.0331, "ph180": 0.0004, "ph270": 0.0215}
+
+
+def fake_sweep(folder, deck_text, cells_text, environment, keep=False):
+    """Writes what the DC sweep of buffers with TRUE_OFFSETS would give, from the deck's shifts."""
+    shifts, span, step = {}, None, None
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0].endswith("_shift"):
+            shifts[words[0][1:-len("_shift")]] = float(words[3])
+        elif words[:2] == ["dc", "vdif"]:
+            span, step = float(words[3]), float(words[4])
+    sweep = np.arange(-span, span + step / 2, step)
+    folder.mkdir(parents=True, exist_ok=True)
+    columns = []
+    for name, (phase, _) in quad_split.PHASE_BUFFERS.items():
+        columns += [sweep, transfer(sweep + shifts[name], TRUE_OFFSETS[phase])]
+    np.savetxt(folder / "offset.dat", np.column_stack(columns))
+    return dict.fromkeys(quad_split.SENTINELS, "1"), 1.0
+
+
+def test_offset_sweeps_find_each_buffer(monkeypatch, tmp_path, deck):
+    monkeypatch.setattr(quad_split, "run_ngspice", fake_sweep)
+    _, seconds, found = quad_split.offset_job(tmp_path, deck, "", {"1": 0.85, "3": 0.85}, VDD, {})
+    assert seconds == 2.0
+    for phase, offset in TRUE_OFFSETS.items():
+        assert found[phase] == pytest.approx(offset, abs=2e-6)
+
+
+def test_finished_run_is_read_again_only_for_the_same_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("deck")
+    (tmp_path / "cells.spice").write_text("cells")
+    (tmp_path / "run.log").write_text("\n".join(f"{name} = 1" for name in quad_split.SENTINELS))
+    assert quad_split.finished(tmp_path, "deck", "cells")
+    assert not quad_split.finished(tmp_path, "other deck", "cells")
+    (tmp_path / "run.log").write_text("ngspice stopped")
+    assert not quad_split.finished(tmp_path, "deck", "cells")
