@@ -86,8 +86,9 @@ fast-select: all
 	for corner in tt ss ff; do $(MAKE) sim BENCH=fast_select CORNER=$$corner || exit 1; done
 
 # Quadrature of the 20 mismatch samples at ss split by device group, with each phase buffer's input
-# offset, read by no row (doc/phases.rst). signoff sim exits 1 while the quadrature rows miss, so
-# only a higher code stops here, and the split fails on any sample whose run failed.
+# offset, read by no row (doc/phases.rst). About 92 CPU minutes, 24 minutes on 4 cores. signoff sim
+# exits 1 while the quadrature rows miss, so only a higher code stops here, and the split fails on
+# any sample whose run failed.
 quad-split: setup all
 	signoff sim $(CONFIG) quad --corner ss --samples 20 -j 4 --out build/sim/quad-split; test $$? -le 1
 	$(PYTHON) scripts/quad_split.py build/sim/quad-split --out build/quad-split -j 4

@@ -34,7 +34,7 @@ Three benches hold the rows of this part, and a fourth keeps the buffer's own fi
    * - ``quad``
      - ring with bias, eight buffers and their loads at the loop's preset band and vctrl, trim code
        0, 30 periods at period/100
-     - ``quadrature``, ``quadrature_corners``, ``quadrature_stretch``
+     - ``quadrature``, ``quadrature_corners``, ``quadrature_stretch``, ``quadrature_ring``
      - 15 s
    * - ``duty``
      - the ``quad`` circuit with a ``duty_det`` on every phase, the threshold search of each
@@ -92,6 +92,13 @@ Quadrature
 (0 to 90, 90 to 180, 180 to 270, 270 to 0), the mean delay from an edge of the first phase to the
 next edge of the second, in degrees of the ph0 period. ``quad.error_deg`` is the largest deviation
 of the four from 90 degrees. A phase that is missing, flat or not periodic fails the run.
+
+The deck also writes the ring nodes that feed the phase buffers, and ``quad.ring_error_deg`` is the
+same figure taken at their differential zero crossings: ph0 where s1p - s1n rises, ph180 where it
+falls, ph90 and ph270 where s3p - s3n rises and falls. It holds row ``quadrature_ring`` (1.5 degrees,
+20 samples at ss), the ring's share of the quadrature budget, so a miss of the 3-degree row shows
+whether the ring or the buffers must move. The difference between the two figures pair by pair is
+the spread of the four buffer delays.
 
 Duty trim
 ~~~~~~~~~
@@ -162,6 +169,11 @@ Quadrature reads 0.55 degrees without mismatch (ss) and 18.02 degrees over the 2
      - 1.5 deg
      - missed: 18.48 deg, all 20 samples over
      - same run
+   * - ``quadrature_ring``
+     - 1.5 deg
+     - missed on the extracted ring: 3.39 deg (sample 19), 20 samples from 0.27 to 3.39 deg, 9 over
+       1.5 deg, 0.43 deg without mismatch
+     - ``signoff sim signoff/ambraq.toml quad --corner ss --samples 20 -j 4`` on commit db663b5
    * - ``duty_corners``
      - 1.5%
      - 0.23% tt, 0.37% ss, 0.27% ff
@@ -297,32 +309,205 @@ at ff, and the logic registers ``duty_hi`` at the next reference edge.
 Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss 18 of the 20 samples miss. Without mismatch the pairs agree with 90 degrees to 0.003 degrees,
-so the error is all mismatch, and most of it comes from the buffers' input pairs. We ran the deck of
-sample 16 at ss (16.7 degrees) by hand four times, each time with the kit's mismatch switched off
-(``mm_ok=0``) on every device but one group:
+On the extracted ring 19 of the 20 samples at ss miss the 3-degree row (1.89 to 18.02 degrees), and
+9 miss the ring's own 1.5-degree row (0.27 to 3.39 degrees). Without mismatch the outputs stand
+0.55 degrees from quadrature and the ring's crossings keep a fixed pattern of 0.43 degrees, so the
+error is nearly all mismatch, and most of it is in the buffers.
+
+Split on the present design
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make quad-split`` runs the quad bench at ss with its 20 samples (``signoff sim
+signoff/ambraq.toml quad --corner ss --samples 20 -j 4``), then ``scripts/quad_split.py`` splits
+every sample by device group. ngspice draws a sample once, as it reads the deck. Every kit device
+takes its w, l, threshold and mobility (rppd and rhigh their sheet resistance, width and length,
+cap_cmim its area) from one random stream seeded with the sample number, in netlist order. The
+script reruns each sample's own deck unchanged, so every device draws the same numbers, and before
+the run it ``alter``\ s the devices of one group back to the values they take without mismatch.
+Every other device keeps its draw, and three bench devices printed in every run show that the
+stream is the same. Switching a group off with ``mm_ok=0`` would not do this, because a device
+without mismatch skips its draws and every device after it then draws other numbers.
+
+A group's part of a sample's error is the change that altering it makes to the four pairs, read at
+the ring's crossings for a ring group and in the buffers' own delays (output pairs less ring pairs)
+for a buffer group. Each run alters one ring group and one buffer group, so a sample takes six
+runs. On sample 19 the eleven groups run one at a time (``--separate``, by hand) moved no part by
+more than 0.13 degrees from the paired runs. Each phase buffer's input offset is the differential
+input that puts its output at vdd/2, found by DC sweeps of the same deck with the four phase
+buffers moved off the ring onto their own inputs at the ring's crossing level (1 mV steps, then
+10 uV steps about each crossing). The groups are these, over all eight ``cml2cmos`` cells:
 
 .. list-table::
    :header-rows: 1
 
-   * - Devices keeping their mismatch
-     - Quadrature error
-   * - ring stages and bias
-     - 1.9 deg
-   * - input pair and tail of each ``cml2cmos`` (XM0 to XM2)
-     - 13.9 deg
-   * - single-ended stages of each ``cml2cmos`` (XM3 to XM12)
-     - 5.6 deg
-   * - trim DAC of each ``cml2cmos``
-     - 1.1 deg
+   * - Group
+     - Devices
+   * - ring pair
+     - M1 and M2 of each stage (four 4/0.13 um fingers a side in the extracted ring)
+   * - ring loads
+     - R1 and R2 (rppd, 1/5.5 um)
+   * - ring tail
+     - M3 (sixteen 2/0.5 um fingers)
+   * - varactors and bank
+     - MOS varactors, their cmim coupling and rhigh bias, bank capacitors, switches and pull-ups
+   * - tracking unit
+     - its capacitor, switch, pull-up, ramp and fast drivers
+   * - bias
+     - every device of ``bias``
+   * - buffer pair and tail
+     - XM0 to XM2
+   * - buffer NMOS mirror
+     - XM7, XM8 (1.5/0.13 um)
+   * - buffer PMOS loads and mirrors
+     - XM3 to XM6
+   * - buffer inverters
+     - XM9 to XM12
+   * - buffer trim
+     - XM20 to XM24, XM30 to XM34, XM40 to XM43
 
-Their root sum of squares is 15.2 degrees, close to the 16.7 of the whole sample. The input
-pair's offset does not act through the input slope alone, which at 0.98 V/ns (tt) would need about
-55 mV to move an edge by 10 degrees. It unbalances the currents into the diode loads and the
-mirror, and the slow single-ended node turns that into a delay. In a hand run of sample 16 at tt
-the ring's differential crossings stood within 2.3 degrees of quadrature, while the four buffers
-delayed their phases by 75.8, 62.1, 65.9 and 66.7 degrees, so a buffer delay of about 66 degrees
-(370 ps at 500 MHz) that moves by up to 10 degrees sets the error.
+The bench's vctrl resistor and PHY loads keep their draws in every run. The tables below come from
+``make quad-split`` on commit db663b5, whose script step ended on a fault in the offset sweep. That
+was fixed in b63d22d, and the script step ran again with ``--keep`` (``python3 scripts/quad_split.py
+build/sim/quad-split --out build/quad-split -j 4 --keep``), which read the 120 finished transient
+runs of the same decks again and remade the sweeps. In all it took 92 CPU minutes (24 minutes of
+wall time on 4 cores): 16.5 for ``signoff sim`` and 75 for the script's 120 altered runs (about 34 s
+each) and its DC sweeps, the first 20 fine sweeps included.
+
+Errors at the ring's crossings and at the outputs (degrees, worst pair), and input offsets of the
+phase buffers (mV):
+
+======  ====  =======  =====  =====  =====  =====
+Sample  Ring  Outputs    ph0   ph90  ph180  ph270
+======  ====  =======  =====  =====  =====  =====
+1       1.95    14.31    8.9    2.8  -47.1   12.2
+2       2.04    15.55   14.3  -33.0   30.4   21.5
+3       2.97     5.30   -1.0  -25.8  -18.8   18.2
+4       2.08    11.23  -10.1  -44.5    0.3   14.1
+5       1.29    16.70   24.9  -19.0    0.9   -6.4
+6       2.58     4.22  -21.7   -8.2    6.7    7.5
+7       1.35    11.23    7.4  -12.2   12.6  -32.7
+8       0.27     9.27  -32.0    6.8   15.5  -16.4
+9       0.89    10.82  -35.7   12.0  -18.9    7.8
+10      1.16     9.59   12.1   -3.0   22.6  -14.0
+11      2.88    11.84    0.2   22.5  -16.5   21.6
+12      0.71     5.70  -21.3   -2.4   14.0   -4.2
+13      2.62    12.27  -36.7   22.3   -3.5  -56.9
+14      1.10    14.20  -34.2    6.3   -2.7   22.7
+15      0.82    10.39   16.7  -28.8   -9.1   -3.0
+16      0.73    11.53  -29.8  -28.6  -19.5   23.3
+17      0.66    10.71  -20.5  -22.7    4.5   19.8
+18      3.14    14.91   29.4   24.7  -22.0  -10.6
+19      3.39    18.02   33.9  -16.0   10.1  -25.5
+20      1.30     1.89   -0.4  -13.8  -12.5   -2.5
+mean    1.70    10.98   -4.8   -8.0   -2.7   -0.2
+std     0.96     4.21   23.0   19.9   18.3   21.5
+======  ====  =======  =====  =====  =====  =====
+
+Shares of each sample's output error (%). A share is the group's part projected on the sample's
+four pair deviations, over their sum of squares, so the shares add up to 100% where the parts add
+up to the error. None is the pattern without mismatch, and Rest is what the shares leave (at most
+3.4%). A negative share is a part that cancels some of the error. Where the error is small, parts
+of several degrees cancel, so sample 20 (1.89 degrees) has shares far beyond 100%. Var. is the
+varactors and bank, Track the tracking unit, and the columns from B.pair on are the buffer groups.
+
+======  ====  =====  =====  ====  ====  =====  ====  ======  ======  ======  ======  ======  ====
+Sample  None   Pair  Loads  Tail  Var.  Track  Bias  B.pair  B.nmir  B.pmos   B.inv  B.trim  Rest
+======  ====  =====  =====  ====  ====  =====  ====  ======  ======  ======  ======  ======  ====
+1        0.5   12.9   -1.8  -0.2   0.1    0.0   0.3    -2.8    76.1    18.7    -6.7    -0.0   3.1
+2        3.2    6.7   -1.3  -0.1   0.0    0.0   0.0    29.0    39.9    -0.3    22.8    -0.2   0.3
+3       11.0  -53.4   -7.6   0.5  -0.2   -0.0   1.9    60.6    13.5    68.5     3.5     5.2  -3.4
+4        5.9   17.4   -2.9  -0.1  -0.0    0.0  -0.6    51.3    42.9   -12.6    -3.1     1.4   0.3
+5        0.4    2.1    1.8  -0.0  -0.2    0.0   0.0    13.2    38.2    15.4    29.8     1.6  -2.4
+6       15.5   10.9    4.0   0.4  -0.0   -0.1  -0.0   103.2     4.7   -25.5   -18.2     5.4  -0.2
+7       -2.3    6.5    1.6  -0.4  -0.1   -0.0   0.0    39.8    63.8     0.7   -11.4     2.1  -0.4
+8       -1.6    6.4   -1.2   0.2  -0.0    0.0   0.1    48.6    54.1   -17.2    12.6    -0.5  -1.4
+9        0.1    0.1    0.4  -0.7  -0.0   -0.0   0.1     6.0    44.2    58.0    -9.9     0.8   1.1
+10      -0.8    3.5    0.3   1.1  -0.1    0.0  -0.1     6.9    79.4     3.9     6.7    -1.7   0.8
+11      -0.6   11.0    4.3   0.1   0.1    0.0   0.1    41.5    23.7    24.8    -2.4    -2.2  -0.6
+12       2.7   11.1   -3.0   0.6   0.1    0.1  -0.3    26.0    -6.5    70.5    -6.4     3.4   1.9
+13      -3.4   -7.9   -9.3  -0.2  -0.1   -0.0  -0.6    58.3    11.7    37.5    10.3     1.1   2.6
+14       2.1    5.3   -2.2  -0.3   0.2    0.0   0.0    33.7    53.8    -8.3    17.1     0.7  -2.2
+15       3.4    1.4   -2.4   0.5   0.0    0.0  -0.3    68.5    33.8    24.8   -28.0    -2.7   1.1
+16       4.6    0.6    1.7  -0.4  -0.1   -0.0  -0.1    49.4    16.0    48.0   -21.6     2.4  -0.4
+17       6.2   -1.1   -1.4  -0.0   0.0    0.0   0.1    16.7    75.8   -22.6    25.9    -1.2   1.4
+18      -3.9   19.7   -6.4  -0.1   0.0    0.0  -0.4    21.2    32.8    26.2     9.1     1.8  -0.1
+19      -0.9    8.2    3.0  -0.0  -0.0    0.0   0.4    11.7    51.5    12.2    13.2     1.0  -0.3
+20      23.9   37.9  -23.2  -3.4  -0.4    0.1  -2.2  -118.2   256.8    63.2  -131.6    -0.8  -1.9
+mean     3.3    5.0   -2.3  -0.1  -0.0    0.0  -0.1    28.2    50.3    19.3    -4.4     0.9  -0.0
+std      6.8   16.7    6.1   0.9   0.1    0.0   0.7    42.9    54.3    30.5    33.9     2.2   1.7
+======  ====  =====  =====  ====  ====  =====  ====  ======  ======  ======  ======  ======  ====
+
+
+Over all 80 pairs the outputs stand 7.95 degrees rms from quadrature, the ring's crossings 1.44
+degrees and the buffers' delays 7.62 degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Part, rms a pair
+     - Share of the output variance
+     - Share of the ring's or the buffers' variance
+   * - none (without mismatch)
+     - 0.47 deg
+     - 0.7%
+     - 5.4% of the ring, 0.1% of the buffers
+   * - ring pair
+     - 1.36 deg
+     - 6.0%
+     - 87.3%
+   * - ring loads
+     - 0.47 deg
+     - -0.9%
+     - 6.9%
+   * - ring tail
+     - 0.055 deg
+     - -0.1%
+     - -0.1%
+   * - varactors and bank
+     - 0.012 deg
+     - 0.0%
+     - 0.1%
+   * - tracking unit
+     - 0.002 deg
+     - 0.0%
+     - 0.0%
+   * - bias
+     - 0.042 deg
+     - 0.0%
+     - 0.0%
+   * - buffer pair and tail
+     - 3.38 deg
+     - 27.1%
+     - 28.2%
+   * - buffer NMOS mirror
+     - 4.78 deg
+     - 43.8%
+     - 45.8%
+   * - buffer PMOS loads and mirrors
+     - 2.94 deg
+     - 16.0%
+     - 18.1%
+   * - buffer inverters
+     - 2.02 deg
+     - 6.6%
+     - 7.2%
+   * - buffer trim
+     - 0.21 deg
+     - 0.6%
+     - 0.6%
+
+The ring's error is its pair (87%) and loads (7%). The buffers' is every stage of the converter,
+with the NMOS mirror first, so a larger input pair alone would not bring the row in. The input
+offsets spread by 18 to 23 mV a buffer, and they explain the buffers' part well: a fit of the 80
+buffer pair deviations to the differences of the offsets gives 0.233 degrees a mV and leaves 1.9
+degrees rms of 7.62 (by hand, from the same runs).
+
+This split replaces a table that ran sample 16 of the first-loop ring four times, each with
+``mm_ok=0`` on every device but one group. Each of those runs redrew every device after the first
+one switched off, so its rows were different samples, and it gave the buffers' input pair and tail
+13.9 of 16.7 degrees. With the draws held, the NMOS mirror carries the largest part of the
+buffers' error and the input pair and tail the second.
 
 Three resized buffers were tried (``doc/failures.rst``, Phase buffer). The best one holds the first
 inverter's input at its trip point with an 8 kOhm feedback rppd and uses a 6/0.18 um pair, 0.2 um
