@@ -320,19 +320,26 @@ def offsets(sweep, outputs, vdd):
     return found
 
 
+def sweep_offsets(folder, vdd):
+    try:
+        return offsets(*read_offsets(folder / "offset.dat"), vdd)
+    except SplitError as error:
+        raise SplitError(f"{folder}: {error}") from None
+
+
 def offset_job(folder, deck_text, cells_text, levels, vdd, environment, keep=False):
     """Input offset (V) of each phase buffer: a coarse sweep, then a fine one about each crossing."""
     zero = {name: 0.0 for name in PHASE_BUFFERS}
     deck = offset_deck(deck_text, levels, zero, OFFSET_RANGE, OFFSET_STEP)
     coarse_values, coarse_seconds = run_ngspice(folder / "coarse", deck, cells_text, environment, keep)
-    coarse = offsets(*read_offsets(folder / "coarse" / "offset.dat"), vdd)
+    coarse = sweep_offsets(folder / "coarse", vdd)
 
     shifts = {name: coarse[phase] for name, (phase, _) in PHASE_BUFFERS.items()}
     deck = offset_deck(deck_text, levels, shifts, FINE_RANGE, FINE_STEP)
     fine_values, fine_seconds = run_ngspice(folder / "fine", deck, cells_text, environment, keep)
     if fine_values != coarse_values:
         raise SplitError(f"{folder}: the two sweeps drew different numbers")
-    fine = offsets(*read_offsets(folder / "fine" / "offset.dat"), vdd)
+    fine = sweep_offsets(folder / "fine", vdd)
     found = {phase: fine[phase] + shifts[name] for name, (phase, _) in PHASE_BUFFERS.items()}
     return coarse_values, coarse_seconds + fine_seconds, found
 
@@ -473,28 +480,39 @@ def main(arguments):
                                  crossing_levels(time, waves), vdd, environment, options.keep)
             samples[number] = ((output, ring), runs, offset)
 
-        rows = []
-        cpu = 0.0
-        for number, (full, runs, offset) in samples.items():
-            drawn, seconds, found = offset.result()
-            cpu += seconds
-            for index, future in enumerate(runs):
-                values, seconds = future.result()
-                cpu += seconds
-                if values != drawn:
-                    raise SplitError(f"sample {number}: run {index} drew other numbers than the offset sweep")
-            base = options.out / f"sample_{number}"
-            results = [run_figures(base / f"run_{index}", vdd)[:2] for index in range(len(plan))]
-            parts, share = shares(full, nominal, results, plan)
-            rows.append({"sample": number, "full": full, "parts": parts, "share": share,
-                         "offset": [1e3 * found[phase] for phase, _ in PHASE_BUFFERS.values()]})
-            print(f"sample {number} split", file=sys.stderr, flush=True)
+        try:
+            rows, cpu = collect(samples, plan, nominal, options.out, vdd)
+        except BaseException:
+            # stop the queued runs, which would otherwise go on for an hour
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     report = table(rows, nominal)
     options.out.mkdir(parents=True, exist_ok=True)
     (options.out / "split.txt").write_text(report)
     print(report, end="")
     print(f"{len(rows) * (len(plan) + 2)} ngspice runs, {cpu:.0f} s of CPU in those made now")
+
+
+def collect(samples, plan, nominal, out, vdd):
+    """Rows of the table from the finished runs, sample by sample, and the CPU seconds they took."""
+    rows = []
+    cpu = 0.0
+    for number, (full, runs, offset) in samples.items():
+        drawn, seconds, found = offset.result()
+        cpu += seconds
+        for index, future in enumerate(runs):
+            values, seconds = future.result()
+            cpu += seconds
+            if values != drawn:
+                raise SplitError(f"sample {number}: run {index} drew other numbers than the offset sweep")
+        base = out / f"sample_{number}"
+        results = [run_figures(base / f"run_{index}", vdd)[:2] for index in range(len(plan))]
+        parts, share = shares(full, nominal, results, plan)
+        rows.append({"sample": number, "full": full, "parts": parts, "share": share,
+                     "offset": [1e3 * found[phase] for phase, _ in PHASE_BUFFERS.values()]})
+        print(f"sample {number} split", file=sys.stderr, flush=True)
+    return rows, cpu
 
 
 def corner_supply(run_folder):
