@@ -319,3 +319,87 @@ ring and on trial netlists made from it. The rows below say where each finding n
      - The top's closure must give the s4n side about 3 fF more wire; until the top is drawn the
        benches close the ring with ideal wires.
      - rows ``quadrature_corners`` and ``quadrature`` (quad bench)
+
+Review of the drawn ring in the loop
+------------------------------------
+
+The loop on the extracted ring was read again, with reruns of the model, agreement and pfd benches
+at tt and at crossings that CI does not make, and the loop recomputed by hand from the model bench's
+own parameters (DR27 to DR38). The rows below say where each finding stands now. A finding marked
+open is not repaired yet; what it touches stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Change
+     - Row or run
+   * - DR27
+     - Quadrature at ss over 20 samples reaches 18.0 degrees; the buffers' input offset (18.4 mV)
+       gives most of it and the ring 1.44 degrees a pair.
+     - high
+     - Open. The quad bench prints the ring's own error, and the split by device group holds each
+       sample's draws (doc/phases.rst). The ring and buffer for a mismatch budget are in design.
+     - rows ``quadrature`` and ``quadrature_ring`` (quad bench), ``make quad-split``; pending
+   * - DR28
+     - The model's cp is its DC current, while a phase error receives 0.78 to 0.87 of it.
+     - high
+     - Open.
+     - ``bandwidth_low``, ``bandwidth_high``, ``phase_margin``
+   * - DR29
+     - The bandwidth rows read each corner's own temperature only.
+     - high
+     - Open.
+     - the same rows over -40, 27 and 125 C
+   * - DR30
+     - The agreement figure divides by a swing that the imposed step makes.
+     - high
+     - Open.
+     - ``model_agreement``
+   * - DR31
+     - Model parameters are typed in that block runs could give.
+     - medium
+     - Open.
+     - doc/model.rst
+   * - DR32
+     - The tracking unit reads 0.43 to 0.73 of a bank unit on the extracted ring, read before it
+       settles.
+     - high
+     - Open. The unit as a copy of a bank unit is in design.
+     - ``track_match`` and ``ramp_phase`` in ``signoff/pending``
+   * - DR33
+     - The whole transistor loop was not rerun on the extracted ring, and the settling run
+       overshoots half again as much.
+     - medium
+     - Open.
+     - ``settle_offset`` in ``signoff/pending``
+   * - DR34
+     - Tests skipped where a tool was missing.
+     - medium
+     - Each test now asserts its tool.
+     - ``make test``
+   * - DR35
+     - Figures and plots lag the design.
+     - medium
+     - The datasheet's tables and plots are made by ``make datasheet`` from one signoff run and
+       name it; the split table of doc/phases.rst holds each draw. The remaining documents are
+       remade with the quadrature repair.
+     - doc/datasheet.rst, doc/phases.rst
+   * - DR36
+     - cp_offset misses at two crossings at -40 C.
+     - medium
+     - Open.
+     - ``crossings`` in ``signoff/pending``
+   * - DR37
+     - With vhi and vlo both set, or a loop that never locks, no flag rises.
+     - medium
+     - Open.
+     - logic bench
+   * - DR38
+     - An unknown vhi is stored as a drift need.
+     - low
+     - Open.
+     - logic bench
