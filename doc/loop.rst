@@ -154,6 +154,13 @@ detectors and the Icp table of this version it reads 3.77 mW at tt and ratio 12 
 clean clone of commit 07918ed; ``signoff sim signoff/ambraq.toml power --corner tt`` repeats it),
 against 3.72 mW on the first loop over 100 to 300 ns at 10 ps.
 
+The power run also splits the analog power by the groups of the plan's budget table. The script
+writes a copy of the top into the run folder in which each group's blocks take their supply from
+a net of their own, fed from vdd through a 0 V source, and the deck averages each source's current
+over the same cycles: ring, buffers (the eight ``cml2cmos``), bias, dividers, pfd and cp, window
+and detectors, as ``ring_mw`` and so on. ``other_mw`` is what the supply gives outside these
+groups. An instance on vdd that is in no group stops the run.
+
 The presets come from ``scripts/icp_table.py --presets``, which writes them with the Icp table from
 the model bench's parameters at tt, ss and ff: at each corner's own temperature the band that
 search selects at the ratio's frequency, its table code, and the vctrl at which the model's ring

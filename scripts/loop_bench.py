@@ -65,9 +65,13 @@ def simulate(folder, name, text):
 
 def start_run(folder, name, values, clock):
     """First divider edge after FIRST_EDGE_AFTER and the free-running frequency of the clock, from
-    60 ns with the reference silent and the cp off."""
-    simulate(folder, f"{name}_start", deck(name, values | {"tref": "1u", "tcp": "1u"},
-                                            control(f"v(div) v({clock})", 60e-9, "start.dat")))
+    60 ns with the reference silent and the cp off. The power run's start takes the same grouped
+    top as the power run, so that both are the same deck up to that edge."""
+    start_values = values | {"tref": "1u", "tcp": "1u"}
+    start_control = control(f"v(div) v({clock})", 60e-9, "start.dat")
+    text = (power_deck(folder, start_values, start_control) if name == "power"
+            else deck(name, start_values, start_control))
+    simulate(folder, f"{name}_start", text)
     time, found = measure.read_wrdata(folder / "start.dat", ("div", clock))
     edges = measure.rising_edges(time, found["div"])
     edges = edges[edges > FIRST_EDGE_AFTER]
@@ -95,6 +99,73 @@ def fit(folder, values, freq):
     # The step starts at 12 periods and is ramped over two, as in benches/loop_fit.sp.
     return measure.oscillator_fit(time, found["s1p"] - found["s1n"], found["vcsrc"], found["vctl"],
                                   level_a_end=12 * period, level_b_start=16 * period)
+
+
+# The top's blocks by power group of the plan's budget table; each group runs off its own supply
+# net through a 0 V source in the power run, so that the run reads the group's current.
+POWER_GROUPS = {
+    "ring": ("xring",),
+    "buffers": ("xbuf0", "xbuf90", "xbuf180", "xbuf270", "xbufdiv", "xdummy2", "xdummy4", "xdummy4b"),
+    "bias": ("xbias",),
+    "dividers": ("xdiv2", "xdiv456"),
+    "pfd_cp": ("xpfd", "xcp"),
+    "window": ("xwindow",),
+    "detectors": ("xduty0", "xduty1", "xduty2", "xduty3"),
+}
+
+
+def grouped_top(text):
+    """The analog top with each instance's vdd pin on the supply net of its power group, and a 0 V
+    source from vdd to each group's net. An instance on vdd outside every group, or a group member
+    missing from the top, stops the run."""
+    member = {name: group for group, names in POWER_GROUPS.items() for name in names}
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found, out = set(), []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and "vdd" in fields[1:-1]:
+            group = member.get(fields[0].lower())
+            if group is None:
+                sys.exit(f"loop_bench: {fields[0]} in spice/ambraq_top.spice is on vdd but in no power group")
+            found.add(fields[0].lower())
+            line = " ".join([fields[0]] + [f"vdd_{group}" if node == "vdd" else node for node in fields[1:-1]]
+                            + [fields[-1]])
+        if fields and fields[0].lower() == ".ends":
+            out += [f"vp_{group} vdd vdd_{group} 0" for group in POWER_GROUPS]
+        out.append(line)
+    missing = sorted(set(member) - found)
+    if missing:
+        sys.exit(f"loop_bench: power group members not found on vdd in the top: {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def power_deck(folder, values, control_block=None):
+    """benches/power.sp on the grouped top, written to the run folder."""
+    top = ROOT / "spice" / "ambraq_top.spice"
+    grouped = Path(folder) / "ambraq_top_groups.spice"
+    grouped.write_text("* spice/ambraq_top.spice with a supply net for each power group (written by "
+                       "scripts/loop_bench.py)\n" + grouped_top(top.read_text()))
+    text = deck("power", values, control_block)
+    include = f".include {top.resolve()}"
+    if text.count(include) != 1:
+        sys.exit("loop_bench: benches/power.sp must include spice/ambraq_top.spice once")
+    return text.replace(include, f".include {grouped.resolve()}")
+
+
+def group_power(output):
+    """{group: mW} from the power run's printed group_mw lines, one for every group."""
+    powers = {}
+    for group in POWER_GROUPS:
+        found = re.findall(rf"^{group}_mw\s*=\s*(\S+)", output, re.M)
+        if len(found) != 1:
+            sys.exit(f"loop_bench: the power run printed no single {group}_mw")
+        powers[group] = float(found[0])
+    return powers
 
 
 def logic_power(folder):
@@ -135,7 +206,14 @@ def main():
     print(f"preset_mhz = {freq * 1e-6:.4f}")
 
     if bench == "power":
-        analog_mw = analog_power(simulate(folder, "power_run", deck(top, values | reference_at(edge + start))))
+        output = simulate(folder, "power_run", power_deck(folder, values | reference_at(edge + start)))
+        analog_mw = analog_power(output)
+        groups = group_power(output)
+        for group, value in groups.items():
+            print(f"{group}_mw = {value:.4f}")
+        other_mw = analog_mw - sum(groups.values())
+        # a residue under the printed digits reads 0.0000, not -0.0000
+        print(f"other_mw = {other_mw if abs(other_mw) >= 5e-5 else 0.0:.4f}")
         print(f"analog_mw = {analog_mw:.4f}")
         print(f"logic_mw = {logic_mw:.4f}")
         print(f"total_mw = {analog_mw + logic_mw:.4f}")

@@ -235,13 +235,64 @@ def test_power_bench_sums_analog_and_logic(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(sys, "argv", ["loop_bench.py", "power"])
     monkeypatch.setattr(loop_bench, "preset", lambda bench, corner, ratio: {"start_ps": "40", "band": 3})
     monkeypatch.setattr(loop_bench, "start_run", lambda *args: (31e-9, 600e6))
-    monkeypatch.setattr(loop_bench, "simulate", lambda folder, name, text: "total_mw = 3.7700\n")
+    groups = {"ring": 1.5, "buffers": 1.25, "bias": 0.25, "dividers": 0.125, "pfd_cp": 0.25, "window": 0.0625,
+              "detectors": 0.03125}
+    printed = "total_mw = 3.7700\n" + "".join(f"{group}_mw = {value}\n" for group, value in groups.items())
+    decks = []
+    monkeypatch.setattr(loop_bench, "simulate", lambda folder, name, text: decks.append(text) or printed)
     monkeypatch.setattr(loop_bench.subprocess, "run", lambda *args, **kwargs: Finished(0, "logic_mw = 1.2500\n"))
     loop_bench.main()
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert lines["analog_mw"] == "3.7700"
     assert lines["logic_mw"] == "1.2500"
     assert lines["total_mw"] == "5.0200"
+    assert lines["ring_mw"] == "1.5000"
+    assert lines["detectors_mw"] == "0.0312"
+    assert lines["other_mw"] == "0.3013"
+    # the power run takes the grouped top from the run folder
+    assert f".include {(tmp_path / 'ambraq_top_groups.spice').resolve()}" in decks[-1]
+    assert "ambraq_top.spice" not in decks[-1].replace("ambraq_top_groups.spice", "")
+
+
+TOP = """.subckt ambraq_top a vdd vss
+xring s1 s2
++ vdd vss ring
+xbuf0 s1 out vdd vss cml2cmos
+cw s1 vss 10f
+.ends ambraq_top
+"""
+
+
+def test_grouped_top_puts_each_group_on_its_own_net(monkeypatch):
+    monkeypatch.setattr(loop_bench, "POWER_GROUPS", {"ring": ("xring",), "buffers": ("xbuf0",)})
+    text = loop_bench.grouped_top(TOP)
+    assert "xring s1 s2 vdd_ring vss ring" in text
+    assert "xbuf0 s1 out vdd_buffers vss cml2cmos" in text
+    assert "vp_ring vdd vdd_ring 0" in text and "vp_buffers vdd vdd_buffers 0" in text
+    assert text.index("vp_buffers") < text.index(".ends")
+    assert ".subckt ambraq_top a vdd vss" in text
+
+
+def test_grouped_top_fails_on_a_block_outside_the_groups(monkeypatch):
+    monkeypatch.setattr(loop_bench, "POWER_GROUPS", {"ring": ("xring",)})
+    with pytest.raises(SystemExit, match="xbuf0.*no power group"):
+        loop_bench.grouped_top(TOP)
+    monkeypatch.setattr(loop_bench, "POWER_GROUPS", {"ring": ("xring",), "buffers": ("xbuf0", "xbuf90")})
+    with pytest.raises(SystemExit, match="xbuf90"):
+        loop_bench.grouped_top(TOP)
+
+
+def test_grouped_top_of_the_project_holds_every_block():
+    text = loop_bench.grouped_top((loop_bench.ROOT / "spice" / "ambraq_top.spice").read_text())
+    assert sum(line.startswith("x") and " vdd_buffers " in line for line in text.splitlines()) == 8
+    assert all(f"vp_{group} vdd vdd_{group} 0" in text for group in loop_bench.POWER_GROUPS)
+
+
+def test_group_power_needs_every_group():
+    printed = "".join(f"{group}_mw = 1\n" for group in loop_bench.POWER_GROUPS)
+    assert loop_bench.group_power(printed)["window"] == 1.0
+    with pytest.raises(SystemExit, match="no single bias_mw"):
+        loop_bench.group_power(printed.replace("bias_mw", "bias"))
 
 
 def test_power_bench_fails_without_either_part(monkeypatch, tmp_path):

@@ -112,6 +112,7 @@ Other targets: `make sim BENCH=ring CORNER=ss` runs one bench at one corner, `ma
 buffers' trim range, `make logic` the logic bench, `make flow` the logic through OpenROAD,
 `make jitter` the jitter estimate at tt for N = 8, 10 and 12 with its phase-noise plot,
 `make fast-select` the ring across a band step with the tracking unit's switch-back,
+`make quad-split` the quadrature of the 20 samples at ss split by device group with each draw held,
 `make datasheet` the datasheet's tables from the last signoff run, `make crossings` each block's shortest bench at
 the crossings (doc/crossings.rst), `make loop-full
 CORNER=tt` runs the whole transistor loop for 2 us (over an hour), `make cp-bench` and
