@@ -98,7 +98,9 @@ same figure taken at their differential zero crossings: ph0 where s1p - s1n rise
 falls, ph90 and ph270 where s3p - s3n rises and falls. It holds row ``quadrature_ring`` (1.5 degrees,
 20 samples at ss), the ring's share of the quadrature budget, so a miss of the 3-degree row shows
 whether the ring or the buffers must move. The difference between the two figures pair by pair is
-the spread of the four buffer delays.
+the spread of the four buffer delays. ``quad.ring_swing_v`` is the least peak-to-peak swing of those
+four nodes over the same periods, which no row reads: 0.313 V at ss without mismatch and 0.303 V in
+sample 19 (the quad bench's runs at ss of commit db663b5, read again by the script of this version).
 
 Duty trim
 ~~~~~~~~~

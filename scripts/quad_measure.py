@@ -76,10 +76,19 @@ def pairs_of(time, edges):
     return period, pairs, error
 
 
+def ring_swing(time, waves):
+    """Least peak-to-peak swing of the four ring nodes that feed the phase buffers, over the part
+    of the record that the pairs are read from."""
+    start = time[0] + SETTLE_SHARE * (time[-1] - time[0])
+    inside = time >= start
+    return min(float(np.ptp(waves[name][inside])) for name in RING_NODES)
+
+
 def figures(time, waves, vdd):
     period, pairs, error = quadrature(time, waves, vdd)
     _, ring_pairs, ring_error = ring_quadrature(time, waves)
-    lines = [("error_deg", error), ("ring_error_deg", ring_error), ("freq_mhz", 1e-6 / period)]
+    lines = [("error_deg", error), ("ring_error_deg", ring_error), ("freq_mhz", 1e-6 / period),
+             ("ring_swing_v", ring_swing(time, waves))]
     lines += [(f"pair_{name}_deg", value) for name, value in pairs.items()]
     lines += [(f"ring_pair_{name}_deg", value) for name, value in ring_pairs.items()]
     return lines

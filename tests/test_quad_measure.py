@@ -185,6 +185,19 @@ def test_script_prints_figures(tmp_path):
     assert float(figures["freq_mhz"]) == pytest.approx(500, rel=1e-3)
 
 
+def test_ring_swing_is_the_least_node():
+    time, waves = waves_at((0, 90, 180, 270))
+    assert quad_measure.ring_swing(time, waves) == pytest.approx(0.3, abs=1e-6)
+    waves["s3n"] = 0.9 + 0.5 * (waves["s3n"] - 0.9)
+    assert quad_measure.ring_swing(time, waves) == pytest.approx(0.15, abs=1e-6)
+
+
+def test_ring_swing_leaves_the_start_out():
+    time, waves = waves_at((0, 90, 180, 270))
+    waves["s1p"] = np.where(time < 5 * PERIOD, 0.0, waves["s1p"])
+    assert quad_measure.ring_swing(time, waves) == pytest.approx(0.3, abs=1e-6)
+
+
 def test_script_reads_the_ring_columns(tmp_path):
     time, waves = waves_at((0, 90, 180, 270), ring=(0, 91.5, 180, 270))
     write_wrdata(tmp_path / "quad.dat", time, waves)
@@ -194,6 +207,7 @@ def test_script_reads_the_ring_columns(tmp_path):
     assert float(figures["error_deg"]) == pytest.approx(0, abs=0.05)
     assert float(figures["ring_error_deg"]) == pytest.approx(1.5, abs=0.05)
     assert float(figures["ring_pair_0_90_deg"]) == pytest.approx(91.5, abs=0.05)
+    assert float(figures["ring_swing_v"]) == pytest.approx(0.3, abs=1e-3)
 
 
 def test_script_without_ring_columns_fails(tmp_path):
