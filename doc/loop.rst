@@ -161,6 +161,43 @@ over the same cycles: ring, buffers (the eight ``cml2cmos``), bias, dividers, pf
 and detectors, as ``ring_mw`` and so on. ``other_mw`` is what the supply gives outside these
 groups. An instance on vdd that is in no group stops the run.
 
+.. list-table:: Power at tt, ratio 12, against the plan's budget (``signoff sim signoff/ambraq.toml power --corner tt`` on commit 0fc99f4; logic from ``flow.py power`` in the same run)
+   :header-rows: 1
+
+   * - Group
+     - Power
+     - Budget
+   * - Ring
+     - 1.563 mW
+     - 3.5 mW
+   * - Eight buffers
+     - 1.703 mW
+     - 3.0 mW with the pre-amplifiers
+   * - Bias
+     - 0.178 mW
+     - 1.2 mW for these five groups
+   * - Dividers
+     - 0.053 mW
+     -
+   * - PFD and cp
+     - 0.195 mW
+     -
+   * - Window
+     - 0.018 mW
+     -
+   * - Detectors
+     - 0.062 mW
+     -
+   * - Analog in all
+     - 3.771 mW
+     - 7.7 mW
+   * - Logic
+     - 4.240 mW
+     - 0.5 mW (``logic_power`` in ``signoff/pending``)
+   * - Total
+     - 8.011 mW
+     - 8.2 mW; row ``power`` at most 14 mW
+
 The presets come from ``scripts/icp_table.py --presets``, which writes them with the Icp table from
 the model bench's parameters at tt, ss and ff: at each corner's own temperature the band that
 search selects at the ratio's frequency, its table code, and the vctrl at which the model's ring
