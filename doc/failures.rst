@@ -353,6 +353,59 @@ Why 3 degrees is out of reach with this ring
    conversion without current mirrors, which changes the ring and the cell's topology, not just its
    sizes. Attempt 3 also needs a detector with less offset before it can replace the cell.
 
+Pre-amplified buffer, not in the design yet
+   The pre-amplified cml2cmos below meets the offset budget but loads the ring too heavily, so it
+   is kept out of the ring and buffers that CI runs until the ring is designed for its load; its
+   schematic and benches stand on commit 4413146. The entries that follow are its attempts.
+
+Pre-amplifier ahead of the converter
+   Every offset figure here is the standard deviation over the 20 fixed-seed samples at ss from
+   ``signoff sim signoff/ambraq.toml buffer_offset --corner ss --samples 20``, and every duty
+   figure is from ``buffer_trim`` at the corner named, both on working copies of the cell before
+   commit 46cda3f. The former cell reads 24.4 mV on that bench.
+
+   A pre-amplifier of 16/0.5 um a side, rppd loads of 0.5/11.5 um and one vbn unit, ahead of the
+   unchanged converter, gave 6.92 mV with a gain of 2.6. The converter's minimum-length devices
+   still dominated. With a 24/0.35 um pair, 0.5/16 um loads, a 4/0.26 um converter pair, PMOS of
+   4/0.5 um and an NMOS mirror of 3/0.5 um it gave 2.89 mV.
+
+   Converter mirrors of 6/1.5 um (NMOS) and 6/0.75 um (PMOS) brought the offset to 2.07 mV, but the
+   nodes ``na`` and ``nc`` slowed so much that the duty at code 0 read 41.3% at ss, 25.6% at
+   720 MHz, and the largest trim codes stopped the output. The whole converter at 0.26 um was fast
+   (48.2% at code 0) but gave 3.49 mV. The cell keeps 4/0.5 um PMOS and a 4/1 um NMOS mirror.
+
+   Moved to the pre-amplifier's outputs, the trim set a voltage offset, and its step in duty follows
+   the edge slope at ``pp`` and ``pn``: 0.17% at ss but 0.064% at tt and 0.028% at ff, a range of
+   only 1.7% at ff. On the converter's diode nodes it unbalances the current that slews them, and
+   the step varies by 2.2 times over the corners (1.5 in the former cell). The trim stays there,
+   with units of 0.3/24 um in place of 0.3/4 um, because the converter now slews faster.
+
+Pre-amplifier gain under 4 at the ring's frequency (buffer_offset, ss and tt)
+   The gain reads 2.90 at 600 MHz at ss and 3.95 at 500 MHz at tt. The input common mode of
+   vdd - 0.25 V puts the pair's source near 0.5 V at ss, so the load drop and the pair's
+   drain-source voltage share about 0.63 V. A larger drop starves the pair's output resistance and
+   a smaller one lowers R. In hand-run AC decks at ss, pairs from 12/0.5 to 40/0.25 um with 0.31
+   to 0.35 V of drop gave DC gains of 2.7 to 3.8 and 2.5 to 3.3 at 600 MHz. Not fixed. A cascode has no room at 1.14 V.
+
+Input capacitance of 95.5 fF (buffer_trim, tt)
+   The former cell put 3.39 fF on a ring node. The offset target sets the pair's area, so its gate
+   capacitance follows. The pair's 11.2 um2 a side gives 34 fF of gate-source capacitance at ss,
+   and the gate-drain capacitance times the gain gives most of the rest. Not fixed. In hand-run AC
+   decks at ss, cross-coupled neutralising devices (gate on one input, drain and source on the
+   opposite output, 0.13 um long) of 14 and 28 um took the cell from 90.3 to 76.8 and 73.8 fF at
+   600 MHz, and its gain from 2.90 to 2.50 and 2.18, so they are not used.
+
+Ring slowed to 59% by the buffer load (duty, tt and ff)
+   With this cell on every ring node (two inputs of 95.5 fF each at tt in place of 3.39 fF), the
+   ring of the ``duty`` bench ran at 296 MHz at tt (band 6 at 0.611 V, where the loop expects
+   500 MHz) and at 253 MHz at ff (400 MHz expected), read from the vdd/2 crossings of
+   ``duty_code0.dat`` in ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and
+   ``ff``) on 46cda3f. The search then found no four periods in its window, so rows ``duty`` and
+   ``duty_corners`` cannot be read, and the runs were stopped. Not fixed. The ring must be
+   designed for the load, or the load cut. Sharing one pre-amplifier between the two buffers of a
+   node pair would halve it, and the offset target alone needs about 5 um2 a side (about 40 fF)
+   even with a converter that adds nothing.
+
 Ring frequency from the stage
 -----------------------------
 
