@@ -119,14 +119,8 @@ def grouped_top(text):
     source from vdd to each group's net. An instance on vdd outside every group, or a group member
     missing from the top, stops the run."""
     member = {name: group for group, names in POWER_GROUPS.items() for name in names}
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     found, out = set(), []
-    for line in lines:
+    for line in measure.join_continuations(text):
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and "vdd" in fields[1:-1]:
             group = member.get(fields[0].lower())

@@ -397,6 +397,17 @@ def oscillator_fit(time, vd, vctrl, current, level_a_end, level_b_start, periods
             "kvco": (freq_b - freq_a) / (vctrl_b - vctrl_a), "cvctrl": cvctrl}
 
 
+def join_continuations(text):
+    """The cards of a SPICE text, each '+' line joined to the card before it; comment lines are left out."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif not raw.startswith("*"):
+            lines.append(raw)
+    return lines
+
+
 def print_figures(figures):
     for name, value in figures:
         if not math.isfinite(value):

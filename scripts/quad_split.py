@@ -124,7 +124,7 @@ def read_cells(text):
     """{cell: [Device]} of the kit devices in each .subckt of a cells.spice."""
     cells = {}
     current = None
-    for line in join_continuations(text):
+    for line in measure.join_continuations(text):
         words = line.split()
         if not words:
             continue
@@ -151,21 +151,11 @@ def read_cells(text):
     return cells
 
 
-def join_continuations(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif not raw.startswith("*"):
-            lines.append(raw)
-    return lines
-
-
 def top_instances(deck_text):
     """{instance: cell} of the X lines outside any .subckt of a deck."""
     instances = {}
     depth = 0
-    for line in join_continuations(deck_text):
+    for line in measure.join_continuations(deck_text):
         words = line.split()
         if not words:
             continue
