@@ -19,9 +19,11 @@ vperiod per 0 {period}
 
 .include $ROOT/benches/quad_fixture.sp
 
-* reference clock, 50 MHz, through a driver resistance. In mode 1 its first edge lies past the
-* run, since its breakpoints among the ring's edges stopped a run on a timestep too small.
-vclk clks 0 pulse(0 {vdd} {mode ? 1 : 2n} 100p 100p 9.9n 20n)
+* reference clock, 50 MHz, through a driver resistance. In mode 0 its one edge comes at 0.2 ns,
+* since the detector's input sits at its operating point until then. In mode 1 its first edge
+* lies past the run, since its breakpoints among the ring's edges stopped a run on a timestep too
+* small.
+vclk clks 0 pulse(0 {vdd} {mode ? 1 : 0.2n} 100p 100p 9.9n 20n)
 rclk clks clk 500
 
 * detectors at the vdd/2 tap
@@ -58,6 +60,7 @@ let value = vector(4)*0 + 32
 let mean = vector(4)*0
 let decide = vector(4)*0
 let supply = 0
+let vset = 0
 let level = 0
 let bisect = 0
 let phase = 0
@@ -93,27 +96,29 @@ let r5 = 0
 let failed = 0
 
 * Detector thresholds. Eight halvings of 0.47 to 0.53 of vdd find where each detector's decision
-* turns to 0.3 mV (0.02% of duty), with a DC level on its input and one clock edge at 2 ns. The
-* range holds the 0.495 to 0.504 of the fixed-seed samples at ss with room, and its levels are
-* those of nine halvings of 0.44 to 0.56, so the thresholds found are the same. The
-* latch starts from its operating point, so no earlier decision biases the edge. A maximum step
-* of 200 ps moved thresholds by up to 5 mV between trap and Gear and stopped trap on a timestep
-* too small in two of ten samples at ss. At 20 ps both methods agree to the last bit, and Gear
-* is kept for these runs because it never stopped.
+* turns to 0.3 mV (0.02% of duty), with a DC level on its input and one clock edge at 0.2 ns,
+* read 2 ns after it. The range holds the 0.495 to 0.504 of the fixed-seed samples at ss with
+* room, and its levels are those of nine halvings of 0.44 to 0.56, so the thresholds found are
+* the same. Each halving alters the level sources and runs a transient of its own, whose
+* operating point the latch starts from, so no earlier decision biases the edge; the deck is
+* loaded once for all eight. A maximum step of 200 ps moved thresholds by up to 5 mV between trap
+* and Gear and stopped trap on a timestep too small in two of ten samples at ss. At 20 ps both
+* methods agree to the last bit, and Gear is kept for these runs because it never stopped.
+alterparam mode=0
+reset
+option method=gear
+let vset = @vsup[dc]
 while bisect < 8
   let level = (low + high)/2
-  let l0 = level[0]
-  let l1 = level[1]
-  let l2 = level[2]
-  let l3 = level[3]
-  alterparam mode=0
-  alterparam level0=$&l0
-  alterparam level1=$&l1
-  alterparam level2=$&l2
-  alterparam level3=$&l3
-  reset
-  option method=gear
-  tran 5p 4n 0 20p
+  let l0 = level[0]*vset
+  let l1 = level[1]*vset
+  let l2 = level[2]*vset
+  let l3 = level[3]*vset
+  alter vl0 dc = $&l0
+  alter vl1 dc = $&l1
+  alter vl2 dc = $&l2
+  alter vl3 dc = $&l3
+  tran 5p 2.2n 0 20p
   let supply = mean(v(vdd))
   let decide[0] = v(dh0)[length(v(dh0)) - 1] gt supply/2
   let decide[1] = v(dh1)[length(v(dh1)) - 1] gt supply/2
