@@ -8,7 +8,8 @@ import measure
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 RING_NODES = ("s1p", "s1n", "s3p", "s3n")
-SETTLE_SHARE = 0.6
+# the record's share left out at its start: 18 of the quad bench's 25 periods
+SETTLE_SHARE = 0.72
 LEAST_CYCLES = 4
 PERIODIC_TOLERANCE = 0.02
 

@@ -14,7 +14,7 @@ from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
 PERIOD = 2e-9
-CYCLES = 30
+CYCLES = 25
 
 
 def phase_wave(time, offset_deg, period=PERIOD, rise=60e-12):

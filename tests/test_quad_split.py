@@ -169,7 +169,7 @@ def test_output_that_turns_twice_fails():
 
 def test_crossing_level_of_each_stage():
     period = 2e-9
-    time = np.linspace(0, 30 * period, 30 * 200 + 1)
+    time = np.linspace(0, 25 * period, 25 * 200 + 1)
     stage1 = 0.15 * np.sin(2 * np.pi * time / period)
     stage3 = 0.15 * np.sin(2 * np.pi * time / period - np.pi / 2)
     waves = {"s1p": 0.85 + stage1 + 0.05 * stage1 ** 2, "s1n": 0.85 - stage1 + 0.05 * stage1 ** 2,

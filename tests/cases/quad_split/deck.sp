@@ -18,7 +18,7 @@ xbufd2 s2n s2p dummy2 0 0 0 0 0 0 vbn vdd 0 cml2cmos
 xc0 ph0 0 cap_cmim w=5.77u l=5.77u m=1
 xcd4n dummy4n 0 cap_cmim w=5.77u l=5.77u m=1
 .save v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n) v(s3p) v(s3n)
-.tran {period/100} {30*period} 0 {period/100}
+.tran {period/100} {25*period} 0 {period/100}
 
 .control
 set num_threads=1
