@@ -34,7 +34,7 @@ cw_dn dn 0 3f
 .control
 set num_threads=1
 save v(ref) v(div) v(ph0) v(vctrl)
-tran 10p 4u 0 50p
+tran 10p 4u 0 100p
 wrdata loop.dat v(ref) v(div) v(ph0) v(vctrl)
 rusage totaltime
 .endc

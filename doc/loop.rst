@@ -233,10 +233,14 @@ gave 2.7 ps). The duty detectors clock on ref in the top. With the four of them 
 settling run the offset at tt read -8.9 ps against -9.6 ps without, and the run took 11.7 minutes
 instead of 4.3, so the bench leaves them out (``signoff sim`` of the loop bench at tt, and the same
 settling deck by hand without the detectors). The largest phase error over its last ten reference cycles is
-``loop.phase_error_ps``. Its maximum time step is 50 ps, since every edge that
+``loop.phase_error_ps``. Its maximum time step is 100 ps, since every edge that
 the PFD sees comes from a source or an XSPICE bridge, whose breakpoints set the steps at the edges.
-At tt, with the divider counting the oscillator's own digital edges, it stayed within 5 ps of a run
-with a 10 ps step and a bridged divider over the 2 us that the latter lasted.
+At tt, with the divider counting the oscillator's own digital edges, a run at 50 ps stayed within
+5 ps of a run with a 10 ps step and a bridged divider over the 2 us that the latter lasted. The
+same settling deck at tt (8ace30e, run by hand from the loop bench's run folder) read an offset of
+9.458 ps at 100 ps against 9.475 ps at 50 ps, a largest error of 9.501 against 9.558 ps, a drift of
+0.035 against 0.063 ps and a spur of -51.83 dBc both ways, in 71,411 time points against 107,296;
+at 200 ps the offset read 10.106 ps, for about the same CPU time as at 100 ps.
 
 A worst error alone passes an error that is still sweeping, say from +45 to -45 ps over the last ten
 cycles. So ``loop.settle_drift_ps`` gives the change of the mean error from the first five to the
