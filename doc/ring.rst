@@ -192,9 +192,20 @@ Ring bench
 ~~~~~~~~~~
 
 The ring bench runs every band at vlo and then at vhi, with two settling and two counted periods at
-each, and predicts each band's period from the band before. A run takes about 2 CPU minutes. It
-prints the range at the window edges and the least overlap of neighbouring bands. The figures come
-from ``signoff sim signoff/ambraq.toml ring --corner CORNER``:
+each, and predicts each band's period from the band before. It prints the range at the window edges
+and the least overlap of neighbouring bands. The bands run in pairs, one transient from the kick for
+bands 0 and 1, one for 2 and 3 and so on, and the odd band of a pair follows the even one with bit 0
+switched on while the run is stopped; each level's run stops once its two counted periods lie
+within it (``benches/ring.sp``). In its first form every band had a transient of its own, which
+took a sixth more CPU time. On the extracted ring at tt (``signoff sim signoff/ambraq.toml ring
+--corner tt`` on 8ace30e with and without the change) the even bands read within 0.02% of their own
+transients, and the odd bands within 0.025% at vlo and 0.02 to 0.16% faster at vhi, where they run
+20 to 25 ns later after the kick, while the varactor gates' coupling capacitors settle (doc/model.rst,
+Agreement); the least overlap read 7.84% against 7.78% at -40 C and 11.18% against 11.15% at 125 C.
+Switching units off within a transient was tried and dropped: an off unit pulls its plates up
+through 140 kOhm, far slower than two periods, and band 8 read 1.0% low at vlo after band 7 (doc/failures.rst,
+CI time). The figures below come from ``signoff sim signoff/ambraq.toml ring --corner CORNER`` on
+the schematic ring with one transient a band:
 
 .. list-table::
    :header-rows: 1
