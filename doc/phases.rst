@@ -33,7 +33,7 @@ Three benches hold the rows of this part, and a fourth keeps the buffer's own fi
      - 8 s
    * - ``quad``
      - ring with bias, eight buffers and their loads at the loop's preset band and vctrl, trim code
-       0, 30 periods at period/100
+       0, 25 periods at period/100
      - ``quadrature``, ``quadrature_corners``, ``quadrature_stretch``, ``quadrature_ring``
      - 15 s
    * - ``duty``
@@ -51,8 +51,12 @@ The ring runs at the band and vctrl that ``benches/loop_presets.toml`` gives for
 divide ratio (band 6 at 0.611 V at tt, band 1 at 0.508 V at ss, band 12 at 0.6 V at ff). It starts
 from one instant of its oscillation set by ``.ic``, so it needs no kick. That start leaves an offset
 on the ring nodes that decays over three to four periods at ss, and it moved the quadrature pairs by
-0.5 degrees after twelve periods. The ``quad`` bench therefore reads only the last twelve of its
-thirty periods, and the ``duty`` bench the four periods after ten.
+0.5 degrees after twelve periods. The ``quad`` bench therefore reads the seven periods after the
+eighteenth of its twenty-five, and the ``duty`` bench the four periods after ten. Read over periods
+18 to 25 rather than 18 to 30, the worst pair of the outputs reads 0.05 to 0.08 degrees more
+(0.631 against 0.549 degrees without mismatch) and that of the ring's crossings 0.06 degrees less
+to 0.06 degrees more (ss, without mismatch and samples 1 to 3, each read both ways from one record
+of thirty periods, ``signoff sim signoff/ambraq.toml quad --corner ss --samples 3`` on 8ace30e).
 
 Detector taps
 ~~~~~~~~~~~~~
@@ -111,6 +115,9 @@ every device keeps its mismatch:
 
 1. With the bias and ring off, each detector reads a DC level through its own filter, and eight
    halvings between 47% and 53% of vdd find the level where it turns, from one clock edge each.
+   The deck is loaded once for the eight: each halving alters the level sources and runs a
+   transient of its own from its operating point, with the clock edge at 0.2 ns and the decision
+   read 2 ns later.
 2. With the ring running and the detector clock held low, each decision of the search is
    ``duty_hi`` = the phase's mean voltage over four whole periods is above that level. The mean is
    what the detector's filter settles to.
