@@ -743,3 +743,52 @@ Logic power seven times its budget (flow, typical)
    (``sg13g2_lgcp_1``, which the flow's platform lists as do-not-use) or a smaller table would be
    the cure. The power row still holds at 7.23 mW of 14 mW. With the self-test monitor the routed
    logic takes 4.23 mW and the power row reads 8.01 mW (release run of commit 033f41f).
+
+CI time
+-------
+
+CI over 200 CPU minutes (CI, every corner)
+   CI on a clean clone of d1f28d5 summed 14873 s of one-thread runs (247.9 CPU minutes) and on
+   8ace30e 14150 s (235.8 minutes), over the 200 of the plan, on a machine that ran the unchanged
+   benches 1.37 times as long as in a CI run that morning (``signoff/pending``, ``ci_budget``). The
+   runs that take the time are the agreement bench (about 880 s a corner, of which the whole top
+   424 s and the block runs 276 s at tt), the ring bench (about 330 s a run), the duty bench (13
+   runs of 95 to 175 s), the loop bench (the settling run 436 s at tt) and the model bench
+   (465 s at tt), from ``signoff sim signoff/ambraq.toml BENCH --corner tt -j 1`` of each on
+   8ace30e. The cuts now made, each timed by hand on the decks of those runs:
+
+   - Duty bench: the threshold search loads the deck once and alters the level sources, where it
+     re-loaded it for each halving, and clocks its one edge at 0.2 ns instead of 2 ns. The search
+     alone took 26 s against 43 s at tt (sample 1) and 34 s against 47 s at ss without mismatch,
+     with the same thresholds, the same decisions and the same trimmed means at tt (sample 1) and
+     at ss (samples 1 and 2).
+   - Quad bench: 25 periods instead of 30, read from the eighteenth as before (doc/phases.rst).
+   - Settling run: a maximum step of 100 ps instead of 50 ps (doc/loop.rst, Settling run).
+   - Ring bench: the bands in pairs, the odd band of each pair switched on after the even one in
+     the same transient, and each level's run stopped once its two counted periods lie within it
+     (doc/ring.rst). The two runs at tt took 502 s against 596 s, with the machine under different
+     loads.
+   - ``.ci/run`` runs at most four benches at once. Eight copies of one ring deck run at once on
+     this 8-core machine took 54.2 to 64.8 s of CPU each (59.6 s on average), four at once 51.0 to
+     52.7 s and one alone 47.8 s, so with eight at once every run counts about a quarter more CPU
+     time than it needs, and a CI machine of two cores runs two.
+
+   Tried and not kept:
+
+   - KLU (``.options klu`` in the ring bench at tt): 582 s against 596 s, the same frequencies to
+     the last digit; the transistors' evaluation, not the matrix, takes the time.
+   - Ring bench in groups of three bands in one transient: where a band step switches a bank unit
+     off, the unit's plates pull up through 140 kOhm for far longer than the two settling periods,
+     and band 8 read 1.04% low at vlo after band 7 (tt, -40 C), which makes the overlap look larger
+     than it is. Only bit 0 switching on is now left within a transient.
+   - Settling run at 200 and 500 ps: the offset read 10.11 and 9.46 ps against 9.48 ps at 50 ps and
+     the spur -51.79 and -52.91 dBc against -51.83 dBc (tt, 4 us each), where 100 ps reads 9.46 ps
+     and -51.83 dBc; 200 ps took about as long as 100 ps.
+   - A settling oscillator at f/N, whose edges are those of a divide-by-N of the oscillator at f:
+     at the same 50 ps step it took 105 s against 101 s for 1 us at tt, since the step bound and
+     not the oscillator's edges sets the points.
+   - The logic flow with three sites of padding a cell or a global routing layer adjustment of 0.5
+     instead of 0.3: the router's first pass still left 1560 to 1590 errors with three sites, and
+     its step took 491 s against 371 s, since it met one antenna violation after routing and
+     routed again; the adjustment's whole run took 477 s against 517 s, with the machine under
+     different loads.

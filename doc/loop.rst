@@ -357,7 +357,7 @@ read 14.6 ps against 4.0 ps.
 The two runs in place of the whole one take 8.3 minutes at tt at the 20 ps step, one run alone on
 this machine: 0.8 minutes for the start run, 3.2 for the lock run, 0.3 for the fit and 3.9 for the
 4 us settling run with its own start run (11.2 minutes at 10 ps). ``.ci/run`` gives ``signoff run`` as many cores as the CPU quota of
-its cgroup allows (``scripts/ci_cores.py``), so that each one-thread run has a core of its own.
+its cgroup allows (``scripts/ci_cores.py``), up to four, so that each one-thread run has a core of its own.
 
 With the cp of steered drains, and before the lock run left the bench, the loop bench took 12.7,
 14.0 and 14.6 minutes of wall time at tt, ss and ff at the 10 ps step, each run on a core of its own

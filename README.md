@@ -119,7 +119,8 @@ CORNER=tt` runs the whole transistor loop for 2 us (over an hour), `make cp-benc
 `make pfd-bench` sweep those benches over the corners, `make loop-swaps` repeats the bring-up of the
 loop, and `make plots` remakes the plots in `doc/plots`. CI is `.ci/run`. It gives `signoff run` as
 many cores as the CPU quota of its cgroup allows (`scripts/ci_cores.py`), one for each one-thread
-ngspice run, and prints the time of each bench (`scripts/bench_times.py`).
+ngspice run, and at most four, since runs on more cores at once take more CPU time each
+(doc/failures.rst, CI time), and prints the time of each bench (`scripts/bench_times.py`).
 
 ## Documents
 
