@@ -47,17 +47,17 @@ let failed = 0
 let band = 0
 let level = 0
 
-* The bands run in pairs, one transient for bands 0 and 1, one for 2 and 3 and so on. Each
-* transient starts from the fixture's kick with its even band, and the odd band follows once the
-* run has stopped, with bit 0 set. Only bit 0 switches within a transient, and only on: a unit
-* switched off pulls its plates up through its 140 kOhm and takes far longer than two periods to
-* settle, which took band 8 at vlo 1.0% under its figure from a start of its own (tt, -40 C, bands
-* 7 to 9 in one transient). A transient's maximum step is a fiftieth of the fastest period it
-* meets, the period of the band before at vhi (band 0's from 1.2 GHz). Each level settles for two
-* periods of its estimate, the same level's period in the band before with 15 % added, since one
-* band step lowers the frequency by 8 to 11 %. Its two counted periods follow the first rising
-* crossing after that; the run stops 3.05 estimated periods after the settling and goes on by one
-* estimated period at a time, at most three times, until they lie within it.
+* The bands run in pairs, one transient for bands 0 and 1, one for 2 and 3 and so on. Each transient
+* starts from the fixture's kick with its even band, and the odd band follows once the run has
+* stopped, with bit 0 set. Only bit 0 switches within a transient, and only on: a unit switched off
+* pulls its plates up through its 140 kOhm and takes far longer than two periods to settle, which
+* took band 8 at vlo 1.0% under its figure from a start of its own (tt, -40 C, bands 7 to 9 in one
+* transient). A transient's maximum step is a fiftieth of the vhi period of the band before it,
+* which runs faster than both of its own (band 0's from 1.2 GHz). Each level settles for two periods
+* of its estimate, the same level's period in the band before with 15 % added, since one band step
+* lowers the frequency by 8 to 11 %. Its two counted periods follow the first rising crossing after
+* that; the run stops 3.05 estimated periods after the settling and goes on by one estimated period
+* at a time, at most three times, until they lie within it.
 while band < 16
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)

@@ -773,6 +773,13 @@ CI over 200 CPU minutes (CI, every corner)
      52.7 s and one alone 47.8 s, so with eight at once every run counts about a quarter more CPU
      time than it needs, and a CI machine of two cores runs two.
 
+   The CI run on a clean clone of 328a15a then summed 11287 s (188.1 CPU minutes): ambraq benches
+   10756 s (agree 2040, duty 1787, loop 1459, ring 1434, model 1290, quad 716, jitter 541, flow
+   483, power 286, pfd 265, div 233, stage 150, logic 43, buffer 31), fault reruns 345 s and the
+   ring configuration 185 s, with the longest run 12.1 minutes (agree at ff) and 53.8 minutes of
+   wall time in all. The margin under 200 minutes is small against the speed of this machine,
+   which ran one ring deck alone in 40.7 s of CPU and an hour later in 47.8 s.
+
    Tried and not kept:
 
    - KLU (``.options klu`` in the ring bench at tt): 582 s against 596 s, the same frequencies to

@@ -17,6 +17,8 @@ Benches
 -------
 
 Three benches hold the rows of this part, and a fourth keeps the buffer's own figures outside CI.
+The CPU time of a run of the first three is from the CI run on a clean clone of 328a15a, four
+runs at once, and that of ``buffer_trim`` from an earlier run.
 
 .. list-table::
    :header-rows: 1
@@ -30,17 +32,17 @@ Three benches hold the rows of this part, and a fourth keeps the buffer's own fi
      - six ``duty_det`` cells fed by sources of known duty through 400 Ohm into 50 fF, with their
        averagers started at the final value, two clock edges
      - ``duty_taps``
-     - 8 s
+     - 10 to 12 s
    * - ``quad``
      - ring with bias, eight buffers and their loads at the loop's preset band and vctrl, trim code
        0, 25 periods at period/100
      - ``quadrature``, ``quadrature_corners``, ``quadrature_stretch``, ``quadrature_ring``
-     - 15 s
+     - 26 to 42 s
    * - ``duty``
      - the ``quad`` circuit with a ``duty_det`` on every phase, the threshold search of each
        detector, then the logic's search on all four trims
      - ``duty``, ``duty_corners``
-     - 100 to 108 s
+     - 120 to 151 s
    * - ``buffer_trim``
      - the former buffer bench: duty, trim range and LSB, power and input capacitance at the corner
        frequency and at 720 MHz (``make buffer-trim``)
@@ -232,11 +234,12 @@ off 50% (sample 5). In sample 5 the ph90 trim ends at value 1, the end of its ra
 logic sets ``cal_fail``, although the duty there ends within 0.33% of 50%. In the CI run of
 07918ed it is again sample 5 on ph90 alone that ends at value 1.
 
-A ``duty`` run took 91 to 123 s of wall time in this run at ss (tt and ff about 104 s), and
-100 to 108 s of CPU at ss on the former detector, of which about 20 s is the threshold search, a
-``quad`` run 14.5 s and a ``buffer`` run 8 s. With the fault's three reruns of the ``buffer``
-bench, the rows of this part take about 29 CPU minutes in CI: 23 for 13 ``duty`` runs, 5.6 for 23
-``quad`` runs and 0.8 for 6 ``buffer`` runs.
+In the CI run on a clean clone of 328a15a, with four one-thread runs at once, a ``duty`` run took
+120 to 151 s (ss 120 s without mismatch and 123 to 151 s with it, tt 144 s, ff 149 s), a ``quad``
+run 26 to 42 s and a ``buffer`` run 10 to 12 s. With the fault's three reruns of the ``buffer``
+bench, the rows of this part took 43 CPU minutes in that run: 29.8 for 13 ``duty`` runs, 11.9 for
+23 ``quad`` runs and 1.1 for 6 ``buffer`` runs. Before the threshold search loaded its deck once,
+it took 43 s of a ``duty`` run at tt (sample 1, by hand; doc/failures.rst, CI time).
 
 The ``buffer_trim`` bench, which no row reads, gives the buffer's own figures without mismatch. It
 drives each buffer from a copy of the ring stage's core fed by sine sources, at the corner's
