@@ -778,7 +778,7 @@ CI over 200 CPU minutes (CI, every corner)
    483, power 286, pfd 265, div 233, stage 150, logic 43, buffer 31), fault reruns 345 s and the
    ring configuration 185 s, with the longest run 12.1 minutes (agree at ff) and 53.8 minutes of
    wall time in all. The margin under 200 minutes is small against the speed of this machine,
-   which ran one ring deck alone in 40.7 s of CPU and an hour later in 47.8 s.
+   which ran one ring deck in 40.7 s of CPU beside one other run and an hour later in 47.8 s alone.
 
    Tried and not kept:
 
