@@ -33,9 +33,22 @@ def run_folder(tmp_path, samples=("ss_sample_2", "ss_sample_10", "tt"), duty=DUT
     return tmp_path
 
 
-def generate(root):
+README = f"""# Case
+
+Opening text.
+
+{datasheet_tables.README_START}
+an old table
+{datasheet_tables.README_END}
+
+Closing text.
+"""
+
+
+def generate(root, readme=False):
+    extra = ["--readme", "README.md"] if readme else []
     return subprocess.run([sys.executable, str(SCRIPTS / "datasheet_tables.py"), "--run", "run X", "-o",
-                           "tables.rst", "config.toml=out"], cwd=root, capture_output=True, text=True)
+                           "tables.rst", *extra, "config.toml=out"], cwd=root, capture_output=True, text=True)
 
 
 def test_rows_named_and_placed(tmp_path):
@@ -76,7 +89,7 @@ def test_rows_named_by_place_where_texts_repeat(tmp_path):
 
 def test_rows_out_of_order_fail(tmp_path):
     lines = (CASE / "table.md").read_text().splitlines()
-    done = generate(run_folder(tmp_path, table="\n".join(lines[:2] + [lines[4], lines[2], lines[3]]) + "\n"))
+    done = generate(run_folder(tmp_path, table="\n".join(lines[:2] + [lines[4], lines[2], lines[3]] + lines[5:]) + "\n"))
     assert done.returncode != 0 and "lock_count" not in done.stdout
 
 
@@ -137,3 +150,71 @@ def test_every_row_of_the_project_has_a_source(monkeypatch):
     for config in ("signoff/ambraq.toml", "signoff/ring.toml"):
         for name, row in datasheet_tables.configuration(config).items():
             assert row["figure"].split(".")[0] in datasheet_tables.SOURCES, name
+
+
+def test_new_benches_named(tmp_path):
+    root = run_folder(tmp_path)
+    assert generate(root).returncode == 0
+    rows = (root / "tables.rst").read_text().split("* - ")
+    taps = next(row for row in rows if row.startswith("``duty_taps``"))
+    offset = next(row for row in rows if row.startswith("``buffer_offset``"))
+    assert "schematic" in taps and "- met" in taps
+    assert "3.1 mV" in offset and "missed (pending)" in offset
+
+
+def test_unknown_bench_fails(tmp_path):
+    root = run_folder(tmp_path)
+    config = (root / "config.toml").read_text().replace("buffer.offset_sigma_mv", "mystery.offset_sigma_mv")
+    (root / "config.toml").write_text(config)
+    done = generate(root)
+    assert done.returncode != 0 and "bench mystery" in done.stderr
+    assert not (root / "tables.rst").exists()
+
+
+# README table
+
+def test_readme_table_between_markers(tmp_path):
+    root = run_folder(tmp_path)
+    (root / "README.md").write_text(README)
+    done = generate(root, readme=True)
+    assert done.returncode == 0, done.stderr
+    text = (root / "README.md").read_text()
+    assert text.startswith("# Case\n\nOpening text.\n\n" + datasheet_tables.README_START + "\n")
+    assert text.endswith(datasheet_tables.README_END + "\n\nClosing text.\n")
+    assert "an old table" not in text and "Figures of run X." in text
+    lines = {line.split(" | ")[0]: line for line in text.splitlines() if line.startswith("| `")}
+    assert list(lines) == ["| `range_high`", "| `duty`", "| `lock_count`", "| `duty_taps`", "| `buffer_offset`"]
+    assert lines["| `range_high`"] == ("| `range_high` | at least 600 MHz | 687.1 MHz | ss, 125 C | extracted ring"
+                                      " | ring bench, config | met |")
+    assert "| model against the whole top on transistors, extracted ring | agree bench, config |" in lines["| `lock_count`"]
+    assert lines["| `duty_taps`"].endswith("| schematic | detector bench, config | met |")
+    assert lines["| `buffer_offset`"].endswith("| 3.1 mV | ss | schematic | buffer bench, config | missed (pending) |")
+
+
+def test_readme_table_remade_in_place(tmp_path):
+    root = run_folder(tmp_path)
+    (root / "README.md").write_text(README)
+    assert generate(root, readme=True).returncode == 0
+    first = (root / "README.md").read_text()
+    assert generate(root, readme=True).returncode == 0
+    assert (root / "README.md").read_text() == first
+
+
+@pytest.mark.parametrize("text", [
+    README.replace(datasheet_tables.README_START + "\n", ""),
+    README.replace(datasheet_tables.README_END + "\n", ""),
+    README + datasheet_tables.README_START + "\n",
+    "# Case\n" + datasheet_tables.README_END + "\n" + datasheet_tables.README_START + "\n",
+])
+def test_readme_without_its_markers_fails(tmp_path, text):
+    root = run_folder(tmp_path)
+    (root / "README.md").write_text(text)
+    done = generate(root, readme=True)
+    assert done.returncode != 0 and "marker" in done.stderr
+    assert (root / "README.md").read_text() == text
+    assert not (root / "tables.rst").exists()
+
+
+def test_missing_readme_fails(tmp_path):
+    done = generate(run_folder(tmp_path), readme=True)
+    assert done.returncode != 0 and "README.md" in done.stderr
