@@ -82,7 +82,7 @@ magnitude (row ``cp_offset``). A positive offset means up wins. The row is held 
 offset grows with the code, because the pass drops grow with the current: the same deck at tt and
 27 C, run by hand with the code changed, gives 14.5 ps at code 32 and 34.6 ps at code 63.
 
-.. list-table:: ``signoff sim signoff/ambraq.toml pfd --corner C --at temp=-40,125``
+.. list-table:: ``signoff sim signoff/ambraq.toml pfd --corner C --at temp=-40,125`` (tt, ff); crossing ss_cold of ``make crossings CROSSING_BENCHES=pfd`` (ss)
    :header-rows: 1
 
    * - Corner
@@ -98,13 +98,18 @@ offset grows with the code, because the pass drops grow with the current: the sa
    * - ss, 1.14 V
      - -40 C / 125 C
      - 0.545 / 0.562 ns
-     - 15.8 / 15.4 uA
-     - 16.7 / -1.9 ps
+     - 15.69 / 15.00 uA
+     - 18.39 / 2.66 ps
    * - ff, 1.26 V
      - -40 C / 125 C
      - 0.290 / 0.313 ns
      - 21.1 / 20.4 uA
      - -18.7 / -5.9 ps
+
+The tt and ff rows come from the runs made when this cp landed. The ss row comes from the crossing
+ss_cold, whose pfd bench at -40 and 125 C runs exactly the ss corner (ss devices and passives at
+1.14 V). It reads 18.39 ps at -40 C where the first ss run read 16.7 ps, so the tt and ff rows may
+also have moved a little since, and they have not been run again.
 
 The cp bench (``signoff sim signoff/ambraq.toml cp --corner C``) gives 20.25 uA up and 20.19 uA down
 at code 16 at tt, and an up/down mismatch over 0.25 to 0.75 of vdd of 1.08% at tt, 1.37% at ss and
@@ -119,13 +124,15 @@ after ``make netlists``), and row ``cp_offset`` catches it. CI runs this fault, 
 short pfd bench; fault ``cp_unit_half_width`` (doc/model.rst), which reruns the model bench at three
 corners, runs with ``--release`` only.
 
-At the crossings of ``crossings/ambraq_crossings.toml`` (``signoff sim
-crossings/ambraq_crossings.toml pfd --corner X``, which runs at -40 and 125 C) the offset is 16.7 ps
-at ss_cold, -3.5 ps at ff_hot_low and 5.8 ps at ss_passive_fast at their own temperatures, and
--27.4 ps at ff_passive_slow (ff devices, slow passives, 1.26 V, -40 C), where the smaller Icp of
-the slow rppd turns the same switching charge into more time. That crossing misses the 20 ps of
-``cp_offset`` and stands in ``signoff/pending`` (``crossings``). The cp bench there gives a first
-cycle after enable of 97.3 to 100.5% of the settled charge and a code-16 mismatch of 1.2 to 2.1%.
+At the crossings of ``crossings/ambraq_crossings.toml`` the pfd bench runs at -40 and 125 C
+(``make crossings CROSSING_BENCHES=pfd``, doc/crossings.rst gives all eight runs). It misses the
+20 ps of ``cp_offset`` at both crossings of passives against transistors at -40 C: +25.03 ps with
+ss devices, bcs passives and 1.14 V (ss_passive_fast), and -21.64 ps with ff devices, wcs passives
+and 1.26 V (ff_passive_slow). At 125 C the same crossings read +9.24 and -5.37 ps. The sign follows
+the passives, and both misses stand in ``signoff/pending`` (``crossings``) until the up and down
+currents follow one reference (DR36). The cp bench at the crossings, run before the ring was drawn,
+gave a first cycle after enable of 97.3 to 100.5% of the settled charge and a code-16 mismatch of
+1.2 to 2.1%.
 
 Divider
 -------
@@ -304,8 +311,8 @@ its bench times, is the CI machine. Here one ring run at tt and -40 C takes 15.5
 bench), and the 60 ns start run of the top takes about 4 minutes, because the operating point needs
 source stepping and the ring starts up from its kick. A first CI run stopped each whole loop run at
 its 50-minute bound. Its three loop runs held a core for 150 minutes within 67 minutes of wall time,
-so signoff ran more than two runs at once. Here a 2 us run of the whole loop at tt (``signoff sim`` of
-bench ``full``) had used 77 CPU minutes and not ended when these lines were written.
+so signoff ran more than two runs at once. A 2 us run of the whole loop on the extracted ring at tt
+(``make loop-full CORNER=tt``, bench ``full``) took 1 h 16 min on one core (DR33).
 
 The step of the top's start and lock runs was checked once at tt against the 10 ps runs that the
 bench used before (``signoff sim signoff/ambraq.toml loop --corner tt`` at each step, one run alone
@@ -356,12 +363,36 @@ read 14.6 ps against 4.0 ps.
 
 The two runs in place of the whole one take 8.3 minutes at tt at the 20 ps step, one run alone on
 this machine: 0.8 minutes for the start run, 3.2 for the lock run, 0.3 for the fit and 3.9 for the
-4 us settling run with its own start run (11.2 minutes at 10 ps). ``.ci/run`` gives ``signoff run`` as many cores as the CPU quota of
-its cgroup allows (``scripts/ci_cores.py``), up to four, so that each one-thread run has a core of its own.
+4 us settling run with its own start run (11.2 minutes at 10 ps).
 
 With the cp of steered drains, and before the lock run left the bench, the loop bench took 12.7,
 14.0 and 14.6 minutes of wall time at tt, ss and ff at the 10 ps step, each run on a core of its own
 with one other run beside it.
+
+CI
+~~
+
+``.ci/run`` gives ``signoff run`` one one-thread run for every core that the CPU quota of its
+cgroup allows (``scripts/ci_cores.py``), eight on an 8-core machine. At the design review of the
+finished specification, ``signoff run`` on ``signoff/ambraq.toml`` took 29.3 minutes of wall time
+and 165 CPU minutes with eight runs at once, against 51.7 minutes with four, for the same verdict
+and figures, and ``signoff/ring.toml`` took 48 s (DR50).
+
+signoff starts its runs in the order of the rows of the limits file, each bench with the first row
+that reads it, and the own rows of ``signoff/ambraq.toml`` come after every locked row, whatever
+the order of the ``[[bench]]`` entries and their ``minutes``. We checked this on a throw-away
+configuration whose command benches only slept: reordering the benches, adding an own row on the
+long bench, and including an own file ahead of the limits file each left the order as it was, and
+runs queued behind a busy core started as soon as one came free. So nothing in the configuration
+starts the long agree and flow runs earlier, and they set CI's wall time from late in the run.
+Every long bench is bounded at 20 minutes a run (``minutes = 20``).
+
+signoff keeps no CPU time, so while it runs ``scripts/bench_times.py watch`` reads /proc once a
+second and keeps, for every run folder, the CPU time of the process that signoff started there and
+of all below it. After each configuration ``.ci/run`` prints the runs, wall time and CPU time of
+every bench and of each fault's reruns, and the longest run. At its end it prints its own wall time
+and the CPU time of everything it waited for. A run's CPU time may read up to one second short,
+because what it spends after the last reading is lost.
 
 Results
 -------
@@ -444,13 +475,20 @@ On the extracted ring, with the presets and Icp table made again from it, the se
 9.6, 8.9 and 17.0 ps over its last ten cycles at tt, ss and ff, mean offsets of +9.5, +8.8 and
 +17.0 ps, drifts of 0.063 ps at most and spurs of -51.8, -46.6 and -55.1 dBc (CI run of 4f9af4c).
 The presets are band 6, code 13 and 0.559 V at tt (N = 10), band 0, code 9 and 0.485 V at ss
-(N = 12) and band 15, code 19 and 0.542 V at ff (N = 8). The whole transistor loop and the lock
-plot have not been run again on the extracted ring.
+(N = 12) and band 15, code 19 and 0.542 V at ff (N = 8).
+
+The whole transistor loop ran once on the extracted ring at tt for the design review of the
+finished specification (``make loop-full CORNER=tt``, 2 us, 1 h 16 min on one core, DR33 in
+doc/design_review.rst). From a start error of 1216.8 ps it overshot to +388 ps at 0.54 us, and over
+its last ten cycles it read 49.8 ps at most and +44.0 ps on average, still falling by 6.2 ps. So it
+had not settled within its run, and it meets the 50 ps only at the edge. The settling run, from
+1200.2 ps, overshoots to +586 ps at 0.5 us, half again as far, reads 43.3 ps at 1.94 us where the
+whole loop reads 40.8 ps, and settles to 9.4 ps by 4 us, with its vctrl 5.2 mV above the whole
+loop's at the end. A whole-loop run started near lock from the settling run's state, and a settling
+run fitted until its overshoot and its error at 2 us agree with the whole loop's within 20%, are
+not built yet (``settle_offset`` in ``signoff/pending``).
 
 The spur is that of a noiseless run, taken from the time error of the ph0 edges at 50 MHz over the
-last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_tt.png`` shows the
-whole transistor loop at tt from the 2 us run above, on the schematic ring before the ring was
-drawn (``scripts/plot_lock.py``), and is not yet remade on the extracted ring.
-``doc/plots/lock_settle_tt.png`` shows the settling run at tt on the extracted ring, from the
-release run named in doc/datasheet.rst (``make datasheet``). ``doc/plots/tuning_tt.png`` gives the
-tuning curves of the ring at tt and 27 C (``scripts/plot_tuning.py``), made by ``make plots``.
+last 20 reference cycles, and it says nothing of random jitter. ``doc/plots/lock_settle_tt.png``
+shows the settling run at tt on the extracted ring, from the CI run named in doc/datasheet.rst
+(``make datasheet``). No plot of the whole transistor loop on the extracted ring is made yet.
