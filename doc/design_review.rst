@@ -374,7 +374,9 @@ open is not repaired yet; what it touches stands in ``signoff/pending``.
      - The whole transistor loop was not rerun on the extracted ring, and the settling run
        overshoots half again as much.
      - medium
-     - Open.
+     - Open. The whole loop ran once on the extracted ring at tt for the review (``make loop-full
+       CORNER=tt``) and had not settled within its 2 us. A run started near lock, and the settling
+       run fitted to agree with it, are not built yet.
      - ``settle_offset`` in ``signoff/pending``
    * - DR34
      - Tests skipped where a tool was missing.
@@ -391,7 +393,8 @@ open is not repaired yet; what it touches stands in ``signoff/pending``.
    * - DR36
      - cp_offset misses at two crossings at -40 C.
      - medium
-     - Open.
+     - Open. The crossings now read both temperatures of the pfd bench (doc/crossings.rst), and a
+       cp whose up and down currents follow one reference is not built yet.
      - ``crossings`` in ``signoff/pending``
    * - DR37
      - With vhi and vlo both set, or a loop that never locks, no flag rises.
@@ -403,3 +406,238 @@ open is not repaired yet; what it touches stands in ``signoff/pending``.
      - low
      - Open.
      - logic bench
+
+Review of the finished specification
+------------------------------------
+
+Once the routed logic, the self-test monitor, the jitter estimate and the datasheet had landed,
+the project was read again as a design review, with reruns where a finding needed one: the quad
+bench at ss on its 20 samples and over 100 periods, single pre-amplifier pairs and a ring node at
+ss for the cost of the quadrature repair, the jitter bench at tt with the bias's .noise split by
+device, the flow and a gated copy of the logic, the logic bench with monitor cases, the pfd bench
+at the crossings, and the project set up as a new user would. Most fixes belong to the quadrature
+repair and the work after it. A fix marked not built yet has its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR39
+     - The quad bench read its phases while the ring still settled from its start. The ``.ic``
+       levels moved the ring nodes' means by up to 0.25 V, and the varactors' coupling caps,
+       biased through rhigh, gave that charge back with about 31 ns (18 periods at ss). Over
+       periods 18 to 25 the ring without mismatch read 0.68 degrees at the outputs against 0.02
+       over periods 88 to 98, and sample 19 read 17.90 against 18.61 degrees. The fixed
+       0.43-degree pattern of the extracted ring came from the bench. The duty bench starts the
+       same way and reads after ten periods.
+     - high
+     - The varactor gates and ring nodes start at their operating levels (or the reading comes
+       later), and the short reading is held once against a 100-period record, within 0.1 degree,
+       with and without mismatch. The same for the duty bench.
+     - quad and duty benches; the 100-period comparison in doc/phases.rst
+   * - DR40
+     - The quadrature budget put the worst of 20 samples at 2.3 standard deviations. For 20
+       samples of four pairs the worst lies at a median of 2.6 and a 95th percentile of 3.4, so
+       the plan's 0.93 degrees a pair gives a median worst of 2.41 degrees and passes 3 degrees in
+       9% of draws, and the ring's 0.6 degrees gives 1.56 against its own 1.5. A resistor-loaded
+       pre-amplifier at the ring's common mode at ss gives 2.3 to 3.3 at 600 MHz whatever its
+       size, so the planned gain of 4 is out of reach.
+     - high
+     - The budget is set at 2.6 standard deviations: 0.75 degrees a pair in all, 0.45 for the
+       ring and 0.6 for the buffers (2.5 mV of input offset at 0.45 V of swing), with a
+       pre-amplifier gain of 3.
+     - rows ``quadrature`` and ``quadrature_ring`` (quad bench), ``buffer_offset`` (buffer bench)
+   * - DR41
+     - 1.4 times the tail current is too little for the larger ring pair. At ss in band 0 a ring
+       node holds 218 fF with its buffers, 128 fF of it tuning capacitance. The 39/0.32 um pair
+       adds 37 to 41 fF of gate and a shared pre-amplifier about 50 fF, none of which tunes, so
+       Kvco and the band overlap hold only if the tuning capacitance and the current grow with
+       them: about 2.6 times with one pre-amplifier a stage, 3.3 times with one a phase. Scaling
+       only R and I leaves the overlap near 4.4% and 3.9% (estimate).
+     - high
+     - One pre-amplifier a stage, so each node carries one input. Varactors, bank and tracking
+       unit scale with the added load, RL falls about half and the tail current rises about 2.6
+       times (about 4 mW of ring at tt), and the varactor bias and window are centred again. Not
+       built yet: the ring stage sized for matching is the next piece of work
+       (``quad_redesign`` in ``signoff/pending``).
+     - rows ``band_overlap``, ``range_low``, ``range_high`` and ``kvco_edges`` on the new ring;
+       the power bench's groups against the budget
+   * - DR42
+     - The quadrature figure was the worst spacing of adjacent phases, while a phase can stand
+       further off against ph0: in sample 3 the ph90 to ph270 spacing is 6.02 degrees off where
+       the figure read 5.34, and in sample 1 ph180 stands 14.74 degrees off ph0 against 14.38.
+     - medium
+     - The figure is the larger of the worst adjacent spacing and the worst position of ph90,
+       ph180 and ph270 against ph0.
+     - ``quad.error_deg`` and ``quad.ring_error_deg``; a test in ``tests/test_quad_measure.py``
+       with phases that err only against ph0
+   * - DR43
+     - The jitter estimate took the cp's DC current for the loop gain, while a phase error gets
+       0.78 to 0.87 of it (DR28). With the bench's own equations and spectra, 0.87 of the gain
+       gives 12.22 ps at N = 10 and 12.60 ps at N = 12, and 0.78 gives 12.99 and 13.40 ps,
+       against the 11.31 and 11.65 ps printed and the 12 ps row.
+     - high
+     - The estimate takes its loop from the same pulse charge and parameters as the model's
+       bandwidth rows. A higher bandwidth suppresses more of the ring and bias: twice the Icp
+       with the same filter gives 1.85 MHz, 60 degrees of margin and 7.94 ps at N = 10 by
+       calculation. Not built yet.
+     - row ``jitter`` at N = 8, 10 and 12 with the pulse gain, and a test that the estimate and
+       the model use one loop; ``jitter_budget`` in ``signoff/pending``
+   * - DR44
+     - The bias gives 8.96 ps of the 11.31 at N = 10, where the plan allows 1 ps. vbn carries
+       15.7 nV/sqrt(Hz) at 1 MHz and 96 at 10 kHz, mostly flicker, and the ring moves 1237 MHz/V
+       with vbn, because the tail current sets the nodes' common mode under the varactors. By
+       device the replica tail 8/0.5 um gives 5.05 ps, the amplifier pair 4.29, the followers
+       3.18, their sinks 3.17 and the mirror 2.90. 62% of the bias part lies below the loop's
+       corner. An RC on vbn alone would need about 20 pF and 796 kOhm for 1.25 ps. The ring
+       tails' own low-frequency noise takes the same path and is left out (about 1.3 ps by
+       scaling).
+     - high
+     - The ring's frequency sensitivity to its tail bias comes down (varactors referred to a level
+       that the tail current does not move, or tails of lower gm/I), the replica and amplifier
+       devices grow, and a modest RC with a start-up bypass follows; the tails' own noise goes into
+       the estimate. Not built yet.
+     - row ``jitter``, with ``jitter.bias_ps`` and the ring's df/dvbn printed;
+       ``jitter_budget`` in ``signoff/pending``
+   * - DR45
+     - The kicks' linearity check compares the two signs at one size. They differ by 9.2, 7.5 and
+       5.5% at 0.99, 1.26 and 1.52% of q_max, which shrinks as the kick grows, so it is no
+       charge-squared term. It sits in the first harmonic.
+     - low
+     - Both signs are kicked at the same phases with two charge sizes, and the responses are
+       compared. Not built yet.
+     - the jitter bench's check; ``jitter_budget`` in ``signoff/pending``
+   * - DR46
+     - The routed logic takes 4.23 mW against a budget of 0.5 mW, and ``signoff/pending`` said
+       that the flow's do-not-use list bars the kit's clock gate. That list only keeps the tools
+       from choosing sg13g2_lgcp_1, which has full Liberty timing, and an instance in the RTL is
+       placed and timed. Gating the Icp table (288 flops) on its writes and the settings (88
+       flops) on APB writes routes with no violation, 0.330 ns of setup slack at slow and 0.111 ns
+       of hold slack at fast, and takes 2.83 mW by the flow and 2.01 mW from a gate-level VCD in
+       lock, against 3.63 mW. An Icp table read as a constant table of band and ratio with one
+       override register removes 281 flops and about 14,000 um2.
+     - medium
+     - Registers that change only on a write are clocked through sg13g2_lgcp_1 placed in the RTL,
+       the Icp table is a constant table with one override register, and the logic's budget is
+       restated from the routed figure.
+     - row ``power`` (``power.total_mw`` with the logic) and the flow rows; ``logic_power`` in
+       ``signoff/pending`` while the budget is missed
+   * - DR47
+     - The monitor kept reading duty while a trim search ran. Releasing trim_force in lock starts a
+       search with ready low, the monitor took its trial codes, and releases at 4 of 32 points of
+       its gate left the sticky above and below flags set after the search had ended with correct
+       trims.
+     - low
+     - The monitor takes no duty reading while ready is low, and its frequency gate runs on.
+     - the logic bench's case of trim_force released in lock with the monitor on
+   * - DR48
+     - Rows of ``signoff/pending`` were untrue. ``crossings`` gave cp_offset 5.8 ps at ss with bcs
+       passives, where the pfd bench reads 25.03 ps at -40 C, and 16.7 ps at ss_cold, where it
+       reads 18.39 ps. ``settle_offset`` said that the whole loop had not run on the extracted
+       ring. The 'tool:' row ``tool_netlist`` said that signoff calls every row's netlist the
+       schematic, while signoff marks a row so when any cell of its bench has no layout, and names
+       those cells, which is right. Commits of the pre-amplified buffer and the resized ring were
+       cited that are on no branch of the project.
+     - medium
+     - Each row is written from its run, a crossing with both temperatures of its bench
+       (``make crossings CROSSING_BENCHES=pfd``, doc/crossings.rst). ``settle_offset`` gives the
+       whole loop's run on the extracted ring, and ``tool_netlist`` is gone, while the datasheet's
+       generator keeps its own naming of what each bench simulates.
+     - ``signoff/pending``, read against the runs at each review
+   * - DR49
+     - The README had no table of results. It and the datasheet called quadrature the one missed
+       row at 18.02 degrees from a release run, while ``signoff/pending`` gave 17.92 degrees and
+       quadrature_ring 3.45 degrees from later benches. The loop document gave ring_from_stage
+       7.0% at ff from the old small-signal fit, the tuning plot drew the window at 0.33 and
+       0.77 V rather than vlo and vhi, and lock_tt.png showed the schematic ring with no caption.
+     - medium
+     - The README opens with a table of every row, written by ``make datasheet`` from the last CI
+       run with the datasheet's own tables, and its other text states no figure of a row.
+       ring_from_stage is given from the model bench's present runs (doc/model.rst). The tuning
+       plot draws vlo and vhi as the window bench reads them at tt and names its run in the
+       caption. lock_tt.png is removed until the whole loop on the extracted ring makes it again.
+     - README; ``make datasheet``; ``make plots``
+   * - DR50
+     - CI took 51.7 minutes of wall time on 8 cores, because it ran at most four benches at once.
+       With eight at once on a clean clone of the same commit, ``signoff run`` took 29.3 minutes on
+       ``signoff/ambraq.toml`` (165 CPU minutes, the same verdict and figures) and 48 s on
+       ``signoff/ring.toml``.
+     - medium
+     - ``.ci/run`` gives signoff one one-thread run for every core that its cgroup allows.
+       signoff starts its runs in the order of the rows of the limits file, own rows after them
+       whatever the order of the benches (shown with a throw-away configuration of command benches
+       that only sleep), so nothing in the configuration starts the long agree and flow runs
+       earlier. The benches stay cut to what their rows read.
+     - the wall time of each signoff run and of ``.ci/run`` in the CI log
+
+Review of the revised plan for the quadrature repair
+----------------------------------------------------
+
+The plan for the quadrature repair, revised after the findings above, was given with the
+specification alone to a reviewer who had no part in it, to work cases through by reading and
+small calculations. The plan was fixed as stated. None of these fixes is in the ring or buffers
+that CI runs yet, and the ring stage sized for matching is the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR51
+     - 0.45 V of swing at ss leaves the tail little room. The swing follows the replica's drop, so
+       0.45 V takes about 0.69 V of drop and a node common mode near 0.80 V. With Vth at 0.6 V and
+       0.10 to 0.15 V of overdrive, that leaves 0.05 to 0.10 V across the tail, which leaves
+       saturation. The replica as written holds 0.5 V, which only doubles the current and keeps
+       0.31 V of swing, and with W/L kept gm RL falls to 0.81 of today's.
+     - high
+     - The replica's drop is restated for the swing (about 0.69 V at ss), the tail keeps its VDS
+       50 mV over its saturation voltage at ss, 1.14 V and -40 C, and the pair's W/L rises with
+       the current so that its overdrive and the gain at wp hold. Not built yet
+       (``quad_redesign``).
+     - an own row on the tail's margin from the stage bench at every corner; ``stage_gain_wp``;
+       the swing printed by the quad bench
+   * - DR52
+     - The band-0 target of 720 MHz on the schematic, 630 MHz after extraction, assumes a ratio of
+       0.875, while a larger stage with four pre-amplifiers carries more wiring, so its ratio may
+       fall under the drawn ring's 0.83 to 0.95.
+     - medium
+     - The extracted band 0 binds (``range_high_drawn``), and a new stage's schematic target
+       comes from the ratio of its own first extraction. Not built yet (``quad_redesign``).
+     - ``range_high_drawn`` on the new drawing
+   * - DR53
+     - A pre-amplifier shared by ph0 and ph180 moves them apart by twice its offset, so ph180
+       against ph0 takes 0.155 sqrt(4 p^2 + 2 c^2) degrees, not the budget's 0.155 sqrt(2) 2.5:
+       0.70 degrees with p = 2.0 and c = 1.5 mV, 0.78 with all 2.5 mV in the pre-amplifier. With
+       the ring at 0.45 degrees the worst of 20 samples reaches 2.61 to 2.74 degrees at the 95th
+       percentile against the plan's 2.4, and about 3.0 with DR51 and DR52.
+     - medium
+     - The pre-amplifier's own offset stays at 1.4 mV or less (about 15 um2 a side, 60 to 90 fF a
+       node), each converter's under 4.5 mV, and the ring current and power rise to match (about
+       3.3 times, 10.2 mW in all). The quad bench prints ph180 against ph0 and ph270 against ph90.
+     - row ``preamp_offset`` (buffer bench); ``quadrature`` with positions against ph0, and the
+       quad bench's print of ph180 against ph0
+   * - DR54
+     - Six times the pair's area does not reach the ring's 0.45 degrees. By the split's shares
+       (pair 1.33, loads 0.48, the rest 0.29 degrees at 0.31 V of swing) the ring gives 0.49 to
+       0.53 degrees at 0.45 V and 0.53 to 0.56 at 0.40 V.
+     - medium
+     - The pair is sized from the split for 0.45 degrees, about ten times its area, with the loads
+       at four times. Not built yet (``quad_redesign``).
+     - ``quadrature_ring``; ``make quad-split`` on the new ring
+   * - DR55
+     - The plan's table of CI cost summed to 218 CPU minutes, while CI of the drawn ring measured
+       165 at eight runs at once (30 minutes), so 218 would take about 40.
+     - low
+     - The cost table gives the measured CPU time a run, and a bench that grows is cut to what its
+       rows read. ``.ci/run`` reads each bench's CPU time from /proc while signoff runs and prints
+       it with the wall time (``scripts/bench_times.py``).
+     - the CPU time of each bench in the CI log
