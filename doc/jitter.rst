@@ -236,15 +236,21 @@ it in the kick transients.
 
 The ISF is close to a sine, with an amplitude of 0.68 to 0.70 in the fundamental, 0.17 in the
 third harmonic and under 0.006 in the even ones, and its mean is near zero, as the ring's symmetry
-asks. The kicks leave no gap wider than 0.49 rad of the cycle. Kicks of 1 to
-1.5% of q_max, whose two signs agree within 10%, keep the response linear.
+asks. The kicks leave no gap wider than 0.49 rad of the cycle. The kicks are 1 to 1.5% of q_max,
+and their two signs differ by 9.2, 7.5 and 5.5% as the kick grows from 0.99 to 1.52% of q_max. A
+difference that shrinks with size is no charge-squared term, so this check does not show that the
+response is linear. Kicks of both signs at the same phases with two charge sizes would, and that
+check is not built yet (DR45 in doc/design_review.rst).
 
 The bias is the largest part, and the ring the second (see doc/failures.rst, Bias noise on vbn).
-Most of the bias part lies near and above the loop bandwidth, where the loop no longer suppresses
-it (``doc/plots/phase_noise_tt.png``, from the N = 10 run). The ring's noise is thermal near the
-loop bandwidth: its flicker term is near zero here (see below). The row holds at every ratio, with
-0.35 ps to spare at N = 12, and the parts left out below can only add to it, so the margin is not
-yet shown. A run of the bias noise without its load (the bias cell alone) gave 9.9 ps for the bias
+The plot (``doc/plots/phase_noise_tt.png``, from the N = 10 run) suggests that most of the bias
+part lies near and above the loop bandwidth. It does not: split by frequency in the design review's
+rerun of this bench at tt, 62% of it lay below the loop's corner (DR44). vbn carries about
+16 nV/sqrt(Hz) at 1 MHz and 96 nV/sqrt(Hz) at 10 kHz, mostly flicker, and the replica's tail gives
+the largest share. The ring's noise is thermal near the loop bandwidth: its flicker term is near
+zero here (see below). The row holds at every ratio as the bench computes it, with 0.35 ps to spare
+at N = 12, but the loop gain below is too high and the parts left out can only add to it, so the
+row is not shown to hold. A run of the bias noise without its load (the bias cell alone) gave 9.9 ps for the bias
 and 12.01 ps in all at N = 12 (commit 0df116a).
 
 .. figure:: plots/phase_noise_tt.png
@@ -272,7 +278,10 @@ The estimate leaves out the following, each of which can only add jitter:
 
 Icp is the table code times the nominal LSB. The cp's charge for a phase error is 0.78 to 0.87 of
 its DC current, which lowers the loop gain and lets more of the ring and bias noise through near the
-loop bandwidth.
+loop bandwidth. With 0.87 of the gain the bench's own equations and spectra give 12.22 ps at N = 10
+and 12.60 ps at N = 12, and with 0.78 they give 12.99 and 13.40 ps, all over the 12 ps row (DR43,
+by calculation, not a run of the bench). Taking the loop from the same pulse charge as the model's
+bandwidth rows is not built yet (``jitter_budget`` in ``signoff/pending``).
 
 Running it
 ----------
