@@ -202,8 +202,8 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
        times that pole and 1.3% above the 45-degree frequency.
      - medium
      - wp is the 45-degree frequency, taken by the model bench from a chain of stages driven at
-       the ring's swing, which predicts the ring within 0.23%; doc/ring.rst and doc/model.rst
-       state the relation with measured numbers.
+       the ring's swing, which predicts the extracted ring within 0.60% at every corner;
+       doc/ring.rst and doc/model.rst state the relation with measured numbers.
      - row ``ring_from_stage`` (model bench)
    * - DR17
      - The lock rows pass from the settling run while the correction check of the lock run has no

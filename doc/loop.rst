@@ -216,10 +216,13 @@ band 6, 478 MHz at 0.600 V and 498 MHz at 0.611 V), which stands open in ``signo
 (``lock_point``).
 
 The ring's frequency follows the stage's poles as follows. The stage is not a single pole, so the
-ring does not run at its -3 dB frequency. It runs near wp, where one stage lags 45 degrees, and the
-model predicts the ring from the stage bench's wp: at tt the prediction is within 4.2% in bands 0,
-7 and 15, within 1.2% at ss and 7.0% at ff, where the stage's gain is highest (model bench,
-``model.ring_from_stage_pct``; doc/ring.rst gives wp and the gain at wp at every corner).
+ring does not run at its -3 dB frequency. It runs near wp, where one stage lags 45 degrees. The
+model bench takes wp from a chain of extracted stages driven at the ring's own swing, and that wp
+lies within 0.60% of the ring at tt, 0.54% at ss and 0.54% at ff over bands 0, 7 and 15 (row
+``ring_from_stage``; ``signoff sim signoff/ambraq.toml model --corner C -j 1 --out
+build/sim/model-C``, doc/model.rst). The small-signal wp of an AC run lies 5.2% under the ring at
+tt, 2.5% at ss and 7.5% at ff, more where the stage's gain is highest (doc/ring.rst gives wp and
+the gain at wp at every corner).
 
 Settling
 --------

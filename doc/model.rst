@@ -101,8 +101,8 @@ Ring frequency from the stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring runs where each of its four stages lags 45 degrees, and row ``ring_from_stage`` checks
-that the stage alone predicts it. The small-signal wp of the stage bench is 1.2 to 7.0% low, and a
-stage driven by a plain sine of the ring's swing is even lower (6.1 to 10.0%), because in the ring
+that the stage alone predicts it. The small-signal wp of the stage bench is 2.5 to 7.5% low, and a
+stage driven by a plain sine of the ring's swing is even lower (6.2 to 9.7%, see Results), because in the ring
 a stage is driven by the waveform of an identical stage, not by a sine (doc/failures.rst, Ring
 frequency from the stage). So the bench drives the drawn ring, opened at its closure, with a differential
 sine of the ring's own swing and common mode at vmid (the fundamental of s1 where the sweep passes
@@ -142,15 +142,12 @@ step by exactly one. The ramp run prints the same two figures over its 2 ms
 Results
 -------
 
-Each corner is one run: ``signoff sim signoff/ambraq.toml model --corner C -j 1 --out
-build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff (-40 C, 1.26 V). The
-table gives the model bench's runs in the CI run on a clean clone of commit 07918ed, whose ring
-holds the bank's off plates at vdd through switches. The paragraphs on the bandwidth, the cp codes
-and the stage chain below quote the runs before that change (commit 748fa08), unless they say
-otherwise. Over
-two runs of each corner, the block runs and the model took 159 to 180 s of CPU at tt and ff and
-126 to 132 s at ss, which needs one ring run fewer. Of that, the ring runs take 79 to 114 s, the
-stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of each run).
+Each corner is one run of the bench on the extracted ring: ``signoff sim signoff/ambraq.toml model
+--corner C -j 1 --out build/sim/model-C`` with C of tt (27 C, 1.2 V), ss (125 C, 1.14 V) and ff
+(-40 C, 1.26 V), run one after another on one core. They took 481, 389 and 447 s, of which the
+block runs and the model took 477, 385 and 443 s of CPU (the ``model: CPU seconds`` line of each
+run): the ring runs 239 to 275 s, the stage 55 to 72 s, the stage chain 41 to 56 s and the cp 17
+to 41 s. The ss run needs one ring run fewer, since its own temperature is one of the two ends.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +162,8 @@ stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of
    * - model.lock_time_us
      - at most 20
      - 11.12
-     - 10.48
-     - 10.48
+     - 11.12
+     - 11.12
      - lock_time, met
    * - model.ramp_lock_losses
      - 0
@@ -177,44 +174,44 @@ stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of
    * - model.bandwidth_min_mhz
      - at least 1
      - 1.073
-     - 1.085
-     - 1.109
+     - 1.130
+     - 1.098
      - bandwidth_low, met
    * - model.bandwidth_max_mhz
      - at most 3
-     - 2.671
-     - 3.000
-     - 2.493
+     - 2.597
+     - 2.788
+     - 2.661
      - bandwidth_high, met
    * - model.phase_margin_min_deg
      - at least 55
-     - 61.4
+     - 60.5
+     - 59.8
      - 59.7
-     - 61.1
      - phase_margin, met
    * - model.kvco_edge_ratio
      - at least 0.7
-     - 0.857
-     - 0.844
-     - 0.916
+     - 0.863
+     - 0.851
+     - 0.918
      - kvco_edges, met
    * - model.ring_from_stage_pct
      - at most 5
-     - 0.17
-     - 0.23
-     - 0.18
+     - 0.60
+     - 0.54
+     - 0.54
      - ring_from_stage, met
    * - model.ring_from_stage_ac_pct
      -
-     - 3.77
-     - 0.93
-     - 6.37
+     - 5.16
+     - 2.50
+     - 7.50
      -
    * - model.ring_from_stage_sine_pct
      -
-     - 8.51
-     - 6.10
-     - 10.01
+     - 8.34
+     - 6.18
+     - 9.73
      -
    * - model.icp_code_error_pct
      -
@@ -224,63 +221,64 @@ stage chain 16 to 18 s and the cp 10 to 23 s (the ``model: CPU seconds`` line of
      -
    * - model.ring_model_error_pct
      -
-     - 1.47
-     - 1.76
-     - 1.11
+     - 0.45
+     - 0.54
+     - 0.35
      -
    * - model.cv_fit_rms_ff
      -
-     - 0.67
-     - 0.74
-     - 0.64
+     - 0.56
+     - 0.62
+     - 0.53
      -
    * - model.track_step_error_ps
      -
-     - 611
-     - 190
-     - 1318
-     - DR10
+     - 2954
+     - 2411
+     - 3535
+     - ramp_phase in ``signoff/pending``
    * - model.track_step_period_ps
      -
-     - 18.2
-     - 73.7
-     - 9.6
-     - DR10
+     - 38.8
+     - 75.7
+     - 22.6
+     -
    * - model.ramp_error_ps
      -
-     - 541
-     - 99
-     - 1580
-     - DR10
+     - 2696
+     - 2791
+     - 3430
+     - ramp_phase in ``signoff/pending``
    * - model.ramp_period_ps
      -
-     - 4.25
-     - 0.46
-     - 13.45
-     - DR10
+     - 24.7
+     - 59.2
+     - 21.7
+     -
 
-The least bandwidth lies at vhi (N = 10 in band 5 with code 12 at tt, N = 12 in band 1 with code 9
-at ss, N = 12 in band 4 with code 11 at ff), the greatest at vlo (N = 10, band 5, code 12 at ss).
-Since the model takes each code's own current, the table's codes carry 4.3 to 5.5% more current
-than the LSB of code 32 gave them, and the greatest bandwidth at ss rose from 2.886 to 3.031 MHz.
-``scripts/icp_table.py`` now centres the table on each code's measured current at each window
-point as well (``model_bench.icp_at``). On the ring with switched bank plates it kept code 12 for
-N = 10 in band 5, and the greatest bandwidth at ss was 2.99987 MHz, at the limit. Made again from
-the model bench on the extracted ring, the table uses codes 9 to 19, and the bandwidth spans 1.073
-(tt) to 2.788 MHz (ss) in the CI run of commit 4f9af4c. The spread over
-the window and the corners at one code, 2.8 to 1, is what leaves so little room in the 3 to 1 of
-the two rows.
+The least bandwidth lies at vhi (N = 12 in band 1 with code 10 at tt, in band 0 with code 9 at ss
+and in band 4 with code 11 at ff), and the greatest at vlo (N = 10 in band 7 with code 13 at tt,
+N = 12 in band 1 with code 10 at ss and in band 6 with code 13 at ff), which also holds the least
+margin. The lock time is the slowest of the three ratios. At each corner's own ratio the search
+ends in the band of its preset in ``benches/loop_presets.toml`` (band 6 at tt, 0 at ss and 15 at
+ff). Since the model takes each code's own current, the table's codes carry 4.3 to 5.5%
+more current than the LSB of code 32 gives them (``icp_code_error_pct``), and
+``scripts/icp_table.py`` centres the table on each code's measured current at each window point
+(``model_bench.icp_at``). The spread over the window and the corners at one code, about 2.6 to 1
+here, is what leaves so little room in the 3 to 1 of the two bandwidth rows.
 
-On the extracted ring the chain's wp lies within 0.59% of the ring at every corner (0.59% tt,
-0.54% ss, 0.51% ff, model bench), in all three bands. The small-signal wp is 2.5% (ss) to 7.5%
-(ff) low, more as the stage's gain A0 grows, and the stage behind the sine 6.2% to 9.8% low. The
-stage's own waveform leads a sine of the same swing by about two degrees, and a degree of lag is
-worth about 3.4% of frequency, which accounts for the gap between the sine's wp and the chain's.
-The harder the stage limits, the more its output departs from a sine, which is why the gap grows
-with A0. On the schematic, with a chain of five separate stages, the chain's wp lay within 0.23%.
+The chain's wp lies within 0.60% of the ring at tt, 0.54% at ss and 0.54% at ff (worst of bands 0,
+7 and 15). The small-signal wp is 2.5% (ss) to 7.5% (ff) low, more as the stage's gain A0 grows,
+and the stage behind the sine 6.2% to 9.7% low. The stage's own waveform leads a sine of the same
+swing by about two degrees, and a degree of lag is worth about 3.4% of frequency, which accounts
+for the gap between the sine's wp and the chain's. The harder the stage limits, the more its
+output departs from a sine, which is why the gap grows with A0. On the schematic, with a chain of
+five separate stages, the chain's wp lay within 0.23%.
 
-The model's ring frequency strays from the sweeps by up to 0.52% over the window (ss), since one
-straight line in the band code and one varactor curve serve every band.
+The model's ring frequency strays from the sweeps by up to 0.54% over the window (ss), since one
+straight line in the band code and one varactor curve serve every band. The forced tracking step
+and the ramp cost 2.4 to 3.5 ns of phase, because the tracking unit does not match a bank unit on
+the extracted ring (``ramp_phase`` and ``track_match`` in ``signoff/pending``). No lock is lost.
 
 Agreement
 ---------
