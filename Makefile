@@ -111,10 +111,14 @@ kvco: setup all
 	  signoff sim $(CONFIG) ring_curves --corner $$corner --at temp=-40,125 -j 1 \
 	    --out build/sim/ring_curves-$$corner || exit 1; done
 
-# Tuning curves of every band about the window points at tt, for the documents
+# Tuning curves of every band about the window points at tt, with the trip points of the window
+# bench at tt, for the documents
 ring-curves: setup all
 	signoff sim $(CONFIG) ring_curves --corner tt -j 1 --out build/sim/ring_curves-tt
-	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt doc/plots/tuning_tt.png
+	signoff sim $(CONFIG) window --corner tt -j 1 --out build/sim/window-tt
+	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt \
+	  build/sim/window-tt/spec/window/tt/run.log doc/plots/tuning_tt.png \
+	  "ring_curves and window benches at tt and 27 C on the extracted ring (make ring-curves)"
 
 # Random jitter estimate at tt for N = 8, 10 and 12, and the phase-noise plot of N = 10. Every
 # ratio runs after a miss, and the target fails if any run did.
@@ -127,19 +131,16 @@ jitter: setup all
 	  "jitter bench, tt, N = 10, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" \
 	  && exit $$failed
 
-# Plots for the documents: the layout, the tuning curves at tt and the whole transistor loop at tt
+# Plots for the documents that no CI run makes: the layout and the tuning curves at tt
 plots: ring-curves gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/ring.gds doc/plots/ring_layout.png
-	$(MAKE) loop-full CORNER=tt
-	$(PYTHON) scripts/plot_lock.py build/sim/full-tt/spec/full/tt/loop.dat doc/plots/lock_tt.png \
-	  "whole transistor loop, tt, make loop-full, commit $$(git rev-parse --short HEAD)"
 
-# Datasheet tables, the settling run's lock plot and the phase noise at N = 10 from the last signoff
-# run of both configurations, as .ci/run leaves it in build/signoff:
-# make datasheet DATASHEET_RUN="signoff run of commit abc1234"
+# Datasheet tables, the README's table of results, the settling run's lock plot and the phase noise
+# at N = 10 from the last signoff run of both configurations, as .ci/run leaves it in build/signoff:
+# make datasheet DATASHEET_RUN="CI run of commit abc1234"
 DATASHEET_RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py --run "$(DATASHEET_RUN)" -o doc/datasheet_tables.rst \
+	$(PYTHON) scripts/datasheet_tables.py --run "$(DATASHEET_RUN)" -o doc/datasheet_tables.rst --readme README.md \
 	  signoff/ambraq.toml=build/signoff/ambraq signoff/ring.toml=build/signoff/ring
 	$(PYTHON) scripts/plot_lock.py build/signoff/ambraq/spec/loop/tt/loop.dat doc/plots/lock_settle_tt.png \
 	  "settling run of the loop bench, tt, $(DATASHEET_RUN)"

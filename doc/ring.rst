@@ -334,9 +334,38 @@ least ratio of edge to mid Kvco and the vctrl load of the eight outputs are:
      - 1029
      - 824
 
-A run takes about 6 CPU minutes.
+A run takes about 6 CPU minutes on the schematic.
 
-.. image:: plots/tuning_tt.png
+On the extracted ring at tt and 27 C (``make ring-curves``, 1031 s for the ring_curves run) the
+local Kvco reads as follows. The least edge-to-mid ratio over every band is 0.873, and the vctrl
+load is 1295, 1046 and 868 fF at vlo, vmid and vhi. No other corner has been run on the extracted
+ring with this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Kvco at vlo (MHz/V)
+     - at vmid
+     - at vhi
+   * - 0
+     - 465.4
+     - 405.2
+     - 385.5
+   * - 7
+     - 229.7
+     - 190.3
+     - 172.1
+   * - 15
+     - 129.3
+     - 102.0
+     - 89.0
+
+.. figure:: plots/tuning_tt.png
+
+   Tuning curves of every band of the extracted ring at tt and 27 C, 20 mV either side of vlo,
+   vmid and vhi (``make ring-curves``). The dotted lines are vlo and vhi as the window bench's
+   comparators trip at tt in the same target (0.351 and 0.752 V).
 
 Loop follow-up
 --------------

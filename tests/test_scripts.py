@@ -176,10 +176,46 @@ def check_png(path):
     assert len(data) < 100_000
 
 
+WINDOW_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+vctrl_load_ff = 2.600000e+01
+vhi_trip_v = 7.518000e-01
+vlo_trip_v = 3.506000e-01
+preset_v = 5.497000e-01
+"""
+
+
 def test_plot_tuning(tmp_path):
     image = tmp_path / "tuning.png"
-    assert run("plot_tuning.py", arguments=[CASES / "ring_bands_tt.txt", image]).returncode == 0
+    (tmp_path / "window.log").write_text(WINDOW_LOG)
+    result = run("plot_tuning.py", arguments=[CASES / "ring_bands_tt.txt", tmp_path / "window.log", image,
+                                              "ring_curves and window benches, tt"])
+    assert result.returncode == 0, result.stderr
     check_png(image)
+
+
+def test_window_edges_known_answer(tmp_path):
+    sys.path.insert(0, str(SCRIPTS))
+    import plot_tuning
+    (tmp_path / "window.log").write_text(WINDOW_LOG)
+    assert plot_tuning.window_edges(tmp_path / "window.log") == (0.3506, 0.7518)
+
+
+@pytest.mark.parametrize("text, message", [
+    (WINDOW_LOG.replace("vlo_trip_v = 3.506000e-01\n", ""), "no vlo_trip_v"),
+    (WINDOW_LOG.replace("vhi_trip_v = 7.518000e-01\n", ""), "no vhi_trip_v"),
+    (WINDOW_LOG.replace("3.506000e-01", "7.9e-01"), "no window"),
+    (WINDOW_LOG.replace("3.506000e-01", "nan"), "no vlo_trip_v"),
+    (WINDOW_LOG.replace("3.506000e-01", "3.5O6e-01"), "no number"),
+    (WINDOW_LOG + "vhi_trip_v = 7.6e-01\n", "printed twice"),
+    (WINDOW_LOG.replace("3.506000e-01", "2.0e-01"), "outside the swept"),
+    ("", "no vlo_trip_v"),
+])
+def test_plot_tuning_bad_window_fails(tmp_path, text, message):
+    (tmp_path / "window.log").write_text(text)
+    result = run("plot_tuning.py", arguments=[CASES / "ring_bands_tt.txt", tmp_path / "window.log",
+                                              tmp_path / "out.png", "caption"])
+    assert result.returncode != 0 and message in result.stderr
+    assert not (tmp_path / "out.png").exists()
 
 
 def test_plot_lock(loop_folder, tmp_path):
@@ -191,10 +227,13 @@ def test_plot_lock(loop_folder, tmp_path):
 
 @pytest.mark.parametrize("script", ["plot_tuning.py", "plot_lock.py"])
 def test_plot_bad_input_fails(tmp_path, script):
+    (tmp_path / "window.log").write_text(WINDOW_LOG)
     assert run(script, arguments=[tmp_path / "none", tmp_path / "out.png"]).returncode != 0
     assert run(script, arguments=[tmp_path / "out.png"]).returncode != 0
-    if script == "plot_lock.py":
-        assert run(script, arguments=[tmp_path / "none", tmp_path / "out.png", "caption"]).returncode != 0
+    assert run(script, arguments=[tmp_path / "none", tmp_path / "out.png", "caption"]).returncode != 0
+    if script == "plot_tuning.py":
+        assert run(script, arguments=[tmp_path / "none", tmp_path / "window.log", tmp_path / "out.png",
+                                      "caption"]).returncode != 0
     assert not (tmp_path / "out.png").exists()
 
 
