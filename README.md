@@ -63,6 +63,7 @@ because ngspice has no periodic noise analysis and its devices are silent in a t
 | bias | replica swing loop (vbn), vdd/R cp reference (vbcp), beta multiplier start-up |
 | div2 | TSPC divide-by-2, fed by cml2cmos up to 1.15 GHz |
 | div456 | self-starting synchronous divide-by-4, 5 or 6 of kit flip-flops |
+| phase_buffer | resistor-loaded pre-amplifier ahead of a converter, judged by the buffer bench alone and not yet in the top |
 
 The analog top (`spice/ambraq_top.spice`) is hand-written SPICE above the leaf cells and closes the
 ring with its one inversion. The ring is drawn in KLayout from the kit's PCells (`layout/ring.py`,
@@ -123,7 +124,7 @@ Other targets:
 | `make loop-full CORNER=tt` | the whole transistor loop for 2 us, over an hour |
 | `make cp-bench`, `make pfd-bench` | those benches at every corner |
 | `make loop-swaps` | the bring-up of the loop |
-| `make datasheet` | the datasheet's tables, the table of results above and the CI plots, from the last signoff run |
+| `make datasheet` | the datasheet's tables, the table of results above and the plots of the CI run, from the last signoff run |
 | `make plots` | the plots that no CI run makes (layout and tuning curves) |
 
 CI is `.ci/run`. It builds everything, runs the tests, and runs `signoff run` on each
