@@ -137,7 +137,7 @@ plots: ring-curves gds
 
 # Datasheet tables, the README's table of results, the settling run's lock plot and the phase noise
 # at N = 10 from the last signoff run of both configurations, as .ci/run leaves it in build/signoff:
-# make datasheet DATASHEET_RUN="CI run of commit abc1234"
+# make datasheet DATASHEET_RUN="CI run of commit HASH"
 DATASHEET_RUN ?= signoff run of commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py --run "$(DATASHEET_RUN)" -o doc/datasheet_tables.rst --readme README.md \
