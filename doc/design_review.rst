@@ -547,7 +547,9 @@ repair and the work after it. A fix marked not built yet has its row in ``signof
      - Each row is written from its run, a crossing with both temperatures of its bench
        (``make crossings CROSSING_BENCHES=pfd``, doc/crossings.rst). ``settle_offset`` gives the
        whole loop's run on the extracted ring, and ``tool_netlist`` is gone, while the datasheet's
-       generator keeps its own naming of what each bench simulates.
+       generator keeps its own naming of what each bench simulates. A design that a row or a
+       document cites is kept on a branch that lands, or its netlist and figures are recorded where
+       it is cited.
      - ``signoff/pending``, read against the runs at each review
    * - DR49
      - The README had no table of results. It and the datasheet called quadrature the one missed
