@@ -181,7 +181,7 @@ Every row of the specification and every row of our own is judged by ``signoff r
 configurations ``signoff/ambraq.toml`` (kind models, every bench at the tt, ss and ff corners of
 ``signoff/ambraq.limits.toml``) and ``signoff/ring.toml`` (kind analog, the drawn ring alone, with
 its DRC, LVS and extraction). ``make datasheet`` generates the tables below, and the table of
-results at the head of the README, from the CI run named in their first line.
+results at the head of the README, from the signoff run named in their first line.
 
 The "From" column says what was simulated: the extracted ring with the other cells as
 schematics, a cell's schematic alone, the settling run (transistors around a behavioural
