@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists gds loads symbols test sim loop loop-full power cp-bench pfd-bench loop-swaps plots clean \
         kvco ring-curves jitter datasheet \
-        logic logic-reset logic-bench logic-synth flow flow-power crossings buffer-trim detector-offset fast-select \
+        logic logic-reset logic-unknown logic-bench logic-synth flow flow-power crossings buffer-trim detector-offset fast-select \
         quad-split
 
 all: netlists loads gds
@@ -146,18 +146,24 @@ datasheet:
 	$(PYTHON) scripts/plot_phase_noise.py build/signoff/ambraq/spec/jitter/tt_ratio_10/phase_noise.dat \
 	  doc/plots/phase_noise_tt.png "jitter bench, tt, N = 10, $(DATASHEET_RUN)"
 
-# Logic: the reset test in Icarus, the closed-loop bench in Verilator, synthesis in Yosys.
-# LOGIC_OUT takes the build, so that signoff runs each in its own folder.
+# Logic: the reset test and the unknown-level case in Icarus, the closed-loop bench in Verilator,
+# synthesis in Yosys. LOGIC_OUT takes the build, so that signoff runs each in its own folder.
+# The unknown-level case and the closed-loop bench both print failures, and each line is judged.
 LOGIC_OUT   ?= build/logic
 LOGIC_RTL   := $(wildcard rtl/*.sv)
 LOGIC_BENCH := model/ambraq_model.sv model/ambraq_checks.sv tests/logic/logic_case.sv tests/logic/logic_tb.sv
 
-logic: logic-reset logic-bench
+logic: logic-reset logic-unknown logic-bench
 
 logic-reset:
 	mkdir -p $(LOGIC_OUT)
 	iverilog -g2012 -Irtl -o $(LOGIC_OUT)/reset.vvp $(LOGIC_RTL) tests/logic/reset_tb.sv
 	vvp -n $(LOGIC_OUT)/reset.vvp
+
+logic-unknown:
+	mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -Irtl -o $(LOGIC_OUT)/unknown.vvp $(LOGIC_RTL) tests/logic/unknown_tb.sv
+	vvp -n $(LOGIC_OUT)/unknown.vvp
 
 logic-bench:
 	mkdir -p $(LOGIC_OUT)/verilator
@@ -166,12 +172,16 @@ logic-bench:
 	  > $(LOGIC_OUT)/verilator.log 2>&1 || { tail -n 40 $(LOGIC_OUT)/verilator.log; exit 1; }
 	$(LOGIC_OUT)/verilator/logic_tb
 
+# The kit's Liberty gives the clock gate sg13g2_lgcp_1 as a black box.
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 logic-synth:
 	mkdir -p $(LOGIC_OUT)
-	yosys -p "read_slang rtl/*.sv; synth -top ambraq_logic; stat" > $(LOGIC_OUT)/yosys.log 2>&1 \
+	yosys -p "read_liberty -lib $(STDCELL_LIB); read_slang -D SYNTHESIS rtl/*.sv; synth -top ambraq_logic; stat" \
+	  > $(LOGIC_OUT)/yosys.log 2>&1 \
 	  || { tail -n 40 $(LOGIC_OUT)/yosys.log; exit 1; }
 	! grep -E '^[^A].*[Ww]arning:|\$$_DLATCH' $(LOGIC_OUT)/yosys.log
-	sed -n '/^3. Printing statistics/,$$p' $(LOGIC_OUT)/yosys.log | grep -E " cells$$"
+	sed -n '/^[0-9]*\. Printing statistics/,$$p' $(LOGIC_OUT)/yosys.log | grep -E " cells$$"
 
 # Logic through the stock OpenROAD flow: routed, timed at the slow and fast Liberty, power at typical.
 # FLOW_OUT takes the build, so that signoff runs it in its own folder; flow-power stops at the clock tree.

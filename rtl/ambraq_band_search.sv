@@ -4,7 +4,7 @@
 // over 64 reference cycles and keeps the trial bit when the ring is still too fast (count above
 // 64, the count of an exact 50 MHz). After the fourth step one more count is taken on the
 // neighbour of the result, and the band whose count lies nearer 64 is chosen, so the target
-// ends up within half a band step of vmid.
+// ends up within half a band step of vmid. Between searches the registers are not clocked.
 module ambraq_band_search #(
   parameter int WIDTH = 10
 ) (
@@ -34,6 +34,7 @@ module ambraq_band_search #(
   logic [WIDTH-1:0] fast_count, slow_count;
   logic             fast_known;
   logic [WIDTH-1:0] faster, slower;
+  logic             clock;
 
   assign faster = fast_known ? fast_count : measured;
   assign slower = fast_known ? measured : slow_count;
@@ -42,7 +43,9 @@ module ambraq_band_search #(
     return (value > TARGET) ? value - TARGET : TARGET - value;
   endfunction
 
-  always_ff @(posedge refclk or negedge presetn)
+  ambraq_clock_gate gate (.clock(refclk), .enable(start || state != IDLE || done), .gated(clock));
+
+  always_ff @(posedge clock or negedge presetn)
     if (!presetn) begin
       state        <= IDLE;
       timer        <= '0;

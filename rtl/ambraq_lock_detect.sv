@@ -4,7 +4,8 @@
 // divided-clock count, captured on the falling edge of ref, and the reference cycles. Lock is
 // declared after two 32-cycle windows in which that difference holds exactly and neither window
 // comparator is set. Once locked, any change of the difference is a slip: lol sets and stays
-// set until it is cleared or the loop restarts, and the windows start again.
+// set until it is cleared or the loop restarts, and the windows start again. The slip count
+// reads zero until the cp is enabled.
 module ambraq_lock_detect #(
   parameter int WIDTH = 10
 ) (
@@ -29,7 +30,7 @@ module ambraq_lock_detect #(
 
   assign difference = count - ref_cycles;
   assign changed    = difference != previous;
-  assign slips      = 8'(difference - origin);
+  assign slips      = started ? 8'(difference - origin) : '0;
 
   always_ff @(posedge refclk or negedge presetn)
     if (!presetn) ref_cycles <= '0;

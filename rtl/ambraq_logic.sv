@@ -4,7 +4,8 @@
 // The sequencer starts the bias, runs band search with vctrl preset and then closes the loop.
 // In the loop, the lock detector watches the slip count, drift tracking keeps vctrl inside its
 // window, and once locked the four duty trims are searched and then tracked. When enabled, the
-// self-test monitor then checks the divided-clock count and each phase's duty.
+// self-test monitor then checks the divided-clock count and each phase's duty. cal_fail reports
+// a refused band step, a trim at its limit, no lock within 40 us, or vhi and vlo set together.
 module ambraq_logic (
   input  logic        refclk,
   input  logic        presetn,
@@ -43,6 +44,7 @@ module ambraq_logic (
 
   localparam int         WIDTH          = 10;
   localparam logic [7:0] ACQUIRE_CYCLES = 8'd250;
+  localparam logic [4:0] BOTH_PERSIST   = 5'd16;
 
   logic [WIDTH-1:0] gray, count;
   logic             vhi_q, vlo_q;
@@ -53,7 +55,9 @@ module ambraq_logic (
   logic             search_start, search_done;
   logic [3:0]       search_band, drift_band;
   logic [WIDTH-1:0] count_chosen, count_other;
-  logic             refused, drift_failed, drift_enable;
+  logic             refused, drift_failed, drift_enable, timed_out;
+  logic [4:0]       both_cycles;
+  logic             both_failed;
   logic [7:0]       acquire_left;
   logic [7:0]       slips;
 
@@ -87,8 +91,8 @@ module ambraq_logic (
     end
 
   ambraq_sequencer sequencer (
-    .refclk, .presetn, .restart, .search_done, .phase, .bias_en, .vc_preset, .cp_en,
-    .fast(fast_sequencer), .search_start
+    .refclk, .presetn, .restart, .search_done, .locked, .phase, .bias_en, .vc_preset, .cp_en,
+    .fast(fast_sequencer), .search_start, .timed_out
   );
 
   ambraq_band_search #(.WIDTH(WIDTH)) band_search (
@@ -135,6 +139,21 @@ module ambraq_logic (
     else if (search_start) drift_failed <= 1'b0;
     else if (refused)      drift_failed <= 1'b1;
 
+  // A broken comparator or a railed ladder shows as vhi and vlo set together. Once the bias has
+  // settled, 16 such cycles in a row are flagged until the next search.
+  always_ff @(posedge refclk or negedge presetn)
+    if (!presetn) begin
+      both_cycles <= '0;
+      both_failed <= 1'b0;
+    end else if (search_start) begin
+      both_cycles <= '0;
+      both_failed <= 1'b0;
+    end else if ((vc_preset || cp_en) && vhi_q && vlo_q) begin
+      if (both_cycles == BOTH_PERSIST - 1'b1) both_failed <= 1'b1;
+      else                                    both_cycles <= both_cycles + 1'b1;
+    end else
+      both_cycles <= '0;
+
   ambraq_monitor #(.WIDTH(WIDTH)) monitor (
     .refclk, .presetn, .enable(monitor_enable), .restart(search_start), .ready, .count,
     .duty_hi(duty_hi_q), .duty_mask, .tap_cycles, .limit_low, .limit_high, .clear(monitor_clear),
@@ -153,7 +172,7 @@ module ambraq_logic (
 
   assign band     = band_force ? band_value : cp_en ? drift_band : search_band;
   assign fast     = fast_sequencer || fast_drift;
-  assign cal_fail = drift_failed || (|trim_limit);
+  assign cal_fail = drift_failed || (|trim_limit) || timed_out || both_failed;
   assign ready    = locked && (trim_force || &trim_done);
 
 endmodule

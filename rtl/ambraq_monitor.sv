@@ -3,8 +3,10 @@
 // Self-test monitor. Once enabled and ready, it counts the divided clock over gates of 256
 // reference cycles and flags a count outside the window [limit_low, limit_high]. At the start
 // of every gate it also sets the duty detectors to the 51.5% tap and then to the 48.5% tap for
-// tap_cycles each, and flags a phase that reads above the first or below the second. Flags are
-// sticky until cleared, and the window and tap length are taken at each gate start.
+// tap_cycles each, and flags a phase that reads above the first or below the second. A gate
+// takes duty readings only if ready holds from its start, because a trim search drives trial
+// codes while ready is low. Flags are sticky until cleared, and the window and tap length are
+// taken at each gate start.
 module ambraq_monitor #(
   parameter int WIDTH = 10
 ) (
@@ -53,22 +55,27 @@ module ambraq_monitor #(
   logic [5:0]       tap_used, tap_next;
   logic [7:0]       read_high, read_low;
   logic [2:0]       release_left;
-  logic             high_tap, low_tap, gate_end;
+  logic             high_tap, low_tap, gate_end, duty_armed, duty_on, clock;
   logic             set_freq_low, set_freq_high;
   logic [3:0]       set_above, set_below;
 
   assign tap_next  = (tap_cycles < MIN_TAP) ? MIN_TAP : tap_cycles;
-  assign high_tap  = running && cycle < {2'd0, tap_used};
-  assign low_tap   = running && !high_tap && cycle < {1'b0, tap_used, 1'b0};
+  assign duty_on   = running && duty_armed && ready;
+  assign high_tap  = duty_on && cycle < {2'd0, tap_used};
+  assign low_tap   = duty_on && !high_tap && cycle < {1'b0, tap_used, 1'b0};
   assign read_high = {2'd0, tap_used} + READ_AFTER;
   assign read_low  = {1'b0, tap_used, 1'b0} + READ_AFTER;
   assign gate_end  = running && cycle == GATE_END;
   assign measured  = count - count_start;
 
+  // Clocked only while enabled, running, clearing or releasing a tap
+  ambraq_clock_gate gate (.clock(refclk), .enable(enable || running || clear || hold), .gated(clock));
+
   // gate and taps
-  always_ff @(posedge refclk or negedge presetn)
+  always_ff @(posedge clock or negedge presetn)
     if (!presetn) begin
       running      <= 1'b0;
+      duty_armed   <= 1'b0;
       cycle        <= '0;
       count_start  <= '0;
       low_used     <= '0;
@@ -83,11 +90,14 @@ module ambraq_monitor #(
       else if (ready)         running <= 1'b1;
 
       if (!running || gate_end) begin
+        duty_armed  <= 1'b1;
         count_start <= count;
         low_used    <= limit_low;
         high_used   <= limit_high;
         tap_used    <= tap_next;
-      end
+      end else if (!ready)
+        duty_armed <= 1'b0;
+
       if (gate_end) gate_count <= measured;
       cycle <= running ? cycle + 1'b1 : '0;
 
@@ -102,11 +112,11 @@ module ambraq_monitor #(
   // checks against the window and the taps
   assign set_freq_low  = gate_end && measured < low_used;
   assign set_freq_high = gate_end && measured > high_used;
-  assign set_above     = (running && cycle == read_high) ? duty_mask & duty_hi : '0;
-  assign set_below     = (running && cycle == read_low) ? duty_mask & ~duty_hi : '0;
+  assign set_above     = (duty_on && cycle == read_high) ? duty_mask & duty_hi : '0;
+  assign set_below     = (duty_on && cycle == read_low) ? duty_mask & ~duty_hi : '0;
 
   // A flag raised in the cycle of a clear wins, so no reading is lost to it.
-  always_ff @(posedge refclk or negedge presetn)
+  always_ff @(posedge clock or negedge presetn)
     if (!presetn) begin
       freq_low   <= 1'b0;
       freq_high  <= 1'b0;

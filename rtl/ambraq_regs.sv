@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
-// APB register block. pready is always high, so every access takes two cycles. The Icp table is
-// reached through an index register, and the self-test monitor has its words from 0x24.
+// APB register block. pready is always high, so every access takes two cycles. Settings are
+// clocked only when they are written. Icp comes from a constant table of band and ratio unless
+// the ICP register overrides it, and the self-test monitor has its words from 0x24.
 module ambraq_regs (
   input  logic        refclk,
   input  logic        presetn,
@@ -60,8 +61,7 @@ module ambraq_regs (
   localparam logic [5:0] CONTROL    = 6'h00;
   localparam logic [5:0] RATIO      = 6'h04;
   localparam logic [5:0] STATUS     = 6'h08;
-  localparam logic [5:0] ICP_INDEX  = 6'h0C;
-  localparam logic [5:0] ICP_DATA   = 6'h10;
+  localparam logic [5:0] ICP        = 6'h0C;
   localparam logic [5:0] TRIM       = 6'h14;
   localparam logic [5:0] TRIM_FORCE = 6'h18;
   localparam logic [5:0] TIMING     = 6'h1C;
@@ -74,13 +74,14 @@ module ambraq_regs (
   localparam logic [9:0] LIMIT_LOW_RESET  = 10'd254;
   localparam logic [9:0] LIMIT_HIGH_RESET = 10'd258;
 
-  logic       write;
-  logic       ratio_loaded;
-  logic [1:0] ratio_stored, ratio_written;
-  logic [5:0] icp_index;
-  logic [5:0] icp_entries [0:47];
-  logic [5:0] entry;
+  logic        write;
+  logic        ratio_loaded;
+  logic [1:0]  ratio_stored, ratio_written;
+  logic        icp_override;
+  logic [5:0]  icp_code, icp_default;
   logic [31:0] trim_word, trim_forced_word;
+  logic        control_clock, ratio_clock, icp_clock, trim_clock, timing_clock, monitor_clock,
+               window_clock;
 
   assign pready = 1'b1;
   assign write  = psel && penable && pwrite;
@@ -95,81 +96,95 @@ module ambraq_regs (
   assign ratio         = ratio_loaded ? ratio_stored : legal_ratio(ratio_pin);
   assign ratio_written = legal_ratio(pwdata[1:0]);
 
-  // control, ratio and settings
+  // pulses
   always_ff @(posedge refclk or negedge presetn)
     if (!presetn) begin
-      restart        <= 1'b0;
-      lol_clear      <= 1'b0;
-      band_force     <= 1'b0;
-      band_value     <= '0;
-      trim_force     <= 1'b0;
-      drift_hold     <= 1'b0;
-      trims_forced   <= '0;
-      ratio_loaded   <= 1'b0;
-      ratio_stored   <= '0;
-      icp_index      <= '0;
-      duty_settle    <= 8'd32;
-      track_time     <= 12'd1000;
-      monitor_enable <= 1'b0;
-      monitor_clear  <= 1'b0;
-      duty_mask      <= 4'hF;
-      tap_cycles     <= 6'd8;
-      limit_low      <= LIMIT_LOW_RESET;
-      limit_high     <= LIMIT_HIGH_RESET;
-    end else begin
       restart       <= 1'b0;
       lol_clear     <= 1'b0;
       monitor_clear <= 1'b0;
-
-      if (!ratio_loaded) begin
-        ratio_stored <= legal_ratio(ratio_pin);
-        ratio_loaded <= 1'b1;
-      end
-
-      if (write)
-        case (paddr)
-          CONTROL: begin
-            restart    <= pwdata[0];
-            lol_clear  <= pwdata[1];
-            band_force <= pwdata[2];
-            trim_force <= pwdata[3];
-            drift_hold <= pwdata[4];
-            band_value <= pwdata[11:8];
-          end
-          RATIO: begin
-            ratio_stored <= ratio_written;
-            ratio_loaded <= 1'b1;
-            restart      <= 1'b1;
-          end
-          ICP_INDEX:  icp_index <= pwdata[5:0];
-          TRIM_FORCE: trims_forced <= {pwdata[29:24], pwdata[21:16], pwdata[13:8], pwdata[5:0]};
-          TIMING: begin
-            duty_settle <= pwdata[7:0];
-            track_time  <= pwdata[19:8];
-          end
-          MONITOR: begin
-            monitor_enable <= pwdata[0];
-            monitor_clear  <= pwdata[1];
-            duty_mask      <= pwdata[7:4];
-            tap_cycles     <= pwdata[13:8];
-          end
-          MON_WINDOW: begin
-            limit_low  <= pwdata[9:0];
-            limit_high <= pwdata[25:16];
-          end
-          default: ;
-        endcase
+    end else begin
+      restart       <= write && (paddr == CONTROL ? pwdata[0] : paddr == RATIO);
+      lol_clear     <= write && paddr == CONTROL && pwdata[1];
+      monitor_clear <= write && paddr == MONITOR && pwdata[1];
     end
 
-  // Icp table, band * 3 + ratio
-  always_ff @(posedge refclk or negedge presetn)
-    if (!presetn) begin
-      for (int i = 0; i < 48; i++) icp_entries[i] <= icp_table(i);
-    end else if (write && paddr == ICP_DATA && icp_index < 6'd48)
-      icp_entries[icp_index] <= pwdata[5:0];
+  // Settings are clocked only on their own write, through one clock gate a register.
+  ambraq_clock_gate control_gate (.clock(refclk), .enable(write && paddr == CONTROL), .gated(control_clock));
+  ambraq_clock_gate ratio_gate (.clock(refclk), .enable(write && paddr == RATIO || !ratio_loaded),
+                                .gated(ratio_clock));
+  ambraq_clock_gate icp_gate (.clock(refclk), .enable(write && paddr == ICP), .gated(icp_clock));
+  ambraq_clock_gate trim_gate (.clock(refclk), .enable(write && paddr == TRIM_FORCE), .gated(trim_clock));
+  ambraq_clock_gate timing_gate (.clock(refclk), .enable(write && paddr == TIMING), .gated(timing_clock));
+  ambraq_clock_gate monitor_gate (.clock(refclk), .enable(write && paddr == MONITOR), .gated(monitor_clock));
+  ambraq_clock_gate window_gate (.clock(refclk), .enable(write && paddr == MON_WINDOW), .gated(window_clock));
 
-  assign icp   = icp_entries[{2'd0, band} * 6'd3 + {4'd0, ratio}];
-  assign entry = (icp_index < 6'd48) ? icp_entries[icp_index] : '0;
+  always_ff @(posedge control_clock or negedge presetn)
+    if (!presetn) begin
+      band_force <= 1'b0;
+      trim_force <= 1'b0;
+      drift_hold <= 1'b0;
+      band_value <= '0;
+    end else begin
+      band_force <= pwdata[2];
+      trim_force <= pwdata[3];
+      drift_hold <= pwdata[4];
+      band_value <= pwdata[11:8];
+    end
+
+  always_ff @(posedge ratio_clock or negedge presetn)
+    if (!presetn) begin
+      ratio_loaded <= 1'b0;
+      ratio_stored <= '0;
+    end else begin
+      ratio_loaded <= 1'b1;
+      ratio_stored <= (write && paddr == RATIO) ? ratio_written : legal_ratio(ratio_pin);
+    end
+
+  always_ff @(posedge icp_clock or negedge presetn)
+    if (!presetn) begin
+      icp_override <= 1'b0;
+      icp_code     <= '0;
+    end else begin
+      icp_override <= pwdata[8];
+      icp_code     <= pwdata[5:0];
+    end
+
+  always_ff @(posedge trim_clock or negedge presetn)
+    if (!presetn) trims_forced <= '0;
+    else          trims_forced <= {pwdata[29:24], pwdata[21:16], pwdata[13:8], pwdata[5:0]};
+
+  always_ff @(posedge timing_clock or negedge presetn)
+    if (!presetn) begin
+      duty_settle <= 8'd32;
+      track_time  <= 12'd1000;
+    end else begin
+      duty_settle <= pwdata[7:0];
+      track_time  <= pwdata[19:8];
+    end
+
+  always_ff @(posedge monitor_clock or negedge presetn)
+    if (!presetn) begin
+      monitor_enable <= 1'b0;
+      duty_mask      <= 4'hF;
+      tap_cycles     <= 6'd8;
+    end else begin
+      monitor_enable <= pwdata[0];
+      duty_mask      <= pwdata[7:4];
+      tap_cycles     <= pwdata[13:8];
+    end
+
+  always_ff @(posedge window_clock or negedge presetn)
+    if (!presetn) begin
+      limit_low  <= LIMIT_LOW_RESET;
+      limit_high <= LIMIT_HIGH_RESET;
+    end else begin
+      limit_low  <= pwdata[9:0];
+      limit_high <= pwdata[25:16];
+    end
+
+  // Icp from the constant table at band * 3 + ratio, unless overridden
+  assign icp_default = icp_table({28'd0, band} * 3 + {30'd0, ratio});
+  assign icp         = icp_override ? icp_code : icp_default;
 
   // read back, one byte a trim
   assign trim_word        = {2'd0, trims[23:18], 2'd0, trims[17:12], 2'd0, trims[11:6], 2'd0, trims[5:0]};
@@ -184,8 +199,7 @@ module ambraq_regs (
         RATIO:      prdata = {30'd0, ratio};
         STATUS:     prdata = {8'd0, slips, 2'd0, phase, 1'b0, trims_done, cp_en, track, band,
                               cal_fail, ready, lol, locked};
-        ICP_INDEX:  prdata = {26'd0, icp_index};
-        ICP_DATA:   prdata = {26'd0, entry};
+        ICP:        prdata = {10'd0, icp, 7'd0, icp_override, 2'd0, icp_code};
         TRIM:       prdata = trim_word;
         TRIM_FORCE: prdata = trim_forced_word;
         TIMING:     prdata = {12'd0, track_time, duty_settle};

@@ -21,7 +21,9 @@ module logic_case #(
 
   localparam int SEARCH = 0, DRIFT = 1, TRIM = 2, SHORT = 3, VHI_BAND0 = 4, RATIO_WRITE = 5,
                  JITTER = 6, TRIM_RANGE = 7, MONITOR_IN = 8, MONITOR_FAST = 9, MONITOR_SLOW = 10,
-                 MONITOR_DUTY_HIGH = 11, MONITOR_DUTY_LOW = 12, MONITOR_WRITE = 13;
+                 MONITOR_DUTY_HIGH = 11, MONITOR_DUTY_LOW = 12, MONITOR_WRITE = 13, BOTH_RESET = 14,
+                 BOTH_LOCK = 15, NO_LOCK = 16, TRIM_RELEASE = 17;
+  localparam bit  MONITOR_CASE = (KIND >= MONITOR_IN && KIND <= MONITOR_WRITE) || KIND == TRIM_RELEASE;
   localparam real PI = 3.14159265358979;
 
   // Plant at vmid and 27 C: the model's tt values of RL, C0 and CU, and its varactor slope,
@@ -59,14 +61,22 @@ module logic_case #(
   logic [1:0]  ratio;
   logic [5:0]  icp, trim0, trim1, trim2, trim3;
   logic        locked, lol, ready, cal_fail, mon_flag;
+  logic        vhi_seen, vlo_seen, force_high = 1'b0, force_low = 1'b0;
+  logic [5:0]  icp_model;
   real         temperature = 27.0;
   real         vctrl, vc1, phase_error_ps;
 
   always @(refclk) clk <= #(REF_DELAY_PS) refclk;
 
+  // The bench can set either comparator on top of the model's, and the no-lock case gives the
+  // model's cp a code of 0, so it delivers no charge.
+  assign vhi_seen  = vhi || force_high;
+  assign vlo_seen  = vlo || force_low;
+  assign icp_model = (KIND == NO_LOCK) ? 6'd0 : icp;
+
   ambraq_logic dut (
     .refclk(clk), .presetn, .ratio_pin(RATIO_PIN), .psel, .penable, .pwrite, .paddr, .pwdata,
-    .prdata, .pready, .div, .vhi, .vlo, .duty_hi, .band, .track, .fast, .ratio, .icp, .cp_en,
+    .prdata, .pready, .div, .vhi(vhi_seen), .vlo(vlo_seen), .duty_hi, .band, .track, .fast, .ratio, .icp, .cp_en,
     .vc_preset, .bias_en, .trim0, .trim1, .trim2, .trim3, .dsel_hi, .dsel_lo, .locked, .lol,
     .ready, .cal_fail, .mon_flag
   );
@@ -86,7 +96,7 @@ module logic_case #(
     .REF_JITTER_PS(JITTER_PS), .DUTY0_PCT(DUTY0_PCT), .DUTY90_PCT(DUTY90_PCT),
     .DUTY180_PCT(DUTY180_PCT), .DUTY270_PCT(DUTY270_PCT)
   ) model (
-    .refclk, .temperature, .band, .track, .fast, .ratio, .icp, .cp_en, .vc_preset, .bias_en,
+    .refclk, .temperature, .band, .track, .fast, .ratio, .icp(icp_model), .cp_en, .vc_preset, .bias_en,
     .trim0, .trim1, .trim2, .trim3, .dsel_hi, .dsel_lo, .div, .vhi, .vlo, .duty_hi, .ph0,
     .vctrl, .vc1, .phase_error_ps
   );
@@ -231,21 +241,23 @@ module logic_case #(
 
   // A trim step on a reading that a tap could have moved is counted. Here a decision uses the
   // tap selected two cycles before (three on the chip), and we look four back to cover the
-  // tap's settling as well.
+  // tap's settling as well. A restart returns the trims to mid-range, which is no step.
   int   high_tap_cycles = 0, low_tap_cycles = 0, both_tap_cycles = 0;
   int   trim_steps = 0, held_steps_missed = 0, flag_cycles = 0;
   logic [3:0]  tap_history = '0;
   logic [23:0] last_trims = '0;
+  logic        last_start = 1'b0;
   always @(negedge clk) begin
     if (dsel_hi) high_tap_cycles++;
     if (dsel_lo) low_tap_cycles++;
     if (dsel_hi && dsel_lo) both_tap_cycles++;
     if (mon_flag) flag_cycles++;
-    if (dut.trims_searched != last_trims) begin
+    if (dut.trims_searched != last_trims && !last_start) begin
       trim_steps++;
       if (|tap_history) held_steps_missed++;
     end
     last_trims  = dut.trims_searched;
+    last_start  = dut.search_start;
     tap_history = {tap_history[2:0], dsel_hi || dsel_lo};
   end
 
@@ -443,6 +455,139 @@ module logic_case #(
     monitor_status(1'b0, 1'b1, 4'h0, 4'h0, "gate after the write of 240 to 253", count);
   endtask
 
+
+  // comparators and lock timeout
+
+  localparam int  BOTH_PERSIST = 16;
+  localparam real TIMEOUT_US   = 40.0;
+
+  // Both comparators are held set from reset: search still runs, lock never comes, and cal_fail
+  // follows within the persistence of the vhi and vlo check after the bias wait.
+  task automatic both_from_reset();
+    realtime raised;
+    raised = 0.0;
+    while ($realtime - released < 60.0e6) begin
+      @(posedge clk);
+      if (cal_fail && raised == 0.0) raised = $realtime;
+      check(!locked, "locked with vhi and vlo both set");
+      if (!locked && raised != 0.0) check(cal_fail, "cal_fail fell with vhi and vlo still set");
+      if (locked || (raised != 0.0 && !cal_fail)) break;
+    end
+    $display("logic: %s: cal_fail %.2f us after reset, band %0d", NAME, (raised - released) * 1.0e-6,
+             band);
+    check(raised != 0.0 && raised - released < 2.0e6,
+          $sformatf("cal_fail not set within 2 us of reset (at %.2f us)", (raised - released) * 1.0e-6));
+  endtask
+
+  // In lock, both set for fewer cycles than the persistence pass, then 20 cycles set cal_fail with
+  // the band and the tracking unit untouched, until a restart clears it and the loop locks again.
+  task automatic both_in_lock();
+    logic [3:0] band_before;
+    logic       track_before;
+    int         steps_before;
+    search_and_lock(RATIO_PIN, released, "search");
+    cycles(200);
+    band_before  = band;
+    track_before = track;
+    steps_before = band_steps;
+    @(negedge clk) begin force_high = 1'b1; force_low = 1'b1; end
+    cycles(BOTH_PERSIST - 4);
+    @(negedge clk) begin force_high = 1'b0; force_low = 1'b0; end
+    cycles(50);
+    check(!cal_fail, $sformatf("cal_fail after vhi and vlo set together for %0d cycles", BOTH_PERSIST - 4));
+    @(negedge clk) begin force_high = 1'b1; force_low = 1'b1; end
+    cycles(BOTH_PERSIST + 4);
+    check(cal_fail, $sformatf("cal_fail not set after vhi and vlo set together for %0d cycles",
+                              BOTH_PERSIST + 4));
+    @(negedge clk) begin force_high = 1'b0; force_low = 1'b0; end
+    cycles(100);
+    check(cal_fail, "cal_fail cleared without a restart");
+    check(band == band_before && track == track_before && band_steps == steps_before,
+          $sformatf("band %0d and track %b after vhi and vlo set together, %0d and %b before", band,
+                    track, band_before, track_before));
+    apb_write(6'h00, 32'h1);
+    cycles(4);
+    check(!cal_fail, "cal_fail still set after a restart");
+    search_and_lock(RATIO_PIN, $realtime, "after the restart");
+    check(!cal_fail, "cal_fail set after the restart");
+  endtask
+
+  // A cp that delivers no charge leaves the ring at its band's vmid frequency, 3.4% off the
+  // target in the half-step plant, so lock never comes and vhi and vlo stay low. Only the lock
+  // timeout can raise cal_fail, 40 us after reset.
+  task automatic never_locks();
+    realtime raised;
+    int window_flags;
+    raised = 0.0;
+    window_flags = 0;
+    while ($realtime - released < 60.0e6) begin
+      @(posedge clk);
+      if (cp_en && (vhi || vlo)) window_flags++;
+      if (cal_fail && raised == 0.0) raised = $realtime;
+      if (raised != 0.0) check(cal_fail, "cal_fail fell after the lock timeout");
+      check(!locked, "locked with a cp that delivers no charge");
+      if (locked || (raised != 0.0 && !cal_fail)) break;
+    end
+    $display("logic: %s: cal_fail %.3f us after reset, band %0d, vctrl %.3f V, %0d slips, %0d cycles of vhi or vlo in the loop",
+             NAME, (raised - released) * 1.0e-6, band, vctrl, checks.slip_events, window_flags);
+    check(raised != 0.0 && raised - released > (TIMEOUT_US - 0.1) * 1.0e6
+          && raised - released < (TIMEOUT_US + 0.1) * 1.0e6,
+          $sformatf("cal_fail at %.3f us, not at the %.0f us lock timeout", (raised - released) * 1.0e-6,
+                    TIMEOUT_US));
+    check(window_flags == 0, $sformatf("vhi or vlo set in %0d cycles with the cp enabled", window_flags));
+    check(!lol, "lol set without a lock");
+  endtask
+
+  // Trims forced from reset, the monitor on, then trim_force released in lock at 32 points of the
+  // monitor's gate, 8 cycles apart. Each release starts a trim search with ready low, and no flag
+  // may follow. A restart before each point makes the search start afresh.
+  localparam int RELEASE_POINTS = 32;
+
+  // The tap registers follow ready one cycle late.
+  int   tap_cycles_unready = 0, stopped_cycles = 0;
+  logic ready_before = 1'b0;
+  always @(negedge clk) begin
+    if (KIND == TRIM_RELEASE && dut.monitor_enable && !ready && cp_en) begin
+      if ((dsel_hi || dsel_lo) && !ready_before) tap_cycles_unready++;
+      if (!dut.monitor.running && locked) stopped_cycles++;
+    end
+    ready_before = ready;
+  end
+
+  task automatic release_points();
+    logic [31:0] word;
+    int count, release_cycle [RELEASE_POINTS];
+    real lock_us;
+    realtime start;
+    apb_write(6'h00, 32'h8);
+    monitor_control(4'hF, 1'b0);
+    for (int point = 0; point < RELEASE_POINTS; point++) begin
+      if (point > 0) apb_write(6'h00, 32'h9);
+      wait_lock(point > 0 ? $realtime : released, 20.0, lock_us);
+      check(lock_us >= 0.0, $sformatf("point %0d: no lock within 20 us", point));
+      if (lock_us < 0.0) return;
+      check(ready, $sformatf("point %0d: not ready in lock with the trims forced", point));
+      gate_end();
+      cycles(8 * point);
+      apb_write(6'h00, 32'h0);
+      release_cycle[point] = dut.monitor.cycle;
+      check(!ready, $sformatf("point %0d: ready still set after the release", point));
+      start = $realtime;
+      while (!ready && $realtime - start < 30.0e6) @(posedge clk);
+      check(ready, $sformatf("point %0d: trims not settled 30 us after the release", point));
+      repeat (2) gate_end();
+      monitor_status(1'b0, 1'b0, 4'h0, 4'h0, $sformatf("point %0d, released at gate cycle %0d", point,
+                                                        release_cycle[point]), count);
+      duty_checks($sformatf("point %0d", point));
+      check(!cal_fail && locked, $sformatf("point %0d: cal_fail %b, locked %b", point, cal_fail, locked));
+      if (mon_flag) monitor_control(4'hF, 1'b1);
+    end
+    $display("logic: %s: %0d releases at gate cycles %0d to %0d", NAME, RELEASE_POINTS, release_cycle[0],
+             release_cycle[RELEASE_POINTS - 1]);
+    check(tap_cycles_unready == 0, $sformatf("a tap selected in %0d cycles with ready low", tap_cycles_unready));
+    check(stopped_cycles == 0, $sformatf("the frequency gate stopped in %0d cycles with ready low", stopped_cycles));
+  endtask
+
   initial begin
     real lock_us;
     logic [31:0] word;
@@ -451,6 +596,10 @@ module logic_case #(
 
     finished = 1'b0;
     if (KIND == DRIFT) temperature = -40.0;
+    if (KIND == BOTH_RESET) begin
+      force_high = 1'b1;
+      force_low  = 1'b1;
+    end
     #1000 presetn = 1'b0;
     #100000 presetn = 1'b1;
     released = $realtime;
@@ -537,24 +686,34 @@ module logic_case #(
       end
 
       RATIO_WRITE: begin
+        logic [5:0] table_icp;
         search_and_lock(RATIO_PIN, released, "first lock");
         cycles(200);
 
-        // status and an Icp entry written in lock
+        // status and the Icp override in lock
         apb_read(6'h08, word);
         check(word[0] && word[7:4] == band, $sformatf("STATUS reads %h in lock, band %0d", word, band));
-        apb_write(6'h0C, 32'(band * 3 + ratio));
-        apb_write(6'h10, 32'd34);
+        table_icp = icp;
+        apb_read(6'h0C, word);
+        check(word == {10'd0, table_icp, 16'd0}, $sformatf("ICP reads %h in lock, icp %0d", word, icp));
+        apb_write(6'h0C, 32'h0000_0122);
         cycles(2);
-        check(icp == 6'd34, $sformatf("icp %0d after writing 34 to its table entry", icp));
-        apb_read(6'h10, word);
-        check(word[5:0] == 6'd34, "Icp table entry does not read back 34");
-        hold_lock(200, "after the Icp write");
+        check(icp == 6'd34, $sformatf("icp %0d with an override of 34", icp));
+        apb_read(6'h0C, word);
+        check(word == {10'd0, 6'd34, 7'd0, 1'b1, 2'd0, 6'd34}, $sformatf("ICP reads %h with the override", word));
+        hold_lock(200, "after the Icp override");
+        apb_write(6'h0C, 32'h0000_0022);
+        cycles(2);
+        check(icp == table_icp, $sformatf("icp %0d with the override off, table code %0d", icp, table_icp));
         apb_write(6'h04, 32'd2);
         cycles(4);
         check(!locked, "lock held after a ratio write");
         check(vc_preset && !cp_en, "band search not restarted by a ratio write");
         check(ratio == 2'd2, $sformatf("ratio %0d after writing 2", ratio));
+        cycles(100);
+        apb_read(6'h08, word);
+        check(word[23:16] == 8'd0 && !word[9],
+              $sformatf("STATUS reads %h in band search, slip count %0d", word, word[23:16]));
         search_and_lock(2'd2, $realtime, "after the ratio write");
         apb_read(6'h04, word);
         check(word[1:0] == 2'd2, "RATIO register does not read back 2");
@@ -589,10 +748,18 @@ module logic_case #(
         if (ok) monitor_write();
       end
 
+      BOTH_RESET: both_from_reset();
+
+      BOTH_LOCK: both_in_lock();
+
+      NO_LOCK: never_locks();
+
+      TRIM_RELEASE: release_points();
+
       default: check(1'b0, "unknown case");
     endcase
 
-    if (KIND >= MONITOR_IN) begin
+    if (MONITOR_CASE) begin
       check(held_steps_missed == 0,
             $sformatf("%0d trim steps on a reading taken at a monitor tap", held_steps_missed));
       check(both_tap_cycles == 0, $sformatf("both taps selected in %0d cycles", both_tap_cycles));

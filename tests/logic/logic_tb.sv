@@ -8,9 +8,10 @@ module logic_tb;
 
   localparam int SEARCH = 0, DRIFT = 1, TRIM = 2, SHORT = 3, VHI_BAND0 = 4, RATIO_WRITE = 5,
                  JITTER = 6, TRIM_RANGE = 7, MONITOR_IN = 8, MONITOR_FAST = 9, MONITOR_SLOW = 10,
-                 MONITOR_DUTY_HIGH = 11, MONITOR_DUTY_LOW = 12, MONITOR_WRITE = 13;
+                 MONITOR_DUTY_HIGH = 11, MONITOR_DUTY_LOW = 12, MONITOR_WRITE = 13, BOTH_RESET = 14,
+                 BOTH_LOCK = 15, NO_LOCK = 16, TRIM_RELEASE = 17;
   localparam int SHORT_PLANT = 1, BAND0 = 2, HALF = 3;
-  localparam int CASES = 17, FIRST_MONITOR = 11;
+  localparam int CASES = 21, FIRST_MONITOR = 14;
 
   logic refclk = 1'b0;
   always #10000 refclk = !refclk;
@@ -36,21 +37,30 @@ module logic_tb;
                ratio_write (refclk, failures[9], finished[9]);
   logic_case #(.NAME("jitter"), .KIND(JITTER), .RATIO_PIN(2'b01), .JITTER_PS(30.0))
                jitter (refclk, failures[10], finished[10]);
+  logic_case #(.NAME("both_reset"), .KIND(BOTH_RESET), .RATIO_PIN(2'b01))
+               both_reset (refclk, failures[11], finished[11]);
+  logic_case #(.NAME("both_lock"), .KIND(BOTH_LOCK), .RATIO_PIN(2'b10))
+               both_lock (refclk, failures[12], finished[12]);
+  logic_case #(.NAME("no_lock"), .KIND(NO_LOCK), .RATIO_PIN(2'b01), .PLANT(HALF))
+               no_lock (refclk, failures[13], finished[13]);
 
   // self-test monitor
   logic_case #(.NAME("monitor_in_window"), .KIND(MONITOR_IN), .RATIO_PIN(2'b01), .DUTY0_PCT(1.3),
                .DUTY90_PCT(-2.0), .DUTY180_PCT(0.5), .DUTY270_PCT(-0.25))
-               monitor_in_window (refclk, failures[11], finished[11]);
+               monitor_in_window (refclk, failures[14], finished[14]);
   logic_case #(.NAME("monitor_fast"), .KIND(MONITOR_FAST), .RATIO_PIN(2'b01))
-               monitor_fast (refclk, failures[12], finished[12]);
+               monitor_fast (refclk, failures[15], finished[15]);
   logic_case #(.NAME("monitor_slow"), .KIND(MONITOR_SLOW), .RATIO_PIN(2'b10))
-               monitor_slow (refclk, failures[13], finished[13]);
+               monitor_slow (refclk, failures[16], finished[16]);
   logic_case #(.NAME("monitor_duty_high"), .KIND(MONITOR_DUTY_HIGH), .RATIO_PIN(2'b01))
-               monitor_duty_high (refclk, failures[14], finished[14]);
+               monitor_duty_high (refclk, failures[17], finished[17]);
   logic_case #(.NAME("monitor_duty_low"), .KIND(MONITOR_DUTY_LOW), .RATIO_PIN(2'b00))
-               monitor_duty_low (refclk, failures[15], finished[15]);
+               monitor_duty_low (refclk, failures[18], finished[18]);
   logic_case #(.NAME("monitor_write"), .KIND(MONITOR_WRITE), .RATIO_PIN(2'b01))
-               monitor_write (refclk, failures[16], finished[16]);
+               monitor_write (refclk, failures[19], finished[19]);
+  logic_case #(.NAME("trim_release"), .KIND(TRIM_RELEASE), .RATIO_PIN(2'b01), .DUTY0_PCT(1.3),
+               .DUTY90_PCT(-1.0), .DUTY180_PCT(0.5), .DUTY270_PCT(-0.25))
+               trim_release (refclk, failures[20], finished[20]);
 
   initial begin
     int total, monitor_total, done;
