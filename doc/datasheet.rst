@@ -123,16 +123,17 @@ high, so an access takes its setup and access cycles. Bits not listed read as 0.
      - RO
      - [0] locked, [1] lol, [2] ready, [3] cal_fail, [7:4] band, [8] track, [9] cp_en, [10] trims
        done, [13:12] sequencer phase (0 reset, 1 bias, 2 search, 3 loop), [23:16] slip count since
-       cp enable, two's complement
+       cp enable, two's complement, 0 while the cp is off
    * - 0x0C
-     - ICP_INDEX
+     - ICP
      - RW
-     - [5:0] entry of the Icp table, band x 3 + ratio (0)
+     - [5:0] override code (0); [8] override (0), drive the cp with the override code at every
+       band and ratio instead of the constant table of ``rtl/icp_table.svh``; [21:16] code that
+       drives the cp now, read only
    * - 0x10
-     - ICP_DATA
-     - RW
-     - [5:0] Icp code of that entry (from ``rtl/icp_table.svh``); an index of 48 or more reads 0
-       and ignores writes
+     - reserved
+     - RO
+     - reads 0
    * - 0x14
      - TRIM
      - RO

@@ -799,3 +799,42 @@ CI over 200 CPU minutes (CI, every corner)
      its step took 491 s against 371 s, since it met one antenna violation after routing and
      routed again; the adjustment's whole run took 477 s against 517 s, with the machine under
      different loads.
+
+Logic
+-----
+
+No flag for a loop that never locks (logic bench, no_lock and both_reset)
+   With ``vhi`` and ``vlo`` both set, or with a loop that never reached a refused band step, the
+   logic neither locked nor raised a flag, because nothing timed the lock and drift tracking took
+   the two comparators together as no need. The sequencer now sets ``cal_fail`` when no lock is
+   declared within 2000 cycles (40 us) of reset or of a restart, and 16 cycles of ``vhi`` with
+   ``vlo`` set it too. A dead cp now raises ``cal_fail`` 40.009 us after reset, and both
+   comparators held from reset raise it after 1.37 us (``signoff sim signoff/ambraq.toml logic
+   --corner tt``).
+
+Unknown vhi counted as a step (logic bench, unknown-level case in Icarus)
+   An X on ``vhi`` failed the drift logic's test for no need and fell through to the branches that
+   count and step, so band, track and icp went unknown until the next search. In a copy with that
+   drift logic the unknown-level case read band ``xxx0`` and track X, with 3 failed checks. The
+   counting branch is now taken only on a known need, and an X fails both tests, so the state
+   holds.
+
+Monitor read the trims' trial codes (logic bench, trim_release)
+   Releasing ``trim_force`` in lock starts a trim search with ``ready`` low, and the monitor, once
+   running, went on selecting and reading its taps. A trial code held over the next gate's taps
+   was flagged and stayed flagged after the search ended with correct trims: in a copy with that
+   monitor the case flagged the releases at gate cycles 194 to 218, 4 of its 32 points
+   (``monitor_failures = 9``). A gate now takes duty readings only if ``ready`` is set at its
+   start and stays set, and its frequency gate runs on.
+
+Logic power over its budget (flow, typical)
+   All 748 flip-flops were clocked every reference cycle. The Icp table held 288 of them and the
+   settings about 90, though they change only on an APB write, and band search and the monitor
+   hold theirs idle in lock. The Icp table is now a constant table of band and ratio with one
+   override register, each register is clocked through the kit's ``sg13g2_lgcp_1`` only on its
+   own write, and band search, the sequencer and the monitor have clock gates of their own. The
+   routed logic now has 480 flip-flops and 10 clock gates in 55399 um2 (86558 before) and takes
+   1.755 mW at typical (4.227 before), with 0 violations, setup slack 0.451 ns at slow and hold
+   slack 0.109 ns at fast (``signoff sim signoff/ambraq.toml flow --corner tt``). Setup slack fell
+   from 0.774 ns because the half-cycle STATUS path now starts about 1 ns late, behind the delay
+   buffers that balance the free tree against the gated ones.

@@ -5,8 +5,9 @@ The logic runs entirely on the 50 MHz reference, which is also the APB clock. It
 finds the bank code, closes the loop, watches it for lock and slips, keeps vctrl inside its window
 as the die drifts, and trims the duty cycle of the four phases. When enabled, its self-test
 monitor then checks the frequency and the duty of the running PLL. Only one piece lives in another
-clock domain: a Gray counter clocked by the divided clock ``div``. The RTL is in ``rtl/``, one
-module a file, under the top ``ambraq_logic``.
+clock domain: a Gray counter clocked by the divided clock ``div``. Registers that change only on an
+APB write, and the blocks that idle in lock, are clocked through the kit's latch clock gate. The
+RTL is in ``rtl/``, one module a file, under the top ``ambraq_logic``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,9 @@ module a file, under the top ``ambraq_logic``.
    * - ``ambraq_monitor``
      - self-test monitor of the divided-clock count and of each phase's duty
    * - ``ambraq_regs``
-     - APB registers and the Icp table
+     - APB registers, and Icp from its constant table or the override
+   * - ``ambraq_clock_gate``
+     - the kit's ``sg13g2_lgcp_1`` in synthesis, a latch and an AND in simulation
 
 Start-up and band search
 ------------------------
@@ -54,8 +57,8 @@ step. Every band change is followed by 8 cycles before the next count, for the r
 synchroniser.
 
 The whole search takes about 410 cycles (8.2 us). When it is done the band is handed to drift
-tracking, ``vc_preset`` falls and ``cp_en`` rises, and ``icp`` follows the Icp table entry of the
-band and ratio.
+tracking, ``vc_preset`` falls and ``cp_en`` rises, and ``icp`` follows the table code of the band
+and ratio (see Registers).
 
 Crossing from the divided clock
 -------------------------------
@@ -77,11 +80,20 @@ windows. A window is clean when the difference held exactly and neither ``vhi`` 
 set. ``locked`` rises at the end of the second clean window in a row. After that, any change of
 the difference (a single slip) sets ``lol`` and drops ``locked``, and the windows start again.
 ``lol`` stays set until it is cleared through CONTROL or by a restart. STATUS shows the slip count
-since cp enable.
+since cp enable, and reads 0 while the cp is off (bias wait and band search).
 
 A ratio write, or a write of the restart bit, clears ``locked`` and ``lol``, keeps the bias on and
 goes back to band search. The ratio register takes the value of the ``ratio_pin`` input on the
 first clock after reset, so the pin gives it its reset value without a pin-dependent reset.
+
+The sequencer also times the lock. A counter starts at reset and again at every restart, and if
+lock has not been declared with the cp enabled within 2000 cycles (40 us, twice the lock-time row),
+``cal_fail`` is set until the next restart. The loop locks in about 11 us, so by 40 us it has
+failed. For example, a cp that delivers no charge leaves the ring at its band's vmid frequency,
+up to half a band step off the target. The slip count then moves in every window and lock never
+comes, while vctrl sits at vmid, so neither comparator trips and no band step is ever refused.
+Only the timeout reports it. Lock seen in the cycle after a restart is the old lock, so the
+sequencer counts lock only with the cp enabled.
 
 Drift tracking
 --------------
@@ -101,6 +113,16 @@ bank changes by one LSB, and the total capacitance holds. The ramp then repeats.
 A step asked for past band 0 or 15 is refused, the band stays where it is, and ``cal_fail`` is set
 until the next search. That is the case of a ring that can't reach the target at all (DR6).
 
+The need is taken from known levels only. An unknown ``vhi`` or ``vlo`` in simulation fails both
+branch tests of the drift logic, so the state holds (the persistence count included) rather than
+being counted as a step toward an unknown band (DR38).
+
+No real vctrl can trip both comparators, so ``vhi`` and ``vlo`` set together mean a broken
+comparator or a railed ladder. Drift tracking takes the pair as no need, so the band and the
+tracking unit hold, and 16 such cycles in a row set ``cal_fail`` until the next search (DR37). The
+check starts with the preset at the end of the bias wait, because the comparators are not valid
+before their bias.
+
 Duty trim
 ---------
 
@@ -115,14 +137,42 @@ dither by one LSB about the detector's threshold. A trim that ends the search at
 
 ``ready`` is ``locked`` with every trim past its search (or the trims forced through APB).
 
+Calibration failure
+-------------------
+
+``cal_fail`` is the OR of four sticky causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 42 28
+
+   * - Cause
+     - Set when
+     - Cleared by
+   * - refused band step
+     - drift tracking asks for a band past 0 or 15
+     - the next search
+   * - trim at its limit
+     - a search ends at magnitude 31, or tracking asks past it
+     - the next search
+   * - lock timeout
+     - no lock 2000 cycles after reset or a restart
+     - a restart
+   * - comparators together
+     - ``vhi`` and ``vlo`` both set for 16 cycles, after the bias wait
+     - the next search
+
+A restart (the restart bit or a ratio write) always starts a search, so it clears every cause.
+
 Self-test monitor
 -----------------
 
 The monitor checks the running PLL against two windows and raises ``mon_flag`` when it leaves
-one. It is off after reset. Once it is enabled in MONITOR, it starts at the first ``ready``, so
-the duty search always sees the detectors at vdd/2. From then on it runs in gates of 256
-reference cycles (5.12 us) until it is disabled or band search restarts, and it goes on through a
-loss of lock, so that it still counts the ring whose frequency error broke the lock.
+one. It is off after reset. Once it is enabled in MONITOR, it starts at the first ``ready``. From
+then on it runs in gates of 256 reference cycles (5.12 us) until it is disabled or band search
+restarts. The frequency gate goes on through a loss of lock, so that it still counts the ring whose
+frequency error broke the lock. The duty checks run only in a gate that starts with ``ready`` set
+and keeps it (see Duty below).
 
 Frequency. Each gate takes the difference of the synchronised divided-clock count (the one that
 band search and the lock detector use) over its 256 cycles and compares it with the low and high
@@ -154,6 +204,14 @@ is selected, and for four cycles after, every trim decision that falls due waits
 ``hold``). With the default setting that is 20 cycles a gate, so at most one decision a gate is
 put off, by 20 cycles at most.
 
+A trim search runs with ``ready`` low and drives trial codes that may lie well outside the window,
+so the monitor takes no duty reading then (DR47). A gate selects and reads its taps only if
+``ready`` was set at its start and has stayed set. If ``ready`` falls, the taps end and the rest of
+the gate is judged on its count alone. Releasing ``trim_force`` in lock is the usual case: the
+trims search from mid-range with ``ready`` low while the frequency gate runs on, and the duty
+checks resume with the first gate that starts after the search. The tap registers follow
+``ready`` one cycle late, and the trims' hold covers that cycle.
+
 Flags. The frequency flags and the eight duty flags in MON_STATUS are sticky, and ``mon_flag`` is
 their OR, so a flag raised between two reads of the status is never missed. They are cleared only
 by a write of 1 to the clear bit of MONITOR, or by reset, and a flag raised in the cycle of the
@@ -168,11 +226,61 @@ after it.
 Registers
 ---------
 
-The register map is in doc/datasheet.rst. The Icp table is reset from ``rtl/icp_table.svh``, which
-``scripts/icp_table.py`` writes from a table of 16 lines (bands 0 to 15) of three codes (N = 8, 10,
-12) or, with ``--runs``, from the model bench's parameters at the three corners (doc/loop.rst).
-Icarus takes no array parameter, so the registers read the table's packed copy through
-``icp_table()``.
+The register map is in doc/datasheet.rst. Icp comes from a constant table of band and ratio,
+``rtl/icp_table.svh``, which ``scripts/icp_table.py`` writes from a table of 16 lines (bands 0 to
+15) of three codes (N = 8, 10, 12) or, with ``--runs``, from the model bench's parameters at the
+three corners (doc/loop.rst). Icarus takes no array parameter, so the registers read the table's
+packed copy through ``icp_table()``. The table costs no flip-flop. The ICP register holds one
+override code, which drives the cp at every band and ratio while its override bit is set, and it
+reads back the code that drives the cp now. For example, a write of 0x122 drives code 34, and a
+write of 0x022 returns to the table.
+
+Clock gating
+------------
+
+Each writable register has its own clock gate, enabled by a write of its address, and its flops
+load ``pwdata`` with no enable multiplexer. The pulses of CONTROL and MONITOR (restart, clear lol,
+clear flags) stay on the free clock, because they fall again in the next cycle. Three blocks that
+idle in lock have a gate of their own: band search, clocked from its start until it reports done;
+the sequencer, clocked until lock has come or timed out and again at a restart; and the monitor,
+clocked while it is enabled or running, and for a clear or a tap's release.
+
+``ambraq_clock_gate`` instantiates ``sg13g2_lgcp_1`` under ``ifdef SYNTHESIS``, which the flow's
+slang front end defines, and in simulation it is a latch that is open while the clock is low,
+followed by an AND. A gated flop then samples its input in the same time step as the free flops,
+before their nonblocking updates, so the two kinds never race. The flow's do-not-use list only
+keeps abc and the resizer from choosing the cell, so the instance is kept, placed and timed, and
+the clock tree builder gives each gated clock a tree of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Clock
+     - Flip-flops
+     - Clocked
+   * - ``refclk``
+     - 188
+     - every cycle (the lock detector, drift, trims, comparator inputs, pulses, the Gray capture on
+       the falling edge)
+   * - band search
+     - 82
+     - during a search
+   * - monitor
+     - 71
+     - while enabled or running
+   * - sequencer
+     - 26
+     - until lock or timeout, and at a restart
+   * - TRIM_FORCE, TIMING, MON_WINDOW, MONITOR, CONTROL, ICP, RATIO
+     - 24, 20, 20, 11, 7, 7, 3
+     - on a write of the register (RATIO also on the first clock after reset)
+   * - ``div``
+     - 21
+     - the Gray counter
+
+These are the sinks that the clock tree builder found in the flow run below, 480 flip-flops and 10
+gates in all, against 748 flip-flops on the free clock before.
 
 Ports
 -----
@@ -253,7 +361,7 @@ Ports
 Verification
 ------------
 
-Two benches run as one signoff bench, ``logic``, with no process corner. Both print their
+Three benches run as one signoff bench, ``logic``, with no process corner. Each prints its
 figures, and ``make logic`` runs them by hand.
 
 The reset test (``tests/logic/reset_tb.sv``, Icarus) resets the logic, runs the sequencer for
@@ -261,10 +369,20 @@ about 600 cycles with a divided clock, reads every address, resets it again in t
 and reads every address once more. It counts each output bit that is X or Z at any edge of ref
 from the first reset on, and prints ``reset_unknowns``.
 
+The unknown-level case (``tests/logic/unknown_tb.sv``, Icarus) needs four-state simulation, which
+Verilator lacks, and the model does not compile in Icarus. It therefore runs the logic alone with a
+divided clock of its own: in band search it runs 6.5% a band faster below band 7.4, so the search
+ends in band 7, and with the cp enabled it follows ref 100 ps late, as a loop in lock would. Once
+locked, ``vhi`` is X for 20 cycles and then low. Every output bit must stay known at every edge of
+ref, lock must hold, and band, track and icp must be as before. Then ``vhi`` is set for 24 cycles,
+and the band must step down by one with the unit at its slow end, which shows that drift tracking
+still acts. The case prints ``failures``, and signoff judges that line as well as the closed-loop
+bench's.
+
 The closed-loop bench (``tests/logic/logic_tb.sv`` and ``logic_case.sv``, Verilator) runs
-seventeen cases in parallel, each with its own logic and its own ``ambraq_model``, and prints the
-count of failed checks, with a line for each. The eleven cases of the loop count in ``failures``
-and the six cases of the monitor in ``monitor_failures``, and no case counts in both. A case that
+twenty-one cases in parallel, each with its own logic and its own ``ambraq_model``, and prints the
+count of failed checks, with a line for each. The fourteen cases of the loop count in ``failures``
+and the seven cases of the monitor in ``monitor_failures``, and no case counts in both. A case that
 does not finish counts one failure in its own figure. Once a case has finished it holds its logic
 in reset, so that its model's ring stops and the bench's time goes to the drift case. The model runs at its tt parameters, except that
 the bench sets the ring itself: RL 1556 Ohm, C0 120 fF, CU 14 fF and a straight varactor of
@@ -301,11 +419,23 @@ must drop lock or raise lol within three cycles).
    * - vhi_band0
      - band 0 at 600 MHz at vmid and vhi held in band 0: cal_fail set, band held at 0, never 15
    * - ratio_write
-     - lock at N=10, STATUS, an Icp entry written in lock reaches ``icp`` and lock holds, then a
-       ratio write clears lock within 4 cycles, restarts the search and locks again at N=12 in the
-       nearest band
+     - lock at N=10, STATUS, ICP reads the table code, an override of 34 reaches ``icp`` and reads
+       back and lock holds, the override off returns the table code, then a ratio write clears lock
+       within 4 cycles and restarts the search, STATUS reads a slip count of 0 in the search, and
+       the loop locks again at N=12 in the nearest band
    * - jitter
      - 30 ps rms on the reference edges that the PFD sees: lock held for 5000 cycles with no slip
+   * - both_reset
+     - ``vhi`` and ``vlo`` held set from reset (the bench sets them over the model's): no lock,
+       cal_fail within 2 us of reset and held
+   * - both_lock
+     - lock at N=12, then both comparators set for 12 cycles raise nothing, and for 20 cycles set
+       cal_fail with the band and the tracking unit unchanged; cal_fail holds after they clear,
+       and a restart clears it and the loop locks again without it
+   * - no_lock
+     - the half-step plant with the model's cp at code 0, so it delivers no charge: never locked,
+       no ``vhi`` or ``vlo`` with the cp enabled, no lol, cal_fail from 39.9 to 40.1 us after reset
+       and held
    * - monitor_in_window
      - duty offsets as in duty_trim, trims searched, the monitor on at its reset settings: five
        gates, each with a count of exactly 256, no flag and 8 cycles at each tap; MONITOR and
@@ -325,9 +455,17 @@ must drop lock or raise lol within three cycles).
      - a wider window written in a gate raises nothing; 259 to 270 written in a gate leaves that
        gate clean and flags low at the next; the flag holds until the clear and not after it;
        then 240 to 253 flags high from the next gate
+   * - trim_release
+     - duty offsets of +1.3, -1.0, +0.5 and -0.25%, trims forced to code 0 from reset and the
+       monitor on; trim_force released in lock at 32 points of the gate, 8 cycles apart, each
+       after a restart with the trims forced: ready falls, the trims settle within 30 us, and two
+       gates later no flag is set, every duty lies within one LSB of 50% and cal_fail is low; no
+       tap is selected once ``ready`` has been low for a cycle, and the frequency gate never
+       stops
 
 Every monitor case also checks that both taps are never selected at once, and that no trim steps
-on a reading that a tap could have moved (a decision taken within four cycles after a tap).
+on a reading that a tap could have moved (a decision taken within four cycles after a tap, where
+the return of the trims to mid-range at a restart is no step).
 The trim codes of the duty cases come from the model's trim LSB (0.14%), and the case checks
 that they lie on the intended sides of 51.5% and 48.5% before it uses them.
 
@@ -336,10 +474,17 @@ edge comes early. The bench gives the logic's reference the same delay, so that 
 the divided clock to the very edges that the logic samples, as it does on the chip.
 
 The planted fault ``tests/faults/logic_slip_rising_edge.patch`` captures the count on the rising
-edge of ref. In ``signoff run signoff/ambraq.toml --only faults`` the patched copy printed 15
-failed checks (the jitter case never locked, and the other cases lost lock soon after declaring
-it) and the clean copy none. With the monitor's cases added, a patched copy run by hand with
-``make logic-bench`` printed ``failures = 15`` and ``monitor_failures = 1``.
+edge of ref. A patched copy of the present RTL, run with ``signoff sim signoff/ambraq.toml logic
+--corner tt``, printed ``failures = 0`` from the unknown-level case (its divided clock follows ref
+100 ps late, so a capture on the rising edge still reads steady counts) and ``failures = 15`` and
+``monitor_failures = 1`` from the closed-loop bench (the jitter case never locked, and the other
+cases lost lock soon after declaring it), so logic_bench and monitor missed.
+
+Two of the new cases were also run against the RTL that they guard, as it was before its fix, in
+copies run by hand. The monitor that read duty with ``ready`` low flagged points 24 to 27 of
+trim_release (released at gate cycles 194 to 218, where the first trial codes of ph180 and ph270
+fall on the next gate's taps), ``monitor_failures = 9``. The drift tracking that counted an X as a
+step left band ``xxx0`` and track X in the unknown-level case, ``failures = 3``.
 
 We also planted seven slips of the monitor by hand, each in a copy run with ``make logic-bench``,
 and each raised ``monitor_failures``: the trims' hold left unconnected (a trim step on a tap
@@ -347,9 +492,9 @@ reading in every monitor case), the window used at once instead of from the next
 taps swapped, the mask ignored, the count one high, the two frequency flags swapped, and the
 clear ignored. None of them is kept as a fault.
 
-``make logic-synth`` runs ``read_slang`` and ``synth`` in Yosys and fails on a warning or a latch.
-The generic netlist has 4099 cells, 748 of them flip-flops. The monitor alone synthesises to 375
-cells, 70 of them flip-flops, and the registers add 31 flip-flops for it.
+``make logic-synth`` runs ``read_slang`` with ``SYNTHESIS`` defined and ``synth`` in Yosys, with
+the kit's Liberty read first so that ``sg13g2_lgcp_1`` is a black box, and fails on a warning or a
+latch. The generic netlist has 2974 cells, 480 of them flip-flops and 10 of them clock gates.
 
 Results
 -------
@@ -367,22 +512,25 @@ The figures come from the logic and the model at its tt parameters, not from tra
    * - logic.reset_unknowns
      - 0
      - 0
-     - ``signoff sim signoff/ambraq.toml logic -j 1 --out build/sim/logic`` at commit cd60a3a
+     - ``signoff sim signoff/ambraq.toml logic --corner tt -j 1 --out build/sim/logic`` on the
+       RTL as committed with this table
    * - logic.failures
      - 0
-     - 0
-     - same run, 51 s of CPU for both benches (15 s of it the Verilator simulation, most of the
-       rest its build)
+     - 0 (unknown-level case), 0 (closed-loop bench)
+     - same run, 82 s for the three benches (34 s of it the Verilator simulation, 44 s its build)
    * - logic.monitor_failures
      - 0
      - 0
      - same run
 
-In that run every search case locked 10.5 to 11.2 us after reset (ratio_write 10.1 us after its
+In that run every search case locked 10.5 to 11.2 us after reset (ratio_write 8.0 us after its
 write), in bands 10, 6 and 4 at N = 8, 10 and 12. The drift case made three band steps and seven
 tracking ramps over the 1 ms ramp. With the monitor running in lock, every gate counted 256 and
 the trims took 38 steps in five gates. With band 0 forced at N = 10 a gate counted 350 (vctrl
-0.006 V), and with band 15 at N = 12 it counted 146 (vctrl 1.193 V).
+0.006 V), and with band 15 at N = 12 it counted 146 (vctrl 1.193 V). With both comparators set
+from reset, cal_fail rose 1.37 us after reset. With the cp dead, cal_fail rose 40.009 us after
+reset, after 84 slips, with vctrl at 0.600 V. The 32 releases of trim_force fell at gate cycles 3
+to 250, 8 apart. The unknown-level case locked in band 7.
 
 An earlier model moved its tracking unit far too slowly under ``fast``, and the drift case caught
 it: lock was lost at the first band step, because the bank stepped without the unit's
@@ -466,7 +614,9 @@ Every input has a 0.2 ns transition and every output a 10 fF load. Setup has 0.1
 uncertainty. ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays apply
 in the flow's repair and in the timing below. The tightest path is the STATUS read of the slip count:
 it starts at the capture flops on the falling edge of ref, so it has half a period less the output
-delay (``gray_sync.stable[9]`` to ``prdata[21]``, the worst setup path at slow in the run below).
+delay (``gray_sync.stable[9]`` to ``prdata[17]``, the worst setup path at slow in the run below).
+The clock gates add latency to their trees, and the tree builder balances the free tree against
+them with delay buffers ahead of its root, so these flops now see ref about 1 ns late at slow.
 
 After the flow, the script loads each corner alone in OpenSTA: the final netlist, the SDC, the
 parasitics that the flow extracted with OpenRCX (``6_final.spef``) and propagated clocks. It reads
@@ -478,13 +628,17 @@ report stops the script with an error.
 
 Power is taken at the typical Liberty (1.2 V, 25 C) with both clocks at 50 MHz (in lock the divided
 clock runs at the reference rate), an activity of 0.1 on every data input, and ``presetn`` and
-``ratio_pin`` held. The power bench (``power.total_mw``) can't read the flow bench's results, so
+``ratio_pin`` held. OpenSTA gives a gated clock the activity of its clock times the probability of
+the gate's enable, as it propagates from those inputs, so the estimate is not a record of lock.
+In the placed design of ``make flow-power``, read by hand with ``report_power -instances``, a
+flip-flop on the free clock took 2.65 uW, one of the monitor's 1.33 uW (its enable comes out near
+one half, though the monitor is off in lock), one of the settings 0.07 uW and one of band search
+nothing. The power bench (``power.total_mw``) can't read the flow bench's results, so
 ``flow.py power`` (``make flow-power``) runs the same flow up to its clock tree, with the
 intermediate timing reports left out, and reports the placed design with its clock tree and wires
 estimated from the placement. ``scripts/loop_bench.py power`` prints that as ``logic_mw`` next to
 the transistor top's ``analog_mw``, and judges their sum. We take the clock tree in because it is
-about a third of the logic's power. The synthesised netlist of the same run alone, with ideal
-clocks and no wires, gave 2.08 mW in OpenSTA by hand.
+about a third of the logic's power (0.526 mW of 1.740 in that placed design).
 
 .. list-table::
    :header-rows: 1
@@ -497,15 +651,15 @@ clocks and no wires, gave 2.08 mW in OpenSTA by hand.
    * - flow.violations
      - 0
      - 0 (DRC 0, antenna 0, unrouted 0)
-     - flow bench in the release run of commit 033f41f (``signoff run signoff/ambraq.toml
-       --release``), 473 s on one core
+     - ``signoff sim signoff/ambraq.toml flow --corner tt -j 1 --out build/sim/flow`` on the RTL
+       as committed with this table, 637 s on one core (527 s of it detailed routing)
    * - flow.setup_slack_ns
      - 0 or more
-     - 0.774 (slow); 3.722 fast
+     - 0.451 (slow); 3.604 fast
      - same run
    * - flow.hold_slack_ns
      - 0 or more
-     - 0.114 (fast); 0.270 slow
+     - 0.109 (fast); 0.259 slow
      - same run
    * - flow.derate_pct
      - 5 or more
@@ -513,20 +667,22 @@ clocks and no wires, gave 2.08 mW in OpenSTA by hand.
      - same run
    * - flow.cells, flow.area_um2
      -
-     - 6312 cells, 86558 um2
+     - 4018 cells, 55399 um2
      - same run
    * - flow.power_mw, routed
      -
-     - 4.227 mW
+     - 1.755 mW
      - same run
    * - power.logic_mw, placed with its clock tree
      -
-     - 4.240 mW
-     - power bench in the same run, 284 s of CPU for the whole bench
+     - 1.740 mW
+     - ``signoff sim signoff/ambraq.toml power --corner tt -j 1 --out build/sim/power`` on the same
+       RTL, 330 s for the whole bench
    * - power.total_mw
      - 14 mW or less
-     - 8.011 mW (analog top 3.771)
+     - 5.512 mW (analog top 3.771)
      - same run
 
-The placed estimate lies 0.3% above the routed figure. The logic's power is eight times the
-0.5 mW of the plan's budget (doc/failures.rst, Logic power seven times its budget).
+The placed estimate lies 0.9% below the routed figure, and both lie under the 2.0 mW that the plan
+budgets for the logic. Before the clock gates and the constant Icp table the routed logic took
+4.227 mW (doc/failures.rst, Logic power over its budget).
