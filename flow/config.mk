@@ -21,7 +21,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan and placement
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.62
 export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
 
