@@ -833,8 +833,14 @@ Logic power over its budget (flow, typical)
    hold theirs idle in lock. The Icp table is now a constant table of band and ratio with one
    override register, each register is clocked through the kit's ``sg13g2_lgcp_1`` only on its
    own write, and band search, the sequencer and the monitor have clock gates of their own. The
-   routed logic now has 480 flip-flops and 10 clock gates in 55399 um2 (86558 before) and takes
-   1.755 mW at typical (4.227 before), with 0 violations, setup slack 0.451 ns at slow and hold
-   slack 0.109 ns at fast (``signoff sim signoff/ambraq.toml flow --corner tt``). Setup slack fell
-   from 0.774 ns because the half-cycle STATUS path now starts about 1 ns late, behind the delay
-   buffers that balance the free tree against the gated ones.
+   routed logic now has 480 flip-flops and 10 clock gates in 55192 um2 (86558 before) and takes
+   1.689 mW at typical (4.227 before), with 0 violations, setup slack 0.613 ns at slow and hold
+   slack 0.106 ns at fast (``signoff sim signoff/ambraq.toml flow --corner tt``), and the power
+   row reads 5.467 mW with it (``signoff sim signoff/ambraq.toml power --corner tt``). Setup slack
+   fell from 0.774 ns because the half-cycle STATUS path now starts about 1 ns late, behind the
+   delay buffers that balance the free tree against the gated ones.
+
+Detailed routing of the gated logic (flow)
+   At a core utilisation of 35% the smaller gated logic took 527 s of detailed routing, because
+   the router cleared its last violation over several passes, and the whole flow took 637 s
+   against 473 s before. At 30% the flow takes 397 s, with the slack above.

@@ -564,10 +564,12 @@ are those of the detailed router and of ``check_antennas``.
        the supply.
    * - ``ABC_AREA = 1``
      - Everything but the 10-bit ``div`` counter runs at 50 MHz.
-   * - ``CORE_UTILIZATION = 35``, ``PLACE_DENSITY = 0.62``, two sites of padding each side of a cell
+   * - ``CORE_UTILIZATION = 30``, ``PLACE_DENSITY = 0.62``, two sites of padding each side of a cell
      - The small cells carry up to four pins on five Metal2 tracks. Without the padding the
        detailed router's first pass left 1600 to 1700 shorts and spacing errors, and the router
-       took 11 CPU minutes. With it the router takes under 5.
+       took 11 CPU minutes. With it the router takes under 5. At 35% the gated logic took 527 s
+       of detailed routing, where the router cleared its last violation over several passes, and
+       the whole flow 637 s. At 30% the flow takes 397 s (run below).
    * - ``HOLD_SLACK_MARGIN = 0.1``, ``SETUP_SLACK_MARGIN = 0.1`` (ns)
      - Repair aims a little past zero at both corners.
    * - ``CTS_CLUSTER_SIZE = 8``, ``CTS_BUF_DISTANCE = 100`` (um), ``CTS_BUF_LIST`` of
@@ -614,7 +616,7 @@ Every input has a 0.2 ns transition and every output a 10 fF load. Setup has 0.1
 uncertainty. ``set_timing_derate -early 0.95`` and ``-late 1.05`` on cell and net delays apply
 in the flow's repair and in the timing below. The tightest path is the STATUS read of the slip count:
 it starts at the capture flops on the falling edge of ref, so it has half a period less the output
-delay (``gray_sync.stable[9]`` to ``prdata[17]``, the worst setup path at slow in the run below).
+delay (``gray_sync.stable[9]`` to ``prdata[23]``, the worst setup path at slow in the run below).
 The clock gates add latency to their trees, and the tree builder balances the free tree against
 them with delay buffers ahead of its root, so these flops now see ref about 1 ns late at slow.
 
@@ -630,15 +632,16 @@ Power is taken at the typical Liberty (1.2 V, 25 C) with both clocks at 50 MHz (
 clock runs at the reference rate), an activity of 0.1 on every data input, and ``presetn`` and
 ``ratio_pin`` held. OpenSTA gives a gated clock the activity of its clock times the probability of
 the gate's enable, as it propagates from those inputs, so the estimate is not a record of lock.
-In the placed design of ``make flow-power``, read by hand with ``report_power -instances``, a
-flip-flop on the free clock took 2.65 uW, one of the monitor's 1.33 uW (its enable comes out near
-one half, though the monitor is off in lock), one of the settings 0.07 uW and one of band search
-nothing. The power bench (``power.total_mw``) can't read the flow bench's results, so
+In the placed design of the power bench's run below, read by hand with ``report_power
+-instances``, a flip-flop on the free clock took 2.65 uW, one of the monitor's 1.33 uW (its enable
+comes out near one half, though the monitor is off in lock), one of the sequencer's lock timer
+2.65 to 5.1 uW (its enable comes out near one, though the sequencer idles in lock), one of the
+settings 0.07 uW and one of band search nothing. The power bench (``power.total_mw``) can't read the flow bench's results, so
 ``flow.py power`` (``make flow-power``) runs the same flow up to its clock tree, with the
 intermediate timing reports left out, and reports the placed design with its clock tree and wires
 estimated from the placement. ``scripts/loop_bench.py power`` prints that as ``logic_mw`` next to
 the transistor top's ``analog_mw``, and judges their sum. We take the clock tree in because it is
-about a third of the logic's power (0.526 mW of 1.740 in that placed design).
+about a third of the logic's power (0.483 mW of 1.696 in that placed design).
 
 .. list-table::
    :header-rows: 1
@@ -651,15 +654,16 @@ about a third of the logic's power (0.526 mW of 1.740 in that placed design).
    * - flow.violations
      - 0
      - 0 (DRC 0, antenna 0, unrouted 0)
-     - ``signoff sim signoff/ambraq.toml flow --corner tt -j 1 --out build/sim/flow`` on the RTL
-       as committed with this table, 637 s on one core (527 s of it detailed routing)
+     - ``signoff sim signoff/ambraq.toml flow --corner tt -j 1 --out build/sim/flow30`` on the
+       RTL and flow settings as committed with this table, 397 s on one core (287 s of it detailed
+       routing)
    * - flow.setup_slack_ns
      - 0 or more
-     - 0.451 (slow); 3.604 fast
+     - 0.613 (slow); 3.660 fast
      - same run
    * - flow.hold_slack_ns
      - 0 or more
-     - 0.109 (fast); 0.259 slow
+     - 0.106 (fast); 0.254 slow
      - same run
    * - flow.derate_pct
      - 5 or more
@@ -667,22 +671,22 @@ about a third of the logic's power (0.526 mW of 1.740 in that placed design).
      - same run
    * - flow.cells, flow.area_um2
      -
-     - 4018 cells, 55399 um2
+     - 4001 cells, 55192 um2
      - same run
    * - flow.power_mw, routed
      -
-     - 1.755 mW
+     - 1.689 mW
      - same run
    * - power.logic_mw, placed with its clock tree
      -
-     - 1.740 mW
-     - ``signoff sim signoff/ambraq.toml power --corner tt -j 1 --out build/sim/power`` on the same
-       RTL, 330 s for the whole bench
+     - 1.696 mW
+     - ``signoff sim signoff/ambraq.toml power --corner tt -j 1 --out build/sim/power30`` on the
+       same RTL and settings, 340 s for the whole bench
    * - power.total_mw
      - 14 mW or less
-     - 5.512 mW (analog top 3.771)
+     - 5.467 mW (analog top 3.771)
      - same run
 
-The placed estimate lies 0.9% below the routed figure, and both lie under the 2.0 mW that the plan
+The placed estimate lies 0.4% above the routed figure, and both lie under the 2.0 mW that the plan
 budgets for the logic. Before the clock gates and the constant Icp table the routed logic took
 4.227 mW (doc/failures.rst, Logic power over its budget).
