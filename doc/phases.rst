@@ -28,7 +28,7 @@ runs at once, and that of ``buffer_trim`` from an earlier run.
      - What it simulates
      - Rows
      - CPU a run
-   * - ``buffer``
+   * - ``detector``
      - six ``duty_det`` cells fed by sources of known duty through 400 Ohm into 50 fF, with their
        averagers started at the final value, two clock edges
      - ``duty_taps``
@@ -63,7 +63,7 @@ of thirty periods, ``signoff sim signoff/ambraq.toml quad --corner ss --samples 
 Detector taps
 ~~~~~~~~~~~~~
 
-Row ``duty_taps`` reads ``buffer.det_window_ok``, which is 1 only when all six cases decide right:
+Row ``duty_taps`` reads ``detector.det_window_ok``, which is 1 only when all six cases decide right:
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ Row ``duty_taps`` reads ``buffer.det_window_ok``, which is 1 only when all six c
 A tap stuck at vdd/2 reads 51.2% high, and the two outer taps swapped read 51.2% high and 48.8%
 low, so either fails the row. The planted fault ``tests/faults/duty_taps_swapped.patch`` wires the
 outer tap switches of ``xschem/duty_det.sch`` to each other's tap, and the row reads 0 at tt, ss
-and ff on the patched copy (``signoff sim signoff/ambraq.toml buffer --corner tt`` after ``patch -p1`` and
+and ff on the patched copy (``signoff sim signoff/ambraq.toml detector --corner tt`` after ``patch -p1`` and
 ``make netlists``).
 
 Quadrature
@@ -171,7 +171,7 @@ Quadrature reads 0.55 degrees without mismatch (ss) and 18.02 degrees over the 2
    * - ``duty_taps``
      - 1
      - 1 at tt, ss and ff (all six cases)
-     - ``signoff sim signoff/ambraq.toml buffer --corner tt`` (and ``ss``, ``ff``)
+     - ``signoff sim signoff/ambraq.toml detector --corner tt`` (and ``ss``, ``ff``)
    * - ``quadrature_corners``
      - 3 deg
      - 0.25 deg tt, 0.65 deg ss, 0.05 deg ff
@@ -236,9 +236,9 @@ logic sets ``cal_fail``, although the duty there ends within 0.33% of 50%. In th
 
 In the CI run on a clean clone of 328a15a, with four one-thread runs at once, a ``duty`` run took
 120 to 151 s (ss 120 s without mismatch and 123 to 151 s with it, tt 144 s, ff 149 s), a ``quad``
-run 26 to 42 s and a ``buffer`` run 10 to 12 s. With the fault's three reruns of the ``buffer``
+run 26 to 42 s and a ``detector`` run 10 to 12 s. With the fault's three reruns of the ``detector``
 bench, the rows of this part took 43 CPU minutes in that run: 29.8 for 13 ``duty`` runs, 11.9 for
-23 ``quad`` runs and 1.1 for 6 ``buffer`` runs. Before the threshold search loaded its deck once,
+23 ``quad`` runs and 1.1 for 6 ``detector`` runs. Before the threshold search loaded its deck once,
 it took 43 s of a ``duty`` run at tt (sample 1, by hand; doc/failures.rst, CI time).
 
 The ``buffer_trim`` bench, which no row reads, gives the buffer's own figures without mismatch. It
@@ -547,4 +547,4 @@ Faults
      - Caught by
    * - ``tests/faults/duty_taps_swapped.patch``
      - outer tap switches of ``duty_det`` wired to each other's tap
-     - ``duty_taps`` on the ``buffer`` bench, every corner
+     - ``duty_taps`` on the ``detector`` bench, every corner

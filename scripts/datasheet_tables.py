@@ -30,6 +30,7 @@ SOURCES = {
     "duty": "extracted ring and buffer schematics",
     "power": "extracted ring and schematics, logic synthesised",
     "buffer": "schematic",
+    "detector": "schematic",
     "pfd": "schematic",
     "div": "schematic",
     "loop": "settling run: transistors with a behavioural oscillator fitted to the extracted ring",
