@@ -1,7 +1,7 @@
 # Ambraq build: leaf netlists from xschem, benches through signoff
 
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := ring cml2cmos duty_det vctrl_window pfd cp lpf bias div2 div456
+CELLS    := ring cml2cmos phase_buffer duty_det vctrl_window pfd cp lpf bias div2 div456
 SYMBOLS  := ring_stage $(CELLS)
 CONFIG   := signoff/ambraq.toml
 CORNER   ?= tt

@@ -353,17 +353,15 @@ Why 3 degrees is out of reach with this ring
    conversion without current mirrors, which changes the ring and the cell's topology, not just its
    sizes. Attempt 3 also needs a detector with less offset before it can replace the cell.
 
-Pre-amplified buffer, not in the design yet
-   The pre-amplified cml2cmos below meets the offset budget but loads the ring too heavily, so it
-   is kept out of the ring and buffers that CI runs until the ring is designed for its load; its
-   schematic and benches stand on commit 4413146. The entries that follow are its attempts.
+Pre-amplified cml2cmos, one pre-amplifier a phase
+   A first pre-amplified cml2cmos put one resistor-loaded pre-amplifier ahead of each converter. It
+   met the offset budget but loaded the ring too heavily, and neither its schematic nor its benches
+   are in the project. Its sizes and figures are kept in the entries that follow. Every offset
+   figure there is the standard deviation over the 20 fixed-seed samples at ss of that cell's own
+   offset bench, and every duty figure is from the ``buffer_trim`` deck at the corner named, both on
+   working copies of that cell. The former cml2cmos reads 24.4 mV on the same offset bench.
 
 Pre-amplifier ahead of the converter
-   Every offset figure here is the standard deviation over the 20 fixed-seed samples at ss from
-   ``signoff sim signoff/ambraq.toml buffer_offset --corner ss --samples 20``, and every duty
-   figure is from ``buffer_trim`` at the corner named, both on working copies of the cell before
-   commit 46cda3f. The former cell reads 24.4 mV on that bench.
-
    A pre-amplifier of 16/0.5 um a side, rppd loads of 0.5/11.5 um and one vbn unit, ahead of the
    unchanged converter, gave 6.92 mV with a gain of 2.6. The converter's minimum-length devices
    still dominated. With a 24/0.35 um pair, 0.5/16 um loads, a 4/0.26 um converter pair, PMOS of
@@ -372,39 +370,122 @@ Pre-amplifier ahead of the converter
    Converter mirrors of 6/1.5 um (NMOS) and 6/0.75 um (PMOS) brought the offset to 2.07 mV, but the
    nodes ``na`` and ``nc`` slowed so much that the duty at code 0 read 41.3% at ss, 25.6% at
    720 MHz, and the largest trim codes stopped the output. The whole converter at 0.26 um was fast
-   (48.2% at code 0) but gave 3.49 mV. The cell keeps 4/0.5 um PMOS and a 4/1 um NMOS mirror.
+   (48.2% at code 0) but gave 3.49 mV. That cell kept 4/0.5 um PMOS and a 4/1 um NMOS mirror.
 
    Moved to the pre-amplifier's outputs, the trim set a voltage offset, and its step in duty follows
    the edge slope at ``pp`` and ``pn``: 0.17% at ss but 0.064% at tt and 0.028% at ff, a range of
    only 1.7% at ff. On the converter's diode nodes it unbalances the current that slews them, and
-   the step varies by 2.2 times over the corners (1.5 in the former cell). The trim stays there,
-   with units of 0.3/24 um in place of 0.3/4 um, because the converter now slews faster.
+   the step varied by 2.2 times over the corners (1.5 in the former cell). The trim stayed there,
+   with units of 0.3/24 um in place of 0.3/4 um, because the converter slewed faster.
 
-Pre-amplifier gain under 4 at the ring's frequency (buffer_offset, ss and tt)
-   The gain reads 2.90 at 600 MHz at ss and 3.95 at 500 MHz at tt. The input common mode of
+Pre-amplifier gain under 4 at the ring's frequency (that cell's offset bench, ss and tt)
+   The gain read 2.90 at 600 MHz at ss and 3.95 at 500 MHz at tt. The input common mode of
    vdd - 0.25 V puts the pair's source near 0.5 V at ss, so the load drop and the pair's
    drain-source voltage share about 0.63 V. A larger drop starves the pair's output resistance and
    a smaller one lowers R. In hand-run AC decks at ss, pairs from 12/0.5 to 40/0.25 um with 0.31
-   to 0.35 V of drop gave DC gains of 2.7 to 3.8 and 2.5 to 3.3 at 600 MHz. Not fixed. A cascode has no room at 1.14 V.
+   to 0.35 V of drop gave DC gains of 2.7 to 3.8 and 2.5 to 3.3 at 600 MHz. A cascode has no room
+   at 1.14 V. The shared pre-amplifier below reaches 3 with three vbn units.
 
-Input capacitance of 95.5 fF (buffer_trim, tt)
+Input capacitance of 95.5 fF (buffer_trim deck, tt)
    The former cell put 3.39 fF on a ring node. The offset target sets the pair's area, so its gate
-   capacitance follows. The pair's 11.2 um2 a side gives 34 fF of gate-source capacitance at ss,
-   and the gate-drain capacitance times the gain gives most of the rest. Not fixed. In hand-run AC
-   decks at ss, cross-coupled neutralising devices (gate on one input, drain and source on the
-   opposite output, 0.13 um long) of 14 and 28 um took the cell from 90.3 to 76.8 and 73.8 fF at
-   600 MHz, and its gain from 2.90 to 2.50 and 2.18, so they are not used.
+   capacitance follows. The pair's 11.2 um2 a side gave 34 fF of gate-source capacitance at ss,
+   and the gate-drain capacitance times the gain gave most of the rest. In hand-run AC decks at ss,
+   cross-coupled neutralising devices (gate on one input, drain and source on the opposite output,
+   0.13 um long) of 14 and 28 um took the cell from 90.3 to 76.8 and 73.8 fF at 600 MHz, and its
+   gain from 2.90 to 2.50 and 2.18, so they were not used.
 
 Ring slowed to 59% by the buffer load (duty, tt and ff)
-   With this cell on every ring node (two inputs of 95.5 fF each at tt in place of 3.39 fF), the
+   With that cell on every ring node (two inputs of 95.5 fF each at tt in place of 3.39 fF), the
    ring of the ``duty`` bench ran at 296 MHz at tt (band 6 at 0.611 V, where the loop expects
    500 MHz) and at 253 MHz at ff (400 MHz expected), read from the vdd/2 crossings of
    ``duty_code0.dat`` in ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and
-   ``ff``) on 46cda3f. The search then found no four periods in its window, so rows ``duty`` and
-   ``duty_corners`` cannot be read, and the runs were stopped. Not fixed. The ring must be
-   designed for the load, or the load cut. Sharing one pre-amplifier between the two buffers of a
-   node pair would halve it, and the offset target alone needs about 5 um2 a side (about 40 fF)
-   even with a converter that adds nothing.
+   ``ff``) with that cell in place of cml2cmos. The search then found no four periods in its window,
+   so rows ``duty`` and ``duty_corners`` could not be read, and the runs were stopped. The ring must
+   be designed for the load, or the load cut, which led to the shared pre-amplifier below.
+
+Shared pre-amplifier: the cell phase_buffer
+   One pre-amplifier a ring stage drives the converters of both phases of that stage, so each ring
+   node carries one input (doc/phases.rst, Pre-amplified phase buffer). The entries below are in
+   the order they were met. Those marked hand-run come from decks built by hand around trial copies
+   of the cell at the corner named, which are not in the project; the others name their bench.
+
+Converter pair in triode (hand-run, ss)
+   With PMOS loads of 2/0.5 um in a converter of two mirrors, ``na`` sat at 0.29 V at ss, so the
+   converter pair had 70 mV across it, and 7 and 10 of 30 cells under mismatch did not cross within
+   20 mV on their two outputs. A five-transistor converter with a 4/1 um PMOS mirror left the pair
+   60 mV (``na`` at 0.36 V). The 10/0.8 um mirror holds ``na`` at 0.52 V and gives the pair 0.26 V.
+
+Inverter offsets through the feedback resistor (hand-run, ss)
+   With the 7.5 kOhm feedback rppd (0.5/14.5 um) of the earlier attempts, the two inverters alone
+   gave 1.20 mV of offset at the input over 30 cells, more than the converter pair (1.05 mV). Their trip
+   points differ by the mismatch, and the converter's current must carry that difference across
+   Rf. At 15 kOhm (0.5/29 um) they give 0.57 mV. At 22 kOhm they gave 0.41 mV, but the duty at
+   code 0 moved to 52.2% at ss, so 15 kOhm is kept.
+
+Uneven trim steps on the converter's output node (hand-run, ss)
+   In the five-transistor converter, sign 1 first sank the trim current from ``nb``, the output
+   node, which swings 0.35 to 0.82 V at ss. Steps of one code on that side ranged from 0.071 to
+   0.200% against 0.11% on the ``na`` side, because the trim node's capacitance is charged with
+   ``nb``. Sign 1 now sources the current into ``na`` through a 1/1 um PMOS mirror, so both signs
+   act on the diode node (0.43 to 0.60 V), and a dummy trim node keeps ``na``'s load the same for
+   both signs. With the switches of the next entry as well, the first step across the sign read
+   0.136% against 0.152% on the other side.
+
+Trim bits with their switches in the drain (hand-run, ss)
+   With each bit's switch between its current source and the trim node, the trim node's load
+   changed with the code: the lowest bit moved the duty by 0.121% and the next, of twice its
+   current, by 0.210%. With the switches moved between each source and ground at one width, the
+   top bit's switch took enough of its 16 units' gate drive that code 15 to 16 moved the duty by
+   0.037% against about 0.10% for the other steps. The switch widths now follow the bit's weight,
+   and steps of one code from -2 to +5 read 0.135 to 0.153% at ss.
+
+Trim LSB spread over the corners (hand-run, ss and ff)
+   Units of 0.3/4 um gave a mean step of 0.93% at ss and 0.38% at ff, 2.4 times apart, so no unit
+   could hold the 0.2% LSB at ss and the 5% range at ff. A 0.15 um wide unit is 1/440 of a vbn
+   unit at ss and 1/270 at ff (0.15/8 um), where a 0.3/4 um one goes from 1/125 to 1/91, so its
+   current falls where the converter's steps grow. With the trim on ``na``, 0.15/8 um units met
+   both rows at the three corners (largest step 0.151% at ss, range 7.11% at ff), but at the
+   ss_cold crossing the largest step read 0.214% (``signoff sim crossings/ambraq_crossings.toml
+   buffer_tran --corner ss_cold --samples 0``). At 0.15/9 um it reads 0.195% there, and the least
+   range is 5.42% at ff_hot_low (same command).
+
+Ring-node load over 100 fF (buffer, every corner)
+   Row ``buffer_load`` holds the capacitance that a ring node sees at 600 MHz at most 100 fF, while
+   row ``preamp_offset`` needs the pre-amplifier's offset at 1.4 mV or less and row
+   ``preamp_gain`` a gain of at least 3 at ss. Each attempt below was run with
+   ``signoff sim signoff/ambraq.toml buffer --corner ss --samples 20 -j 2`` and ``--corner tt``
+   and ``--corner ff`` with ``--samples 0``, before the bench's prints were made safe against a
+   failed measure (which changed no figure of the kept cell). All have three vbn units in the
+   pre-amplifier's tail, 2/25 um rppd loads, and the converters of the kept cell but for trim units
+   of 0.15/8 um, which carry no current at code 0.
+
+   Attempt 1, a 50/0.4 um pair (16 fingers) for the offset: 1.128 mV of pre-amplifier offset,
+   1.887 mV a phase, a gain of 3.173 at ss, and 178.9, 210.2 and 247.2 fF at ss, tt and ff.
+
+   Attempt 2, the same pair with cross-coupled cap_cmim of 2.6/2.6 um (about 10 fF) from each input
+   to the output that follows it, which cancel part of the gate-drain overlap's Miller charge:
+   1.114 and 1.832 mV, a gain of 3.028 at ss, and 158.1, 180.8 and 212.6 fF.
+
+   Attempt 3, a 24/0.3 um pair (8 fingers) sized for the load: 78.5, 91.6 and 105.8 fF, but
+   1.851 mV of pre-amplifier offset, 2.565 mV a phase and a gain of 2.974 at ss, so three rows miss.
+
+   The cell keeps the pair of attempt 1 with 2.2/2.2 um neutralising capacitors (7.6 fF at tt):
+   1.114 and 1.832 mV, a gain of 3.069 at ss, and 163.4, 188.5 and 221.8 fF. Row ``buffer_load``
+   stays unmet.
+
+Why 100 fF is out of reach with a 1.4 mV pre-amplifier
+   The kit spreads an NMOS pair's offset by 5.5 mV um over the root of its area, and the loads and
+   tail add about 0.25 mV, so 1.4 mV with some margin for 20 samples takes 17 to 20 um2 a side
+   (1.23 and 1.15 mV for 44/0.4 and 50/0.4 um over 160 hand-run cells at ss). At ss such a pair
+   puts 8 to 9 fF an um2 on its input. A 34/0.5 um pair in a hand-run AC deck held 71 fF of
+   intrinsic gate capacitance, 14 fF of gate-source overlap and 14 fF of gate-drain overlap
+   (0.42 fF an um of width each), and the last counts about four times through the gain. At ff and
+   -40 C the gain rises to 4.8, so the Miller part grows further. The neutralising capacitors of
+   attempt 2 took 20.8 fF off at ss for 4.6% of the gain, and the gain has only a few percent to
+   give. A narrower, longer pair of the same area loses gm/I and gain faster than it loses overlap,
+   and a cascode leaves the pair in triode at vdd - 0.2 V of common mode (both hand-run). Meeting
+   100 fF takes about 7 um2 a side, which gives 1.85 mV (attempt 3). The next ring is to be sized
+   for the cell's load instead.
 
 Ring frequency from the stage
 -----------------------------

@@ -322,6 +322,227 @@ once every 20 ns (14.1 uA before the resize; one cell by hand, inputs held at 50
 of vdd). The comparator decides 0.32 ns after the clock's mid-point at tt, 0.47 ns at ss and 0.24 ns
 at ff, and the logic registers ``duty_hi`` at the next reference edge.
 
+Pre-amplified phase buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``phase_buffer`` is the phase buffer for the ring that comes next. One cell sits on each ring
+stage: a resistor-loaded pre-amplifier takes the stage's node pair and drives two converters, one
+for each phase of that stage (ph0 and ph180 on stage 1, ph90 and ph270 on stage 3, the divider feed
+and a dummy on stage 2, two dummies on stage 4), so every ring node carries one pre-amplifier
+input. The analog top keeps ``cml2cmos`` until a ring that can carry this cell's load is built, so
+no bench of the loop uses it yet.
+
+The pre-amplifier is an NMOS pair with rppd loads and three vbn units of tail. It has no current
+mirror, so its offset is that of the pair and the loads alone. Small cap_cmim from each input to
+the output that follows it cancel a third of the pair's gate-drain overlap. Each converter is a
+five-transistor amplifier on ``pp`` and ``pn``. Its output node ``nb`` is held at the first
+inverter's trip point by a 15 kOhm rppd from that inverter's output, and a second inverter drives
+the phase. The pre-amplifier's DC gain of about 4 divides the converter's offset, its mirror
+included, before it reaches the input.
+
+The trim keeps the coding of ``cml2cmos``: bit 5 is the sign (0 raises the duty) and bits 4 to 0
+the magnitude. Five binary current sources from vbn share a trim node, each switched at its ground
+end, and the node goes to ``na``, the converter's diode node. Sign 0 sinks the current from ``na``
+and sign 1 sources it into ``na`` through a small PMOS mirror, so both signs act on the node that
+swings least (0.43 to 0.60 V at ss). The current makes the converter's output slew unevenly, and
+the duty moves 0.115 to 0.137% a code at the three corners. Because the pre-amplifier limits, that
+step hardly depends on the ring's swing: 0.132, 0.137 and 0.138% at 0.27, 0.41 and 0.64 V of node
+swing at ss (the ``buffer_tran`` deck of the ss run below with its source amplitude changed, run by
+hand).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``inp``, ``inn``
+     - in
+     - ring node pair
+   * - ``outp``
+     - out
+     - phase that follows ``inp`` - ``inn``
+   * - ``outn``
+     - out
+     - its complement
+   * - ``tp0`` to ``tp5``
+     - in
+     - trim of ``outp``, ``tp5`` the sign
+   * - ``tn0`` to ``tn5``
+     - in
+     - trim of ``outn``, ``tn5`` the sign
+   * - ``vbn``
+     - in
+     - replica bias, mirrored by the tails and the trim units
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Devices
+     - Size
+     - Reason
+   * - pair M1, M2
+     - 50/0.4 um, 16 fingers
+     - 20 um2 a side keeps the pre-amplifier's offset near 1.1 mV, and W/L 125 keeps gm/I high
+       enough for a gain of 3 at ss
+   * - loads R1, R2
+     - rppd 2/25 um, 3.3 kOhm
+     - 0.41 V of drop at tt; with the tail they add 0.25 mV of offset
+   * - tail M0
+     - three vbn units (24/0.5 um)
+     - 250 uA at tt
+   * - C1, C2
+     - cap_cmim 2.2/2.2 um, 7.6 fF
+     - 16 to 25 fF less on a ring node for 3% of the gain
+   * - converter pair MP1, MP2 (MN1, MN2)
+     - 4/0.35 um
+     - 1.4 um2 keeps the load on ``pp`` and ``pn`` light
+   * - mirror MP3, MP4
+     - PMOS 10/0.8 um
+     - ``na`` at 0.52 V at ss leaves the pair 0.26 V, and the mirror's gm is 0.7 of the pair's
+   * - feedback RP1
+     - rppd 0.5/29 um, 15 kOhm
+     - the inverters' trip mismatch reaches the input divided by gm Rf (0.57 mV)
+   * - inverters MP5 to MP8
+     - 3/1.2 um, then 5/2 um, at 0.13 um
+     - one P/N ratio, so the trip points match; the second drives 50 fF and 10 fF of wire
+   * - trim units MP20 to MP24
+     - 0.15/9 um, m = 1 to 16
+     - 1/390 of a vbn unit at tt, 1/490 at ss and 1/300 at ff: the narrow unit's share falls
+       where the converter's steps grow
+   * - trim switches MP30 to MP34
+     - 0.3/0.13 um, m = 1 to 16
+     - at ground, so the trim node's load does not change with the code; widths follow the weight
+   * - sign mirror MP44, MP45
+     - PMOS 1/1 um
+     - sign 1 sources the trim current into ``na``
+   * - dummy MP46 to MP48
+     - 0.3/0.13 um
+     - a copy of the trim node's switches, on the side the sign leaves
+
+Measurement
+^^^^^^^^^^^
+
+The ``buffer`` bench drives four cells, one for each stage of a die, from one differential source
+through an rppd of the new ring's RL (1/2.2 um, about 0.6 kOhm, 0.4 of today's RL unit), with
+50 fF of cap_cmim and 10 fF on every output. A DC sweep at a common mode of vdd - 0.3 V finds
+each pre-amplifier's offset, where ``pp`` and ``pn`` cross, and each phase's input offset, the
+input in the phase's own sense (``inp`` - ``inn`` for ``outp``) at which its output crosses
+vdd/2. An AC run at 600 MHz at common modes of vdd - 0.2, 0.3 and 0.4 V then prints the
+pre-amplifier's gain and the capacitance that a ring node sees, small signal about the balanced
+point with a differential drive, so the Miller part counts.
+
+Signoff takes one value a sample for a statistic (it refused a name printed eight times), so the
+bench makes one estimate of each standard deviation a die and the rows average the 20 dies. The
+eight phases spread about their own mean, which removes the offset that all of them share (1.61 mV
+at ss without mismatch, a duty error that the trim takes out), and the four pre-amplifiers about
+zero, where symmetry puts them. Each estimate is divided by c4 (0.9650 for eight values about their
+mean, 0.9400 for four about zero), so that it is unbiased for normal offsets.
+
+The ``buffer_tran`` bench runs seven cells on one sine pair at the corner's frequency, 0.45 V peak
+to peak on each side about vdd - 0.3 V through the same rppd (0.41 V at the node). ``outp`` is at
+codes -31, -1, 0, +1, +15, +16 and +31, and ``outn`` at code 0 in every cell. After five periods
+it reads eight, and each duty comes from the vdd/2 crossings. The range is the duty at +31 less
+that at -31, and the LSB the largest of the steps 0 to +1, -1 to 0 and +15 to +16 and the mean step.
+The cell at code 0 has its own supply for its power and a probe on one input, from which the bench
+takes the capacitance of the fundamental at that swing.
+
+Figures
+^^^^^^^
+
+From the schematic of the cell as committed, with the commands given (``--samples 0`` for the runs
+without mismatch):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 36 36
+
+   * - Row
+     - Limit
+     - Result
+     - Run
+   * - ``buffer_offset``
+     - 2.5 mV
+     - 1.832 mV
+     - ``signoff sim signoff/ambraq.toml buffer --corner ss --samples 20 -j 2``
+   * - ``preamp_offset``
+     - 1.4 mV
+     - 1.114 mV
+     - same run
+   * - ``preamp_gain``
+     - 3
+     - 3.069 ss, 4.012 tt, 4.808 ff, each at vdd - 0.2 V
+     - same run, and ``buffer --corner tt`` and ``ff``
+   * - ``buffer_load``
+     - 100 fF
+     - missed: 163.4 fF ss, 188.5 fF tt, 221.8 fF ff, each at vdd - 0.2 V
+     - same runs
+   * - ``trim_range``
+     - 5%
+     - 8.36% ss, 7.69% tt, 6.40% ff
+     - ``signoff sim signoff/ambraq.toml buffer_tran --corner ss --samples 0`` (and ``tt``, ``ff``)
+   * - ``trim_lsb``
+     - 0.2%
+     - 0.137% ss, 0.126% tt, 0.115% ff
+     - same runs
+
+The same runs print figures that no row reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - duty of ``outp`` at code 0
+     - 50.55%
+     - 50.04%
+     - 49.93%
+   * - shift of ``outn``'s duty over its partner's codes
+     - 0.051%
+     - 0.072%
+     - 0.058%
+   * - power of one cell
+     - 569 uW
+     - 666 uW
+     - 787 uW
+   * - capacitance of the fundamental at 0.41 V of swing
+     - 135.6 fF
+     - 155.4 fF
+     - 187.5 fF
+   * - phase offset without mismatch
+     - 1.611 mV
+     - 0.608 mV
+     - -0.106 mV
+
+With p = 1.11 mV for the pre-amplifier and c = 1.45 mV for each converter at the input (the root
+of 1.832 squared less 1.114 squared), the position of ph180 against ph0 spreads by
+0.155 sqrt(4 p^2 + 2 c^2) = 0.47 degrees at 0.45 V of ring swing, against 0.54 degrees in the
+quadrature budget.
+
+The load row is not met, and the three attempts that show why are in ``doc/failures.rst`` (Phase
+buffer): an offset of 1.4 mV takes 17 to 20 um2 a side, which puts 8 to 9 fF an um2 on a ring
+node. The next ring must therefore be sized for 163 fF a node at ss in small signal, or 136 fF at
+its swing. At tt four cells take 2.66 mW against the 2.5 mW budgeted for the pre-amplifiers and
+converters together. Of each cell's 0.67 mW, the pre-amplifier's three units of 83 uA take about
+0.30 mW, over its 0.2 mW, and each converter about 0.18 mW, under its 0.21 mW.
+
+A ``buffer`` run took 3 to 5 s of CPU and a ``buffer_tran`` run 19 to 21 s in the runs above (at
+most two at once on this machine), so the 23 runs of the first and the 3 of the second in CI come
+to about 2.6 CPU minutes.
+
+At the crossings (``signoff sim crossings/ambraq_crossings.toml buffer --corner C --samples 0``,
+and ``buffer_tran``) the trim holds everywhere: its largest LSB is 0.195% at ss_cold and its least
+range 5.42% at ff_hot_low. The gain holds except at ff_hot_low with a common mode of vdd - 0.2 V,
+where it reads 2.39 (3.12 and 3.20 at vdd - 0.3 and vdd - 0.4 V). There the pair's gate-source
+voltage is only 0.33 V, so 0.13 V is left across it and it leaves saturation (hand-run operating
+point). The load reads 172 to 210 fF there.
+
 Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

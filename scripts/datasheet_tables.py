@@ -30,6 +30,7 @@ SOURCES = {
     "duty": "extracted ring and buffer schematics",
     "power": "extracted ring and schematics, logic synthesised",
     "buffer": "schematic",
+    "buffer_tran": "schematic",
     "detector": "schematic",
     "pfd": "schematic",
     "div": "schematic",
