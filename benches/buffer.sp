@@ -1,69 +1,115 @@
-* duty_det taps against sources of known duty
+* phase_buffer input offsets, pre-amplifier gain and ring-node load
 
-.param fin = {50e6*ratio}
-.param period = {1/fin}
-.param tedge = 30p
-
-* supply
+* supply and bias
 vsup vdd 0 {vdd}
-vhi hi 0 {vdd}
+xbias vdd vbn vbcp vdd 0 bias
 
-* reference clock, 50 MHz, through a driver resistance
-vclk clks 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-rclk clks clk 500
+* Ring node pairs: the common mode sits voff under vdd and the differential input vd splits about
+* it. Each cell sees its pair through an rppd of the new ring's load (0.4 of today's RL unit).
+voff vdd cm 0.3
+vd d 0 0 ac 1
+ep sp cm d 0 0.5
+en sn cm d 0 -0.5
 
-* sources of known duty through 400 Ohm into the PHY load
-* Their edges are staggered, because coincident pulse breakpoints stall the time step.
-.subckt knownduty out vdd duty=0.5 delay=0
-vp s 0 pulse(0 {vdd} {delay} {tedge} {tedge} {duty*period-tedge} {period})
-rs s out 400
-cl out 0 50f
+.subckt ringpair sp sn inp inn
+xrp sp ap 0 rppd w=1u l=2.2u b=0 m=1
+xrn sn an 0 rppd w=1u l=2.2u b=0 m=1
+vip ap inp 0
+vin an inn 0
 .ends
 
-* Two cases a tap, 0.3% either side of it on the taps at 51.5% and 48.5% of vdd, and 0.25% either
-* side of vdd/2. A tap stuck at vdd/2, or the two select lines swapped, fails at least one case.
-xkhi1 khi1 vdd knownduty duty=0.518 delay=0.11n
-xkhi2 khi2 vdd knownduty duty=0.512 delay=0.23n
-xklo1 klo1 vdd knownduty duty=0.482 delay=0.37n
-xklo2 klo2 vdd knownduty duty=0.488 delay=0.51n
-xkmid1 kmid1 vdd knownduty duty=0.5025 delay=0.65n
-xkmid2 kmid2 vdd knownduty duty=0.4975 delay=0.79n
+* Four cells, one a ring stage, every trim at code 0. Each phase carries 50 fF of PHY load and 10 fF
+* of wire, as in the top.
+xr1 sp sn in1p in1n ringpair
+xr2 sp sn in2p in2n ringpair
+xr3 sp sn in3p in3n ringpair
+xr4 sp sn in4p in4n ringpair
+xb1 in1p in1n ph1p ph1n 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 phase_buffer
+xb2 in2p in2n ph2p ph2n 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 phase_buffer
+xb3 in3p in3n ph3p ph3n 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 phase_buffer
+xb4 in4p in4n ph4p ph4n 0 0 0 0 0 0 0 0 0 0 0 0 vbn vdd 0 phase_buffer
 
-xdhi1 khi1 clk hi 0 dhi1 vdd 0 duty_det
-xdhi2 khi2 clk hi 0 dhi2 vdd 0 duty_det
-xdlo1 klo1 clk 0 hi dlo1 vdd 0 duty_det
-xdlo2 klo2 clk 0 hi dlo2 vdd 0 duty_det
-xdmid1 kmid1 clk 0 0 dmid1 vdd 0 duty_det
-xdmid2 kmid2 clk 0 0 dmid2 vdd 0 duty_det
-
-* The averagers start at their final values, so their settling (about 0.6 us by hand) is not part of this check.
-.ic v(xdhi1.a1)={0.518*vdd} v(xdhi1.avg)={0.518*vdd} v(xdhi2.a1)={0.512*vdd} v(xdhi2.avg)={0.512*vdd}
-.ic v(xdlo1.a1)={0.482*vdd} v(xdlo1.avg)={0.482*vdd} v(xdlo2.a1)={0.488*vdd} v(xdlo2.avg)={0.488*vdd}
-.ic v(xdmid1.a1)={0.5025*vdd} v(xdmid1.avg)={0.5025*vdd}
-.ic v(xdmid2.a1)={0.4975*vdd} v(xdmid2.avg)={0.4975*vdd}
-
-.save v(dhi1) v(dhi2) v(dlo1) v(dlo2) v(dmid1) v(dmid2)
-.tran 20p 42n 0 20p
-
-* decisions after the clock edges at 2 and 22 ns
-.meas tran hi1a find v(dhi1) at=21n
-.meas tran hi1b find v(dhi1) at=41n
-.meas tran hi2a find v(dhi2) at=21n
-.meas tran hi2b find v(dhi2) at=41n
-.meas tran lo1a find v(dlo1) at=21n
-.meas tran lo1b find v(dlo1) at=41n
-.meas tran lo2a find v(dlo2) at=21n
-.meas tran lo2b find v(dlo2) at=41n
-.meas tran mid1a find v(dmid1) at=21n
-.meas tran mid1b find v(dmid1) at=41n
-.meas tran mid2a find v(dmid2) at=21n
-.meas tran mid2b find v(dmid2) at=41n
-.meas tran tap_hi_ok param='(hi1a > 0.8*vdd && hi1b > 0.8*vdd && hi2a < 0.2*vdd && hi2b < 0.2*vdd) ? 1 : 0'
-.meas tran tap_lo_ok param='(lo1a < 0.2*vdd && lo1b < 0.2*vdd && lo2a > 0.8*vdd && lo2b > 0.8*vdd) ? 1 : 0'
-.meas tran tap_mid_ok param='(mid1a > 0.8*vdd && mid1b > 0.8*vdd && mid2a < 0.2*vdd && mid2b < 0.2*vdd) ? 1 : 0'
-.meas tran det_window_ok param='tap_hi_ok*tap_lo_ok*tap_mid_ok'
+.subckt phyload out
+xc out 0 cap_cmim w=5.77u l=5.77u m=1
+cw out 0 10f
+.ends
+xl1p ph1p phyload
+xl1n ph1n phyload
+xl2p ph2p phyload
+xl2n ph2n phyload
+xl3p ph3p phyload
+xl3n ph3n phyload
+xl4p ph4p phyload
+xl4n ph4n phyload
 
 .control
 set num_threads=1
+
+* Offsets at the middle of the common-mode range. A phase's input offset is the input, in its own
+* sense, at which its output crosses vdd/2: inp - inn for outp, inn - inp for outn. The sweep's
+* 0.1 mV steps are interpolated, and an output that does not cross within 15 mV fails the run.
+dc vd -15m 15m 0.1m
+meas dc pre1 when v(xb1.pp)=v(xb1.pn)
+meas dc pre2 when v(xb2.pp)=v(xb2.pn)
+meas dc pre3 when v(xb3.pp)=v(xb3.pn)
+meas dc pre4 when v(xb4.pp)=v(xb4.pn)
+meas dc cross1p when v(ph1p)=vdd/2
+meas dc cross1n when v(ph1n)=vdd/2
+meas dc cross2p when v(ph2p)=vdd/2
+meas dc cross2n when v(ph2n)=vdd/2
+meas dc cross3p when v(ph3p)=vdd/2
+meas dc cross3n when v(ph3n)=vdd/2
+meas dc cross4p when v(ph4p)=vdd/2
+meas dc cross4n when v(ph4n)=vdd/2
+
+* Each value is printed under its figure's name. unlet drops the previous one first, so a value
+* whose measure failed is never printed in its place.
+foreach name pre1 pre2 pre3 pre4
+  unlet preamp_offset_mv
+  let preamp_offset_mv = 1000*$name
+  print preamp_offset_mv
+end
+foreach name cross1p cross2p cross3p cross4p
+  unlet phase_offset_mv
+  let phase_offset_mv = 1000*$name
+  print phase_offset_mv
+end
+foreach name cross1n cross2n cross3n cross4n
+  unlet phase_offset_mv
+  let phase_offset_mv = -1000*$name
+  print phase_offset_mv
+end
+
+* One estimate of each standard deviation a die, for the rows to average over the dies. The phases
+* spread about their own mean, which removes the systematic offset that all of them share; the
+* pre-amplifier's is zero by symmetry, so its four offsets spread about zero. Dividing by c4 of
+* eight values about their mean (0.9650) and of four about zero (0.9400) makes each estimate
+* unbiased for normal offsets. Every measure enters the expressions, so one that failed leaves the
+* figure undefined.
+let mean_phase = (cross1p + cross2p + cross3p + cross4p - cross1n - cross2n - cross3n - cross4n)/8
+let spread = (cross1p - mean_phase)^2 + (cross2p - mean_phase)^2 + (cross3p - mean_phase)^2
+let spread = spread + (cross4p - mean_phase)^2 + (cross1n + mean_phase)^2 + (cross2n + mean_phase)^2
+let spread = spread + (cross3n + mean_phase)^2 + (cross4n + mean_phase)^2
+let offset_sigma_mv = 1000*sqrt(spread/7)/0.9650
+print offset_sigma_mv
+let preamp_sigma_mv = 1000*sqrt((pre1^2 + pre2^2 + pre3^2 + pre4^2)/4)/0.9400
+print preamp_sigma_mv
+
+* Gain of the pre-amplifier and the capacitance one ring node sees, small signal at 600 MHz about
+* the balanced point, at the edges and middle of the common-mode range. Every value is printed,
+* so the least gain and the greatest capacitance hold their rows.
+foreach offset 0.2 0.3 0.4
+  alter voff dc = $offset
+  ac lin 1 600e6 600e6
+  unlet preamp_gain
+  unlet input_ff
+  let preamp_gain = mag((v(xb1.pp) - v(xb1.pn))/(v(in1p) - v(in1n)))
+  print preamp_gain
+  let input_ff = 1e15*imag(i(v.xr1.vip)/v(in1p))/(2*pi*real(frequency))
+  print input_ff
+  unlet input_ff
+  let input_ff = 1e15*imag(i(v.xr1.vin)/v(in1n))/(2*pi*real(frequency))
+  print input_ff
+end
 .endc
 .end

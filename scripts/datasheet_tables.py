@@ -36,6 +36,8 @@ SOURCES = {
     "power": "extracted ring and schematics, logic synthesised",
     "detector": "schematic",
     "buffer": "schematic",
+    "buffer_tran": "schematic",
+    "detector": "schematic",
     "pfd": "schematic",
     "div": "schematic",
     "loop": "settling run: transistors with a behavioural oscillator fitted to the extracted ring",
