@@ -198,7 +198,7 @@ flow-power:
 # Each block's short bench once at the crossings of crossings/ambraq_crossings.toml, outside CI.
 # Every run goes on after a failure, and the target fails if any run did.
 CROSSINGS        ?= ss_cold ff_hot_low ss_passive_fast ff_passive_slow
-CROSSING_BENCHES ?= stage pfd cp div bias window buffer
+CROSSING_BENCHES ?= stage pfd cp div bias window detector buffer buffer_tran
 crossings: setup all
 	mkdir -p build/crossings
 	failed=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

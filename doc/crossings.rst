@@ -191,7 +191,8 @@ trip within 4 mV of its tap, the preset within 4.4 mV of 11/24 of vdd, and the l
 1.366 at ff_hot_low (doc/ring.rst). The div, bias and buffer figures come from one ``make crossings
 CROSSING_BENCHES="div bias buffer"``, twelve runs of one thread and 12.6 CPU minutes in all
 (``scripts/bench_times.py``). The div bench there is the one with the buffer-fed chain at
-1.15 GHz, and the buffer bench the one cut to the six tap cases of row ``duty_taps``. The bias cell
+1.15 GHz, and the buffer bench the one cut to the six tap cases of row ``duty_taps``, which is now named
+``detector``. The bias cell
 is the first loop's, and its settling is counted from the enable at 200 ns, where the first table
 counts from the start of the run. The stage bench was run once more after the bank's off plates
 were switched to vdd (``make crossings CROSSING_BENCHES="stage"``), and every stage row held at all

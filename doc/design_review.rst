@@ -109,7 +109,7 @@ bench, run or part that covers each finding; a part that is not built yet stands
      - medium
      - The detector's rppd divider has taps above and below vdd/2 (sel_hi, sel_lo). The monitor
        reads the two limits and the trim loop the centre.
-     - row ``duty_taps`` (buffer bench, every corner); monitor (pending)
+     - row ``duty_taps`` (detector bench, every corner); monitor (pending)
    * - R14
      - One track bit can't give both a slow ramp and a fast switch-back on each edge, so a band step
        either jumps the frequency by 4 to 9% or every ramp is a jump.
@@ -225,7 +225,7 @@ noted; a row that is not met stands in ``signoff/pending`` with its best figure.
        decides.
      - high
      - Six cases on the three taps, 51.2% on dsel_hi and 48.8% on dsel_lo among them.
-     - row ``duty_taps`` (buffer bench); planted fault ``duty_taps_swapped``
+     - row ``duty_taps`` (detector bench); planted fault ``duty_taps_swapped``
    * - DR20
      - CI summed 267 CPU minutes, over two hours on 2 cores, before the model, quadrature, duty and
        jitter benches existed.

@@ -37,7 +37,6 @@ SOURCES = {
     "detector": "schematic",
     "buffer": "schematic",
     "buffer_tran": "schematic",
-    "detector": "schematic",
     "pfd": "schematic",
     "div": "schematic",
     "loop": "settling run: transistors with a behavioural oscillator fitted to the extracted ring",
