@@ -9,6 +9,11 @@
 .param period={1/(50e6*ratio)}
 vperiod per 0 {period}
 
+* Periods from the ring's kick to the first reading, and from each trim change to the next reading
+.param settle=6 resettle=2
+vsettle nsettle 0 {settle}
+vresettle nresettle 0 {resettle}
+
 * Two modes, altered by the search below. In mode 0 the bias and ring are off and each detector
 * reads a DC level (level0..3, shares of vdd) through its own filter. In mode 1 the ring runs and
 * each detector hangs on its phase as in the top, with its clock held low.
@@ -135,13 +140,13 @@ echo threshold $&threshold >> duty_search.txt
 * that stops after each decision, drives the next trial values into the trim and resumes. Each
 * decision takes duty_hi as the phase's mean voltage over four whole periods against the threshold
 * found above times vdd, which is what the detector's filter would settle to. The seventh reading
-* is the trimmed duty. The run starts from the .ic of the ring, whose uneven start leaves its
-* nodes settling over many periods (the quad bench reads after eighteen), so the first reading
-* follows ten periods and each later one two periods at its new values; a trim step settles within
-* one period. Each reading is logged with its window, which the script takes the duty from.
+* is the trimmed duty. The ring starts from its operating point and settles within three periods of
+* its kick at ss, and a trim step settles within one period, so the first reading follows six
+* periods and each later one two periods at its new values. Each reading is logged with its window,
+* which the script takes the duty from.
 let period = @vperiod[dc]
-let settle = 10*period
-let resettle = 2*period
+let settle = @vsettle[dc]*period
+let resettle = @vresettle[dc]*period
 let window = 5.5*period
 let tstep = period/100
 let from = settle

@@ -14,14 +14,12 @@
 
 .include $ROOT/benches/quad_fixture.sp
 
-* Twenty-five periods at period/100, of which the script reads the seven after the eighteenth. The
-* uneven start of the ring leaves an offset on its nodes that decays over three to four periods at
-* ss and moves the pairs by 0.5 deg after twelve periods. Read over periods 18 to 25 rather than
-* 18 to 30, the worst pair of the outputs reads 0.05 to 0.08 deg more and that of the ring's
-* crossings 0.06 deg less to 0.06 deg more (ss, without mismatch and samples 1 to 3, both read
-* from one record of thirty periods each).
+* Periods left to settle after the kick, then periods written for the script, at period/100. At ss
+* the pairs read within 0.03 deg of a 100-period record from the third period on, with and
+* without mismatch (doc/phases.rst).
+.param settle=6 read=10
 .save v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n) v(s3p) v(s3n)
-.tran {period/100} {25*period} 0 {period/100}
+.tran {period/100} {(settle + read)*period} {settle*period} {period/100}
 
 .control
 set num_threads=1

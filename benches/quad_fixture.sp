@@ -59,7 +59,8 @@ xcd2 dummy2 0 cap_cmim w=5.77u l=5.77u m=1
 xcd4p dummy4p 0 cap_cmim w=5.77u l=5.77u m=1
 xcd4n dummy4n 0 cap_cmim w=5.77u l=5.77u m=1
 
-* The ring starts from one instant of its oscillation (45 degrees a stage, 0.5 V swing), so the
-* run needs no start-up kick and few settling cycles.
-.ic v(s1p)={vdd} v(s1n)={vdd-0.5} v(s2p)={vdd-0.07} v(s2n)={vdd-0.43}
-.ic v(s3p)={vdd-0.25} v(s3n)={vdd-0.25} v(s4p)={vdd-0.43} v(s4n)={vdd-0.07}
+* The ring starts from its DC operating point, where the balanced pairs already hold every node at
+* its mean level in oscillation, and one charge kick across stage 1 sets it going. A start from
+* .ic levels left the varactor coupling caps up to 0.25 V off, which took about 31 ns to leak
+* away through rhigh.
+ikick s1n s1p pwl(0 0 50p 0 100p {bias_on*100u} 250p {bias_on*100u} 300p 0)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Quadrature figures from $SIGNOFF_DIR/quad.dat."""
+"""Quadrature figures from $SIGNOFF_DIR/quad.dat, which holds only the settled periods of the run."""
 
 
 import numpy as np
@@ -8,10 +8,11 @@ import measure
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 RING_NODES = ("s1p", "s1n", "s3p", "s3n")
-# the record's share left out at its start: 18 of the quad bench's 25 periods
-SETTLE_SHARE = 0.72
 LEAST_CYCLES = 4
 PERIODIC_TOLERANCE = 0.02
+
+# phase, reference phase, nominal distance in degrees
+PLACES = (("ph90", "ph0", 90.0), ("ph180", "ph0", 180.0), ("ph270", "ph0", 270.0), ("ph270", "ph90", 180.0))
 
 
 def period_of(edges):
@@ -39,59 +40,73 @@ def pair_phase(leading, lagging, period):
     return 360.0 * float(delays.mean()) / period
 
 
-def quadrature(time, waves, vdd):
-    """Phase of each pair (0-90, 90-180, 180-270, 270-0) from rising vdd/2 crossings after settling."""
-    edges = {}
-    for name in PHASES:
-        edges[name] = measure.rising_edges(time, waves[name], threshold=0.5 * vdd)
-    return pairs_of(time, edges)
+def output_edges(time, waves, vdd):
+    return {name: measure.rising_edges(time, waves[name], threshold=0.5 * vdd) for name in PHASES}
 
 
-def ring_quadrature(time, waves):
-    """The same pairs at the differential zero crossings of the ring nodes that feed the phase buffers.
+def ring_edges(time, waves):
+    """Differential zero crossings of the ring nodes that feed the phase buffers.
 
     Stage 1 feeds ph0 (s1p - s1n rising) and ph180 (falling), stage 3 feeds ph90 (s3p - s3n rising)
     and ph270 (falling).
     """
     stage1 = waves["s1p"] - waves["s1n"]
     stage3 = waves["s3p"] - waves["s3n"]
-    edges = {
+    return {
         "ph0": measure.rising_edges(time, stage1, threshold=0.0),
         "ph90": measure.rising_edges(time, stage3, threshold=0.0),
         "ph180": measure.falling_edges(time, stage1, threshold=0.0),
         "ph270": measure.falling_edges(time, stage3, threshold=0.0),
     }
-    return pairs_of(time, edges)
 
 
-def pairs_of(time, edges):
-    start = time[0] + SETTLE_SHARE * (time[-1] - time[0])
-    edges = {name: found[found >= start] for name, found in edges.items()}
+def reading(edges):
+    """Period, the four adjacent pairs (0-90, 90-180, 180-270, 270-0) in degrees, and the signed
+    deviation of each place in PLACES from its nominal distance (positive when the phase lags)."""
     period = period_of(edges["ph0"])
-
     pairs = {}
     for index, name in enumerate(PHASES):
         following = PHASES[(index + 1) % len(PHASES)]
         pairs[f"{name[2:]}_{following[2:]}"] = pair_phase(edges[name], edges[following], period)
-    error = max(abs(value - 90.0) for value in pairs.values())
-    return period, pairs, error
+    places = {(phase, reference): pair_phase(edges[reference], edges[phase], period) - nominal
+              for phase, reference, nominal in PLACES}
+    return period, pairs, places
 
 
-def ring_swing(time, waves):
-    """Least peak-to-peak swing of the four ring nodes that feed the phase buffers, over the part
-    of the record that the pairs are read from."""
-    start = time[0] + SETTLE_SHARE * (time[-1] - time[0])
-    inside = time >= start
-    return min(float(np.ptp(waves[name][inside])) for name in RING_NODES)
+def spacing_error(pairs):
+    return max(abs(value - 90.0) for value in pairs.values())
+
+
+def error_of(pairs, places):
+    """The larger of the worst adjacent spacing and the worst place of a phase against ph0."""
+    against_ph0 = max(abs(value) for (_, reference), value in places.items() if reference == "ph0")
+    return max(spacing_error(pairs), against_ph0)
+
+
+def quadrature(time, waves, vdd):
+    period, pairs, places = reading(output_edges(time, waves, vdd))
+    return period, pairs, error_of(pairs, places)
+
+
+def ring_quadrature(time, waves):
+    period, pairs, places = reading(ring_edges(time, waves))
+    return period, pairs, error_of(pairs, places)
+
+
+def ring_swing(waves):
+    """Least peak-to-peak swing of the four ring nodes that feed the phase buffers."""
+    return min(float(np.ptp(waves[name])) for name in RING_NODES)
 
 
 def figures(time, waves, vdd):
-    period, pairs, error = quadrature(time, waves, vdd)
-    _, ring_pairs, ring_error = ring_quadrature(time, waves)
-    lines = [("error_deg", error), ("ring_error_deg", ring_error), ("freq_mhz", 1e-6 / period),
-             ("ring_swing_v", ring_swing(time, waves))]
-    lines += [(f"pair_{name}_deg", value) for name, value in pairs.items()]
-    lines += [(f"ring_pair_{name}_deg", value) for name, value in ring_pairs.items()]
+    lines = []
+    readings = {"": reading(output_edges(time, waves, vdd)), "ring_": reading(ring_edges(time, waves))}
+    for prefix, (_, pairs, places) in readings.items():
+        lines += [(f"{prefix}error_deg", error_of(pairs, places)), (f"{prefix}spacing_deg", spacing_error(pairs))]
+    lines += [("freq_mhz", 1e-6 / readings[""][0]), ("ring_swing_v", ring_swing(waves))]
+    for prefix, (_, pairs, places) in readings.items():
+        lines += [(f"{prefix}pair_{name}_deg", value) for name, value in pairs.items()]
+        lines += [(f"{prefix}{phase}_from_{reference}_deg", value) for (phase, reference), value in places.items()]
     return lines
 
 

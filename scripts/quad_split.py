@@ -281,17 +281,16 @@ def offset_deck(deck_text, levels, shifts, span, step):
 # Figures
 
 def crossing_levels(time, waves):
-    """Mean node voltage of stages 1 and 3 at their differential zero crossings, after settling."""
-    start = time[0] + quad_measure.SETTLE_SHARE * (time[-1] - time[0])
+    """Mean node voltage of stages 1 and 3 at their differential zero crossings, over the record,
+    which the deck starts once the ring has settled."""
     levels = {}
     for stage in ("1", "3"):
         positive, negative = waves[f"s{stage}p"], waves[f"s{stage}n"]
         difference = positive - negative
         edges = np.concatenate([measure.rising_edges(time, difference, threshold=0.0),
                                 measure.falling_edges(time, difference, threshold=0.0)])
-        edges = edges[edges >= start]
         if edges.size < 2 * quad_measure.LEAST_CYCLES:
-            raise SplitError(f"stage {stage} crosses {edges.size} times after settling")
+            raise SplitError(f"stage {stage} crosses {edges.size} times")
         levels[stage] = float(np.mean(np.interp(edges, time, 0.5 * (positive + negative))))
     return levels
 

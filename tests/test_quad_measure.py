@@ -85,11 +85,13 @@ def test_period_follows_the_wave():
     assert error == pytest.approx(0, abs=0.05)
 
 
-def test_start_up_edges_left_out():
+def test_whole_record_is_read():
+    # The deck writes only settled periods, so a phase that is off in the first three counts.
     time, waves = waves_at((0, 90, 180, 270))
     early = time < 3 * PERIOD
-    waves["ph90"] = np.where(early, phase_wave(time, 130), waves["ph90"])
-    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(0, abs=0.05)
+    waves["ph90"] = np.where(early, phase_wave(time, 94), waves["ph90"])
+    # ph90 edges 0 to 2 of 25 lag by 4 deg, so the 90-180 pair reads 12/25 deg short
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(0.48, abs=0.02)
 
 
 def test_threshold_is_half_the_supply():
@@ -97,6 +99,56 @@ def test_threshold_is_half_the_supply():
     time, waves = waves_at((0, 90, 180, 270))
     waves["ph180"] = 0.75 * waves["ph180"]
     assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(360 * 10e-12 / PERIOD, abs=0.05)
+
+
+def places_of(time, waves):
+    return quad_measure.reading(quad_measure.output_edges(time, waves, VDD))[2]
+
+
+def test_error_only_against_ph0():
+    # Each spacing is 1 deg off, but ph180 stands 2 deg late against ph0.
+    time, waves = waves_at((0, 91, 182, 271))
+    period, pairs, error = quad_measure.quadrature(time, waves, VDD)
+    assert quad_measure.spacing_error(pairs) == pytest.approx(1, abs=0.05)
+    assert error == pytest.approx(2, abs=0.05)
+    places = places_of(time, waves)
+    assert places[("ph90", "ph0")] == pytest.approx(1, abs=0.05)
+    assert places[("ph180", "ph0")] == pytest.approx(2, abs=0.05)
+    assert places[("ph270", "ph0")] == pytest.approx(1, abs=0.05)
+    assert places[("ph270", "ph90")] == pytest.approx(0, abs=0.05)
+
+
+def test_early_ph180_reads_negative():
+    time, waves = waves_at((0, 89, 178, 269))
+    places = places_of(time, waves)
+    assert places[("ph180", "ph0")] == pytest.approx(-2, abs=0.05)
+    assert places[("ph270", "ph90")] == pytest.approx(0, abs=0.05)
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(2, abs=0.05)
+
+
+def test_error_from_one_spacing():
+    # The 90-180 spacing is 4 deg short, and no phase stands over 2 deg from its place.
+    time, waves = waves_at((0, 92, 178, 270))
+    _, pairs, error = quad_measure.quadrature(time, waves, VDD)
+    assert pairs["90_180"] == pytest.approx(86, abs=0.05)
+    assert error == pytest.approx(4, abs=0.05)
+    assert max(abs(value) for value in places_of(time, waves).values()) == pytest.approx(2, abs=0.05)
+
+
+def test_ph270_against_ph90():
+    time, waves = waves_at((0, 90, 181, 272))
+    places = places_of(time, waves)
+    assert places[("ph270", "ph90")] == pytest.approx(2, abs=0.05)
+    assert places[("ph180", "ph0")] == pytest.approx(1, abs=0.05)
+    assert places[("ph270", "ph0")] == pytest.approx(2, abs=0.05)
+
+
+def test_ring_error_only_against_ph0():
+    time, waves = waves_at((0, 90, 180, 270), ring=(0, 91, 182, 271))
+    _, pairs, error = quad_measure.ring_quadrature(time, waves)
+    assert quad_measure.spacing_error(pairs) == pytest.approx(1, abs=0.05)
+    assert error == pytest.approx(2, abs=0.05)
+    assert quad_measure.quadrature(time, waves, VDD)[2] == pytest.approx(0, abs=0.05)
 
 
 def test_ring_known_crossings():
@@ -151,7 +203,7 @@ def test_flat_phase_fails():
 
 def test_short_record_fails():
     time, waves = waves_at((0, 90, 180, 270))
-    kept = time < 8 * PERIOD
+    kept = time < 4 * PERIOD
     with pytest.raises(MeasureError):
         quad_measure.quadrature(time[kept], {name: wave[kept] for name, wave in waves.items()}, VDD)
 
@@ -187,15 +239,9 @@ def test_script_prints_figures(tmp_path):
 
 def test_ring_swing_is_the_least_node():
     time, waves = waves_at((0, 90, 180, 270))
-    assert quad_measure.ring_swing(time, waves) == pytest.approx(0.3, abs=1e-6)
+    assert quad_measure.ring_swing(waves) == pytest.approx(0.3, abs=1e-6)
     waves["s3n"] = 0.9 + 0.5 * (waves["s3n"] - 0.9)
-    assert quad_measure.ring_swing(time, waves) == pytest.approx(0.15, abs=1e-6)
-
-
-def test_ring_swing_leaves_the_start_out():
-    time, waves = waves_at((0, 90, 180, 270))
-    waves["s1p"] = np.where(time < 5 * PERIOD, 0.0, waves["s1p"])
-    assert quad_measure.ring_swing(time, waves) == pytest.approx(0.3, abs=1e-6)
+    assert quad_measure.ring_swing(waves) == pytest.approx(0.15, abs=1e-6)
 
 
 def test_script_reads_the_ring_columns(tmp_path):
@@ -208,6 +254,23 @@ def test_script_reads_the_ring_columns(tmp_path):
     assert float(figures["ring_error_deg"]) == pytest.approx(1.5, abs=0.05)
     assert float(figures["ring_pair_0_90_deg"]) == pytest.approx(91.5, abs=0.05)
     assert float(figures["ring_swing_v"]) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_script_prints_places(tmp_path):
+    time, waves = waves_at((0, 91, 182, 271), ring=(0, 90, 181.5, 272))
+    write_wrdata(tmp_path / "quad.dat", time, waves)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["error_deg"] == pytest.approx(2, abs=0.05)
+    assert figures["spacing_deg"] == pytest.approx(1, abs=0.05)
+    assert figures["ph180_from_ph0_deg"] == pytest.approx(2, abs=0.05)
+    assert figures["ph270_from_ph90_deg"] == pytest.approx(0, abs=0.05)
+    assert figures["ring_error_deg"] == pytest.approx(2, abs=0.05)
+    assert figures["ring_spacing_deg"] == pytest.approx(2, abs=0.05)
+    assert figures["ring_ph180_from_ph0_deg"] == pytest.approx(1.5, abs=0.05)
+    assert figures["ring_ph270_from_ph90_deg"] == pytest.approx(2, abs=0.05)
+    assert figures["ring_ph270_from_ph0_deg"] == pytest.approx(2, abs=0.05)
 
 
 def test_script_without_ring_columns_fails(tmp_path):
