@@ -93,13 +93,12 @@ quad-split: setup all
 	signoff sim $(CONFIG) quad --corner ss --samples 20 -j 4 --out build/sim/quad-split; test $$? -le 1
 	$(PYTHON) scripts/quad_split.py build/sim/quad-split --out build/quad-split -j 4
 
-# The quad and duty benches at ss read after 90 periods, with the duty search resettling for 10,
-# to set beside their short readings (doc/phases.rst); no row reads them. About 50 and 40 CPU
+# The quad bench at ss read after 90 periods and the duty bench with 40 before each reading, to
+# set beside their short readings (doc/phases.rst); no row reads them. About 50 and 115 CPU
 # minutes. signoff sim exits 1 while a row misses, so only a higher code stops here.
 settle-check: setup all
 	signoff sim $(CONFIG) quad --corner ss --samples 20 --at settle=90 -j 3 --out build/sim/quad-settle; test $$? -le 1
-	signoff sim $(CONFIG) duty --corner ss --samples 10 --at settle=90 --at resettle=10 -j 3 --out build/sim/duty-settle; \
-	  test $$? -le 1
+	signoff sim $(CONFIG) duty --corner ss --samples 10 --at settle=40 -j 3 --out build/sim/duty-settle; test $$? -le 1
 
 # Threshold spread of 40 duty_det cells under mismatch at ss, two seeds, read by no row
 detector-offset: netlists

@@ -202,6 +202,26 @@ Quadrature 16.7 degrees under mismatch (quad, ss)
 
    The tt run now has 9 to 17 periods within 50 mV of every point.
 
+Varactor coupling caps charged by the ring's start (quad and duty, ss)
+   The ``.ic`` start set the ring nodes up to 0.27 V away from their mean level of 0.914 V, and
+   the operating point charged each varactor's 9 x 9 um cmim coupling cap to that step. The charge
+   leaked away through the 0.5/60 um rhigh with about 31 ns, 18 periods at ss, so the reading over
+   periods 18 to 25 still held the start-up: 0.63 degrees at the outputs and 0.50 at the ring
+   without mismatch, against 0.02 for both over periods 88 to 98 (one 100-period record of the
+   bench's ss deck, run by hand). The entry "Ring start offset" above took this for a decay of three
+   to four periods, and the ring's fixed 0.43-degree pattern came from it. The ring now starts from
+   its DC operating point, where the balanced pairs hold every node at its mean level in
+   oscillation, and a 20 fC charge kick across stage 1 sets it going. The pairs then settle within
+   three periods (doc/phases.rst, Benches).
+
+Quadrature figure blind to ph180 against ph0 (quad, ss)
+   The figure took the worst of the four adjacent pairs. Two adjacent errors of the same sign add
+   up in the place of ph180 against ph0, which can then exceed every pair. In sample 1 ph180 stands
+   14.86 degrees early while the worst pair reads 13.83, and at the ring's crossings of sample 19
+   5.19 degrees against 2.93. The figure is now the larger of the worst pair and the worst place
+   of ph90, ph180 and ph270 against ph0 (figures from ``signoff sim signoff/ambraq.toml quad
+   --corner ss --samples 20 -j 3``).
+
 Agreement
 ---------
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Duty-trim figures from the duty bench's search log and its one run: the untrimmed duty over the
-window of the first reading, the trimmed duty over the window of the seventh."""
+"""Duty-trim figures from the duty bench's search log and two of its readings: the untrimmed duty over
+the window of the first reading, the trimmed duty over the window of the seventh."""
 
 from pathlib import Path
 
@@ -17,6 +17,9 @@ HALVINGS = 8
 LEAST_CYCLES = 3
 # ngspice prints six digits, so a mean this close to the threshold may have gone either way
 DECISION_TOLERANCE = 1e-5
+# A detector's filter that starts away from the phase's mean moves the mean by about 0.7% of that
+# distance while it charges, so a decision must clear its level by 2% of it (the bench's guard).
+SETTLE_GUARD = 0.02
 
 
 # Search of ambraq_duty_trim, one decision at a time
@@ -75,6 +78,20 @@ def replay(steps, thresholds):
     return values, limits
 
 
+def check_settled(steps, thresholds):
+    """Every decision lies further from its level than SETTLE_GUARD times the distance between the
+    phase's mean and the level that its detector's filter started from."""
+    for step in steps[:BITS]:
+        for phase in range(len(PHASES)):
+            mean = step["mean"][phase]
+            margin = abs(mean - thresholds[phase] * step["supply"])
+            distance = abs(mean - step["start"][phase])
+            if margin < SETTLE_GUARD * distance:
+                raise measure.MeasureError(
+                    f"{PHASES[phase]} step {step['index']}: mean {mean} lies {1e3 * margin:.3f} mV from its level with "
+                    f"the filter started {1e3 * distance:.1f} mV away")
+
+
 def read_search(path):
     path = Path(path)
     if not path.is_file():
@@ -82,6 +99,7 @@ def read_search(path):
     thresholds = None
     steps = []
     reads = {}
+    starts = {}
     count = len(PHASES)
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
@@ -107,6 +125,12 @@ def read_search(path):
                     "hi": [bool(flag) for flag in hi],
                 })
                 continue
+            if fields[0] == "start" and len(fields) == 2 + count:
+                index = int(fields[1])
+                if index in starts:
+                    raise ValueError("a repeated start")
+                starts[index] = [float(field) for field in fields[2:]]
+                continue
             if fields[0] == "read" and len(fields) == 6 and fields[2] == "from" and fields[4] == "to":
                 index, start, end = int(fields[1]), float(fields[3]), float(fields[5])
                 if index in reads or not 0 <= start < end:
@@ -122,10 +146,14 @@ def read_search(path):
     step = (SEARCH_RANGE[1] - SEARCH_RANGE[0]) / 2 ** HALVINGS
     if not all(SEARCH_RANGE[0] + step < share < SEARCH_RANGE[1] - step for share in thresholds):
         raise measure.MeasureError(f"{path}: a detector threshold at or outside the searched range: {thresholds}")
-    if sorted(reads) != [step["index"] for step in steps]:
-        raise measure.MeasureError(f"{path}: windows for steps {sorted(reads)}, steps {[step['index'] for step in steps]}")
+    indices = [step["index"] for step in steps]
+    if sorted(reads) != indices:
+        raise measure.MeasureError(f"{path}: windows for steps {sorted(reads)}, steps {indices}")
+    if sorted(starts) != indices:
+        raise measure.MeasureError(f"{path}: start levels for steps {sorted(starts)}, steps {indices}")
     for step in steps:
         step["window"] = reads[step["index"]]
+        step["start"] = starts[step["index"]]
     return thresholds, steps
 
 
@@ -158,8 +186,10 @@ def main(arguments):
 
     thresholds, steps = read_search(folder / "duty_search.txt")
     values, limits = replay(steps, thresholds)
-    time, waves = measure.read_wrdata(folder / "duty_run.dat", PHASES)
+    check_settled(steps, thresholds)
+    time, waves = measure.read_wrdata(folder / "duty_first.dat", PHASES)
     before = duties(time, waves, vdd, steps[0]["window"])
+    time, waves = measure.read_wrdata(folder / "duty_last.dat", PHASES)
     after = duties(time, waves, vdd, steps[-1]["window"])
 
     lines = [("error_pct", max(abs(duty - 50.0) for duty in after)),

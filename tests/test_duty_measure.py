@@ -129,31 +129,30 @@ def test_duty_window_past_the_run_fails():
 
 # Files and the command line
 
-# each reading of the one run: four periods and slack, after ten periods for the first and two
-# more for each later one, as in the bench
-WINDOWS = [(10 * PERIOD, 15.5 * PERIOD)] + [((15.5 + 7.5 * k + 2) * PERIOD, (15.5 + 7.5 * (k + 1)) * PERIOD)
-                                             for k in range(duty_measure.BITS)]
+# Every reading is a run of its own: four periods and slack after four periods of settling, as in
+# the bench. The filter of each detector starts 2 mV under the mean.
+WINDOW = (4 * PERIOD, 9.5 * PERIOD)
+START_BELOW = 0.002
 
 
-def search_text(steps, thresholds):
+def search_text(steps, thresholds, start_below=START_BELOW):
     lines = ["threshold " + " ".join(f"{share:g}" for share in thresholds)]
-    for step, (start, end) in zip(steps, WINDOWS):
+    for step in steps:
         lines.append(" ".join(
             ["step", str(step["index"]), "value"] + [str(value) for value in step["value"]]
             + ["mean"] + [f"{mean:.6g}" for mean in step["mean"]] + ["supply", f"{step['supply']:g}", "hi"]
             + [str(int(flag)) for flag in step["hi"]]))
-        lines.append(f"read {step['index']} from {start:.6e} to {end:.6e}")
+        lines.append(" ".join(["start", str(step["index"])] + [f"{mean - start_below:.6g}" for mean in step["mean"]]))
+        lines.append(f"read {step['index']} from {WINDOW[0]:.6e} to {WINDOW[1]:.6e}")
     return "\n".join(lines) + "\n"
 
 
-def write_waves(path, before, after):
-    """The untrimmed duties up to the end of the first reading, the trimmed ones from the last
-    reading, and a duty of 30% between, which no reading of the script may take."""
-    time = np.linspace(0, WINDOWS[-1][1], 12001)
-    waves = []
-    for first, last in zip(before, after):
-        wave = np.where(time < WINDOWS[0][1], duty_wave(time, first), duty_wave(time, 0.3))
-        waves.append(np.where(time > WINDOWS[-1][0] - PERIOD / 2, duty_wave(time, last), wave))
+def write_waves(path, duties):
+    """A reading of the given duties inside the window and of 30% outside it, which the script may
+    not take."""
+    time = np.linspace(0, WINDOW[1] + PERIOD, 4401)
+    inside = (time > WINDOW[0] - PERIOD / 2) & (time < WINDOW[1] + PERIOD / 2)
+    waves = [np.where(inside, duty_wave(time, duty), duty_wave(time, 0.3)) for duty in duties]
     with path.open("w") as handle:
         handle.write(" ".join(f"time v({name})" for name in duty_measure.PHASES) + "\n")
         for row in range(time.size):
@@ -162,7 +161,8 @@ def write_waves(path, before, after):
 
 def bench_folder(folder, before=(0.49, 0.505, 0.51, 0.5), after=(0.499, 0.5015, 0.497, 0.5)):
     (folder / "duty_search.txt").write_text(search_text(search(-3.5), [0.5] * 4))
-    write_waves(folder / "duty_run.dat", before, after)
+    write_waves(folder / "duty_first.dat", before)
+    write_waves(folder / "duty_last.dat", after)
 
 
 def run_script(folder):
@@ -189,7 +189,7 @@ def test_script_worst_phase_in_either_place(tmp_path):
     assert figures["error_untrimmed_pct"] == pytest.approx(1.0, abs=0.02)
 
 
-@pytest.mark.parametrize("name", ["duty_search.txt", "duty_run.dat"])
+@pytest.mark.parametrize("name", ["duty_search.txt", "duty_first.dat", "duty_last.dat"])
 def test_script_missing_file_fails(tmp_path, name):
     bench_folder(tmp_path)
     (tmp_path / name).unlink()
@@ -209,11 +209,71 @@ def test_script_missing_file_fails(tmp_path, name):
     lambda text: text.replace("read 6 from", "read 5 from"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("read 0 ")) + "\n",
     lambda text: text.replace("read 3 from", "read 3 since"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("start 2 ")) + "\n",
+    lambda text: text.replace("start 4 ", "start 4 0.6 ", 1),
+    lambda text: text.replace("start 5 ", "start 4 ", 1),
 ])
 def test_script_garbled_search_fails(tmp_path, change):
     bench_folder(tmp_path)
     path = tmp_path / "duty_search.txt"
     path.write_text(change(path.read_text()))
+    code, figures = run_script(tmp_path)
+    assert code != 0
+    assert "error_pct" not in figures
+
+
+# Settling of the detector's filter
+
+def test_decision_near_its_level_with_a_settled_filter_passes(tmp_path):
+    # 0.1 mV from the level, with the filter started 2 mV away: 2% of that is 0.04 mV.
+    steps = search(-3.5)
+    steps[5]["mean"][1] = 0.5 * VDD + 1e-4
+    steps[5]["hi"][1] = True
+    for step in steps:
+        step["start"] = [mean - START_BELOW for mean in step["mean"]]
+    duty_measure.check_settled(steps, [0.5] * 4)
+
+
+@pytest.mark.parametrize("start_below", [0.01, -0.01])
+def test_decision_near_its_level_with_the_filter_far_off_fails(start_below):
+    # The same decision with the filter started 10 mV away on either side: 2% is 0.2 mV.
+    steps = search(-3.5)
+    steps[5]["mean"][1] = 0.5 * VDD + 1e-4
+    for step in steps:
+        step["start"] = [mean - START_BELOW for mean in step["mean"]]
+    steps[5]["start"][1] = steps[5]["mean"][1] - start_below
+    with pytest.raises(MeasureError, match="ph90 step 5"):
+        duty_measure.check_settled(steps, [0.5] * 4)
+
+
+def test_guard_reads_each_phase_against_its_own_threshold():
+    # 1 mV over a threshold of 0.5 and 11 mV under one of 0.51, the filter 100 mV off: only the
+    # first is within 2 mV of its level.
+    steps = search(-3.5)
+    for step in steps:
+        step["start"] = [mean - START_BELOW for mean in step["mean"]]
+    steps[0]["mean"][2] = 0.5 * VDD + 1e-3
+    steps[0]["start"][2] = steps[0]["mean"][2] - 0.1
+    with pytest.raises(MeasureError, match="ph180 step 0"):
+        duty_measure.check_settled(steps, [0.5] * 4)
+    duty_measure.check_settled(steps, [0.5, 0.5, 0.51, 0.5])
+
+
+def test_last_reading_is_no_decision():
+    # The seventh reading only gives the trimmed duty, so its filter may start anywhere.
+    steps = search(-3.5)
+    for step in steps:
+        step["start"] = [mean - START_BELOW for mean in step["mean"]]
+    steps[6]["start"] = [0.0] * 4
+    steps[6]["mean"] = [0.5 * VDD] * 4
+    duty_measure.check_settled(steps, [0.5] * 4)
+
+
+def test_script_fails_on_an_unsettled_decision(tmp_path):
+    bench_folder(tmp_path)
+    steps = search(-3.5)
+    text = search_text(steps, [0.5] * 4, start_below=0.5)
+    (tmp_path / "duty_search.txt").write_text(text)
     code, figures = run_script(tmp_path)
     assert code != 0
     assert "error_pct" not in figures
