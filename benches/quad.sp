@@ -14,9 +14,9 @@
 
 .include $ROOT/benches/quad_fixture.sp
 
-* Periods left to settle after the kick, then periods written for the script, at period/100. At ss
-* the pairs read within 0.03 deg of a 100-period record from the third period on, with and
-* without mismatch (doc/phases.rst).
+* Periods left to settle after the kick, then periods written for the script, at period/100. The
+* pairs settle within three periods, and at ss every figure reads within 0.06 deg of periods 90
+* to 100 (make settle-check).
 .param settle=6 read=10
 .save v(ph0) v(ph90) v(ph180) v(ph270) v(s1p) v(s1n) v(s3p) v(s3n)
 .tran {period/100} {(settle + read)*period} {settle*period} {period/100}

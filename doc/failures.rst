@@ -214,6 +214,20 @@ Varactor coupling caps charged by the ring's start (quad and duty, ss)
    oscillation, and a 20 fC charge kick across stage 1 sets it going. The pairs then settle within
    three periods (doc/phases.rst, Benches).
 
+Detector filters charging during the duty search (duty, ss)
+   With the ring started from its operating point, the short reading (the first after six
+   periods, each later one two periods after its trim change) and a long one (90 and 10 periods)
+   ended on other values in 9 of the 16 phases of the nominal run and samples 2, 6 and 8, and row
+   ``duty`` read 0.608% against 0.723%. At the operating point the phases sit at 1.087 V, and each
+   detector's filter started there and charged toward the phase's mean with a slow mode of about
+   150 ns. Its current flowed through the buffer's output devices and moved the phase's mean by
+   0.7 to 0.9% of the filter's distance from it: 3.6 mV at the first short reading and still
+   1.6 mV after 90 periods, where the search resolves 3 mV a step. Every reading is now a
+   transient of its own with the filters started (``.ic``) at the mean that the search expects,
+   and a reading whose decision lies within 2% of that distance is made again from its own mean.
+   The threshold search sets its levels with ``alterparam`` and reloads the circuit, so that the
+   same ``.ic`` holds each filter at its level there, at about 9 s more a run.
+
 Quadrature figure blind to ph180 against ph0 (quad, ss)
    The figure took the worst of the four adjacent pairs. Two adjacent errors of the same sign add
    up in the place of ph180 against ph0, which can then exceed every pair. In sample 1 ph180 stands

@@ -3,12 +3,11 @@ Phases and duty
 
 The four phases come straight off the ring. Stage 1 gives ph0 and ph180 and stage 3 gives ph90
 and ph270, each through its own ``cml2cmos`` on the stage's node pair (ph180 and ph270 with the
-inputs swapped). Stages 2 and 4
-carry the divider feed and three dummies, so all eight ring nodes see two buffer inputs. Each buffer
-drives 50 fF of PHY load and about 10 fF of wire, and a ``duty_det`` averages its output and
-compares it with a tap of an rppd divider, once a reference cycle. The logic reads the four
-``duty_hi`` bits and trims each buffer with a 6-bit sign and magnitude code
-(``rtl/ambraq_duty_trim.sv``).
+inputs swapped). Stages 2 and 4 carry the divider feed and three dummies, so all eight ring nodes
+see two buffer inputs. Each buffer drives 50 fF of PHY load and about 10 fF of wire, and a
+``duty_det`` averages its output and compares it with a tap of an rppd divider, once a reference
+cycle. The logic reads the four ``duty_hi`` bits and trims each buffer with a 6-bit sign and
+magnitude code (``rtl/ambraq_duty_trim.sv``).
 
 Quadrature is left untrimmed. It depends on the ring's own 45 degrees a stage and on how evenly the
 four buffers delay their edges, and nothing in the design corrects it later.
@@ -17,48 +16,47 @@ Benches
 -------
 
 Three benches hold the rows of this part, and a fourth keeps the buffer's own figures outside CI.
-The CPU time of a run of the first three is from the CI run on a clean clone of 328a15a, four
-runs at once, and that of ``buffer_trim`` from an earlier run.
+The ``quad`` and ``duty`` benches simulate the ring extracted from ``build/gds/ring.gds``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 40 26 20
+   :widths: 14 56 30
 
    * - Bench
      - What it simulates
      - Rows
-     - CPU a run
    * - ``buffer``
      - six ``duty_det`` cells fed by sources of known duty through 400 Ohm into 50 fF, with their
        averagers started at the final value, two clock edges
      - ``duty_taps``
-     - 10 to 12 s
    * - ``quad``
      - ring with bias, eight buffers and their loads at the loop's preset band and vctrl, trim code
-       0, 25 periods at period/100
+       0, six periods of settling and ten written at period/100
      - ``quadrature``, ``quadrature_corners``, ``quadrature_stretch``, ``quadrature_ring``
-     - 26 to 42 s
    * - ``duty``
      - the ``quad`` circuit with a ``duty_det`` on every phase, the threshold search of each
        detector, then the logic's search on all four trims
      - ``duty``, ``duty_corners``
-     - 120 to 151 s
    * - ``buffer_trim``
-     - the former buffer bench: duty, trim range and LSB, power and input capacitance at the corner
-       frequency and at 720 MHz (``make buffer-trim``)
+     - the buffer's duty, trim range and LSB, power and input capacitance at the corner frequency
+       and at 720 MHz (``make buffer-trim``)
      - none
-     - 72 s
 
 The ring runs at the band and vctrl that ``benches/loop_presets.toml`` gives for the corner's
-divide ratio (band 6 at 0.611 V at tt, band 1 at 0.508 V at ss, band 12 at 0.6 V at ff). It starts
-from one instant of its oscillation set by ``.ic``, so it needs no kick. That start leaves an offset
-on the ring nodes that decays over three to four periods at ss, and it moved the quadrature pairs by
-0.5 degrees after twelve periods. The ``quad`` bench therefore reads the seven periods after the
-eighteenth of its twenty-five, and the ``duty`` bench the four periods after ten. Read over periods
-18 to 25 rather than 18 to 30, the worst pair of the outputs reads 0.05 to 0.08 degrees more
-(0.631 against 0.549 degrees without mismatch) and that of the ring's crossings 0.06 degrees less
-to 0.06 degrees more (ss, without mismatch and samples 1 to 3, each read both ways from one record
-of thirty periods, ``signoff sim signoff/ambraq.toml quad --corner ss --samples 3`` on 8ace30e).
+divide ratio: band 6 at 0.559 V at tt, band 0 at 0.485 V at ss and band 15 at 0.542 V at ff, where
+the ``quad`` bench reads 499.3, 602.2 and 400.3 MHz without mismatch (the runs of
+``quadrature_corners`` in Results).
+
+The ring starts from its DC operating point. A resistor-loaded pair with a constant tail keeps the
+mean of its two nodes at vdd - I R / 2 whether it is balanced or switching, so the balanced ring
+already holds every node, and every varactor's coupling cap, at its level in oscillation. A charge
+kick of 20 fC across stage 1 (``ikick`` in ``benches/quad_fixture.sp``) sets it going. In records
+written from the kick on (the ``quad`` deck run by hand, at ss without mismatch and in samples 2
+and 19, and at tt and ff without mismatch) the pairs settled within three periods. The ``quad``
+bench writes the ten periods after the sixth, and each reading of the ``duty`` bench follows four
+periods. The parameters ``settle`` and ``read`` of the ``quad`` bench and ``settle`` of the
+``duty`` bench set these counts, and ``make settle-check`` runs both at ss with a longer settling
+(see Results).
 
 Detector taps
 ~~~~~~~~~~~~~
@@ -88,25 +86,57 @@ Row ``duty_taps`` reads ``buffer.det_window_ok``, which is 1 only when all six c
 A tap stuck at vdd/2 reads 51.2% high, and the two outer taps swapped read 51.2% high and 48.8%
 low, so either fails the row. The planted fault ``tests/faults/duty_taps_swapped.patch`` wires the
 outer tap switches of ``xschem/duty_det.sch`` to each other's tap, and the row reads 0 at tt, ss
-and ff on the patched copy (``signoff sim signoff/ambraq.toml buffer --corner tt`` after ``patch -p1`` and
-``make netlists``).
+and ff on the patched copy (``signoff sim signoff/ambraq.toml buffer --corner tt`` after
+``patch -p1`` and ``make netlists``).
 
 Quadrature
 ~~~~~~~~~~
 
-``scripts/quad_measure.py`` takes the rising vdd/2 crossings of the four phases and, for each pair
-(0 to 90, 90 to 180, 180 to 270, 270 to 0), the mean delay from an edge of the first phase to the
-next edge of the second, in degrees of the ph0 period. ``quad.error_deg`` is the largest deviation
-of the four from 90 degrees. A phase that is missing, flat or not periodic fails the run.
+``scripts/quad_measure.py`` takes the rising vdd/2 crossings of the four phases over the whole
+record that the deck writes. For any two phases it reads the mean delay from an edge of the first
+to the next edge of the second, in degrees of the ph0 period. ``quad.error_deg`` is the larger of
+two figures: the worst deviation of the four adjacent pairs from 90 degrees (``spacing_deg``), and
+the worst place of ph90, ph180 and ph270 against ph0 (deviation from 90, 180 and 270 degrees). The
+places of ph90 and ph270 are the 0-90 and 270-0 pairs, so the second figure adds ph180, whose
+error is the sum of two adjacent ones. Pairs of 91, 91, 89 and 89 degrees, for example, put ph180
+2 degrees late although no pair is more than 1 degree off. A phase that is missing, flat or not
+periodic fails the run.
 
 The deck also writes the ring nodes that feed the phase buffers, and ``quad.ring_error_deg`` is the
 same figure taken at their differential zero crossings: ph0 where s1p - s1n rises, ph180 where it
-falls, ph90 and ph270 where s3p - s3n rises and falls. It holds row ``quadrature_ring`` (1.5 degrees,
-20 samples at ss), the ring's share of the quadrature budget, so a miss of the 3-degree row shows
-whether the ring or the buffers must move. The difference between the two figures pair by pair is
-the spread of the four buffer delays. ``quad.ring_swing_v`` is the least peak-to-peak swing of those
-four nodes over the same periods, which no row reads: 0.313 V at ss without mismatch and 0.303 V in
-sample 19 (the quad bench's runs at ss of commit db663b5, read again by the script of this version).
+falls, ph90 and ph270 where s3p - s3n rises and falls. It holds row ``quadrature_ring`` (1.5
+degrees, 20 samples at ss), the ring's share of the quadrature budget, so a miss of the 3-degree
+row shows whether the ring or the buffers must move. At the ring, ph180 against ph0 is the duty of
+stage 1's differential signal.
+
+The script prints these figures, and the first four also with the prefix ``ring_`` for the ring's
+crossings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``error_deg``
+     - the larger of ``spacing_deg`` and the worst of the three places against ph0
+   * - ``spacing_deg``
+     - worst deviation of the four adjacent pairs from 90 degrees
+   * - ``pair_0_90_deg`` and the other three pairs
+     - delay from ph0 to ph90 (and so on), degrees
+   * - ``ph90_from_ph0_deg``, ``ph180_from_ph0_deg``, ``ph270_from_ph0_deg``
+     - place against ph0, less 90, 180 or 270 degrees, positive when the phase is late
+   * - ``ph270_from_ph90_deg``
+     - ph270 against ph90, less 180 degrees
+   * - ``freq_mhz``
+     - frequency of ph0
+   * - ``ring_swing_v``
+     - least peak-to-peak swing of s1p, s1n, s3p and s3n
+
+A pre-amplifier shared by the two phases of a stage moves them apart by twice its offset, which
+is why ph180 against ph0 and ph270 against ph90 are printed. No row reads ``ring_swing_v``: 0.314 V
+at ss without mismatch and 0.296 to 0.327 V over the 20 samples
+(``signoff sim signoff/ambraq.toml quad --corner ss --samples 20 -j 3``).
 
 Duty trim
 ~~~~~~~~~
@@ -117,24 +147,30 @@ every device keeps its mismatch:
 
 1. With the bias and ring off, each detector reads a DC level through its own filter, and eight
    halvings between 47% and 53% of vdd find the level where it turns, from one clock edge each.
-   The deck is loaded once for the eight: each halving alters the level sources and runs a
-   transient of its own from its operating point, with the clock edge at 0.2 ns and the decision
-   read 2 ns later.
+   Each halving sets the levels, reloads the circuit and runs a transient of its own from its
+   operating point, with the clock edge at 0.2 ns and the decision read 2 ns later.
 2. With the ring running and the detector clock held low, each decision of the search is
    ``duty_hi`` = the phase's mean voltage over four whole periods is above that level. The mean is
    what the detector's filter settles to.
 
 The search follows ``ambraq_duty_trim`` exactly: offset binary from 32, each trial bit kept while
-``duty_hi`` is low, an end at 0 moved to 1, and an end at 0, 1 or 63 flagged as at the limit. One
-transient makes the six decisions and a seventh reading of the trimmed duty: it stops after each
-reading, drives the next trial values into the trim sources with ``alter`` and resumes. The first
-reading follows ten periods from the ring's start, each later one two periods at its new values,
-and each is logged with its window. ``scripts/duty_measure.py`` replays
-every decision against the logged means and thresholds and fails the run if one differs from the
-logic's rule. It prints the duty of every phase at code 0 and after trim (from vdd/2 crossings in
-the windows of the first and the seventh reading),
-the value and code chosen, and each detector's threshold. ``duty.error_pct`` is the largest
-distance from 50% after trim.
+``duty_hi`` is low, an end at 0 moved to 1, and an end at 0, 1 or 63 flagged as at the limit. Each
+of the six decisions, and a seventh reading of the trimmed duty, is a transient of its own at the
+trial values, from the ring's kick, read over four whole periods after four periods of settling.
+The logic waits for the detector's filter before it decides, so every filter starts (``.ic``) at
+the mean that the search expects: half of vdd for the first reading, and then the last mean moved
+along the slope of the last two readings. A filter still charging would draw its current through
+the buffer's output devices and move the phase's mean by about 0.7% of its distance from the mean
+(``doc/failures.rst``, Phases and duty). A reading whose mean lies nearer its threshold than 2% of
+its distance from the filter's start is therefore made again with the filter started at that
+mean, at most twice.
+
+Each reading is logged with its window and start levels, and the first and the seventh are
+written out. ``scripts/duty_measure.py`` replays every decision against the logged means and
+thresholds and fails the run if one differs from the logic's rule or lies within the 2% guard. It
+prints the duty of every phase at code 0 and after trim (from vdd/2 crossings in the windows of
+the first and the seventh reading), the value and code chosen, and each detector's threshold.
+``duty.error_pct`` is the largest distance from 50% after trim.
 
 Two things are not simulated. The tracking by one LSB that follows the search is left out, so the
 figure is that of the search's end, which lies up to one LSB under the detector's threshold. The
@@ -142,143 +178,143 @@ threshold comes from the first clock edge, while in the top the comparator has b
 long time. Without mismatch at tt the detector turns at 50.00% of vdd after the first edge and at
 50.02%, 49.98% and 49.98% after the 2nd, 5th and 20th (``scripts/duty_offset.py --nominal --corner
 tt --edges N``). Under mismatch at ss each of 20 cells moved by 0.13 to 0.27 mV (downward) from the
-first edge to the fifth, with seeds 1 and 2 (``--count 20 --seed 1``, then with ``--edges 5``), so we
-take the first edge as representative. With a 200 ps maximum step the first-edge decision was not repeatable within about
-1.5 mV of the threshold, which is why the search runs at 20 ps.
+first edge to the fifth, with seeds 1 and 2 (``--count 20 --seed 1``, then with ``--edges 5``), so
+we take the first edge as representative. With a 200 ps maximum step the first-edge decision was
+not repeatable within about 1.5 mV of the threshold, which is why the search runs at 20 ps.
 
 Results
 -------
 
-The figures below are from the schematic ring with estimated wire loads, in the CI run on a clean
-clone of commit 07918ed, whose ring holds the bank's off plates at vdd through switches. The
-command in the last column repeats each.
-
-On the extracted ring (CI run of commit 4f9af4c) the buffers see slower ring edges, and the
-untrimmed duty under mismatch at ss spreads to 7.7% off 50%. The trim units of cml2cmos are now
-4 um long, so one step moves the duty by 0.248% at ss, and the trimmed duty reads 0.65% at worst
-over the ten samples (sample 4), none at the end of its range, and 0.44% without mismatch (ss).
-Quadrature reads 0.55 degrees without mismatch (ss) and 18.02 degrees over the 20 samples (19 over
-3 degrees), still unmet.
+The figures below are from the benches as they stand, on the extracted ring. Row ``duty_taps``
+is read by the ``buffer`` bench (Detector taps).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 30 36
+   :widths: 22 10 38 30
 
    * - Row
      - Limit
      - Result
      - Run
-   * - ``duty_taps``
-     - 1
-     - 1 at tt, ss and ff (all six cases)
-     - ``signoff sim signoff/ambraq.toml buffer --corner tt`` (and ``ss``, ``ff``)
    * - ``quadrature_corners``
      - 3 deg
-     - 0.25 deg tt, 0.65 deg ss, 0.05 deg ff
-     - ``signoff sim signoff/ambraq.toml quad --corner tt --samples 0`` (and ``ss``, ``ff``)
+     - 0.008 deg tt, 0.010 deg ss, 0.009 deg ff
+     - ``signoff sim signoff/ambraq.toml quad --corner tt --samples 0`` (and ``ff``), ``ss`` from
+       the run below
    * - ``quadrature``
      - 3 deg
-     - missed: 18.48 deg, 20 samples from 3.41 to 18.48 deg, all over 3 deg
-     - ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``
+     - missed: 18.58 deg (sample 19), 20 samples from 1.52 to 18.58 deg, 19 over 3 deg
+     - ``signoff sim signoff/ambraq.toml quad --corner ss --samples 20 -j 3``
    * - ``quadrature_stretch``
      - 1.5 deg
-     - missed: 18.48 deg, all 20 samples over
+     - missed: 18.58 deg, all 20 samples over
      - same run
    * - ``quadrature_ring``
      - 1.5 deg
-     - missed on the extracted ring: 3.39 deg (sample 19), 20 samples from 0.27 to 3.39 deg, 9 over
-       1.5 deg, 0.43 deg without mismatch
-     - ``signoff sim signoff/ambraq.toml quad --corner ss --samples 20 -j 4`` on commit db663b5
+     - missed: 5.19 deg (sample 19), 20 samples from 0.32 to 5.19 deg, 11 over 1.5 deg
+     - same run
    * - ``duty_corners``
      - 1.5%
-     - 0.23% tt, 0.37% ss, 0.27% ff
+     - 0.035% tt, 0.102% ss, 0.284% ff
      - ``signoff sim signoff/ambraq.toml duty --corner tt --samples 0`` (and ``ff``), ``ss`` from
        the run below
    * - ``duty``
      - 1.5%
-     - 0.67% (sample 5), 10 samples from 0.20 to 0.67%
-     - ``signoff sim signoff/ambraq.toml duty --corner ss -j 2``
+     - 0.684% (sample 6), 10 samples from 0.109 to 0.684%
+     - ``signoff sim signoff/ambraq.toml duty --corner ss --samples 10 -j 3``
 
-The duty codes before and after trim, without mismatch, from the duty bench's runs on commit
-28e22af, before the bank's plates were switched. Code 0 is value 32. A value under 32 is
-sign 1 (lowers the duty), and the code column is the 6-bit word driven into ``cml2cmos``.
+The place of ph180 against ph0 sets the figure where it exceeds every adjacent pair: at the
+outputs in samples 1, 8 and 12 (14.86 against 13.83, 11.35 against 9.64 and 8.06 against 5.43
+degrees) and at the ring by more than 0.1 degrees in 8 samples (5.19 against 2.93 in sample 19,
+4.91 against 2.91 in sample 11). Over the 20 samples ph180 against ph0 reaches 14.86 degrees
+(sample 1) and ph270 against ph90 17.35 degrees (sample 18), at the ring 5.19 and 5.05 degrees.
+
+Short readings against long ones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make settle-check`` runs the ``quad`` bench at ss with ``settle=90``, so that it reads periods 90
+to 100 of a 100-period record, and the ``duty`` bench with ``settle=40``, ten times the settling
+of each reading. Beside the runs of the rows above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ss
+     - ``error_deg``, periods 6 to 16
+     - periods 90 to 100
+     - ``ring_error_deg``, periods 6 to 16
+     - periods 90 to 100
+   * - without mismatch
+     - 0.010
+     - 0.013
+     - 0.014
+     - 0.016
+   * - sample 2
+     - 15.151
+     - 15.178
+     - 1.812
+     - 1.815
+   * - sample 19
+     - 18.581
+     - 18.609
+     - 5.189
+     - 5.207
+
+Over all 21 runs the two agree within 0.041 degrees on ``error_deg``, 0.020 on ``ring_error_deg``
+and 0.055 on any printed pair or place. The long record reads a little higher throughout. Over
+the same periods the ring's frequency falls by 0.07%, and in a 100-period record without mismatch
+(by hand) the varactor gates' mean rises by 2.2 mV toward vdd as their rectified charge leaks
+away through rhigh.
+
+The ``duty`` bench agrees on every decision and value but one over the nominal run and the 10
+samples. The last decision of ph270 in sample 8 lies 0.046 mV above its threshold in the short
+reading and 0.019 mV below it in the long one, so that trim ends at 24 (49.54%) against 25
+(49.86%). Row ``duty`` reads 0.684% against 0.683% (sample 6 in both), every other trimmed duty
+agrees within 0.012% and every duty at code 0 within 0.022%. The means of a reading differ by up
+to 0.63 mV where the filter starts far from the mean (90 mV in the first reading of ph180 in
+sample 1) and by up to 0.48 mV where it starts within 1 mV. A 45-period run of such a reading
+(sample 2, step 4, by hand) shows no trend after the fourth period, its 4-period means scattering
+over 0.18 mV, and it reads 0.37 mV under the short reading at the same period, so this is the
+resolution of the transient at reltol 1e-3 rather than settling. A decision within a few tenths
+of a mV of its threshold, a tenth of a trim step, can go either way.
+
+Without mismatch the four phases of a corner end on the same value:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Phase
+     - Detector threshold
      - Duty at code 0
      - Value, code
      - Duty after trim
    * - tt
-     - ph0, ph90, ph180, ph270
-     - 49.76, 49.71, 49.54, 49.43%
-     - 32, 33, 34, 33 (codes 0, 1, 2, 1)
-     - 49.75, 49.93, 49.97, 49.65%
+     - 49.988% of vdd
+     - 49.654 to 49.658%
+     - 33, code 1
+     - 49.965 to 49.970%
    * - ss
-     - ph0, ph90, ph180, ph270
-     - 50.37, 50.50, 49.88, 50.07%
-     - 29, 31, 33, 31 (codes 35, 33, 1, 33)
-     - 49.83, 50.05, 50.12, 49.62%
+     - 49.965% of vdd
+     - 50.105 to 50.108%
+     - 31, code 33
+     - 49.898 to 49.901%
    * - ff
-     - ph0, ph90, ph180, ph270
-     - 49.17, 49.16, 49.08, 49.02%
-     - 35, 36, 37, 36 (codes 3, 4, 5, 4)
-     - 49.75, 49.91, 50.01, 49.77%
+     - 49.988% of vdd
+     - 49.151 to 49.156%
+     - 34, code 2
+     - 49.716 to 49.722%
 
-Without mismatch every detector turns within one search step of 50% of vdd (49.97% at ss, 49.99
-and 50.01% at tt and ff). Under mismatch at ss the 40 thresholds spread from 49.47% to 50.27% of
-vdd, with a standard deviation of 0.20% (2.3 mV), in the same runs. The untrimmed duty under mismatch reaches 5.8%
-off 50% (sample 5). In sample 5 the ph90 trim ends at value 1, the end of its range, where the
-logic sets ``cal_fail``, although the duty there ends within 0.33% of 50%. In the CI run of
-07918ed it is again sample 5 on ph90 alone that ends at value 1.
+Code 0 is value 32. A value under 32 is sign 1 (lowers the duty), and the code is the 6-bit word
+driven into ``cml2cmos``. Under mismatch at ss the 40 thresholds spread from 49.47% to 50.36% of
+vdd, with a standard deviation of 0.21% (2.35 mV), and the untrimmed duty reaches 7.99% off 50%
+(sample 1, ph180 at 57.99%). That trim ends at value 1, the end of its range, where the logic sets
+``cal_fail``, and leaves 50.42%. No reading of these runs had to be made again.
 
-In the CI run on a clean clone of 328a15a, with four one-thread runs at once, a ``duty`` run took
-120 to 151 s (ss 120 s without mismatch and 123 to 151 s with it, tt 144 s, ff 149 s), a ``quad``
-run 26 to 42 s and a ``buffer`` run 10 to 12 s. With the fault's three reruns of the ``buffer``
-bench, the rows of this part took 43 CPU minutes in that run: 29.8 for 13 ``duty`` runs, 11.9 for
-23 ``quad`` runs and 1.1 for 6 ``buffer`` runs. Before the threshold search loaded its deck once,
-it took 43 s of a ``duty`` run at tt (sample 1, by hand; doc/failures.rst, CI time).
-
-The ``buffer_trim`` bench, which no row reads, gives the buffer's own figures without mismatch. It
-drives each buffer from a copy of the ring stage's core fed by sine sources, at the corner's
-frequency (``signoff sim signoff/ambraq.toml buffer_trim --corner tt``, also ``ss`` and ``ff``, or
-``make buffer-trim``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Duty at code 0
-     - Trim range
-     - LSB (at the ends)
-     - Duty at 720 MHz
-     - Power
-     - Input capacitance
-   * - tt
-     - 49.76%
-     - 45.49 to 54.24%
-     - 0.141% (0.150%)
-     - 49.95%
-     - 209 uW
-     - 3.39 fF
-   * - ss
-     - 49.87%
-     - 44.66 to 55.63%
-     - 0.177% (0.194%)
-     - 49.94%
-     - 186 uW
-     - 3.31 fF
-   * - ff
-     - 49.49%
-     - 45.89 to 53.08%
-     - 0.116% (0.120%)
-     - 49.57%
-     - 238 uW
-     - 3.48 fF
-
-The CPU times above were measured on the machine that made these runs.
+A ``quad`` run took 21 to 29 s at ss (507 CPU s for the 21 runs of the samples run), 24 s at tt
+and 28 s at ff, and a ``duty`` run 147 to 200 s at ss (1874 CPU s for 11 runs), 241 s at tt and
+213 s at ff, each one thread, with other jobs on the machine (``scripts/bench_times.py`` on each
+run folder). The ``buffer_trim`` bench, which no row reads, gives the buffer's own duty, trim
+range, LSB, power and input capacitance without mismatch (``make buffer-trim``).
 
 Duty detector
 ~~~~~~~~~~~~~
@@ -288,8 +324,9 @@ RC sections of about 25 ns each (R1 and C1, R2 and C2), and its ``ref`` input is
 of an rppd divider through a copy of the same two sections (R7 and C4, R8 and C3). R7 is R1 less
 the divider's own source resistance. The copy is there because every clock edge kicks charge from
 the pair into both inputs. With equal networks the kick is common mode and settles alike, so the
-threshold moves by no more than 0.02% of vdd over the first 20 edges at tt. With the tap on ``ref`` directly, a 12/1 um pair moved
-the threshold by 0.4 to 0.7% of vdd over the first few edges (``doc/failures.rst``, Duty detector).
+threshold moves by no more than 0.02% of vdd over the first 20 edges at tt. With the tap on
+``ref`` directly, a 12/1 um pair moved the threshold by 0.4 to 0.7% of vdd over the first few
+edges (``doc/failures.rst``, Duty detector).
 
 .. list-table::
    :header-rows: 1
@@ -325,16 +362,14 @@ at ff, and the logic registers ``duty_hi`` at the next reference edge.
 Quadrature under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the extracted ring 19 of the 20 samples at ss miss the 3-degree row (1.89 to 18.02 degrees), and
-9 miss the ring's own 1.5-degree row (0.27 to 3.39 degrees). Without mismatch the outputs stand
-0.55 degrees from quadrature and the ring's crossings keep a fixed pattern of 0.43 degrees, so the
-error is nearly all mismatch, and most of it is in the buffers.
+Without mismatch both figures stay near zero at every corner (Results), so the error under
+mismatch is all mismatch, and most of it is in the buffers.
 
 Split on the present design
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make quad-split`` runs the quad bench at ss with its 20 samples (``signoff sim
-signoff/ambraq.toml quad --corner ss --samples 20 -j 4``), then ``scripts/quad_split.py`` splits
+signoff/ambraq.toml quad --corner ss --samples 20``), then ``scripts/quad_split.py`` splits
 every sample by device group. ngspice draws a sample once, as it reads the deck. Every kit device
 takes its w, l, threshold and mobility (rppd and rhigh their sheet resistance, width and length,
 cap_cmim its area) from one random stream seeded with the sample number, in netlist order. The
@@ -344,14 +379,13 @@ Every other device keeps its draw, and three bench devices printed in every run 
 stream is the same. Switching a group off with ``mm_ok=0`` would not do this, because a device
 without mismatch skips its draws and every device after it then draws other numbers.
 
-A group's part of a sample's error is the change that altering it makes to the four pairs, read at
-the ring's crossings for a ring group and in the buffers' own delays (output pairs less ring pairs)
-for a buffer group. Each run alters one ring group and one buffer group, so a sample takes six
-runs. On sample 19 the eleven groups run one at a time (``--separate``, by hand) moved no part by
-more than 0.13 degrees from the paired runs. Each phase buffer's input offset is the differential
-input that puts its output at vdd/2, found by DC sweeps of the same deck with the four phase
-buffers moved off the ring onto their own inputs at the ring's crossing level (1 mV steps, then
-10 uV steps about each crossing). The groups are these, over all eight ``cml2cmos`` cells:
+A group's part of a sample's error is the change that altering it makes to the four adjacent
+pairs, read at the ring's crossings for a ring group and in the buffers' own delays (output pairs
+less ring pairs) for a buffer group. Each run alters one ring group and one buffer group, so a
+sample takes six runs. Each phase buffer's input offset is the differential input that puts its
+output at vdd/2, found by DC sweeps of the same deck with the four phase buffers moved off the
+ring onto their own inputs at the ring's crossing level (1 mV steps, then 10 uV steps about each
+crossing). The groups are these, over all eight ``cml2cmos`` cells:
 
 .. list-table::
    :header-rows: 1
@@ -381,81 +415,78 @@ buffers moved off the ring onto their own inputs at the ring's crossing level (1
    * - buffer trim
      - XM20 to XM24, XM30 to XM34, XM40 to XM43
 
-The bench's vctrl resistor and PHY loads keep their draws in every run. The tables below come from
-``make quad-split`` on commit db663b5, whose script step ended on a fault in the offset sweep. That
-was fixed in b63d22d, and the script step ran again with ``--keep`` (``python3 scripts/quad_split.py
-build/sim/quad-split --out build/quad-split -j 4 --keep``), which read the 120 finished transient
-runs of the same decks again and remade the sweeps. In all it took 92 CPU minutes (24 minutes of
-wall time on 4 cores): 16.5 for ``signoff sim`` and 75 for the script's 120 altered runs (about 34 s
-each) and its DC sweeps, the first 20 fine sweeps included.
+The bench's vctrl resistor and PHY loads keep their draws in every run. The tables below come
+from the samples of ``signoff sim signoff/ambraq.toml quad --corner ss --samples 20 -j 3`` on the
+benches as they stand, split by ``python3 scripts/quad_split.py build/sim/quad-ss --out
+build/quad-split -j 2`` (the two steps of ``make quad-split``, run with fewer cores). The split
+took 49 CPU minutes for its 120 altered runs and 40 DC sweeps.
 
-Errors at the ring's crossings and at the outputs (degrees, worst pair), and input offsets of the
-phase buffers (mV):
+Worst adjacent pair at the ring's crossings and at the outputs (degrees; the rows' figures also
+take ph180 against ph0), and input offsets of the phase buffers (mV):
 
 ======  ====  =======  =====  =====  =====  =====
 Sample  Ring  Outputs    ph0   ph90  ph180  ph270
 ======  ====  =======  =====  =====  =====  =====
-1       1.95    14.31    8.9    2.8  -47.1   12.2
-2       2.04    15.55   14.3  -33.0   30.4   21.5
-3       2.97     5.30   -1.0  -25.8  -18.8   18.2
-4       2.08    11.23  -10.1  -44.5    0.3   14.1
-5       1.29    16.70   24.9  -19.0    0.9   -6.4
-6       2.58     4.22  -21.7   -8.2    6.7    7.5
-7       1.35    11.23    7.4  -12.2   12.6  -32.7
-8       0.27     9.27  -32.0    6.8   15.5  -16.4
-9       0.89    10.82  -35.7   12.0  -18.9    7.8
-10      1.16     9.59   12.1   -3.0   22.6  -14.0
-11      2.88    11.84    0.2   22.5  -16.5   21.6
-12      0.71     5.70  -21.3   -2.4   14.0   -4.2
-13      2.62    12.27  -36.7   22.3   -3.5  -56.9
-14      1.10    14.20  -34.2    6.3   -2.7   22.7
-15      0.82    10.39   16.7  -28.8   -9.1   -3.0
-16      0.73    11.53  -29.8  -28.6  -19.5   23.3
-17      0.66    10.71  -20.5  -22.7    4.5   19.8
-18      3.14    14.91   29.4   24.7  -22.0  -10.6
-19      3.39    18.02   33.9  -16.0   10.1  -25.5
-20      1.30     1.89   -0.4  -13.8  -12.5   -2.5
-mean    1.70    10.98   -4.8   -8.0   -2.7   -0.2
-std     0.96     4.21   23.0   19.9   18.3   21.5
+1       1.52    13.83    8.9    2.8  -47.1   12.2
+2       1.62    15.15   14.3  -33.0   30.4   21.5
+3       3.35     4.91   -1.0  -25.8  -18.8   18.2
+4       1.66    10.64  -10.1  -44.5    0.3   14.1
+5       0.87    16.30   24.9  -19.0    0.9   -6.4
+6       2.13     3.66  -21.7   -8.2    6.7    7.6
+7       1.68    11.72    7.4  -12.2   12.6  -32.7
+8       0.69     9.64  -32.0    6.8   15.5  -16.4
+9       1.31    11.19  -35.7   12.0  -18.9    7.8
+10      1.28     9.88   12.1   -3.0   22.6  -14.0
+11      2.91    12.32    0.2   22.5  -16.5   21.6
+12      0.84     5.43  -21.3   -2.4   14.0   -4.2
+13      2.17    12.61  -36.6   22.3   -3.5  -56.9
+14      0.69    13.64  -34.2    6.3   -2.7   22.7
+15      0.43    10.02   16.7  -28.8   -9.1   -3.0
+16      0.32    10.95  -29.8  -28.5  -19.5   23.3
+17      0.98    10.11  -20.5  -22.7    4.5   19.8
+18      3.53    15.38   29.4   24.7  -22.0  -10.5
+19      2.93    18.58   33.9  -16.0   10.1  -25.5
+20      0.89     1.52   -0.3  -13.8  -12.5   -2.5
+mean    1.59    10.88   -4.8   -8.0   -2.6   -0.2
+std     0.97     4.34   23.0   19.9   18.3   21.5
 ======  ====  =======  =====  =====  =====  =====
 
 Shares of each sample's output error (%). A share is the group's part projected on the sample's
 four pair deviations, over their sum of squares, so the shares add up to 100% where the parts add
 up to the error. None is the pattern without mismatch, and Rest is what the shares leave (at most
-3.4%). A negative share is a part that cancels some of the error. Where the error is small, parts
-of several degrees cancel, so sample 20 (1.89 degrees) has shares far beyond 100%. Var. is the
+4.1%). A negative share is a part that cancels some of the error. Where the error is small, parts
+of several degrees cancel, so sample 20 (1.52 degrees) has shares far beyond 100%. Var. is the
 varactors and bank, Track the tracking unit, and the columns from B.pair on are the buffer groups.
 
 ======  ====  =====  =====  ====  ====  =====  ====  ======  ======  ======  ======  ======  ====
 Sample  None   Pair  Loads  Tail  Var.  Track  Bias  B.pair  B.nmir  B.pmos   B.inv  B.trim  Rest
 ======  ====  =====  =====  ====  ====  =====  ====  ======  ======  ======  ======  ======  ====
-1        0.5   12.9   -1.8  -0.2   0.1    0.0   0.3    -2.8    76.1    18.7    -6.7    -0.0   3.1
-2        3.2    6.7   -1.3  -0.1   0.0    0.0   0.0    29.0    39.9    -0.3    22.8    -0.2   0.3
-3       11.0  -53.4   -7.6   0.5  -0.2   -0.0   1.9    60.6    13.5    68.5     3.5     5.2  -3.4
-4        5.9   17.4   -2.9  -0.1  -0.0    0.0  -0.6    51.3    42.9   -12.6    -3.1     1.4   0.3
-5        0.4    2.1    1.8  -0.0  -0.2    0.0   0.0    13.2    38.2    15.4    29.8     1.6  -2.4
-6       15.5   10.9    4.0   0.4  -0.0   -0.1  -0.0   103.2     4.7   -25.5   -18.2     5.4  -0.2
-7       -2.3    6.5    1.6  -0.4  -0.1   -0.0   0.0    39.8    63.8     0.7   -11.4     2.1  -0.4
-8       -1.6    6.4   -1.2   0.2  -0.0    0.0   0.1    48.6    54.1   -17.2    12.6    -0.5  -1.4
-9        0.1    0.1    0.4  -0.7  -0.0   -0.0   0.1     6.0    44.2    58.0    -9.9     0.8   1.1
-10      -0.8    3.5    0.3   1.1  -0.1    0.0  -0.1     6.9    79.4     3.9     6.7    -1.7   0.8
-11      -0.6   11.0    4.3   0.1   0.1    0.0   0.1    41.5    23.7    24.8    -2.4    -2.2  -0.6
-12       2.7   11.1   -3.0   0.6   0.1    0.1  -0.3    26.0    -6.5    70.5    -6.4     3.4   1.9
-13      -3.4   -7.9   -9.3  -0.2  -0.1   -0.0  -0.6    58.3    11.7    37.5    10.3     1.1   2.6
-14       2.1    5.3   -2.2  -0.3   0.2    0.0   0.0    33.7    53.8    -8.3    17.1     0.7  -2.2
-15       3.4    1.4   -2.4   0.5   0.0    0.0  -0.3    68.5    33.8    24.8   -28.0    -2.7   1.1
-16       4.6    0.6    1.7  -0.4  -0.1   -0.0  -0.1    49.4    16.0    48.0   -21.6     2.4  -0.4
-17       6.2   -1.1   -1.4  -0.0   0.0    0.0   0.1    16.7    75.8   -22.6    25.9    -1.2   1.4
-18      -3.9   19.7   -6.4  -0.1   0.0    0.0  -0.4    21.2    32.8    26.2     9.1     1.8  -0.1
-19      -0.9    8.2    3.0  -0.0  -0.0    0.0   0.4    11.7    51.5    12.2    13.2     1.0  -0.3
-20      23.9   37.9  -23.2  -3.4  -0.4    0.1  -2.2  -118.2   256.8    63.2  -131.6    -0.8  -1.9
-mean     3.3    5.0   -2.3  -0.1  -0.0    0.0  -0.1    28.2    50.3    19.3    -4.4     0.9  -0.0
-std      6.8   16.7    6.1   0.9   0.1    0.0   0.7    42.9    54.3    30.5    33.9     2.2   1.7
+1       -0.0   12.7   -1.6  -0.2   0.1    0.0   0.2    -3.8    77.1    19.0    -6.7     0.0   3.2
+2        0.1    6.8   -1.2  -0.2   0.1    0.0   0.0    29.6    41.0    -0.2    23.9    -0.2   0.3
+3       -0.0  -58.8   -7.1   0.7  -0.2   -0.0   2.4    67.4    17.6    69.7     6.2     6.3  -4.1
+4        0.1   18.4   -3.0  -0.1  -0.0    0.0  -0.6    53.7    45.4   -13.1    -2.8     1.6   0.3
+5        0.0    1.9    1.9  -0.0  -0.1    0.0   0.0    13.1    38.5    14.9    30.9     1.6  -2.7
+6        0.2    9.8    4.3   0.4   0.1   -0.1  -0.0   124.9     4.1   -31.8   -17.7     6.1  -0.3
+7        0.0    6.6    1.6  -0.4  -0.1   -0.0   0.1    37.8    61.3     2.0   -10.8     2.1  -0.3
+8       -0.0    6.5   -1.1   0.2  -0.0    0.0   0.1    50.0    51.0   -16.1    11.2    -0.5  -1.3
+9       -0.1    0.8    0.5  -0.8  -0.1   -0.0   0.1     6.9    44.3    56.9   -10.2     0.8   0.9
+10       0.1    3.5    0.2   1.1  -0.1    0.0  -0.1     5.8    78.8     3.9     7.9    -1.9   0.7
+11      -0.1   10.9    4.4   0.1   0.1    0.0  -0.0    41.2    24.0    24.1    -2.1    -2.3  -0.4
+12       0.0   11.9   -3.1   0.7   0.1    0.1  -0.3    33.1   -12.5    68.4    -4.5     3.6   2.6
+13      -0.0   -8.3   -8.4  -0.2  -0.0   -0.0  -0.4    56.5    12.8    36.3     7.6     1.0   3.0
+14      -0.0    5.2   -2.0  -0.4   0.2    0.0   0.0    34.8    55.6    -9.6    17.7     0.7  -2.2
+15       0.1    1.4   -2.6   0.5   0.1    0.0  -0.1    72.8    35.1    23.0   -28.3    -2.9   0.9
+16      -0.0    0.5    1.8  -0.4  -0.1   -0.0  -0.0    52.2    15.0    51.8   -22.8     2.5  -0.3
+17       0.0   -1.0   -1.5  -0.0   0.1    0.0   0.0    18.1    81.4   -24.8    27.7    -1.3   1.3
+18      -0.0   19.2   -6.1  -0.1   0.0    0.0  -0.5    20.4    31.9    24.9     8.7     1.7   0.0
+19       0.0    8.0    2.9  -0.1  -0.0    0.0   0.4    11.7    50.8    11.8    13.5     1.1  -0.1
+20       0.4    8.1  -16.4  -5.1  -1.5    0.2  -0.3  -183.0   311.5   114.9  -125.7    -0.8  -2.2
+mean     0.0    3.2   -1.8  -0.2  -0.1    0.0   0.1    27.2    53.2    21.3    -3.8     1.0  -0.0
+std      0.1   16.0    4.9   1.2   0.4    0.1   0.6    57.5    65.7    36.7    32.9     2.4   1.9
 ======  ====  =====  =====  ====  ====  =====  ====  ======  ======  ======  ======  ======  ====
 
-
-Over all 80 pairs the outputs stand 7.95 degrees rms from quadrature, the ring's crossings 1.44
-degrees and the buffers' delays 7.62 degrees:
+Over all 80 pairs the outputs stand 7.88 degrees rms from quadrature, the ring's crossings 1.41
+degrees and the buffers' delays 7.59 degrees:
 
 .. list-table::
    :header-rows: 1
@@ -465,19 +496,19 @@ degrees and the buffers' delays 7.62 degrees:
      - Share of the output variance
      - Share of the ring's or the buffers' variance
    * - none (without mismatch)
-     - 0.47 deg
-     - 0.7%
-     - 5.4% of the ring, 0.1% of the buffers
+     - 0.007 deg
+     - 0.0%
+     - -0.1% of the ring, 0.0% of the buffers
    * - ring pair
-     - 1.36 deg
-     - 6.0%
-     - 87.3%
+     - 1.35 deg
+     - 6.1%
+     - 90.0%
    * - ring loads
      - 0.47 deg
-     - -0.9%
-     - 6.9%
+     - -0.8%
+     - 10.0%
    * - ring tail
-     - 0.055 deg
+     - 0.054 deg
      - -0.1%
      - -0.1%
    * - varactors and bank
@@ -489,52 +520,41 @@ degrees and the buffers' delays 7.62 degrees:
      - 0.0%
      - 0.0%
    * - bias
-     - 0.042 deg
+     - 0.041 deg
      - 0.0%
-     - 0.0%
+     - -0.2%
    * - buffer pair and tail
-     - 3.38 deg
-     - 27.1%
-     - 28.2%
+     - 3.37 deg
+     - 27.2%
+     - 28.1%
    * - buffer NMOS mirror
-     - 4.78 deg
-     - 43.8%
+     - 4.76 deg
+     - 44.0%
      - 45.8%
    * - buffer PMOS loads and mirrors
-     - 2.94 deg
+     - 2.93 deg
      - 16.0%
      - 18.1%
    * - buffer inverters
      - 2.02 deg
-     - 6.6%
+     - 6.9%
      - 7.2%
    * - buffer trim
      - 0.21 deg
      - 0.6%
      - 0.6%
 
-The ring's error is its pair (87%) and loads (7%). The buffers' is every stage of the converter,
+The ring's error is its pair (90%) and loads (10%). The buffers' is every stage of the converter,
 with the NMOS mirror first, so a larger input pair alone would not bring the row in. The input
 offsets spread by 18 to 23 mV a buffer, and they explain the buffers' part well: a fit of the 80
-buffer pair deviations to the differences of the offsets gives 0.233 degrees a mV and leaves 1.9
-degrees rms of 7.62 (by hand, from the same runs).
+buffer pair deviations to the differences of the offsets gives 0.232 degrees a mV and leaves 1.92
+degrees rms of 7.59 (by hand, from the same runs).
 
-This split replaces a table that ran sample 16 of the first-loop ring four times, each with
-``mm_ok=0`` on every device but one group. Each of those runs redrew every device after the first
-one switched off, so its rows were different samples, and it gave the buffers' input pair and tail
-13.9 of 16.7 degrees. With the draws held, the NMOS mirror carries the largest part of the
-buffers' error and the input pair and tail the second.
-
-Three resized buffers were tried (``doc/failures.rst``, Phase buffer). The best one holds the first
-inverter's input at its trip point with an 8 kOhm feedback rppd and uses a 6/0.18 um pair, 0.2 um
-loads and 0.3 um NMOS mirrors on a doubled tail. It brings the row to 9.59 degrees (16 of 20 samples
-over 3 degrees; ``signoff sim signoff/ambraq.toml quad --corner ss -j 2``), and the ring's rows
-still hold with its load, but row ``duty`` then read 1.567% at ss sample 5 because of a detector
-of the former design that turned at 51.75%, so it is not in the project. In that cell a 5 mV step on one gate moves a
-phase by about 1.2 degrees for the pair and 1.6 to 2.1 degrees for each current mirror. Because
-the ring crosses at only 0.88 V/ns at ss, the row needs about 2.8 mV of input-referred offset for
-each buffer from all of its devices, which takes a larger ring swing or a conversion without
-current mirrors. The row stays in ``signoff/pending`` with the figure of the cell in the project.
+Three resized buffers were tried on the former bench (``doc/failures.rst``, Phase buffer). In the
+best of them a 5 mV step on one gate moved a phase by about 1.2 degrees for the pair and 1.6 to
+2.1 degrees for each current mirror. Because the ring crosses at only 0.88 V/ns at ss, the row
+needs about 2.8 mV of input-referred offset for each buffer from all of its devices, which takes
+a larger ring swing or a conversion without current mirrors.
 
 Faults
 ------
