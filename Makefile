@@ -94,7 +94,7 @@ quad-split: setup all
 	$(PYTHON) scripts/quad_split.py build/sim/quad-split --out build/quad-split -j 4
 
 # The quad bench at ss read after 90 periods and the duty bench with 40 before each reading, to
-# set beside their short readings (doc/phases.rst); no row reads them. About 50 and 100 CPU
+# set beside their short readings (doc/phases.rst); no row reads them. About 45 and 100 CPU
 # minutes. signoff sim exits 1 while a row misses, so only a higher code stops here.
 settle-check: setup all
 	signoff sim $(CONFIG) quad --corner ss --samples 20 --at settle=90 -j 3 --out build/sim/quad-settle; test $$? -le 1
