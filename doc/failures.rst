@@ -202,6 +202,40 @@ Quadrature 16.7 degrees under mismatch (quad, ss)
 
    The tt run now has 9 to 17 periods within 50 mV of every point.
 
+Varactor coupling caps charged by the ring's start (quad and duty, ss)
+   The ``.ic`` start set the ring nodes up to 0.27 V away from their mean level of 0.914 V, and
+   the operating point charged each varactor's 9 x 9 um cmim coupling cap to that step. The charge
+   leaked away through the 0.5/60 um rhigh with about 31 ns, 18 periods at ss, so the reading over
+   periods 18 to 25 still held the start-up: 0.63 degrees at the outputs and 0.50 at the ring
+   without mismatch, against 0.02 for both over periods 88 to 98 (one 100-period record of the
+   bench's ss deck, run by hand). The entry "Ring start offset" above took this for a decay of three
+   to four periods, and the ring's fixed 0.43-degree pattern came from it. The ring now starts from
+   its DC operating point, where the balanced pairs hold every node at its mean level in
+   oscillation, and a 20 fC charge kick across stage 1 sets it going. The pairs then settle within
+   three periods (doc/phases.rst, Benches).
+
+Detector filters charging during the duty search (duty, ss)
+   With the ring started from its operating point, the short reading (the first after six
+   periods, each later one two periods after its trim change) and a long one (90 and 10 periods)
+   ended on other values in 9 of the 16 phases of the nominal run and samples 2, 6 and 8, and row
+   ``duty`` read 0.608% against 0.723%. At the operating point the phases sit at 1.087 V, and each
+   detector's filter started there and charged toward the phase's mean with a slow mode of about
+   150 ns. Its current flowed through the buffer's output devices and moved the phase's mean by
+   0.7 to 0.9% of the filter's distance from it: 3.6 mV at the first short reading and still
+   1.6 mV after 90 periods, where the search resolves 3 mV a step. Every reading is now a
+   transient of its own with the filters started (``.ic``) at the mean that the search expects,
+   and a reading whose decision lies within 2% of that distance is made again from its own mean.
+   The threshold search sets its levels with ``alterparam`` and reloads the circuit, so that the
+   same ``.ic`` holds each filter at its level there, at about 9 s more a run.
+
+Quadrature figure blind to ph180 against ph0 (quad, ss)
+   The figure took the worst of the four adjacent pairs. Two adjacent errors of the same sign add
+   up in the place of ph180 against ph0, which can then exceed every pair. In sample 1 ph180 stands
+   14.86 degrees early while the worst pair reads 13.83, and at the ring's crossings of sample 19
+   5.19 degrees against 2.93. The figure is now the larger of the worst pair and the worst place
+   of ph90, ph180 and ph270 against ph0 (figures from ``signoff sim signoff/ambraq.toml quad
+   --corner ss --samples 20 -j 3``).
+
 Agreement
 ---------
 
