@@ -564,6 +564,11 @@ of 1.832 squared less 1.114 squared), the position of ph180 against ph0 spreads 
 0.155 sqrt(4 p^2 + 2 c^2) = 0.47 degrees at 0.45 V of ring swing, against 0.54 degrees in the
 quadrature budget.
 
+The plan keeps current mirrors out of the buffer's signal path, and the converter's PMOS mirror
+(MP3, MP4) is the exception. It sits behind the pre-amplifier's gain, so its offset reaches the
+input divided by about 4, and the converter's whole share of 1.45 mV at the input lies within the
+1.5 mV that the budget gives a converter. A converter without a mirror was not tried.
+
 The load row is not met, and the three attempts that show why are in ``doc/failures.rst`` (Phase
 buffer): an offset of 1.4 mV takes 17 to 20 um2 a side, which puts 8 to 9 fF an um2 on a ring
 node. The next ring must therefore be sized for 163 fF a node at ss in small signal, or 136 fF at
