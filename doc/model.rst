@@ -121,13 +121,17 @@ Fault cp_unit_half_width
 
 ``tests/faults/cp_unit_half_width.patch`` draws MDA2, the bit-2 unit of the cp's DAC A (four
 1.25 uA units), at half its width. Codes 12 to 15 then give two units less current, code 32 the
-same. Row ``bandwidth_low`` catches it at tt, where the least bandwidth falls from 1.090 MHz to
-0.931 MHz (N = 10, band 5 at vhi, code 12 at 12.90 uA instead of 15.40 uA). At ss and ff it reads
-1.006 and 1.054 MHz and still passes. The figures come from
-``signoff sim signoff/ambraq.toml model --corner C`` in a copy of the project with the patch
-applied and ``make netlists`` run again. signoff reruns a fault's row at every corner, here three
-model bench runs of about 18 CPU minutes in all, so this fault runs with ``--release`` only; CI
+same. Row ``bandwidth_low`` catches it. signoff reruns a fault's row at every corner, here three
+model bench runs of about 20 CPU minutes in all, so this fault runs with ``--release`` only; CI
 runs the cp's fault on row ``cp_offset`` (doc/loop.rst).
+
+The release run of commit 5b2b06a (``signoff run signoff/ambraq.toml --release -j 5``, 60 minutes
+of wall time beside other work on the machine, 213 CPU minutes) caught all four faults. On the
+patched copy the least bandwidth read 0.973 MHz at tt, 0.975 MHz at ss and 1.027 MHz at ff,
+against 1.073, 1.130 and 1.098 MHz on the design, so the row failed at tt and ss. The run itself
+ended ``SIGNOFF FAIL``, because a release allows no open row and ``quadrature``,
+``quadrature_ring`` and ``buffer_load`` were missed (all three on the pending list; that commit
+still had the quad and duty benches that started from ``.ic`` levels).
 
 Forced tracking step
 ~~~~~~~~~~~~~~~~~~~~
