@@ -575,7 +575,9 @@ repair and the work after it. A fix marked not built yet has its row in ``signof
        whatever the order of the benches (shown with a throw-away configuration of command benches
        that only sleep), so nothing in the configuration starts the long agree and flow runs
        earlier. The benches stay cut to what their rows read.
-     - the wall time of each signoff run and of ``.ci/run`` in the CI log
+     - the wall time of each signoff run and of ``.ci/run`` in the CI log. Not met yet: the CI run
+       of commit 1807aee took 37.5 minutes and 218.7 CPU minutes at eight runs at once, with the
+       duty bench grown and agree at ff last (pending ci_time, doc/loop.rst)
 
 Review of the revised plan for the quadrature repair
 ----------------------------------------------------
@@ -642,4 +644,5 @@ that CI runs yet, and the ring stage sized for matching is the next piece of wor
      - The cost table gives the measured CPU time a run, and a bench that grows is cut to what its
        rows read. ``.ci/run`` reads each bench's CPU time from /proc while signoff runs and prints
        it with the wall time (``scripts/bench_times.py``).
-     - the CPU time of each bench in the CI log
+     - the CPU time of each bench in the CI log (218.7 CPU minutes in the CI run of commit 1807aee,
+       over the 200 that CI aims at; pending ci_time)

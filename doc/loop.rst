@@ -390,6 +390,18 @@ runs queued behind a busy core started as soon as one came free. So nothing in t
 starts the long agree and flow runs earlier, and they set CI's wall time from late in the run.
 Every long bench is bounded at 20 minutes a run (``minutes = 20``).
 
+The CI run on a clean clone of commit 1807aee (``CI=true HOME=$(mktemp -d) bash .ci/run``, eight
+runs at once) took 37.5 minutes of wall time in all, of which ``signoff run`` took 35.5 minutes on
+``signoff/ambraq.toml`` (32.6 for the rows, 2.8 for the three faults' reruns) and 47 s on
+``signoff/ring.toml``. Its runs took 218.7 CPU minutes: agree 2247 s, duty 2714 s, ring 1660 s,
+loop 1529 s, model 1402 s, quad 585 s, jitter 617 s, flow 385 s, power 358 s, pfd 288 s, div
+246 s, stage 148 s, buffer 75 s, logic 74 s, buffer_tran 67 s, detector 33 s, the fault reruns
+450 s and the ring configuration 242 s. The longest run was agree at ff, 13.6 minutes. It started
+19 minutes into the run, behind the runs of the rows before it, and it ended the rows' part. Both
+the wall time and the CPU sum are over what CI aims at (30 minutes and 200 CPU minutes), and the
+duty bench, whose seven readings now run a transient each from the ring's kick, took 2714 s
+against 1543 s in the CI run of commit 390b8a2 (four runs at once there) (``signoff/pending``, ci_time).
+
 signoff keeps no CPU time, so while it runs ``scripts/bench_times.py watch`` reads /proc once a
 second and keeps, for every run folder, the CPU time of the process that signoff started there and
 of all below it. After each configuration ``.ci/run`` prints the runs, wall time and CPU time of
