@@ -125,7 +125,7 @@ ring-curves: setup all
 	signoff sim $(CONFIG) window --corner tt -j 1 --out build/sim/window-tt
 	$(PYTHON) scripts/plot_tuning.py build/sim/ring_curves-tt/spec/ring_curves/tt/ring_bands.txt \
 	  build/sim/window-tt/spec/window/tt/run.log doc/plots/tuning_tt.png \
-	  "ring_curves and window benches at tt and 27 C on the extracted ring (make ring-curves)"
+	  "ring_curves and window benches at tt and 27 C, extracted ring with its eight cml2cmos buffers (make ring-curves)"
 
 # Random jitter estimate at tt for N = 8, 10 and 12, and the phase-noise plot of N = 10. Every
 # ratio runs after a miss, and the target fails if any run did.
