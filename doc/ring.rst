@@ -363,9 +363,10 @@ ring with this bench.
 
 .. figure:: plots/tuning_tt.png
 
-   Tuning curves of every band of the extracted ring, loaded by its eight cml2cmos buffers, at tt and 27 C, 20 mV either side of vlo,
-   vmid and vhi (``make ring-curves``). The dotted lines are vlo and vhi as the window bench's
-   comparators trip at tt in the same target (0.351 and 0.752 V).
+   Tuning curves of every band of the extracted ring, loaded by its eight cml2cmos buffers, at tt
+   and 27 C, 20 mV either side of vlo, vmid and vhi (``make ring-curves``). The dotted lines are
+   vlo and vhi as the window bench's comparators trip at tt in the same target (0.351 and
+   0.752 V).
 
 Loop follow-up
 --------------
