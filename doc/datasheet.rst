@@ -36,11 +36,13 @@ MON_WINDOW (254 to 258 by default, so a locked loop reads 256) and reads each du
 mask at the 51.5% and 48.5% taps. A count outside the window or a phase outside 48.5 to 51.5% sets
 its sticky bit in MON_STATUS and ``mon_flag``.
 
-``lol`` is sticky and flags any slip after lock. ``cal_fail`` flags a band step asked for past
-band 0 or 15, a duty trim at its range limit, no lock within 40 us of reset or of a ratio write,
-and vhi and vlo set together. A write to RATIO restarts the search at the new ratio. The monitor
-takes no duty reading while ``ready`` is low, because a trim search then drives trial codes, and
-its frequency gate runs on.
+``lol`` is sticky and flags any slip after lock. ``cal_fail`` flags a band step asked for past band
+0 or 15, a duty trim at its range limit, no lock within 40 us of reset or of a ratio write, and vhi
+and vlo set together. A cp that delivers no charge raises ``cal_fail`` only when the ring then lies
+more than about one count in 64 from the target. Closer than that, ``locked`` and ``ready`` can
+rise, and ``lol`` is the flag that reports it. A write to RATIO restarts the search at the new
+ratio. The monitor takes no duty reading while ``ready`` is low, because a trim search then drives
+trial codes, and its frequency gate runs on.
 
 Ports
 -----
@@ -201,6 +203,10 @@ from .noise at the ring's bias points and its impulse sensitivity (doc/jitter.rs
 ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 .. include:: datasheet_tables.rst
+
+The jitter figure takes the cp's DC current. With the charge that a phase error receives, the same
+estimate reads 12.22 to 13.40 ps by calculation, over the specification's 12 ps, so the row is not
+met (``jitter_budget`` in ``signoff/pending``).
 
 Plots
 -----

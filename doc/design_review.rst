@@ -646,3 +646,24 @@ that CI runs yet, and the ring stage sized for matching is the next piece of wor
        it with the wall time (``scripts/bench_times.py``).
      - the CPU time of each bench in the CI log (218.7 CPU minutes in the CI run of commit 1807aee,
        over the 200 that CI aims at; pending ci_time)
+
+Finding on the logic's flags
+----------------------------
+
+From the logic closed around the real-number model with the cp's charge at zero, at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR56
+     - A dead cp leaving the open ring within one count in 64 of the target gives two clean
+       windows: locked and ready rise, cal_fail never comes.
+     - low
+     - The documents name lol as its flag.
+     - no bench case yet

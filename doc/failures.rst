@@ -923,9 +923,9 @@ No flag for a loop that never locks (logic bench, no_lock and both_reset)
    logic neither locked nor raised a flag, because nothing timed the lock and drift tracking took
    the two comparators together as no need. The sequencer now sets ``cal_fail`` when no lock is
    declared within 2000 cycles (40 us) of reset or of a restart, and 16 cycles of ``vhi`` with
-   ``vlo`` set it too. A dead cp now raises ``cal_fail`` 40.009 us after reset, and both
-   comparators held from reset raise it after 1.37 us (``signoff sim signoff/ambraq.toml logic
-   --corner tt``).
+   ``vlo`` set it too. A dead cp with the ring half a band step off now raises ``cal_fail``
+   40.009 us after reset, and both comparators held from reset raise it after 1.37 us (``signoff
+   sim signoff/ambraq.toml logic --corner tt``).
 
 Unknown vhi counted as a step (logic bench, unknown-level case in Icarus)
    An X on ``vhi`` failed the drift logic's test for no need and fell through to the branches that

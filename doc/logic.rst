@@ -89,11 +89,13 @@ first clock after reset, so the pin gives it its reset value without a pin-depen
 The sequencer also times the lock. A counter starts at reset and again at every restart, and if
 lock has not been declared with the cp enabled within 2000 cycles (40 us, twice the lock-time row),
 ``cal_fail`` is set until the next restart. The loop locks in about 11 us, so by 40 us it has
-failed. For example, a cp that delivers no charge leaves the ring at its band's vmid frequency,
-up to half a band step off the target. The slip count then moves in every window and lock never
-comes, while vctrl sits at vmid, so neither comparator trips and no band step is ever refused.
-Only the timeout reports it. Lock seen in the cycle after a restart is the old lock, so the
-sequencer counts lock only with the cp enabled.
+failed. For example, a cp that delivers no charge leaves vctrl at vmid, so neither comparator
+trips and no band step is ever refused, and the ring stays at its band's vmid frequency, up to half
+a band step off the target. Where that leaves the ring more than about one count in 64 from the
+target, the slip count moves in nearly every window, lock never comes, and only the timeout reports
+it. Closer than that, two windows can hold clean, so ``locked`` and then ``ready`` rise and the
+timeout stops. Only ``lol`` then reports the fault, at the first slip. Lock seen in the cycle after
+a restart is the old lock, so the sequencer counts lock only with the cp enabled.
 
 Drift tracking
 --------------
@@ -525,12 +527,12 @@ The figures come from the logic and the model at its tt parameters, not from tra
 
 In that run every search case locked 10.5 to 11.2 us after reset (ratio_write 8.0 us after its
 write), in bands 10, 6 and 4 at N = 8, 10 and 12. The drift case made three band steps and seven
-tracking ramps over the 1 ms ramp. With the monitor running in lock, every gate counted 256 and
-the trims took 38 steps in five gates. With band 0 forced at N = 10 a gate counted 350 (vctrl
-0.006 V), and with band 15 at N = 12 it counted 146 (vctrl 1.193 V). With both comparators set
-from reset, cal_fail rose 1.37 us after reset. With the cp dead, cal_fail rose 40.009 us after
-reset, after 84 slips, with vctrl at 0.600 V. The 32 releases of trim_force fell at gate cycles 3
-to 250, 8 apart. The unknown-level case locked in band 7.
+tracking ramps over the 1 ms ramp. With the monitor running in lock, every gate counted 256 and the
+trims took 38 steps in five gates. With band 0 forced at N = 10 a gate counted 350 (vctrl 0.006 V),
+and with band 15 at N = 12 it counted 146 (vctrl 1.193 V). With both comparators set from reset,
+cal_fail rose 1.37 us after reset. With the cp dead and the ring half a band step off, cal_fail
+rose 40.009 us after reset, after 84 slips, with vctrl at 0.600 V. The 32 releases of trim_force
+fell at gate cycles 3 to 250, 8 apart. The unknown-level case locked in band 7.
 
 An earlier model moved its tracking unit far too slowly under ``fast``, and the drift case caught
 it: lock was lost at the first band step, because the bank stepped without the unit's
