@@ -92,14 +92,14 @@ Figures of CI run of commit 1807aee (.ci/run on a clean clone). A row that stand
 
 <!-- end of the generated results -->
 
-The jitter figure takes the cp's DC current. With the charge that a phase error receives, the same
+The jitter row is an estimate from .noise and the ring's impulse sensitivity (doc/jitter.rst),
+because ngspice has no periodic noise analysis and its devices are silent in a transient. The
+jitter figure takes the cp's DC current. With the charge that a phase error receives, the same
 estimate reads 12.22 to 13.40 ps by calculation, over the specification's 12 ps, so the row is not
 met (`jitter_budget` in `signoff/pending`).
 
 A row that is not met stands in `signoff/pending` with its best figure, and CI prints that list.
 `SIGNOFF OPEN` means that everything that failed is on it, and only `SIGNOFF PASS` is signed off.
-The jitter row is an estimate from .noise and the ring's impulse sensitivity (doc/jitter.rst),
-because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 ## Blocks
 
