@@ -696,6 +696,14 @@ NMOS capacitors with one side open (same run)
    link to it landed on nothing and vctrl lacked 16 source/drain terminals. The bar now spans the
    drain stripe too.
 
+Tails beyond the substrate ties' reach (the kit's LU.b checked for each part of N+Activ)
+   The only p-taps near each tail sat at the ends of its row, 21.2 and 21.5 um from its middle,
+   so the middle 2.6 um of every tail lay over the 20 um that LU.b allows from N+Activ outside
+   NWell to a substrate tie. The kit's deck, which signoff runs, passes a whole N+Activ shape that
+   touches a tie's reach anywhere, and passed the ring. Each tail now has a p-tap of its own on the
+   axis between its gate bar and the vss bus, and ``layout/ring.py`` fails on any part of N+Activ
+   out of reach (doc/layout.rst, Checks).
+
 Outputs coupled by 15.4 fF (signoff extract signoff/ring.toml ring)
    With the stage-to-stage tracks at 0.6 um pitch each output had 46.3 fF (p) and 43.9 fF (n) of
    wiring, 15.4 fF of it to the other output, and the outp side saw the AC slice's gate track as a

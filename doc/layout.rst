@@ -51,10 +51,14 @@ horizontally along the channels, and Metal4 vertically between channels. Each ou
 the pair's drain bar on one Metal4 trunk, lands on the AC cap's upper plate and goes on up the
 bank's inner column. Each device's fingers are joined by a source bar on Metal1, a drain bar on
 Metal2 and a gate bar on poly with one contact. The script checks the spacing between wires of
-different nets before it writes the GDS and fails on a violation.
+different nets before it writes the GDS and fails on a violation. It also fails on any part of
+N+Activ outside NWell that lies over 20 um from a substrate tie (LU.b, each part; see Checks).
 
-Only vss taps the substrate, through p-taps beside the NMOS rows. The vdd n-wells and the
-varactors' n-wells each get n-taps on their own net; the taps are 1 um wide for NBL.a.
+Only vss taps the substrate, through p-taps beside the NMOS rows and one under each tail, on the
+axis between its gate bar and the vss bus. The taps at the ends of the tail's row lie 21.2 and
+21.5 um from the tail's middle, beyond the 20 um that the kit's LU.b allows from any part of
+N+Activ outside NWell to a substrate tie, so the tail's own tie holds it there. The vdd n-wells and
+the varactors' n-wells each get n-taps on their own net; the taps are 1 um wide for NBL.a.
 
 Symmetry and the ring nodes
 ---------------------------
@@ -91,12 +95,21 @@ extract signoff/ring.toml ring`` writes ``build/extracted/ring.spice``. The layo
 ``tests/faults/ring_bank_unit_open.patch`` moves the tracking unit's drop off its lower plate;
 applied by hand to a copy with ``patch -p1`` and built with ``make gds``, LVS fails on it.
 
+The kit's deck judges LU.b by shape: an N+Activ shape passes when any part of it touches the 20 um
+reach of a tie, so a tail whose middle lies beyond that reach passes it. ``layout/ring.py``
+therefore checks each part: it grows the substrate ties (pSD Activ outside NWell) by 20 um in the
+deck's 0.5 um octagonal steps, and ``make gds`` fails, naming each part of N+Activ outside NWell
+left out of that reach. On the ring it finds none. The planted bug
+``tests/faults/ring_tail_tie_removed.patch`` leaves out the tie under each tail, and
+``tests/test_layout_ties.py`` (``make test``) applies it to a copy and needs the script to fail on
+the middle of each of the four tails; the kit deck's LU.b passes that layout.
+
 Extracted wiring capacitance
 ----------------------------
 
 The table sums every capacitor of ``build/extracted/ring.spice`` that has the node at one end,
 coupling capacitors at their full value, from ``signoff extract signoff/ring.toml ring``
-(capacitance only). Device capacitance is not included.
+(capacitance only), on the ring with the tails' ties. Device capacitance is not included.
 
 .. list-table::
    :header-rows: 1

@@ -483,6 +483,10 @@ class Stage:
         self.connect("vbn", tail["G"], B0["vbn"])
         self.connect("tail", tail["D"][3], C1["tail"])
         self.connect("tail", tail["D"][4], C1["tail"])
+        # substrate tie on the axis under the tail's gate bar, since the taps at the ends of the
+        # row lie 21.2 and 21.5 um from the tail's middle, over LU.b's 20 um; on the tail's vss landing
+        sub = tap(d, kit, "ptap1", (-0.39, B0["vss"] - 1.0), False)
+        self.connect("vss", sub, B0["vss"])
         self.driver()
 
     def driver(self):
@@ -685,6 +689,29 @@ def check_spacing(wires):
     return faults
 
 
+# LU.b of the kit: every part of N+Activ outside NWell lies within 20 um of a substrate tie (pSD
+# Activ outside NWell). The kit's deck passes a whole N+Activ shape that touches a tie's reach
+# anywhere, so each part is checked here; the ties are grown as the deck grows them, in 0.5 um
+# octagonal steps.
+TIE_REACH = 20.0
+
+
+def check_ties(layout, cell):
+    """Parts of N+Activ in the p-well farther than TIE_REACH from every substrate tie."""
+    def region(layer, datatype):
+        return pya.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+    activ, psd, nsd_block = region(1, 0), region(14, 0), region(7, 21)
+    pwell = pya.Region(cell.bbox()) - region(46, 21) - region(31, 0)
+    ties = activ & psd & pwell
+    reach = ties
+    for _ in range(int(round(TIE_REACH / 0.5))):
+        reach = reach.sized(int(round(0.5 / layout.dbu)), 1)
+    far = ((activ - (psd + nsd_block)) & pwell) - reach
+    return [f"N+Activ {p.bbox().to_dtype(layout.dbu)} over {TIE_REACH} um from a substrate tie"
+            for p in far.merged().each()]
+
+
 def main(path):
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -730,11 +757,15 @@ def main(path):
     faults = check_spacing(wires)
     for fault in faults:
         print("spacing:", fault)
+    far = check_ties(layout, top.cell)
+    for fault in far:
+        print("tie:", fault)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
     box = top.cell.dbbox()
-    print(f"{path}: {box.width():.1f} x {box.height():.1f} um, {len(faults)} spacing faults")
-    return 1 if faults else 0
+    print(f"{path}: {box.width():.1f} x {box.height():.1f} um, {len(faults)} spacing faults, "
+          f"{len(far)} parts of N+Activ beyond the substrate ties' reach")
+    return 1 if faults or far else 0
 
 
 if __name__ == "__main__":

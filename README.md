@@ -122,7 +122,9 @@ The analog top (`spice/ambraq_top.spice`) is hand-written SPICE above the leaf c
 ring with its one inversion. The ring is drawn in KLayout from the kit's PCells (`layout/ring.py`,
 `make gds`), and every bench simulates its netlist as extracted by `signoff` (capacitance only),
 so its wire loads are no longer estimated. Its own configuration, `signoff/ring.toml`, holds DRC,
-LVS and band 0 of the drawn ring alone (doc/layout.rst). The logic (`rtl/`, SystemVerilog) holds the sequencer, band search with drift
+LVS and band 0 of the drawn ring alone (doc/layout.rst). `make gds` also fails on any part of
+N+Activ outside NWell over 20 um from a substrate tie: the kit's LU.b, which the deck that signoff
+runs judges by whole shapes (`lu_b_parts` in `signoff/pending`). The logic (`rtl/`, SystemVerilog) holds the sequencer, band search with drift
 tracking, lock and loss of lock, the duty trim, the self-test monitor and the APB registers, and
 the real-number model (`model/`) closes the loop around it. `flow/flow.py` takes the logic through
 the kit's stock OpenROAD flow to a routed block timed at the slow and fast corners with a 5%
