@@ -145,10 +145,9 @@ offset) into its run folder.
 Results
 -------
 
-The table gives the three runs of the jitter bench in the release run of commit 033f41f
-(``signoff run signoff/ambraq.toml --release``), on the extracted ring with the other cells from
-their schematics, against the plan's budget. The three runs took 465 CPU seconds together, most of
-it in the kick transients.
+The table gives the three runs of the jitter bench in the CI run of commit 2c5e180 (``.ci/run`` on
+a clean clone), on the extracted ring with the other cells from their schematics, against the
+plan's budget. The three runs took 613 CPU seconds together, 505 of them in the kick transients.
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +207,11 @@ it in the kick transients.
    * - Kvco, vctrl load
      - 117.7 MHz/V, 1266 fF
      - 191.0 MHz/V, 1247 fF
-     - 280.0 MHz/V, 1199 fF
+     - 280.0 MHz/V, 1198 fF
    * - df/dvbn
-     - 890 MHz/V
+     - 892 MHz/V
      - 1237 MHz/V
-     - 1599 MHz/V
+     - 1598 MHz/V
    * - free-running L(1 MHz)
      - -101.7 dBc/Hz
      - -99.8 dBc/Hz
@@ -255,8 +254,9 @@ and 12.01 ps in all at N = 12 (commit 0df116a).
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise by source in lock at tt, N = 10: an estimate, from the jitter bench in the release
-   run of commit 033f41f. The dotted line is the free-running ring; the vertical lines bound the row's band.
+   Phase noise by source in lock at tt, N = 10: an estimate, from the jitter bench in the CI run
+   named in doc/datasheet.rst (``make datasheet``). The dotted line is the free-running ring; the
+   vertical lines bound the row's band.
 
 What is left out
 ----------------

@@ -165,8 +165,8 @@ Extraction and the loop
 Every bench of ``signoff/ambraq.toml`` simulates the ring from its extracted netlist, which takes
 the place of the schematic's 3 fF of estimated wire on each node. The table sets the ring bench on
 the schematic (``signoff sim signoff/ambraq.toml ring --schematic --corner C``) beside the same
-bench on the extracted ring (``.ci/run`` on a clean clone of commit
-4f9af4c), band 0 at the fast window edge and band 15 at the slow one, both with the bank's
+bench on the extracted ring with the tails' substrate ties (``.ci/run`` on a clean clone of
+commit 2c5e180), band 0 at the fast window edge and band 15 at the slow one, both with the bank's
 3.0 um units:
 
 .. list-table::
@@ -184,63 +184,63 @@ bench on the extracted ring (``.ci/run`` on a clean clone of commit
    * - tt
      - -40
      - 967.9
-     - 805.9
+     - 806.1
      - 0.833
      - 349.1
-     - 330.4
+     - 330.3
      - 0.946
-     - 8.03 / 7.78
+     - 8.03 / 7.84
    * - tt
      - 125
      - 885.6
-     - 741.5
+     - 741.6
      - 0.837
      - 327.9
      - 310.4
      - 0.947
-     - 11.90 / 11.15
+     - 11.90 / 11.18
    * - ss
      - -40
      - 922.7
-     - 757.4
+     - 757.6
      - 0.821
      - 308.1
-     - 291.5
+     - 291.4
      - 0.946
-     - 6.94 / 6.71
+     - 6.94 / 6.78
    * - ss
      - 125
      - 830.4
-     - 687.1
+     - 687.0
      - 0.827
      - 289.2
      - 273.4
-     - 0.946
-     - 9.91 / 9.31
+     - 0.945
+     - 9.91 / 9.34
    * - ff
      - -40
      - 1034.2
-     - 872.6
+     - 872.7
      - 0.844
      - 401.1
-     - 379.8
+     - 379.7
      - 0.947
-     - 9.61 / 9.26
+     - 9.61 / 9.31
    * - ff
      - 125
      - 951.2
-     - 806.5
+     - 806.6
      - 0.848
      - 374.5
-     - 355.1
+     - 355.0
      - 0.948
-     - 14.32 / 13.39
+     - 14.32 / 13.41
 
 Band 0 runs at 0.83 to 0.84 of the schematic and band 15, which carries more capacitance of its
-own, at 0.94 to 0.95. Row ``range_high`` holds at 687.1 MHz (ss, 125 C) and row
+own, at 0.94 to 0.95. Row ``range_high`` holds at 687.0 MHz (ss, 125 C) and row
 ``range_high_drawn`` of ``signoff/ring.toml`` at 687.5 MHz, both against 600 MHz. Row
-``range_low`` holds at 379.8 MHz (ff, -40 C), where the schematic alone, at 401.1 MHz, would
-miss it, and ``band_overlap`` at 6.71% (ss, -40 C).
+``range_low`` holds at 379.7 MHz (ff, -40 C), where the schematic alone, at 401.1 MHz, would
+miss it, and ``band_overlap`` at 6.78% (ss, -40 C).
 
 The loop was re-fitted from the extracted ring's own Kvco: the model bench ran at tt, ss and ff
 on the extracted ring, ``scripts/icp_table.py`` wrote the Icp table and the presets from those
@@ -248,8 +248,8 @@ runs, and the quad and duty benches took the new presets. The window stays at 7/
 15/24 of vdd, since the edge-to-mid Kvco of the extracted ring is 0.85 to 0.92 (row
 ``kvco_edges``). At ss and 125 C the search at ratio 12 now ends in band 0 (doc/failures.rst). In
 the same CI run every loop row holds on the extracted ring: bandwidth 1.073 to 2.788 MHz, phase
-margin 59.7 degrees at least, lock time 11.1 us, no lock lost in the ramp, lock error 17.0 ps at
-worst (ff), model agreement 14.1% at worst (ss), and quadrature without mismatch 0.55 degrees
-(ss). Quadrature under mismatch reads 18.02 degrees at ss and stays in ``signoff/pending``, and
+margin 59.7 degrees at least, lock time 11.1 us, no lock lost in the ramp, lock error 16.4 ps at
+worst (ff), model agreement 14.1% at worst (ss), and quadrature without mismatch 0.010 degrees
+(ss). Quadrature under mismatch reads 18.58 degrees at ss and stays in ``signoff/pending``, and
 the tracking unit no longer matches a bank unit on the extracted ring (ramp_phase in
 ``signoff/pending``).
