@@ -55,10 +55,9 @@ different nets before it writes the GDS and fails on a violation. It also fails 
 N+Activ outside NWell that lies over 20 um from a substrate tie (LU.b, each part; see Checks).
 
 Only vss taps the substrate, through p-taps beside the NMOS rows and one under each tail, on the
-axis between its gate bar and the vss bus. The taps at the ends of the tail's row lie 21.2 and
-21.5 um from the tail's middle, beyond the 20 um that the kit's LU.b allows from any part of
-N+Activ outside NWell to a substrate tie, so the tail's own tie holds it there. The vdd n-wells and
-the varactors' n-wells each get n-taps on their own net; the taps are 1 um wide for NBL.a.
+axis between its gate bar and the vss bus, since the taps at the ends of the tail's row lie 21.2
+and 21.5 um from its middle, beyond LU.b's 20 um. The vdd n-wells and the varactors' n-wells each
+get n-taps on their own net; the taps are 1 um wide for NBL.a.
 
 Symmetry and the ring nodes
 ---------------------------

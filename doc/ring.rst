@@ -337,9 +337,9 @@ least ratio of edge to mid Kvco and the vctrl load of the eight outputs are:
 A run takes about 6 CPU minutes on the schematic.
 
 On the extracted ring with the tails' substrate ties, at tt and 27 C (``make ring-curves``, 959 s
-for the ring_curves run), the local Kvco reads as follows. The least edge-to-mid ratio over every band is 0.873, and the vctrl
-load is 1295, 1046 and 868 fF at vlo, vmid and vhi. No other corner has been run on the extracted
-ring with this bench.
+for the ring_curves run), the local Kvco reads as follows. The least edge-to-mid ratio over every
+band is 0.873, and the vctrl load is 1295, 1046 and 868 fF at vlo, vmid and vhi. No other corner
+has been run on the extracted ring with this bench.
 
 .. list-table::
    :header-rows: 1

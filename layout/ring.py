@@ -19,6 +19,7 @@ LAYERS = {
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
     "m3pin": (30, 2), "m3text": (30, 25),
+    "psd": (14, 0), "nsd_block": (7, 21), "pwell_block": (46, 21),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
@@ -694,19 +695,19 @@ def check_spacing(wires):
 # anywhere, so each part is checked here; the ties are grown as the deck grows them, in 0.5 um
 # octagonal steps.
 TIE_REACH = 20.0
+TIE_STEP = 0.5
 
 
 def check_ties(layout, cell):
     """Parts of N+Activ in the p-well farther than TIE_REACH from every substrate tie."""
-    def region(layer, datatype):
-        return pya.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+    def region(name):
+        return pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
-    activ, psd, nsd_block = region(1, 0), region(14, 0), region(7, 21)
-    pwell = pya.Region(cell.bbox()) - region(46, 21) - region(31, 0)
-    ties = activ & psd & pwell
-    reach = ties
-    for _ in range(int(round(TIE_REACH / 0.5))):
-        reach = reach.sized(int(round(0.5 / layout.dbu)), 1)
+    activ, psd, nsd_block = region("activ"), region("psd"), region("nsd_block")
+    pwell = pya.Region(cell.bbox()) - region("pwell_block") - region("nwell")
+    reach = activ & psd & pwell
+    for _ in range(int(round(TIE_REACH / TIE_STEP))):
+        reach = reach.sized(int(round(TIE_STEP / layout.dbu)), 1)
     far = ((activ - (psd + nsd_block)) & pwell) - reach
     return [f"N+Activ {p.bbox().to_dtype(layout.dbu)} over {TIE_REACH} um from a substrate tie"
             for p in far.merged().each()]
